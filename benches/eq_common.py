@@ -1,0 +1,148 @@
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from dqslice import corners  # noqa: E402
+
+WORK = ROOT / "build" / "work" / "eq"
+EQ_LEAVES = ["ctle", "afeq", "ncap"]
+LEAVES = EQ_LEAVES + ["slicer", "vref_dac"]
+VREF_CODE = 32               # 0.70 VDDQ
+VREF_OHM = 2000              # Thevenin stand-in for the DAC
+VREF_DECAP = 5.2e-12         # the DAC's own MIM decoupling
+PAD_OHM = 24                 # 40 ohm driver against 60 ohm termination
+CODE_OHM = 1000              # register output driving a static code
+PLAIN_LOAD = 50e-15          # per output, in place of the slicers for the cost run
+
+
+def header(corner):
+    path = ROOT / "build" / "hdr" / f"{corner}.spice"
+    if not path.exists():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        corners.write_header(corner, path)
+    return path
+
+
+def supply(corner):
+    text = header(corner).read_text()
+    vdd = float(re.search(r"^\.param vdd=([0-9.]+)", text, re.M).group(1))
+    found = re.search(r"^\.param vddq=([0-9.]+)", text, re.M)
+    return vdd, float(found.group(1)) if found else vdd
+
+
+def code_bits(code, width=3):
+    return [(code >> bit) & 1 for bit in range(width)]
+
+
+def deck(corner, title, body, control, vref="dac", slicers=True):
+    """Eq on its own supply with the pad source, the vref DAC at code 32 and both slicers.
+
+    With vref="source" a source named vladder behind VREF_OHM and VREF_DECAP stands in for the
+    DAC. The DC sweep of vref needs it, since the DAC only moves by code, and the
+    transients use it because the DAC alone costs over ten times the eq's CPU time.
+    """
+    vdd, vddq = supply(corner)
+    includes = "\n".join(f".include {ROOT / 'circuits' / (name + '.sp')}" for name in LEAVES)
+    if vref == "dac":
+        reference = "\n".join(
+            [f"vdac{bit} dac{bit}drv 0 {value * vdd}\nrdac{bit} dac{bit}drv dac{bit} {CODE_OHM}"
+             for bit, value in enumerate(code_bits(VREF_CODE, 6))]
+            + ["xvref dac0 dac1 dac2 dac3 dac4 dac5 vref vddq 0 vref_dac"])
+    else:
+        reference = (f"vladder ladder 0 {0.7 * vddq:.4f}\nrladder ladder vref {VREF_OHM}\n"
+                     f"cladder vref 0 {VREF_DECAP}")
+    if slicers:
+        load = "\n".join([
+            "* One slicer evaluates and the other precharges, as clk_e and clk_o leave them in the lane.",
+            f"vclock_e clk_e 0 {vdd}",
+            "vclock_o clk_o 0 0",
+            "xslice_e outp outn clk_e de den vdd 0 slicer",
+            "xslice_o outp outn clk_o do don vdd 0 slicer",
+        ])
+    else:
+        load = f"cloadp outp 0 {PLAIN_LOAD}\ncloadn outn 0 {PLAIN_LOAD}"
+    return f"""* {title}
+.include {header(corner)}
+{includes}
+.include {ROOT / 'circuits' / 'eq.sp'}
+.option num_threads=1
+
+* SUPPLIES
+vsupply vdd 0 {vdd}
+vsupplyeq vddeq 0 {vdd}
+vsupplyq vddq 0 {vddq}
+
+* VREF
+{reference}
+
+* CODES
+vb0 b0drv 0 0
+vb1 b1drv 0 0
+vb2 b2drv 0 0
+vlfeq lfeqdrv 0 0
+rb0 b0drv b0 {CODE_OHM}
+rb1 b1drv b1 {CODE_OHM}
+rb2 b2drv b2 {CODE_OHM}
+rlfeq lfeqdrv lfeq_en {CODE_OHM}
+
+* LOAD
+{load}
+
+* PAD
+{body}
+
+xeq in vref outp outn b0 b1 b2 lfeq_en vddeq 0 eq
+
+.control
+set num_threads=1
+{control}
+.endc
+.end
+"""
+
+
+def set_codes(code, lfeq, vdd):
+    lines = [f"alter vb{bit} = {value * vdd}" for bit, value in enumerate(code_bits(code))]
+    lines.append(f"alter vlfeq = {lfeq * vdd}")
+    return "\n".join(lines)
+
+
+def run(name, text):
+    """Run one deck in batch and return its stdout and the CPU seconds of the ngspice process."""
+    WORK.mkdir(parents=True, exist_ok=True)
+    path = WORK / f"{name}.sp"
+    path.write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=WORK, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    log = result.stdout + result.stderr
+    (WORK / f"{name}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^Error|Fatal", log, re.M):
+        raise RuntimeError(f"ngspice failed on {path}, see {WORK / (name + '.log')}")
+    return result.stdout, cpu
+
+
+def printed(stdout, name):
+    """Last value of `name = x` printed by ngspice. A missing value raises."""
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", stdout, re.M)
+    if not found:
+        raise ValueError(f"{name} missing from ngspice output")
+    return float(found[-1])
+
+
+def table(path, columns):
+    """Columns of a wrdata file, scale first. wrdata repeats the scale before every vector."""
+    data = np.loadtxt(path)
+    if data.ndim == 1:
+        data = data[None, :]
+    if data.shape[1] != 2 * columns:
+        raise ValueError(f"{path} has {data.shape[1]} columns, expected {2 * columns}")
+    return [data[:, 0]] + [data[:, 2 * index + 1] for index in range(columns)]

@@ -1,0 +1,87 @@
+#!/usr/bin/env python3
+import argparse
+import re
+
+import numpy as np
+
+import eq_common as common
+
+# Switches and code inverters sit in triode or cut-off by design and carry no bias current.
+SWITCHES = re.compile(r"^x(rsshort|csswitch|cslowswitch|bypass|inv)")
+STEP = 0.01
+ROWS = 8
+SPANS = {"pad": (0.35, 1.0), "vref": (0.55, 0.85)}   # of VDDQ; vref only ever comes from the DAC
+
+
+def devices():
+    """Every MOSFET of the eq as (label, BSIM instance, is a switch)."""
+    found = []
+    for leaf in common.EQ_LEAVES:
+        for line in (common.ROOT / "circuits" / f"{leaf}.sp").read_text().splitlines():
+            parts = line.split()
+            if len(parts) > 5 and parts[0].startswith("x") and "fet_01v8" in parts[5]:
+                found.append((f"{leaf}.{parts[0]}", f"m.xeq.x{leaf}.{parts[0]}.m{parts[5]}",
+                              bool(SWITCHES.match(parts[0]))))
+    return found
+
+
+def sweep(corner, side, code):
+    vdd, vddq = common.supply(corner)
+    listed = devices()
+    body = f"vpad padsrc 0 {0.7 * vddq:.4f}\nrpad padsrc in {common.PAD_OHM}"
+    source = "vpad" if side == "pad" else "vladder"
+    vectors = " ".join(f"@{instance}[vds] @{instance}[vdsat]" for _, instance, _ in listed)
+    name = f"range_{corner}_{side}_{code}"
+    control = "\n".join([
+        common.set_codes(code, 0, vdd),
+        f"save v(outp) v(outn) {vectors}",
+        f"dc {source} {SPANS[side][0] * vddq:.4f} {SPANS[side][1] * vddq:.4f} {STEP}",
+        f"wrdata {name}.txt v(outp) v(outn) {vectors}",
+    ])
+    vref = "dac" if side == "pad" else "source"
+    common.run(name, common.deck(corner, name, body, control, vref=vref))
+    columns = common.table(common.WORK / f"{name}.txt", 2 + 2 * len(listed))
+    margins = {}
+    for index, (label, _, switch) in enumerate(listed):
+        if not switch:
+            vds, vdsat = columns[3 + 2 * index], columns[4 + 2 * index]
+            margins[label] = np.abs(vds) - np.abs(vdsat)
+    return columns[0], columns[1], columns[2], margins
+
+
+def report(corner, side, code):
+    level, outp, outn, margins = sweep(corner, side, code)
+    labels = list(margins)
+    stack = np.array([margins[label] for label in labels])
+    worst = stack.min(axis=0)
+    weakest = [labels[index] for index in stack.argmin(axis=0)]
+    at = int(worst.argmin())
+    low, high = SPANS[side]
+    print(f"## {corner}, {side} swept from {low:.2f} to {high:.2f} VDDQ, code {code}")
+    print()
+    print(f"Lowest margin {worst[at] * 1e3:.0f} mV at {level[at]:.3f} V, in {weakest[at]}.")
+    print()
+    print("| input (V) | outp (V) | outn (V) | smallest Vds - Vdsat (mV) | device |")
+    print("|---|---|---|---|---|")
+    for target in np.linspace(level[0], level[-1], ROWS):
+        index = int(np.argmin(np.abs(level - target)))
+        print(f"| {level[index]:.3f} | {outp[index]:.3f} | {outn[index]:.3f} | "
+              f"{worst[index] * 1e3:.0f} | {weakest[index]} |")
+    print()
+    return worst.min()
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Eq input range with every device saturated")
+    parser.add_argument("--corner", default="ss_hot")
+    parser.add_argument("--side", choices=["pad", "vref"], nargs="+", default=["pad", "vref"])
+    parser.add_argument("--code", type=int, nargs="+", default=[0, 7])
+    args = parser.parse_args()
+    lowest = min(report(args.corner, side, code) for side in args.side for code in args.code)
+    print(f"RESULT eq_range {args.corner} lowest margin {lowest * 1e3:.0f} mV "
+          f"{'PASS' if lowest > 0 else 'FAIL'}")
+    return 0 if lowest > 0 else 1
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

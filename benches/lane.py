@@ -1,0 +1,390 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from dqslice import corners, measure, spice  # noqa: E402
+from dqslice.prbs import prbs7  # noqa: E402
+
+UI = 500e-12
+EDGE = 80e-12                # DRAM driver edge, 0 to 100 %, about 50 ps 20 to 80 %
+DRAM_OHM = 40
+CODE_OHM = 1000              # register output impedance seen by a static code
+LFEQ_ZERO_HZ = 20e6
+PREROLL_TAUS = 5
+COMPARED_WORDS = 17          # 136 bits, more than one PRBS7 period
+DUMMY_SLICERS = 7            # the byte's other slicers on clk_e and clk_o
+
+LEAVES = ["esd", "pu_leg", "pd_leg", "predrv", "vref_dac", "ctle", "afeq", "ncap",
+          "slicer", "deser8", "dqs_rx", "dqs_dly"]
+EQ_LEAVES = ["ctle", "afeq", "ncap"]
+LEVELS = ["circuits/eq.sp", "circuits/dq_drv.sp", "circuits/dq_rx.sp", "circuits/dqs_slice.sp"]
+CHANNELS = {"long": "chan_long", "short": "chan_short"}
+
+# deser8 loads its word on the falling edge of clk_div4; the core samples on the rising edge
+WORD_EDGE = "rise"
+# bit order of a word in time, earliest first
+WORD_ORDER = [0, 1, 2, 3, 4, 5, 6, 7]
+
+
+@dataclass
+class Codes:
+    boost: int = 7
+    vref: int = 32
+    dqs: int = 20
+    swap: int = 0
+    lfeq: int = 1
+    pu_trim: int = 32
+    pd_trim: int = 32
+
+
+# Codes picked from block runs at tt; training replaces them later
+HAND_PICKED = {"long": Codes(), "short": Codes(boost=2)}
+
+
+@dataclass
+class Setup:
+    corner: str
+    folder: Path
+    header: Path
+    netlist: Path
+    behavioural: list = field(default_factory=list)
+
+
+# DECK
+
+def bits_of(value, width):
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def code_sources(name, bits, supply):
+    lines = []
+    for index, bit in enumerate(bits):
+        node = f"{name}{index}"
+        lines.append(f"vcode_{node} {node}_src 0 {{{supply}*{bit}}}")
+        lines.append(f"rcode_{node} {node}_src {node} {CODE_OHM}")
+    return lines
+
+
+def level_source(node, level):
+    return [f"vcode_{node} {node}_src 0 {{{level}}}", f"rcode_{node} {node}_src {node} {CODE_OHM}"]
+
+
+def nrz_pwl(bits, start, low, high, first_level=None):
+    """PWL points of an NRZ stream with linear edges centred on the UI boundaries."""
+    points = [(0.0, first_level if first_level is not None else low)]
+    level = points[0][1]
+    for index, bit in enumerate(bits):
+        target = high if bit else low
+        boundary = start + index * UI
+        if target != level:
+            points.append((boundary - EDGE / 2, level))
+            points.append((boundary + EDGE / 2, target))
+            level = target
+    return " ".join(f"{time:.4e} {value}" for time, value in points)
+
+
+def sequence(preroll_bits):
+    total = preroll_bits + (COMPARED_WORDS + 4) * 8 + 16
+    return prbs7(total)
+
+
+def preroll_bits(scale=1.0):
+    tau = 1 / (2 * math.pi * LFEQ_ZERO_HZ)
+    return int(math.ceil(scale * PREROLL_TAUS * tau / UI))
+
+
+def build_deck(setup, channel, codes, bits, stop, channel_netlist=None, dram_netlist=None):
+    vdd = "vdd"
+    start = 2e-9
+    mean = "vddq/2"
+    dq_pwl = nrz_pwl(bits, start, 0, "{vddq}", first_level="{vddq/2}")
+    clock = np.arange(len(bits)) % 2 == 0
+    dqs_p = nrz_pwl(clock.astype(int), start, 0, "{vddq}", first_level="{vddq/2}")
+    dqs_n = nrz_pwl((~clock).astype(int), start, 0, "{vddq}", first_level="{vddq/2}")
+    lines = [
+        "* arldqslice read lane",
+        f".include {setup.header}",
+        f".include {setup.netlist}",
+    ]
+    for level in LEVELS:
+        if Path(level).name == "eq.sp" and "eq" in setup.behavioural:
+            continue
+        lines.append(f".include {ROOT / level}")
+    lines += [
+        f".include {channel_netlist or ROOT / 'channels' / (channel + '.sp')}",
+        f".include {dram_netlist or ROOT / 'benches' / 'dram.sp'}",
+        ".param dqs_behavioural_delay=600p",
+        "",
+        "* SUPPLIES",
+        f"vvdd_rx vdd_rx 0 {{{vdd}}}",
+        f"vvdd_dqs vdd_dqs 0 {{{vdd}}}",
+        f"vvdd_tx vdd_tx 0 {{{vdd}}}",
+        "vvddq vddq 0 {vddq}",
+        "vvddq_ref vddq_ref 0 {vddq}",
+        "",
+        "* DRAM DRIVERS",
+        f"vdram_dq dram_dq_src 0 pwl({dq_pwl})",
+        f"rdram_dq dram_dq_src dram_dq {DRAM_OHM}",
+        "xdram_dq dram_dq 0 dram_pad",
+        f"vdram_dqs_p dram_dqs_p_src 0 pwl({dqs_p})",
+        f"rdram_dqs_p dram_dqs_p_src dram_dqs_p {DRAM_OHM}",
+        "xdram_dqs_p dram_dqs_p 0 dram_pad",
+        f"vdram_dqs_n dram_dqs_n_src 0 pwl({dqs_n})",
+        f"rdram_dqs_n dram_dqs_n_src dram_dqs_n {DRAM_OHM}",
+        "xdram_dqs_n dram_dqs_n 0 dram_pad",
+        "",
+        "* CHANNELS",
+        f"xchan_dq dram_dq pad_dq {channel}",
+        f"xchan_dqs_p dram_dqs_p pad_dqs_p {channel}",
+        f"xchan_dqs_n dram_dqs_n pad_dqs_n {channel}",
+        "",
+        "* REGISTERS",
+    ]
+    lines += code_sources("put", bits_of(codes.pu_trim, 6), vdd)
+    lines += code_sources("pdt", bits_of(codes.pd_trim, 6), vdd)
+    lines += code_sources("vc", bits_of(codes.vref, 6), vdd)
+    lines += code_sources("b", bits_of(codes.boost, 3), vdd)
+    lines += code_sources("dc", bits_of(codes.dqs, 6), vdd)
+    lines += level_source("swap", f"{vdd}*{codes.swap}")
+    lines += level_source("lfeq_en", f"{vdd}*{codes.lfeq}")
+    lines += level_source("oe", "0")
+    lines += level_source("odt", vdd)
+    lines += level_source("ser_out", "0")
+    lines += [
+        "",
+        "* SLICE UNDER TEST",
+        "* The serialiser idles during a read and holds the pre-driver's data input low.",
+        "xdrv pad_dq ser_out oe odt put0 put1 put2 put3 put4 put5 pdt0 pdt1 pdt2 pdt3 pdt4 pdt5",
+        "+ vdd_tx vddq 0 dq_drv",
+        "xdq pad_dq vc0 vc1 vc2 vc3 vc4 vc5 b0 b1 b2 lfeq_en clk_e clk_o",
+        "+ q0 q1 q2 q3 q4 q5 q6 q7 rx_div4 vdd_rx vddq vddq_ref 0 dq_rx",
+        "xdqs pad_dqs_p pad_dqs_n odt put0 put1 put2 put3 put4 put5",
+        "+ dc0 dc1 dc2 dc3 dc4 dc5 swap clk_e clk_o vdd_dqs vddq 0 dqs_slice",
+        "",
+        "* BYTE CLOCK LOAD",
+    ]
+    for clock in ("clk_e", "clk_o"):
+        lines += clock_load(clock)
+    lines += [
+        "",
+        ".options reltol=1e-3 method=gear",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        f"tran 10p {stop:.4e} 0 10p",
+        "wrdata lane.dat v(xdq.eqp) v(xdq.eqn) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)"
+        " v(rx_div4) v(xdqs.clk) v(clk_e) v(clk_o) i(vvdd_rx) i(vvdd_dqs) i(vvddq_ref)"
+        " v(pad_dq) v(xdq.core) v(xdq.vref)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def clock_load(clock):
+    """The clock-pin devices of the byte's other slicers, merged by width.
+
+    Each slicer's clock drives its 32 um tail and 18 um of precharge PMOS. The
+    merged devices keep their rails on drain and source, as in reset.
+    """
+    tail = 32 * DUMMY_SLICERS
+    precharge = 18 * DUMMY_SLICERS
+    return [
+        f"xload_tail_{clock} 0 {clock} 0 0 sky130_fd_pr__nfet_01v8 w={tail} l=0.15"
+        f" ad={tail * 0.29:.2f} as={tail * 0.29:.2f} pd={2 * (tail + 0.29):.2f} ps={2 * (tail + 0.29):.2f}",
+        f"xload_pre_{clock} vdd_dqs {clock} vdd_dqs vdd_dqs sky130_fd_pr__pfet_01v8 w={precharge} l=0.15"
+        f" ad={precharge * 0.29:.2f} as={precharge * 0.29:.2f} pd={2 * (precharge + 0.29):.2f}"
+        f" ps={2 * (precharge + 0.29):.2f}",
+    ]
+
+
+# RUN AND MEASURE
+
+COLUMNS = ["time", "v(xdq.eqp)", "v(xdq.eqn)"] + [f"v(q{index})" for index in range(8)] + [
+    "v(rx_div4)", "v(xdqs.clk)", "v(clk_e)", "v(clk_o)", "i(vvdd_rx)", "i(vvdd_dqs)",
+    "i(vvddq_ref)", "v(pad_dq)", "v(xdq.core)", "v(xdq.vref)"]
+
+
+@dataclass
+class Result:
+    errors: int
+    bits: int
+    gbps: float
+    eye: measure.Eye
+    energy_pj: float
+    sample_offset_ps: float
+    cpu_s: float
+    simulated_bits: int
+
+
+def measure_lane(data, bits, start, preroll, vdd, vddq):
+    t = data["time"]
+    compare_from = start + (preroll + 8) * UI
+    half = float(vdd) / 2
+
+    # deserialiser words
+    edges = measure.crossings(t, data["v(rx_div4)"], half, WORD_EDGE)
+    edges = edges[edges > compare_from]
+    if edges.size < COMPARED_WORDS:
+        raise measure.MeasureError(f"{edges.size} deserialiser words after the pre-roll, "
+                                   f"{COMPARED_WORDS} needed")
+    edges = edges[:COMPARED_WORDS]
+    words = np.array([[measure.sample(t, data[f"v(q{bit})"], edges) > half][0]
+                      for bit in WORD_ORDER]).T.astype(np.uint8)
+    received = measure.words_to_bits(words)
+    comparison = measure.compare_bits(received, bits, least_bits=127)
+
+    # window of the compared bits at the slicer input
+    window_start = edges[0] - 12 * UI
+    window_stop = edges[-1]
+    differential = data["v(xdq.eqp)"] - data["v(xdq.eqn)"]
+    eye = measure.eye(t, differential, UI, bits, start=window_start, stop=window_stop)
+
+    clock_edges = measure.crossings(t, data["v(xdqs.clk)"], half, "rise")
+    clock_edges = clock_edges[(clock_edges > window_start) & (clock_edges < window_stop)]
+    gbps = measure.clock_rate_gbps(clock_edges)
+
+    sample_edges = measure.crossings(t, data["v(clk_e)"], half, "rise")
+    sample_edges = sample_edges[(sample_edges > window_start) & (sample_edges < window_stop)]
+    if sample_edges.size == 0:
+        raise measure.MeasureError("clk_e does not rise in the compared window")
+    offsets = np.mod(sample_edges - eye.centre + UI / 2, UI) - UI / 2
+    sample_offset = float(np.median(offsets))
+
+    power = -(data["i(vvdd_rx)"] + data["i(vvdd_dqs)"]) * float(vdd) - data["i(vvddq_ref)"] * float(vddq)
+    energy = measure.energy_pj_per_bit(t, power, int(round((window_stop - window_start) / UI)),
+                                       start=window_start, stop=window_stop)
+    return comparison, eye, gbps, energy, sample_offset
+
+
+def prepare(args):
+    corner = os.environ.get("SIGNOFF_CORNER", args.corner)
+    if "SIGNOFF_DIR" in os.environ:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        return Setup(corner, folder, Path(os.environ["SIGNOFF_HEADER"]),
+                     Path(os.environ["SIGNOFF_NETLIST"]))
+    folder = Path(args.folder or ROOT / "build" / "lane" / f"{args.channel}_{corner}").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = corners.write_header(corner, folder / "header.spice")
+    behavioural = [name for name in args.behavioural.split(",") if name]
+    parts = []
+    for leaf in LEAVES:
+        if leaf in EQ_LEAVES and "eq" in behavioural:
+            continue
+        source = ROOT / ("benches/behavioural" if leaf in behavioural else "circuits") / f"{leaf}.sp"
+        parts.append(source.read_text())
+    if "eq" in behavioural:
+        parts.append((ROOT / "benches" / "behavioural" / "eq.sp").read_text())
+    netlist = folder / "cells.spice"
+    netlist.write_text("\n".join(parts))
+    return Setup(corner, folder, header, netlist, behavioural)
+
+
+def corner_supplies(name):
+    corner = corners.corners()[name]
+    return corner["vdd"], corner.get("params", {}).get("vddq", corner["vdd"])
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--channel", default="long", choices=sorted(CHANNELS))
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--folder")
+    parser.add_argument("--behavioural", default="", help="leaves taken from benches/behavioural")
+    parser.add_argument("--preroll-scale", type=float, default=1.0)
+    parser.add_argument("--boost", type=int)
+    parser.add_argument("--vref", type=int)
+    parser.add_argument("--dqs", type=int)
+    parser.add_argument("--swap", type=int)
+    parser.add_argument("--lfeq", type=int)
+    parser.add_argument("--plot")
+    parser.add_argument("--stop-ns", type=float, help="cut the transient short, for bring-up")
+    parser.add_argument("--channel-netlist")
+    parser.add_argument("--dram-netlist")
+    args = parser.parse_args()
+    for name in ("channel_netlist", "dram_netlist"):
+        if getattr(args, name):
+            setattr(args, name, Path(getattr(args, name)).resolve())
+
+    setup = prepare(args)
+    codes = Codes(**vars(HAND_PICKED[args.channel]))
+    for name in ("boost", "vref", "dqs", "swap", "lfeq"):
+        if getattr(args, name) is not None:
+            setattr(codes, name, getattr(args, name))
+    preroll = preroll_bits(args.preroll_scale)
+    bits = sequence(preroll)
+    start = 2e-9
+    stop = start + len(bits) * UI
+    if args.stop_ns:
+        stop = args.stop_ns * 1e-9
+    vdd, vddq = corner_supplies(setup.corner)
+
+    deck = setup.folder / "lane.sp"
+    deck.write_text(build_deck(setup, CHANNELS[args.channel], codes, bits, stop,
+                               args.channel_netlist, args.dram_netlist))
+    before = spice.child_cpu_seconds()
+    spice.run(deck, setup.folder)
+    cpu = spice.child_cpu_seconds() - before
+    data = spice.read_wrdata(setup.folder / "lane.dat", COLUMNS)
+
+    comparison, eye, gbps, energy, offset = measure_lane(data, bits, start, preroll, vdd, vddq)
+    figures = {
+        "errors": comparison.errors,
+        "bits": comparison.bits,
+        "gbps": gbps,
+        "eye_mv": eye.height * 1e3,
+        "eye_ui": eye.width_ui,
+        "energy_pj": energy,
+        "sample_offset_ps": offset * 1e12,
+        "preroll_bits": preroll,
+        "simulated_bits": len(bits),
+        "cpu_s": cpu,
+        "cpu_s_per_bit": cpu / len(bits),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    if args.plot:
+        plot_eye(data, eye, args.plot, f"{args.channel} channel, {setup.corner}")
+
+
+def plot_eye(data, eye, path, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    t = data["time"]
+    differential = (data["v(xdq.eqp)"] - data["v(xdq.eqn)"]) * 1e3
+    start = eye.centre - UI
+    stop = eye.centre + eye.uis * UI
+    keep = (t > start) & (t < stop)
+    phase = np.mod(t[keep] - eye.centre + UI, 2 * UI) - UI
+    order = np.argsort(t[keep])
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    jumps = np.nonzero(np.diff(phase[order]) < 0)[0] + 1
+    for piece_t, piece_v in zip(np.split(phase[order], jumps), np.split(differential[keep][order], jumps)):
+        axes.plot(piece_t * 1e12, piece_v, color="tab:blue", linewidth=0.4, alpha=0.5)
+    axes.set_xlabel("time from eye centre (ps)")
+    axes.set_ylabel("slicer input (mV)")
+    axes.set_title(f"Read eye at the slicer input, {title}", fontsize=9)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, spice.SimulationError, OSError) as error:
+        print(f"lane: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,214 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from dqslice import corners  # noqa: E402
+
+UI = 500e-12
+DATA_EDGE = 30e-12
+LEAD_BITS = 4
+PATTERN_BITS = 20
+TERM_OHM = 50
+LOAD_PF = 1.0
+RX_FF = 30                   # eq and sampler inputs behind the ESD resistor
+CODE_OHM = 1000
+
+# Trim codes nearest 240 ohm from benches/leg_trim.py (pull-up, pull-down)
+TRIMMED = {"tt": (28, 28), "ss_hot": (50, 53), "ff_cold": (9, 7)}
+
+
+def prbs7(count):
+    state = 0x5A
+    bits = []
+    for _ in range(count):
+        new = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | new) & 0x7F
+        bits.append(new)
+    return bits
+
+
+def threshold(device, corner):
+    path = ROOT / "sizing" / "tables" / f"gmid_{device}_{corner}.csv"
+    with open(path) as handle:
+        rows = [row for row in csv.reader(line for line in handle if not line.startswith("#"))]
+    values = [float(row[6]) for row in rows[1:] if float(row[0]) == 0.15]
+    if not values:
+        raise SystemExit(f"predrv_edge: no threshold in {path}")
+    return values[-1]
+
+
+def pwl(bits, high):
+    points = [(0.0, high * bits[0])]
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            start = index * UI
+            points.append((start, high * bits[index - 1]))
+            points.append((start + DATA_EDGE, high * bits[index]))
+    return " ".join(f"{time:.4e} {level:.4g}" for time, level in points)
+
+
+def inverter(name, a, y, wn, wp):
+    lines = []
+    for kind, width, rail in (("nfet_01v8", wn, "vss"), ("pfet_01v8", wp, "vdd")):
+        area = width * 0.29
+        perimeter = 2 * (width + 0.29)
+        lines.append(f"x{name}_{kind[0]} {y} {a} {rail} {rail} sky130_fd_pr__{kind} w={width} l=0.15 "
+                     f"nf=1 ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
+    return lines
+
+
+def deck(corner, header, bits, codes, out, load):
+    vdd = corners.corners()[corner]["vdd"]
+    pu_code, pd_code = codes
+    lines = [f"{corner} pre-driver and legs into {load}", f".include {header}"]
+    for block in ("esd", "pu_leg", "pd_leg", "predrv"):
+        lines.append(f".include {ROOT / 'circuits' / (block + '.sp')}")
+    lines += [".options num_threads=1 method=gear", "", "* SUPPLIES", "vvdd vdd 0 {vdd}", "vvddq vddq 0 {vddq}",
+              "vvss vss 0 0", "vtt tt 0 {vddq/2}", ""]
+
+    # Two inverters of mux strength stand in for the serialiser output stage.
+    lines += ["* DATA", f"vdata data_src 0 pwl({pwl(bits, vdd)})"]
+    lines += inverter("ser_a", "data_src", "data_b", 0.84, 1.68)
+    lines += inverter("ser_b", "data_b", "d", 0.84, 1.68)
+    lines += ["", "* MODE AND CODES", f"voe oe_src 0 {vdd}", f"roe oe_src oe {CODE_OHM}",
+              "vodt odt_src 0 0", f"rodt odt_src odt {CODE_OHM}"]
+    for bit in range(6):
+        for prefix, code in (("put", pu_code), ("pdt", pd_code)):
+            level = "{vddq}" if code >> bit & 1 else "0"
+            lines.append(f"v{prefix}{bit} {prefix}{bit}_src 0 {level}")
+            lines.append(f"r{prefix}{bit} {prefix}{bit}_src {prefix}{bit} {CODE_OHM}")
+    pu_trim = " ".join(f"put{bit}" for bit in range(6))
+    pd_trim = " ".join(f"pdt{bit}" for bit in range(6))
+    lines += ["", "* DRIVER", "xpre d oe odt pu_a pu_b pd vdd vss predrv"]
+    for index in range(6):
+        enable = "pu_a" if index < 4 else "pu_b"
+        lines.append(f"xpu{index} pad {enable} {pu_trim} vddq vss pu_leg")
+    for index in range(6):
+        lines.append(f"xpd{index} pad pd {pd_trim} vddq vss pd_leg")
+    lines += ["xesd pad core vddq vss esd", f"crx core 0 {RX_FF}f", ""]
+    if load == "channel":
+        lines += [f".include {ROOT / 'channels' / 'chan_long.sp'}", f".include {ROOT / 'benches' / 'dram.sp'}",
+                  "* LONG CHANNEL AND DRAM TERMINATION", "xchan pad far chan_long", "xdram far vddq vss dram_odt", ""]
+    else:
+        lines += ["* CHANNEL STAND-IN", f"rterm pad tt {TERM_OHM}", f"cload pad 0 {LOAD_PF}p", ""]
+    stop = (len(bits) + 2) * UI
+    lines += [".control", f"tran 2p {stop:.4e} 0 5p", "set wr_singlescale", "set wr_vecnames",
+              "option numdgt=7",
+              f"wrdata {out} v(pad) v(d) v(pu_a) v(pd) v(xpu0.gf) v(xpd0.gf) i(vvddq)",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def crossings(time, wave, level, rising):
+    above = wave > level
+    marks = np.flatnonzero(above[1:] != above[:-1])
+    result = []
+    for mark in marks:
+        if bool(above[mark + 1]) != rising:
+            continue
+        share = (level - wave[mark]) / (wave[mark + 1] - wave[mark])
+        result.append(time[mark] + share * (time[mark + 1] - time[mark]))
+    return np.array(result)
+
+
+def measure(time, pad, pu_gate, pd_gate, bits, vddq, vth_n, vth_p):
+    centres = (np.arange(len(bits)) + 0.5) * UI + 150e-12
+    settled = [index for index in range(2, len(bits)) if bits[index] == bits[index - 1]]
+    sample = np.interp(centres, time, pad)
+    high = np.median([sample[index] for index in settled if bits[index]])
+    low = np.median([sample[index] for index in settled if not bits[index]])
+    swing = high - low
+    edges = {"rise": [], "fall": []}
+    for index in range(LEAD_BITS, len(bits)):
+        if bits[index] == bits[index - 1]:
+            continue
+        rising = bool(bits[index])
+        start = index * UI
+        first = low + 0.2 * swing if rising else high - 0.2 * swing
+        last = low + 0.8 * swing if rising else high - 0.8 * swing
+        times = [crossings(time, pad, level, rising) for level in (first, last)]
+        times = [mark[(mark > start) & (mark < start + 2 * UI)] for mark in times]
+        if not all(len(mark) for mark in times):
+            raise SystemExit(f"predrv_edge: pad edge at bit {index} never crosses 20 and 80 %")
+        edges["rise" if rising else "fall"].append(times[1][0] - times[0][0])
+
+    # a switch conducts once its gate is past the threshold from the sizing tables
+    pu_on = pu_gate < vddq - vth_p
+    pd_on = pd_gate > vth_n
+    both = pu_on & pd_on
+    step = np.diff(time, append=time[-1])
+    overlap = float(np.sum(step[both]))
+    pu_marks = np.flatnonzero(pu_on[1:] != pu_on[:-1])
+    pd_marks = np.flatnonzero(pd_on[1:] != pd_on[:-1])
+    gaps = []
+    for mark in pu_marks:
+        if pu_on[mark + 1]:
+            earlier = pd_marks[(pd_marks < mark) & ~pd_on[np.minimum(pd_marks + 1, len(pd_on) - 1)]]
+            if earlier.size and time[mark] - time[earlier[-1]] < UI:
+                gaps.append(time[mark] - time[earlier[-1]])
+    for mark in pd_marks:
+        if pd_on[mark + 1]:
+            earlier = pu_marks[(pu_marks < mark) & ~pu_on[np.minimum(pu_marks + 1, len(pu_on) - 1)]]
+            if earlier.size and time[mark] - time[earlier[-1]] < UI:
+                gaps.append(time[mark] - time[earlier[-1]])
+    return {
+        "high_v": high,
+        "low_v": low,
+        "rise_ps": 1e12 * np.mean(edges["rise"]),
+        "fall_ps": 1e12 * np.mean(edges["fall"]),
+        "edge_min_ps": 1e12 * min(edges["rise"] + edges["fall"]),
+        "edge_max_ps": 1e12 * max(edges["rise"] + edges["fall"]),
+        "edges": len(edges["rise"]) + len(edges["fall"]),
+        "overlap_ps": 1e12 * overlap,
+        "gap_min_ps": 1e12 * min(gaps) if gaps else float("nan"),
+        "gap_max_ps": 1e12 * max(gaps) if gaps else float("nan"),
+    }
+
+
+def run(corner, folder, codes, load):
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / f"{corner}.spice"
+    corners.write_header(corner, header)
+    bits = [0] * LEAD_BITS + prbs7(PATTERN_BITS)
+    out = folder / f"predrv_edge_{load}_{corner}.txt"
+    path = folder / f"predrv_edge_{load}_{corner}.sp"
+    path.write_text(deck(corner, header, bits, codes, out, load))
+    if out.exists():
+        out.unlink()
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True)
+    if result.returncode != 0 or not out.exists():
+        sys.stderr.write(result.stdout[-2000:] + result.stderr[-2000:])
+        raise SystemExit(f"predrv_edge: ngspice failed at {corner}")
+    data = np.loadtxt(out, skiprows=1)
+    vddq = corners.corners()[corner]["params"]["vddq"]
+    figures = measure(data[:, 0], data[:, 1], data[:, 5], data[:, 6], bits, vddq,
+                      threshold("nfet_01v8", corner), threshold("pfet_01v8", corner))
+    figures["vddq_ma"] = -1e3 * np.mean(data[:, 7])
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description="pad edges and PU/PD overlap of predrv with 6+6 legs")
+    parser.add_argument("--corner", action="append", choices=sorted(corners.corners()))
+    parser.add_argument("--folder", type=Path, default=ROOT / "build" / "work" / "driver")
+    parser.add_argument("--codes", type=int, nargs=2, metavar=("PU", "PD"))
+    parser.add_argument("--load", choices=("standin", "channel"), default="standin",
+                        help="50 ohm to VDDQ/2 with 1 pF, or chan_long into dram_odt")
+    args = parser.parse_args()
+
+    for corner in args.corner or ["tt", "ss_hot", "ff_cold"]:
+        figures = run(corner, args.folder, args.codes or TRIMMED[corner], args.load)
+        for name, value in figures.items():
+            print(f"{corner}.predrv_{args.load}.{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,57 @@
+"""Corner headers for design-time decks.
+
+Signoff writes its own header for every run it makes. Sizing scripts and review
+runs that are not signoff benches take the same corners from the locked limits
+and load the kit in the same way, so their numbers agree with signoff's.
+"""
+import os
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "dqslice.limits.toml"
+
+RESCAP = {"nom": "typical", "low": "low", "high": "high"}
+MODEL_FILES = ("global", "fet", "bjt", "diodes", "resistors", "capacitors")
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    return {corner["name"]: corner for corner in table["corner"]}
+
+
+def header(name):
+    corner = corners()[name]
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+    process = corner["process"]
+    passive = corner.get("res", "nom")
+    rescap = f"res_{RESCAP[passive]}__cap_{RESCAP[corner.get('cap', 'nom')]}"
+    lines = [f"* {name}"]
+    for switch in ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1",
+                   "process_mc_factor=1", "mismatch_factor=1"):
+        lines.append(f".param {switch}")
+    lines.append(f".include {pdk}/continuous/parameters_fet_{process}.spice")
+    lines.append(f".include {pdk}/continuous/parameters_res_{passive}.spice")
+    lines.append(f".include {pdk}/continuous/parameters_cap_{corner.get('cap', 'nom')}.spice")
+    for part in MODEL_FILES:
+        lines.append(f".include {pdk}/continuous/models_{part}.spice")
+    lines.append(f".include {pdk}/corners/{process}.spice")
+    lines.append(f".include {pdk}/corners/{process}/specialized_cells.spice")
+    lines.append(f".include {pdk}/rescap/{rescap}.spice")
+    lines.append(f".include {pdk}/rescap/{rescap}__lin.spice")
+    lines.append(f".temp {corner['temp']}")
+    lines.append(f".param vdd={corner['vdd']}")
+    for key, value in corner.get("params", {}).items():
+        lines.append(f".param {key}={value}")
+    return "\n".join(lines) + "\n"
+
+
+def write_header(name, path):
+    Path(path).write_text(header(name))
+    return Path(path)
+
+
+if __name__ == "__main__":
+    import sys
+    sys.stdout.write(header(sys.argv[1]))

@@ -1,0 +1,88 @@
+"""Running ngspice in batch and reading what it wrote."""
+import os
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from .measure import MeasureError
+
+FATAL = re.compile(r"^(error|fatal)\b|simulation\(s\) aborted|could not find a valid modelname"
+                   r"|unknown subckt|timestep too small|singular matrix", re.IGNORECASE | re.MULTILINE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+SPICEINIT = """* written by dqslice/spice.py
+set skywaterpdk
+set num_threads=1
+"""
+
+
+def run(deck, folder, log_name=None):
+    """Run one deck with one thread; return the log text.
+
+    The kit keeps its binned models inside each device subcircuit, and ngspice's
+    expansion time and memory grow faster than the device count. The skywaterpdk
+    switch in the run folder's .spiceinit halves both.
+    """
+    deck = Path(deck)
+    folder = Path(folder).resolve()
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    log = folder / (log_name or deck.with_suffix(".log").name)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(deck.resolve())], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, env=environment)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited with {result.returncode} on {deck.name}; see {log}")
+    found = FATAL.search(text)
+    if found:
+        raise SimulationError(f"ngspice reported '{found.group(0)}' on {deck.name}; see {log}")
+    return text
+
+
+def read_wrdata(path, names):
+    """Columns of a file written by wrdata with wr_singlescale and wr_vecnames set."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path.name} was not written")
+    with open(path) as handle:
+        header = handle.readline().split()
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise MeasureError(f"{path.name} holds a line that is not numbers: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] != len(header):
+        raise MeasureError(f"{path.name} has {data.shape[0]} rows of {data.shape[1]} columns "
+                           f"for {len(header)} names")
+    if header[0].lower() == "time":
+        # ngspice repeats a time point at some breakpoints; keep the later value
+        keep = np.append(np.diff(data[:, 0]) > 0, True)
+        data = data[keep]
+    columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
+    missing = [name for name in names if name.lower() not in columns]
+    if missing:
+        raise MeasureError(f"{path.name} lacks {', '.join(missing)}")
+    return {name: columns[name.lower()] for name in names}
+
+
+def measures(text, names):
+    """Values of .meas or print lines 'name = number' in a log."""
+    found = {}
+    for name in names:
+        hits = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text, re.MULTILINE)
+        if not hits:
+            raise MeasureError(f"the log holds no value for {name}")
+        found[name] = float(hits[-1])
+    return found

@@ -1,0 +1,104 @@
+import importlib.util
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from dqslice.prbs import prbs7  # noqa: E402
+
+SPEC = importlib.util.spec_from_file_location("write_bench", ROOT / "benches" / "write.py")
+write = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(write)
+
+
+@pytest.fixture
+def deck(tmp_path):
+    dram = tmp_path / "dram.sp"
+    dram.write_text(".subckt dram_odt pad vddq vss\nrodt pad vddq 60\n.ends dram_odt\n")
+    setup = write.Setup("tt", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    bits = prbs7(write.WORDS * 8)
+    return write.build_deck(setup, bits, 100e-9, tmp_path / "long.sp", dram), bits
+
+
+def pwl_level(deck_text, position, time):
+    line = re.search(rf"^vd{position} \S+ 0 pwl\((.*)\)$", deck_text, re.MULTILINE).group(1)
+    fields = line.split()
+    times = [float(value) for value in fields[0::2]]
+    levels = [1 if "*1}" in value else 0 for value in fields[1::2]]
+    return int(np.interp(time, times, levels) > 0.5)
+
+
+# INSTANCES
+
+def test_deck_holds_the_write_path(deck):
+    text, _ = deck
+    for name in ["xser", "xpre", "xesd", "xchan", "xdram"]:
+        assert re.search(rf"^{name} ", text, re.MULTILINE), name
+    assert len(re.findall(r"^xpu\d .* pu_leg$", text, re.MULTILINE)) == 6
+    assert len(re.findall(r"^xpd\d .* pd_leg$", text, re.MULTILINE)) == 6
+    assert re.search(r"^xser d0 d1 d2 d3 d4 d5 d6 d7 tclk tclkb ser_out \S+ vdd 0 ser8$", text, re.MULTILINE)
+    assert re.search(r"^xpre ser_out oe odt pu_a pu_b pd_en vdd 0 predrv$", text, re.MULTILINE)
+    assert re.search(r"^xdram pad_dram vddq 0 dram_odt$", text, re.MULTILINE)
+    assert len(re.findall(r"^xpu[0-3] pad pu_a ", text, re.MULTILINE)) == 4
+    assert len(re.findall(r"^xpu[45] pad pu_b ", text, re.MULTILINE)) == 2
+
+
+def test_oe_is_high_and_odt_low(deck):
+    text, _ = deck
+    assert "voe oe_src 0 {vdd}" in text
+    assert "vodt odt_src 0 0" in text
+
+
+# BIT ORDER
+
+def test_words_carry_the_prbs_with_d0_first(deck):
+    text, bits = deck
+    sent = []
+    for word in range(write.WORDS):
+        middle = write.FIRST_LAUNCH + (word + 0.5) * write.WORD
+        sent += [pwl_level(text, position, middle) for position in range(8)]
+    assert sent == list(bits)
+
+
+def test_a_swapped_order_is_seen():
+    bits = prbs7(64)
+    inputs = write.word_inputs(bits)
+    assert list(inputs[0][:3]) == [bits[0], bits[8], bits[16]]
+    assert list(inputs[7][:3]) == [bits[7], bits[15], bits[23]]
+    assert list(inputs[0]) != list(inputs[1])
+
+
+# FAILURES
+
+def test_missing_ngspice_output_fails(tmp_path):
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    ngspice = fake / "ngspice"
+    ngspice.write_text("#!/bin/sh\nexit 0\n")
+    ngspice.chmod(0o755)
+    for name in ("header.spice", "cells.spice", "long.sp"):
+        (tmp_path / name).write_text("")
+    (tmp_path / "dram.sp").write_text(".subckt dram_odt pad vddq vss\n.ends dram_odt\n")
+    environment = dict(os.environ, PATH=f"{fake}:{os.environ['PATH']}", SIGNOFF_CORNER="tt",
+                       SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(tmp_path / "header.spice"),
+                       SIGNOFF_NETLIST=str(tmp_path / "cells.spice"))
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "write.py"),
+                             "--channel-netlist", str(tmp_path / "long.sp"),
+                             "--dram-netlist", str(tmp_path / "dram.sp")],
+                            cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "errors" not in result.stdout
+
+
+def test_dram_model_without_its_subcircuit_fails(tmp_path):
+    empty = tmp_path / "dram.sp"
+    empty.write_text("* nothing here\n")
+    with pytest.raises(write.measure.MeasureError):
+        write.dram_instance(empty, "pad_dram")
