@@ -2,7 +2,8 @@ PYTHON ?= python3
 CORNER ?= tt
 CORNERS := tt ss_hot ff_cold
 
-.PHONY: all setup headers tables channels lane lane-short write test signoff plots review clean
+.PHONY: all setup headers tables channels lane lane-short write test plots review review-r4 review-r9 \
+	review-r10 eq-ac eq-pulse clean
 
 all: headers channels
 
@@ -26,19 +27,37 @@ channels:
 	$(PYTHON) -m dqslice.channel
 
 # LANES
-lane: headers
+lane: setup headers channels
 	$(PYTHON) benches/lane.py --channel long --corner $(CORNER)
 
-lane-short: headers
+lane-short: setup headers channels
 	$(PYTHON) benches/lane.py --channel short --corner $(CORNER)
 
-write: headers
+write: setup headers channels
 	$(PYTHON) benches/write.py --corner $(CORNER)
 
 # TESTS AND SIGN-OFF
-test: headers
+test: setup headers channels
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/dqslice.toml
+
+# REVIEW RUNS (results in doc/review_runs)
+review: review-r4 review-r9 review-r10
+
+review-r4: headers
+	$(PYTHON) benches/eq_range.py --corner ss_hot
+
+review-r9: headers channels
+	$(PYTHON) benches/preroll_check.py --corner tt
+
+review-r10: headers
+	$(PYTHON) benches/eq_stability.py --corner ff_cold
+
+eq-ac: headers
+	$(PYTHON) benches/eq_ac.py
+
+eq-pulse: headers
+	$(PYTHON) benches/eq_pulse.py
 
 # PLOTS
 plots:

@@ -1,9 +1,4 @@
 #!/usr/bin/env python3
-"""DQS path bench: pad to clk_e and clk_o at every delay code, one ngspice run per corner.
-
-Run from the repository root: python3 benches/dqs_bench.py [CORNER] [--cost]
-Under signoff the corner header and netlist come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
-"""
 import argparse
 import os
 import resource
@@ -14,14 +9,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 PERIOD = 1e-9
-WINDOW = 4.5e-9
+WINDOW = 5.5e-9
+SETTLE = 1e-9
 FIRST_WINDOW = 4.75e-9
 START = 3e-9
 CODES = 64
 SWAP_CODES = (63, 0)
-LOW_CM_CODES = 4
+CM_CODES = 4
 CM = 1.35
-LOW_CM = 0.7
+LOW_CM = 0.60
+HIGH_CM_BELOW_SUPPLY = 0.075
 AMPLITUDE = 0.075
 SOURCE_OHM = 24
 PAD_FARAD = 0.5e-12
@@ -38,19 +35,25 @@ SUPPLY = {"tt": 1.8, "ss_hot": 1.71, "ff_cold": 1.89}
 # STIMULUS
 
 def windows():
-    """Code windows, swapped windows, then low common mode, as (code, swap, role).
+    """Code windows, swapped windows, then the low and the high common mode, as (code, swap, role).
 
     An idle window follows every jump of more than one code, because the first edges after 63 loads switch
-    at once still meet a settling thermometer. The common mode ramps down during the last idle window.
+    at once still meet a settling thermometer. The common mode moves during the idle window before each of
+    its window sets.
     """
     plan = [(code, 0, "sweep") for code in range(CODES)]
     for code in SWAP_CODES:
         if code != plan[-1][0]:
             plan.append((code, 0, "idle"))
         plan.append((code, 1, "swap"))
-    plan.append((0, 0, "idle"))
-    plan += [(code, 0, "low") for code in range(LOW_CM_CODES)]
+    for role in ("low", "high"):
+        plan.append((0, 0, "idle"))
+        plan += [(code, 0, role) for code in range(CM_CODES)]
     return plan
+
+
+def common_modes(vdd):
+    return {"sweep": CM, "low": LOW_CM, "high": vdd - HIGH_CM_BELOW_SUPPLY}
 
 
 def indices(role):
@@ -87,7 +90,12 @@ def code_sources(plan, vdd):
 
 def deck(header, netlist, vdd, stop, cost=None):
     plan = windows()
-    ramp_start = window_start(indices("low")[0] - 1)
+    levels = common_modes(vdd)
+    common = [(0.0, CM)]
+    for role in ("low", "high"):
+        ramp_start = window_start(indices(role)[0] - 1)
+        common += [(ramp_start, common[-1][1]), (ramp_start + PERIOD, levels[role])]
+    common_text = " ".join(f"{time:.4g} {level:.4g}" for time, level in common)
     lines = ["* dqs path sweep", f".include {header}"]
     lines += [f".include {path}" for path in netlist]
     lines += [
@@ -109,8 +117,8 @@ def deck(header, netlist, vdd, stop, cost=None):
         "",
         "* PAD DRIVE",
         "* The DQS is held low until the first rising crossing at START, so the first clk_e edge fixes the whole",
-        "* number of periods in the delay. The common mode steps down for the last windows.",
-        f"vcommon common 0 pwl(0 {CM} {ramp_start:.4g} {CM} {ramp_start + PERIOD:.4g} {LOW_CM})",
+        "* number of periods in the delay. The common mode steps down, then up, for the last windows.",
+        f"vcommon common 0 pwl({common_text})",
         f"vsinep sinep common sin(0 {{amplitude}} 1g {START:g} 0 0)",
         f"vholdp sourcep sinep pwl(0 {{-amplitude}} {START - 0.25e-9:g} {{-amplitude}} {START:g} 0)",
         f"vsinen sinen common sin(0 {{-amplitude}} 1g {START:g} 0 0)",
@@ -239,10 +247,14 @@ PARTNER = {"e_rise": ("o_rise", 1), "o_rise": ("e_rise", -1), "e_fall": ("o_fall
 
 
 def window_edges(edges, chosen):
-    """The DQS rising crossing in each window and the falling crossing after it."""
+    """The DQS rising crossing in each window and the falling crossing after it.
+
+    The edges launched in the first period after a code change are skipped. At ss_hot the first edge after
+    a change of c4 or c5 still meets a settling row decoder and lands up to 12 ps late.
+    """
     rises, falls = [], []
     for index in chosen:
-        start = window_start(index)
+        start = window_start(index) + SETTLE
         rise = first_after(edges["dqs_rise"], start)
         fall = first_after(edges["dqs_fall"], rise) if rise is not None else None
         if rise is None or fall is None or rise > start + PERIOD:
@@ -370,7 +382,7 @@ def setup(corner):
     else:
         header = str(ROOT / "build" / "hdr" / f"{corner}.spice")
         netlist = [str(ROOT / "circuits" / "dqs_rx.sp"), str(ROOT / "circuits" / "dqs_dly.sp")]
-        folder = ROOT / "build" / "work" / "dqs" / corner
+        folder = ROOT / "build" / "work" / "dqs2" / corner
         vdd = SUPPLY[corner]
     return header, netlist, folder, vdd
 
@@ -395,18 +407,25 @@ def sweep(corner):
             moved = swapped[name][position] - (delays[other][code] + sign * PERIOD / 2)
             swap_error = max(swap_error, abs(moved))
 
-    low_expected = {name: delays[name][:LOW_CM_CODES] for name in EDGES}
-    low_rises, low_falls, low = window_delays(edges, indices("low"), low_expected)
-    cm_shift = max(abs(low[name][code] - delays[name][code]) for name in EDGES for code in range(LOW_CM_CODES))
-    low_skew, low_duty = receiver_skew(edges, low_rises, low_falls)
+    expected = {name: delays[name][:CM_CODES] for name in EDGES}
+    shifted, skew_all, duty_all, cm_shift = {}, list(skew), list(duty), 0.0
+    for role in ("low", "high"):
+        role_rises, role_falls, shifted[role] = window_delays(edges, indices(role), expected)
+        cm_shift = max(cm_shift, max(abs(shifted[role][name][code] - delays[name][code])
+                                     for name in EDGES for code in range(CM_CODES)))
+        role_skew, role_duty = receiver_skew(edges, role_rises, role_falls)
+        skew_all += role_skew
+        duty_all += role_duty
+    levels = common_modes(vdd)
 
     print(f"{'code':>4} {'swap':>4} {'cm_v':>5} " + " ".join(f"{name + '_ps':>10}" for name in EDGES))
     rows = [(code, 0, CM, {name: delays[name][code] for name in EDGES}) for code in range(CODES)]
     rows += [(code, 1, CM, {name: swapped[name][position] for name in EDGES})
              for position, code in enumerate(SWAP_CODES)]
-    rows += [(code, 0, LOW_CM, {name: low[name][code] for name in EDGES}) for code in range(LOW_CM_CODES)]
+    for role in ("low", "high"):
+        rows += [(code, 0, levels[role], {name: shifted[role][name][code] for name in EDGES}) for code in range(CM_CODES)]
     for code, swap, common, row in rows:
-        print(f"{code:>4} {swap:>4} {common:>5} " + " ".join(f"{row[name] * 1e12:10.1f}" for name in EDGES))
+        print(f"{code:>4} {swap:>4} {common:>5.3g} " + " ".join(f"{row[name] * 1e12:10.1f}" for name in EDGES))
 
     code_32 = window_start(32) + 0.25e-9
     current = average_current(waves, code_32, code_32 + 3 * PERIOD)
@@ -418,8 +437,8 @@ def sweep(corner):
     print(f"delay_code63_ps = {delays['e_rise'][CODES - 1] * 1e12:.1f}")
     print(f"dcd_ps = {phase_error(delays) * 1e12:.2f}")
     print(f"duty_error_ps = {duty_error(delays) * 1e12:.2f}")
-    print(f"rx_dcd_ps = {max(abs(value) for value in skew + low_skew) * 1e12:.2f}")
-    print(f"rx_duty_error_ps = {max(abs(value) for value in duty + low_duty) * 1e12:.2f}")
+    print(f"rx_dcd_ps = {max(abs(value) for value in skew_all) * 1e12:.2f}")
+    print(f"rx_duty_error_ps = {max(abs(value) for value in duty_all) * 1e12:.2f}")
     print(f"swap_error_ps = {swap_error * 1e12:.2f}")
     print(f"cm_shift_ps = {cm_shift * 1e12:.1f}")
     print(f"supply_ma = {current * 1e3:.3f}")

@@ -18,7 +18,7 @@ UI = 500e-12
 EDGE = 80e-12                # DRAM driver edge, 0 to 100 %, about 50 ps 20 to 80 %
 DRAM_OHM = 40
 CODE_OHM = 1000              # register output impedance seen by a static code
-LFEQ_ZERO_HZ = 20e6
+LFEQ_ZERO_HZ = 13e6          # lowest over the corners (ss_hot), from the eq ac run
 PREROLL_TAUS = 5
 COMPARED_WORDS = 17          # 136 bits, more than one PRBS7 period
 DUMMY_SLICERS = 7            # the byte's other slicers on clk_e and clk_o
@@ -39,7 +39,7 @@ WORD_ORDER = [0, 1, 2, 3, 4, 5, 6, 7]
 class Codes:
     boost: int = 7
     vref: int = 32
-    dqs: int = 20
+    dqs: int = 42
     swap: int = 0
     lfeq: int = 1
     pu_trim: int = 32
@@ -108,8 +108,9 @@ def build_deck(setup, channel, codes, bits, stop, channel_netlist=None, dram_net
     mean = "vddq/2"
     dq_pwl = nrz_pwl(bits, start, 0, "{vddq}", first_level="{vddq/2}")
     clock = np.arange(len(bits)) % 2 == 0
-    dqs_p = nrz_pwl(clock.astype(int), start, 0, "{vddq}", first_level="{vddq/2}")
-    dqs_n = nrz_pwl((~clock).astype(int), start, 0, "{vddq}", first_level="{vddq/2}")
+    # DQS idles low before its first edge, as in a read preamble
+    dqs_p = nrz_pwl(clock.astype(int), start, 0, "{vddq}", first_level=0)
+    dqs_n = nrz_pwl((~clock).astype(int), start, 0, "{vddq}", first_level="{vddq}")
     lines = [
         "* arldqslice read lane",
         f".include {setup.header}",
@@ -176,7 +177,12 @@ def build_deck(setup, channel, codes, bits, stop, channel_netlist=None, dram_net
         lines += clock_load(clock)
     lines += [
         "",
-        ".options reltol=1e-3 method=gear",
+        "* The slicer outputs hold their state on a keeper, and an operating point found by gmin",
+        "* stepping can leave them at its balance point, where the transient then crawls.",
+        ".nodeset v(xdq.de)=0 v(xdq.den)={vdd} v(xdq.do)=0 v(xdq.don)={vdd}",
+        "* Truncation-error control at the default trtol crawled at sub-ps steps once the channel",
+        "* wavefronts and the receiver met in one matrix. A larger trtol keeps the 10 ps bound.",
+        ".options reltol=1e-3 trtol=40",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -283,7 +289,8 @@ def prepare(args):
     for leaf in LEAVES:
         if leaf in EQ_LEAVES and "eq" in behavioural:
             continue
-        source = ROOT / ("benches/behavioural" if leaf in behavioural else "circuits") / f"{leaf}.sp"
+        folder_of_leaf = ROOT / "benches" / "behavioural" if leaf in behavioural else Path(args.circuits)
+        source = folder_of_leaf / f"{leaf}.sp"
         parts.append(source.read_text())
     if "eq" in behavioural:
         parts.append((ROOT / "benches" / "behavioural" / "eq.sp").read_text())
@@ -303,6 +310,7 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder")
     parser.add_argument("--behavioural", default="", help="leaves taken from benches/behavioural")
+    parser.add_argument("--circuits", default=str(ROOT / "circuits"), help="folder of the leaf netlists")
     parser.add_argument("--preroll-scale", type=float, default=1.0)
     parser.add_argument("--boost", type=int)
     parser.add_argument("--vref", type=int)

@@ -14,7 +14,7 @@ from dqslice import corners  # noqa: E402
 FREQUENCY = 1e9
 PAD_FRACTION = 0.7           # read eye centre
 RX_FF = 30                   # eq and sampler inputs behind the ESD resistor
-TRIMMED = {"tt": (28, 28), "ss_hot": (50, 53), "ff_cold": (9, 7)}
+TRIMMED = {"tt": (28, 29), "ss_hot": (49, 53), "ff_cold": (11, 9)}
 
 # Each case drives its own copy of the pad: (name, esd, pull-up legs, pull-down legs, pu_a level)
 CASES = [
@@ -74,7 +74,7 @@ def run(corner, folder):
 def main():
     parser = argparse.ArgumentParser(description="pad capacitance of esd with 6+6 legs")
     parser.add_argument("--corner", action="append", choices=sorted(corners.corners()))
-    parser.add_argument("--folder", type=Path, default=ROOT / "build" / "work" / "driver")
+    parser.add_argument("--folder", type=Path, default=ROOT / "build" / "work" / "driver2")
     args = parser.parse_args()
 
     for corner in args.corner or ["tt", "ss_hot", "ff_cold"]:

@@ -16,6 +16,7 @@ TOLERANCE = 0.10
 PAD_POINTS = (0.5, 0.8)      # pad voltage as a fraction of VDDQ
 CODES = 64
 LEGS = ("pu_leg", "pd_leg")
+NODES = ("sf", "s0", "s1", "s2", "s3", "s4", "s5")    # poly to switch node of each branch
 
 
 def deck(corner, header, out):
@@ -34,7 +35,7 @@ def deck(corner, header, out):
         lines.append(f"vm_{leg} pad {leg} 0")
         lines.append(f"x{leg} {leg} vddq t0 t1 t2 t3 t4 t5 vddq vss {leg}")
     currents = " ".join(f"i(vm_{leg})" for leg in LEGS)
-    switches = " ".join(f"v(x{leg}.sf)" for leg in LEGS)
+    switches = " ".join(f"v(x{leg}.{node})" for leg in LEGS for node in NODES)
 
     # The code loop alters the trim sources, so the kit is parsed once.
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "set appendwrite",
@@ -65,20 +66,27 @@ def run(corner, folder):
         raise SystemExit(f"leg_trim: ngspice failed at {corner}")
     rows = [line.split() for line in out.read_text().splitlines()]
     data = np.array([[float(value) for value in row] for row in rows if row and row[0] != "v-sweep"])
-    if data.shape != (CODES * len(PAD_POINTS), 1 + 2 * len(LEGS)):
+    if data.shape != (CODES * len(PAD_POINTS), 1 + len(LEGS) * (1 + len(NODES))):
         raise SystemExit(f"leg_trim: unexpected result shape {data.shape} at {corner}")
     pad = data[:len(PAD_POINTS), 0]
     ohms, shares = {}, {}
     for index, leg in enumerate(LEGS):
         current = np.abs(data[:, 1 + index]).reshape(CODES, len(PAD_POINTS)).T
-        switch = data[:, 1 + len(LEGS) + index].reshape(CODES, len(PAD_POINTS)).T
+        first = 1 + len(LEGS) + index * len(NODES)
+        switch = data[:, first:first + len(NODES)].reshape(CODES, len(PAD_POINTS), len(NODES))
+        switch = switch.transpose(1, 0, 2)
         if leg == "pu_leg":
             ohms[leg] = (vddq - pad)[:, None] / current
-            shares[leg] = (vddq - switch) / (vddq - pad)[:, None]
+            shares[leg] = (vddq - switch) / (vddq - pad)[:, None, None]
         else:
             ohms[leg] = pad[:, None] / current
-            shares[leg] = switch / pad[:, None]
+            shares[leg] = switch / pad[:, None, None]
     return ohms, shares
+
+
+def enabled(code):
+    """Fixed branch plus the trim branches that a code turns on."""
+    return [True] + [bool(code >> bit & 1) for bit in range(6)]
 
 
 def summary(ohms, shares):
@@ -98,7 +106,8 @@ def summary(ohms, shares):
         "spare_high": CODES - 1 - trimmed,
         "step_max_pct": 100 * steps.max(),
         "nonmonotonic": int((steps <= 0).any(axis=0).sum()),
-        "switch_pct": 100 * shares[:, trimmed].max(),
+        "switch_fixed_pct": 100 * shares[:, trimmed, 0].max(),
+        "switch_pct": 100 * shares[:, trimmed][:, enabled(trimmed)].max(),
         "code0_ohm": ohms[0, 0],
         "code63_ohm": ohms[0, -1],
     }
@@ -107,7 +116,7 @@ def summary(ohms, shares):
 def main():
     parser = argparse.ArgumentParser(description="pu_leg and pd_leg resistance at every trim code")
     parser.add_argument("--corner", action="append", choices=sorted(corners.corners()))
-    parser.add_argument("--folder", type=Path, default=ROOT / "build" / "work" / "driver")
+    parser.add_argument("--folder", type=Path, default=ROOT / "build" / "work" / "driver2")
     parser.add_argument("--table", action="store_true", help="print every code")
     args = parser.parse_args()
 

@@ -21,8 +21,13 @@ LOAD_PF = 1.0
 RX_FF = 30                   # eq and sampler inputs behind the ESD resistor
 CODE_OHM = 1000
 
+# Switch gates of the first leg of each kind: the fixed branch, then the two largest trim branches
+PU_GATES = ("v(xpu0.gf)", "v(xpu0.g4)", "v(xpu0.g5)")
+PD_GATES = ("v(pd)", "v(xpd0.g4)", "v(xpd0.g5)")
+PROBES = PU_GATES + PD_GATES
+
 # Trim codes nearest 240 ohm from benches/leg_trim.py (pull-up, pull-down)
-TRIMMED = {"tt": (28, 28), "ss_hot": (50, 53), "ff_cold": (9, 7)}
+TRIMMED = {"tt": (28, 29), "ss_hot": (49, 53), "ff_cold": (11, 9)}
 
 
 def prbs7(count):
@@ -77,7 +82,7 @@ def deck(corner, header, bits, codes, out, load):
     # Two inverters of mux strength stand in for the serialiser output stage.
     lines += ["* DATA", f"vdata data_src 0 pwl({pwl(bits, vdd)})"]
     lines += inverter("ser_a", "data_src", "data_b", 0.84, 1.68)
-    lines += inverter("ser_b", "data_b", "d", 0.84, 1.68)
+    lines += inverter("ser_b", "data_b", "d", 2, 5.6)
     lines += ["", "* MODE AND CODES", f"voe oe_src 0 {vdd}", f"roe oe_src oe {CODE_OHM}",
               "vodt odt_src 0 0", f"rodt odt_src odt {CODE_OHM}"]
     for bit in range(6):
@@ -102,7 +107,7 @@ def deck(corner, header, bits, codes, out, load):
     stop = (len(bits) + 2) * UI
     lines += [".control", f"tran 2p {stop:.4e} 0 5p", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=7",
-              f"wrdata {out} v(pad) v(d) v(pu_a) v(pd) v(xpu0.gf) v(xpd0.gf) i(vvddq)",
+              f"wrdata {out} v(pad) v(d) v(pu_a) v(pd) i(vvddq) {' '.join(PROBES)}",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -119,14 +124,28 @@ def crossings(time, wave, level, rising):
     return np.array(result)
 
 
-def measure(time, pad, pu_gate, pd_gate, bits, vddq, vth_n, vth_p):
-    centres = (np.arange(len(bits)) + 0.5) * UI + 150e-12
+def measure(time, pad, data_in, pu_gates, pd_gates, bits, vdd, vddq, vth_n, vth_p):
+    # levels are sampled late in each bit, one latency after d
+    rough = (pad.max() + pad.min()) / 2
+    lags = []
+    for index in range(LEAD_BITS, len(bits)):
+        if bits[index] != bits[index - 1]:
+            rising = bool(bits[index])
+            launch = crossings(time, data_in, vdd / 2, rising)
+            launch = launch[np.abs(launch - index * UI) < UI / 2]
+            arrival = crossings(time, pad, rough, rising)
+            if launch.size and (arrival > launch[0]).any():
+                lags.append(arrival[arrival > launch[0]][0] - index * UI)
+    if not lags:
+        raise SystemExit("predrv_edge: the pad never follows d")
+    centres = np.arange(len(bits)) * UI + np.median(lags) + 0.6 * UI
     settled = [index for index in range(2, len(bits)) if bits[index] == bits[index - 1]]
     sample = np.interp(centres, time, pad)
     high = np.median([sample[index] for index in settled if bits[index]])
     low = np.median([sample[index] for index in settled if not bits[index]])
     swing = high - low
     edges = {"rise": [], "fall": []}
+    delays = {"rise": [], "fall": []}
     for index in range(LEAD_BITS, len(bits)):
         if bits[index] == bits[index - 1]:
             continue
@@ -140,9 +159,18 @@ def measure(time, pad, pu_gate, pd_gate, bits, vddq, vth_n, vth_p):
             raise SystemExit(f"predrv_edge: pad edge at bit {index} never crosses 20 and 80 %")
         edges["rise" if rising else "fall"].append(times[1][0] - times[0][0])
 
+        # d into the pre-driver to the middle of the pad swing
+        launch = crossings(time, data_in, vdd / 2, rising)
+        launch = launch[(launch > start - UI / 2) & (launch < start + UI / 2)]
+        arrival = crossings(time, pad, low + swing / 2, rising)
+        if not launch.size:
+            raise SystemExit(f"predrv_edge: d never crosses mid-rail at bit {index}")
+        arrival = arrival[arrival > launch[0]]
+        delays["rise" if rising else "fall"].append(arrival[0] - launch[0])
+
     # a switch conducts once its gate is past the threshold from the sizing tables
-    pu_on = pu_gate < vddq - vth_p
-    pd_on = pd_gate > vth_n
+    pu_on = (pu_gates < vddq - vth_p).any(axis=1)
+    pd_on = (pd_gates > vth_n).any(axis=1)
     both = pu_on & pd_on
     step = np.diff(time, append=time[-1])
     overlap = float(np.sum(step[both]))
@@ -167,6 +195,9 @@ def measure(time, pad, pu_gate, pd_gate, bits, vddq, vth_n, vth_p):
         "edge_min_ps": 1e12 * min(edges["rise"] + edges["fall"]),
         "edge_max_ps": 1e12 * max(edges["rise"] + edges["fall"]),
         "edges": len(edges["rise"]) + len(edges["fall"]),
+        "delay_rise_ps": 1e12 * np.median(delays["rise"]),
+        "delay_fall_ps": 1e12 * np.median(delays["fall"]),
+        "skew_ps": 1e12 * (np.median(delays["fall"]) - np.median(delays["rise"])),
         "overlap_ps": 1e12 * overlap,
         "gap_min_ps": 1e12 * min(gaps) if gaps else float("nan"),
         "gap_max_ps": 1e12 * max(gaps) if gaps else float("nan"),
@@ -189,19 +220,21 @@ def run(corner, folder, codes, load):
         raise SystemExit(f"predrv_edge: ngspice failed at {corner}")
     data = np.loadtxt(out, skiprows=1)
     vddq = corners.corners()[corner]["params"]["vddq"]
-    figures = measure(data[:, 0], data[:, 1], data[:, 5], data[:, 6], bits, vddq,
+    gates = len(PU_GATES)
+    figures = measure(data[:, 0], data[:, 1], data[:, 2], data[:, 6:6 + gates], data[:, 6 + gates:],
+                      bits, corners.corners()[corner]["vdd"], vddq,
                       threshold("nfet_01v8", corner), threshold("pfet_01v8", corner))
-    figures["vddq_ma"] = -1e3 * np.mean(data[:, 7])
+    figures["vddq_ma"] = -1e3 * np.mean(data[:, 5])
     return figures
 
 
 def main():
     parser = argparse.ArgumentParser(description="pad edges and PU/PD overlap of predrv with 6+6 legs")
     parser.add_argument("--corner", action="append", choices=sorted(corners.corners()))
-    parser.add_argument("--folder", type=Path, default=ROOT / "build" / "work" / "driver")
+    parser.add_argument("--folder", type=Path, default=ROOT / "build" / "work" / "driver2")
     parser.add_argument("--codes", type=int, nargs=2, metavar=("PU", "PD"))
-    parser.add_argument("--load", choices=("standin", "channel"), default="standin",
-                        help="50 ohm to VDDQ/2 with 1 pF, or chan_long into dram_odt")
+    parser.add_argument("--load", choices=("standin", "channel"), default="channel",
+                        help="chan_long into dram_odt, or 50 ohm to VDDQ/2 with 1 pF")
     args = parser.parse_args()
 
     for corner in args.corner or ["tt", "ss_hot", "ff_cold"]:

@@ -32,8 +32,22 @@ xdac c0 c1 c2 c3 c4 c5 vref vddq vss vref_dac
 
 .options num_threads=1 method=gear
 .csparam vddqc={vddq}
+.csparam vddc={vdd}
 .control
 set num_threads=1
+
+* QUIET COST AT CODE 32
+* This run comes first because ngspice reports the transient time summed over runs. The step is
+* held at 5 ps, as in the eq pulse deck.
+alter @vc5[pulse] = [ $&vddc $&vddc 0 5n 5n 1 2 ]
+tran 5p 100n 0 5p
+echo "quiet run, 100 ns at code 32"
+rusage trantime
+meas tran vquiet avg v(vref) from=1n to=100n
+let quiet_code32_vddq = vquiet/vddqc
+set quiet = "$&quiet_code32_vddq"
+alter @vc5[pulse] = [ 0 $&vddc 64.1u 5n 5n 63.995u 128u ]
+
 tran 2n 128u
 
 * TRANSFER
@@ -57,10 +71,22 @@ let step_max_mv = vecmax(steps)*1e3
 let step_min_mv = vecmin(steps)*1e3
 let dnl_lsb = vecmax(dnl)
 
-* SETTLING FROM CODE 32 TO 33
+* SETTLING
+* Code 0 to 1 is the slowest step because the pfets pass the lowest taps with the least overdrive.
+* The band check after each crossing catches an overshoot that the crossing alone would miss.
 let near = codes[33] - 0.1*lsb
 meas tran t_settle when v(vref)=$&near rise=1 td=66u
 let settle_ns = (t_settle - 66e-6)*1e9
+meas tran band_top max v(vref) from=$&t_settle to=67.9u
+meas tran band_bottom min v(vref) from=$&t_settle to=67.9u
+let near_low = codes[1] - 0.1*lsb
+meas tran t_settle_low when v(vref)=$&near_low rise=1 td=2u
+let settle_low_ns = (t_settle_low - 2e-6)*1e9
+meas tran band_low_top max v(vref) from=$&t_settle_low to=3.9u
+meas tran band_low_bottom min v(vref) from=$&t_settle_low to=3.9u
+let band_lsb = max(abs(band_top - codes[33]), abs(band_bottom - codes[33]))/lsb
+let band_low_lsb = max(abs(band_low_top - codes[1]), abs(band_low_bottom - codes[1]))/lsb
+let band_worst_lsb = max(band_lsb, band_low_lsb)
 
 * CURRENT
 meas tran i_vddq avg i(vvddq) from=1u to=128u
@@ -87,5 +113,8 @@ echo "dnl_lsb = $&dnl_lsb"
 echo "i_vddq_ma = $&i_vddq_ma"
 echo "kick_mv = $&kick_mv"
 echo "settle_ns = $&settle_ns"
+echo "settle_low_ns = $&settle_low_ns"
+echo "band_after_settle_lsb = $&band_worst_lsb"
+echo "quiet_code32_vddq = $quiet"
 .endc
 .end

@@ -1,55 +1,66 @@
-* GATES
-.subckt predrv_inv a y vdd vss wn=0.42 wp=0.84
-xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}  $ sized by the instance
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}  $ sized by the instance
-.ends predrv_inv
-
-.subckt predrv_nand2 a b y vdd vss wn=0.42 wp=0.42
-xna y a mid vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}  $ sized by the instance
-xnb mid b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}  $ sized by the instance
-xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}  $ sized by the instance
-xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}  $ sized by the instance
-.ends predrv_nand2
-
-.subckt predrv_nor2 a b y vdd vss wn=0.42 wp=0.84
-xna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}  $ sized by the instance
-xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}  $ sized by the instance
-xpa y a m1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}  $ sized by the instance
-xpb m1 b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}  $ sized by the instance
-.ends predrv_nor2
-
-.subckt predrv_oai21 a b c y vdd vss wn=0.42 wp=0.84
-xna y c mid vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}  $ sized by the instance
-xnb mid a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}  $ sized by the instance
-xnc mid b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}  $ sized by the instance
-xpa y a m1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}  $ sized by the instance
-xpb m1 b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}  $ sized by the instance
-xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}  $ sized by the instance
-.ends predrv_oai21
-
-.subckt predrv_pass a y vdd vss wn=0.42 wp=0.42
-xn a vdd y vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}  $ sized by the instance
-xp a vss y vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}  $ sized by the instance
-.ends predrv_pass
-
 .subckt predrv d oe odt pu_a pu_b pd vdd vss
 
 * MODE DECODE
-xoeb oe oe_b vdd vss predrv_inv  $ minimum, static
-xodt oe_b odt odt_off vdd vss predrv_nand2  $ minimum, static
+xoe_n oe_b oe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static
+xoe_p oe_b oe vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum, static
+xodt_na odt_off oe_b odt_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static
+xodt_nb odt_mid odt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static
+xodt_pa odt_off oe_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static
+xodt_pb odt_off odt vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static
 
-* REQUESTS
-xpu_go d oe pu_go_b vdd vss predrv_nand2 wn=4 wp=4  $ first stage, about 18 um on d together with xpd_go
-xpd_go d oe_b pd_go vdd vss predrv_nor2 wn=2 wp=8  $ series pull-up 4x the pull-down, slow rise delays the pull-down request
+* PULL-DOWN REQUEST
+* The chain sets when pd falls after a rising d. It is matched to the pull-up release
+* and interlock path that sets when pd rises, so the pad rise and fall delays agree.
+xwant_pa want_mid d vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ series pair, 2x the pull-down
+xwant_pb want0 oe_b want_mid vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ series pair, 2x the pull-down
+xwant_na want0 d vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ light load on d next to xgo
+xwant_nb want0 oe_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ static input
+xdelay0_n want1 want0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ delay stage, about 30 ps at fanout 2 (inv_delay_tt.csv)
+xdelay0_p want1 want0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ delay stage, about 30 ps at fanout 2 (inv_delay_tt.csv)
+xdelay1_n want2 want1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ delay stage, about 30 ps at fanout 2 (inv_delay_tt.csv)
+xdelay1_p want2 want1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ delay stage, about 30 ps at fanout 2 (inv_delay_tt.csv)
+xdelay2_n want3 want2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ delay stage, about 30 ps at fanout 2 (inv_delay_tt.csv)
+xdelay2_p want3 want2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ delay stage, about 30 ps at fanout 2 (inv_delay_tt.csv)
+xdelay3_n want4 want3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ delay stage, about 30 ps at fanout 2 (inv_delay_tt.csv)
+xdelay3_p want4 want3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ delay stage, about 30 ps at fanout 2 (inv_delay_tt.csv)
+xdelay4_n want5 want4 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ weak stage, trims the rise and fall balance
+xdelay4_p want5 want4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68  $ weak stage, trims the rise and fall balance
+xdelay5_n want_pd want5 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives the 18 um input of xpd_b
+xdelay5_p want_pd want5 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ drives the 18 um input of xpd_b
+
+* PULL-DOWN DRIVER
+xpd_b_na pd_b want_pd pd_mid vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ fanout about 3 into xpd
+xpd_b_nb pd_mid pu_off vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ fanout about 3 into xpd
+xpd_b_pa pd_b want_pd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ fanout about 3 into xpd
+xpd_b_pb pd_b pu_off vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ fanout about 3 into xpd
+xpd_n pd pd_b vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16  $ releases six fixed switches in about 80 ps
+xpd_p pd pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16  $ turn-on ramp of about 700 fF of gates, sets the pad fall edge
 
 * PULL-UP DRIVERS
-xa pu_go_b pd_go odt_off pu_a vdd vss predrv_oai21 wn=5 wp=20  $ drives 4 legs and 25 fF of wire, series pull-up is the slower turn-on
-xb pu_go_b pd_go vdd pu_b vdd vss predrv_oai21 wn=2.5 wp=10  $ half of xa for two legs
+* pu_a and pu_b take pd itself as an input, so no pull-up leg is enabled while the pull-down
+* gates are above a threshold. odt_off is low only for termination with oe low.
+xgo_na pu_go_b d go_mid vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ drives 72 um of xpu_a and xpu_b at fanout about 3
+xgo_nb go_mid oe vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ drives 72 um of xpu_a and xpu_b at fanout about 3
+xgo_pa pu_go_b d vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ fast release of the pull-up legs on a falling d
+xgo_pb pu_go_b oe vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ static input, paired with xgo_pa
+xpu_a_na pu_a pd pu_a_mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ weak, lets pu_a rise once pd is near the NMOS threshold
+xpu_a_nb pu_a pu_go_b pu_a_mid vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  $ releases four legs and 45 fF of wire
+xpu_a_nc pu_a_mid odt_off vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  $ static, in series with both
+xpu_a_pa pu_a_top pd vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.15 nf=2 ad=8.12 as=16.24 pd=56.58 ps=113.2  $ series pair charges about 300 fF in about 60 ps
+xpu_a_pb pu_a pu_go_b pu_a_top vdd sky130_fd_pr__pfet_01v8 w=56 l=0.15 nf=2 ad=8.12 as=16.24 pd=56.58 ps=113.2  $ series pair charges about 300 fF in about 60 ps
+xpu_a_pc pu_a odt_off vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ static termination path
+xpu_b_pa pu_b_top pd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ half of xpu_a less the termination load
+xpu_b_pb pu_b pu_go_b pu_b_top vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ half of xpu_a less the termination load
+xpu_b_na pu_b pd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ holds pu_b low while pd is high
+xpu_b_nb pu_b pu_go_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ releases two legs and 25 fF of wire
 
-* PULL-DOWN DRIVERS
-xhold pu_go_b pu_held vdd vss predrv_pass  $ minimum pass gate, one gate delay before the pull-down may start
-xd2 pd_go pu_held d2 vdd vss predrv_nand2 wn=2 wp=2  $ fanout about 4.5 into xd3 (inv_delay_tt.csv)
-xd3 d2 pd vdd vss predrv_inv wn=6 wp=12  $ drives 6 legs and 30 fF of wire at fanout about 5
+* INTERLOCK
+* pd may rise only once pu_a and pu_b are both low. The leg inverter adds one stage to the
+* pull-up gates, and xpu_off, xpd_b and xpd add three before any pull-down gate moves.
+xoff_pa off_top pu_a vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ series pair, into 18 um of xpd_b
+xoff_pb pu_off pu_b off_top vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ series pair, into 18 um of xpd_b
+xoff_na pu_off pu_a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ light load on pu_a
+xoff_nb pu_off pu_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ light load on pu_b
 
 * WIRES
 cw_pu_a pu_a vss 25f  $ 150 um to four pull-up legs

@@ -1,61 +1,51 @@
-* GATES
-.subckt pu_leg_nand a b y vddq vss wn=0.42 wp=0.42
-xna y a mid vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}  $ sized by the instance
-xnb mid b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}  $ sized by the instance
-xpa y a vddq vddq sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}  $ sized by the instance
-xpb y b vddq vddq sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}  $ sized by the instance
-.ends pu_leg_nand
-
-.subckt pu_leg_inv a y vddq vss wn=0.42 wp=0.42
-xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}  $ sized by the instance
-xp y a vddq vddq sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}  $ sized by the instance
-.ends pu_leg_inv
-
 .subckt pu_leg pad en t0 t1 t2 t3 t4 t5 vddq vss
 
-* BRANCH ENABLES
-xnf en vddq nf vddq vss pu_leg_nand wn=1.5 wp=1.5  $ light load on en, drives the 9 um buffer
-xn5 en t5 n5 vddq vss pu_leg_nand wn=0.42 wp=0.42  $ minimum, t5 is static
-xn4 en t4 n4 vddq vss pu_leg_nand wn=0.42 wp=0.42  $ minimum
-xn3 en t3 n3 vddq vss pu_leg_nand wn=0.42 wp=0.42  $ minimum
-xn2 en t2 n2 vddq vss pu_leg_nand wn=0.42 wp=0.42  $ minimum
-xn1 en t1 n1 vddq vss pu_leg_nand wn=0.42 wp=0.42  $ minimum
-xn0 en t0 n0 vddq vss pu_leg_nand wn=0.42 wp=0.42  $ minimum
+* FIXED BRANCH
+xgate_n gf en vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ turn-on ramp of the 113 um gate plus the trim gates behind the pass devices
+xgate_p gf en vddq vddq sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ turn-off within one stage of pu_a, light load on pu_a
+xswf sf gf vddq vddq sky130_fd_pr__pfet_01v8 w=113.4 l=0.15 nf=24 ad=16.44 as=17.81 pd=120.3 ps=130.3  $ 9.5 % of the fixed branch at every corner
+xrf pad sf vss sky130_fd_pr__res_high_po_2p85 l=1.25  $ 286 ohm at tt, narrow poly keeps its area off the pad
 
-* BUFFERS
-xbf nf bf vddq vss pu_leg_inv wn=3 wp=6  $ fanout about 3 into the gate driver (inv_delay_tt.csv)
-xb5 n5 b5 vddq vss pu_leg_inv wn=1 wp=2  $ scaled with branch 5
-xb4 n4 b4 vddq vss pu_leg_inv wn=0.42 wp=0.84  $ scaled with branch 4
-xb3 n3 b3 vddq vss pu_leg_inv wn=0.42 wp=0.42  $ minimum
-xb2 n2 b2 vddq vss pu_leg_inv wn=0.42 wp=0.42  $ minimum
-xb1 n1 b1 vddq vss pu_leg_inv wn=0.42 wp=0.42  $ minimum
-xb0 n0 b0 vddq vss pu_leg_inv wn=0.42 wp=0.42  $ minimum
+* TRIM GATES
+* A branch gate follows gf through xpass while its trim bit is set and sits at vddq
+* otherwise. xoff lifts it as soon as en falls, ahead of gf.
+xpass0 g0 t0 gf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, a few fF of gate
+xhold0 g0 t0 vddq vddq sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static
+xoff0 g0 en vddq vddq sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, a few fF of gate
+xpass1 g1 t1 gf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, a few fF of gate
+xhold1 g1 t1 vddq vddq sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static
+xoff1 g1 en vddq vddq sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, a few fF of gate
+xpass2 g2 t2 gf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, a few fF of gate
+xhold2 g2 t2 vddq vddq sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static
+xoff2 g2 en vddq vddq sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, a few fF of gate
+xpass3 g3 t3 gf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, a few fF of gate
+xhold3 g3 t3 vddq vddq sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static
+xoff3 g3 en vddq vddq sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ scaled with the branch gate
+xpass4 g4 t4 gf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ scaled with the branch gate
+xhold4 g4 t4 vddq vddq sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static
+xoff4 g4 en vddq vddq sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ scaled with the branch gate
+xpass5 g5 t5 gf vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ scaled with the branch gate
+xhold5 g5 t5 vddq vddq sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static
+xoff5 g5 en vddq vddq sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ scaled with the branch gate
 
-* GATE DRIVERS
-xdf bf gf vddq vss pu_leg_inv wn=4 wp=24  $ wn sets the turn-on ramp, wp the faster turn-off of a 121 um gate
-xd5 b5 g5 vddq vss pu_leg_inv wn=1.4 wp=8.4  $ 0.35 of the fixed driver
-xd4 b4 g4 vddq vss pu_leg_inv wn=0.7 wp=4.2  $ 0.18 of the fixed driver
-xd3 b3 g3 vddq vss pu_leg_inv wn=0.42 wp=2.1  $ scaled with branch 3
-xd2 b2 g2 vddq vss pu_leg_inv wn=0.42 wp=1  $ scaled with branch 2
-xd1 b1 g1 vddq vss pu_leg_inv wn=0.42 wp=0.5  $ scaled with branch 1
-xd0 b0 g0 vddq vss pu_leg_inv wn=0.42 wp=0.42  $ minimum
+* TRIM BRANCHES
+xsw0 s0 g0 vddq vddq sky130_fd_pr__pfet_01v8 w=1.405 l=0.15 nf=1 ad=0.4074 as=0.4074 pd=3.39 ps=3.39  $ LSB, held above the binary width so that it stays under 9.5 %
+xr0 pad s0 vss sky130_fd_pr__res_high_po_0p35 l=24.75  $ 25.6 k at tt, LSB branch less its switch
+xsw1 s1 g1 vddq vddq sky130_fd_pr__pfet_01v8 w=2.717 l=0.15 nf=1 ad=0.7879 as=0.7879 pd=6.014 ps=6.014  $ 2 LSB widths, held above binary for the same reason
+xr1 pad s1 vss sky130_fd_pr__res_high_po_0p35 l=11.9  $ 12.8 k branch less its switch
+xsw2 s2 g2 vddq vddq sky130_fd_pr__pfet_01v8 w=4.984 l=0.15 nf=1 ad=1.445 as=1.445 pd=10.55 ps=10.55  $ 4 LSB widths
+xr2 pad s2 vss sky130_fd_pr__res_high_po_0p35 l=5.56  $ 6.5 k branch less its switch
+xsw3 s3 g3 vddq vddq sky130_fd_pr__pfet_01v8 w=9.931 l=0.15 nf=2 ad=1.44 as=2.88 pd=10.51 ps=21.02  $ 8 LSB widths
+xr3 pad s3 vss sky130_fd_pr__res_high_po_0p35 l=2.3  $ 3.25 k branch less its switch
+xsw4 s4 g4 vddq vddq sky130_fd_pr__pfet_01v8 w=19.95 l=0.15 nf=4 ad=2.893 as=4.34 pd=21.11 ps=31.67  $ 16 LSB widths
+xr4 pad s4 vss sky130_fd_pr__res_high_po_0p69 l=2.33  $ 1.62 k branch less its switch
+xsw5 s5 g5 vddq vddq sky130_fd_pr__pfet_01v8 w=39.91 l=0.15 nf=8 ad=5.787 as=7.234 pd=42.23 ps=52.79  $ 32 LSB widths
+xr5 pad s5 vss sky130_fd_pr__res_high_po_1p41 l=2.32  $ 812 ohm branch less its switch
 
-* SWITCHES
-xswf sf gf vddq vddq sky130_fd_pr__pfet_01v8 w=121 l=0.15 nf=24 ad=17.54 as=19.01 pd=128 ps=138.6  $ 8.9 % of the branch at every corner
-xsw5 s5 g5 vddq vddq sky130_fd_pr__pfet_01v8 w=42.6 l=0.15 nf=8 ad=6.177 as=7.721 pd=44.92 ps=56.15  $ 32 LSB widths, same share as the fixed switch
-xsw4 s4 g4 vddq vddq sky130_fd_pr__pfet_01v8 w=21.3 l=0.15 nf=4 ad=3.088 as=4.633 pd=22.46 ps=33.69  $ 16 LSB widths
-xsw3 s3 g3 vddq vddq sky130_fd_pr__pfet_01v8 w=10.6 l=0.15 nf=2 ad=1.537 as=3.074 pd=11.18 ps=22.36  $ 8 LSB widths
-xsw2 s2 g2 vddq vddq sky130_fd_pr__pfet_01v8 w=5.32 l=0.15 nf=1 ad=1.543 as=1.543 pd=11.22 ps=11.22  $ 4 LSB widths
-xsw1 s1 g1 vddq vddq sky130_fd_pr__pfet_01v8 w=2.66 l=0.15 nf=1 ad=0.7714 as=0.7714 pd=5.9 ps=5.9  $ 2 LSB widths
-xsw0 s0 g0 vddq vddq sky130_fd_pr__pfet_01v8 w=1.33 l=0.15 nf=1 ad=0.3857 as=0.3857 pd=3.24 ps=3.24  $ LSB, 1.1 % of the fixed width
-
-* POLY BRANCHES
-xrf pad sf vss sky130_fd_pr__res_high_po_5p73 l=3.75  $ 5.73 um keeps the head small, 286 ohm with the head
-xr5 pad s5 vss sky130_fd_pr__res_high_po_2p85 l=5.87  $ 894 ohm branch less its switch
-xr4 pad s4 vss sky130_fd_pr__res_high_po_1p41 l=5.85  $ 1.79 k branch less its switch
-xr3 pad s3 vss sky130_fd_pr__res_high_po_0p69 l=5.78  $ 3.57 k branch less its switch
-xr2 pad s2 vss sky130_fd_pr__res_high_po_0p35 l=5.56  $ 7.15 k branch less its switch
-xr1 pad s1 vss sky130_fd_pr__res_high_po_0p35 l=11.9  $ 14.3 k branch less its switch
-xr0 pad s0 vss sky130_fd_pr__res_high_po_0p35 l=24.75  $ 28.6 k LSB branch less its switch
+* WIRES
+cw_pad pad vss 3f  $ 20 um of pad strap along the poly heads
+cw_sf sf vss 1.2f  $ 8 um from the fixed switch to its poly
+cw_gf gf vss 6f  $ 40 um of gate strap across 24 fingers
+cw_en en vss 5f  $ 35 um from the pin to the inverter and the xoff gates
 
 .ends pu_leg

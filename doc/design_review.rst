@@ -46,9 +46,10 @@ belongs to a part that is not built yet, the row says so, and the part stands in
      - read at ss on the short channel
      - eq and dqs_rx accept 0.35 VDDQ to VDDQ with every device saturated at every corner. The short
        channel runs on transistors at every corner.
-     - ``make review-r4`` (eq DC sweep at ss_hot from 0.60 V, doc/review_runs/eq_r4.md) and lane_short
-       at every corner. The make target that runs lane and lane_short at ss_hot with RTT at 66 ohm comes
-       with ZQ.
+     - ``make review-r4`` (eq DC sweep at ss_hot from 0.60 V, doc/review_runs/eq_range.md) and the dqs
+       bench, whose receiver keeps every biased device saturated from a 0.60 V common mode to VDDQ
+       less 75 mV at three corners. lane_short at every corner and the make target that runs lane and
+       lane_short at ss_hot with RTT at 66 ohm come with the lane in the configuration and with ZQ.
    * - R5
      - A 600 ps range against a 500 ps UI clips the window for 40 % of DQ-to-DQS phases, bits choose
        different copies and the byte's common window is empty. MIM loads move 2.9 times from slow to
@@ -56,8 +57,8 @@ belongs to a part that is not built yet, the row says so, and the part stands in
      - dqs_range and read at ff
      - MOS-gate loads with a slow/fast ratio of at most 2.3, and a swap input that moves the sample by
        one UI. Training marks windows that touch code 0 or 63 and takes one copy for the byte.
-     - dqs bench at ss_hot and ff_cold (comes with the dqs rows). Not built yet: the cocotb sweep of the
-       DQ-to-DQS phase over one UI and the stuck-bit case.
+     - dqs bench (rows dqs_monotonic, dqs_step, dqs_range at every corner). Not built yet: the cocotb
+       sweep of the DQ-to-DQS phase over one UI and the stuck-bit case.
    * - R6
      - The self-synchronising PRBS7 checker predicts b[n-6] xor b[n-7], so an all-zero stream counts no
        errors, and a shorted DQ or a dead DQS trains as a 64-code eye.
@@ -70,7 +71,8 @@ belongs to a part that is not built yet, the row says so, and the part stands in
        plus about 2 codes of comparator offset, so a 20 % switch share runs off the end at a corner.
      - ron_pd and rtt margin
      - A 6-bit trim with the switch at most 10 % of the leg.
-     - Leg bench (every code at three corners). Not built yet: zq.pu_code and zq.pd_code at every corner.
+     - benches/leg_trim.py (every code at three corners, at least 9 spare codes at each end). Not built
+       yet: zq.pu_code and zq.pd_code at every corner.
    * - R8
      - The timing allowances leave 112.5 ps against the 150 ps that the stretch row asks at 1e-12, and a
        90 mV eye leaves 4 mV a side after half a VREF code and vref coupling.
@@ -83,15 +85,16 @@ belongs to a part that is not built yet, the row says so, and the part stands in
      - 30 minute aim
      - Each lane starts at the pattern's mean level and pre-rolls five LFEQ time constants. Benches
        print their CPU time.
-     - ``make review-r9`` (lane at tt with twice the pre-roll, eye within 2 %, doc/review_runs/lane_r9.md)
-       and cpu_s in every lane log.
+     - ``make review-r9`` (lane at tt with twice the pre-roll, eye within 2 %, recorded in
+       doc/review_runs/lane_r9.md by benches/preroll_check.py). Not run yet, because the two lanes
+       cost about an hour of CPU. Every lane and write log prints cpu_s.
    * - R10
      - Biasing ncap below afeq does not keep it stable. If its negative conductance exceeds the afeq load
        conductance at ff_cold the output latches.
      - every read row at ff
      - The criterion is negative conductance below the load conductance at every corner and code.
      - ``make review-r10`` (eq output impedance and start-up transient at ff_cold,
-       doc/review_runs/eq_r10.md).
+       doc/review_runs/eq_stability.md).
    * - S1
      - deser8 has no reset and the self-synchronising checker passes at any bit offset, so two DQs can
        train clean and still return words shifted against each other.

@@ -1,8 +1,11 @@
 """Running ngspice in batch and reading what it wrote."""
+import fcntl
 import os
 import re
 import resource
 import subprocess
+import time
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -28,6 +31,46 @@ set num_threads=1
 """
 
 
+GIGABYTE = 1 << 30
+RUN_MEMORY = 2.5 * GIGABYTE   # a whole lane at one corner
+SLOT_FOLDER = Path(os.environ.get("DQSLICE_SLOTS", "/tmp/dqslice-spice-slots"))
+
+
+def slot_count():
+    """Simulations allowed at once on this machine, by memory and cores."""
+    if "DQSLICE_SPICE_SLOTS" in os.environ:
+        return max(1, int(os.environ["DQSLICE_SPICE_SLOTS"]))
+    with open("/proc/meminfo") as handle:
+        total = int(handle.readline().split()[1]) * 1024
+    return max(1, min(os.cpu_count() or 1, int(total // RUN_MEMORY)))
+
+
+@contextmanager
+def slot():
+    """Hold one of the machine's simulation slots.
+
+    Signoff starts every bench and corner at once, and a lane holds about 3 GB,
+    so runs beyond the machine's memory wait here for a free slot.
+    """
+    SLOT_FOLDER.mkdir(parents=True, exist_ok=True)
+    count = slot_count()
+    while True:
+        for index in range(count):
+            handle = open(SLOT_FOLDER / f"slot{index}", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(2)
+
+
 def run(deck, folder, log_name=None):
     """Run one deck with one thread; return the log text.
 
@@ -40,7 +83,7 @@ def run(deck, folder, log_name=None):
     (folder / ".spiceinit").write_text(SPICEINIT)
     log = folder / (log_name or deck.with_suffix(".log").name)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(log, "w") as handle:
+    with slot(), open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", str(deck.resolve())], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT, env=environment)
     text = log.read_text(errors="replace")

@@ -1,11 +1,10 @@
-"""Known-answer checks of the DQS bench measurements. Run with python3 -m pytest benches/dqs_bench_test.py."""
 import math
 import sys
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import dqs_bench as bench  # noqa: E402
 
@@ -159,3 +158,37 @@ def test_receiver_skew_fails_without_clkb():
     edges = {"clk_rise": [1.3e-9], "clkb_rise": [], "clk_fall": [1.8e-9]}
     with pytest.raises(ValueError):
         bench.receiver_skew(edges, [1e-9], [1.5e-9])
+
+
+# COMMON MODE WINDOWS
+
+def test_common_mode_windows_follow_the_sweep_in_order():
+    plan = bench.windows()
+    roles = [role for _, _, role in plan]
+    assert roles[:bench.CODES] == ["sweep"] * bench.CODES
+    low, high = bench.indices("low"), bench.indices("high")
+    assert len(low) == len(high) == bench.CM_CODES
+    assert max(low) < min(high)
+    for chosen in (low, high):
+        assert roles[chosen[0] - 1] == "idle"
+        assert [plan[index][0] for index in chosen] == list(range(bench.CM_CODES))
+
+
+def test_common_modes_span_the_pad_range():
+    levels = bench.common_modes(1.71)
+    assert levels["low"] == pytest.approx(0.35 * 1.71, abs=5e-3)
+    assert levels["high"] + bench.AMPLITUDE == pytest.approx(1.71)
+
+
+def test_sweep_skips_the_period_after_a_code_change():
+    delays = [2.1e-9 + 18e-12 * code for code in range(5)]
+    edges = edges_for(delays)
+    late = []
+    for moment in edges["dqs_rise"]:
+        index = int((moment - bench.FIRST_WINDOW) // bench.WINDOW)
+        if index >= 0 and moment - bench.window_start(index) < bench.SETTLE:
+            late.append(moment + delays[min(index, len(delays) - 1)])
+    edges["e_rise"] = sorted(edge + 12e-12 if any(abs(edge - other) < 1e-15 for other in late) else edge
+                             for edge in edges["e_rise"])
+    _, _, found = bench.sweep_delays(edges, len(delays))
+    assert found["e_rise"] == pytest.approx(delays, abs=1e-15)

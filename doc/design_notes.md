@@ -1,0 +1,154 @@
+# Design notes
+
+Each note is a failure met while the blocks and benches were brought up, with its cause and the fix
+that was kept. Figures are from schematic ngspice runs unless a note says otherwise.
+
+## Channels
+
+- A plain ladder of 25 ps L-C sections cost 89 CPU s per 100 ns for three long channels, and its
+  pulse was 5 % (long) and 13 % (short) off the distributed line because lumped L-C sections
+  disperse. Lossless T lines now carry all of L and C, and loss sections (skin R-L branches in
+  series, dielectric R-C branches to ground) sit in the middle of each cell at most every 100 ps of
+  line. The long channel has 617 elements, costs 13 to 18 s per 100 ns and is within 0.2 % of the
+  distributed line on the pulse.
+- T lines between 25 ps L-C sections at a 100 to 150 ps pitch made Bragg stop bands at
+  1/(2 pitch), 15 dB deep at 3.3 GHz. The loss sections hold no L or C.
+- The ABCD product of the scikit-rf view overflowed far above the ladder's cut-off on the inverse
+  FFT grid. The product is renormalised after every stage and S12 is taken equal to S21.
+
+## Sizing and simulation
+
+- ngspice expands every kit device subcircuit with all of its binned models, and expansion time
+  and memory grow faster than the number of devices: 12 driver legs (840 devices) took 18 s, 36
+  legs took 134 s and 2.4 GB. The first all-transistor read lane (4,700 devices) spent 343 s in
+  expansion before its operating point. Benches now run with `set skywaterpdk` in the run folder's
+  .spiceinit, which halves expansion, and the blocks were reworked for fewer devices (see below).
+  The DQS pads carry their termination legs only, as the architecture draws them.
+- Multi-finger devices (nf above 1) select kit bins that abort at some corners ("u0 not positive",
+  "Pclm negative"), for example nfet W = 6, nf = 2 at ff_cold. Devices use one finger.
+- A failed `.meas` keeps its old value, and `>` inside `let` is a redirect in the control language.
+  Benches reset measures before use and compare with `gt` and `lt`.
+- The transient step argument also bounds the internal step, so 2 ps made deser8 five times slower
+  than 20 ps. The lane uses 10 ps.
+
+## Slicer and deserialiser
+
+- A NAND SR latch on setb and resetb loaded them by the last state and gave more than 5 mV of
+  hysteresis at a 1.4 V common mode. The outputs are now driven directly from setb and reset with
+  a weak keeper.
+- 1 um precharge devices left 50 mV between setb and resetb at ss_hot, so 5 mV inputs repeated the
+  last decision. They are 3 um on setb and resetb and 6 um on the pair drains.
+- A 3 um latch NMOS failed at ff_cold with a 1.4 V common mode, where the common-mode dip turned on
+  both output drivers. It is 4/0.18 um.
+- The first slicer had 6.9 mV of offset sigma with a 24 um pair. A 40/0.25 um lvt pair gives
+  4.74 mV over 10 fixed-seed samples.
+- A static master-slave deser8 cost 90 CPU s per 100 ns. True single-phase flops cost 36 to 54 s.
+
+## Equaliser
+
+- The first Rs bank's shorting switches were 2.5 times weaker than estimated, so code 0 boosted
+  3.5 dB at ss_hot. The fixed segment was dropped and the shorts are 24 um, so code 0's Rs is the
+  shorts alone.
+- Binary Cs weights could not hold code 0's pole under 1 GHz at ff_cold and code 3's zero above
+  150 MHz at ss_hot together. A 1.2 pF capacitor behind two series switches joins at codes 0 and 1
+  only.
+- The regular-vt ncap pair left its tails 11 mV from triode at ss_hot with the pad at 0.6 V. A lvt
+  pair lifts the sources and leaves over 100 mV.
+- ncap at 60 uA gave a gm-to-load ratio of 0.72 at ff_cold. 50 uA tails give 0.63.
+- A 4 um LFEQ bypass (1.8 kohm) rolled the feedback off near 440 MHz, and its 2.5 dB of lift hid a
+  weak CTLE. The bypass is 16 um and code 7's Rs was raised to 1.4 kohm.
+- The first input divider mapped 0.7 VDDQ 24 mV high and gave a 19 mV output offset. R2 and R3 now
+  map 0.7 vdd onto itself.
+- The vref-side divider (16 kohm) pulled the DAC to 0.68 to 0.74 VDDQ over its whole range. A
+  follower now drives a divider ten times higher in resistance, and its mirror uses pfet_01v8_lvt
+  because a regular pfet needed 1.4 V of Vsg and the follower collapsed.
+
+## DQS path
+
+- A self-biased (Bazes) receiver's output rest level followed the input common mode and gave 60 to
+  300 ps of single-ended DCD. The first stage is now resistor-loaded with a fixed output common
+  mode, followed by mirrored 5-transistor amplifiers and a keeper.
+- Transmission-gate unit loads (about 1,200 devices) cost about 10 CPU s per simulated ns. Unit
+  loads are nfet gate capacitors whose channels sit on an active-low thermometer line.
+- An 8-node line with 16 loads a node slewed past the half period above code 46, and steps grew to
+  45 ps. The line has 16 nodes with 8 loads each.
+- The swap mux added 15 ps with its inputs at different stack positions. The final NAND is a
+  symmetric split stack.
+- The falling edge drifted 0.8 ps a unit (51 ps at code 63). A polarity flip halfway along the
+  line with interleaved pair order leaves 5.7 ps.
+- The first receiver took the pads on its lvt pair directly, and at a 0.60 V common mode its tail
+  sat in triode (Vds - Vdsat of -308 mV at ss_hot). Each pad now passes a res_high_po divider to
+  vdd (ratio 0.6, VDDQ mapping onto itself) with MIM compensation, which leaves at least 156 mV.
+  A ratio of 0.5 halved the input and left the clock duty 11 to 16 ps short.
+- A decoder of one AOI21 a unit and two gate capacitors a unit cost 780 devices. Each unit line now
+  copies one of two row rails through a transmission gate, with one capacitor a unit a line (540).
+  The first such build tied half the slots to a net named outer while the pair drives out, which
+  gave 62 flat steps at ss_hot.
+- With one capacitor a unit and 3:1 pair inverters, steps alternated between about 21 and 14 ps at
+  ss_hot. 2:1 inverters and 1.7 um units give 13 to 21 ps.
+- At ss_hot the first DQS edge after a change of c4 or c5 lands up to 12 ps late while the
+  thermometer settles. The dqs bench measures each code one DQS period after the change, and
+  training must wait at least two DQS periods after writing a code.
+
+## Driver and pad
+
+- A pd2nw diode behind the 150 ohm ESD resistor stalled the transient on its time step whenever the
+  pad sat near VDDQ, at every area from 10 to 60 um^2, with gear or trap. It also made the DQS pads
+  (one of which idles at VDDQ) crawl in the lane. The core-side upper clamp is now the drain
+  junction of a gate-tied PMOS, and kit diodes stay at the pad.
+- nfet_01v8 with nf of 2 or 4 at 5.2 to 7 um in all aborts at ff_cold (u0 not positive at -40 C).
+  Those devices use nf = 1.
+- The leg poly added about 11 fF a leg and put the pin at 1047 fF at ss_hot. Narrower res_high_po
+  in the fixed and three largest branches, and pad diodes with less area at the same perimeter, give
+  931 fF.
+- A feedback interlock from the pre-driver outputs gave 100 to 150 ps of dead time, and the plateau
+  it left fell inside the 20 to 80 % edge (157 ps). Request-level interlocks with stacked turn-on
+  paths brought the edges to 60 to 100 ps.
+- Driving the 121 um PU switch from the leg NAND put about 300 fF on pu_a. A buffer and driver
+  inside the PU leg leave only small NAND inputs on pu_a.
+- The first legs (70 and 56 devices) made a read lane of 4,700 devices. The PU leg now drives its
+  fixed switch from one inverter and gates each trim branch with a pass NMOS, a hold PMOS and an
+  enable PMOS, and the PD leg shares one enable switch among its four smallest branches (34 and 27
+  devices).
+- The first break-before-make pre-driver took about 650 ps from d to pd and left isolated low bits
+  at half swing. Fewer stages, an OAI for pu_a that takes pd directly and a fanout of about 3 per
+  stage fixed it.
+- A pass NMOS from en to the PD trim gates deadlocked pd, which could not rise against the gate
+  inverters. The NAND and inverter were sized up instead.
+- A weak delay stage that balances the rising and falling pad delays at tt drifts to -42 ps at
+  ss_hot. Balancing with matched gate types is the next step.
+
+## Serialiser and VREF DAC
+
+- The first ser8 had output highs 39 ps longer than lows at tt, because the output mux select went
+  through two clock buffers with unequal edges. It now selects straight from tclk and tclkb with
+  trimmed NAND sizes.
+- The VREF DAC had 0.10 LSB of DNL from slow settling at the lowest taps, where body effect leaves
+  both transmission-gate devices nearly off. Lvt 1 um nfets in the tree bring it to 0.04 LSB.
+- 2.5 pF of MIM let a 300 mV step through 20 fF kick vref by 2.4 mV at cap low. About 5 pF gives
+  1.07 to 1.37 mV.
+- The first DAC (210 resistor units and a six-level transmission-gate tree, 493 devices) cost
+  78 CPU s per 100 ns. One long bar below code 0, 63 equal 5p73 units, one bar above code 63, 64
+  lvt PMOS fine switches and a three-level coarse tree give 181 devices and 21 s.
+- Single long end bars make the range drift with temperature, because the poly heads carry no
+  temperature coefficient. Long 5p73 units, whose head is an eighth of their resistance, hold the
+  drift to 0.2 LSB.
+
+## Lanes
+
+- The behavioural lane closed at once, but swapping the esd or the legs alone into it stalled the
+  transient at 10 fs steps, and the first all-transistor lane spent 8 minutes in gmin stepping
+  before its operating point. Both came from netlist size and the pd2nw clamp rather than from
+  mixing views, and the lane was brought up in transistors whole once those were fixed.
+- An operating point found by gmin stepping left the even slicer's output at 0.73 V, the balance
+  point of its keeper, and the transient then crawled. The lane sets the slicer outputs with
+  .nodeset.
+- With every block in one matrix, truncation-error control at the default trtol took sub-ps steps
+  for nanoseconds while the first channel wavefronts travelled. The lane runs with trtol = 40
+  under its 10 ps step bound.
+- DQS starting from a zero differential put the receiver, the delay line and both slicers at their
+  balance points at once. DQS now idles low before its first edge, as in a read preamble.
+- The write lane had 1 error in 136 bits at tt: ser_out to pad took 401 ps on a rising edge and
+  560 ps on a falling one, so isolated low bits left the pad about 160 ps short and the long
+  channel closed them. The pre-driver was rebuilt (see above), and the write lane is error-free at
+  the three corners.
