@@ -3,7 +3,7 @@ import argparse
 import math
 import os
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from dqslice import corners, measure, spice  # noqa: E402
+from dqslice.benchsetup import prepare as prepare_bench  # noqa: E402
 from dqslice.prbs import prbs7  # noqa: E402
 
 UI = 500e-12
@@ -48,15 +49,6 @@ class Codes:
 
 # Codes picked from block runs at tt; training replaces them later
 HAND_PICKED = {"long": Codes(), "short": Codes(boost=2)}
-
-
-@dataclass
-class Setup:
-    corner: str
-    folder: Path
-    header: Path
-    netlist: Path
-    behavioural: list = field(default_factory=list)
 
 
 # DECK
@@ -105,7 +97,6 @@ def preroll_bits(scale=1.0):
 def build_deck(setup, channel, codes, bits, stop, channel_netlist=None, dram_netlist=None):
     vdd = "vdd"
     start = 2e-9
-    mean = "vddq/2"
     dq_pwl = nrz_pwl(bits, start, 0, "{vddq}", first_level="{vddq/2}")
     clock = np.arange(len(bits)) % 2 == 0
     # DQS idles low before its first edge, as in a read preamble
@@ -277,26 +268,11 @@ def measure_lane(data, bits, start, preroll, vdd, vddq):
 
 def prepare(args):
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
-    if "SIGNOFF_DIR" in os.environ:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        return Setup(corner, folder, Path(os.environ["SIGNOFF_HEADER"]),
-                     Path(os.environ["SIGNOFF_NETLIST"]))
-    folder = Path(args.folder or ROOT / "build" / "lane" / f"{args.channel}_{corner}").resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    header = corners.write_header(corner, folder / "header.spice")
     behavioural = [name for name in args.behavioural.split(",") if name]
-    parts = []
-    for leaf in LEAVES:
-        if leaf in EQ_LEAVES and "eq" in behavioural:
-            continue
-        folder_of_leaf = ROOT / "benches" / "behavioural" if leaf in behavioural else Path(args.circuits)
-        source = folder_of_leaf / f"{leaf}.sp"
-        parts.append(source.read_text())
-    if "eq" in behavioural:
-        parts.append((ROOT / "benches" / "behavioural" / "eq.sp").read_text())
-    netlist = folder / "cells.spice"
-    netlist.write_text("\n".join(parts))
-    return Setup(corner, folder, header, netlist, behavioural)
+    leaves = [leaf for leaf in LEAVES if not (leaf in EQ_LEAVES and "eq" in behavioural)]
+    extra = [ROOT / "benches" / "behavioural" / "eq.sp"] if "eq" in behavioural else []
+    folder = args.folder or ROOT / "build" / "lane" / f"{args.channel}_{corner}"
+    return prepare_bench(leaves, corner, folder, behavioural, args.circuits, extra)
 
 
 def corner_supplies(name):

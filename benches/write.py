@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from dqslice import corners, measure, spice  # noqa: E402
+from dqslice.benchsetup import prepare as prepare_bench  # noqa: E402
 from dqslice.prbs import prbs7  # noqa: E402
 
 UI = 500e-12
@@ -29,14 +29,6 @@ FIRST_LAUNCH = 3.5e-9
 
 LEAVES = ["ser8", "predrv", "pu_leg", "pd_leg", "esd"]
 COLUMNS = ["time", "v(pad_dram)", "v(ser_out)", "v(pad)"]
-
-
-@dataclass
-class Setup:
-    corner: str
-    folder: Path
-    header: Path
-    netlist: Path
 
 
 # DECK
@@ -188,23 +180,9 @@ def measure_write(data, bits, vdd, start, stop):
 # RUN
 
 def prepare(args):
-    corner = os.environ.get("SIGNOFF_CORNER", args.corner)
-    if "SIGNOFF_DIR" in os.environ:
-        return Setup(corner, Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
-                     Path(os.environ["SIGNOFF_NETLIST"]))
-    folder = Path(args.folder or ROOT / "build" / "work" / "write" / corner).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    header = ROOT / "build" / "hdr" / f"{corner}.spice"
-    if not header.exists():
-        header = corners.write_header(corner, folder / "header.spice")
     behavioural = [name for name in args.behavioural.split(",") if name]
-    parts = []
-    for leaf in LEAVES:
-        source = ROOT / ("benches/behavioural" if leaf in behavioural else "circuits") / f"{leaf}.sp"
-        parts.append(source.read_text())
-    netlist = folder / "cells.spice"
-    netlist.write_text("\n".join(parts))
-    return Setup(corner, folder, header.resolve(), netlist)
+    folder = args.folder or ROOT / "build" / "work" / "write" / args.corner
+    return prepare_bench(LEAVES, args.corner, folder, behavioural)
 
 
 def corner_supply(name):

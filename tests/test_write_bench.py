@@ -11,6 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from dqslice.benchsetup import Setup  # noqa: E402
 from dqslice.prbs import prbs7  # noqa: E402
 
 SPEC = importlib.util.spec_from_file_location("write_bench", ROOT / "benches" / "write.py")
@@ -22,7 +23,7 @@ SPEC.loader.exec_module(write)
 def deck(tmp_path):
     dram = tmp_path / "dram.sp"
     dram.write_text(".subckt dram_odt pad vddq vss\nrodt pad vddq 60\n.ends dram_odt\n")
-    setup = write.Setup("tt", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    setup = Setup("tt", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
     bits = prbs7(write.WORDS * 8)
     return write.build_deck(setup, bits, 100e-9, tmp_path / "long.sp", dram), bits
 

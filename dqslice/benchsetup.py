@@ -1,0 +1,41 @@
+"""Header and cell netlist for a command bench, under signoff or by hand."""
+import os
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import corners
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@dataclass
+class Setup:
+    corner: str
+    folder: Path
+    header: Path
+    netlist: Path
+    behavioural: list = field(default_factory=list)
+
+
+def prepare(leaves, corner, folder, behavioural=(), circuits=None, extra=()):
+    """Signoff's header and cells when it runs the bench, else the design-time ones.
+
+    By hand, each leaf comes from circuits (or from benches/behavioural when it is
+    named in behavioural), and the text of each file in extra is appended.
+    """
+    corner = os.environ.get("SIGNOFF_CORNER", corner)
+    if "SIGNOFF_DIR" in os.environ:
+        return Setup(corner, Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
+                     Path(os.environ["SIGNOFF_NETLIST"]))
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = corners.write_header(corner, folder / "header.spice")
+    circuits = Path(circuits or ROOT / "circuits")
+    parts = []
+    for leaf in leaves:
+        source = (ROOT / "benches" / "behavioural" if leaf in behavioural else circuits) / f"{leaf}.sp"
+        parts.append(source.read_text())
+    parts += [Path(path).read_text() for path in extra]
+    netlist = folder / "cells.spice"
+    netlist.write_text("\n".join(parts))
+    return Setup(corner, folder, header, netlist, list(behavioural))
