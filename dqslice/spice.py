@@ -33,7 +33,7 @@ set num_threads=1
 
 GIGABYTE = 1 << 30
 RUN_MEMORY = 2.5 * GIGABYTE   # a whole lane at one corner
-SLOT_FOLDER = Path(os.environ.get("DQSLICE_SLOTS", "/tmp/dqslice-spice-slots"))
+SLOT_FOLDER = Path(os.environ.get("DQSLICE_SLOT_FOLDER", "/tmp/dqslice-spice-slots"))
 
 
 def slot_count():
@@ -49,7 +49,7 @@ def slot_count():
 def slot():
     """Hold one of the machine's simulation slots.
 
-    Signoff starts every bench and corner at once, and a lane holds about 3 GB,
+    Signoff starts every bench and corner at once, and a lane holds about 2.2 GB,
     so runs beyond the machine's memory wait here for a free slot.
     """
     SLOT_FOLDER.mkdir(parents=True, exist_ok=True)
