@@ -31,7 +31,7 @@ named, from the run named in the last column. The corners are tt (27 °C, 1.8 V)
 | write, PRBS7 errors, long channel | 0 | 0 of 136 bits | 0 of 136 bits | 0 of 136 bits | schematic, `signoff run` bench write (168 bits simulated) |
 | write rate | 1.99 to 2.01 Gb/s | 1.9999 | 1.9998 | 1.9999 | schematic, bench write |
 | write eye at the DRAM pad | | 183 mV, 0.50 UI | 125 mV, 0.40 UI | 252 mV, 0.56 UI | schematic, bench write |
-| read, PRBS7 errors, long channel, tt | 0 | not finished | not run | not run | schematic, `make lane` (hand-picked codes); a run costs about an hour of CPU |
+| read, PRBS7, long channel | 0 errors | 0 of 136 bits; eye 620 mV, 0.77 UI; 6.5 pJ/bit; 2.0002 Gb/s | not run | not run | schematic, `make lane` by hand (hand-picked codes, 307 bits simulated, 73 CPU min); not yet a signoff bench |
 | DQS delay, non-monotonic steps | 0 | 0 | 0 | 0 | schematic, bench dqs (64 codes, both edges) |
 | DQS delay step | ≤ 25 ps at ss_hot | 16.9 ps | 20.6 ps | 15.8 ps | schematic, bench dqs |
 | DQS delay range | ≥ 600 ps at ff_cold | 880 ps | 1126 ps | 703 ps | schematic, bench dqs |
@@ -58,7 +58,7 @@ requirements.txt and installed by the make targets below.
 
 | command | what it does |
 |---|---|
-| `make lane` | the read lane at tt on the long channel, in transistors, printing errors, bits, rate, eye and energy (about an hour of CPU: the lane costs about 14 CPU s a bit) |
+| `make lane` | the read lane at tt on the long channel, in transistors, printing errors, bits, rate, eye and energy (about 74 CPU minutes, 14.4 CPU s a bit) |
 | `make test` | the unit tests, then `signoff run signoff/dqslice.toml` |
 
 Other targets: `make write` (the write lane), `make lane-short`, `make channels` (regenerates
