@@ -63,6 +63,7 @@ eq-pulse: headers
 plots:
 	$(PYTHON) benches/channel.py --plot doc/plots/channel_loss.png
 	$(PYTHON) benches/lane.py --channel long --corner tt --plot doc/plots/read_eye_tt.png
+	$(PYTHON) benches/write.py --corner tt --plot doc/plots/write_eye_tt.png
 
 clean:
 	rm -rf build

@@ -19,10 +19,13 @@ UI = 500e-12
 EDGE = 80e-12                # DRAM driver edge, 0 to 100 %, about 50 ps 20 to 80 %
 DRAM_OHM = 40
 CODE_OHM = 1000              # register output impedance seen by a static code
-LFEQ_ZERO_HZ = 13e6          # lowest over the corners (ss_hot), from the eq ac run
+LFEQ_POLE_HZ = 21.7e6        # closed-loop LFEQ pole, lowest over the corners (ss_hot), eq ac run
 PREROLL_TAUS = 5
 COMPARED_WORDS = 17          # 136 bits, more than one PRBS7 period
+STEP = 10e-12                # step bound; 20 ps moves clock edges by up to 14 ps against 5 ps
+OPERATING_POINT = "op.raw"
 DUMMY_SLICERS = 7            # the byte's other slicers on clk_e and clk_o
+DQS_SPLIT = 0.02             # DQS sources at 0.52 and 0.48 VDDQ in the operating point
 
 LEAVES = ["esd", "pu_leg", "pd_leg", "predrv", "vref_dac", "ctle", "afeq", "ncap",
           "slicer", "deser8", "dqs_rx", "dqs_dly"]
@@ -85,23 +88,37 @@ def nrz_pwl(bits, start, low, high, first_level=None):
 
 
 def sequence(preroll_bits):
-    total = preroll_bits + (COMPARED_WORDS + 4) * 8 + 16
+    """The DRAM's bits: the pre-roll, then the compared words.
+
+    The first compared word edge comes up to a word after the pre-roll and its
+    first word, and the transient ends one word after the last one.
+    """
+    total = preroll_bits + (COMPARED_WORDS + 3) * 8
     return prbs7(total)
 
 
 def preroll_bits(scale=1.0):
-    tau = 1 / (2 * math.pi * LFEQ_ZERO_HZ)
+    """Bits ahead of the compared ones.
+
+    The LFEQ state settles with the closed-loop pole of the feedback path, which
+    the loop gain lifts above the Rf-Cf zero.
+    """
+    tau = 1 / (2 * math.pi * LFEQ_POLE_HZ)
     return int(math.ceil(scale * PREROLL_TAUS * tau / UI))
 
 
-def build_deck(setup, channel, codes, bits, stop, channel_netlist=None, dram_netlist=None):
+def build_deck(setup, channel, codes, bits, stop, channel_netlist=None, dram_netlist=None,
+               nodeset=None):
+    """The lane deck: an operating point alone, or the transient from a nodeset of it."""
     vdd = "vdd"
     start = 2e-9
     dq_pwl = nrz_pwl(bits, start, 0, "{vddq}", first_level="{vddq/2}")
     clock = np.arange(len(bits)) % 2 == 0
-    # DQS idles low before its first edge, as in a read preamble
-    dqs_p = nrz_pwl(clock.astype(int), start, 0, "{vddq}", first_level=0)
-    dqs_n = nrz_pwl((~clock).astype(int), start, 0, "{vddq}", first_level="{vddq}")
+    # DQS starts at its running mean as well, split a little towards its first level so that the
+    # receiver leaves its balance point. From a parked level, the channel's slowest skin branch
+    # (about 160 ns) carried the change of DC current into the DQS duty cycle for the whole run.
+    dqs_p = nrz_pwl(clock.astype(int), start, 0, "{vddq}", first_level=f"{{vddq*{0.5 + DQS_SPLIT}}}")
+    dqs_n = nrz_pwl((~clock).astype(int), start, 0, "{vddq}", first_level=f"{{vddq*{0.5 - DQS_SPLIT}}}")
     lines = [
         "* arldqslice read lane",
         f".include {setup.header}",
@@ -171,18 +188,36 @@ def build_deck(setup, channel, codes, bits, stop, channel_netlist=None, dram_net
         "* The slicer outputs hold their state on a keeper, and an operating point found by gmin",
         "* stepping can leave them at its balance point, where the transient then crawls.",
         ".nodeset v(xdq.de)=0 v(xdq.den)={vdd} v(xdq.do)=0 v(xdq.don)={vdd}",
-        "* Truncation-error control at the default trtol crawled at sub-ps steps once the channel",
-        "* wavefronts and the receiver met in one matrix. A larger trtol keeps the 10 ps bound.",
-        ".options reltol=1e-3 trtol=40",
+    ]
+    if nodeset is None:
+        lines += [
+            ".options klu",
+            ".control",
+            "set num_threads=1",
+            "op",
+            "set filetype=ascii",
+            f"write {OPERATING_POINT}",
+            "quit",
+            ".endc",
+            ".end",
+        ]
+        return "\n".join(lines) + "\n"
+
+    # Many of the lane's devices are static in a read, and bypass cuts the transient's device
+    # evaluation by about a fifth. It finds a false operating point on its own, hence the nodeset.
+    probes = " ".join(COLUMNS[1:])
+    lines += [
+        f".include {nodeset}",
+        ".options klu bypass=1",
+        f".save {probes}",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=7",
-        f"tran 10p {stop:.4e} 0 10p",
-        "wrdata lane.dat v(xdq.eqp) v(xdq.eqn) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)"
-        " v(rx_div4) v(xdqs.clk) v(clk_e) v(clk_o) i(vvdd_rx) i(vvdd_dqs) i(vvddq_ref)"
-        " v(pad_dq) v(xdq.core) v(xdq.vref)",
+        f"tran {STEP:.0e} {stop:.4e} 0 {STEP:.0e}",
+        "rusage all",
+        f"wrdata lane.dat {probes}",
         "quit",
         ".endc",
         ".end",
@@ -221,7 +256,8 @@ class Result:
     gbps: float
     eye: measure.Eye
     energy_pj: float
-    sample_offset_ps: float
+    sample_offset: float
+    clock_spacing: float
     cpu_s: float
     simulated_bits: int
 
@@ -259,11 +295,13 @@ def measure_lane(data, bits, start, preroll, vdd, vddq):
         raise measure.MeasureError("clk_e does not rise in the compared window")
     offsets = np.mod(sample_edges - eye.centre + UI / 2, UI) - UI / 2
     sample_offset = float(np.median(offsets))
+    odd_edges = measure.crossings(t, data["v(clk_o)"], half, "rise")
+    clock_spacing = measure.spacing(sample_edges, odd_edges[odd_edges > window_start])
 
     power = -(data["i(vvdd_rx)"] + data["i(vvdd_dqs)"]) * float(vdd) - data["i(vvddq_ref)"] * float(vddq)
     energy = measure.energy_pj_per_bit(t, power, int(round((window_stop - window_start) / UI)),
                                        start=window_start, stop=window_stop)
-    return comparison, eye, gbps, energy, sample_offset
+    return comparison, eye, gbps, energy, sample_offset, clock_spacing
 
 
 def prepare(args):
@@ -278,6 +316,41 @@ def prepare(args):
 def corner_supplies(name):
     corner = corners.corners()[name]
     return corner["vdd"], corner.get("params", {}).get("vddq", corner["vdd"])
+
+
+def choose_codes(args):
+    """Codes for the transistor deck: hand-picked from block runs at tt for now."""
+    codes = Codes(**vars(HAND_PICKED[args.channel]))
+    for name in ("boost", "vref", "dqs", "swap", "lfeq"):
+        if getattr(args, name) is not None:
+            setattr(codes, name, getattr(args, name))
+    return codes
+
+
+def run_lane(setup, channel, codes, preroll, stop_ns=None, channel_netlist=None, dram_netlist=None):
+    """The whole read lane in transistors: an operating point, then the transient."""
+    bits = sequence(preroll)
+    start = 2e-9
+    stop = stop_ns * 1e-9 if stop_ns else start + len(bits) * UI
+    vdd, vddq = corner_supplies(setup.corner)
+    before = spice.child_cpu_seconds()
+
+    operating_deck = setup.folder / "lane_op.sp"
+    operating_deck.write_text(build_deck(setup, CHANNELS[channel], codes, bits, stop,
+                                         channel_netlist, dram_netlist))
+    spice.run(operating_deck, setup.folder)
+    nodeset = spice.write_nodeset(setup.folder / OPERATING_POINT, setup.folder / "nodeset.spice")
+
+    deck = setup.folder / "lane.sp"
+    deck.write_text(build_deck(setup, CHANNELS[channel], codes, bits, stop,
+                               channel_netlist, dram_netlist, nodeset))
+    spice.run(deck, setup.folder)
+    cpu = spice.child_cpu_seconds() - before
+
+    data = spice.read_wrdata(setup.folder / "lane.dat", COLUMNS)
+    comparison, eye, gbps, energy, offset, spacing = measure_lane(data, bits, start, preroll, vdd, vddq)
+    return Result(comparison.errors, comparison.bits, gbps, eye, energy, offset, spacing, cpu,
+                  len(bits)), data
 
 
 def main():
@@ -303,44 +376,29 @@ def main():
             setattr(args, name, Path(getattr(args, name)).resolve())
 
     setup = prepare(args)
-    codes = Codes(**vars(HAND_PICKED[args.channel]))
-    for name in ("boost", "vref", "dqs", "swap", "lfeq"):
-        if getattr(args, name) is not None:
-            setattr(codes, name, getattr(args, name))
+    codes = choose_codes(args)
     preroll = preroll_bits(args.preroll_scale)
-    bits = sequence(preroll)
-    start = 2e-9
-    stop = start + len(bits) * UI
-    if args.stop_ns:
-        stop = args.stop_ns * 1e-9
-    vdd, vddq = corner_supplies(setup.corner)
-
-    deck = setup.folder / "lane.sp"
-    deck.write_text(build_deck(setup, CHANNELS[args.channel], codes, bits, stop,
-                               args.channel_netlist, args.dram_netlist))
-    before = spice.child_cpu_seconds()
-    spice.run(deck, setup.folder)
-    cpu = spice.child_cpu_seconds() - before
-    data = spice.read_wrdata(setup.folder / "lane.dat", COLUMNS)
-
-    comparison, eye, gbps, energy, offset = measure_lane(data, bits, start, preroll, vdd, vddq)
+    result, data = run_lane(setup, args.channel, codes, preroll, args.stop_ns,
+                            args.channel_netlist, args.dram_netlist)
     figures = {
-        "errors": comparison.errors,
-        "bits": comparison.bits,
-        "gbps": gbps,
-        "eye_mv": eye.height * 1e3,
-        "eye_ui": eye.width_ui,
-        "energy_pj": energy,
-        "sample_offset_ps": offset * 1e12,
+        "errors": result.errors,
+        "bits": result.bits,
+        "gbps": result.gbps,
+        "eye_mv": result.eye.height * 1e3,
+        "eye_ui": result.eye.width_ui,
+        "energy_pj": result.energy_pj,
+        "sample_offset_ps": result.sample_offset * 1e12,
+        "clock_spacing_ps": result.clock_spacing * 1e12,
         "preroll_bits": preroll,
-        "simulated_bits": len(bits),
-        "cpu_s": cpu,
-        "cpu_s_per_bit": cpu / len(bits),
+        "simulated_bits": result.simulated_bits,
+        "cpu_s": result.cpu_s,
+        "cpu_s_per_bit": result.cpu_s / result.simulated_bits,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     if args.plot:
-        plot_eye(data, eye, args.plot, f"{args.channel} channel, {setup.corner}")
+        plot_eye(data, result.eye, args.plot,
+                 f"{args.channel} channel, {setup.corner}, schematic, {result.bits} bits")
 
 
 def plot_eye(data, eye, path, title):

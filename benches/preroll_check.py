@@ -3,6 +3,7 @@ import argparse
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -32,8 +33,8 @@ def main():
     parser.add_argument("--record", default=str(ROOT / "doc" / "review_runs" / "lane_r9.md"))
     args = parser.parse_args()
 
-    single = lane(args.corner, 1.0)
-    double = lane(args.corner, 2.0)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        single, double = pool.map(lambda scale: lane(args.corner, scale), (1.0, 2.0))
     height = 100 * abs(double["eye_mv"] - single["eye_mv"]) / single["eye_mv"]
     width = 100 * abs(double["eye_ui"] - single["eye_ui"]) / single["eye_ui"]
     verdict = "within" if max(height, width) < LIMIT_PCT else "outside"
@@ -48,7 +49,8 @@ def main():
         "# Lane pre-roll run (R9)",
         "",
         f"The read lane on the long channel was run twice at {args.corner} in transistors (schematic), "
-        f"with the made pre-roll and with twice that, by `make review-r9`. The eye moved by "
+        f"with its pre-roll of five time constants of the closed-loop LFEQ pole and with twice that, "
+        f"by `make review-r9`. The eye moved by "
         f"{height:.2f} % in height and {width:.2f} % in width, {verdict} the 2 % that the review asks.",
         "",
         *rows,

@@ -249,7 +249,8 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     if args.plot:
-        plot_eye(data, result, start, stop - TAIL / 2, args.plot, setup.corner)
+        plot_eye(data, result, start, stop - TAIL / 2, args.plot,
+                 f"{setup.corner}, schematic, {result.comparison.bits} bits")
 
 
 if __name__ == "__main__":

@@ -6,6 +6,11 @@ Each finding below was shown with a worked case, and the plan was changed to mee
 limit. The last column names the test or run that covers the finding in this project. Where that test
 belongs to a part that is not built yet, the row says so, and the part stands in signoff/pending.
 
+Rows D1 to D7 come from a later review of the first lane, in which every netlist and bench was read,
+short block runs were made at one corner each and the lane's CPU time was profiled. Rows G1 to G5 come
+from a review of the planned DQS-path change (gate, idle state and 7-bit delay line), which moved the
+gate out of this version.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 35 12 28 20
@@ -85,9 +90,12 @@ belongs to a part that is not built yet, the row says so, and the part stands in
      - 30 minute aim
      - Each lane starts at the pattern's mean level and pre-rolls five LFEQ time constants. Benches
        print their CPU time.
-     - ``make review-r9`` (lane at tt with twice the pre-roll, eye within 2 %, recorded in
-       doc/review_runs/lane_r9.md by benches/preroll_check.py). Not run yet, because the two lanes
-       cost about an hour of CPU. Every lane and write log prints cpu_s.
+     - ``make review-r9`` (lane at tt with twice the pre-roll, recorded in doc/review_runs/lane_r9.md
+       by benches/preroll_check.py): the eye moved by 0.33 % in height and 0.11 % in width. The
+       pre-roll is five time constants of the closed-loop LFEQ pole (21.7 MHz at ss_hot), 74 bits. A
+       first run moved the eye by 2.1 %, because DQS was parked before its first edge and its duty
+       cycle drifted with the channel's slowest skin branch; DQS now starts at its running mean.
+       Every lane and write log prints cpu_s.
    * - R10
      - Biasing ncap below afeq does not keep it stable. If its negative conductance exceeds the afeq load
        conductance at ff_cold the output latches.
@@ -118,3 +126,100 @@ belongs to a part that is not built yet, the row says so, and the part stands in
      - A whole eye of width W fits at any skew only if the range is at least one UI plus W. A 7-bit code
        with at least 1 ns of range at ff_cold keeps the 25 ps step.
      - Open: dqs_dly has a 6-bit code in this version. Listed in signoff/pending with the RTL skew sweep.
+   * - D1
+     - The dqs bench loads clk_e and clk_o with a 6 um tail and 4 um of precharge, where the slicers
+       present 32 um and 18 um. With the byte's real load at ss_hot, the dqs_dly edges at code 0 take
+       278 and 304 ps (20 to 80 %) and the insertion delay rises by 97 ps, so the dqs figures and the
+       model's DQS table would be about 100 ps off.
+     - model_match_phase and read at ss_hot
+     - The clock drivers are sized and tapered for the real load, and every bench uses one shared model
+       of the real clock pins.
+     - Open. The dqs rows are still measured with the light load. Listed in signoff/pending.
+   * - D2
+     - The pd2nw_05v5 model of the upper pad clamp places 600e-12 ohm between the pad and an inner node.
+       Each point then needs about 12 Newton iterations, and the lane costs 14.4 CPU s a bit, too slow
+       for CI.
+     - every read row in CI
+     - The upper clamp in circuits/esd.sp is the PDK's ESD diode cell
+       sky130_fd_pr__diode_pd2nw_05v5_esd (area 26, which the cell scales by 1.54 to the same 40 um2
+       junction) and has no such resistance. The lane runs with KLU, and with bypass from a nodeset
+       taken from a first operating-point run.
+     - The lane log prints its CPU seconds a bit (cpu_s and cpu_s_per_bit from benches/lane.py, in the
+       signoff benches lane and lane_short).
+   * - D3
+     - Ten slicer offset samples at ss_hot, at the eq output common mode, give a sigma of about 5.6 mV
+       against a budget of 5 mV. Seeds 1 and 2, and seeds 4 and 5, returned identical samples.
+     - read margin
+     - The offset bench runs in the configuration at every corner (rows slicer_offset_before and
+       slicer_offset_after) and shows that its samples are independent.
+     - Open. The offset bench is not in the configuration yet. Listed in signoff/pending.
+   * - D4
+     - The ser8 bench loads its output with about 20 fF, while the predrv input is about 80 fF, so the
+       ser8 duty figure reads better than it is.
+     - write margin
+     - The ser8 bench is loaded with predrv.
+     - Open. Listed in signoff/pending.
+   * - D5
+     - The read figures in the README have no stored log, and no bench run by CI produces them.
+     - figures without a source
+     - Every README figure names the bench that makes it and its log.
+     - The README table, where each figure names its bench and the log that bench prints to
+       (build/signoff/dqslice/spec/BENCH/CORNER/command.log).
+   * - D6
+     - Between bursts the termination holds both DQS pads at VDDQ, and at tt dqs_rx sits at its balance
+       point. A disturbance of +/-10 mV at 37 MHz on one pad then gives three clock edges in 60 ns.
+       These clock the slicers and deser8, which has no reset, and the word boundary is lost.
+     - burst reads
+     - Reads stay continuous in this version, as the benches run them. The burst mode (gate, idle
+       state and flush) follows once the specification is built (see G1 to G3).
+     - Stated in the architecture. No test in this version.
+   * - D7
+     - Through the long channel clk_o rises a median 462 ps after clk_e at ss_hot (449 to 471 ps) and
+       478 ps after it at ff_cold, against 500 +/- 15 ps. The short channel at tt gives 498 ps. The
+       error grows with the loss of the DQS channel and with the corner, and the dqs bench, run without
+       a channel and with a light load, cannot see it. At ss_hot the receiver output (xdqs.clk) is high
+       for 492 ps of 1000, so dqs_rx accounts for about 8 ps and the delay line with its drivers for
+       about 30 ps at code 42.
+     - odd-bit timing and the model's phase
+     - The spacing is held within the budget at every corner and code with the real load. The dqs bench
+       drives the DQS pads through the long channel and prints the spacing.
+     - Open. Part of the error came from the lane bench, which parked DQS before its first edge, so
+       the duty cycle was still drifting with the channel's slowest skin branch (about 160 ns) in the
+       compared bits. With DQS started at its running mean the lane prints clock_spacing_ps (clk_o
+       rise after clk_e rise) at every corner: 501.1, 502.1 and 501.4 ps at tt, ss_hot and ff_cold
+       on the long channel at code 42. The dqs bench through the long channel
+       and the real clock load is listed in signoff/pending.
+   * - G1
+     - With a gate, a BL8 burst delivers one strobe edge a bit, but deser8 needs further edges to
+       capture bit 7 and load its word. A reset held while the gate is closed also clears the bits still
+       in the line (about 5 edges at ss_hot near code 127).
+     - burst reads
+     - Gating and bursts move to the burst mode, with a flush of the last half-word. Reads stay
+       continuous in this version.
+     - No test in this version. The burst mode comes later.
+   * - G2
+     - Starting from the parked level, the first preamble edges arrive 70 to 100 ps late and 33 to 57 ps
+       early compared with the steady edges that training sees.
+     - first bit of a burst at ss_hot
+     - In the burst mode, a DQS table measured with a gated strobe, or a fixed boost ahead of dqs_rx.
+     - No test in this version. The burst mode comes later.
+   * - G3
+     - An intentional offset of 30 to 45 mV in dqs_rx shortens the high phase by 22 to 36 ps, where the
+       DCD budget is 10 ps.
+     - duty budget
+     - In the burst mode, symmetric hysteresis or an offset that the gate enable removes.
+     - No test in this version. The burst mode comes later.
+   * - G4
+     - If the delay line grows to 7 bits while rd_train still clips at code 63, a whole window exists
+       for only about 21 % of DQ-to-DQS phases at ff_cold.
+     - read at ff_cold
+     - The bounds and code registers of rd_train follow the width of the delay code.
+     - Not built yet. There is no RTL for the 7-bit line in this version.
+   * - G5
+     - A 128-code DQS table rebuilt by every lane bench at three corners adds about 180 CPU min, and the
+       longer line adds about 550 FETs to the lane.
+     - CI time aim
+     - The table comes from one run of the whole path at code 0 and one code-stepping run of the line
+       alone. The static devices cost little with bypass.
+     - Not built yet, because there is no model or DQS table in this version. Bench CPU seconds are
+       printed in the CI log.

@@ -78,6 +78,19 @@ def period(edge_times, least=3):
     return (edges[-1] - edges[0]) / (edges.size - 1)
 
 
+def spacing(first_edges, second_edges, least=3):
+    """Median time from each edge of first_edges to the next edge of second_edges."""
+    first = np.asarray(first_edges, dtype=float)
+    second = np.sort(np.asarray(second_edges, dtype=float))
+    if first.ndim != 1 or second.ndim != 1:
+        raise MeasureError("edge times must be sequences")
+    following = np.searchsorted(second, first, side="right")
+    first = first[following < second.size]
+    if first.size < least:
+        raise MeasureError(f"{first.size} edges with a following edge, {least} needed for a spacing")
+    return float(np.median(second[following[following < second.size]] - first))
+
+
 def clock_rate_gbps(edge_times, bits_per_period=2):
     """Data rate from the rising edges of a half-rate clock."""
     return bits_per_period / period(edge_times) * 1e-9

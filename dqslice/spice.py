@@ -129,3 +129,38 @@ def measures(text, names):
             raise MeasureError(f"the log holds no value for {name}")
         found[name] = float(hits[-1])
     return found
+
+
+def write_nodeset(raw, path, per_line=6):
+    """A .nodeset of every circuit node of an ASCII operating-point raw file.
+
+    Device-internal nodes (named with '#') and branch currents are left out.
+    Returns the path written.
+    """
+    raw = Path(raw)
+    if not raw.exists():
+        raise MeasureError(f"{raw.name} was not written")
+    lines = raw.read_text(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        names_at = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise MeasureError(f"{raw.name} is not an ASCII raw file") from None
+    names = [line.split()[1] for line in lines[names_at:names_at + count]]
+    fields = [line.split() for line in lines[values_at:] if line.strip()]
+    if len(fields) != count or len(fields[0]) != 2 or any(len(field) != 1 for field in fields[1:]):
+        raise MeasureError(f"{raw.name} holds {len(fields)} values of one point for {count} names")
+    try:
+        values = [float(field[-1]) for field in fields]
+    except ValueError as error:
+        raise MeasureError(f"{raw.name} holds a value that is not a number: {error}") from None
+    settings = [f"{name}={value:.6g}" for name, value in zip(names, values)
+                if name.startswith("v(") and "#" not in name]
+    if not settings:
+        raise MeasureError(f"{raw.name} holds no node voltage")
+    text = ["* written by dqslice/spice.py from " + raw.name]
+    for first in range(0, len(settings), per_line):
+        text.append(".nodeset " + " ".join(settings[first:first + per_line]))
+    Path(path).write_text("\n".join(text) + "\n")
+    return Path(path)

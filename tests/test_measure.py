@@ -53,6 +53,26 @@ def test_data_rate_rejects_a_wrong_nominal_ui():
         measure.data_rate_gbps(np.array([0, 1, 2, 3]) * 250e-12, 1e-9)
 
 
+def test_spacing_of_two_clocks_in_both_orders():
+    early = 1e-9 * np.arange(8)
+    late = early + 480e-12
+    assert measure.spacing(early, late) == pytest.approx(480e-12)
+    assert measure.spacing(late, early) == pytest.approx(520e-12)
+
+
+def test_spacing_takes_the_median():
+    early = 1e-9 * np.arange(5)
+    late = early + np.array([470, 480, 490, 700, 485]) * 1e-12
+    assert measure.spacing(early, late) == pytest.approx(485e-12)
+
+
+def test_spacing_needs_following_edges():
+    with pytest.raises(MeasureError):
+        measure.spacing(1e-9 * np.arange(5), [0.2e-9, 1.2e-9])
+    with pytest.raises(MeasureError):
+        measure.spacing(1e-9 * np.arange(5), [])
+
+
 def test_period_needs_edges():
     with pytest.raises(MeasureError):
         measure.clock_rate_gbps([1e-9])

@@ -1,5 +1,4 @@
 import importlib.util
-import os
 import re
 import subprocess
 import sys
@@ -78,22 +77,13 @@ def test_a_swapped_order_is_seen():
 
 # FAILURES
 
-def test_missing_ngspice_output_fails(tmp_path):
-    fake = tmp_path / "bin"
-    fake.mkdir()
-    ngspice = fake / "ngspice"
-    ngspice.write_text("#!/bin/sh\nexit 0\n")
-    ngspice.chmod(0o755)
-    for name in ("header.spice", "cells.spice", "long.sp"):
-        (tmp_path / name).write_text("")
+def test_missing_ngspice_output_fails(tmp_path, silent_ngspice):
+    (tmp_path / "long.sp").write_text("")
     (tmp_path / "dram.sp").write_text(".subckt dram_odt pad vddq vss\n.ends dram_odt\n")
-    environment = dict(os.environ, PATH=f"{fake}:{os.environ['PATH']}", SIGNOFF_CORNER="tt",
-                       SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(tmp_path / "header.spice"),
-                       SIGNOFF_NETLIST=str(tmp_path / "cells.spice"))
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "write.py"),
                              "--channel-netlist", str(tmp_path / "long.sp"),
                              "--dram-netlist", str(tmp_path / "dram.sp")],
-                            cwd=ROOT, env=environment, capture_output=True, text=True)
+                            cwd=ROOT, env=silent_ngspice, capture_output=True, text=True)
     assert result.returncode != 0
     assert "errors" not in result.stdout
 

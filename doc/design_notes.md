@@ -95,7 +95,8 @@ that was kept. Figures are from schematic ngspice runs unless a note says otherw
 - A pd2nw diode behind the 150 ohm ESD resistor stalled the transient on its time step whenever the
   pad sat near VDDQ, at every area from 10 to 60 um^2, with gear or trap. It also made the DQS pads
   (one of which idles at VDDQ) crawl in the lane. The core-side upper clamp is now the drain
-  junction of a gate-tied PMOS, and kit diodes stay at the pad.
+  junction of a gate-tied PMOS. The pad's own pd2nw clamp turned out to cost the lane the same way,
+  through the model's internal series resistance, and is now the kit's ESD diode cell (see Lanes).
 - nfet_01v8 with nf of 2 or 4 at 5.2 to 7 um in all aborts at ff_cold (u0 not positive at -40 C).
   Those devices use nf = 1.
 - The leg poly added about 11 fF a leg and put the pin at 1047 fF at ss_hot. Narrower res_high_po
@@ -144,10 +145,32 @@ that was kept. Figures are from schematic ngspice runs unless a note says otherw
   point of its keeper, and the transient then crawled. The lane sets the slicer outputs with
   .nodeset.
 - With every block in one matrix, truncation-error control at the default trtol took sub-ps steps
-  for nanoseconds while the first channel wavefronts travelled. The lane runs with trtol = 40
-  under its 10 ps step bound.
+  for nanoseconds while the first channel wavefronts travelled. The lane ran with trtol = 40 until
+  the pad clamp below was found. With the kit's ESD diode cell, trtol 7 and 40 give the same time
+  points under the 10 ps bound, so the default is back.
+- The all-transistor lane took about 12 Newton iterations a time point and 14.4 CPU s a bit. The
+  upper pad clamp (pd2nw_05v5) puts its 600e-12 ohm internal series resistance between the pad and
+  an inner node, and Newton could not settle that conductance while both nodes moved. The kit's ESD
+  diode cell (pd2nw_05v5_esd) drops the internal resistance and scales the area by 1.54, so area 26
+  keeps the 40 um^2 junction. The lane now takes 3.2 iterations a point, with the same decisions and
+  the slicer-input signal within 1 mV over the first 14 ns at tt.
+- `bypass=1` skips the evaluation of devices whose terminals have not moved, and most of the lane's
+  devices are static during a read, but on its own it settled on an operating point with vref at
+  VDDQ and the clock and deserialiser nodes at half levels. The lane now finds the operating point
+  in a first run without bypass and starts the transient from a .nodeset of every node of it. The
+  operating point then takes 7 iterations, and the transient's device evaluation drops by a fifth.
+- A 20 ps step bound took 30 % fewer points but moved the clock edges by up to 14 ps and the
+  slicer-input signal by up to 23 mV against a 5 ps run, where 10 ps stays within 3 ps and 7 mV.
+  A tight trtol (1) under a 20 or 40 ps bound took twice the points of the 10 ps bound. The lane
+  keeps 10 ps.
 - DQS starting from a zero differential put the receiver, the delay line and both slicers at their
-  balance points at once. DQS now idles low before its first edge, as in a read preamble.
+  balance points at once. DQS then idled low before its first edge, as in a read preamble.
+- With DQS parked before its first edge, the receiver's high time grew from 377 to 494 ps over the
+  first 150 ns at tt, and the spacing of clk_o after clk_e from 411 to 481 ps. The change of DC
+  current through the DQS channels settles with the slowest skin branch of the ladder (about
+  160 ns), so the duty cycle drifted through the whole compared window and a lane with twice the
+  pre-roll saw an eye 2.1 % lower. The DQS sources now start at their running mean, split by
+  2 % of VDDQ towards the first level so that the receiver leaves its balance point.
 - The write lane had 1 error in 136 bits at tt: ser_out to pad took 401 ps on a rising edge and
   560 ps on a falling one, so isolated low bits left the pad about 160 ps short and the long
   channel closed them. The pre-driver was rebuilt (see above), and the write lane is error-free at
