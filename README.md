@@ -52,8 +52,9 @@ on the long channel, boost 2 on the short one) until training exists.
 | short channel loss at 1 GHz | 2.8 to 3.2 dB | 2.999 dB | | | bench channel |
 | long channel pulse against scikit-rf | ≤ 5 % | 0.075 % | | | bench channel |
 
-A read lane costs 1.5 to 1.9 CPU s a simulated bit in the signoff run, with every bench and corner
-running at once on 8 cores (about 7 CPU minutes a lane; `cpu_s_per_bit` in each lane log). A lane at
+A read lane costs 1.5 to 2.0 CPU s a simulated bit in the signoff run, with every bench and corner
+running at once on 8 cores, and 1.79 at tt on the long channel (about 7 CPU minutes a lane;
+`cpu_s_per_bit` in each lane log). The whole CI run took 12 minutes on 8 cores. A lane at
 tt with twice the pre-roll moved the eye by 0.33 % in height and 0.11 % in width
 (doc/review_runs/lane_r9.md, `make review-r9`).
 
