@@ -16,6 +16,7 @@ from dqslice.benchsetup import prepare as prepare_bench  # noqa: E402
 from dqslice.prbs import prbs7  # noqa: E402
 
 UI = 500e-12
+START = 2e-9                 # first DRAM bit boundary
 EDGE = 80e-12                # DRAM driver edge, 0 to 100 %, about 50 ps 20 to 80 %
 DRAM_OHM = 40
 CODE_OHM = 1000              # register output impedance seen by a static code
@@ -111,14 +112,13 @@ def build_deck(setup, channel, codes, bits, stop, channel_netlist=None, dram_net
                nodeset=None):
     """The lane deck: an operating point alone, or the transient from a nodeset of it."""
     vdd = "vdd"
-    start = 2e-9
-    dq_pwl = nrz_pwl(bits, start, 0, "{vddq}", first_level="{vddq/2}")
+    dq_pwl = nrz_pwl(bits, START, 0, "{vddq}", first_level="{vddq/2}")
     clock = np.arange(len(bits)) % 2 == 0
     # DQS starts at its running mean as well, split a little towards its first level so that the
     # receiver leaves its balance point. From a parked level, the channel's slowest skin branch
     # (about 160 ns) carried the change of DC current into the DQS duty cycle for the whole run.
-    dqs_p = nrz_pwl(clock.astype(int), start, 0, "{vddq}", first_level=f"{{vddq*{0.5 + DQS_SPLIT}}}")
-    dqs_n = nrz_pwl((~clock).astype(int), start, 0, "{vddq}", first_level=f"{{vddq*{0.5 - DQS_SPLIT}}}")
+    dqs_p = nrz_pwl(clock.astype(int), START, 0, "{vddq}", first_level=f"{{vddq*{0.5 + DQS_SPLIT}}}")
+    dqs_n = nrz_pwl((~clock).astype(int), START, 0, "{vddq}", first_level=f"{{vddq*{0.5 - DQS_SPLIT}}}")
     lines = [
         "* arldqslice read lane",
         f".include {setup.header}",
@@ -330,8 +330,7 @@ def choose_codes(args):
 def run_lane(setup, channel, codes, preroll, stop_ns=None, channel_netlist=None, dram_netlist=None):
     """The whole read lane in transistors: an operating point, then the transient."""
     bits = sequence(preroll)
-    start = 2e-9
-    stop = stop_ns * 1e-9 if stop_ns else start + len(bits) * UI
+    stop = stop_ns * 1e-9 if stop_ns else START + len(bits) * UI
     vdd, vddq = corner_supplies(setup.corner)
     before = spice.child_cpu_seconds()
 
@@ -348,7 +347,7 @@ def run_lane(setup, channel, codes, preroll, stop_ns=None, channel_netlist=None,
     cpu = spice.child_cpu_seconds() - before
 
     data = spice.read_wrdata(setup.folder / "lane.dat", COLUMNS)
-    comparison, eye, gbps, energy, offset, spacing = measure_lane(data, bits, start, preroll, vdd, vddq)
+    comparison, eye, gbps, energy, offset, spacing = measure_lane(data, bits, START, preroll, vdd, vddq)
     return Result(comparison.errors, comparison.bits, gbps, eye, energy, offset, spacing, cpu,
                   len(bits)), data
 
