@@ -3,7 +3,7 @@ CORNER ?= tt
 CORNERS := tt ss_hot ff_cold
 
 .PHONY: all setup headers tables channels lane lane-short write test plots review review-r4 review-r9 \
-	review-r10 eq-ac eq-pulse clean
+	review-r10 eq-ac eq-pulse ser8-dcd clean
 
 all: headers channels
 
@@ -58,6 +58,17 @@ eq-ac: headers
 
 eq-pulse: headers
 	$(PYTHON) benches/eq_pulse.py
+
+# ser8 into the real predrv and legs, at each corner (record in doc/review_runs/ser8_dcd.md)
+ser8-dcd: headers
+	@for corner in $(CORNERS); do \
+		mkdir -p build/ser8/$$corner; \
+		sed "s|build/hdr/tt.spice|build/hdr/$$corner.spice|" benches/ser8_tran.sp > build/ser8/$$corner/ser8_tran.sp; \
+		printf 'set num_threads=1\n' > build/ser8/$$corner/.spiceinit; \
+		ngspice -b build/ser8/$$corner/ser8_tran.sp > build/ser8/$$corner/ser8_tran.log 2>&1 || exit 1; \
+		if grep -qiE "^error|aborted|timestep too small" build/ser8/$$corner/ser8_tran.log; then exit 1; fi; \
+		echo "== $$corner"; grep -E "^(pw_|dcd|gbps|delay|power|setup|hold|div4)" build/ser8/$$corner/ser8_tran.log || exit 1; \
+	done
 
 # PLOTS
 plots:

@@ -1,6 +1,11 @@
 ser8 duty cycle, rate and capture timing
 .include build/hdr/tt.spice
 .include circuits/ser8.sp
+.include circuits/predrv.sp
+.include circuits/pu_leg.sp
+.include circuits/pd_leg.sp
+.include circuits/dq_drv.sp
+.include benches/dram.sp
 
 * SUPPLIES
 vvdd vdd 0 {vdd}
@@ -34,7 +39,15 @@ rd7 d7_src d7 300
 
 * DEVICE AND LOADS
 xser d0 d1 d2 d3 d4 d5 d6 d7 tclk tclkb out clk_div4 vdd vss ser8
-xload out load_out vdd vss ser8_inv wn=3.5 wp=7     $ about 20 fF, the predrv input
+vvddq vddq 0 {vddq}
+voe oe_src 0 {vdd}
+roe oe_src oe 1k
+vodt odt_src 0 0
+rodt odt_src odt 1k
+vtrim_on trim_on_src 0 {vdd}
+rtrim_on trim_on_src trim_on 1k
+xdrv pad out oe odt vss vss vss vss vss trim_on vss vss vss vss vss trim_on vdd vddq vss dq_drv $ trims at code 32
+xodt pad vddq vss dram_odt
 xcore clk_div4 core_div4 vdd vss ser8_inv wn=1 wp=2
 
 * DIVIDER START

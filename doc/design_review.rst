@@ -157,8 +157,10 @@ gate out of this version.
      - The ser8 bench loads its output with about 20 fF, while the predrv input is about 80 fF, so the
        ser8 duty figure reads better than it is.
      - write margin
-     - The ser8 bench is loaded with predrv.
-     - Open. Listed in signoff/pending.
+     - The ser8 deck drives the whole write driver (predrv and twelve legs at code 32) into the DRAM
+       termination.
+     - ``make ser8-dcd`` at three corners (doc/review_runs/ser8_dcd.md): DCD 7.2, 8.3 and 6.8 ps at
+       tt, ss_hot and ff_cold against 10 ps; at ss_hot the lows are 16.5 ps longer than the highs.
    * - D5
      - The read figures in the README have no stored log, and no bench run by CI produces them.
      - figures without a source
