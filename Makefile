@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CORNERS := tt ss_hot ff_cold
 
-.PHONY: all setup headers tables channels lane lane-short write test plots review review-r4 review-r9 \
+.PHONY: all setup headers tables channels lane lane-short write blocks rtl test plots review review-r4 review-r9 \
 	review-r10 eq-ac eq-pulse ser8-dcd clean
 
 all: headers channels
@@ -35,6 +35,13 @@ lane-short: setup headers channels
 
 write: setup headers channels
 	$(PYTHON) benches/write.py --corner $(CORNER)
+
+# BLOCK RUNS WITH THE MODEL, AND THE LOGIC AROUND IT
+blocks: setup headers channels
+	$(PYTHON) benches/blocks.py --corner $(CORNER)
+
+rtl: setup headers channels
+	$(PYTHON) benches/rtl.py
 
 # TESTS AND SIGN-OFF
 test: setup headers channels
@@ -73,7 +80,8 @@ ser8-dcd: headers
 # PLOTS
 plots:
 	$(PYTHON) benches/channel.py --plot doc/plots/channel_loss.png
-	$(PYTHON) benches/lane.py --channel long --corner tt --plot doc/plots/read_eye_tt.png
+	$(PYTHON) benches/lane.py --channel long --corner tt --plot doc/plots/read_eye_tt.png \
+		--plot-training doc/plots/training_tt.png
 	$(PYTHON) benches/write.py --corner tt --plot doc/plots/write_eye_tt.png
 
 clean:

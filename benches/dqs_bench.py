@@ -1,183 +1,176 @@
 #!/usr/bin/env python3
 import argparse
+import math
 import os
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from dqslice import clockload, corners, spice  # noqa: E402
+from dqslice.benchsetup import prepare  # noqa: E402
+from dqslice.measure import MeasureError  # noqa: E402
 
 PERIOD = 1e-9
-WINDOW = 5.5e-9
-SETTLE = 1e-9
-FIRST_WINDOW = 4.75e-9
-START = 3e-9
-CODES = 64
-SWAP_CODES = (63, 0)
-CM_CODES = 4
-CM = 1.35
-LOW_CM = 0.60
-HIGH_CM_BELOW_SUPPLY = 0.075
-AMPLITUDE = 0.075
-SOURCE_OHM = 24
-PAD_FARAD = 0.5e-12
+START = 2e-9                 # first DQS boundary at the DRAM
+EDGE = 80e-12                # DRAM driver edge, 0 to 100 %
+DRAM_OHM = 40
 CODE_OHM = 1000
-EDGE = 50e-12
-SLICERS = 8
-DESERIALISERS = 8
-MAX_STEP = 20e-12
-OPTIONS = "num_threads=1"
+DQS_SPLIT = 0.02             # DQS sources at 0.52 and 0.48 VDDQ in the operating point
+PU_TRIM = 32
+PREROLL = 20e-9              # the pad duty cycle settles within 1 ps of its final value
+DQ_LOAD = 8                  # no real DQ receiver here, so the whole byte is load
+CODES = 128
+SWAP_CODES = (127, 0)
+SETTLE = 1e-9                # code change to the first measured launch at the line input
+MARGIN = 0.1e-9
+STEP = 10e-12                # a 20 ps bound moved single edges by up to 6 ps at ff_cold
+LEAVES = ["esd", "pu_leg", "dqs_rx", "dqs_dly", "slicer", "deser8"]
+CHANNEL_DELAY = {"long": 3.234e-9, None: 0.0}
+RECEIVER_DELAY = 0.3e-9      # pad to line input, 0.2 to 0.36 ns over the corners
 
-SUPPLY = {"tt": 1.8, "ss_hot": 1.71, "ff_cold": 1.89}
+# Line delay from clk to clk_e at code 0 and per code, 5 to 8 % above a run at each corner. Windows are
+# cut from these bounds, and a window that ends before its edges leave the line fails the bench.
+LINE_BOUND = {"ss_hot": (3.25e-9, 19e-12), "tt": (2.55e-9, 15e-12), "ff_cold": (2.1e-9, 11.8e-12)}
+
+EDGES = ("e_rise", "o_rise", "e_fall", "o_fall")
+LAUNCH = {"e_rise": "rise", "o_fall": "rise", "o_rise": "fall", "e_fall": "fall"}
+PARTNER = {"e_rise": ("o_rise", 1), "o_rise": ("e_rise", -1), "e_fall": ("o_fall", -1), "o_fall": ("e_fall", 1)}
+COLUMNS = ["time", "v(pad_dqs_p)", "v(pad_dqs_n)", "v(xdqs.clk)", "v(xdqs.clkb)", "v(clk_e)", "v(clk_o)",
+           "i(vvdd_dqs)"]
 
 
-# STIMULUS
+# WINDOWS
 
 def windows():
-    """Code windows, swapped windows, then the low and the high common mode, as (code, swap, role).
+    """Code windows, then the swapped ones, as (code, swap, role).
 
-    An idle window follows every jump of more than one code, because the first edges after 63 loads switch
-    at once still meet a settling thermometer. The common mode moves during the idle window before each of
-    its window sets.
+    An idle window follows every jump of more than one code, because the first edges after many loads
+    switch at once still meet a settling thermometer.
     """
     plan = [(code, 0, "sweep") for code in range(CODES)]
     for code in SWAP_CODES:
         if code != plan[-1][0]:
             plan.append((code, 0, "idle"))
         plan.append((code, 1, "swap"))
-    for role in ("low", "high"):
-        plan.append((0, 0, "idle"))
-        plan += [(code, 0, role) for code in range(CM_CODES)]
     return plan
 
 
-def common_modes(vdd):
-    return {"sweep": CM, "low": LOW_CM, "high": vdd - HIGH_CM_BELOW_SUPPLY}
+def indices(plan, role):
+    return [index for index, entry in enumerate(plan) if entry[2] == role]
 
 
-def indices(role):
-    return [index for index, entry in enumerate(windows()) if entry[2] == role]
+def window_length(code, swap, bound):
+    """Whole periods from a code change until the last measured edge of that code has left the line."""
+    first, per_code = bound
+    lead = SETTLE + PERIOD / 4
+    span = lead + PERIOD / 2 + first + per_code * code + MARGIN + swap * PERIOD
+    return math.ceil(span / PERIOD - 1e-9) * PERIOD
 
 
-def window_start(index):
-    return FIRST_WINDOW + index * WINDOW
+def change_times(plan, bound, channel):
+    """Code change times, a quarter period ahead of a clk rise at the line input."""
+    arrival = START + CHANNEL_DELAY[channel] + RECEIVER_DELAY
+    first = arrival + PREROLL - PERIOD / 4
+    times = [first]
+    for code, swap, _ in plan:
+        times.append(times[-1] + window_length(code, swap, bound))
+    return times
 
 
-def code_sources(plan, vdd):
+# STIMULUS
+
+def clock_pwl(start, stop, low, high, first_level, rising_first):
+    points = [(0.0, first_level)]
+    level = first_level
+    boundary, high_next = start, rising_first
+    while boundary < stop:
+        target = high if high_next else low
+        points += [(boundary - EDGE / 2, level), (boundary + EDGE / 2, target)]
+        level, high_next = target, not high_next
+        boundary += PERIOD / 2
+    return " ".join(f"{time:.5e} {value:.6g}" for time, value in points)
+
+
+def code_sources(plan, times, vdd):
     lines = []
-    for bit in range(6):
-        points = [(0.0, (plan[0][0] >> bit) & 1)]
+    for bit in range(7):
+        points = [(0.0, plan[0][0] >> bit & 1)]
         for index in range(1, len(plan)):
-            level = (plan[index][0] >> bit) & 1
+            level = plan[index][0] >> bit & 1
             if level != points[-1][1]:
-                start = window_start(index)
-                points += [(start, points[-1][1]), (start + EDGE, level)]
-        text = " ".join(f"{time * 1e12:.1f}p {level * vdd:g}" for time, level in points)
-        lines.append(f"vcode{bit} drive{bit} 0 pwl({text})")
-        lines.append(f"rcode{bit} drive{bit} c{bit} {CODE_OHM}")
+                points += [(times[index], points[-1][1]), (times[index] + EDGE, level)]
+        text = " ".join(f"{time:.5e} {level * vdd:g}" for time, level in points)
+        lines += [f"vcode{bit} drive{bit} 0 pwl({text})", f"rcode{bit} drive{bit} dc{bit} {CODE_OHM}"]
     points = [(0.0, 0)]
     for index in range(1, len(plan)):
         level = plan[index][1]
         if level != points[-1][1]:
-            start = window_start(index)
-            points += [(start, points[-1][1]), (start + EDGE, level)]
-    text = " ".join(f"{time * 1e12:.1f}p {level * vdd:g}" for time, level in points)
-    lines.append(f"vswap driveswap 0 pwl({text})")
-    lines.append(f"rswap driveswap swap {CODE_OHM}")
+            points += [(times[index], points[-1][1]), (times[index] + EDGE, level)]
+    text = " ".join(f"{time:.5e} {level * vdd:g}" for time, level in points)
+    lines += [f"vswap driveswap 0 pwl({text})", f"rswap driveswap swap {CODE_OHM}"]
     return lines
 
 
-def deck(header, netlist, vdd, stop, cost=None):
-    plan = windows()
-    levels = common_modes(vdd)
-    common = [(0.0, CM)]
-    for role in ("low", "high"):
-        ramp_start = window_start(indices(role)[0] - 1)
-        common += [(ramp_start, common[-1][1]), (ramp_start + PERIOD, levels[role])]
-    common_text = " ".join(f"{time:.4g} {level:.4g}" for time, level in common)
-    lines = ["* dqs path sweep", f".include {header}"]
-    lines += [f".include {path}" for path in netlist]
+def deck(header, netlist, load, vdd, vddq, plan, times, channel):
+    stop = times[-1]
+    dqs_p = clock_pwl(START, stop, 0, vddq, vddq * (0.5 + DQS_SPLIT), True)
+    dqs_n = clock_pwl(START, stop, 0, vddq, vddq * (0.5 - DQS_SPLIT), False)
+    lines = ["* dqs path code sweep", f".include {header}", f".include {netlist}",
+             f".include {ROOT / 'circuits' / 'dqs_slice.sp'}", f".include {load}",
+             f".include {ROOT / 'benches' / 'dram.sp'}"]
+    if channel:
+        lines.append(f".include {ROOT / 'channels' / ('chan_' + channel + '.sp')}")
     lines += [
         "",
-        "* CLOCK PIN LOADS",
-        "* The slicer clock pin is its tail nmos and four precharge pmos. The deserialiser pin is estimated.",
-        ".subckt dqs_bench_slicer_pin clk vdd vss",
-        "xtail vss clk vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58",
-        "xprecharge vdd clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-        ".ends dqs_bench_slicer_pin",
-        ".subckt dqs_bench_deser_pin clk vdd vss",
-        "xn vss clk vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58",
-        "xp vdd clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58",
-        ".ends dqs_bench_deser_pin",
+        "* SUPPLIES",
+        f"vvdd_dqs vdd_dqs 0 {vdd}",
+        f"vvdd_load vdd_load 0 {vdd}",
+        f"vvddq vddq 0 {vddq}",
         "",
-        f".param amplitude={AMPLITUDE}",
-        f"vdut vdut 0 {vdd}",
-        f"vload vload 0 {vdd}",
+        "* DRAM DRIVERS",
+    ]
+    dram = ("dram_p", "dram_n") if channel else ("pad_dqs_p", "pad_dqs_n")
+    for side, node, text in (("p", dram[0], dqs_p), ("n", dram[1], dqs_n)):
+        lines += [f"vdram_{side} dram_{side}_src 0 pwl({text})", f"rdram_{side} dram_{side}_src {node} {DRAM_OHM}",
+                  f"xdram_{side} {node} 0 dram_pad"]
+    if channel:
+        lines += ["", "* CHANNELS", f"xchan_p dram_p pad_dqs_p chan_{channel}",
+                  f"xchan_n dram_n pad_dqs_n chan_{channel}"]
+    lines += ["", "* REGISTERS"]
+    for bit in range(6):
+        level = (PU_TRIM >> bit & 1) * vdd
+        lines += [f"vput{bit} put{bit}_src 0 {level:g}", f"rput{bit} put{bit}_src put{bit} {CODE_OHM}"]
+    lines += [f"vodt odt_src 0 {vdd}", f"rodt odt_src odt {CODE_OHM}"]
+    lines += code_sources(plan, times, vdd)
+    lines += [
         "",
-        "* PAD DRIVE",
-        "* The DQS is held low until the first rising crossing at START, so the first clk_e edge fixes the whole",
-        "* number of periods in the delay. The common mode steps down, then up, for the last windows.",
-        f"vcommon common 0 pwl({common_text})",
-        f"vsinep sinep common sin(0 {{amplitude}} 1g {START:g} 0 0)",
-        f"vholdp sourcep sinep pwl(0 {{-amplitude}} {START - 0.25e-9:g} {{-amplitude}} {START:g} 0)",
-        f"vsinen sinen common sin(0 {{-amplitude}} 1g {START:g} 0 0)",
-        f"vholdn sourcen sinen pwl(0 {{amplitude}} {START - 0.25e-9:g} {{amplitude}} {START:g} 0)",
-        f"rsourcep sourcep dqs_p {SOURCE_OHM}",
-        f"rsourcen sourcen dqs_n {SOURCE_OHM}",
-        f"cpadp dqs_p 0 {PAD_FARAD:g}",
-        f"cpadn dqs_n 0 {PAD_FARAD:g}",
+        "* SLICE AND BYTE LOAD",
+        "xdqs pad_dqs_p pad_dqs_n odt put0 put1 put2 put3 put4 put5",
+        "+ dc0 dc1 dc2 dc3 dc4 dc5 dc6 swap clk_e clk_o vdd_dqs vddq 0 dqs_slice",
+        "xload clk_e clk_o vdd_load 0 byte_clock_load",
         "",
-        "* DUT",
-        "xrx dqs_p dqs_n clk clkb vdut 0 dqs_rx",
-        "xdly clk clkb c0 c1 c2 c3 c4 c5 swap clk_e clk_o vdut 0 dqs_dly",
+        # Most of the decoder and the termination legs are static, and bypass skips them.
+        ".options klu bypass=1",
+        f".save {' '.join(COLUMNS[1:])}",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        f"tran 5p {stop:.5e} 0 {STEP:g}",
+        "rusage all",
+        f"wrdata sweep.dat {' '.join(COLUMNS[1:])}",
+        "quit",
+        ".endc",
+        ".end",
         "",
     ]
-    if cost is None:
-        lines += code_sources(plan, vdd)
-    else:
-        for bit in range(6):
-            level = (cost >> bit) & 1
-            lines.append(f"vcode{bit} drive{bit} 0 {level * vdd:g}")
-            lines.append(f"rcode{bit} drive{bit} c{bit} {CODE_OHM}")
-        lines += ["vswap driveswap 0 0", f"rswap driveswap swap {CODE_OHM}"]
-    lines.append("")
-    for clock in ("clk_e", "clk_o"):
-        for index in range(SLICERS):
-            lines.append(f"xslicer_{clock}{index} {clock} vload 0 dqs_bench_slicer_pin")
-        for index in range(DESERIALISERS):
-            lines.append(f"xdeser_{clock}{index} {clock} vload 0 dqs_bench_deser_pin")
-    vectors = "time v(dqs_p) v(dqs_n) v(clk_e) v(clk_o) v(clk) v(clkb) i(vdut)"
-    lines += ["", f".options {OPTIONS}", ".control", "set num_threads=1", "set wr_singlescale",
-              f"tran 2p {stop:.4g} 0 {MAX_STEP:g}",
-              f"wrdata sweep.txt {vectors.split(' ', 1)[1]}"]
-    lines.append("rusage all")
-    lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 # MEASUREMENT
-
-def read_waves(path):
-    rows = []
-    with open(path) as handle:
-        for line in handle:
-            fields = line.split()
-            if not fields:
-                continue
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                continue
-            rows.append(values)
-    if not rows:
-        raise ValueError(f"{path} holds no samples")
-    columns = list(zip(*rows))
-    names = ("time", "dqs_p", "dqs_n", "clk_e", "clk_o", "clk", "clkb", "supply")
-    if len(columns) != len(names):
-        raise ValueError(f"{path} has {len(columns)} columns, expected {len(names)}")
-    return dict(zip(names, columns))
-
 
 def crossings(time, signal, level, rising):
     """Times at which signal crosses level in one direction, linearly interpolated."""
@@ -191,15 +184,20 @@ def crossings(time, signal, level, rising):
     return found
 
 
-def differential(waves):
-    return [p - n for p, n in zip(waves["dqs_p"], waves["dqs_n"])]
-
-
 def first_after(times, moment):
     for value in times:
         if value > moment:
             return value
     return None
+
+
+def last_before(times, moment):
+    found = None
+    for value in times:
+        if value >= moment:
+            break
+        found = value
+    return found
 
 
 def nearest(times, target):
@@ -209,7 +207,7 @@ def nearest(times, target):
 
 
 def track(inputs, outputs, first_delay):
-    """Delay from each input edge to the output edge that follows it, unwrapped from one code to the next.
+    """Delay from each input edge to its output edge, unwrapped from one code to the next.
 
     Every output edge repeats one period later, so each input edge is matched to the output edge nearest
     to the delay found at the previous code.
@@ -226,12 +224,12 @@ def track(inputs, outputs, first_delay):
 
 
 def edge_times(waves, vdd):
-    pad = differential(waves)
     time = waves["time"]
+    pad = [p - n for p, n in zip(waves["dqs_p"], waves["dqs_n"])]
     half = vdd / 2
     return {
-        "dqs_rise": crossings(time, pad, 0.0, True),
-        "dqs_fall": crossings(time, pad, 0.0, False),
+        "rise": crossings(time, pad, 0.0, True),
+        "fall": crossings(time, pad, 0.0, False),
         "e_rise": crossings(time, waves["clk_e"], half, True),
         "e_fall": crossings(time, waves["clk_e"], half, False),
         "o_rise": crossings(time, waves["clk_o"], half, True),
@@ -242,60 +240,70 @@ def edge_times(waves, vdd):
     }
 
 
-EDGES = ("e_rise", "o_rise", "e_fall", "o_fall")
-PARTNER = {"e_rise": ("o_rise", 1), "o_rise": ("e_rise", -1), "e_fall": ("o_fall", -1), "o_fall": ("e_fall", 1)}
+def first_delays(edges):
+    """Delay of each output edge from the first pad crossing that launches it.
+
+    The pads start split towards their first level, so every output sits at a defined level, and the
+    first output edge of each kind after the first launching crossing is that crossing's.
+    """
+    first = {}
+    for name in EDGES:
+        anchor = first_after(edges[LAUNCH[name]], 0.0)
+        edge = first_after(edges[name], anchor) if anchor is not None else None
+        if edge is None:
+            raise ValueError(f"no {name} edge after the first pad {LAUNCH[name]}")
+        first[name] = edge - anchor
+    return first
 
 
-def window_edges(edges, chosen):
-    """The DQS rising crossing in each window and the falling crossing after it.
+def launches(edges, changes, chosen):
+    """The pad rise and fall that launch the measured edges of each window.
 
-    The edges launched in the first period after a code change are skipped. At ss_hot the first edge after
-    a change of c4 or c5 still meets a settling row decoder and lands up to 12 ps late.
+    The rise is the one whose clk rise at the line input comes first after the change and the settling
+    time, so the edges before it, which met a moving thermometer, are skipped.
     """
     rises, falls = [], []
     for index in chosen:
-        start = window_start(index) + SETTLE
-        rise = first_after(edges["dqs_rise"], start)
-        fall = first_after(edges["dqs_fall"], rise) if rise is not None else None
-        if rise is None or fall is None or rise > start + PERIOD:
-            raise ValueError(f"no DQS edge in window {index}")
+        line_input = first_after(edges["clk_rise"], changes[index] + SETTLE)
+        rise = last_before(edges["rise"], line_input) if line_input is not None else None
+        fall = first_after(edges["fall"], rise) if rise is not None else None
+        if rise is None or fall is None or line_input - rise > PERIOD or line_input > changes[index + 1]:
+            raise ValueError(f"no launching DQS edge in window {index}")
         rises.append(rise)
         falls.append(fall)
     return rises, falls
 
 
-def sources(rises, falls):
-    """The DQS crossing that launches each edge: DQS rise to clk_e rise and clk_o fall, DQS fall to the others."""
-    return {"e_rise": rises, "o_rise": falls, "e_fall": falls, "o_fall": rises}
+def window_delays(edges, changes, chosen, expected):
+    """Delays of the chosen windows, each edge looked for near an expected delay.
 
-
-def sweep_delays(edges, count):
-    """Delays of the code windows, unwrapped from the first DQS edge after the start."""
-    rises, falls = window_edges(edges, range(count))
-    start_rise = first_after(edges["dqs_rise"], START - 0.1 * PERIOD)
-    if start_rise is None:
-        raise ValueError("no DQS edge after the start")
-    first = {}
-    for name in ("e_rise", "o_fall"):
-        edge = first_after(edges[name], start_rise)
-        if edge is None:
-            raise ValueError(f"no {name} edge after the first DQS edge")
-        first[name] = edge - start_rise
-    first["o_rise"] = first["e_rise"]
-    first["e_fall"] = first["o_fall"]
-    launch = sources(rises, falls)
-    delays = {name: track(launch[name], edges[name], first[name]) for name in EDGES}
+    Every measured edge must leave the line before the next code change.
+    """
+    rises, falls = launches(edges, changes, chosen)
+    source = {"rise": rises, "fall": falls}
+    delays = {name: [] for name in EDGES}
+    for position, index in enumerate(chosen):
+        for name in EDGES:
+            moment = source[LAUNCH[name]][position]
+            delay = track([moment], edges[name], expected[name][position])[0]
+            if moment + delay > changes[index + 1]:
+                raise ValueError(f"{name} of window {index} leaves the line "
+                                 f"{(moment + delay - changes[index + 1]) * 1e12:.0f} ps after the next change")
+            delays[name].append(delay)
     return rises, falls, delays
 
 
-def window_delays(edges, chosen, expected):
-    """Delays of single windows, each looked for near an expected delay per edge."""
-    rises, falls = window_edges(edges, chosen)
-    launch = sources(rises, falls)
-    delays = {name: [] for name in EDGES}
-    for position in range(len(chosen)):
-        for name in EDGES:
-            delays[name] += track([launch[name][position]], edges[name], expected[name][position])
+def sweep_delays(edges, changes, chosen):
+    """Delays of consecutive code windows, unwrapped from the first edges of the run."""
+    rises, falls = launches(edges, changes, chosen)
+    source = {"rise": rises, "fall": falls}
+    first = first_delays(edges)
+    delays = {}
+    for name in EDGES:
+        delays[name] = track(source[LAUNCH[name]], edges[name], first[name])
+        for position, index in enumerate(chosen):
+            if source[LAUNCH[name]][position] + delays[name][position] > changes[index + 1]:
+                raise ValueError(f"{name} of window {index} leaves the line after the next change")
     return rises, falls, delays
 
 
@@ -309,7 +317,7 @@ def swap_expected(delays, codes):
 
 
 def receiver_skew(edges, rises, falls):
-    """Receiver alone: clk rise after DQS rise against clkb rise after DQS fall, and the clk high time."""
+    """Receiver alone: clk rise after the pad rise against clkb rise after the pad fall, and clk high time."""
     skew, duty = [], []
     for rise, fall in zip(rises, falls):
         clk_rise = first_after(edges["clk_rise"], rise)
@@ -339,8 +347,23 @@ def figures(delays):
     return nonmonotonic, step_max, range_min
 
 
+def spacings(delays, rises, falls):
+    """clk_o rise after clk_e rise at each code, from the absolute edge times."""
+    if not (len(delays["e_rise"]) == len(delays["o_rise"]) == len(rises) == len(falls)) or not rises:
+        raise ValueError("spacing needs one rise, one fall and both delays at every code")
+    return [(fall + odd) - (rise + even)
+            for rise, fall, even, odd in zip(rises, falls, delays["e_rise"], delays["o_rise"])]
+
+
+def spacing_error(values):
+    """Largest distance of a spacing from half a period, signless."""
+    if not values:
+        raise ValueError("no spacing to judge")
+    return max(abs(value - PERIOD / 2) for value in values)
+
+
 def phase_error(delays):
-    """Largest distance of clk_o rise from clk_e rise plus half a period, over the codes."""
+    """Largest distance of the clk_o rise delay from the clk_e rise delay, over the codes."""
     return max(abs(odd - even) for even, odd in zip(delays["e_rise"], delays["o_rise"]))
 
 
@@ -349,8 +372,21 @@ def duty_error(delays):
                max(abs(fall - rise) for rise, fall in zip(delays["o_rise"], delays["o_fall"])))
 
 
+def transition_time(time, signal, moment, vdd, rising):
+    """20 to 80 % time of the edge of signal that crosses half vdd at moment."""
+    low, high = 0.2 * vdd, 0.8 * vdd
+    first_level, last_level = (low, high) if rising else (high, low)
+    start = last_before(crossings(time, signal, first_level, rising), moment)
+    stop = first_after(crossings(time, signal, last_level, rising), moment)
+    if start is None or stop is None or stop - start > PERIOD / 2:
+        raise ValueError(f"no whole edge at {moment:.4g} s")
+    return stop - start
+
+
 def average_current(waves, start, stop):
     time, supply = waves["time"], waves["supply"]
+    if not time or start < time[0] or stop > time[-1] or stop <= start:
+        raise ValueError(f"current window {start:.4g} to {stop:.4g} s lies outside the run")
     charge = 0.0
     for index in range(1, len(time)):
         left, right = max(time[index - 1], start), min(time[index], stop)
@@ -361,45 +397,70 @@ def average_current(waves, start, stop):
 
 # RUN
 
-def run_ngspice(text, folder):
+def supplies(corner):
+    table = corners.corners()
+    if corner not in table:
+        raise ValueError(f"unknown corner {corner}")
+    return table[corner]["vdd"], table[corner].get("params", {}).get("vddq", table[corner]["vdd"])
+
+
+def simulate(corner, header, netlist, folder, channel="long"):
+    """The code-stepping run of the DQS slice with the byte's clock load; returns the waves and CPU seconds.
+
+    With channel None the DRAM pads sit on the slice pads directly, which is cheaper and leaves the code
+    steps as they are.
+    """
+    vdd, vddq = supplies(corner)
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "dqs.sp").write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", "dqs.sp"], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    (folder / "dqs.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "simulation interrupted" in result.stdout:
-        raise RuntimeError(f"ngspice failed, see {folder / 'dqs.log'}")
-    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-
-
-def setup(corner):
-    header = os.environ.get("SIGNOFF_HEADER")
-    if header:
-        netlist = [os.environ["SIGNOFF_NETLIST"]]
-        folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-        vdd = float(os.environ.get("SIGNOFF_VDD", SUPPLY.get(corner, 1.8)))
-    else:
-        header = str(ROOT / "build" / "hdr" / f"{corner}.spice")
-        netlist = [str(ROOT / "circuits" / "dqs_rx.sp"), str(ROOT / "circuits" / "dqs_dly.sp")]
-        folder = ROOT / "build" / "work" / "dqs2" / corner
-        vdd = SUPPLY[corner]
-    return header, netlist, folder, vdd
-
-
-def sweep(corner):
-    header, netlist, folder, vdd = setup(corner)
+    load = folder / "clock_load.spice"
+    load.write_text(f"* written by dqslice/clockload.py from {Path(netlist).name}\n"
+                    + clockload.subcircuit(netlist, DQ_LOAD))
     plan = windows()
-    stop = window_start(len(plan)) + 0.25e-9
-    cpu = run_ngspice(deck(header, netlist, vdd, stop), folder)
+    times = change_times(plan, LINE_BOUND.get(corner, LINE_BOUND["ss_hot"]), channel)
+    path = folder / "dqs.sp"
+    path.write_text(deck(header, netlist, load, vdd, vddq, plan, times, channel))
+    before = spice.child_cpu_seconds()
+    spice.run(path, folder)
+    cpu = spice.child_cpu_seconds() - before
+    data = spice.read_wrdata(folder / "sweep.dat", COLUMNS)
+    names = ("time", "dqs_p", "dqs_n", "clk", "clkb", "clk_e", "clk_o", "supply")
+    waves = {name: data[column].tolist() for name, column in zip(names, COLUMNS)}
+    return waves, plan, times, vdd, cpu
 
-    waves = read_waves(folder / "sweep.txt")
+
+def sweep_measure(waves, plan, times, vdd):
     edges = edge_times(waves, vdd)
-    rises, falls, delays = sweep_delays(edges, CODES)
+    sweep = indices(plan, "sweep")
+    if len(sweep) != CODES:
+        raise ValueError(f"the plan holds {len(sweep)} code windows")
+    rises, falls, delays = sweep_delays(edges, times, sweep)
+    swapped = window_delays(edges, times, indices(plan, "swap"), swap_expected(delays, SWAP_CODES))[2]
+    return edges, rises, falls, delays, swapped
+
+
+def code_delays(corner, header, netlist, folder, channel=None):
+    """Added delay of every code over code 0 for the clk_e and the clk_o rise, in seconds."""
+    waves, plan, times, vdd, cpu = simulate(corner, header, netlist, folder, channel)
+    _, _, _, delays, _ = sweep_measure(waves, plan, times, vdd)
+    return dict(added_delays(delays), cpu_s=cpu)
+
+
+def added_delays(delays):
+    """Rise delays of clk_e and clk_o at every code less their own delay at code 0."""
+    if len(delays["e_rise"]) != CODES or len(delays["o_rise"]) != CODES:
+        raise ValueError(f"expected {CODES} codes of both rises")
+    return {"clk_e": [value - delays["e_rise"][0] for value in delays["e_rise"]],
+            "clk_o": [value - delays["o_rise"][0] for value in delays["o_rise"]]}
+
+
+def report(corner, setup):
+    waves, plan, times, vdd, cpu = simulate(corner, setup.header, setup.netlist, setup.folder, "long")
+    edges, rises, falls, delays, swapped = sweep_measure(waves, plan, times, vdd)
     nonmonotonic, step_max, range_min = figures(delays)
+    spacing = spacings(delays, rises, falls)
     skew, duty = receiver_skew(edges, rises, falls)
 
-    _, _, swapped = window_delays(edges, indices("swap"), swap_expected(delays, SWAP_CODES))
     swap_error = 0.0
     for position, code in enumerate(SWAP_CODES):
         for name in EDGES:
@@ -407,62 +468,55 @@ def sweep(corner):
             moved = swapped[name][position] - (delays[other][code] + sign * PERIOD / 2)
             swap_error = max(swap_error, abs(moved))
 
-    expected = {name: delays[name][:CM_CODES] for name in EDGES}
-    shifted, skew_all, duty_all, cm_shift = {}, list(skew), list(duty), 0.0
-    for role in ("low", "high"):
-        role_rises, role_falls, shifted[role] = window_delays(edges, indices(role), expected)
-        cm_shift = max(cm_shift, max(abs(shifted[role][name][code] - delays[name][code])
-                                     for name in EDGES for code in range(CM_CODES)))
-        role_skew, role_duty = receiver_skew(edges, role_rises, role_falls)
-        skew_all += role_skew
-        duty_all += role_duty
-    levels = common_modes(vdd)
+    code0_rise = rises[0] + delays["e_rise"][0]
+    code0_fall = falls[0] + delays["e_fall"][0]
+    rise_time = transition_time(waves["time"], waves["clk_e"], code0_rise, vdd, True)
+    fall_time = transition_time(waves["time"], waves["clk_e"], code0_fall, vdd, False)
+    middle = rises[CODES // 2]
+    current = average_current(waves, middle, middle + 3 * PERIOD)
 
-    print(f"{'code':>4} {'swap':>4} {'cm_v':>5} " + " ".join(f"{name + '_ps':>10}" for name in EDGES))
-    rows = [(code, 0, CM, {name: delays[name][code] for name in EDGES}) for code in range(CODES)]
-    rows += [(code, 1, CM, {name: swapped[name][position] for name in EDGES})
-             for position, code in enumerate(SWAP_CODES)]
-    for role in ("low", "high"):
-        rows += [(code, 0, levels[role], {name: shifted[role][name][code] for name in EDGES}) for code in range(CM_CODES)]
-    for code, swap, common, row in rows:
-        print(f"{code:>4} {swap:>4} {common:>5.3g} " + " ".join(f"{row[name] * 1e12:10.1f}" for name in EDGES))
+    print(f"{'code':>4} " + " ".join(f"{name + '_ps':>10}" for name in EDGES) + f" {'spacing_ps':>10}")
+    for code in range(CODES):
+        print(f"{code:>4} " + " ".join(f"{delays[name][code] * 1e12:10.1f}" for name in EDGES)
+              + f" {spacing[code] * 1e12:10.1f}")
+    for position, code in enumerate(SWAP_CODES):
+        print(f"{code:>4}s " + " ".join(f"{swapped[name][position] * 1e12:10.1f}" for name in EDGES))
 
-    code_32 = window_start(32) + 0.25e-9
-    current = average_current(waves, code_32, code_32 + 3 * PERIOD)
-
-    print(f"nonmonotonic_steps = {nonmonotonic}")
-    print(f"step_max_ps = {step_max * 1e12:.2f}")
-    print(f"range_ps = {range_min * 1e12:.1f}")
-    print(f"delay_code0_ps = {delays['e_rise'][0] * 1e12:.1f}")
-    print(f"delay_code63_ps = {delays['e_rise'][CODES - 1] * 1e12:.1f}")
-    print(f"dcd_ps = {phase_error(delays) * 1e12:.2f}")
-    print(f"duty_error_ps = {duty_error(delays) * 1e12:.2f}")
-    print(f"rx_dcd_ps = {max(abs(value) for value in skew_all) * 1e12:.2f}")
-    print(f"rx_duty_error_ps = {max(abs(value) for value in duty_all) * 1e12:.2f}")
-    print(f"swap_error_ps = {swap_error * 1e12:.2f}")
-    print(f"cm_shift_ps = {cm_shift * 1e12:.1f}")
-    print(f"supply_ma = {current * 1e3:.3f}")
-    print(f"power_mw = {current * vdd * 1e3:.3f}")
-    print(f"cpu_s = {cpu:.1f}")
-
-
-def cost(corner):
-    header, netlist, folder, vdd = setup(corner)
-    cpu = run_ngspice(deck(header, netlist, vdd, 100e-9, cost=32), folder / "cost")
-    print(f"cpu_100ns_s = {cpu:.1f}")
+    figures_out = {
+        "nonmonotonic_steps": nonmonotonic,
+        "step_max_ps": step_max * 1e12,
+        "range_ps": range_min * 1e12,
+        "delay_code0_ps": delays["e_rise"][0] * 1e12,
+        "delay_code127_ps": delays["e_rise"][CODES - 1] * 1e12,
+        "spacing_min_ps": min(spacing) * 1e12,
+        "spacing_max_ps": max(spacing) * 1e12,
+        "spacing_error_ps": spacing_error(spacing) * 1e12,
+        "dcd_ps": phase_error(delays) * 1e12,
+        "duty_error_ps": duty_error(delays) * 1e12,
+        "rx_dcd_ps": max(abs(value) for value in skew) * 1e12,
+        "rx_duty_error_ps": max(abs(value) for value in duty) * 1e12,
+        "swap_error_ps": swap_error * 1e12,
+        "clock_rise_ps": rise_time * 1e12,
+        "clock_fall_ps": fall_time * 1e12,
+        "supply_ma": current * 1e3,
+        "power_mw": current * vdd * 1e3,
+        "simulated_ns": times[-1] * 1e9,
+        "cpu_s": cpu,
+    }
+    for name, value in figures_out.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.2f}")
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("corner", nargs="?", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--cost", action="store_true")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--folder")
     options = parser.parse_args()
     try:
-        if options.cost:
-            cost(options.corner)
-        else:
-            sweep(options.corner)
-    except (RuntimeError, ValueError, OSError) as error:
+        folder = options.folder or ROOT / "build" / "work" / "dqs" / options.corner
+        setup = prepare(LEAVES, options.corner, folder)
+        report(setup.corner, setup)
+    except (RuntimeError, ValueError, OSError, MeasureError) as error:
         print(f"dqs bench: {error}", file=sys.stderr)
         return 1
     return 0

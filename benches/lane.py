@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import json
 import math
 import os
 import sys
@@ -11,9 +12,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from dqslice import corners, measure, spice  # noqa: E402
+from dqslice import blocks, clockload, corners, measure, model, spice  # noqa: E402
 from dqslice.benchsetup import prepare as prepare_bench  # noqa: E402
 from dqslice.prbs import prbs7  # noqa: E402
+from tb import runner, train  # noqa: E402
 
 UI = 500e-12
 START = 2e-9                 # first DRAM bit boundary
@@ -25,7 +27,7 @@ PREROLL_TAUS = 5
 COMPARED_WORDS = 17          # 136 bits, more than one PRBS7 period
 STEP = 10e-12                # step bound; 20 ps moves clock edges by up to 14 ps against 5 ps
 OPERATING_POINT = "op.raw"
-DUMMY_SLICERS = 7            # the byte's other slicers on clk_e and clk_o
+DUMMY_BITS = 7               # the byte's other DQ bits on clk_e and clk_o
 DQS_SPLIT = 0.02             # DQS sources at 0.52 and 0.48 VDDQ in the operating point
 
 LEAVES = ["esd", "pu_leg", "pd_leg", "predrv", "vref_dac", "ctle", "afeq", "ncap",
@@ -51,8 +53,8 @@ class Codes:
     pd_trim: int = 32
 
 
-# Codes picked from block runs at tt; training replaces them later
-HAND_PICKED = {"long": Codes(), "short": Codes(boost=2)}
+# Codes picked by hand from block runs at tt, for bring-up (--hand-picked)
+HAND_PICKED = {"long": Codes(dqs=47), "short": Codes(boost=2, dqs=47)}
 
 
 # DECK
@@ -162,7 +164,7 @@ def build_deck(setup, channel, codes, bits, stop, channel_netlist=None, dram_net
     lines += code_sources("pdt", bits_of(codes.pd_trim, 6), vdd)
     lines += code_sources("vc", bits_of(codes.vref, 6), vdd)
     lines += code_sources("b", bits_of(codes.boost, 3), vdd)
-    lines += code_sources("dc", bits_of(codes.dqs, 6), vdd)
+    lines += code_sources("dc", bits_of(codes.dqs, 7), vdd)
     lines += level_source("swap", f"{vdd}*{codes.swap}")
     lines += level_source("lfeq_en", f"{vdd}*{codes.lfeq}")
     lines += level_source("oe", "0")
@@ -177,12 +179,11 @@ def build_deck(setup, channel, codes, bits, stop, channel_netlist=None, dram_net
         "xdq pad_dq vc0 vc1 vc2 vc3 vc4 vc5 b0 b1 b2 lfeq_en clk_e clk_o",
         "+ q0 q1 q2 q3 q4 q5 q6 q7 rx_div4 vdd_rx vddq vddq_ref 0 dq_rx",
         "xdqs pad_dqs_p pad_dqs_n odt put0 put1 put2 put3 put4 put5",
-        "+ dc0 dc1 dc2 dc3 dc4 dc5 swap clk_e clk_o vdd_dqs vddq 0 dqs_slice",
+        "+ dc0 dc1 dc2 dc3 dc4 dc5 dc6 swap clk_e clk_o vdd_dqs vddq 0 dqs_slice",
         "",
         "* BYTE CLOCK LOAD",
     ]
-    for clock in ("clk_e", "clk_o"):
-        lines += clock_load(clock)
+    lines += clock_load(setup.netlist)
     lines += [
         "",
         "* The slicer outputs hold their state on a keeper, and an operating point found by gmin",
@@ -225,21 +226,10 @@ def build_deck(setup, channel, codes, bits, stop, channel_netlist=None, dram_net
     return "\n".join(lines) + "\n"
 
 
-def clock_load(clock):
-    """The clock-pin devices of the byte's other slicers, merged by width.
-
-    Each slicer's clock drives its 32 um tail and 18 um of precharge PMOS. The
-    merged devices keep their rails on drain and source, as in reset.
-    """
-    tail = 32 * DUMMY_SLICERS
-    precharge = 18 * DUMMY_SLICERS
-    return [
-        f"xload_tail_{clock} 0 {clock} 0 0 sky130_fd_pr__nfet_01v8 w={tail} l=0.15"
-        f" ad={tail * 0.29:.2f} as={tail * 0.29:.2f} pd={2 * (tail + 0.29):.2f} ps={2 * (tail + 0.29):.2f}",
-        f"xload_pre_{clock} vdd_dqs {clock} vdd_dqs vdd_dqs sky130_fd_pr__pfet_01v8 w={precharge} l=0.15"
-        f" ad={precharge * 0.29:.2f} as={precharge * 0.29:.2f} pd={2 * (precharge + 0.29):.2f}"
-        f" ps={2 * (precharge + 0.29):.2f}",
-    ]
+def clock_load(netlist):
+    """The clock pins of the byte's other DQ bits and the byte's clock wire, from the slicer and deser8 leaves."""
+    text = clockload.subcircuit(netlist, DUMMY_BITS)
+    return text.splitlines() + ["xbyte_load clk_e clk_o vdd_rx 0 byte_clock_load"]
 
 
 # RUN AND MEASURE
@@ -318,13 +308,65 @@ def corner_supplies(name):
     return corner["vdd"], corner.get("params", {}).get("vddq", corner["vdd"])
 
 
-def choose_codes(args):
-    """Codes for the transistor deck: hand-picked from block runs at tt for now."""
-    codes = Codes(**vars(HAND_PICKED[args.channel]))
+@dataclass
+class Training:
+    blocks: model.Blocks
+    result: dict
+    blocks_cpu_s: float
+    training_cpu_s: float
+
+
+def block_plan(channel):
+    """Read runs for the model: every boost code on the lane's channel, and on the long one for the VREF gain."""
+    return {name: tuple(blocks.BOOSTS) for name in dict.fromkeys([blocks.GAIN_CHANNEL, channel])}
+
+
+def trained_codes(setup, channel):
+    """Block runs at the corner, the model, and rd_train in Icarus around it."""
+    run = blocks.BlockRun(setup, block_plan(channel))
+    data = run.run()
+    path = blocks.write(data, setup.folder / "blocks.json")
+    found = train.train(path, channel, setup.folder / f"train_{channel}")
+    (setup.folder / "training.json").write_text(json.dumps(found, indent=1))
+    flags = [name for name in ("byte_fail", "timeout") if found[name]]
+    flags += [name for name in ("bit_fail", "slip_fail") if found["bits"][0][name]]
+    if flags:
+        raise train.TrainingError(f"training ended with {', '.join(flags)} set (see training.json)")
+    codes = Codes(boost=found["boost"], vref=found["vref"], dqs=found["dqs"], swap=found["swap"])
+    return codes, Training(model.load(path), found, data["cpu_s"], found["cpu_s"])
+
+
+def choose_codes(args, setup=None):
+    """Trained codes, or the hand-picked ones; a code given on the command line overrides either."""
+    training = None
+    if args.hand_picked:
+        codes = Codes(**vars(HAND_PICKED[args.channel]))
+    else:
+        codes, training = trained_codes(setup, args.channel)
     for name in ("boost", "vref", "dqs", "swap", "lfeq"):
         if getattr(args, name) is not None:
             setattr(codes, name, getattr(args, name))
-    return codes
+    return codes, training
+
+
+def model_errors(result, training, channel, codes):
+    """The model's eye at the lane's codes against the transistor eye.
+
+    Heights and widths are compared as shares of the transistor figure. The phase is
+    that of the clk_e pin edge against the eye centre, in both.
+    """
+    predicted = model.eye(training.blocks, channel, codes.boost, codes.vref)
+    clock_e, _ = model.sample_times(training.blocks, codes.dqs, codes.swap)
+    predicted_offset = float(np.mod(clock_e - predicted.delay + UI / 2, UI) - UI / 2)
+    phase = float(np.mod(predicted_offset - result.sample_offset + UI / 2, UI) - UI / 2)
+    return {
+        "model_eye_mv": predicted.height * 1e3,
+        "model_eye_ui": predicted.width_ui,
+        "model_sample_offset_ps": predicted_offset * 1e12,
+        "eye_mv_err_pct": 100 * abs(predicted.height - result.eye.height) / result.eye.height,
+        "eye_ui_err_pct": 100 * abs(predicted.width_ui - result.eye.width_ui) / result.eye.width_ui,
+        "centre_err_ps": abs(phase) * 1e12,
+    }
 
 
 def run_lane(setup, channel, codes, preroll, stop_ns=None, channel_netlist=None, dram_netlist=None):
@@ -360,12 +402,15 @@ def main():
     parser.add_argument("--behavioural", default="", help="leaves taken from benches/behavioural")
     parser.add_argument("--circuits", default=str(ROOT / "circuits"), help="folder of the leaf netlists")
     parser.add_argument("--preroll-scale", type=float, default=1.0)
+    parser.add_argument("--hand-picked", action="store_true",
+                        help="run on the hand-picked codes, without block runs, model or training")
     parser.add_argument("--boost", type=int)
     parser.add_argument("--vref", type=int)
     parser.add_argument("--dqs", type=int)
     parser.add_argument("--swap", type=int)
     parser.add_argument("--lfeq", type=int)
     parser.add_argument("--plot")
+    parser.add_argument("--plot-training")
     parser.add_argument("--stop-ns", type=float, help="cut the transient short, for bring-up")
     parser.add_argument("--channel-netlist")
     parser.add_argument("--dram-netlist")
@@ -375,11 +420,15 @@ def main():
             setattr(args, name, Path(getattr(args, name)).resolve())
 
     setup = prepare(args)
-    codes = choose_codes(args)
+    codes, training = choose_codes(args, setup)
     preroll = preroll_bits(args.preroll_scale)
     result, data = run_lane(setup, args.channel, codes, preroll, args.stop_ns,
                             args.channel_netlist, args.dram_netlist)
     figures = {
+        "boost_code": codes.boost,
+        "vref_code": codes.vref,
+        "dqs_code": codes.dqs,
+        "swap": codes.swap,
         "errors": result.errors,
         "bits": result.bits,
         "gbps": result.gbps,
@@ -390,14 +439,24 @@ def main():
         "clock_spacing_ps": result.clock_spacing * 1e12,
         "preroll_bits": preroll,
         "simulated_bits": result.simulated_bits,
-        "cpu_s": result.cpu_s,
+        "lane_cpu_s": result.cpu_s,
         "cpu_s_per_bit": result.cpu_s / result.simulated_bits,
     }
+    if training is not None:
+        figures.update(model_errors(result, training, args.channel, codes))
+        figures["blocks_cpu_s"] = training.blocks_cpu_s
+        figures["training_cpu_s"] = training.training_cpu_s
+    figures["cpu_s"] = result.cpu_s + (training.blocks_cpu_s + training.training_cpu_s if training else 0)
+    print("codes = " + ("hand-picked" if training is None else "trained by rd_train on the model"))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     if args.plot:
         plot_eye(data, result.eye, args.plot,
                  f"{args.channel} channel, {setup.corner}, schematic, {result.bits} bits")
+    if args.plot_training:
+        if training is None:
+            raise train.TrainingError("--plot-training needs trained codes")
+        plot_training(training.result, args.plot_training)
 
 
 def plot_eye(data, eye, path, title):
@@ -423,9 +482,38 @@ def plot_eye(data, eye, path, title):
     figure.savefig(path)
 
 
+def plot_training(found, path):
+    """Delay-sweep windows of bit 0 per boost code at its trained VREF, and the byte's codes."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    windows = found["windows"]["vref_trained"]
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    for boost in range(8):
+        for swap in (0, 1):
+            for first, last in windows[str(boost)][str(swap)]:
+                axes.plot([swap * 128 + first, swap * 128 + last], [boost, boost], color="tab:blue",
+                          linewidth=5, solid_capstyle="butt")
+    axes.plot(found["swap"] * 128 + found["dqs"], found["boost"], "o", color="tab:red",
+              label=f"trained: boost {found['boost']}, VREF {found['vref']}, swap {found['swap']}, "
+                    f"DQS {found['dqs']}")
+    axes.axvline(127.5, color="grey", linewidth=0.8)
+    axes.set_xlim(0, 256)
+    axes.set_xticks([0, 32, 64, 96, 128, 160, 192, 224, 256], ["0", "32", "64", "96", "0", "32", "64", "96", "128"])
+    axes.set_xlabel("DQS delay code (swap 0, then swap 1)")
+    axes.set_ylabel("boost code")
+    axes.set_title(f"Read training, {found['channel']} channel, {found['corner']}, "
+                   f"model windows of bit 0 at VREF {windows['vref']}", fontsize=9)
+    axes.legend(fontsize=7, loc="upper right")
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 if __name__ == "__main__":
     try:
         main()
-    except (measure.MeasureError, spice.SimulationError, OSError) as error:
+    except (measure.MeasureError, spice.SimulationError, model.ModelError, train.TrainingError,
+            runner.RunError, OSError) as error:
         print(f"lane: {error}", file=sys.stderr)
         sys.exit(1)

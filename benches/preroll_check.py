@@ -14,7 +14,7 @@ LIMIT_PCT = 2.0
 def lane(corner, scale):
     folder = ROOT / "build" / "lane" / f"preroll_{scale:g}_{corner}"
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "lane.py"), "--corner", corner,
-                             "--preroll-scale", str(scale), "--folder", str(folder)],
+                             "--preroll-scale", str(scale), "--folder", str(folder), "--hand-picked"],
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise SystemExit(f"preroll_check: lane at scale {scale} failed: {result.stderr.strip()}")

@@ -1,5 +1,5 @@
 .subckt dqs_slice pad_p pad_n odt put0 put1 put2 put3 put4 put5
-+ c0 c1 c2 c3 c4 c5 swap clk_e clk_o vdd_dqs vddq vss
++ c0 c1 c2 c3 c4 c5 c6 swap clk_e clk_o vdd_dqs vddq vss
 
 * TERMINATION
 xodt_p0 pad_p odt put0 put1 put2 put3 put4 put5 vddq vss pu_leg
@@ -15,5 +15,5 @@ xodt_n3 pad_n odt put0 put1 put2 put3 put4 put5 vddq vss pu_leg
 xesd_p pad_p core_p vddq vss esd
 xesd_n pad_n core_n vddq vss esd
 xrx core_p core_n clk clkb vdd_dqs vss dqs_rx
-xdly clk clkb c0 c1 c2 c3 c4 c5 swap clk_e clk_o vdd_dqs vss dqs_dly
+xdly clk clkb c0 c1 c2 c3 c4 c5 c6 swap clk_e clk_o vdd_dqs vss dqs_dly
 .ends dqs_slice

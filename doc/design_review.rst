@@ -28,16 +28,18 @@ gate out of this version.
      - The model takes the sampling instant from a transistor run of the whole DQS path, pad to slicer
        clock pin with the byte's clock load, at every code and swap state. Row model_match_phase holds
        the eye centre within 50 ps.
-     - lane.centre_err_ps at every corner. Not built yet: the lane prints sample_offset_ps (clk_e rise
-       against the transistor eye centre) until the model exists.
+     - lane.centre_err_ps at every corner (row model_match_phase). The block runs measure the whole
+       DQS path through the long channel at code 0 in both swap states, with the byte clock load, and
+       the model compares the clk_e pin edge against the eye centre as the lane does.
    * - R2
      - A VREF DAC of 0.55 to 0.95 VDDQ puts mid-code at 0.75 VDDQ, 86 to 110 mV above the eye centre at
        ss_hot, so the first DQS sweep finds no window and flags a bit whose eye is a legal 90 mV.
      - read_prbs with trained codes
      - The DAC spans 0.55 to 0.85 VDDQ with code 32 at 0.70 VDDQ. Training starts there and repeats the
        DQS sweep at the trained VREF.
-     - vref_dac bench (code 32 and range at every corner). Not built yet: the cocotb case at the ss_hot
-       model with RTT at 66 ohm and a 90 mV eye.
+     - vref_dac bench (code 32 and range at every corner) and the rtl bench case r2_rtt66_eye90mv: the
+       pad's mean moved to the 66 ohm centre and every pulse scaled to a 90 mV eye; it trains with no
+       flag.
    * - R3
      - ZQ had no VDDQ/2 reference. At the DAC's lowest code the pull-up lands at 196 ohm and the
        termination at 49 ohm, while the pull-down copies the error and ron_pd hides it.
@@ -51,10 +53,11 @@ gate out of this version.
      - read at ss on the short channel
      - eq and dqs_rx accept 0.35 VDDQ to VDDQ with every device saturated at every corner. The short
        channel runs on transistors at every corner.
-     - ``make review-r4`` (eq DC sweep at ss_hot from 0.60 V, doc/review_runs/eq_range.md) and the dqs
-       bench, whose receiver keeps every biased device saturated from a 0.60 V common mode to VDDQ
-       less 75 mV at three corners. lane_short at every corner and the make target that runs lane and
-       lane_short at ss_hot with RTT at 66 ohm come with the lane in the configuration and with ZQ.
+     - ``make review-r4`` (eq DC sweep at ss_hot from 0.60 V, doc/review_runs/eq_range.md) and
+       lane_short at every corner. The dqs bench swept the receiver's common mode from 0.60 V to VDDQ
+       less 75 mV with the 6-bit line; it now drives the pads through the long channel, and that
+       sweep stands in signoff/pending (dqs_rx_common_mode). The make target that runs lane and
+       lane_short at ss_hot with RTT at 66 ohm comes with ZQ.
    * - R5
      - A 600 ps range against a 500 ps UI clips the window for 40 % of DQ-to-DQS phases, bits choose
        different copies and the byte's common window is empty. MIM loads move 2.9 times from slow to
@@ -62,15 +65,16 @@ gate out of this version.
      - dqs_range and read at ff
      - MOS-gate loads with a slow/fast ratio of at most 2.3, and a swap input that moves the sample by
        one UI. Training marks windows that touch code 0 or 63 and takes one copy for the byte.
-     - dqs bench (rows dqs_monotonic, dqs_step, dqs_range at every corner). Not built yet: the cocotb
-       sweep of the DQ-to-DQS phase over one UI and the stuck-bit case.
+     - dqs bench (rows dqs_monotonic, dqs_step, dqs_range at every corner) and the rtl bench cases
+       g4_skew_000ps to g4_skew_438ps (eight DQ-to-DQS skews over one UI at the ff_cold step) and
+       r6_dq_stuck_low.
    * - R6
      - The self-synchronising PRBS7 checker predicts b[n-6] xor b[n-7], so an all-zero stream counts no
        errors, and a shorted DQ or a dead DQS trains as a 64-code eye.
      - the failure flag
      - The checker also counts a run of more than 7 ones or 6 zeros as an error.
-     - Not built yet: cocotb cases with one DQ held at 0, one at 1 and DQS stopped. The lane's own
-       compare counts an all-zero stream as errors (tests/test_measure.py).
+     - rtl bench cases r6_dq_stuck_low, r6_dq_stuck_high and r6_dqs_stopped, each flagged. The lane's
+       own compare counts an all-zero stream as errors (tests/test_measure.py).
    * - R7
      - A 5-bit trim at 2 % spans 1.52:1 between its spare codes, against 1.42:1 of poly over the corners
        plus about 2 codes of comparator offset, so a 20 % switch share runs off the end at a corner.
@@ -83,7 +87,8 @@ gate out of this version.
        90 mV eye leaves 4 mV a side after half a VREF code and vref coupling.
      - stretch unmet at the limit
      - Design targets of 0.6 UI and 100 mV at ss_hot, with the budgets stated per side.
-     - Not built yet: blocks.margin_ui at ss_hot and the model's unit test with a known eye and jitter.
+     - blocks.margin_ui at every corner (stretch row margin_1e12) and the model's unit test
+       test_margin_takes_each_timing_allowance_once in tests/test_model.py.
    * - R9
      - The CPU count missed eqjit, the lanes' repeated block runs and the model fault, and a 43-bit
        pre-roll is only 1.9 LFEQ time constants, leaving 15 % of the start-up in the compared bits.
@@ -109,15 +114,17 @@ gate out of this version.
      - wrong data after training
      - After the final codes, rd_train slips each DQ until a known marker aligns across the byte, with a
        time-out and a fail flag.
-     - Not built yet: an RTL case with unequal divider phases. The lane compare searches latency and
-       word boundary, so it cannot show this case.
+     - rtl bench case s1_deser_phases (word boundaries 0, 5, 11, 2, 15, 7, 9 and 13 across the byte,
+       every DQ aligned to the marker). The lane compare searches latency and word boundary, so it
+       cannot show this case.
    * - S2
      - With a permitted RTT of 54 ohm, 3 sigma of slicer offset and 10 mV of eq offset, every delay code
        fails at 0.70 VDDQ, so the VREF sweep never starts and a good bit is flagged.
      - false failure flag
      - When a boost code shows no window at 0.70 VDDQ, rd_train repeats its delay sweep at other VREF
        codes across the DAC before it rejects the code.
-     - Not built yet: an RTL case with an offset eye.
+     - rtl bench case s2_offset_eye: no setting at VREF code 32 passes, and every bit trains at VREF
+       12 to 15.
    * - S3
      - Swap moves the sample by exactly one UI, where the eye repeats, so it adds no new phase. At
        ff_cold with 600 ps of range a 350 ps eye centred at 130 ps is clipped at both ends, and training
@@ -125,7 +132,8 @@ gate out of this version.
      - wrong eye chosen at ff
      - A whole eye of width W fits at any skew only if the range is at least one UI plus W. A 7-bit code
        with at least 1 ns of range at ff_cold keeps the 25 ps step.
-     - Open: dqs_dly has a 6-bit code in this version. Listed in signoff/pending with the RTL skew sweep.
+     - dqs bench: 1444 ps of range at ff_cold and a largest step of 23.3 ps at ss_hot
+       (doc/review_runs/dqs_7bit.md), and the rtl bench cases g4_skew_000ps to g4_skew_438ps.
    * - D1
      - The dqs bench loads clk_e and clk_o with a 6 um tail and 4 um of precharge, where the slicers
        present 32 um and 18 um. With the byte's real load at ss_hot, the dqs_dly edges at code 0 take
@@ -134,7 +142,9 @@ gate out of this version.
      - model_match_phase and read at ss_hot
      - The clock drivers are sized and tapered for the real load, and every bench uses one shared model
        of the real clock pins.
-     - Open. The dqs rows are still measured with the light load. Listed in signoff/pending.
+     - dqs bench with byte_clock_load (dqslice/clockload.py, built from the slicer and deser8 leaves)
+       at three corners, doc/review_runs/dqs_7bit.md. The clock edge at the slicer pin at ss_hot is
+       98 ps rising and 90 ps falling (20 to 80 %), from drivers of 6/15 um and then 28/70 um.
    * - D2
      - The pd2nw_05v5 model of the upper pad clamp places 600e-12 ohm between the pad and an inner node.
        Each point then needs about 12 Newton iterations, and the lane costs 14.4 CPU s a bit, too slow
@@ -185,12 +195,11 @@ gate out of this version.
      - odd-bit timing and the model's phase
      - The spacing is held within the budget at every corner and code with the real load. The dqs bench
        drives the DQS pads through the long channel and prints the spacing.
-     - Open. Part of the error came from the lane bench, which parked DQS before its first edge, so
-       the duty cycle was still drifting with the channel's slowest skin branch (about 160 ns) in the
-       compared bits. With DQS started at its running mean the lane prints clock_spacing_ps (clk_o
-       rise after clk_e rise) at every corner: 501.1, 502.1 and 501.4 ps at tt, ss_hot and ff_cold
-       on the long channel at code 42. The dqs bench through the long channel
-       and the real clock load is listed in signoff/pending.
+     - dqs bench through the long channel with the byte clock load: clk_o rises 499.3 to 502.6 ps
+       after clk_e over every code at the three corners (doc/review_runs/dqs_7bit.md). Much of the
+       first error came from the lane bench, which parked DQS before its first edge, so the duty cycle
+       still drifted with the channel's slowest skin branch (about 160 ns) in the compared bits. The
+       lanes print clock_spacing_ps as well.
    * - G1
      - With a gate, a BL8 burst delivers one strobe edge a bit, but deser8 needs further edges to
        capture bit 7 and load its word. A reset held while the gate is closed also clears the bits still
@@ -216,12 +225,16 @@ gate out of this version.
        for only about 21 % of DQ-to-DQS phases at ff_cold.
      - read at ff_cold
      - The bounds and code registers of rd_train follow the width of the delay code.
-     - Not built yet. There is no RTL for the 7-bit line in this version.
+     - rtl/rd_train.sv takes the code width as a parameter (7 bits). rtl bench cases g4_skew_000ps to
+       g4_skew_438ps: a whole window is chosen at every skew, and no bit is marked clipped.
    * - G5
      - A 128-code DQS table rebuilt by every lane bench at three corners adds about 180 CPU min, and the
        longer line adds about 550 FETs to the lane.
      - CI time aim
      - The table comes from one run of the whole path at code 0 and one code-stepping run of the line
        alone. The static devices cost little with bypass.
-     - Not built yet, because there is no model or DQS table in this version. Bench CPU seconds are
-       printed in the CI log.
+     - dqslice/blocks.py: the whole path at code 0 in both swap states, and one code-stepping run for
+       every code. That run goes through the whole slice without the channel rather than the line
+       alone, because a run of the line alone gave added delays up to 107 ps off. It costs about
+       22 CPU min a corner, so a block run costs about 29 against the 5 planned (signoff/pending,
+       block_run_cost). Bench CPU seconds are printed in the CI log.

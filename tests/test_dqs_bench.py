@@ -1,12 +1,18 @@
 import math
+import re
+import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
 
 import dqs_bench as bench  # noqa: E402
+
+RECEIVER = 0.3e-9
+BOUND = (2.1e-9, 21e-12)
 
 
 # CROSSINGS
@@ -24,41 +30,92 @@ def test_crossing_is_interpolated_between_samples():
     assert bench.crossings([0.0, 10e-12], [0.0, 1.8], 0.45, True) == pytest.approx([2.5e-12])
 
 
-# DELAY TRACKING
+# SYNTHETIC RUNS
 
-def edges_for(delays, late=None):
-    """DQS edges in every code window and output edges that repeat each period at the code's delay."""
+def synthetic(delays, late=None, extra=None, changes=None):
+    """Pad and output edges of a sweep whose window k has line delay delays[k] (clk to clk_e).
+
+    Each launched edge takes the delay of the window in which it reaches the line input. late adds a
+    fixed time to one kind of output edge, and extra(time) adds a time that depends on the launch.
+    """
     late = late or {}
-    edges = {name: [] for name in ("dqs_rise", "dqs_fall", "e_rise", "o_rise", "e_fall", "o_fall")}
-    stop = bench.window_start(len(delays)) + 2 * bench.PERIOD
+    plan = [(code, 0, "sweep") for code in range(len(delays))]
+    changes = changes or bench.change_times(plan, BOUND, None)
+    edges = {name: [] for name in ("rise", "fall", "clk_rise", "clk_fall", "clkb_rise") + bench.EDGES}
+
+    def delay_at(moment):
+        index = max(0, min(len(delays) - 1, sum(1 for change in changes[1:] if change <= moment)))
+        return delays[index]
+
     moment = bench.START
-    while moment < stop:
-        index = max(0, min(len(delays) - 1, int((moment - bench.FIRST_WINDOW) // bench.WINDOW)))
-        delay = delays[index]
-        edges["dqs_rise"].append(moment)
-        edges["dqs_fall"].append(moment + bench.PERIOD / 2)
-        edges["e_rise"].append(moment + delay)
-        edges["o_fall"].append(moment + delay + late.get("o_fall", 0.0))
-        edges["o_rise"].append(moment + bench.PERIOD / 2 + delay + late.get("o_rise", 0.0))
-        edges["e_fall"].append(moment + bench.PERIOD / 2 + delay + late.get("e_fall", 0.0))
+    while moment < changes[-1] + 3 * bench.PERIOD:
+        for launch, shift in (("rise", 0.0), ("fall", bench.PERIOD / 2)):
+            pad = moment + shift
+            line_input = pad + RECEIVER
+            delay = RECEIVER + delay_at(line_input) + (extra(line_input) if extra else 0.0)
+            edges[launch].append(pad)
+            for name in bench.EDGES:
+                if bench.LAUNCH[name] == launch:
+                    edges[name].append(pad + delay + late.get(name, 0.0))
+        edges["clk_rise"].append(moment + RECEIVER)
+        edges["clk_fall"].append(moment + RECEIVER + bench.PERIOD / 2)
+        edges["clkb_rise"].append(moment + RECEIVER + bench.PERIOD / 2)
         moment += bench.PERIOD
-    for name in edges:
-        edges[name].sort()
-    return edges
+    return edges, changes
 
 
-def test_sweep_delays_longer_than_a_period():
-    delays = [2.3e-9 + 20e-12 * code for code in range(6)]
-    _, _, found = bench.sweep_delays(edges_for(delays), len(delays))
+def test_change_times_leave_room_for_the_slowest_code():
+    plan = [(code, 0, "sweep") for code in range(bench.CODES)]
+    times = bench.change_times(plan, BOUND, "long")
+    lengths = [after - before for before, after in zip(times, times[1:])]
+    assert all(later >= earlier for earlier, later in zip(lengths, lengths[1:]))
+    for code, length in ((0, lengths[0]), (127, lengths[-1])):
+        assert length >= bench.SETTLE + bench.PERIOD / 2 + BOUND[0] + code * BOUND[1]
+        assert length / bench.PERIOD == pytest.approx(round(length / bench.PERIOD))
+
+
+def test_sweep_finds_delays_longer_than_a_period():
+    delays = [2.0e-9 + 20e-12 * code for code in range(6)]
+    edges, changes = synthetic(delays)
+    _, _, found = bench.sweep_delays(edges, changes, range(6))
     for name in bench.EDGES:
-        assert found[name] == pytest.approx(delays, abs=1e-15)
+        assert found[name] == pytest.approx([RECEIVER + delay for delay in delays], abs=1e-15)
 
 
-def test_sweep_delays_keep_each_edge_apart():
+def test_sweep_keeps_each_edge_apart():
     delays = [1.2e-9 + 15e-12 * code for code in range(4)]
-    _, _, found = bench.sweep_delays(edges_for(delays, late={"o_rise": 7e-12}), len(delays))
-    assert found["e_rise"] == pytest.approx(delays, abs=1e-15)
-    assert found["o_rise"] == pytest.approx([delay + 7e-12 for delay in delays], abs=1e-15)
+    edges, changes = synthetic(delays, late={"o_rise": 7e-12})
+    _, _, found = bench.sweep_delays(edges, changes, range(4))
+    assert found["e_rise"] == pytest.approx([RECEIVER + delay for delay in delays], abs=1e-15)
+    assert found["o_rise"] == pytest.approx([RECEIVER + delay + 7e-12 for delay in delays], abs=1e-15)
+
+
+def test_sweep_skips_edges_that_meet_a_settling_code():
+    delays = [2.1e-9 + 18e-12 * code for code in range(5)]
+    plan = [(code, 0, "sweep") for code in range(5)]
+    changes = bench.change_times(plan, BOUND, None)
+
+    def settling(line_input):
+        return 12e-12 if any(0 <= line_input - change < bench.SETTLE for change in changes[1:]) else 0.0
+
+    edges, _ = synthetic(delays, extra=settling, changes=changes)
+    _, _, found = bench.sweep_delays(edges, changes, range(5))
+    assert found["e_rise"] == pytest.approx([RECEIVER + delay for delay in delays], abs=1e-15)
+
+
+def test_sweep_fails_when_a_window_is_too_short():
+    delays = [2.0e-9 + 20e-12 * code for code in range(4)]
+    delays[2] += 0.3e-9
+    edges, changes = synthetic(delays)
+    with pytest.raises(ValueError, match="leaves the line"):
+        bench.sweep_delays(edges, changes, range(4))
+
+
+def test_sweep_fails_without_pad_edges():
+    edges, changes = synthetic([2e-9] * 3)
+    edges["rise"] = []
+    with pytest.raises(ValueError):
+        bench.sweep_delays(edges, changes, range(3))
 
 
 def test_track_fails_without_a_nearby_edge():
@@ -66,11 +123,13 @@ def test_track_fails_without_a_nearby_edge():
         bench.track([1e-9], [1.9e-9], 0.3e-9)
 
 
-def test_sweep_fails_without_dqs_edges():
-    edges = edges_for([1e-9] * 3)
-    edges["dqs_rise"] = []
-    with pytest.raises(ValueError):
-        bench.sweep_delays(edges, 3)
+def test_swapped_windows_follow_the_other_line():
+    delays = {"e_rise": [2.0e-9], "o_rise": [2.01e-9], "e_fall": [2.02e-9], "o_fall": [2.03e-9]}
+    expected = bench.swap_expected(delays, [0])
+    assert expected["e_rise"] == pytest.approx([2.01e-9 + 0.5e-9])
+    assert expected["o_rise"] == pytest.approx([2.0e-9 - 0.5e-9])
+    assert expected["e_fall"] == pytest.approx([2.03e-9 - 0.5e-9])
+    assert expected["o_fall"] == pytest.approx([2.02e-9 + 0.5e-9])
 
 
 # FIGURES
@@ -82,35 +141,55 @@ def series(steps, start=1e-9):
     return values
 
 
-def figure_set(first, second):
-    saved = bench.CODES
-    bench.CODES = len(first)
-    try:
-        return bench.figures({"e_rise": first, "o_rise": second, "e_fall": first, "o_fall": first})
-    finally:
-        bench.CODES = saved
+def figure_set(first, second, monkeypatch):
+    monkeypatch.setattr(bench, "CODES", len(first))
+    return bench.figures({"e_rise": first, "o_rise": second, "e_fall": first, "o_fall": first})
 
 
-def test_figures_take_the_worst_series_in_either_order():
+def test_figures_take_the_worst_series_in_either_order(monkeypatch):
     small = series([10e-12, 12e-12, 11e-12])
     large = series([10e-12, 24e-12, 11e-12])
     for first, second in ((small, large), (large, small)):
-        nonmonotonic, step_max, range_min = figure_set(first, second)
+        nonmonotonic, step_max, range_min = figure_set(first, second, monkeypatch)
         assert nonmonotonic == 0
         assert step_max == pytest.approx(24e-12)
         assert range_min == pytest.approx(33e-12)
 
 
-def test_figures_count_a_step_back_on_every_edge():
-    # The first series stands for three edges, each with a step back, and the second adds a flat step.
-    nonmonotonic, step_max, _ = figure_set(series([10e-12, -3e-12, 11e-12]), series([10e-12, 0.0, 11e-12]))
+def test_figures_count_a_step_back_on_every_edge(monkeypatch):
+    # the first series stands for three edges, each with a step back, and the second adds a flat step
+    nonmonotonic, step_max, _ = figure_set(series([10e-12, -3e-12, 11e-12]), series([10e-12, 0.0, 11e-12]),
+                                           monkeypatch)
     assert nonmonotonic == 4
     assert step_max == pytest.approx(11e-12)
 
 
-def test_figures_fail_on_a_short_series():
+def test_figures_fail_on_a_short_series(monkeypatch):
+    monkeypatch.setattr(bench, "CODES", 3)
     with pytest.raises(ValueError):
-        figure_set([1e-9, 2e-9], [1e-9, 2e-9, 3e-9])
+        bench.figures({"e_rise": [1e-9, 2e-9], "o_rise": [1e-9, 2e-9, 3e-9]})
+
+
+def test_spacing_of_known_edges():
+    rises, falls = [10e-9, 20e-9], [10.5e-9, 20.504e-9]
+    delays = {"e_rise": [2.0e-9, 2.1e-9], "o_rise": [2.02e-9, 2.08e-9]}
+    assert bench.spacings(delays, rises, falls) == pytest.approx([520e-12, 484e-12])
+
+
+def test_spacing_error_is_signless_and_takes_the_largest_in_either_order():
+    for values in ([520e-12, 484e-12], [484e-12, 520e-12]):
+        assert bench.spacing_error(values) == pytest.approx(20e-12)
+    for values in ([490e-12, 507e-12], [507e-12, 490e-12]):
+        assert bench.spacing_error(values) == pytest.approx(10e-12)
+
+
+def test_spacing_fails_on_missing_or_uneven_input():
+    with pytest.raises(ValueError):
+        bench.spacing_error([])
+    with pytest.raises(ValueError):
+        bench.spacings({"e_rise": [2e-9], "o_rise": []}, [1e-9], [1.5e-9])
+    with pytest.raises(ValueError):
+        bench.spacings({"e_rise": [], "o_rise": []}, [], [])
 
 
 def test_phase_error_is_signless_and_takes_the_largest():
@@ -119,28 +198,48 @@ def test_phase_error_is_signless_and_takes_the_largest():
         assert bench.phase_error({"e_rise": even, "o_rise": odd}) == pytest.approx(9e-12)
 
 
+def test_added_delays_start_at_zero_for_each_clock(monkeypatch):
+    monkeypatch.setattr(bench, "CODES", 3)
+    delays = {"e_rise": [2.0e-9, 2.02e-9, 2.05e-9], "o_rise": [2.5e-9, 2.51e-9, 2.53e-9]}
+    added = bench.added_delays(delays)
+    assert added["clk_e"] == pytest.approx([0.0, 20e-12, 50e-12])
+    assert added["clk_o"] == pytest.approx([0.0, 10e-12, 30e-12])
+    with pytest.raises(ValueError):
+        bench.added_delays({"e_rise": delays["e_rise"][:2], "o_rise": delays["o_rise"]})
+
+
+# EDGE RATE AND CURRENT
+
+def ramp(rising, length):
+    """A 0 to 1.8 V edge of the given 0 to 100 % length, centred at 1 ns, on a 1 ps grid."""
+    time = [index * 1e-12 for index in range(2001)]
+    signal = []
+    for moment in time:
+        part = min(1.0, max(0.0, (moment - 1e-9) / length + 0.5))
+        signal.append(1.8 * (part if rising else 1 - part))
+    return time, signal
+
+
+def test_transition_time_of_known_edges():
+    for rising in (True, False):
+        for length in (100e-12, 200e-12):
+            time, signal = ramp(rising, length)
+            assert bench.transition_time(time, signal, 1e-9, 1.8, rising) == pytest.approx(0.6 * length,
+                                                                                            abs=0.1e-12)
+
+
+def test_transition_time_fails_on_the_wrong_edge():
+    time, signal = ramp(True, 100e-12)
+    with pytest.raises(ValueError):
+        bench.transition_time(time, signal, 1e-9, 1.8, False)
+
+
 def test_average_current_of_a_known_waveform():
-    time = [0.0, 1e-9, 2e-9]
-    waves = {"time": time, "supply": [-1e-3, -3e-3, -1e-3]}
+    waves = {"time": [0.0, 1e-9, 2e-9], "supply": [-1e-3, -3e-3, -1e-3]}
     assert bench.average_current(waves, 0.0, 2e-9) == pytest.approx(2e-3)
-
-
-# FILES
-
-def test_read_waves_rejects_garbled_and_missing_files(tmp_path):
-    garbled = tmp_path / "garbled.txt"
-    garbled.write_text("1e-9 0.5 0.4\n")
     with pytest.raises(ValueError):
-        bench.read_waves(garbled)
-    empty = tmp_path / "empty.txt"
-    empty.write_text("no numbers here\n")
-    with pytest.raises(ValueError):
-        bench.read_waves(empty)
-    with pytest.raises(OSError):
-        bench.read_waves(tmp_path / "missing.txt")
+        bench.average_current(waves, 1e-9, 3e-9)
 
-
-# RECEIVER
 
 def test_receiver_skew_and_duty_of_known_edges():
     rises, falls = [1e-9, 2e-9], [1.5e-9, 2.5e-9]
@@ -160,35 +259,30 @@ def test_receiver_skew_fails_without_clkb():
         bench.receiver_skew(edges, [1e-9], [1.5e-9])
 
 
-# COMMON MODE WINDOWS
+# DECK
 
-def test_common_mode_windows_follow_the_sweep_in_order():
+def test_deck_drives_the_pads_through_the_channel_with_the_byte_load(tmp_path):
     plan = bench.windows()
-    roles = [role for _, _, role in plan]
-    assert roles[:bench.CODES] == ["sweep"] * bench.CODES
-    low, high = bench.indices("low"), bench.indices("high")
-    assert len(low) == len(high) == bench.CM_CODES
-    assert max(low) < min(high)
-    for chosen in (low, high):
-        assert roles[chosen[0] - 1] == "idle"
-        assert [plan[index][0] for index in chosen] == list(range(bench.CM_CODES))
+    times = bench.change_times(plan, BOUND, "long")
+    text = bench.deck("header.spice", "cells.spice", "load.spice", 1.8, 1.8, plan, times, "long")
+    assert "xchan_p dram_p pad_dqs_p chan_long" in text
+    assert re.search(r"^rdram_p dram_p_src dram_p 40$", text, re.MULTILINE)
+    assert "xload clk_e clk_o vdd_load 0 byte_clock_load" in text
+    assert "+ dc0 dc1 dc2 dc3 dc4 dc5 dc6 swap clk_e clk_o" in text
+    assert len(re.findall(r"^vcode\d ", text, re.MULTILINE)) == 7
+    first = re.search(r"^vdram_p \S+ 0 pwl\(0\.00000e\+00 (\S+) ", text, re.MULTILINE)
+    assert float(first.group(1)) == pytest.approx(1.8 * 0.52)
+    code6 = re.search(r"^vcode6 \S+ 0 pwl\((.*)\)$", text, re.MULTILINE).group(1).split()
+    assert float(code6[1]) == 0.0 and float(code6[-1]) == 0.0 and max(map(float, code6[1::2])) == 1.8
 
 
-def test_common_modes_span_the_pad_range():
-    levels = bench.common_modes(1.71)
-    assert levels["low"] == pytest.approx(0.35 * 1.71, abs=5e-3)
-    assert levels["high"] + bench.AMPLITUDE == pytest.approx(1.71)
+def test_unknown_corner_fails():
+    with pytest.raises(ValueError):
+        bench.supplies("nowhere")
 
 
-def test_sweep_skips_the_period_after_a_code_change():
-    delays = [2.1e-9 + 18e-12 * code for code in range(5)]
-    edges = edges_for(delays)
-    late = []
-    for moment in edges["dqs_rise"]:
-        index = int((moment - bench.FIRST_WINDOW) // bench.WINDOW)
-        if index >= 0 and moment - bench.window_start(index) < bench.SETTLE:
-            late.append(moment + delays[min(index, len(delays) - 1)])
-    edges["e_rise"] = sorted(edge + 12e-12 if any(abs(edge - other) < 1e-15 for other in late) else edge
-                             for edge in edges["e_rise"])
-    _, _, found = bench.sweep_delays(edges, len(delays))
-    assert found["e_rise"] == pytest.approx(delays, abs=1e-15)
+def test_bench_without_a_netlist_fails(silent_ngspice):
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "dqs_bench.py")], cwd=ROOT,
+                            env=silent_ngspice, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "step_max_ps" not in result.stdout

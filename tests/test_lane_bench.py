@@ -37,7 +37,10 @@ Values:
 
 @pytest.fixture
 def setup(tmp_path):
-    return Setup("tt", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    # the byte clock load is read from the slicer and deser8 leaves of the cells file
+    cells = tmp_path / "cells.spice"
+    cells.write_text((ROOT / "circuits" / "slicer.sp").read_text() + (ROOT / "circuits" / "deser8.sp").read_text())
+    return Setup("tt", tmp_path, tmp_path / "header.spice", cells)
 
 
 # NODESET
@@ -96,5 +99,76 @@ def test_compared_bits_cover_a_prbs7_period():
 def test_lane_without_ngspice_output_fails(silent_ngspice):
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "lane.py"), "--channel", "long"],
                             cwd=ROOT, env=silent_ngspice, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "errors" not in result.stdout
+
+
+# MODEL AGAINST TRANSISTORS
+
+from types import SimpleNamespace  # noqa: E402
+
+from dqslice import model  # noqa: E402
+from test_model import DELAY, block_run, square  # noqa: E402
+
+
+def clean_training():
+    """A whole-UI eye of 0.4 V whose centre is 1.35 ns after the DRAM boundary; clk_e at 1.2 ns."""
+    return lane.Training(model.Blocks.from_dict(block_run(pulses=square(0.4))), {}, 0.0, 0.0)
+
+
+def transistor(height, width_ui, offset):
+    return SimpleNamespace(eye=SimpleNamespace(height=height, width_ui=width_ui), sample_offset=offset)
+
+
+def test_model_errors_known_answer():
+    training = clean_training()
+    predicted = model.eye(training.blocks, "long", 0)
+    assert predicted.delay == pytest.approx(DELAY + lane.UI / 2, abs=5e-12)
+    errors = lane.model_errors(transistor(predicted.height, predicted.width_ui, -150e-12), training, "long",
+                               lane.Codes(boost=0, dqs=0))
+    assert errors["model_sample_offset_ps"] == pytest.approx(-150, abs=5)
+    assert errors["centre_err_ps"] == pytest.approx(0, abs=5)
+    assert errors["eye_mv_err_pct"] == pytest.approx(0, abs=1e-6)
+    assert errors["eye_ui_err_pct"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("offset, expected", [(-100e-12, 50), (-200e-12, 50), (150e-12, 200)])
+def test_model_phase_error_sign(offset, expected):
+    training = clean_training()
+    predicted = model.eye(training.blocks, "long", 0)
+    errors = lane.model_errors(transistor(predicted.height, predicted.width_ui, offset), training, "long",
+                               lane.Codes(boost=0, dqs=0))
+    assert errors["centre_err_ps"] == pytest.approx(expected, abs=5)
+
+
+def test_model_height_error_both_orders():
+    training = clean_training()
+    predicted = model.eye(training.blocks, "long", 0)
+    taller = lane.model_errors(transistor(2 * predicted.height, predicted.width_ui, -150e-12), training,
+                               "long", lane.Codes(boost=0, dqs=0))
+    shorter = lane.model_errors(transistor(predicted.height / 2, predicted.width_ui / 2, -150e-12), training,
+                                "long", lane.Codes(boost=0, dqs=0))
+    assert taller["eye_mv_err_pct"] == pytest.approx(50)
+    assert shorter["eye_mv_err_pct"] == pytest.approx(100)
+    assert shorter["eye_ui_err_pct"] == pytest.approx(100)
+
+
+def test_model_errors_swap_moves_the_clock():
+    training = clean_training()
+    predicted = model.eye(training.blocks, "long", 0)
+    errors = lane.model_errors(transistor(predicted.height, predicted.width_ui, -150e-12), training, "long",
+                               lane.Codes(boost=0, dqs=0, swap=1))
+    # clk_e rises 500 ps later in swap 1, one whole UI, so the phase is unchanged
+    assert errors["centre_err_ps"] == pytest.approx(0, abs=5)
+
+
+def test_block_plan_keeps_the_gain_channel():
+    assert set(lane.block_plan("short")) == {"long", "short"}
+    assert set(lane.block_plan("long")) == {"long"}
+
+
+def test_hand_picked_lane_without_ngspice_output_fails(silent_ngspice):
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "lane.py"), "--channel", "long",
+                             "--hand-picked"], cwd=ROOT, env=silent_ngspice, capture_output=True, text=True)
     assert result.returncode != 0
     assert "errors" not in result.stdout

@@ -1,0 +1,82 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from dqslice import blocks, clockload, model, spice  # noqa: E402
+from dqslice.benchsetup import prepare  # noqa: E402
+from dqslice.measure import MeasureError  # noqa: E402
+
+LONG, SHORT, LOSSY = "long", "short", "12db"
+LOSSY_BOOST = 7
+LANE_CODES = (7, 32)         # boost and VREF of the transistor lane's hand-picked codes
+
+
+def own_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
+
+
+def figures(data):
+    """The model's rows from one corner's block runs, with the codes, jitter and noise they used."""
+    found = model.Blocks.from_dict(data)
+    out = {}
+
+    # LONG CHANNEL
+    codes = model.best_codes(found, LONG)
+    out.update(eye_mv=codes.eye.height * 1e3, eye_ui=codes.eye.width_ui, eye_boost=codes.boost,
+               eye_vref=codes.vref, eye_dqs=codes.dqs, eye_swap=codes.swap,
+               eye_sample_offset_ps=codes.sample_offset * 1e12)
+    lane = model.eye(found, LONG, *LANE_CODES)
+    out.update(lane_codes_eye_mv=lane.height * 1e3, lane_codes_eye_ui=lane.width_ui)
+
+    # SHORT CHANNEL
+    short = model.best_codes(found, SHORT)
+    out.update(short_eye_mv=short.eye.height * 1e3, short_eye_ui=short.eye.width_ui,
+               short_boost=short.boost, short_vref=short.vref)
+
+    # STATISTICAL ESTIMATES
+    tub = model.bathtub(found, LONG, codes.boost)
+    out.update(margin_ui=tub.margin_ui, margin_boost=codes.boost, margin_vref=tub.vref_code,
+               margin_width_ps=tub.width * 1e12, jitter_rms_ps=tub.jitter_rms * 1e12,
+               noise_rms_mv=tub.noise_rms * 1e3)
+    lossy = model.statistical(found, LOSSY, LOSSY_BOOST)
+    best = np.unravel_index(int(np.argmin(lossy.log10_ber)), lossy.log10_ber.shape)
+    out.update(log10_ber_12db=float(lossy.log10_ber[best]), ber_12db_boost=LOSSY_BOOST,
+               ber_12db_vref=int(best[0]), ber_12db_phase_ps=float(lossy.phase[best[1]]) * 1e12)
+    return out
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--folder")
+    parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once")
+    args = parser.parse_args()
+    corner = os.environ.get("SIGNOFF_CORNER", args.corner)
+    setup = prepare(blocks.LEAVES, corner, args.folder or ROOT / "build" / "blocks" / corner)
+
+    data = blocks.BlockRun(setup, jobs=args.jobs).run()
+    path = blocks.write(data, Path(setup.folder) / "blocks.json")
+    out = figures(data)
+    out.update(blocks_cpu_s=data["cpu_s"], cpu_s=spice.child_cpu_seconds() + own_cpu_seconds())
+    for name, value in out.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    print(f"block-run file: {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (MeasureError, model.ModelError, spice.SimulationError, clockload.ClockLoadError,
+            OSError, ValueError) as error:
+        print(f"blocks: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,228 @@
+#!/usr/bin/env python3
+import argparse
+import json
+import os
+import re
+import resource
+import subprocess
+import sys
+import traceback
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+import numpy as np  # noqa: E402
+
+from dqslice import blocks, model  # noqa: E402
+from dqslice.benchsetup import prepare  # noqa: E402
+from tb import cases as case_list, runner  # noqa: E402
+
+RESET_TOPS = {
+    "dqslice_ctrl": {"tx_clk": 2.0, "rx_clk": 2.0},   # half periods in ns beside the 8 ns core clock
+    "rd_train": {},
+    "zq_cal": {},
+}
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)$")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+# BLOCK RUNS
+
+# The logic bench leaves out the delay line's code-stepping run, which alone costs about 22 CPU
+# minutes, and takes the line's mean step at tt from the dqs bench (1798 ps over 127 codes,
+# doc/review_runs/dqs_7bit.md). The lane and the blocks bench run the line itself.
+LINE_STEP = 14.16e-12
+LINE_CODES = 128
+LINE_STEP_SOURCE = "uniform 14.16 ps a code, the dqs bench's mean step at tt"
+
+
+class LogicBlockRuns(blocks.BlockRun):
+    def steps(self):
+        delays = np.arange(LINE_CODES) * LINE_STEP
+        return {"clk_e": delays, "clk_o": delays.copy()}
+
+
+def logic_block_runs(path, folder):
+    """The long channel's read runs, the slicer, VREF and the DQS path at tt, with a uniform code step."""
+    setup = prepare(blocks.LEAVES, "tt", folder)
+    data = LogicBlockRuns(setup, {"long": tuple(blocks.BOOSTS)}).run()
+    data["dqs"]["code_delay_source"] = LINE_STEP_SOURCE
+    blocks.write(data, path)
+
+
+def block_runs(folder):
+    """The block runs at tt, written to the bench's own folder.
+
+    The bench has no corner of its own, so the block runs set up their tt header and cell
+    netlist from the circuits as they do by hand, with no signoff variable to mislead them.
+    """
+    path = folder / "blocks.json"
+    if path.exists():
+        path.unlink()
+    command = [sys.executable, str(Path(__file__).resolve()), "--block-runs", str(path),
+               "--folder", str(folder / "blocks")]
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=environment)
+    (folder / "blocks.log").write_text(done.stdout + done.stderr)
+    if done.returncode:
+        raise BenchError(f"the block runs failed (exit {done.returncode}, see {folder / 'blocks.log'})")
+    try:
+        model.load(path)
+    except model.ModelError as error:
+        raise BenchError(f"the block-run file is unusable: {error}") from error
+    return json.loads(path.read_text())
+
+
+# CASES
+
+def run_case(name, folder, builds, data):
+    """One case from its setup to its verdict: (name, problems, error)."""
+    folder = folder / name
+    try:
+        case = next(case for case in case_list.cases(data["ui"]) if case.name == name)
+        if case.toplevel not in builds:
+            raise BenchError(f"{case.toplevel} did not build")
+        setup = case.setup(folder, data)
+        result = runner.run(case.toplevel, case.module, builds[case.toplevel], folder, setup)
+        problems = case.check(result, setup)
+        return name, list(problems), None
+    except Exception as error:  # a case that cannot run is a failure, never a pass
+        return name, [f"{type(error).__name__}: {error}"], traceback.format_exc()
+
+
+def reset_test(folder, builds):
+    """Outputs of each reset top left X or Z in or after reset."""
+    unknown = {}
+    for top, clocks in RESET_TOPS.items():
+        if top not in builds:
+            raise BenchError(f"{top} did not build")
+        ports = runner.ports(top, folder)
+        clock_names = ["clk"] + [name for name in clocks if name in ports]
+        result = runner.run(top, "tb.reset_check", builds[top], folder / f"reset_{top}",
+                            {"ports": ports, "clocks": clock_names, "clock_widths": clocks})
+        if not result.get("finished") or not result.get("cocotb_passed"):
+            raise BenchError(f"the reset test of {top} did not finish")
+        unknown[top] = result["unknown"]
+    return unknown
+
+
+# REPORT
+
+def report(verdicts, unknown, cpu):
+    lines = [f"case_{name} = {int(bool(problems))}" for name, problems in verdicts]
+    lines += [f"failures = {sum(1 for _, problems in verdicts if problems)}",
+              f"cases = {len(verdicts)}"]
+    if unknown is not None:
+        lines.append(f"reset_unknown_outputs = {sum(len(names) for names in unknown.values())}")
+    lines.append(f"cpu_s = {cpu:.1f}")
+    return lines
+
+
+def parse(lines):
+    """Figures from the printed lines; every line must be one `name = number`."""
+    figures = {}
+    for line in lines:
+        match = FIGURE.match(line.strip())
+        if not match:
+            raise BenchError(f"unparsed line {line!r}")
+        if match.group(1) in figures:
+            raise BenchError(f"{match.group(1)} printed twice")
+        figures[match.group(1)] = float(match.group(2))
+    for name in ("failures", "cases", "reset_unknown_outputs"):
+        if name not in figures:
+            raise BenchError(f"no {name} line")
+    listed = [name for name in figures if name.startswith("case_")]
+    if len(listed) != figures["cases"]:
+        raise BenchError(f"{len(listed)} case lines against cases = {figures['cases']:g}")
+    if sum(figures[name] for name in listed) != figures["failures"]:
+        raise BenchError("the case lines do not add up to failures")
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--folder", help="work folder (default: $SIGNOFF_DIR or build/rtl)")
+    parser.add_argument("--blocks", help="a block-run file to use in place of the block runs, by hand only")
+    parser.add_argument("--only", default="", help="comma-separated case names, by hand only")
+    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--block-runs", help="write the logic bench's block-run file here and stop")
+    args = parser.parse_args()
+    if args.block_runs:
+        logic_block_runs(Path(args.block_runs), Path(args.folder).resolve())
+        return
+    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "rtl").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # BLOCKS AND BUILDS
+    if args.blocks:
+        data = json.loads(Path(args.blocks).read_text())
+        model.Blocks.from_dict(data)
+    else:
+        data = block_runs(folder)
+    tops = {case.toplevel for case in case_list.cases()} | set(RESET_TOPS)
+    builds = {}
+    for top in sorted(tops):
+        try:
+            builds[top] = runner.build(top, folder)
+        except runner.RunError as error:
+            print(f"rtl: {error}", file=sys.stderr)
+
+    # CASES
+    selected = [case for case in case_list.cases(data["ui"])
+                if not args.only or case.name in args.only.split(",")]
+    if args.only and len(selected) != len(args.only.split(",")):
+        raise BenchError(f"unknown case in {args.only!r}")
+    with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        futures = [pool.submit(run_case, case.name, folder, builds, data) for case in selected]
+        outcomes = [future.result() for future in futures]
+    crashed = [name for name, _, error in outcomes if error]
+    about = {case.name: case.about for case in selected}
+    summary = {name: {"about": about[name], "problems": problems, "crashed": bool(error)}
+               for name, problems, error in outcomes}
+    (folder / "cases.json").write_text(json.dumps(summary, indent=1))
+    for name, problems, error in outcomes:
+        for problem in problems:
+            print(f"rtl: miss {name}: {problem}", file=sys.stderr)
+        if error:
+            (folder / name).mkdir(parents=True, exist_ok=True)
+            (folder / name / "crash.txt").write_text(error)
+
+    # RESET
+    unknown = None
+    try:
+        unknown = reset_test(folder, builds)
+        for top, names in unknown.items():
+            for name in names:
+                print(f"rtl: {top}.{name} is unknown around reset", file=sys.stderr)
+    except (runner.RunError, BenchError) as error:
+        print(f"rtl: the reset test could not run: {error}", file=sys.stderr)
+
+    lines = report([(name, problems) for name, problems, _ in outcomes], unknown, cpu_seconds())
+    print(f"rtl: DQS code table {data['dqs'].get('code_delay_source', 'from the code-stepping run')}",
+          file=sys.stderr)
+    print("\n".join(lines))
+    if crashed:
+        print(f"rtl: cases that could not run: {', '.join(crashed)}", file=sys.stderr)
+    if crashed or unknown is None:
+        sys.exit(1)
+    parse(lines)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, runner.RunError, model.ModelError, blocks.MeasureError, blocks.spice.SimulationError,
+            OSError, ValueError) as error:
+        print(f"rtl: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,747 @@
+"""Block runs at one corner for the read model: read pulses, VREF DAC, slicer and DQS path."""
+import argparse
+import json
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import clockload, corners, spice
+from .benchsetup import prepare
+from .measure import MeasureError, crossings
+
+ROOT = Path(__file__).resolve().parent.parent
+FORMAT = "dqslice-blocks-1"
+
+UI = 500e-12
+STEP = 5e-12                 # spacing of every waveform in the file
+EDGE = 80e-12                # DRAM driver edge, 0 to 100 %, as in the lane
+DRAM_OHM = 40
+CODE_OHM = 1000              # register output driving a static code
+TRIM_CODE = 32
+VREF_CODE = 32
+VREF_CODES = 64
+BOOSTS = range(8)
+CHANNELS = {"long": "chan_long", "short": "chan_short", "12db": "chan_12db"}
+
+LEAVES = ["esd", "pu_leg", "pd_leg", "predrv", "vref_dac", "ctle", "afeq", "ncap",
+          "slicer", "deser8", "dqs_rx", "dqs_dly"]
+LEVELS = ["circuits/eq.sp", "circuits/dq_drv.sp", "circuits/dqs_slice.sp"]
+
+
+def bits_of(value, width):
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def supplies(corner):
+    table = corners.corners()[corner]
+    return float(table["vdd"]), float(table.get("params", {}).get("vddq", table["vdd"]))
+
+
+# DECK PIECES
+
+def include_lines(setup):
+    lines = [f".include {setup.header}", f".include {setup.netlist}"]
+    lines += [f".include {ROOT / level}" for level in LEVELS]
+    return lines
+
+
+def static_code(name, bits):
+    """Register outputs behind their output resistance."""
+    return [f"rcode_{name}{index} {'code_high' if bit else 'code_low'} {name}{index} {CODE_OHM}"
+            for index, bit in enumerate(bits)]
+
+
+def pwl_text(points):
+    return " ".join(f"{time:.5e} {value:.6g}" for time, value in points)
+
+
+# READ PULSES
+
+PULSE_START = 0.2e-9         # leading UI boundary of the high pulse at the DRAM source
+PULSE_LENGTH = 40e-9         # five closed-loop LFEQ time constants at ss_hot after the 12 dB channel delay
+READ_STEP = 20e-12           # step bound; the eye moves by under 0.5 % against 5 ps
+VREF_PROBE = (31, 33)        # codes either side of 32 for the vref gain
+START_AGREEMENT = 1e-3       # transient start against the operating point at code 32
+
+
+def read_times():
+    """Leading UI boundaries of the high and the low pulse, and the end of the transient."""
+    return PULSE_START, PULSE_START + PULSE_LENGTH, PULSE_START + 2 * PULSE_LENGTH
+
+
+def dram_source(mean, high, low):
+    points = [(0.0, mean)]
+    for start, level in zip(read_times()[:2], (high, low)):
+        points += [(start - EDGE / 2, mean), (start + EDGE / 2, level),
+                   (start + UI - EDGE / 2, level), (start + UI + EDGE / 2, mean)]
+    return pwl_text(points)
+
+
+def read_deck(setup, channel, boost, vdd, vddq, output, step=READ_STEP, gain=True):
+    """The read path on one channel at one boost code, a high pulse and then a low one.
+
+    Operating points at VREF code 32 (and, with gain, at the codes either side) come
+    first. The transient starts from the mean level of the DRAM driver.
+    """
+    stop = read_times()[2]
+    lines = [f"* read path pulses, {channel} channel, boost {boost}"] + include_lines(setup)
+    lines += [
+        f".include {ROOT / 'channels' / (CHANNELS[channel] + '.sp')}",
+        f".include {ROOT / 'benches' / 'dram.sp'}",
+        "",
+        "* SUPPLIES",
+        f"vvdd_rx vdd_rx 0 {vdd}",
+        f"vvdd_tx vdd_tx 0 {vdd}",
+        f"vvddq vddq 0 {vddq}",
+        f"vvddq_ref vddq_ref 0 {vddq}",
+        f"vcode_high code_high 0 {vdd}",
+        "vcode_low code_low 0 0",
+        "",
+        "* DRAM DRIVER AND CHANNEL",
+        f"vdram dram_src 0 pwl({dram_source(vddq / 2, vddq, 0.0)})",
+        f"rdram dram_src dram {DRAM_OHM}",
+        "xdram dram 0 dram_pad",
+        f"xchan dram pad {CHANNELS[channel]}",
+        "",
+        "* REGISTERS",
+    ]
+    lines += static_code("put", bits_of(TRIM_CODE, 6))
+    lines += static_code("pdt", bits_of(TRIM_CODE, 6))
+    lines += static_code("b", bits_of(boost, 3))
+    lines += static_code("ser_out", [0]) + static_code("oe", [0]) + static_code("odt", [1])
+    lines += static_code("lfeq_en", [1])
+    for index, bit in enumerate(bits_of(VREF_CODE, 6)):
+        lines += [f"vvc{index} vc{index}_src 0 {vdd * bit:g}", f"rcode_vc{index} vc{index}_src vc{index} {CODE_OHM}"]
+    lines += [
+        "",
+        "* SLICE UNDER TEST",
+        "* The driver idles with its termination on. The receiver is the read path of dq_rx without",
+        "* deser8: the slicers sit at static clocks, one evaluating and one precharging as clk_e and",
+        "* clk_o leave them between edges, so deser8 would load only their outputs. It doubled the",
+        "* cost of a pulse.",
+        "xdrv pad ser_out0 oe0 odt0 put0 put1 put2 put3 put4 put5 pdt0 pdt1 pdt2 pdt3 pdt4 pdt5",
+        "+ vdd_tx vddq 0 dq_drv",
+        "xesd pad core vddq 0 esd",
+        "xvref vc0 vc1 vc2 vc3 vc4 vc5 vref vddq_ref 0 vref_dac",
+        "xeq core vref eqp eqn b0 b1 b2 lfeq_en0 vdd_rx 0 eq",
+        f"vclk_high clk_high 0 {vdd}",
+        "vclk_low clk_low 0 0",
+        "xslice_e eqp eqn clk_high de den vdd_rx 0 slicer",
+        "xslice_o eqp eqn clk_low do don vdd_rx 0 slicer",
+        "",
+        "* Bypass is left off: with it the operating point at ff_cold put vref at vddq.",
+        ".options klu",
+        ".save v(eqp) v(eqn) v(vref)",
+        ".control",
+        "set num_threads=1",
+    ]
+    for code in (VREF_PROBE if gain else ()) + (VREF_CODE,):
+        lines += [f"alter vvc{index} = {vdd * bit:g}" for index, bit in enumerate(bits_of(code, 6))]
+        lines += ["op",
+                  f"let out_{code} = v(eqp) - v(eqn)",
+                  f"let vref_{code} = v(vref)",
+                  f"let cm_{code} = (v(eqp) + v(eqn)) / 2",
+                  f'echo "out_{code} = $&out_{code}"',
+                  f'echo "vref_{code} = $&vref_{code}"',
+                  f'echo "cm_{code} = $&cm_{code}"']
+    lines += [
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        f"tran {step:.0e} {stop:.5e} 0 {step:.0e}",
+        "rusage all",
+        f"wrdata {output} v(eqp) v(eqn)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def pulse_samples(t, difference):
+    """The odd part of the two pulses on the file's grid: high pulse minus low pulse."""
+    high, low, stop = read_times()
+    count = int(round(PULSE_LENGTH / STEP))
+    grid = np.arange(count) * STEP
+    t = np.asarray(t, dtype=float)
+    difference = np.asarray(difference, dtype=float)
+    if t.ndim != 1 or t.shape != difference.shape or t.size < 2:
+        raise MeasureError("the pulse waveform is empty or its columns differ in length")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(difference))):
+        raise MeasureError("the pulse waveform holds a value that is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("the pulse waveform's time does not increase")
+    if t[0] > high or t[-1] < low + grid[-1]:
+        raise MeasureError(f"the pulse waveform spans {t[0]:.4g} to {t[-1]:.4g} s, "
+                           f"short of {high:.4g} to {low + grid[-1]:.4g} s")
+    return np.interp(high + grid, t, difference) - np.interp(low + grid, t, difference)
+
+
+def read_result(log, data_path, gain=True):
+    """Mean level, operating points and odd pulse of one read run."""
+    names = [f"out_{VREF_CODE}", f"cm_{VREF_CODE}", f"vref_{VREF_CODE}"]
+    if gain:
+        names += [f"{kind}_{code}" for code in VREF_PROBE for kind in ("out", "vref")]
+    values = spice.measures(log, names)
+    data = spice.read_wrdata(data_path, ["time", "v(eqp)", "v(eqn)"])
+    difference = data["v(eqp)"] - data["v(eqn)"]
+    start = difference[0] - values[f"out_{VREF_CODE}"]
+    if abs(start) > START_AGREEMENT:
+        raise MeasureError(f"the transient starts {start * 1e3:.1f} mV away from the operating point")
+    result = {"mean": values[f"out_{VREF_CODE}"], "cm": values[f"cm_{VREF_CODE}"],
+              "pulse": pulse_samples(data["time"], difference)}
+    if gain:
+        low, high = VREF_PROBE
+        moved = values[f"vref_{high}"] - values[f"vref_{low}"]
+        if abs(moved) < 1e-4:
+            raise MeasureError(f"vref moved by {moved * 1e3:.3g} mV between codes {low} and {high}")
+        result["vref_gain"] = (values[f"out_{high}"] - values[f"out_{low}"]) / moved
+    return result
+
+
+# VREF DAC
+
+def vref_deck(setup, vdd, vddq):
+    """The DAC alone at every code, one operating point each. Its load, the eq's follower, draws no DC."""
+    lines = ["* vref_dac levels", f".include {setup.header}", f".include {setup.netlist}", "",
+             f"vvddq vddq 0 {vddq}"]
+    for index in range(6):
+        lines += [f"vvc{index} vc{index}_src 0 0", f"rcode_vc{index} vc{index}_src vc{index} {CODE_OHM}"]
+    lines += ["xvref vc0 vc1 vc2 vc3 vc4 vc5 vref vddq 0 vref_dac", "", ".control", "set num_threads=1"]
+    for code in range(VREF_CODES):
+        lines += [f"alter vvc{index} = {vdd * bit:g}" for index, bit in enumerate(bits_of(code, 6))]
+        lines += ["op", f"let vref_{code} = v(vref)", f'echo "vref_{code} = $&vref_{code}"']
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def vref_levels(log):
+    values = spice.measures(log, [f"vref_{code}" for code in range(VREF_CODES)])
+    levels = np.array([values[f"vref_{code}"] for code in range(VREF_CODES)])
+    if np.any(np.diff(levels) <= 0):
+        raise MeasureError("the VREF DAC levels do not rise with the code")
+    return levels
+
+
+# SLICER
+
+CLOCK_PERIOD = 1e-9
+SLICER_START = 1e-9          # first clock rise at the source
+SLICER_CYCLES = 49
+INPUT_OHM = 300              # about the eq's output resistance
+INPUT_EDGE = 10e-12
+STEP_FIRST = -60e-12         # input step against the clock source rise, first cycle
+STEP_PITCH = 5e-12           # and its advance per cycle
+APERTURE_STEPS = {"a10": (0.045, 0.005), "a50": (0.025, 0.025), "a90": (0.005, 0.045)}   # (from, to) in V
+SENSITIVITY_LEVELS = (0.001, 0.002, 0.003, 0.005, 0.008)   # differential, V
+SENSITIVITY_PATTERN = (1, -1, 1, -1, "low", 1, 1, -1, "high", -1)  # a large bit of each sign, then one against it
+LARGE_BIT = 0.2
+TCQ_LEVEL = 0.005            # clock to output at the smallest input the slicer must resolve
+RAMP = 0.0072                # offset ramp from -RAMP to +RAMP over the run
+SLICER_STEP = 10e-12
+
+
+def clock_rise(cycle):
+    return SLICER_START + cycle * CLOCK_PERIOD
+
+
+def aperture_inputs(low, high):
+    """From -low to +high at a later point in each cycle, back at the clock's falling edge."""
+    points = [(0.0, -low)]
+    for cycle in range(SLICER_CYCLES):
+        rise = clock_rise(cycle)
+        step = rise + STEP_FIRST + cycle * STEP_PITCH
+        back = rise + CLOCK_PERIOD / 2
+        points += [(step - INPUT_EDGE / 2, -low), (step + INPUT_EDGE / 2, high),
+                   (back - INPUT_EDGE / 2, high), (back + INPUT_EDGE / 2, -low)]
+    return points
+
+
+def sensitivity_values(level):
+    values = []
+    for cycle in range(SLICER_CYCLES):
+        entry = SENSITIVITY_PATTERN[cycle % len(SENSITIVITY_PATTERN)]
+        values.append(-LARGE_BIT if entry == "low" else LARGE_BIT if entry == "high" else entry * level)
+    return values
+
+
+def held_inputs(values):
+    """One value a cycle, changed at the clock's falling edge ahead of the cycle's rise."""
+    points = [(0.0, values[0])]
+    for cycle in range(1, len(values)):
+        change = clock_rise(cycle) - CLOCK_PERIOD / 2
+        points += [(change - INPUT_EDGE / 2, values[cycle - 1]), (change + INPUT_EDGE / 2, values[cycle])]
+    return points
+
+
+def ramp_inputs():
+    return [(0.0, -RAMP), (clock_rise(0) - CLOCK_PERIOD / 2, -RAMP),
+            (clock_rise(SLICER_CYCLES - 1) + CLOCK_PERIOD / 2, RAMP)]
+
+
+def slicer_instances():
+    instances = {name: aperture_inputs(*levels) for name, levels in APERTURE_STEPS.items()}
+    for index, level in enumerate(SENSITIVITY_LEVELS):
+        instances[f"s{index}"] = held_inputs(sensitivity_values(level))
+    instances["ramp"] = ramp_inputs()
+    return instances
+
+
+def slicer_columns(name):
+    return [f"v(clk_{name})", f"v(inp_{name})", f"v(inn_{name})", f"v(outp_{name})", f"v(outn_{name})"]
+
+
+def slicer_deck(setup, vdd, cm, output, step=SLICER_STEP):
+    """Slicers at the eq's output common mode, each with its own two-stage clock buffer.
+
+    The inputs step through the eq's output resistance, and each output carries a
+    deser8 input flop.
+    """
+    stop = clock_rise(SLICER_CYCLES - 1) + 0.9 * CLOCK_PERIOD
+    lines = ["* slicer offset, sensitivity and aperture", f".include {setup.header}",
+             f".include {setup.netlist}", "", f"vvdd vdd 0 {vdd}",
+             f"vclock clock 0 pulse(0 {vdd} {SLICER_START:.4e} 30p 30p 470p {CLOCK_PERIOD:.4e})", ""]
+    columns = []
+    for name, points in slicer_instances().items():
+        positive = [(time, cm + value / 2) for time, value in points]
+        negative = [(time, cm - value / 2) for time, value in points]
+        lines += [
+            f"* {name.upper()}",
+            f"vinp_{name} inp_{name}_src 0 pwl({pwl_text(positive)})",
+            f"vinn_{name} inn_{name}_src 0 pwl({pwl_text(negative)})",
+            f"rinp_{name} inp_{name}_src inp_{name} {INPUT_OHM}",
+            f"rinn_{name} inn_{name}_src inn_{name} {INPUT_OHM}",
+            f"xbufn_{name} clkb_{name} clock 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58",
+            f"xbufp_{name} clkb_{name} clock vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58",
+            f"xdrvn_{name} clk_{name} clkb_{name} 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58",
+            f"xdrvp_{name} clk_{name} clkb_{name} vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58",
+            f"xslicer_{name} inp_{name} inn_{name} clk_{name} outp_{name} outn_{name} vdd 0 slicer",
+            f"xloadp_{name} outp_{name} clkb_{name} latchp_{name} vdd 0 deser8_flop",
+            f"xloadn_{name} outn_{name} clkb_{name} latchn_{name} vdd 0 deser8_flop",
+            "",
+        ]
+        columns += slicer_columns(name)
+    lines += [
+        ".options klu",
+        f".save {' '.join(columns)}",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        f"tran {step:.0e} {stop:.5e} 0 {step:.0e}",
+        "rusage all",
+        f"wrdata {output} {' '.join(columns)}",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def best_split(positions, decisions):
+    """Point between the decisions that are mostly high on one side and low on the other.
+
+    Decisions high at the low positions and low at the high ones give a falling split, the
+    opposite a rising one. The split with the fewest decisions on the wrong side is taken,
+    and more than two on the wrong side fails.
+    """
+    positions = np.asarray(positions, dtype=float)
+    decisions = np.asarray(decisions, dtype=bool)
+    if positions.ndim != 1 or positions.shape != decisions.shape or positions.size < 2:
+        raise MeasureError("a split needs two or more positions with one decision each")
+    if np.any(np.diff(positions) <= 0):
+        raise MeasureError("split positions must increase")
+    best = None
+    for rising in (False, True):
+        wanted = decisions if rising else ~decisions
+        for index in range(1, positions.size):
+            wrong = int(np.count_nonzero(wanted[:index]) + np.count_nonzero(~wanted[index:]))
+            if best is None or wrong < best[0]:
+                best = (wrong, index, rising)
+    wrong, index, rising = best
+    if wrong > 2:
+        raise MeasureError(f"the decisions do not change once along the sweep ({wrong} out of place)")
+    return (positions[index - 1] + positions[index]) / 2, rising
+
+
+def cycle_decisions(t, clock, outp, vdd, cycles):
+    """Clock crossings at the slicer pin and the decision each leaves half a period later."""
+    rises = crossings(t, clock, vdd / 2, "rise")
+    if rises.size != cycles:
+        raise MeasureError(f"{rises.size} clock rises at the slicer, {cycles} expected")
+    decided = np.interp(rises + CLOCK_PERIOD / 2, t, outp) > vdd / 2
+    return rises, decided
+
+
+def step_times():
+    return np.array([clock_rise(cycle) + STEP_FIRST + cycle * STEP_PITCH for cycle in range(SLICER_CYCLES)])
+
+
+def aperture_point(data, name, vdd):
+    """Step time at the source against the clock at the slicer pin, where the slicer stops taking the new value.
+
+    The source times are used because the slicer's kickback through the input resistance
+    crosses any level at the pin more than once.
+    """
+    t = data["time"]
+    rises, decided = cycle_decisions(t, data[f"v(clk_{name})"], data[f"v(outp_{name})"], vdd, SLICER_CYCLES)
+    point, rising = best_split(step_times() - rises, decided)
+    if rising:
+        raise MeasureError(f"{name}: the slicer takes the new value only when it comes late")
+    return point
+
+
+def slicer_figures(data, vdd):
+    """Offset, sensitivity, aperture, clock to output and sampling delay from one slicer run."""
+    t = data["time"]
+
+    # aperture
+    # A step from -a to +b flips the decision where the slicer's sampling weight ahead of the
+    # step is b / (a + b), so the steps of 45 to 5 mV and 5 to 45 mV give its 10 % and 90 % points.
+    t10, t50, t90 = (aperture_point(data, name, vdd) for name in ("a10", "a50", "a90"))
+    aperture = t90 - t10
+    if aperture < -STEP_PITCH:
+        raise MeasureError(f"the aperture comes out negative ({aperture * 1e12:.1f} ps)")
+
+    # sensitivity, the least level from which every larger one decides every cycle right
+    passing = []
+    clock_to_q = None
+    for index, level in enumerate(SENSITIVITY_LEVELS):
+        name = f"s{index}"
+        rises, decided = cycle_decisions(t, data[f"v(clk_{name})"], data[f"v(outp_{name})"], vdd,
+                                         SLICER_CYCLES)
+        expected = np.array(sensitivity_values(level)) > 0
+        passing.append(bool(np.all(decided == expected)))
+        if level == TCQ_LEVEL:
+            clock_to_q = output_delay(t, data[f"v(outp_{name})"], data[f"v(outn_{name})"], rises, decided, vdd)
+    if not passing[-1]:
+        raise MeasureError(f"the slicer misses {SENSITIVITY_LEVELS[-1] * 1e3:g} mV, the largest level run")
+    first = len(passing)
+    while first > 0 and passing[first - 1]:
+        first -= 1
+    sensitivity = SENSITIVITY_LEVELS[first]
+
+    # offset from the slow ramp, read at the source as the steps are
+    rises, decided = cycle_decisions(t, data["v(clk_ramp)"], data["v(outp_ramp)"], vdd, SLICER_CYCLES)
+    times, values = np.array(ramp_inputs()).T
+    ramp = np.interp(rises, times, values)
+    offset, rising = best_split(ramp, decided)
+    if not rising:
+        raise MeasureError("the slicer decides low on a rising input")
+    return {"offset": float(offset), "sensitivity": float(sensitivity), "aperture": float(max(aperture, 0.0)),
+            "clock_to_q": float(clock_to_q), "sample_delay": float(t50)}
+
+
+def output_delay(t, outp, outn, rises, decided, vdd):
+    """Worst clock to output over the cycles whose decision differs from the last one."""
+    worst = None
+    for cycle in range(1, rises.size):
+        if decided[cycle] == decided[cycle - 1]:
+            continue
+        output = outp if decided[cycle] else outn
+        edges = crossings(t, output, vdd / 2, "rise")
+        edges = edges[(edges > rises[cycle]) & (edges < rises[cycle] + CLOCK_PERIOD / 2)]
+        if edges.size == 0:
+            raise MeasureError(f"the slicer output does not rise within half a period of {rises[cycle]:.4g} s")
+        delay = edges[0] - rises[cycle]
+        worst = delay if worst is None else max(worst, delay)
+    if worst is None:
+        raise MeasureError("no decision changed, so no clock to output was measured")
+    return worst
+
+
+# DQS PATH
+
+DQS_START = 1e-9             # first rising DQS boundary at the DRAM
+DQS_SWAP = 14e-9             # swap is set here
+DQS_STOP = 20e-9
+DQS_SETTLE = 1.8e-9          # from the first clock rise, and from the swap, to the rises that count
+DQS_SPLIT = 0.02             # DQS sources at 0.48 and 0.52 VDDQ in the operating point
+DQS_STEP = 10e-12
+DQS_LOAD_BITS = 8            # no real DQ receiver here, so the whole byte is load
+def code_pins(netlist_text, name):
+    """Delay-code pins (c0, c1, ...) of a subcircuit, in order."""
+    for line in netlist_text.splitlines():
+        fields = line.split()
+        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1] == name:
+            ports = fields[2:]
+            index = netlist_text.splitlines().index(line) + 1
+            for more in netlist_text.splitlines()[index:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            pins = [port for port in ports if re.fullmatch(r"c\d+", port)]
+            if [int(pin[1:]) for pin in pins] != list(range(len(pins))) or not pins:
+                raise MeasureError(f"{name} has code pins {pins}, not c0 upwards")
+            return pins
+    raise MeasureError(f"no subcircuit {name} in the netlist")
+
+
+def dqs_pwl(first_level, rising_first, vddq):
+    """A DQS pad source from its split mean level, toggling every UI from DQS_START."""
+    points = [(0.0, first_level)]
+    level, high = first_level, rising_first
+    boundary = DQS_START
+    while boundary < DQS_STOP:
+        target = vddq if high else 0.0
+        points += [(boundary - EDGE / 2, level), (boundary + EDGE / 2, target)]
+        level, high = target, not high
+        boundary += UI
+    return pwl_text(points)
+
+
+def dqs_deck(setup, vdd, vddq, load, output, channel="long"):
+    """The DQS path from the DRAM through the channel to the slicer clock pins at code 0.
+
+    Both sources start at the mean level split against the first edge, so the first DRAM
+    boundary, a rising one, is the receiver's first crossing. Swap is set part way through,
+    so one run gives both states.
+    """
+    pins = code_pins((ROOT / "circuits" / "dqs_slice.sp").read_text(), "dqs_slice")
+    lines = ["* dqs path, code 0, both swap states", f".include {setup.header}", f".include {setup.netlist}",
+             f".include {ROOT / 'circuits' / 'dqs_slice.sp'}", f".include {load}",
+             f".include {ROOT / 'channels' / (CHANNELS[channel] + '.sp')}",
+             f".include {ROOT / 'benches' / 'dram.sp'}",
+             "",
+             "* SUPPLIES",
+             f"vvdd_dqs vdd_dqs 0 {vdd}",
+             f"vvdd_load vdd_load 0 {vdd}",
+             f"vvddq vddq 0 {vddq}",
+             f"vcode_high code_high 0 {vdd}",
+             "vcode_low code_low 0 0",
+             "",
+             "* DRAM DRIVERS AND CHANNELS"]
+    for side, first, rising in (("p", 0.5 - DQS_SPLIT, True), ("n", 0.5 + DQS_SPLIT, False)):
+        lines += [f"vdram_{side} dram_{side}_src 0 pwl({dqs_pwl(vddq * first, rising, vddq)})",
+                  f"rdram_{side} dram_{side}_src dram_{side} {DRAM_OHM}",
+                  f"xdram_{side} dram_{side} 0 dram_pad",
+                  f"xchan_{side} dram_{side} pad_{side} {CHANNELS[channel]}"]
+    lines += ["", "* REGISTERS"]
+    lines += static_code("put", bits_of(TRIM_CODE, 6))
+    lines += static_code("dc", [0] * len(pins))
+    lines += static_code("odt", [1])
+    swap = [(0.0, 0.0), (DQS_SWAP, 0.0), (DQS_SWAP + EDGE, vdd)]
+    lines += [f"vswap swap_src 0 pwl({pwl_text(swap)})", f"rcode_swap swap_src swap {CODE_OHM}"]
+    codes = " ".join(f"dc{index}" for index in range(len(pins)))
+    lines += [
+        "",
+        "* SLICE AND BYTE CLOCK LOAD",
+        "xdqs pad_p pad_n odt0 put0 put1 put2 put3 put4 put5",
+        f"+ {codes} swap clk_e clk_o vdd_dqs vddq 0 dqs_slice",
+        "xload clk_e clk_o vdd_load 0 byte_clock_load",
+        "",
+        ".options klu bypass=1",
+        ".save v(clk_e) v(clk_o)",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        f"tran {DQS_STEP:.0e} {DQS_STOP:.5e} 0 {DQS_STEP:.0e}",
+        "rusage all",
+        f"wrdata {output} v(clk_e) v(clk_o)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def first_rise(t, clock, vdd):
+    rises = crossings(t, clock, vdd / 2, "rise")
+    rises = rises[rises > DQS_START]
+    if rises.size == 0:
+        raise MeasureError("the clock does not rise after the first DQS edge")
+    return float(rises[0])
+
+
+def clock_delay(t, clock, vdd, start, stop, reference):
+    """Time of the clock's rise after a rising DRAM boundary (DQS_START + 2k UI), from its rises
+    between start and stop, folded into the period nearest reference.
+
+    The folded rises must agree within a quarter UI.
+    """
+    period = 2 * UI
+    rises = crossings(t, clock, vdd / 2, "rise")
+    chosen = rises[(rises > start) & (rises < stop)]
+    if chosen.size < 3:
+        raise MeasureError(f"{chosen.size} clock rises between {start:.3g} and {stop:.3g} s, 3 needed")
+    folded = np.mod(chosen - DQS_START - reference + period / 2, period) - period / 2 + reference
+    if np.ptp(folded) > UI / 4:
+        raise MeasureError(f"the clock rises spread over {np.ptp(folded) * 1e12:.0f} ps")
+    return float(np.median(folded))
+
+
+def dqs_delays(t, clk_e, clk_o, vdd):
+    """clk_e and clk_o rises after the rising DRAM boundary, per swap state.
+
+    The first DQS edge launches each clock's first rise, which fixes the whole number of
+    periods. That rise comes early from the split start, so the value is taken from the
+    rises after DQS_SETTLE. With swap set the clocks change places, so each takes the
+    other's value as its reference.
+    """
+    plain = {}
+    for name, wave in (("clk_e", clk_e), ("clk_o", clk_o)):
+        first = first_rise(t, wave, vdd)
+        plain[name] = clock_delay(t, wave, vdd, first + DQS_SETTLE, DQS_SWAP, first - DQS_START)
+    after = DQS_SWAP + DQS_SETTLE
+    swapped = {"clk_e": clock_delay(t, clk_e, vdd, after, DQS_STOP, plain["clk_o"]),
+               "clk_o": clock_delay(t, clk_o, vdd, after, DQS_STOP, plain["clk_e"])}
+    return {name: {"0": plain[name], "1": swapped[name]} for name in ("clk_e", "clk_o")}
+
+
+def code_step_delays(setup, folder):
+    """Added delay of every code, from the DQS bench's code-stepping run of the slice without a channel."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("dqs_bench", ROOT / "benches" / "dqs_bench.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    found = bench.code_delays(setup.corner, setup.header, setup.netlist, folder)
+    delays = {}
+    for name in ("clk_e", "clk_o"):
+        values = np.asarray(found[name], dtype=float)
+        if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
+            raise MeasureError(f"the code-stepping run gave no usable {name} delays")
+        if abs(values[0]) > 1e-15:
+            raise MeasureError(f"the {name} delay at code 0 is {values[0]:.3g} s, not 0")
+        delays[name] = values
+    if delays["clk_e"].size != delays["clk_o"].size:
+        raise MeasureError("the code-stepping run gave clk_e and clk_o different code counts")
+    return delays
+
+
+# WHOLE BLOCK RUN
+
+READ_PLAN = {"long": tuple(BOOSTS), "short": tuple(BOOSTS), "12db": (7,)}
+GAIN_CHANNEL = "long"        # vref gain from this channel's runs
+SLICER_COMMON_MODE = ("long", 7)
+
+
+def rounded(values, digits=7):
+    return [round(float(value), digits) for value in values]
+
+
+class BlockRun:
+    """The block runs of one corner, each ngspice run in its own process, up to jobs at once."""
+
+    def __init__(self, setup, plan=None, jobs=3):
+        self.setup = setup
+        self.plan = dict(plan or READ_PLAN)
+        self.jobs = jobs
+        self.vdd, self.vddq = supplies(setup.corner)
+        self.folder = Path(setup.folder) / "blocks"
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+    def simulate(self, name, text):
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(text)
+        return spice.run(deck, self.folder)
+
+    def read(self, channel, boost):
+        name = f"read_{channel}_{boost}"
+        gain = channel == GAIN_CHANNEL
+        log = self.simulate(name, read_deck(self.setup, channel, boost, self.vdd, self.vddq,
+                                            f"{name}.dat", gain=gain))
+        return read_result(log, self.folder / f"{name}.dat", gain)
+
+    def vref(self):
+        return vref_levels(self.simulate("vref", vref_deck(self.setup, self.vdd, self.vddq)))
+
+    def slicer(self, common_mode):
+        self.simulate("slicer", slicer_deck(self.setup, self.vdd, common_mode, "slicer.dat"))
+        names = ["time"] + [column for name in slicer_instances() for column in slicer_columns(name)]
+        return slicer_figures(spice.read_wrdata(self.folder / "slicer.dat", names), self.vdd)
+
+    def dqs(self):
+        load = self.folder / "byte_clock_load.spice"
+        load.write_text(f"* written by dqslice/clockload.py from {Path(self.setup.netlist).name}\n"
+                        + clockload.subcircuit(self.setup.netlist, DQS_LOAD_BITS))
+        self.simulate("dqs", dqs_deck(self.setup, self.vdd, self.vddq, load, "dqs.dat"))
+        data = spice.read_wrdata(self.folder / "dqs.dat", ["time", "v(clk_e)", "v(clk_o)"])
+        return dqs_delays(data["time"], data["v(clk_e)"], data["v(clk_o)"], self.vdd)
+
+    def steps(self):
+        return code_step_delays(self.setup, self.folder / "code_step")
+
+    def run(self):
+        if SLICER_COMMON_MODE[1] not in self.plan.get(SLICER_COMMON_MODE[0], ()):
+            raise MeasureError("the read plan lacks the run that sets the slicer's common mode")
+        if set(self.plan.get(GAIN_CHANNEL, ())) != set(BOOSTS):
+            raise MeasureError(f"the read plan must hold every boost code on the {GAIN_CHANNEL} channel")
+        before = spice.child_cpu_seconds()
+        order = [SLICER_COMMON_MODE] + [(channel, boost) for channel, boosts in self.plan.items()
+                                        for boost in boosts if (channel, boost) != SLICER_COMMON_MODE]
+        pool = ThreadPoolExecutor(self.jobs)
+        try:
+            reads = {key: pool.submit(self.read, *key) for key in order[:1]}
+            dqs = pool.submit(self.dqs)
+            steps = pool.submit(self.steps)
+            reads.update({key: pool.submit(self.read, *key) for key in order[1:]})
+            vref = pool.submit(self.vref)
+            slicer = pool.submit(lambda: self.slicer(reads[SLICER_COMMON_MODE].result()["cm"]))
+            results = {key: future.result() for key, future in reads.items()}
+            delays = dqs.result()
+            code_delay = steps.result()
+            levels = vref.result()
+            slicer_data = slicer.result()
+        finally:
+            # runs already started finish; the rest are dropped
+            pool.shutdown(wait=True, cancel_futures=True)
+        cpu = spice.child_cpu_seconds() - before
+
+        read = {}
+        for (channel, boost), result in results.items():
+            read.setdefault(channel, {})[str(boost)] = {"mean": round(result["mean"], 7),
+                                                        "pulse": rounded(result["pulse"])}
+        return {
+            "format": FORMAT,
+            "corner": self.setup.corner,
+            "vdd": self.vdd,
+            "vddq": self.vddq,
+            "ui": UI,
+            "step": STEP,
+            "read": read,
+            "vref": rounded(levels),
+            "vref_gain": {str(boost): round(results[(GAIN_CHANNEL, boost)]["vref_gain"], 6) for boost in BOOSTS},
+            "slicer": slicer_data,
+            "dqs": dict(delays, code_delay={name: rounded(values, 15) for name, values in code_delay.items()}),
+            "cpu_s": round(cpu, 1),
+        }
+
+
+def write(data, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, separators=(",", ":")) + "\n")
+    return path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m dqslice.blocks",
+                                     description="Block runs at one corner, written as a block-run file")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--folder", help="run folder (default build/blocks/CORNER)")
+    parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once")
+    parser.add_argument("--every-code", action="store_true", help="every boost code on the 12 dB channel too")
+    args = parser.parse_args(argv)
+    corner = os.environ.get("SIGNOFF_CORNER", args.corner)
+    setup = prepare(LEAVES, corner, args.folder or ROOT / "build" / "blocks" / corner)
+    plan = dict(READ_PLAN, **({"12db": tuple(BOOSTS)} if args.every_code else {}))
+    try:
+        data = BlockRun(setup, plan, args.jobs).run()
+    except (MeasureError, spice.SimulationError, clockload.ClockLoadError, OSError, ValueError) as error:
+        print(f"blocks: {error}", file=sys.stderr)
+        return 1
+    write(data, args.out)
+    print(f"blocks: {args.out} written, {data['cpu_s']:.0f} CPU s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

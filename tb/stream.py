@@ -1,0 +1,130 @@
+import numpy as np
+
+WORD_BITS = 16
+FULL = (1 << WORD_BITS) - 1
+
+
+class StreamError(RuntimeError):
+    pass
+
+
+def pack(bits):
+    """A word from WORD_BITS bits in time order; bit 0 is the earliest."""
+    bits = np.asarray(bits)
+    if bits.shape != (WORD_BITS,) or not np.all((bits == 0) | (bits == 1)):
+        raise StreamError(f"a word takes {WORD_BITS} bits of 0 and 1, got {bits!r}")
+    return int(np.dot(bits.astype(np.int64), 1 << np.arange(WORD_BITS)))
+
+
+def unpack(word):
+    if not 0 <= int(word) <= FULL:
+        raise StreamError(f"{word} is not a {WORD_BITS}-bit word")
+    return ((int(word) >> np.arange(WORD_BITS)) & 1).astype(np.uint8)
+
+
+def word_table(decisions):
+    """Every word a periodic stream can give: entry s starts at bit s."""
+    decisions = np.asarray(decisions)
+    if decisions.ndim != 1 or decisions.size == 0:
+        raise StreamError("a stream needs at least one decision")
+    if not np.all((decisions == 0) | (decisions == 1)):
+        raise StreamError("a stream holds a value other than 0 and 1")
+    index = (np.arange(decisions.size)[:, None] + np.arange(WORD_BITS)) % decisions.size
+    return (decisions[index].astype(np.int64) << np.arange(WORD_BITS)).sum(axis=1)
+
+
+def prbs7_clean(decisions):
+    """Whether a periodic stream is PRBS7 at some alignment, with no error.
+
+    Every bit must follow b[n] = b[n-6] xor b[n-7] around the period, and the
+    stream must not be all zeros, which satisfies the recursion too.
+    """
+    decisions = np.asarray(decisions).astype(np.uint8)
+    if decisions.ndim != 1 or decisions.size % 127:
+        raise StreamError(f"a PRBS7 stream is a whole number of periods long, got {decisions.size} bits")
+    wrapped = np.concatenate([decisions[-7:], decisions])
+    predicted = wrapped[1:-6] ^ wrapped[:-7]
+    return bool(decisions.any() and np.array_equal(predicted, decisions))
+
+
+def noise(seed, edges):
+    """Fixed pseudo-random words, one for each edge (splitmix64, low bits)."""
+    value = np.asarray(edges, dtype=np.uint64) * np.uint64(0xBF58476D1CE4E5B9)
+    value += np.uint64((seed * 0x9E3779B97F4A7C15 + 0x94D049BB133111EB) % 2**64)
+    value = (value ^ (value >> np.uint64(30))) * np.uint64(0xBF58476D1CE4E5B9)
+    value = (value ^ (value >> np.uint64(27))) * np.uint64(0x94D049BB133111EB)
+    return ((value ^ (value >> np.uint64(31))) & np.uint64(FULL)).astype(np.int64)
+
+
+class DqStream:
+    """A running bit pointer into the decided stream of one DQ.
+
+    The DRAM pattern runs without a break, so the bit at time n reads entry
+    n mod period of the current stream, and the word at core edge k starts at
+    bit WORD_BITS * k + phase. The phase is the deserialiser's word boundary at
+    power-up (it has no reset). A new stream or a slip takes over at a later
+    edge; the words before it are noise from a fixed seed, as the delay line and
+    the word boundary settle. words() changes nothing, so words can be read ahead
+    and read again after a change.
+    """
+
+    def __init__(self, phase=0, seed=0):
+        self.phase = int(phase)
+        self.seed = int(seed)
+        self.table = None
+        self.pending = None          # (table, phase, due edge, noise word)
+        self.held = None
+
+    def _settle(self, edge):
+        if self.pending is not None and edge >= self.pending[2]:
+            self.table, self.phase = self.pending[:2]
+            self.pending = None
+
+    def latest(self):
+        """The stream and phase that hold once every change has settled."""
+        return self.pending[:2] if self.pending else (self.table, self.phase)
+
+    def set_stream(self, table, edge, latency):
+        """Words from edge + latency on come from table; those before are noise."""
+        table = np.asarray(table)
+        if table.ndim != 1 or table.size == 0:
+            raise StreamError("an empty word table")
+        if latency < 0:
+            raise StreamError("latency must not be negative")
+        if self.table is None and self.pending is None:
+            self.table = table
+            return
+        self._settle(edge)
+        self.pending = (table, self.latest()[1], edge + latency, int(noise(self.seed, [edge + latency])[0]))
+
+    def slip(self, edge, latency):
+        """The word boundary moves one bit later from edge + latency on."""
+        if self.table is None:
+            raise StreamError("no stream set")
+        self._settle(edge)
+        table, phase = self.latest()
+        self.pending = (table, phase + 1, edge + latency, int(noise(self.seed, [edge + latency])[0]))
+
+    def hold(self, level):
+        """Stick the DQ at 0 or 1, as a short at the pad would."""
+        if level not in (None, 0, 1):
+            raise StreamError(f"a DQ holds 0 or 1, not {level!r}")
+        self.held = level
+
+    def word(self, edge):
+        return int(self.words(edge, 1)[0])
+
+    def words(self, first, count):
+        """The words at edges first .. first + count - 1."""
+        edges = np.arange(first, first + count)
+        if self.held is not None:
+            return np.full(count, FULL if self.held else 0, dtype=np.int64)
+        if self.table is None:
+            raise StreamError("no stream set")
+        found = self.table[(WORD_BITS * edges + self.phase) % self.table.size]
+        if self.pending is not None:
+            # One noise word holds until the change settles: the core ignores these words, and a
+            # still input keeps Icarus from evaluating the checkers on them.
+            table, phase, due, settling = self.pending
+            found = np.where(edges >= due, table[(WORD_BITS * edges + phase) % table.size], settling)
+        return found

@@ -1,0 +1,396 @@
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from dqslice import blocks  # noqa: E402
+from dqslice.benchsetup import Setup  # noqa: E402
+from dqslice.measure import MeasureError  # noqa: E402
+
+VDD = 1.8
+
+
+@pytest.fixture
+def setup(tmp_path):
+    return Setup("tt", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+
+
+def pwl_points(deck, source):
+    text = re.search(rf"^{source} \S+ \S+ pwl\(([^)]*)\)", deck, re.MULTILINE).group(1)
+    values = [float(field) for field in text.split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+# READ DECK
+
+def test_read_deck_pulses_high_then_low_from_the_mean(setup):
+    deck = blocks.read_deck(setup, "long", 5, VDD, 1.71, "read.dat")
+    t, v = pwl_points(deck, "vdram")
+    high, low, stop = blocks.read_times()
+    assert v[0] == pytest.approx(1.71 / 2)
+    assert np.interp(high + blocks.UI / 2, t, v) == pytest.approx(1.71)
+    assert np.interp(low + blocks.UI / 2, t, v) == pytest.approx(0.0)
+    assert np.interp(high - blocks.EDGE, t, v) == pytest.approx(1.71 / 2)
+    assert np.interp(high + blocks.UI + blocks.EDGE, t, v) == pytest.approx(1.71 / 2)
+    assert np.interp(high, t, v) == pytest.approx((1.71 / 2 + 1.71) / 2)
+    assert re.search(rf"^tran 2e-11 {stop:.5e} 0 2e-11$", deck, re.MULTILINE)
+
+
+def test_read_deck_sets_boost_and_termination_through_registers(setup):
+    deck = blocks.read_deck(setup, "short", 5, VDD, VDD, "read.dat")
+    assert "rcode_b0 code_high b0 1000" in deck
+    assert "rcode_b1 code_low b1 1000" in deck
+    assert "rcode_b2 code_high b2 1000" in deck
+    assert "rcode_odt0 code_high odt0 1000" in deck
+    assert "rcode_oe0 code_low oe0 1000" in deck
+    assert "xchan dram pad chan_short" in deck
+    assert re.search(r"^xdrv pad ser_out0 oe0 odt0 ", deck, re.MULTILINE)
+    assert not re.search(r"^x.* deser8$", deck, re.MULTILINE)
+
+
+def test_read_deck_ends_its_operating_points_at_vref_code_32(setup):
+    deck = blocks.read_deck(setup, "long", 0, VDD, VDD, "read.dat")
+    points = re.findall(r"^let out_(\d+) ", deck, re.MULTILINE)
+    assert points == ["31", "33", "32"]
+    last = deck.rindex("op\n")
+    code32 = [f"alter vvc{index} = {VDD * bit:g}" for index, bit in enumerate([0, 0, 0, 0, 0, 1])]
+    block = deck[:last].rsplit("let out_33", 1)[1]
+    assert all(line in block for line in code32)
+    only = blocks.read_deck(setup, "long", 0, VDD, VDD, "read.dat", gain=False)
+    assert re.findall(r"^let out_(\d+) ", only, re.MULTILINE) == ["32"]
+
+
+# PULSES
+
+def two_pulses(shape, even=None, mean=0.02):
+    """A waveform with a known odd pulse: half of it up at the high pulse and down at the low one."""
+    high, low, stop = blocks.read_times()
+    t = np.linspace(0.0, stop, int(round(stop / 2e-12)) + 1)
+    even = even or (lambda x: np.zeros_like(x))
+    return t, mean + shape(t - high) / 2 + even(t - high) - shape(t - low) / 2 + even(t - low)
+
+
+def triangle(x):
+    return np.where((x > 1e-9) & (x < 2e-9), 0.4 * (1 - np.abs(x - 1.5e-9) / 0.5e-9), 0.0)
+
+
+def test_pulse_is_the_odd_part_at_full_swing():
+    t, y = two_pulses(triangle, even=lambda x: 0.05 * triangle(x))
+    pulse = blocks.pulse_samples(t, y)
+    assert pulse.size == int(round(blocks.PULSE_LENGTH / blocks.STEP))
+    assert pulse.max() == pytest.approx(0.4, rel=1e-3)
+    assert np.argmax(pulse) * blocks.STEP == pytest.approx(1.5e-9, abs=blocks.STEP)
+    assert pulse[: int(0.9e-9 / blocks.STEP)] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_pulse_sign_follows_the_order_of_the_pulses():
+    t, y = two_pulses(lambda x: -triangle(x))
+    assert blocks.pulse_samples(t, y).min() == pytest.approx(-0.4, rel=1e-3)
+
+
+def test_pulse_refuses_a_short_garbled_or_unordered_waveform():
+    t, y = two_pulses(triangle)
+    with pytest.raises(MeasureError):
+        blocks.pulse_samples(t[: t.size // 2], y[: t.size // 2])
+    bad = y.copy()
+    bad[100] = np.nan
+    with pytest.raises(MeasureError):
+        blocks.pulse_samples(t, bad)
+    with pytest.raises(MeasureError):
+        blocks.pulse_samples(t[::-1], y)
+    with pytest.raises(MeasureError):
+        blocks.pulse_samples(t, y[:-1])
+
+
+def read_log(values):
+    return "\n".join(f"{name} = {value}" for name, value in values.items()) + "\n"
+
+
+def write_wave(path, t, y):
+    with open(path, "w") as handle:
+        handle.write("time v(eqp) v(eqn)\n")
+        for moment, value in zip(t, y):
+            handle.write(f"{moment:.9e} {1.2 + value / 2:.9e} {1.2 - value / 2:.9e}\n")
+
+
+LOG = {"out_31": 0.0272, "vref_31": 1.2557, "cm_31": 1.2, "out_33": 0.0164, "vref_33": 1.2729,
+       "cm_33": 1.2, "out_32": 0.02, "vref_32": 1.2643, "cm_32": 1.2}
+
+
+def test_read_result_gives_mean_gain_and_pulse(tmp_path):
+    t, y = two_pulses(triangle)
+    write_wave(tmp_path / "read.dat", t[::4], y[::4])
+    result = blocks.read_result(read_log(LOG), tmp_path / "read.dat")
+    assert result["mean"] == pytest.approx(0.02)
+    assert result["cm"] == pytest.approx(1.2)
+    assert result["vref_gain"] == pytest.approx((0.0164 - 0.0272) / (1.2729 - 1.2557))
+    assert result["pulse"].max() == pytest.approx(0.4, rel=1e-2)
+
+
+def test_read_result_fails_on_a_missing_value_or_file(tmp_path):
+    t, y = two_pulses(triangle)
+    write_wave(tmp_path / "read.dat", t[::4], y[::4])
+    partial = dict(LOG)
+    del partial["vref_33"]
+    with pytest.raises(MeasureError):
+        blocks.read_result(read_log(partial), tmp_path / "read.dat")
+    with pytest.raises(MeasureError):
+        blocks.read_result(read_log(LOG), tmp_path / "missing.dat")
+    still = dict(LOG, vref_33=LOG["vref_31"])
+    with pytest.raises(MeasureError):
+        blocks.read_result(read_log(still), tmp_path / "read.dat")
+    with pytest.raises(MeasureError):
+        blocks.read_result(read_log(dict(LOG, out_32=0.05)), tmp_path / "read.dat")
+    (tmp_path / "garbled.dat").write_text("time v(eqp) v(eqn)\n0 1.2 1.2\n1e-9 oops 1.2\n")
+    with pytest.raises(MeasureError):
+        blocks.read_result(read_log(LOG), tmp_path / "garbled.dat")
+
+
+# VREF DAC
+
+def test_vref_deck_steps_every_code_in_order(setup):
+    deck = blocks.vref_deck(setup, VDD, VDD)
+    assert re.findall(r"^let vref_(\d+) ", deck, re.MULTILINE) == [str(code) for code in range(64)]
+    block = deck.split("let vref_44 ")[0].rsplit("let vref_43 ", 1)[1]
+    assert [f"alter vvc{index} = {VDD * bit:g}" in block for index, bit in enumerate([0, 0, 1, 1, 0, 1])] == [True] * 6
+
+
+def test_vref_levels_read_in_code_order_and_must_rise():
+    levels = {f"vref_{code}": 0.99 + 0.0086 * code for code in range(64)}
+    found = blocks.vref_levels(read_log(levels))
+    assert found[0] == pytest.approx(0.99)
+    assert found[63] == pytest.approx(0.99 + 0.0086 * 63)
+    with pytest.raises(MeasureError):
+        blocks.vref_levels(read_log(dict(levels, vref_40=0.5)))
+    partial = dict(levels)
+    del partial["vref_7"]
+    with pytest.raises(MeasureError):
+        blocks.vref_levels(read_log(partial))
+
+
+# SLICER
+
+def test_best_split_in_both_directions():
+    positions = np.arange(10.0)
+    point, rising = blocks.best_split(positions, [1, 1, 1, 1, 0, 0, 0, 0, 0, 0])
+    assert (point, rising) == (3.5, False)
+    point, rising = blocks.best_split(positions, [0, 0, 0, 0, 0, 0, 0, 1, 1, 1])
+    assert (point, rising) == (6.5, True)
+    point, rising = blocks.best_split(positions, [1, 1, 1, 0, 1, 0, 0, 0, 0, 0])
+    assert rising is False and point in (2.5, 4.5)
+
+
+def test_best_split_refuses_no_change_or_bad_input():
+    with pytest.raises(MeasureError):
+        blocks.best_split(np.arange(10.0), [1, 0, 1, 0, 1, 0, 1, 0, 1, 0])
+    with pytest.raises(MeasureError):
+        blocks.best_split(np.arange(5.0), [1, 1, 0])
+    with pytest.raises(MeasureError):
+        blocks.best_split([0.0, 2.0, 1.0], [1, 0, 0])
+
+
+def test_aperture_inputs_step_at_the_planned_times():
+    t, v = np.array(blocks.aperture_inputs(0.045, 0.005)).T
+    steps = blocks.step_times()
+    assert np.interp(steps - 2e-12 - blocks.INPUT_EDGE / 2, t, v) == pytest.approx(np.full(steps.size, -0.045))
+    assert np.interp(steps + blocks.INPUT_EDGE / 2, t, v) == pytest.approx(np.full(steps.size, 0.005))
+
+
+def ramp(t, moment, rising=True):
+    """0 to VDD (or back) in 20 ps, crossing half way exactly at moment."""
+    level = np.clip((t - moment) / 20e-12 + 0.5, 0.0, 1.0)
+    return VDD * (level if rising else 1 - level)
+
+
+def synthetic_slicer(takes_new_until, clock_delay=40e-12, tcq=150e-12):
+    """Clock and output of a slicer that decides high for the cycles before takes_new_until."""
+    t = np.arange(0.0, blocks.clock_rise(blocks.SLICER_CYCLES) + 1e-9, 2e-12)
+    clock = np.zeros_like(t)
+    for cycle in range(blocks.SLICER_CYCLES):
+        rise = blocks.clock_rise(cycle) + clock_delay
+        clock += ramp(t, rise) - ramp(t, rise + 500e-12)
+    switch = blocks.clock_rise(takes_new_until) + clock_delay + tcq
+    outp = ramp(t, blocks.clock_rise(0) + clock_delay + tcq) - ramp(t, switch)
+    outn = VDD - outp
+    return t, clock, outp, outn
+
+
+def test_aperture_point_is_the_step_time_where_decisions_change():
+    t, clock, outp, _ = synthetic_slicer(20)
+    data = {"time": t, "v(clk_a50)": clock, "v(outp_a50)": outp}
+    point = blocks.aperture_point(data, "a50", VDD)
+    rises = np.array([blocks.clock_rise(cycle) + 40e-12 for cycle in (19, 20)])
+    expected = np.mean(blocks.step_times()[[19, 20]] - rises)
+    assert point == pytest.approx(expected, abs=1.5e-12)
+    late = blocks.aperture_point(dict(data, **{"v(clk_a50)": synthetic_slicer(20, 100e-12)[1]}), "a50", VDD)
+    assert late == pytest.approx(point - 60e-12, abs=1.5e-12)
+
+
+def test_aperture_point_refuses_a_slicer_that_only_takes_late_steps():
+    t, clock, outp, outn = synthetic_slicer(20)
+    data = {"time": t, "v(clk_a50)": clock, "v(outp_a50)": outn}
+    with pytest.raises(MeasureError):
+        blocks.aperture_point(data, "a50", VDD)
+
+
+def test_cycle_decisions_need_every_clock_edge():
+    t, clock, outp, _ = synthetic_slicer(20)
+    clock[t > blocks.clock_rise(30)] = 0.0
+    with pytest.raises(MeasureError):
+        blocks.cycle_decisions(t, clock, outp, VDD, blocks.SLICER_CYCLES)
+
+
+def slicer_run(flips, wrong_levels=(), threshold=0.001, tcq=150e-12):
+    """Every instance of a slicer run: aperture flips by cycle, sensitivity misses, ramp threshold."""
+    t, clock, _, _ = synthetic_slicer(0)
+    data = {"time": t}
+    rises = np.array([blocks.clock_rise(cycle) + 40e-12 for cycle in range(blocks.SLICER_CYCLES)])
+    for name, instance in blocks.slicer_instances().items():
+        if name in flips:
+            decided = np.arange(blocks.SLICER_CYCLES) < flips[name]
+        elif name == "ramp":
+            times, values = np.array(instance).T
+            decided = np.interp(rises, times, values) > threshold
+        else:
+            level = blocks.SENSITIVITY_LEVELS[int(name[1:])]
+            decided = np.array(blocks.sensitivity_values(level)) > 0
+            if level in wrong_levels:
+                decided[5] = not decided[5]
+        outp = np.zeros_like(t)
+        last = 0
+        for cycle, high in enumerate(decided.astype(int)):
+            outp += (high - last) * ramp(t, rises[cycle] + tcq)
+            last = high
+        data.update({f"v(clk_{name})": clock, f"v(outp_{name})": outp, f"v(outn_{name})": VDD - outp})
+    return data
+
+
+def test_slicer_figures_from_a_run_with_known_answers():
+    found = blocks.slicer_figures(slicer_run({"a10": 20, "a50": 26, "a90": 30}, wrong_levels=(0.001,)), VDD)
+    assert found["aperture"] == pytest.approx(10 * blocks.STEP_PITCH, abs=0.5e-12)
+    assert found["sensitivity"] == 0.002
+    assert found["offset"] == pytest.approx(0.001, abs=0.2e-3)
+    assert found["clock_to_q"] == pytest.approx(150e-12, abs=2.5e-12)
+    step = blocks.step_times()[[25, 26]] - np.array([blocks.clock_rise(cycle) + 40e-12 for cycle in (25, 26)])
+    assert found["sample_delay"] == pytest.approx(step.mean(), abs=0.5e-12)
+
+
+def test_slicer_figures_refuse_swapped_aperture_steps_and_a_missed_large_level():
+    with pytest.raises(MeasureError):
+        blocks.slicer_figures(slicer_run({"a10": 30, "a50": 26, "a90": 20}), VDD)
+    with pytest.raises(MeasureError):
+        blocks.slicer_figures(slicer_run({"a10": 20, "a50": 26, "a90": 30}, wrong_levels=(0.008,)), VDD)
+
+
+def test_output_delay_is_the_worst_changed_decision():
+    t, clock, outp, outn = synthetic_slicer(20, tcq=150e-12)
+    rises, decided = blocks.cycle_decisions(t, clock, outp, VDD, blocks.SLICER_CYCLES)
+    assert blocks.output_delay(t, outp, outn, rises, decided, VDD) == pytest.approx(150e-12, abs=2.5e-12)
+    with pytest.raises(MeasureError):
+        blocks.output_delay(t, outp, outn, rises, np.ones_like(decided), VDD)
+
+
+# DQS PATH
+
+def clocks(delay_e, delay_o, swapped_e, swapped_o, first_early=100e-12):
+    t = np.arange(0.0, blocks.DQS_STOP, 2e-12)
+    waves = {}
+    for name, plain, swapped in (("e", delay_e, swapped_e), ("o", delay_o, swapped_o)):
+        wave = np.zeros_like(t)
+        edge = 0
+        while True:
+            rise = blocks.DQS_START + edge * 2 * blocks.UI + plain
+            if edge == 0:
+                rise -= first_early
+            if rise > blocks.DQS_SWAP + 0.5e-9:
+                rise = blocks.DQS_START + edge * 2 * blocks.UI + swapped
+            if rise > blocks.DQS_STOP - 0.6e-9:
+                break
+            wave[(t >= rise) & (t < rise + 480e-12)] = VDD
+            edge += 1
+        waves[name] = wave
+    return t, waves["e"], waves["o"]
+
+
+def test_dqs_delays_fold_each_swap_state_onto_its_own_period():
+    t, clk_e, clk_o = clocks(5.06e-9, 5.56e-9, 5.56e-9, 5.06e-9)
+    found = blocks.dqs_delays(t, clk_e, clk_o, VDD)
+    assert found["clk_e"]["0"] == pytest.approx(5.06e-9, abs=2e-12)
+    assert found["clk_o"]["0"] == pytest.approx(5.56e-9, abs=2e-12)
+    assert found["clk_e"]["1"] == pytest.approx(5.56e-9, abs=2e-12)
+    assert found["clk_o"]["1"] == pytest.approx(5.06e-9, abs=2e-12)
+
+
+def test_dqs_delays_skip_an_early_first_rise_at_a_long_delay():
+    t, clk_e, clk_o = clocks(6.64e-9, 7.32e-9, 7.30e-9, 6.66e-9, first_early=160e-12)
+    found = blocks.dqs_delays(t, clk_e, clk_o, VDD)
+    assert found["clk_e"]["0"] == pytest.approx(6.64e-9, abs=2e-12)
+    assert found["clk_o"]["1"] == pytest.approx(6.66e-9, abs=2e-12)
+
+
+def test_dqs_delays_keep_unequal_clocks_apart():
+    t, clk_e, clk_o = clocks(4.20e-9, 4.75e-9, 4.72e-9, 4.23e-9)
+    found = blocks.dqs_delays(t, clk_e, clk_o, VDD)
+    assert found["clk_o"]["0"] - found["clk_e"]["0"] == pytest.approx(550e-12, abs=3e-12)
+    assert found["clk_e"]["1"] - found["clk_o"]["1"] == pytest.approx(490e-12, abs=3e-12)
+
+
+def test_dqs_delays_refuse_a_stopped_clock():
+    t, clk_e, clk_o = clocks(5.06e-9, 5.56e-9, 5.56e-9, 5.06e-9)
+    clk_e[t > 11e-9] = 0.0
+    with pytest.raises(MeasureError):
+        blocks.dqs_delays(t, clk_e, clk_o, VDD)
+    with pytest.raises(MeasureError):
+        blocks.dqs_delays(t, np.zeros_like(t), clk_o, VDD)
+
+
+def test_code_pins_follow_the_port_list():
+    text = ".subckt dqs_slice pad_p pad_n odt\n+ c0 c1 c2 swap clk_e\n+ vdd vss\nx1 a b c\n.ends\n"
+    assert blocks.code_pins(text, "dqs_slice") == ["c0", "c1", "c2"]
+    with pytest.raises(MeasureError):
+        blocks.code_pins(text.replace("c1 c2", "c2 c1"), "dqs_slice")
+    with pytest.raises(MeasureError):
+        blocks.code_pins(text, "dqs_dly")
+
+
+def test_dqs_deck_sets_swap_part_way_and_holds_code_0(setup, tmp_path):
+    deck = blocks.dqs_deck(setup, VDD, VDD, tmp_path / "load.spice", "dqs.dat")
+    pins = blocks.code_pins((ROOT / "circuits" / "dqs_slice.sp").read_text(), "dqs_slice")
+    assert all(f"rcode_dc{index} code_low dc{index} 1000" in deck for index in range(len(pins)))
+    t, v = pwl_points(deck, "vswap")
+    assert np.interp(blocks.DQS_SWAP - 0.1e-9, t, v) == 0.0
+    assert np.interp(blocks.DQS_SWAP + blocks.DQS_SETTLE, t, v) == pytest.approx(VDD)
+    p_t, p_v = pwl_points(deck, "vdram_p")
+    n_t, n_v = pwl_points(deck, "vdram_n")
+    assert p_v[0] < n_v[0]
+    assert np.interp(blocks.DQS_START + blocks.UI / 2, p_t, p_v) == pytest.approx(VDD)
+    assert np.interp(blocks.DQS_START + blocks.UI / 2, n_t, n_v) == pytest.approx(0.0)
+
+
+# WHOLE RUN
+
+def test_block_run_refuses_a_plan_without_the_runs_it_needs(setup):
+    with pytest.raises(MeasureError):
+        blocks.BlockRun(setup, {"long": (0, 1, 2), "short": (7,)}).run()
+    with pytest.raises(MeasureError):
+        blocks.BlockRun(setup, {"short": tuple(range(8))}).run()
+
+
+def test_block_run_without_ngspice_output_fails(silent_ngspice, tmp_path):
+    result = subprocess.run([sys.executable, "-m", "dqslice.blocks", "--out", str(tmp_path / "blocks.json")],
+                            cwd=ROOT, env=silent_ngspice, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert not (tmp_path / "blocks.json").exists()
+
+
+def test_bench_without_ngspice_output_prints_no_figure(silent_ngspice):
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "blocks.py")],
+                            cwd=ROOT, env=silent_ngspice, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "eye_mv" not in result.stdout

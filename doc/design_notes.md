@@ -90,6 +90,21 @@ that was kept. Figures are from schematic ngspice runs unless a note says otherw
   thermometer settles. The dqs bench measures each code one DQS period after the change, and
   training must wait at least two DQS periods after writing a code.
 
+- Seven-bit line. 127 units went onto 16 stage pairs at four slots a node. Eight slots a node
+  would have slowed the node edges past half a period, as the old 16-load node did. The price is a
+  line of 3.1 ns at ss_hot (2.4 ns at tt), which sets the length of every code window in the
+  code-stepping run.
+- With the byte's real clock load (about 0.9 pF a clock), the single 6/18 um output stage gave
+  278 and 304 ps edges at ss_hot. Two stages (6/15 um, then 28/70 um) give 98 and 90 ps.
+- A code-stepping run once read clk_o 402 ps after clk_e at code 127. Those were the first edges out
+  of a 5.4 ns line after start-up. The bench now starts its windows after a 20 ns pre-roll, in which
+  the pad duty cycle settles from 524 to within about 1 ps of 501.5 ps high time.
+- A 20 ps step bound left single code delays at ff_cold up to 6 ps off (steps read 4.7 to 19.8 ps,
+  against 7.5 to 15.2 ps at 10 ps), with or without bypass. The dqs bench keeps 10 ps.
+- A delay line run alone, driven through 300 ohm with one pulse a code and a 20 ps bound, gave added
+  delays up to 107 ps below those of the whole slice, with negative steps. The code table for the
+  model comes from the whole-slice run.
+
 ## Driver and pad
 
 - A pd2nw diode behind the 150 ohm ESD resistor stalled the transient on its time step whenever the
@@ -175,3 +190,52 @@ that was kept. Figures are from schematic ngspice runs unless a note says otherw
   560 ps on a falling one, so isolated low bits left the pad about 160 ps short and the long
   channel closed them. The pre-driver was rebuilt (see above), and the write lane is error-free at
   the three corners.
+
+## Model
+
+- A closed eye left the eye measurement's alignment to chance (62 errors in 253 samples), so the eye
+  delay could point at the wrong bit. The bit at the eye centre is now taken from the pulse's main
+  cursor at that phase.
+- A DQS tie within floating-point noise chose code 107 in swap 1 over an exact tie at code 7.
+  Distances are rounded to femtoseconds, so a tie goes to the lower code and swap 0.
+- A slicer sample that does not resolve (input inside the sensitivity band over the aperture)
+  repeats that slicer's last decision. Returning the wrong bit instead would make a transition
+  sample equal to its neighbour, and one alignment of the pattern would still pass.
+
+## Logic
+
+- The VREF search stepped the next bit's code, because it read the bit index after it had moved on,
+  and every height came out as one code. The search now uses the index of the bit it searches.
+- A bit-serial PRBS checker cost about 1 ms a core cycle in Icarus for eight checkers. Whole-word
+  prediction and run checks give the same counts in 594 cells instead of 976 and simulate about four
+  times faster.
+- With DQS stopped, every setting waited out its word time-out, and flagging took about 740,000
+  cycles. A DQ whose words stop is now dropped, and training ends when none is left (85 cycles).
+- One DQ held low took 186,000 cycles, because its retry sweeps at other VREF codes ran every delay
+  code. Retry sweeps step four codes and only seed the VREF search (118,000 cycles).
+- Under Icarus 13, `$isunknown` of a concatenation of outputs driven bit by bit from several
+  instances returned 1 where every bit was known. The reset test checks each output on its own.
+
+## Block runs
+
+- ngspice's expansion of the kit's devices grows about with the square of the deck: one, two and
+  four read paths in one deck took 8, 24 and 68 s. Each read path runs in its own process.
+- deser8 under static clocks doubled the cost of a pulse run and only loads the slicer outputs, so the
+  read decks leave it out.
+- A 100 ps step bound put the pulse up to 150 mV off a 10 ps run. 20 ps keeps the eye within 0.5 %
+  of a 5 ps run.
+- With bypass, the operating point at ff_cold put vref at VDDQ and the VREF gain came out zero. The
+  read decks run without bypass, and a read run fails if its transient starts more than 1 mV from its
+  operating point.
+- The slicer's kickback crosses any level at its input pin more than once, so step and ramp times
+  are taken at the source.
+- From the split start the first DQS edge comes about 157 ps early, and a fixed window caught it at
+  ss_hot. The path delay is taken from rises 1.8 ns after the first.
+- The rtl bench first built its S2 eye by moving the mean past the eye's top edge at the centre
+  phase. With a fresh tt block run the eye was taller away from its centre, and some delay code
+  still passed at VREF code 32. The eye now moves down a margin at a time until no code passes for any
+  bit of the byte, and one margin more.
+- The rtl bench first judged each bit's own window where the byte samples. At a skew of 63 ps one
+  bit's window touched code 0 while the byte sampled the whole common window (codes 5 to 34), whose
+  edges come from bits with real edges, and the case was reported as a miss. Only a clipped common
+  window is wrong while a whole one exists, which the byte check holds.
