@@ -488,7 +488,7 @@ def plot_training(found, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     windows = found["windows"]["vref_trained"]
-    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     for boost in range(8):
         for swap in (0, 1):
             for first, last in windows[str(boost)][str(swap)]:
@@ -504,7 +504,8 @@ def plot_training(found, path):
     axes.set_ylabel("boost code")
     axes.set_title(f"Read training, {found['channel']} channel, {found['corner']}, "
                    f"model windows of bit 0 at VREF {windows['vref']}", fontsize=9)
-    axes.legend(fontsize=7, loc="upper right")
+    axes.set_ylim(-0.6, 8.2)
+    axes.legend(fontsize=7, loc="upper center", bbox_to_anchor=(0.5, -0.22), frameon=False)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(path)

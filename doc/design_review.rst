@@ -236,5 +236,5 @@ gate out of this version.
      - dqslice/blocks.py: the whole path at code 0 in both swap states, and one code-stepping run for
        every code. That run goes through the whole slice without the channel rather than the line
        alone, because a run of the line alone gave added delays up to 107 ps off. It costs about
-       22 CPU min a corner, so a block run costs about 29 against the 5 planned (signoff/pending,
-       block_run_cost). Bench CPU seconds are printed in the CI log.
+       22 CPU min a corner by hand, so a block run costs about 29 against the 5 planned, and 41 to 44
+       in the CI run (signoff/pending, block_run_cost). Bench CPU seconds are printed in the CI log.

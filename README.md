@@ -17,51 +17,97 @@ READ   q[7:0] <- deser8 <- slicer even (clk_e) <-+                              
                        <- slicer odd  (clk_o) <-+-- eq (ctle, afeq, ncap) <-- core <-----+
                                                     ^                        ODT: 4 PU legs = 60 ohm
                                         vref_dac ---+
-DQS    dqs_p/n pads -- esd, 4 PU legs each -- dqs_rx -- dqs_dly (code, swap) -- clk_e, clk_o
+DQS    dqs_p/n pads -- esd, 4 PU legs each -- dqs_rx -- dqs_dly (7-bit code, swap) -- clk_e, clk_o -> byte clock load
+LOGIC  dqslice_ctrl @125M: regs, rd_train (boost, VREF, DQS code, swap, bit slip), zq_cal, prbs,
+       tx_2to1 -> ser8 d[7:0], rx_1to2 <- deser8 q[7:0]
 ```
 
 ## Results
 
 Every figure below is from ngspice on the schematic netlists (no block is drawn yet), at the corner
 named, from the bench named in the last column. Signoff benches print their figures to
-build/signoff/dqslice/spec/BENCH/CORNER/command.log in a `signoff run` (`make test`, CI). The
-corners are tt (27 °C, 1.8 V), ss_hot (125 °C, 1.71 V, resistors and capacitors high) and ff_cold
-(−40 °C, 1.89 V, low). The read lanes run on hand-picked codes (boost 7, VREF 32, DQS 42, trims 32
-on the long channel, boost 2 on the short one) until training exists.
+build/signoff/dqslice/spec/BENCH/CORNER/command.log in a `signoff run` (`make test`, CI), and the
+figures here are from the CI run of this version. The corners are tt (27 °C, 1.8 V), ss_hot (125 °C,
+1.71 V, resistors and capacitors high) and ff_cold (−40 °C, 1.89 V, low).
+
+The read lanes run on the codes that the RTL found. Each lane bench runs its own block runs at its
+corner, then rd_train in Icarus around the statistical model of those runs for a byte of eight DQ
+bits, and then the transistor lane with bit 0's boost and VREF codes and the byte's delay code and
+swap state. The termination and driver legs still run at trim code 32, because ZQ calibration is not
+built yet.
 
 | row | limit | tt | ss_hot | ff_cold | source and run |
 |---|---|---|---|---|---|
-| read, PRBS7 errors, long channel | 0 | 0 of 136 bits | 0 of 136 bits | 0 of 136 bits | schematic, bench lane (234 bits simulated, 74 of them pre-roll) |
+| read, PRBS7 errors, long channel | 0 | 0 of 136 bits | 0 of 136 bits | 0 of 136 bits | schematic, bench lane, trained codes (234 bits simulated, 74 of them pre-roll) |
+| trained codes, long channel (boost, VREF, DQS, swap) | | 7, 31, 46, 0 | 2, 31, 109, 0 | 6, 31, 55, 0 | rd_train in Icarus on the model, bench lane |
 | read rate | 1.99 to 2.01 Gb/s | 2.0000 | 2.0000 | 2.0000 | schematic, bench lane, from the DQS period at the receiver |
-| read eye at the slicer input, long channel | ≥ 90 mV and 0.5 UI at ss_hot (extracted) | 626 mV, 0.769 UI | 615 mV, 0.771 UI | 780 mV, 0.773 UI | schematic, bench lane, differential, 136 bits |
-| read energy | ≤ 14 pJ/bit at tt | 6.51 pJ/bit | 5.47 pJ/bit | 7.70 pJ/bit | schematic, bench lane, DQS path charged to the bit, termination excluded |
-| read, PRBS7 errors, short channel | 0 | 0 of 136 bits | 0 of 136 bits | 0 of 136 bits | schematic, bench lane_short (234 bits simulated) |
-| read eye at the slicer input, short channel | | 889 mV, 0.898 UI | 768 mV, 0.878 UI | 1003 mV, 0.918 UI | schematic, bench lane_short |
-| clk_o rise after clk_e rise, long channel | 500 ± 15 ps (budget) | 501.1 ps | 502.1 ps | 501.4 ps | schematic, bench lane (median over the compared bits) |
-| clk_o rise after clk_e rise, short channel | 500 ± 15 ps (budget) | 500.3 ps | 500.3 ps | 500.1 ps | schematic, bench lane_short |
-| clk_e rise against the eye centre, long channel | | −40.9 ps | +20.4 ps | +50.0 ps | schematic, bench lane, DQS code 42 at every corner |
+| read eye at the slicer input, long channel | ≥ 90 mV and 0.5 UI at ss_hot (extracted) | 741 mV, 0.779 UI | 671 mV, 0.915 UI | 801 mV, 0.794 UI | schematic, bench lane, differential, 136 bits |
+| model against transistors, height | ≤ 20 % | 18.44 % | 19.97 % | 16.84 % | bench lane, the model's PRBS7 eye at the trained codes |
+| model against transistors, width | ≤ 20 % | 6.39 % | 4.27 % | 6.10 % | bench lane |
+| model against transistors, eye centre from clk_e | ≤ 50 ps | 20.3 ps | 25.3 ps | 11.9 ps | bench lane |
+| read energy | ≤ 14 pJ/bit at tt | 10.93 pJ/bit | 9.45 pJ/bit | 13.62 pJ/bit | schematic, bench lane, DQS path charged to the bit, termination excluded |
+| clk_o rise after clk_e rise, long channel | 500 ± 15 ps (budget) | 501.1 ps | 503.3 ps | 501.4 ps | schematic, bench lane (median over the compared bits) |
+| read, PRBS7 errors, short channel | 0 | 0 of 136 bits | 0 of 136 bits | 0 of 136 bits | schematic, bench lane_short, trained codes |
+| trained codes, short channel | | 2, 32, 92, 0 | 0, 29, 88, 0 | 4, 38, 70, 0 | bench lane_short |
+| read eye at the slicer input, short channel | | 991 mV, 0.901 UI | 933 mV, 0.911 UI | 991 mV, 0.905 UI | schematic, bench lane_short |
+| model read eye, long channel, best codes | ≥ 90 mV and 0.5 UI | 660 mV, 0.907 UI | 537 mV, 0.875 UI | 734 mV, 0.899 UI | model on the corner's block runs, bench blocks |
+| model read eye, short channel | ≥ 90 mV | 802 mV | 712 mV | 410 mV | bench blocks |
+| timing margin at an estimated 1e-12 | ≥ 0.3 UI (stretch) | 0.65 UI | 0.59 UI | 0.65 UI | bench blocks, an estimate with 5 ps rms jitter and 3 mV rms noise |
+| logic bench: failed cases, cases, unknown outputs after reset | 0, ≥ 5, 0 | 0, 18, 0 | | | cocotb on Icarus around the model at tt, bench rtl |
 | write, PRBS7 errors, long channel | 0 | 0 of 136 bits | 0 of 136 bits | 0 of 136 bits | schematic, bench write (168 bits simulated) |
 | write rate | 1.99 to 2.01 Gb/s | 1.9999 | 1.9998 | 1.9999 | schematic, bench write |
-| write eye at the DRAM pad | | 187 mV, 0.51 UI | 123 mV, 0.40 UI | 253 mV, 0.55 UI | schematic, bench write |
-| DQS delay, non-monotonic steps | 0 | 0 | 0 | 0 | schematic, bench dqs (64 codes, both edges) |
-| DQS delay step | ≤ 25 ps at ss_hot | 16.9 ps | 20.6 ps | 15.8 ps | schematic, bench dqs |
-| DQS delay range | ≥ 600 ps at ff_cold | 880 ps | 1126 ps | 703 ps | schematic, bench dqs |
+| write eye at the DRAM pad | | 187 mV, 0.510 UI | 123 mV, 0.397 UI | 253 mV, 0.554 UI | schematic, bench write |
+| DQS delay, non-monotonic steps | 0 | 0 | 0 | 0 | schematic, bench dqs (128 codes, four edges, through the long channel) |
+| DQS delay step | ≤ 25 ps at ss_hot | 17.2 ps | 23.3 ps | 15.2 ps | schematic, bench dqs |
+| DQS delay range | ≥ 600 ps at ff_cold (1 ns by design) | 1798 ps | 2297 ps | 1444 ps | schematic, bench dqs |
+| clk_o rise after clk_e rise over every code | 500 ± 15 ps (budget) | 499.7 to 502.2 ps | 499.3 to 502.6 ps | 499.6 to 502.5 ps | schematic, bench dqs, byte clock load |
+| clock edge at the slicer pin, 20 to 80 % | | 83/70 ps | 98/90 ps | 70/53 ps | schematic, bench dqs, rise and fall at code 0 |
 | eq boost, code 0, LFEQ off | ≤ 2 dB at ss_hot | −0.28 dB | −1.10 dB | −0.21 dB | schematic, `make eq-ac`, doc/review_runs/eq_ac.md (the row asks for the extracted eq) |
 | eq boost, code 7, LFEQ off | ≥ 6 dB at ss_hot | 8.85 dB | 7.23 dB | 9.55 dB | schematic, `make eq-ac`, doc/review_runs/eq_ac.md |
+| ser8 output DCD into the write driver | ≤ 10 ps (budget) | 7.2 ps | 8.3 ps | 6.8 ps | schematic, `make ser8-dcd`, doc/review_runs/ser8_dcd.md |
 | long channel loss at 1 GHz | 9.8 to 10.2 dB | 10.001 dB | | | ngspice ac of the RLGC ladder, bench channel |
 | short channel loss at 1 GHz | 2.8 to 3.2 dB | 2.999 dB | | | bench channel |
 | long channel pulse against scikit-rf | ≤ 5 % | 0.075 % | | | bench channel |
 
-A read lane costs 1.5 to 2.0 CPU s a simulated bit in the signoff run, with every bench and corner
-running at once on 8 cores, and 1.79 at tt on the long channel (about 7 CPU minutes a lane;
-`cpu_s_per_bit` in each lane log). The whole CI run took 12 minutes on 8 cores. A lane at
-tt with twice the pre-roll moved the eye by 0.33 % in height and 0.11 % in width
-(doc/review_runs/lane_r9.md, `make review-r9`).
 
-The driver legs trim to 240 Ω within 0.6 % at every corner (benches/leg_trim.py, codes 28 and 29
-at tt, 49 and 53 at ss_hot, 11 and 9 at ff_cold), and the pin capacitance is 931 fF at ss_hot
-(benches/leg_pincap.py). The trim codes in the lanes are hand-picked (32) until ZQ calibration
-exists.
+doc/plots/read_eye_tt.png (the eye at the slicer input) and doc/plots/training_tt.png (the model's
+delay-sweep windows of bit 0 at every boost code and the codes that rd_train chose) come from the
+lane bench at tt of that CI run, long channel, 136 bits compared; `make plots` makes them again.
+
+The model is dqslice/model.py. It superposes the read path's pulse responses from the block runs
+(DRAM driver, channel, pad with its termination and ESD, eq, one pulse for each boost code), samples
+them at the instant that the DQS table gives (the whole DQS path at code 0 in both swap states, and
+the added delay of every code from one code-stepping run), and decides them with the slicer's offset,
+sensitivity and aperture from its own deck. Its statistical eye and bathtub carry 5 ps rms of jitter
+and 3 mV rms of noise, and every rate from it is an estimate. The logic bench (rtl) runs 18
+self-checking cocotb cases on the RTL in Icarus around the model of a tt block run, among them a
+clean byte, the ss_hot eye with RTT at 66 Ω scaled to 90 mV, a stuck DQ and a stopped DQS, an eye with
+no window at VREF code 32, unequal word boundaries across the byte, eight DQ-to-DQS skews over one UI
+at the ff_cold delay step, and ZQ calibration with and without its resistor. To save the 22 CPU
+minutes of the code-stepping run, the logic bench takes the delay line's mean step at tt from the dqs
+bench (14.16 ps a code) and says so in its log. A planted bug in rd_train
+(tests/faults/rd_train_byte_centre.patch) must fail the logic bench in every signoff run.
+
+Reads are continuous in this version: DQS toggles through the whole read, as in the benches. Bursts
+with an idle strobe between them need a DQS gate trained on the preamble, an idle state in dqs_rx that
+keeps its duty cycle, a deserialiser that flushes the last bits of a burst and a DQS table that covers
+the preamble's first edges, so they come with a burst mode after this specification.
+
+On the long channel the model's eye is 17 to 20 % lower than the transistor eye at the trained codes,
+close to the 20 % that the match row allows, and its eye centre is within 26 ps. On the short channel
+it is 24 to 46 % low and its centre is about 130 ps off, yet the trained codes read the short channel
+without error at every corner. Both stand in signoff/pending.
+
+A read lane costs 2.3 to 2.9 CPU s a simulated bit in the CI run (`cpu_s_per_bit` in each lane log),
+more than before the 7-bit delay line and the byte clock load went in. Each lane bench also repeats
+its own block runs, and a block run cost 41 to 44 CPU minutes in the CI run (28 to 35 on a quieter
+machine) against the 5 planned, two thirds of it in the delay line's code-stepping run through the
+whole DQS slice. A lane bench cost 50 to 60 CPU minutes and the whole CI run 633 CPU minutes, or
+95 minutes on 8 cores against the 30 aimed at. These costs stand in signoff/pending.
+
+The driver legs trim to 240 Ω within 0.6 % at every corner (benches/leg_trim.py), and the pin
+capacitance is 931 fF at ss_hot (benches/leg_pincap.py). The trim codes in the lanes are 32 until
+ZQ calibration is built.
 
 Only `signoff run signoff/dqslice.toml` judges the design, and only its last line SIGNOFF PASS means
 signed off. The run currently ends SIGNOFF OPEN: every row not yet met, and every part not yet built,
@@ -69,19 +115,22 @@ stands in signoff/pending with its reason.
 
 ## Set-up and use
 
-The project needs ngspice (45), Python 3.11, the SKY130 PDK under `$PDK_ROOT` and the `signoff`
-command, which the project uses and does not contain. The Python packages are pinned in
-requirements.txt and installed by the make targets below.
+The project needs ngspice (45), Icarus Verilog (13), Yosys with read_slang, Python 3.11, the SKY130
+PDK under `$PDK_ROOT` and the `signoff` command, which the project uses and does not contain. The
+Python packages, cocotb among them, are pinned in requirements.txt and installed by the make targets
+below.
 
 | command | what it does |
 |---|---|
-| `make lane` | the read lane at tt on the long channel, in transistors, printing errors, bits, rate, eye, energy and its CPU seconds (about 7 CPU minutes) |
+| `make lane` | the read lane at tt on the long channel: block runs, the model, rd_train in Icarus around it, and then the transistor lane on the trained codes, printing errors, bits, rate, eye, energy, the codes, the model's errors and the CPU seconds (about 40 CPU minutes) |
 | `make test` | the unit tests, then `signoff run signoff/dqslice.toml` |
 
-Other targets: `make write` (the write lane), `make lane-short`, `make channels` (regenerates
-channels/ from dqslice/channel.py), `make tables` (gm/ID and inverter delay tables in
-sizing/tables), `make review` (review runs R4, R9 and R10, recorded in doc/review_runs) and
-`make plots`. Set `CORNER=ss_hot` or `CORNER=ff_cold` for another corner.
+Other targets: `make blocks` (block runs and the model at one corner), `make rtl` (the logic bench),
+`make write` (the write lane), `make lane-short`, `make ser8-dcd`, `make channels` (regenerates
+channels/ from dqslice/channel.py), `make tables` (gm/ID and inverter delay tables in sizing/tables),
+`make review` (review runs R4, R9 and R10, recorded in doc/review_runs) and `make plots`. Set
+`CORNER=ss_hot` or `CORNER=ff_cold` for another corner. `python3 benches/lane.py --hand-picked` runs
+the lane on fixed codes without the block runs and training.
 
 ## Layout of the repository
 
@@ -89,9 +138,11 @@ sizing/tables), `make review` (review runs R4, R9 and R10, recorded in doc/revie
 |---|---|
 | circuits/ | one hand-written subcircuit a leaf block, and the levels above (eq, dq_drv, dq_rx, dq_slice, dqs_slice) |
 | channels/ | RLGC ladders of the long, short and 12 dB channels, generated by dqslice/channel.py |
-| benches/ | lane, write and channel benches, block benches, the DRAM bench model, and behavioural views used only to bring the lane up |
-| dqslice/ | measurement code (eye, bit errors, rate, energy), PRBS, corners and the channel model |
+| rtl/ | the logic: prbs_gen, prbs_check, rd_train, zq_cal, regs, tx_2to1, rx_1to2 and the top, dqslice_ctrl |
+| tb/ | cocotb benches of the logic around the model, and the training that the lanes run |
+| benches/ | lane, write, dqs, blocks, rtl and channel benches, block benches, the DRAM bench model, and behavioural views used only to bring the lane up |
+| dqslice/ | block runs, the statistical model, measurement code (eye, bit errors, rate, energy), the byte clock load, PRBS, corners and the channel model |
 | sizing/ | gm/ID and delay tables from ngspice runs on the kit |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | design notes, the review table, review-run records and plots |
-| tests/ | unit tests of the measurement and bench code |
+| tests/ | unit tests of the model, the measurement and bench code, and the planted faults |
