@@ -3,7 +3,6 @@ import argparse
 import json
 import os
 import re
-import resource
 import subprocess
 import sys
 import traceback
@@ -29,12 +28,6 @@ FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)$")
 
 class BenchError(RuntimeError):
     pass
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # BLOCK RUNS
@@ -208,7 +201,7 @@ def main():
     except (runner.RunError, BenchError) as error:
         print(f"rtl: the reset test could not run: {error}", file=sys.stderr)
 
-    lines = report([(name, problems) for name, problems, _ in outcomes], unknown, cpu_seconds())
+    lines = report([(name, problems) for name, problems, _ in outcomes], unknown, runner.cpu_seconds())
     print(f"rtl: DQS code table {data['dqs'].get('code_delay_source', 'from the code-stepping run')}",
           file=sys.stderr)
     print("\n".join(lines))

@@ -11,7 +11,7 @@ import numpy as np
 
 from . import clockload, corners, spice
 from .benchsetup import prepare
-from .measure import MeasureError, crossings
+from .measure import MeasureError, _waveform, crossings
 
 ROOT = Path(__file__).resolve().parent.parent
 FORMAT = "dqslice-blocks-1"
@@ -167,14 +167,7 @@ def pulse_samples(t, difference):
     high, low, stop = read_times()
     count = int(round(PULSE_LENGTH / STEP))
     grid = np.arange(count) * STEP
-    t = np.asarray(t, dtype=float)
-    difference = np.asarray(difference, dtype=float)
-    if t.ndim != 1 or t.shape != difference.shape or t.size < 2:
-        raise MeasureError("the pulse waveform is empty or its columns differ in length")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(difference))):
-        raise MeasureError("the pulse waveform holds a value that is not finite")
-    if np.any(np.diff(t) <= 0):
-        raise MeasureError("the pulse waveform's time does not increase")
+    t, difference = _waveform(t, difference)
     if t[0] > high or t[-1] < low + grid[-1]:
         raise MeasureError(f"the pulse waveform spans {t[0]:.4g} to {t[-1]:.4g} s, "
                            f"short of {high:.4g} to {low + grid[-1]:.4g} s")

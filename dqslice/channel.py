@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from .measure import MeasureError
+from .measure import MeasureError, _waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 CHANNEL_FOLDER = ROOT / "channels"
@@ -296,15 +296,8 @@ def pulse_error_pct(time, measured, reference, step):
     reference is sampled every step from t = 0. The simulation must cover the
     pulse, so a reference that has not died away by its end is refused.
     """
-    time = np.asarray(time, dtype=float)
-    measured = np.asarray(measured, dtype=float)
+    time, measured = _waveform(time, measured)
     reference = np.asarray(reference, dtype=float)
-    if time.ndim != 1 or time.shape != measured.shape or time.size < 2:
-        raise MeasureError("the simulated pulse is empty or its columns differ in length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(measured))):
-        raise MeasureError("the simulated pulse holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("the simulated time does not increase")
     reference_time = step * np.arange(reference.size)
     if time[0] < 0 or time[-1] > reference_time[-1]:
         raise MeasureError("the simulation runs outside the reference window")

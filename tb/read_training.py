@@ -1,12 +1,9 @@
-import json
-import os
-from pathlib import Path
-
 import cocotb
 from cocotb.triggers import FallingEdge, First, RisingEdge, Timer, ValueChange
 
 from dqslice import model
 from dqslice.prbs import prbs7
+from tb import runner
 from tb.stream import WORD_BITS, DqStream, prbs7_clean, unpack, word_table
 
 PRBS = prbs7(127)
@@ -73,13 +70,7 @@ def final_outputs(dut, count, code_width):
 
 @cocotb.test()
 async def read_training(dut):
-    case = json.loads(Path(os.environ["DQSLICE_CASE"]).read_text())
-    result = {"finished": False}
-    try:
-        await run(dut, case, result)
-    finally:
-        Path(case["result"]).write_text(json.dumps(result))
-    assert result["finished"], "training did not finish within the cycle limit"
+    await runner.play(dut, run, "training did not finish within the cycle limit")
 
 
 async def run(dut, case, result):

@@ -1,10 +1,8 @@
-import json
-import os
-from pathlib import Path
-
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, Timer
+
+from tb import runner
 
 PERIOD_NS = 8
 
@@ -16,14 +14,7 @@ def unknown(handle):
 
 @cocotb.test()
 async def reset_outputs(dut):
-    case = json.loads(Path(os.environ["DQSLICE_CASE"]).read_text())
-    result = {"finished": False}
-    try:
-        await run(dut, case, result)
-    finally:
-        with open(case["result"], "w") as handle:
-            json.dump(result, handle)
-    assert result["finished"]
+    await runner.play(dut, run, "the reset test did not finish")
 
 
 async def run(dut, case, result):

@@ -1,5 +1,6 @@
 import json
 import os
+import resource
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
@@ -10,6 +11,13 @@ BENCH_HDL = ROOT / "tb" / "hdl"
 
 class RunError(RuntimeError):
     pass
+
+
+def cpu_seconds():
+    """CPU seconds of this process and of the simulators it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def sources(bench=False):
@@ -98,3 +106,17 @@ def ports(toplevel, folder):
     except (OSError, KeyError, json.JSONDecodeError) as error:
         raise RunError(f"no port list for {toplevel}: {error}") from error
     return {name: port["direction"] for name, port in module["ports"].items()}
+
+
+async def play(dut, run, unfinished):
+    """The simulator's side of run(): read the case, let run fill in the result, and write it back.
+
+    The result is written even when run raises, so the bench sees how far the test got.
+    """
+    case = json.loads(Path(os.environ["DQSLICE_CASE"]).read_text())
+    result = {"finished": False}
+    try:
+        await run(dut, case, result)
+    finally:
+        Path(case["result"]).write_text(json.dumps(result))
+    assert result["finished"], unfinished

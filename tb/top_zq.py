@@ -1,12 +1,9 @@
-import json
-import os
-from pathlib import Path
-
 import numpy as np
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge
 
+from tb import runner
 from tb.zq_calibration import compared_node
 
 PERIOD_NS = 8
@@ -16,13 +13,7 @@ ZQ_BUSY, ZQ_DONE, ZQ_FAIL = 0, 1, 2
 
 @cocotb.test()
 async def top_zq(dut):
-    case = json.loads(Path(os.environ["DQSLICE_CASE"]).read_text())
-    result = {"finished": False}
-    try:
-        await run(dut, case, result)
-    finally:
-        Path(case["result"]).write_text(json.dumps(result))
-    assert result["finished"], "calibration did not end within the cycle limit"
+    await runner.play(dut, run, "calibration did not end within the cycle limit")
 
 
 async def run(dut, case, result):

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import json
-import resource
 import sys
 from pathlib import Path
 
@@ -18,12 +17,6 @@ class TrainingError(RuntimeError):
     pass
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def windows_of_bit(blocks, channel, entry, vref):
     """Model windows of one bit at every boost code and one VREF code, both swap states."""
     return {str(boost): {str(swap): [list(run) for run in found]
@@ -37,7 +30,7 @@ def train(blocks_path, channel="long", folder=None):
     Every bit sees the same blocks and channel with its own small skew, slicer offsets and word
     boundary (tb.cases.byte). Bit 0 has none of them, since the lane simulates it in transistors.
     """
-    start = cpu_seconds()
+    start = runner.cpu_seconds()
     blocks_path = Path(blocks_path).resolve()
     blocks = model.load(blocks_path)
     blocks.response(channel, 0)
@@ -78,7 +71,7 @@ def train(blocks_path, channel="long", folder=None):
                                  vref=bits[0]["vref"]),
         },
         "cycles": result["cycles"],
-        "cpu_s": cpu_seconds() - start,
+        "cpu_s": runner.cpu_seconds() - start,
     }
 
 

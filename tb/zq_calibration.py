@@ -1,12 +1,9 @@
-import json
-import os
-from pathlib import Path
-
 import numpy as np
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge
 
+from tb import runner
 from tb.cases import leg_ohm
 
 PERIOD_NS = 8
@@ -30,14 +27,7 @@ def compared_node(case, phase_pd, pu_code, pd_code, pu_en, pd_en):
 
 @cocotb.test()
 async def zq_calibration(dut):
-    case = json.loads(Path(os.environ["DQSLICE_CASE"]).read_text())
-    result = {"finished": False}
-    try:
-        await run(dut, case, result)
-    finally:
-        with open(case["result"], "w") as handle:
-            json.dump(result, handle)
-    assert result["finished"], "calibration did not end within the cycle limit"
+    await runner.play(dut, run, "calibration did not end within the cycle limit")
 
 
 async def run(dut, case, result):
