@@ -113,8 +113,10 @@ def code_sources(plan, times, vdd):
     return lines
 
 
-def deck(header, netlist, load, vdd, vddq, plan, times, channel):
+def deck(header, netlist, load, vdd, vddq, plan, times, channel, probes=()):
+    """The code-stepping deck; probes are extra node names saved and written after COLUMNS."""
     stop = times[-1]
+    columns = COLUMNS + [f"v({node})" for node in probes]
     dqs_p = clock_pwl(START, stop, 0, vddq, vddq * (0.5 + DQS_SPLIT), True)
     dqs_n = clock_pwl(START, stop, 0, vddq, vddq * (0.5 - DQS_SPLIT), False)
     lines = ["* dqs path code sweep", f".include {header}", f".include {netlist}",
@@ -153,7 +155,7 @@ def deck(header, netlist, load, vdd, vddq, plan, times, channel):
         "",
         # Most of the decoder and the termination legs are static, and bypass skips them.
         ".options klu bypass=1",
-        f".save {' '.join(COLUMNS[1:])}",
+        f".save {' '.join(columns[1:])}",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -161,7 +163,7 @@ def deck(header, netlist, load, vdd, vddq, plan, times, channel):
         "option numdgt=7",
         f"tran 5p {stop:.5e} 0 {STEP:g}",
         "rusage all",
-        f"wrdata sweep.dat {' '.join(COLUMNS[1:])}",
+        f"wrdata sweep.dat {' '.join(columns[1:])}",
         "quit",
         ".endc",
         ".end",
@@ -404,11 +406,12 @@ def supplies(corner):
     return table[corner]["vdd"], table[corner].get("params", {}).get("vddq", table[corner]["vdd"])
 
 
-def simulate(corner, header, netlist, folder, channel="long"):
+def simulate(corner, header, netlist, folder, channel="long", plan=None, probes=()):
     """The code-stepping run of the DQS slice with the byte's clock load; returns the waves and CPU seconds.
 
     With channel None the DRAM pads sit on the slice pads directly, which is cheaper and leaves the code
-    steps as they are.
+    steps as they are. plan defaults to every code and the swap windows; each probe node's wave is
+    returned under its own name.
     """
     vdd, vddq = supplies(corner)
     folder = Path(folder)
@@ -416,16 +419,17 @@ def simulate(corner, header, netlist, folder, channel="long"):
     load = folder / "clock_load.spice"
     load.write_text(f"* written by dqslice/clockload.py from {Path(netlist).name}\n"
                     + clockload.subcircuit(netlist, DQ_LOAD))
-    plan = windows()
+    plan = plan or windows()
     times = change_times(plan, LINE_BOUND.get(corner, LINE_BOUND["ss_hot"]), channel)
     path = folder / "dqs.sp"
-    path.write_text(deck(header, netlist, load, vdd, vddq, plan, times, channel))
+    path.write_text(deck(header, netlist, load, vdd, vddq, plan, times, channel, probes))
     before = spice.child_cpu_seconds()
     spice.run(path, folder)
     cpu = spice.child_cpu_seconds() - before
-    data = spice.read_wrdata(folder / "sweep.dat", COLUMNS)
-    names = ("time", "dqs_p", "dqs_n", "clk", "clkb", "clk_e", "clk_o", "supply")
-    waves = {name: data[column].tolist() for name, column in zip(names, COLUMNS)}
+    columns = COLUMNS + [f"v({node})" for node in probes]
+    data = spice.read_wrdata(folder / "sweep.dat", columns)
+    names = ("time", "dqs_p", "dqs_n", "clk", "clkb", "clk_e", "clk_o", "supply") + tuple(probes)
+    waves = {name: data[column].tolist() for name, column in zip(names, columns)}
     return waves, plan, times, vdd, cpu
 
 
@@ -437,21 +441,6 @@ def sweep_measure(waves, plan, times, vdd):
     rises, falls, delays = sweep_delays(edges, times, sweep)
     swapped = window_delays(edges, times, indices(plan, "swap"), swap_expected(delays, SWAP_CODES))[2]
     return edges, rises, falls, delays, swapped
-
-
-def code_delays(corner, header, netlist, folder, channel=None):
-    """Added delay of every code over code 0 for the clk_e and the clk_o rise, in seconds."""
-    waves, plan, times, vdd, cpu = simulate(corner, header, netlist, folder, channel)
-    _, _, _, delays, _ = sweep_measure(waves, plan, times, vdd)
-    return dict(added_delays(delays), cpu_s=cpu)
-
-
-def added_delays(delays):
-    """Rise delays of clk_e and clk_o at every code less their own delay at code 0."""
-    if len(delays["e_rise"]) != CODES or len(delays["o_rise"]) != CODES:
-        raise ValueError(f"expected {CODES} codes of both rises")
-    return {"clk_e": [value - delays["e_rise"][0] for value in delays["e_rise"]],
-            "clk_o": [value - delays["o_rise"][0] for value in delays["o_rise"]]}
 
 
 def report(corner, setup):

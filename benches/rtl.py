@@ -12,8 +12,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-import numpy as np  # noqa: E402
-
 from dqslice import blocks, model  # noqa: E402
 from dqslice.benchsetup import prepare  # noqa: E402
 from tb import cases as case_list, runner  # noqa: E402
@@ -32,25 +30,10 @@ class BenchError(RuntimeError):
 
 # BLOCK RUNS
 
-# The logic bench leaves out the delay line's code-stepping run, which alone costs about 22 CPU
-# minutes, and takes the line's mean step at tt from the dqs bench (1798 ps over 127 codes,
-# doc/review_runs/dqs_7bit.md). The lane and the blocks bench run the line itself.
-LINE_STEP = 14.16e-12
-LINE_CODES = 128
-LINE_STEP_SOURCE = "uniform 14.16 ps a code, the dqs bench's mean step at tt"
-
-
-class LogicBlockRuns(blocks.BlockRun):
-    def steps(self):
-        delays = np.arange(LINE_CODES) * LINE_STEP
-        return {"clk_e": delays, "clk_o": delays.copy()}
-
-
 def logic_block_runs(path, folder):
-    """The long channel's read runs, the slicer, VREF and the DQS path at tt, with a uniform code step."""
+    """The long channel's read runs, the slicer, VREF, the DQS path and the code step at tt."""
     setup = prepare(blocks.LEAVES, "tt", folder)
-    data = LogicBlockRuns(setup, {"long": tuple(blocks.BOOSTS)}).run()
-    data["dqs"]["code_delay_source"] = LINE_STEP_SOURCE
+    data = blocks.BlockRun(setup, {"long": tuple(blocks.BOOSTS)}).run()
     blocks.write(data, path)
 
 
@@ -202,8 +185,6 @@ def main():
         print(f"rtl: the reset test could not run: {error}", file=sys.stderr)
 
     lines = report([(name, problems) for name, problems, _ in outcomes], unknown, runner.cpu_seconds())
-    print(f"rtl: DQS code table {data['dqs'].get('code_delay_source', 'from the code-stepping run')}",
-          file=sys.stderr)
     print("\n".join(lines))
     if crashed:
         print(f"rtl: cases that could not run: {', '.join(crashed)}", file=sys.stderr)

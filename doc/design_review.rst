@@ -233,8 +233,10 @@ gate out of this version.
      - CI time aim
      - The table comes from one run of the whole path at code 0 and one code-stepping run of the line
        alone. The static devices cost little with bypass.
-     - dqslice/blocks.py: the whole path at code 0 in both swap states, and one code-stepping run for
-       every code. That run goes through the whole slice without the channel rather than the line
-       alone, because a run of the line alone gave added delays up to 107 ps off. It costs about
-       22 CPU min a corner by hand, so a block run costs about 29 against the 5 planned, and 41 to 44
-       in the CI run (signoff/pending, block_run_cost). Bench CPU seconds are printed in the CI log.
+     - dqslice/blocks.py: the whole path at code 0 in both swap states, and one code-stepping run
+       through the slice without the channel (a run of the line alone gave added delays up to 107 ps
+       off). The run steps eight codes and saves every node of both lines; dqslice/codestep.py builds
+       each of the 128 codes from the stage delays, within 4.2, 7.8 and 5.5 ps of a full sweep at tt,
+       ss_hot and ff_cold, for about 2 CPU min in place of 22 to 33. A block run cost 568 CPU s at tt
+       by hand against the 5 min planned (signoff/pending, block_run_cost). Bench CPU seconds are
+       printed in the CI log.

@@ -198,18 +198,6 @@ def test_phase_error_is_signless_and_takes_the_largest():
         assert bench.phase_error({"e_rise": even, "o_rise": odd}) == pytest.approx(9e-12)
 
 
-def test_added_delays_start_at_zero_for_each_clock(monkeypatch):
-    monkeypatch.setattr(bench, "CODES", 3)
-    delays = {"e_rise": [2.0e-9, 2.02e-9, 2.05e-9], "o_rise": [2.5e-9, 2.51e-9, 2.53e-9]}
-    added = bench.added_delays(delays)
-    assert added["clk_e"] == pytest.approx([0.0, 20e-12, 50e-12])
-    assert added["clk_o"] == pytest.approx([0.0, 10e-12, 30e-12])
-    with pytest.raises(ValueError):
-        bench.added_delays({"e_rise": delays["e_rise"][:2], "o_rise": delays["o_rise"]})
-
-
-# EDGE RATE AND CURRENT
-
 def ramp(rising, length):
     """A 0 to 1.8 V edge of the given 0 to 100 % length, centred at 1 ns, on a 1 ps grid."""
     time = [index * 1e-12 for index in range(2001)]

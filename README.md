@@ -77,15 +77,15 @@ lane bench at tt of that CI run, long channel, 136 bits compared; `make plots` m
 The model is dqslice/model.py. It superposes the read path's pulse responses from the block runs
 (DRAM driver, channel, pad with its termination and ESD, eq, one pulse for each boost code), samples
 them at the instant that the DQS table gives (the whole DQS path at code 0 in both swap states, and
-the added delay of every code from one code-stepping run), and decides them with the slicer's offset,
+the added delay of every code, built stage by stage from one code-stepping run at eight codes,
+dqslice/codestep.py), and decides them with the slicer's offset,
 sensitivity and aperture from its own deck. Its statistical eye and bathtub carry 5 ps rms of jitter
 and 3 mV rms of noise, and every rate from it is an estimate. The logic bench (rtl) runs 18
 self-checking cocotb cases on the RTL in Icarus around the model of a tt block run, among them a
 clean byte, the ss_hot eye with RTT at 66 Ω scaled to 90 mV, a stuck DQ and a stopped DQS, an eye with
 no window at VREF code 32, unequal word boundaries across the byte, eight DQ-to-DQS skews over one UI
-at the ff_cold delay step, and ZQ calibration with and without its resistor. To save the 22 CPU
-minutes of the code-stepping run, the logic bench takes the delay line's mean step at tt from the dqs
-bench (14.16 ps a code) and says so in its log. A planted bug in rd_train
+at the ff_cold delay step, and ZQ calibration with and without its resistor. The logic bench runs
+its own tt block runs on the long channel, the delay line's code step among them. A planted bug in rd_train
 (tests/faults/rd_train_byte_centre.patch) must fail the logic bench in every signoff run.
 
 Reads are continuous in this version: DQS toggles through the whole read, as in the benches. Bursts

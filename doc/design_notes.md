@@ -231,6 +231,20 @@ that was kept. Figures are from schematic ngspice runs unless a note says otherw
   are taken at the source.
 - From the split start the first DQS edge comes about 157 ps early, and a fixed window caught it at
   ss_hot. The path delay is taken from rises 1.8 ns after the first.
+- The delay line's code-stepping run through all 128 codes (130 windows of 5 to 8 ns) cost about
+  2,000 CPU s of a 2,460 s block run in CI. The block run now steps eight codes (0, 8, 16, 24, 32,
+  64, 96, 127) in one transient, probes every node of both lines, and builds every code from the
+  stage delays (dqslice/codestep.py), at 120 to 133 CPU s.
+  - A first form with five windows (0, 32, 64, 96, 127) gave each stage the delay of the window with
+    its own node's count. It matched the full sweep at tt in range (1,807.7 ps) but missed single codes
+    by up to 12 ps, with steps of 5.6 to 24.8 ps against 9.5 to 17.5. One more unit on a node slows its
+    own stage and the next one, through the slower edge, and in those windows both move together.
+  - The windows at 8, 16 and 24 put one unit on some nodes and none on their neighbours, and a split
+    per stage between its own count and its driving node's count is fitted to them. Against the full
+    sweep of the same deck the largest error is then 4.2 ps at tt (rms 1.7), 7.8 ps at ss_hot (2.5)
+    and 5.5 ps at ff_cold (2.2), largest at codes above 100.
+  - Without idle windows after the jumps of 8 to 32 codes the full-count windows came within 1.2 ps
+    of the same codes reached one step at a time, so the run has none.
 - The rtl bench first built its S2 eye by moving the mean past the eye's top edge at the centre
   phase. With a fresh tt block run the eye was taller away from its centre, and some delay code
   still passed at VREF code 32. The eye now moves down a margin at a time until no code passes for any

@@ -13,7 +13,7 @@ thread, and nothing is cached.
 | VREF DAC | the DAC alone, one operating point a code | 64 levels |
 | slicer | ten slicers at the eq's output common mode, each with its own two-stage clock buffer, inputs through 300 ohm, a deser8 flop on each output | offset, sensitivity, aperture, clock to output, sampling delay |
 | DQS path | both DQS pads driven from the DRAM model through the long channel, dqs_slice at code 0, the byte clock load of eight DQ bits, swap set part way through | clk_e and clk_o rise after the rising DRAM boundary, both swap states |
-| code step | the DQS bench's code-stepping run (slice without a channel) | added delay of each of the 128 codes |
+| code step | the DQS bench's code-stepping deck (slice without a channel) at codes 0, 8, 16, 24, 32, 64, 96 and 127, every node of both lines saved | added delay of each of the 128 codes, from the stage delays (dqslice/codestep.py) |
 
 Each read run starts from an operating point with the DRAM driver at the pattern's mean level, sends a
 one-UI pulse to the high level and 40 ns later one to the low level, and runs 40 ns after each. The file's
@@ -97,27 +97,40 @@ superposition of the odd pulse holds on these codes. The model prefers boost 2 o
 
 ## Cost
 
-One corner costs 28 to 35 CPU min (CPU s by part below), far over the 5 CPU min planned for the block runs.
+The first form of the block runs cost 28 to 35 CPU min a corner by hand and 41 to 44 in the CI run, far
+over the 5 CPU min planned (CPU s by part below, first three columns).
 
-| part | runs | tt | ss_hot | ff_cold |
-|---|---|---|---|---|
-| read path | 17 | 338 | 354 | 453 |
-| DQS path | 1 | 64 | 75 | 77 |
-| slicer | 1 | 30 | 20 | 33 |
-| VREF DAC | 1 | under 5 | under 5 | under 5 |
-| code step | 1 | 1695 | 1382 | 1143 |
+| part | runs | tt | ss_hot | ff_cold | tt, eight-code step |
+|---|---|---|---|---|---|
+| read path | 17 | 338 | 354 | 453 | 310 |
+| DQS path | 1 | 64 | 75 | 77 | 71 |
+| slicer | 1 | 30 | 20 | 33 | 27 |
+| VREF DAC | 1 | under 5 | under 5 | under 5 | under 5 |
+| code step | 1 | 1695 | 1382 | 1143 | 156 |
+| whole block run | | 2070 | 1767 | 1664 | 568 |
 
-The code-stepping run alone takes over three quarters of the time. It simulates the DQS slice (termination
-legs, receiver and the 7-bit line) with the byte's clock load for 789 ns at tt (at a 10 ps bound), 919 ns
-at ss_hot and 712 ns at ff_cold (at 20 ps). The read runs cost 20 to 27 CPU s each, at 4,000 time points
-of a 20 ps bound for two 40 ns pulses. The runs were made on a machine shared with other simulations, so
-the times are upper figures.
+The code-stepping run through all 128 codes took over three quarters of the time: it simulated the DQS
+slice (termination legs, receiver and the 7-bit line) with the byte's clock load for 789 ns at tt, 919 ns
+at ss_hot and 712 ns at ff_cold. It now steps eight codes in about 60 ns and builds the rest from the
+delay of every stage of both lines (dqslice/codestep.py and doc/design_notes.md, Block runs). Against the
+full 128-code sweep of the same deck in the CI run the added delays are within 4.2 ps at tt (rms 1.7 ps),
+7.8 ps at ss_hot (2.5) and 5.5 ps at ff_cold (2.2); the eight-code run alone cost 120, 133 and 119 CPU s
+(`/tmp` runs of `dqslice.blocks.code_step_delays`, not kept). The dqs bench still sweeps all 128 codes
+for the dqs rows.
+
+The last column is `python3 -m dqslice.blocks --corner tt` with the eight-code step, 568 CPU s in all:
+the model on it gives the same eye (659.6 mV, 0.907 UI, boost 2, VREF 36, DQS 47) as the CI run's tt
+block runs, with swap 1 in place of 0 and the sample 0.76 ps from the eye centre in place of 0.63. A
+block run is now about 9.5 CPU min at tt by hand, still about twice the 5 planned: the 17 read runs
+cost 13 to 24 CPU s each at 4,000 points of a 20 ps bound (signoff/pending, block_run_cost). The runs
+were made on a machine shared with other simulations, so the times are upper figures.
 
 ## Fault
 
-The planted fault for this bench, a patch under tests/faults that draws the eq's bias reference resistor
-200 um long instead of 20 um, is not yet in the configuration. It was run once by hand on a patched copy of
-the tree with `python3 benches/blocks.py --corner tt`, which printed eye_mv = 45.4 (boost 7) and
-short_eye_mv = 72.8 (boost 3) against the rows' 90 mV, so model_eye_mv and model_short_eye_mv fail. The
-long channel's eye stays 0.815 UI wide, so model_eye_ui still passes. The same run gave margin_ui = -0.022
-and log10_ber_12db = -5.6, and cost 2,170 CPU s.
+The planted fault for this bench, tests/faults/eq_bias_resistor.patch, draws the eq's bias reference
+resistor 200 um long instead of 20 um. It is a [[fault]] of signoff/dqslice.toml on model_eye_mv, so
+`signoff run` re-runs the blocks bench at every corner on a patched copy. Run once by hand on a patched
+copy with `python3 benches/blocks.py --corner tt` (with the 128-code step), it printed eye_mv = 45.4
+(boost 7) and short_eye_mv = 72.8 (boost 3) against the rows' 90 mV, so model_eye_mv and
+model_short_eye_mv fail. The long channel's eye stays 0.815 UI wide, so model_eye_ui still passes. The
+same run gave margin_ui = -0.022 and log10_ber_12db = -5.6, and cost 2,170 CPU s.
