@@ -607,7 +607,8 @@ def code_step_delays(setup, folder):
     without a channel, probed at every node of both lines (dqslice/codestep.py)."""
     bench = dqs_bench_module()
     plan = code_windows()
-    probes = codestep.probe_names()
+    cell = Path(setup.netlist).read_text()
+    probes = codestep.probe_names(text=cell)
     waves, plan, changes, vdd, _ = bench.simulate(setup.corner, setup.header, setup.netlist, folder,
                                                   None, plan, list(probes.values()))
     time = np.asarray(waves["time"], dtype=float)
@@ -627,7 +628,7 @@ def code_step_delays(setup, folder):
         launches["c"].append(float(complement[0]))
         deadlines.append(changes[index + 1])
     named = {inner: waves[outer] for inner, outer in probes.items()}
-    delays = codestep.code_delays(time, named, launches, vdd, deadlines)
+    delays = codestep.code_delays(time, named, launches, vdd, deadlines, cell)
     for name, values in delays.items():
         if values.size != codestep.CODES or abs(values[0]) > 1e-15:
             raise MeasureError(f"the code-stepping run gave no usable {name} delays")

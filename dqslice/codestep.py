@@ -37,12 +37,11 @@ LONGEST_STAGE = 0.4e-9           # a stage slower than this has lost its edge
 # Where each line ends up with swap low: the true line drives clk_e, the complement line clk_o.
 OUTPUT_GATES = {"t": ("picket", "muxe", "drivee", "clk_e"),
                 "c": ("pickoc", "muxo", "driveo", "clk_o")}
-LINE_INPUT = {"t": "clk", "c": "clkb"}
 CLOCK_OF_LINE = {"t": "clk_e", "c": "clk_o"}
 
 
 def pair_units(text=None):
-    """Units on the inner and outer node of every pair: {(line, pair): (inner, outer)}, each a list.
+    """{(line, pair): (inner units, outer units, input node, output node)} from the cell's text.
 
     A slot on enb<k> is unit k, a slot on rowb<r> is unit 8r, and a slot tied to vdd never turns on.
     """
@@ -77,8 +76,7 @@ def pair_units(text=None):
 def line_stages(line, text=None):
     """Nodes from the line input to its clock output, each with the units on it ([] for none).
 
-    Node names are inside the dqs_dly instance, except the line input and the clock output, which are
-    its ports.
+    Node names are inside the dqs_dly instance, except the clock output, which is its port.
     """
     pairs = pair_units(text)
     stages = [(f"buffered{line}", []), (f"start{line}", [])]
@@ -232,13 +230,13 @@ def code_delays(time, waves, launches, vdd, deadlines, text=None):
     return delays
 
 
-def probe_names(instance="xdqs.xdly"):
+def probe_names(instance="xdqs.xdly", text=None):
     """{name inside the instance: name at the deck's top level} of every node to save, both lines.
 
     The clock outputs are ports and keep their own names.
     """
     names = {}
     for line in "tc":
-        for name, _ in line_stages(line):
+        for name, _ in line_stages(line, text):
             names[name] = name if name == CLOCK_OF_LINE[line] else f"{instance}.{name}"
     return names
