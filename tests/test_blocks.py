@@ -285,7 +285,14 @@ def test_slicer_figures_refuse_swapped_aperture_steps_and_a_missed_large_level()
     with pytest.raises(MeasureError):
         blocks.slicer_figures(slicer_run({"a10": 30, "a50": 26, "a90": 20}), VDD)
     with pytest.raises(MeasureError):
-        blocks.slicer_figures(slicer_run({"a10": 20, "a50": 26, "a90": 30}, wrong_levels=(0.008,)), VDD)
+        blocks.slicer_figures(slicer_run({"a10": 20, "a50": 26, "a90": 30}, wrong_levels=(0.05,)), VDD)
+
+
+def test_a_slicer_that_misses_8_mv_takes_the_next_level_it_resolves_with_every_larger_one():
+    found = blocks.slicer_figures(slicer_run({"a10": 20, "a50": 26, "a90": 30}, wrong_levels=(0.001, 0.008)), VDD)
+    assert found["sensitivity"] == 0.02
+    found = blocks.slicer_figures(slicer_run({"a10": 20, "a50": 26, "a90": 30}, wrong_levels=(0.02,)), VDD)
+    assert found["sensitivity"] == 0.05
 
 
 def test_output_delay_is_the_worst_changed_decision():

@@ -39,17 +39,17 @@ built yet.
 | row | limit | tt | ss_hot | ff_cold | source and run |
 |---|---|---|---|---|---|
 | read, PRBS7 errors, long channel | 0 | 0 of 136 bits | 0 of 136 bits | 0 of 136 bits | schematic, bench lane, trained codes (234 bits simulated, 74 of them pre-roll) |
-| trained codes, long channel (boost, VREF, DQS, swap) | | 7, 31, 46, 0 | 2, 31, 109, 0 | 6, 31, 55, 0 | rd_train in Icarus on the model, bench lane |
+| trained codes, long channel (boost, VREF, DQS, swap) | | 7, 31, 46, 0 | 3, 31, 108, 0 | 6, 31, 99, 0 | rd_train in Icarus on the model, bench lane |
 | read rate | 1.99 to 2.01 Gb/s | 2.0000 | 2.0000 | 2.0000 | schematic, bench lane, from the DQS period at the receiver |
-| read eye at the slicer input, long channel | ≥ 90 mV and 0.5 UI at ss_hot (extracted) | 741 mV, 0.779 UI | 671 mV, 0.915 UI | 801 mV, 0.794 UI | schematic, bench lane, differential, 136 bits |
-| model against transistors, height | ≤ 20 % | 18.44 % | 19.97 % | 16.84 % | bench lane, the model's PRBS7 eye at the trained codes |
-| model against transistors, width | ≤ 20 % | 6.39 % | 4.27 % | 6.10 % | bench lane |
-| model against transistors, eye centre from clk_e | ≤ 50 ps | 20.3 ps | 25.3 ps | 11.9 ps | bench lane |
-| read energy | ≤ 14 pJ/bit at tt | 10.93 pJ/bit | 9.45 pJ/bit | 13.62 pJ/bit | schematic, bench lane, DQS path charged to the bit, termination excluded |
-| clk_o rise after clk_e rise, long channel | 500 ± 15 ps (budget) | 501.1 ps | 503.3 ps | 501.4 ps | schematic, bench lane (median over the compared bits) |
+| read eye at the slicer input, long channel | ≥ 90 mV and 0.5 UI at ss_hot (extracted) | 741 mV, 0.779 UI | 627 mV, 0.881 UI | 802 mV, 0.793 UI | schematic, bench lane, differential, 136 bits |
+| model against transistors, height | ≤ 20 % | 18.44 % | 16.55 % | 16.95 % | bench lane, the model's PRBS7 eye at the trained codes |
+| model against transistors, width | ≤ 20 % | 6.39 % | 6.38 % | 6.04 % | bench lane |
+| model against transistors, eye centre from clk_e | ≤ 50 ps | 19.5 ps | 10.4 ps | 9.0 ps | bench lane |
+| read energy | ≤ 14 pJ/bit at tt | 10.93 pJ/bit | 9.44 pJ/bit | 14.09 pJ/bit | schematic, bench lane, DQS path charged to the bit, termination excluded |
+| clk_o rise after clk_e rise, long channel | 500 ± 15 ps (budget) | 501.1 ps | 503.0 ps | 501.4 ps | schematic, bench lane (median over the compared bits) |
 | read, PRBS7 errors, short channel | 0 | 0 of 136 bits | 0 of 136 bits | 0 of 136 bits | schematic, bench lane_short, trained codes |
-| trained codes, short channel | | 2, 32, 92, 0 | 0, 29, 88, 0 | 4, 38, 70, 0 | bench lane_short |
-| read eye at the slicer input, short channel | | 991 mV, 0.901 UI | 933 mV, 0.911 UI | 991 mV, 0.905 UI | schematic, bench lane_short |
+| trained codes, short channel | | 2, 32, 57, 0 | 0, 29, 33, 0 | 7, 38, 70, 1 | bench lane_short |
+| read eye at the slicer input, short channel | | 991 mV, 0.901 UI | 932 mV, 0.909 UI | 883 mV, 0.896 UI | schematic, bench lane_short |
 | model read eye, long channel, best codes | ≥ 90 mV and 0.5 UI | 660 mV, 0.907 UI | 537 mV, 0.875 UI | 734 mV, 0.899 UI | model on the corner's block runs, bench blocks |
 | model read eye, short channel | ≥ 90 mV | 802 mV | 712 mV | 410 mV | bench blocks |
 | timing margin at an estimated 1e-12 | ≥ 0.3 UI (stretch) | 0.65 UI | 0.59 UI | 0.65 UI | bench blocks, an estimate with 5 ps rms jitter and 3 mV rms noise |
@@ -93,17 +93,20 @@ with an idle strobe between them need a DQS gate trained on the preamble, an idl
 keeps its duty cycle, a deserialiser that flushes the last bits of a burst and a DQS table that covers
 the preamble's first edges, so they come with a burst mode after this specification.
 
-On the long channel the model's eye is 17 to 20 % lower than the transistor eye at the trained codes,
-close to the 20 % that the match row allows, and its eye centre is within 26 ps. On the short channel
-it is 24 to 46 % low and its centre is about 130 ps off, yet the trained codes read the short channel
+On the long channel the model's eye is 17 to 18 % lower than the transistor eye at the trained codes,
+close to the 20 % that the match row allows, and its eye centre is within 20 ps. On the short channel
+it is 24 to 54 % low and its centre is 130 to 136 ps off, yet the trained codes read the short channel
 without error at every corner. Both stand in signoff/pending.
 
-A read lane costs 2.3 to 2.9 CPU s a simulated bit in the CI run (`cpu_s_per_bit` in each lane log),
+A read lane costs 2.7 to 3.2 CPU s a simulated bit in the CI run (`cpu_s_per_bit` in each lane log),
 more than before the 7-bit delay line and the byte clock load went in. Each lane bench also repeats
-its own block runs, and a block run cost 41 to 44 CPU minutes in the CI run (28 to 35 on a quieter
-machine) against the 5 planned, two thirds of it in the delay line's code-stepping run through the
-whole DQS slice. A lane bench cost 50 to 60 CPU minutes and the whole CI run 633 CPU minutes, or
-95 minutes on 8 cores against the 30 aimed at. These costs stand in signoff/pending.
+its own block runs, which cost 475 to 669 CPU s in the CI run (568 at tt by hand) against the 5 CPU
+minutes planned: the delay line's code step now takes eight codes in one run and builds the rest stage
+by stage, and the 17 read runs take most of what is left. A lane bench cost 20 to 25 CPU minutes. The
+dqs bench, which sweeps all 128 codes through the long channel for the dqs rows, cost 35 to 41 CPU
+minutes a corner and is now the largest part. The spec benches took 312 CPU minutes and the planted
+faults 47, and the whole CI run 55 minutes on 8 cores against the 30 aimed at. These costs stand in
+signoff/pending.
 
 The driver legs trim to 240 Ω within 0.6 % at every corner (benches/leg_trim.py), and the pin
 capacitance is 931 fF at ss_hot (benches/leg_pincap.py). The trim codes in the lanes are 32 until
@@ -122,7 +125,7 @@ below.
 
 | command | what it does |
 |---|---|
-| `make lane` | the read lane at tt on the long channel: block runs, the model, rd_train in Icarus around it, and then the transistor lane on the trained codes, printing errors, bits, rate, eye, energy, the codes, the model's errors and the CPU seconds (about 40 CPU minutes) |
+| `make lane` | the read lane at tt on the long channel: block runs, the model, rd_train in Icarus around it, and then the transistor lane on the trained codes, printing errors, bits, rate, eye, energy, the codes, the model's errors and the CPU seconds (about 21 CPU minutes) |
 | `make test` | the unit tests, then `signoff run signoff/dqslice.toml` |
 
 Other targets: `make blocks` (block runs and the model at one corner), `make rtl` (the logic bench),

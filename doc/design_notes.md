@@ -245,6 +245,11 @@ that was kept. Figures are from schematic ngspice runs unless a note says otherw
     and 5.5 ps at ff_cold (2.2), largest at codes above 100.
   - Without idle windows after the jumps of 8 to 32 codes the full-count windows came within 1.2 ps
     of the same codes reached one step at a time, so the run has none.
+- With the planted eq bias fault (tests/faults/eq_bias_resistor.patch) the eq's output common mode at
+  ff_cold rose from 1.322 to 1.575 V, where the slicer missed 8 mV, then the largest sensitivity level
+  run. The block run stopped without a figure, so signoff could not see the eye row fail. The slicer
+  deck now also runs 20 and 50 mV; at 1.575 V the slicer resolves 20 mV, and at the three corners
+  without the fault its figures are unchanged (2, 1 and 5 mV).
 - The rtl bench first built its S2 eye by moving the mean past the eye's top edge at the centre
   phase. With a fresh tt block run the eye was taller away from its centre, and some delay code
   still passed at VREF code 32. The eye now moves down a margin at a time until no code passes for any

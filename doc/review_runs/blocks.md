@@ -11,7 +11,7 @@ thread, and nothing is cached.
 |---|---|---|
 | read path, one per channel and boost code | PWL DRAM source behind 40 ohm with the lane's 80 ps edges, dram_pad, channel, dq_drv idle with its termination on (four pu_legs at trim 32), esd, vref_dac at code 32, eq, both slicers at static clocks (one evaluating, one precharging) | mean output at VREF 32, the odd pulse, and the vref gain from operating points at VREF 31 and 33 (long channel) |
 | VREF DAC | the DAC alone, one operating point a code | 64 levels |
-| slicer | ten slicers at the eq's output common mode, each with its own two-stage clock buffer, inputs through 300 ohm, a deser8 flop on each output | offset, sensitivity, aperture, clock to output, sampling delay |
+| slicer | twelve slicers at the eq's output common mode (aperture steps, sensitivity levels of 1 to 50 mV, offset ramp), each with its own two-stage clock buffer, inputs through 300 ohm, a deser8 flop on each output | offset, sensitivity, aperture, clock to output, sampling delay |
 | DQS path | both DQS pads driven from the DRAM model through the long channel, dqs_slice at code 0, the byte clock load of eight DQ bits, swap set part way through | clk_e and clk_o rise after the rising DRAM boundary, both swap states |
 | code step | the DQS bench's code-stepping deck (slice without a channel) at codes 0, 8, 16, 24, 32, 64, 96 and 127, every node of both lines saved | added delay of each of the 128 codes, from the stage delays (dqslice/codestep.py) |
 
@@ -129,8 +129,14 @@ were made on a machine shared with other simulations, so the times are upper fig
 
 The planted fault for this bench, tests/faults/eq_bias_resistor.patch, draws the eq's bias reference
 resistor 200 um long instead of 20 um. It is a [[fault]] of signoff/dqslice.toml on model_eye_mv, so
-`signoff run` re-runs the blocks bench at every corner on a patched copy. Run once by hand on a patched
-copy with `python3 benches/blocks.py --corner tt` (with the 128-code step), it printed eye_mv = 45.4
-(boost 7) and short_eye_mv = 72.8 (boost 3) against the rows' 90 mV, so model_eye_mv and
-model_short_eye_mv fail. The long channel's eye stays 0.815 UI wide, so model_eye_ui still passes. The
-same run gave margin_ui = -0.022 and log10_ber_12db = -5.6, and cost 2,170 CPU s.
+`signoff run` re-runs the blocks bench at every corner on a patched copy.
+
+- In the CI run of the eight-code step, the patched blocks bench printed eye_mv = 45.4 and
+  short_eye_mv = 72.8 at tt and 31.2 and 62.3 at ss_hot, against the rows' 90 mV. At ff_cold it stopped:
+  the eq's output common mode rose to 1.575 V, where the slicer missed 8 mV, the largest level its deck
+  then ran, so the row had no figure and signoff did not count the fault as caught (CI failed).
+- The slicer deck now also runs 20 and 50 mV. On a patched copy at ff_cold
+  (`python3 benches/blocks.py --corner ff_cold`) the slicer resolves 20 mV, and the bench printed
+  eye_mv = 58.9, short_eye_mv = 88.3 and margin_ui = -0.022, for 569 CPU s.
+- The long channel's eye stayed 0.815 UI wide at tt (a first run by hand, with the 128-code step), so
+  model_eye_ui still passes under this fault.
