@@ -603,7 +603,7 @@ def code_windows():
 
 
 def code_step_delays(setup, folder):
-    """Added delay of every code, by superposition from a five-window code-stepping run of the slice
+    """Added delay of every code, built stage by stage from an eight-window code-stepping run of the slice
     without a channel, probed at every node of both lines (dqslice/codestep.py)."""
     bench = dqs_bench_module()
     plan = code_windows()

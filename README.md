@@ -98,14 +98,14 @@ close to the 20 % that the match row allows, and its eye centre is within 20 ps.
 it is 24 to 54 % low and its centre is 130 to 136 ps off, yet the trained codes read the short channel
 without error at every corner. Both stand in signoff/pending.
 
-A read lane costs 2.7 to 3.2 CPU s a simulated bit in the CI run (`cpu_s_per_bit` in each lane log),
+A read lane costs 2.4 to 2.8 CPU s a simulated bit in the CI run (`cpu_s_per_bit` in each lane log),
 more than before the 7-bit delay line and the byte clock load went in. Each lane bench also repeats
-its own block runs, which cost 475 to 669 CPU s in the CI run (568 at tt by hand) against the 5 CPU
+its own block runs, which cost 405 to 862 CPU s in the CI run (568 at tt by hand) against the 5 CPU
 minutes planned: the delay line's code step now takes eight codes in one run and builds the rest stage
-by stage, and the 17 read runs take most of what is left. A lane bench cost 20 to 25 CPU minutes. The
-dqs bench, which sweeps all 128 codes through the long channel for the dqs rows, cost 35 to 41 CPU
-minutes a corner and is now the largest part. The spec benches took 312 CPU minutes and the planted
-faults 47, and the whole CI run 55 minutes on 8 cores against the 30 aimed at. These costs stand in
+by stage, and the 17 read runs take most of what is left. A lane bench cost 17 to 26 CPU minutes. The
+dqs bench, which sweeps all 128 codes through the long channel for the dqs rows, cost 31 to 37 CPU
+minutes a corner and is now the largest part. The spec benches took 288 CPU minutes and the planted
+faults 57, and the whole CI run 52 minutes on 8 cores against the 30 aimed at. These costs stand in
 signoff/pending.
 
 The driver legs trim to 240 Ω within 0.6 % at every corner (benches/leg_trim.py), and the pin
@@ -125,7 +125,7 @@ below.
 
 | command | what it does |
 |---|---|
-| `make lane` | the read lane at tt on the long channel: block runs, the model, rd_train in Icarus around it, and then the transistor lane on the trained codes, printing errors, bits, rate, eye, energy, the codes, the model's errors and the CPU seconds (about 21 CPU minutes) |
+| `make lane` | the read lane at tt on the long channel: block runs, the model, rd_train in Icarus around it, and then the transistor lane on the trained codes, printing errors, bits, rate, eye, energy, the codes, the model's errors and the CPU seconds (about 20 CPU minutes) |
 | `make test` | the unit tests, then `signoff run signoff/dqslice.toml` |
 
 Other targets: `make blocks` (block runs and the model at one corner), `make rtl` (the logic bench),

@@ -138,5 +138,7 @@ resistor 200 um long instead of 20 um. It is a [[fault]] of signoff/dqslice.toml
 - The slicer deck now also runs 20 and 50 mV. On a patched copy at ff_cold
   (`python3 benches/blocks.py --corner ff_cold`) the slicer resolves 20 mV, and the bench printed
   eye_mv = 58.9, short_eye_mv = 88.3 and margin_ui = -0.022, for 569 CPU s.
+- In the CI run after that change the patched bench printed eye_mv = 45.4, 31.2 and 58.9 mV at tt, ss_hot
+  and ff_cold, and signoff counted the fault as caught (faults 2 of 2).
 - The long channel's eye stayed 0.815 UI wide at tt (a first run by hand, with the 128-code step), so
   model_eye_ui still passes under this fault.
