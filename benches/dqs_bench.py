@@ -113,10 +113,15 @@ def code_sources(plan, times, vdd):
     return lines
 
 
+def columns_with(probes):
+    """COLUMNS and then a voltage column for each probe node."""
+    return COLUMNS + [f"v({node})" for node in probes]
+
+
 def deck(header, netlist, load, vdd, vddq, plan, times, channel, probes=()):
     """The code-stepping deck; probes are extra node names saved and written after COLUMNS."""
     stop = times[-1]
-    columns = COLUMNS + [f"v({node})" for node in probes]
+    columns = columns_with(probes)
     dqs_p = clock_pwl(START, stop, 0, vddq, vddq * (0.5 + DQS_SPLIT), True)
     dqs_n = clock_pwl(START, stop, 0, vddq, vddq * (0.5 - DQS_SPLIT), False)
     lines = ["* dqs path code sweep", f".include {header}", f".include {netlist}",
@@ -426,7 +431,7 @@ def simulate(corner, header, netlist, folder, channel="long", plan=None, probes=
     before = spice.child_cpu_seconds()
     spice.run(path, folder)
     cpu = spice.child_cpu_seconds() - before
-    columns = COLUMNS + [f"v({node})" for node in probes]
+    columns = columns_with(probes)
     data = spice.read_wrdata(folder / "sweep.dat", columns)
     names = ("time", "dqs_p", "dqs_n", "clk", "clkb", "clk_e", "clk_o", "supply") + tuple(probes)
     waves = {name: data[column].tolist() for name, column in zip(names, columns)}

@@ -22,7 +22,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import MeasureError
+from .measure import MeasureError, crossings
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = ROOT / "circuits" / "dqs_dly.sp"
@@ -106,24 +106,28 @@ def stage_counts(stages, code):
     return found
 
 
-def trace(time, waves, names, start, vdd):
-    """Crossing times of one edge from node to node, each the first crossing after the one before."""
-    times = [start]
+def trace(time, waves, names, starts, vdd):
+    """Stage delays of edges from node to node, one row an edge launched at each of starts.
+
+    Each node's crossing is its first after the node before it; the crossings of every node are
+    found once for all the edges.
+    """
     missing = [name for name in names if name not in waves]
     if missing:
         raise MeasureError(f"no wave for {', '.join(missing)}")
-    for name in names:
-        t = np.asarray(time, dtype=float)
-        v = np.asarray(waves[name], dtype=float) - vdd / 2
-        after = np.nonzero((t[1:] > times[-1]) & (np.sign(v[1:]) != np.sign(v[:-1])) & (v[:-1] != 0))[0]
-        if after.size == 0:
-            raise MeasureError(f"no edge at {name} after {times[-1]:.4g} s")
-        index = after[0]
-        moment = t[index] + v[index] / (v[index] - v[index + 1]) * (t[index + 1] - t[index])
-        if moment - times[-1] > LONGEST_STAGE:
-            raise MeasureError(f"the edge takes {(moment - times[-1]) * 1e12:.0f} ps to reach {name}")
-        times.append(moment)
-    return np.diff(times)
+    found = {name: crossings(time, waves[name], vdd / 2) for name in names}
+    rows = []
+    for start in starts:
+        times = [start]
+        for name in names:
+            later = found[name][found[name] > times[-1]]
+            if later.size == 0:
+                raise MeasureError(f"no edge at {name} after {times[-1]:.4g} s")
+            if later[0] - times[-1] > LONGEST_STAGE:
+                raise MeasureError(f"the edge takes {(later[0] - times[-1]) * 1e12:.0f} ps to reach {name}")
+            times.append(float(later[0]))
+        rows.append(np.diff(times))
+    return np.asarray(rows)
 
 
 def fit(stage_delays, stages, window_codes=WINDOW_CODES):
@@ -141,18 +145,19 @@ def fit(stage_delays, stages, window_codes=WINDOW_CODES):
     if window_codes[0] != 0 or any(code not in window_codes for code in (*FULL_CODES, *SPLIT_CODES)):
         raise MeasureError(f"the windows {window_codes} lack code 0, a full count or a split window")
     change = stage_delays - stage_delays[0]
+    at = {code: stage_counts(stages, code) for code in window_codes}
     added = np.full((len(stages), 5), np.nan)
     added[:, 0] = 0.0
     for code in FULL_CODES:
         window = window_codes.index(code)
-        for stage, (own, driving) in enumerate(stage_counts(stages, code)):
+        for stage, (own, driving) in enumerate(at[code]):
             if own is not None and driving is not None and own != driving:
                 continue                    # next to the dummy slot; solved below
             count = own if own is not None else driving
             if count is not None:
                 added[stage, count] = change[window, stage]
     split = np.zeros(len(stages))
-    for stage, (own, driving) in enumerate(stage_counts(stages, 0)):
+    for stage, (own, driving) in enumerate(at[0]):
         if own is None:
             continue
         if driving is None:
@@ -160,7 +165,7 @@ def fit(stage_delays, stages, window_codes=WINDOW_CODES):
             continue
         x, y = [], []
         for code in SPLIT_CODES:
-            own_count, driving_count = stage_counts(stages, code)[stage]
+            own_count, driving_count = at[code][stage]
             a, b = added[stage, own_count], added[stage, driving_count]
             x.append(a - b)
             y.append(change[window_codes.index(code), stage] - b)
@@ -171,7 +176,7 @@ def fit(stage_delays, stages, window_codes=WINDOW_CODES):
     # Beside the dummy slot a full window holds two counts, one of them new: solve for it.
     for code in FULL_CODES:
         window = window_codes.index(code)
-        for stage, (own, driving) in enumerate(stage_counts(stages, code)):
+        for stage, (own, driving) in enumerate(at[code]):
             if own is None or driving is None or own == driving:
                 continue
             r = split[stage]
@@ -208,17 +213,17 @@ def code_delays(time, waves, launches, vdd, deadlines, text=None):
     under its name inside the instance, and the clock outputs under their own. Each window's edge must
     reach its clock before that window's deadline, the next code change.
     """
+    if len(deadlines) != len(WINDOW_CODES):
+        raise MeasureError(f"{len(deadlines)} deadlines for {len(WINDOW_CODES)} windows")
+    t = np.asarray(time, dtype=float)
     delays = {}
     for line in "tc":
         stages = line_stages(line, text)
         names = [name for name, _ in stages]
         if len(launches[line]) != len(WINDOW_CODES):
             raise MeasureError(f"{len(launches[line])} launches on line {line}, {len(WINDOW_CODES)} needed")
-        window_delays = [trace(time, waves, names, start, vdd) for start in launches[line]]
+        window_delays = trace(t, waves, names, launches[line], vdd)
         clock = np.asarray(waves[CLOCK_OF_LINE[line]], dtype=float)
-        t = np.asarray(time, dtype=float)
-        if len(deadlines) != len(WINDOW_CODES):
-            raise MeasureError(f"{len(deadlines)} deadlines for {len(WINDOW_CODES)} windows")
         for start, stage, deadline in zip(launches[line], window_delays, deadlines):
             end = start + stage.sum()
             if end > deadline:

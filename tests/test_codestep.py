@@ -119,7 +119,7 @@ def test_trace_gives_the_stage_delays_of_known_crossings():
     names = ["a", "b", "c"]
     times = [1.05e-9, 1.12e-9, 1.2e-9]
     t, waves = ramp_waves(names, times)
-    delays = codestep.trace(t, waves, names, 1.0e-9, 1.8)
+    delays = codestep.trace(t, waves, names, [1.0e-9], 1.8)[0]
     assert delays == pytest.approx([50e-12, 70e-12, 80e-12], abs=1e-14)
 
 
@@ -128,10 +128,10 @@ def test_trace_fails_on_a_node_that_never_moves_or_moves_too_late():
     t, waves = ramp_waves(names, [1.05e-9, 1.12e-9])
     waves["b"] = np.full_like(t, 1.8)
     with pytest.raises(MeasureError):
-        codestep.trace(t, waves, names, 1.0e-9, 1.8)
+        codestep.trace(t, waves, names, [1.0e-9], 1.8)
     t, waves = ramp_waves(names, [1.05e-9, 1.9e-9])
     with pytest.raises(MeasureError):
-        codestep.trace(t, waves, names, 1.0e-9, 1.8)
+        codestep.trace(t, waves, names, [1.0e-9], 1.8)
 
 
 def pulse_line(invert=()):
