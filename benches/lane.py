@@ -356,7 +356,7 @@ def model_errors(result, training, channel, codes):
     that of the clk_e pin edge against the eye centre, in both.
     """
     predicted = model.eye(training.blocks, channel, codes.boost, codes.vref)
-    clock_e, _ = model.sample_times(training.blocks, codes.dqs, codes.swap)
+    clock_e, _ = model.sample_times(training.blocks, channel, codes.dqs, codes.swap)
     predicted_offset = float(np.mod(clock_e - predicted.delay + UI / 2, UI) - UI / 2)
     phase = float(np.mod(predicted_offset - result.sample_offset + UI / 2, UI) - UI / 2)
     return {

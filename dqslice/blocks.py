@@ -14,7 +14,7 @@ from .benchsetup import prepare
 from .measure import MeasureError, _waveform, crossings
 
 ROOT = Path(__file__).resolve().parent.parent
-FORMAT = "dqslice-blocks-1"
+FORMAT = "dqslice-blocks-2"
 
 UI = 500e-12
 STEP = 5e-12                 # spacing of every waveform in the file
@@ -677,12 +677,13 @@ class BlockRun:
         names = ["time"] + [column for name in slicer_instances() for column in slicer_columns(name)]
         return slicer_figures(spice.read_wrdata(self.folder / "slicer.dat", names), self.vdd)
 
-    def dqs(self):
-        load = self.folder / "byte_clock_load.spice"
+    def dqs(self, channel):
+        name = f"dqs_{channel}"
+        load = self.folder / f"{name}_clock_load.spice"
         load.write_text(f"* written by dqslice/clockload.py from {Path(self.setup.netlist).name}\n"
                         + clockload.subcircuit(self.setup.netlist, DQS_LOAD_BITS))
-        self.simulate("dqs", dqs_deck(self.setup, self.vdd, self.vddq, load, "dqs.dat"))
-        data = spice.read_wrdata(self.folder / "dqs.dat", ["time", "v(clk_e)", "v(clk_o)"])
+        self.simulate(name, dqs_deck(self.setup, self.vdd, self.vddq, load, f"{name}.dat", channel))
+        data = spice.read_wrdata(self.folder / f"{name}.dat", ["time", "v(clk_e)", "v(clk_o)"])
         return dqs_delays(data["time"], data["v(clk_e)"], data["v(clk_o)"], self.vdd)
 
     def steps(self):
@@ -699,13 +700,13 @@ class BlockRun:
         pool = ThreadPoolExecutor(self.jobs)
         try:
             reads = {key: pool.submit(self.read, *key) for key in order[:1]}
-            dqs = pool.submit(self.dqs)
+            strobes = {channel: pool.submit(self.dqs, channel) for channel in self.plan}
             steps = pool.submit(self.steps)
             reads.update({key: pool.submit(self.read, *key) for key in order[1:]})
             vref = pool.submit(self.vref)
             slicer = pool.submit(lambda: self.slicer(reads[SLICER_COMMON_MODE].result()["cm"]))
             results = {key: future.result() for key, future in reads.items()}
-            delays = dqs.result()
+            paths = {channel: future.result() for channel, future in strobes.items()}
             code_delay = steps.result()
             levels = vref.result()
             slicer_data = slicer.result()
@@ -729,7 +730,8 @@ class BlockRun:
             "vref": rounded(levels),
             "vref_gain": {str(boost): round(results[(GAIN_CHANNEL, boost)]["vref_gain"], 6) for boost in BOOSTS},
             "slicer": slicer_data,
-            "dqs": dict(delays, code_delay={name: rounded(values, 15) for name, values in code_delay.items()}),
+            "dqs": {"path": paths,
+                    "code_delay": {name: rounded(values, 15) for name, values in code_delay.items()}},
             "cpu_s": round(cpu, 1),
         }
 

@@ -10,7 +10,7 @@ from scipy.special import ndtr
 from . import measure
 from .prbs import prbs7
 
-FORMAT = "dqslice-blocks-1"
+FORMAT = "dqslice-blocks-2"
 BOOSTS = range(8)
 VREF_CODES = 64
 VREF_MID = 32
@@ -43,15 +43,25 @@ class Slicer:
 
 
 @dataclass
-class Dqs:
+class Strobe:
     clk_e: tuple              # swap state -> clk_e rise after the DQS source's rising boundary
     clk_o: tuple
+
+
+@dataclass
+class Dqs:
+    path: dict                # channel -> Strobe, the whole path at code 0 through that channel
     delay_e: np.ndarray       # added delay of each code over code 0
     delay_o: np.ndarray
 
     @property
     def codes(self):
         return self.delay_e.size
+
+    def strobe(self, channel):
+        if channel not in self.path:
+            raise ModelError(f"the block-run file has no DQS path through the {channel!r} channel")
+        return self.path[channel]
 
 
 @dataclass
@@ -138,10 +148,17 @@ class Blocks:
 
         # DQS path
         block = _item(data, "dqs", "")
-        edges = {}
-        for clock in ("clk_e", "clk_o"):
-            states = _item(block, clock, "dqs.")
-            edges[clock] = tuple(_number(states, state, f"dqs.{clock}.") for state in ("0", "1"))
+        paths = _item(block, "path", "dqs.")
+        if not isinstance(paths, dict) or not paths:
+            raise ModelError("dqs.path holds no channel")
+        path = {}
+        for channel, clocks in paths.items():
+            edges = {}
+            for clock in ("clk_e", "clk_o"):
+                states = _item(clocks, clock, f"dqs.path.{channel}.")
+                edges[clock] = tuple(_number(states, state, f"dqs.path.{channel}.{clock}.")
+                                     for state in ("0", "1"))
+            path[channel] = Strobe(edges["clk_e"], edges["clk_o"])
         table = _item(block, "code_delay", "dqs.")
         delay_e = _array(table, "clk_e", "dqs.code_delay.")
         delay_o = _array(table, "clk_o", "dqs.code_delay.")
@@ -153,7 +170,7 @@ class Blocks:
                 raise ModelError(f"dqs.code_delay.{name} is {delay[0]:g} s at code 0, where it must be 0")
         if delay_e.size != delay_o.size:
             raise ModelError("dqs.code_delay.clk_e and clk_o hold different numbers of codes")
-        dqs = Dqs(edges["clk_e"], edges["clk_o"], delay_e, delay_o)
+        dqs = Dqs(path, delay_e, delay_o)
 
         cpu_s = _number(data, "cpu_s", "", least=0.0)
         return cls(corner, vdd, vddq, ui, step, read, vref, vref_gain, slicer, dqs, cpu_s)
@@ -316,16 +333,17 @@ def eye(blocks, channel, boost, vref_code=VREF_MID, bits=PATTERN):
 
 # SAMPLING AND DECISIONS
 
-def sample_times(blocks, dqs_code, swap):
+def sample_times(blocks, channel, dqs_code, swap):
     """clk_e and clk_o rises at the slicer clock pins after the DRAM boundary of an even bit.
 
-    The code's added delay is taken per clock pin in both swap states, as the code-stepping
-    run of the delay line gives it.
+    The strobe comes through the same channel as the data. The code's added delay is taken
+    per clock pin in both swap states, as the code-stepping run of the delay line gives it.
     """
     _code(dqs_code, blocks.dqs.codes, "DQS code")
     _code(swap, 2, "swap")
-    return (blocks.dqs.clk_e[swap] + blocks.dqs.delay_e[dqs_code],
-            blocks.dqs.clk_o[swap] + blocks.dqs.delay_o[dqs_code])
+    strobe = blocks.dqs.strobe(channel)
+    return (strobe.clk_e[swap] + blocks.dqs.delay_e[dqs_code],
+            strobe.clk_o[swap] + blocks.dqs.delay_o[dqs_code])
 
 
 def decide(blocks, channel, boost, vref_code, dqs_code, swap, bits, skew=0.0, offset=(0.0, 0.0)):
@@ -345,7 +363,7 @@ def decide(blocks, channel, boost, vref_code, dqs_code, swap, bits, skew=0.0, of
     ui, slicer = blocks.ui, blocks.slicer
 
     # clock edges, odd after even
-    even, odd = sample_times(blocks, dqs_code, swap)
+    even, odd = sample_times(blocks, channel, dqs_code, swap)
     odd = even + np.mod(odd - even, 2 * ui)
     clocks = 2 * ui * np.arange(np.lcm(bits.size, 2) // 2)
     edges = np.stack([even + clocks, odd + clocks]) + slicer.sample_delay - skew
@@ -472,13 +490,14 @@ def _opening(phase, log10_ber, limit):
     return float(edge(right, right + 1) - edge(left, left - 1))
 
 
-def timing_allowances(blocks):
+def timing_allowances(blocks, channel):
     """Half the largest DQS code step and the worst clk_o spacing error over codes and swap."""
     dqs = blocks.dqs
+    strobe = dqs.strobe(channel)
     step = max(np.abs(np.diff(dqs.delay_e)).max(), np.abs(np.diff(dqs.delay_o)).max()) / 2
     duty = 0.0
     for swap in (0, 1):
-        spacing = dqs.clk_o[swap] + dqs.delay_o - dqs.clk_e[swap] - dqs.delay_e
+        spacing = strobe.clk_o[swap] + dqs.delay_o - strobe.clk_e[swap] - dqs.delay_e
         error = np.mod(spacing, 2 * blocks.ui) - blocks.ui
         duty = max(duty, np.abs(error).max())
     return float(step), float(duty)
@@ -502,7 +521,7 @@ def bathtub(blocks, channel, boost, vref_code=None, jitter_rms=JITTER_RMS, noise
                         key=lambda code: (-widths[code], found.log10_ber[code, centre]))
     else:
         _code(vref_code, VREF_CODES, "VREF code")
-    step, duty = timing_allowances(blocks)
+    step, duty = timing_allowances(blocks, channel)
     width = float(widths[vref_code])
     return Bathtub(found.phase, found.log10_ber[vref_code], vref_code, width,
                    (width - step - duty) / blocks.ui, float(found.log10_ber[vref_code, centre]),
@@ -537,9 +556,10 @@ def best_codes(blocks, channel):
 
     # DQS code and swap state, both samples near the centre
     best = None
+    strobe = blocks.dqs.strobe(channel)
     for swap in (0, 1):
-        even = blocks.dqs.clk_e[swap] + blocks.dqs.delay_e + blocks.slicer.sample_delay
-        odd = blocks.dqs.clk_o[swap] + blocks.dqs.delay_o + blocks.slicer.sample_delay
+        even = strobe.clk_e[swap] + blocks.dqs.delay_e + blocks.slicer.sample_delay
+        odd = strobe.clk_o[swap] + blocks.dqs.delay_o + blocks.slicer.sample_delay
         distance = np.maximum(np.abs(_wrap(even - found.delay, blocks.ui)),
                               np.abs(_wrap(odd - found.delay, blocks.ui)))
         distance = np.round(distance, 15)       # to femtoseconds, so a tie goes to the lower code

@@ -27,13 +27,14 @@ def record(amplitudes=(0.16, 0.18, 0.2, 0.22, 0.24, 0.26, 0.28, 0.3), mean=0.0, 
     vref = (VDDQ * (0.70 + (np.arange(64) - 32) * 0.30 / 63)).tolist()
     delay = (code_step * np.arange(codes)).tolist()
     return {
-        "format": "dqslice-blocks-1", "corner": "tt", "vdd": VDDQ, "vddq": VDDQ,
+        "format": "dqslice-blocks-2", "corner": "tt", "vdd": VDDQ, "vddq": VDDQ,
         "ui": UI, "step": STEP,
         "read": read,
         "vref": vref,
         "vref_gain": {str(code): gain for code in range(len(amplitudes))},
         "slicer": {"offset": 0.0, "sensitivity": 0.003, "aperture": 2e-11, "clock_to_q": 1.5e-10},
-        "dqs": {"clk_e": {"0": clk_e, "1": clk_e + UI}, "clk_o": {"0": clk_e + UI, "1": clk_e + 2 * UI},
+        "dqs": {"path": {channel: {"clk_e": {"0": clk_e, "1": clk_e + UI},
+                                   "clk_o": {"0": clk_e + UI, "1": clk_e + 2 * UI}} for channel in channels},
                 "code_delay": {"clk_e": delay, "clk_o": delay}},
         "cpu_s": 0.0,
     }

@@ -37,14 +37,15 @@ def block_run(pulses=None, mean=0.0, vref_step=0.0086, gain=-1.0, offset=0.0, se
     pulses = pulses or {boost: pulse(post=0.4) for boost in range(8)}
     delay = [code_step * code for code in range(codes)]
     return {
-        "format": "dqslice-blocks-1", "corner": "tt", "vdd": 1.8, "vddq": 1.8, "ui": UI, "step": STEP,
+        "format": "dqslice-blocks-2", "corner": "tt", "vdd": 1.8, "vddq": 1.8, "ui": UI, "step": STEP,
         "read": {"long": {str(boost): {"mean": mean, "pulse": [float(v) for v in shape]}
                           for boost, shape in pulses.items()}},
         "vref": [1.26 + vref_step * (code - 32) for code in range(64)],
         "vref_gain": {str(boost): gain for boost in range(8)},
         "slicer": {"offset": offset, "sensitivity": sensitivity, "aperture": aperture,
                    "clock_to_q": 150e-12},
-        "dqs": {"clk_e": {"0": clk_e[0], "1": clk_e[1]}, "clk_o": {"0": clk_o[0], "1": clk_o[1]},
+        "dqs": {"path": {"long": {"clk_e": {"0": clk_e[0], "1": clk_e[1]},
+                                  "clk_o": {"0": clk_o[0], "1": clk_o[1]}}},
                 "code_delay": {"clk_e": delay, "clk_o": list(delay)}},
         "cpu_s": 12.0,
     }
@@ -140,7 +141,7 @@ def test_waveform_is_the_periodic_steady_state():
 # SAMPLING AND DECISIONS
 
 def expected_stream(run, dqs_code, swap, delay=DELAY + 275e-12):
-    even, odd = model.sample_times(run, dqs_code, swap)
+    even, odd = model.sample_times(run, "long", dqs_code, swap)
     first = [int(round((edge - delay) / UI)) for edge in (even, odd)]
     count = np.arange(BITS.size)
     stream = np.empty(2 * BITS.size, dtype=np.uint8)
@@ -151,9 +152,9 @@ def expected_stream(run, dqs_code, swap, delay=DELAY + 275e-12):
 
 def test_sample_times_add_the_code_and_follow_swap():
     run = blocks(clk_e=(1.2e-9, 1.71e-9), clk_o=(1.69e-9, 2.2e-9), code_step=12e-12)
-    assert model.sample_times(run, 0, 0) == pytest.approx((1.2e-9, 1.69e-9))
-    assert model.sample_times(run, 10, 0) == pytest.approx((1.32e-9, 1.81e-9))
-    assert model.sample_times(run, 10, 1) == pytest.approx((1.83e-9, 2.32e-9))
+    assert model.sample_times(run, "long", 0, 0) == pytest.approx((1.2e-9, 1.69e-9))
+    assert model.sample_times(run, "long", 10, 0) == pytest.approx((1.32e-9, 1.81e-9))
+    assert model.sample_times(run, "long", 10, 1) == pytest.approx((1.83e-9, 2.32e-9))
 
 
 def test_decisions_at_the_centre_are_the_pattern_in_time_order():
@@ -172,7 +173,7 @@ def test_decisions_are_the_waveform_at_the_clock_edges():
     # clk_o runs 180 ps more than a UI after clk_e, onto the edge of the odd bits' eyes
     run = blocks(clk_e=(1.2e-9, 1.7e-9), clk_o=(1.88e-9, 2.2e-9))
     t, y = model.waveform(run, "long", 7, BITS)
-    even, odd = model.sample_times(run, 35, 0)
+    even, odd = model.sample_times(run, "long", 35, 0)
     clocks = 2 * UI * np.arange(BITS.size)
     period = t[-1] + STEP
     stream = model.decide(run, "long", 7, 32, 35, 0, BITS, skew=20e-12, offset=(0.1, -0.1))
@@ -213,7 +214,7 @@ def test_sample_delay_moves_the_sampling_instant_later():
     run = model.Blocks.from_dict(data)
     assert not model.passes(run, "long", 7, 32, 75, 0, BITS)
     assert model.passes(run, "long", 7, 32, 75, 0, BITS, skew=30e-12)
-    assert model.sample_times(run, 75, 0) == model.sample_times(blocks(), 75, 0)
+    assert model.sample_times(run, "long", 75, 0) == model.sample_times(blocks(), "long", 75, 0)
     assert model.best_codes(run, "long").dqs == 29
 
 
@@ -348,13 +349,13 @@ def test_margin_takes_each_timing_allowance_once():
 @pytest.mark.parametrize("spacing, first", [((15e-12, -5e-12), 15e-12), ((5e-12, -15e-12), 15e-12)])
 def test_allowances_take_the_worst_in_either_order(spacing, first):
     run = blocks(clk_e=(1.2e-9, 1.7e-9), clk_o=(1.7e-9 + spacing[0], 2.2e-9 + spacing[1]))
-    assert model.timing_allowances(run)[1] == pytest.approx(first)
+    assert model.timing_allowances(run, "long")[1] == pytest.approx(first)
     data = block_run()
     data["dqs"]["code_delay"]["clk_e"][1] = 30e-12
     data["dqs"]["code_delay"]["clk_o"][-1] = data["dqs"]["code_delay"]["clk_o"][-2] + 40e-12
-    assert model.timing_allowances(model.Blocks.from_dict(data))[0] == pytest.approx(20e-12)
+    assert model.timing_allowances(model.Blocks.from_dict(data), "long")[0] == pytest.approx(20e-12)
     data["dqs"]["code_delay"]["clk_e"][1] = 50e-12
-    assert model.timing_allowances(model.Blocks.from_dict(data))[0] == pytest.approx(25e-12)
+    assert model.timing_allowances(model.Blocks.from_dict(data), "long")[0] == pytest.approx(25e-12)
 
 
 def test_statistical_eye_states_its_parameters_and_rejects_bad_ones():
@@ -415,7 +416,7 @@ def test_load_reads_a_block_run_file(tmp_path):
 def test_load_fails_on_a_missing_or_garbled_file(tmp_path):
     with pytest.raises(ModelError, match="cannot read"):
         model.load(tmp_path / "absent.json")
-    for text in ("", "{\"format\": \"dqslice-blocks-1\"", "[1, 2]", "not json"):
+    for text in ("", "{\"format\": \"dqslice-blocks-2\"", "[1, 2]", "not json"):
         path = tmp_path / "garbled.json"
         path.write_text(text)
         with pytest.raises(ModelError):
@@ -463,7 +464,10 @@ def put(value, *keys):
     (put(-1e-3, "slicer", "sensitivity"), "below"),
     (put(4.99e-12, "step"), "whole number"),
     (put([0.1] * 150, "read", "long", "0", "pulse"), "two UIs"),
-    (put(None, "dqs", "clk_o", "1"), "finite"),
+    (put(None, "dqs", "path", "long", "clk_o", "1"), "finite"),
+    (remove("dqs", "path"), "path"),
+    (put({}, "dqs", "path"), "no channel"),
+    (remove("dqs", "path", "long", "clk_e"), "clk_e"),
     (put(float("inf"), "slicer", "sample_delay"), "finite"),
     (put([float(v) for v in pulse(tail=0.1, tau=50e-9, length=20 * UI)], "read", "long", "4", "pulse"),
      "settled"),
@@ -485,3 +489,26 @@ def test_an_absent_channel_or_boost_code_fails_when_asked():
         model.bathtub(run, "12db", 7)
     with pytest.raises(ModelError):
         model.best_codes(run, "long")
+
+
+def test_each_channel_samples_with_its_own_strobe():
+    data = block_run()
+    data["read"]["short"] = copy.deepcopy(data["read"]["long"])
+    data["dqs"]["path"]["short"] = {"clk_e": {"0": 0.9e-9, "1": 1.4e-9}, "clk_o": {"0": 1.4e-9, "1": 1.9e-9}}
+    run = model.Blocks.from_dict(data)
+    assert model.sample_times(run, "long", 10, 0) == pytest.approx((1.25e-9, 1.75e-9))
+    assert model.sample_times(run, "short", 10, 0) == pytest.approx((0.95e-9, 1.45e-9))
+    assert model.sample_times(run, "short", 10, 1) == pytest.approx((1.45e-9, 1.95e-9))
+    # the short strobe arrives 300 ps earlier, so the same eye needs 60 codes more of delay
+    assert model.best_codes(run, "short").dqs == model.best_codes(run, "long").dqs + 60
+
+
+def test_a_channel_without_a_strobe_cannot_be_sampled():
+    data = block_run()
+    data["read"]["short"] = copy.deepcopy(data["read"]["long"])
+    run = model.Blocks.from_dict(data)
+    assert model.eye(run, "short", 7).width_ui == pytest.approx(0.9, abs=1e-6)
+    with pytest.raises(ModelError, match="no DQS path"):
+        model.sample_times(run, "short", 0, 0)
+    with pytest.raises(ModelError, match="no DQS path"):
+        model.best_codes(run, "short")

@@ -388,7 +388,7 @@ def test_failed_or_unusable_block_runs_stop_the_bench(tmp_path, monkeypatch):
         rtl.block_runs(tmp_path)
     fake = tmp_path / "fake_python"
     fake.write_text('#!/bin/sh\nwhile [ "$1" != "--block-runs" ]; do shift; done\n'
-                    'echo \'{"format": "dqslice-blocks-1"}\' > "$2"\n')
+                    'echo \'{"format": "dqslice-blocks-2"}\' > "$2"\n')
     fake.chmod(0o755)
     monkeypatch.setattr(rtl.sys, "executable", str(fake))
     with pytest.raises(rtl.BenchError, match="unusable"):
@@ -410,7 +410,7 @@ def test_training_refuses_a_missing_or_garbled_block_run_file(tmp_path):
     from tb import train
     with pytest.raises(model.ModelError):
         train.train(tmp_path / "missing.json", folder=tmp_path)
-    (tmp_path / "cut.json").write_text('{"format": "dqslice-blocks-1", "corner": "tt"')
+    (tmp_path / "cut.json").write_text('{"format": "dqslice-blocks-2", "corner": "tt"')
     with pytest.raises(model.ModelError):
         train.train(tmp_path / "cut.json", folder=tmp_path)
     (tmp_path / "short.json").write_text(json.dumps(synthetic.record(channels=("short",))))
