@@ -40,7 +40,7 @@ write: setup headers channels
 blocks: setup headers channels
 	$(PYTHON) benches/blocks.py --corner $(CORNER)
 
-rtl: setup headers channels
+rtl: setup
 	$(PYTHON) benches/rtl.py
 
 # TESTS AND SIGN-OFF

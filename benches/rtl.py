@@ -3,7 +3,6 @@ import argparse
 import json
 import os
 import re
-import subprocess
 import sys
 import traceback
 from concurrent.futures import ProcessPoolExecutor
@@ -12,9 +11,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from dqslice import blocks, model  # noqa: E402
-from dqslice.benchsetup import prepare  # noqa: E402
-from tb import cases as case_list, runner  # noqa: E402
+from dqslice import model  # noqa: E402
+from tb import cases as case_list, made_blocks as made, runner  # noqa: E402
 
 RESET_TOPS = {
     "dqslice_ctrl": {"tx_clk": 2.0, "rx_clk": 2.0},   # half periods in ns beside the 8 ns core clock
@@ -28,36 +26,21 @@ class BenchError(RuntimeError):
     pass
 
 
-# BLOCK RUNS
+# BLOCKS
 
-def logic_block_runs(path, folder):
-    """The long channel's read runs, the slicer, VREF, the DQS path and the code step at tt."""
-    setup = prepare(blocks.LEAVES, "tt", folder)
-    data = blocks.BlockRun(setup, {"long": tuple(blocks.BOOSTS)}).run()
-    blocks.write(data, path)
+def made_blocks(folder):
+    """The block-run file made at run time from the read path's equations (tb/made_blocks.py).
 
-
-def block_runs(folder):
-    """The block runs at tt, written to the bench's own folder.
-
-    The bench has no corner of its own, so the block runs set up their tt header and cell
-    netlist from the circuits as they do by hand, with no signoff variable to mislead them.
+    It stands for the long channel at tt and holds no transistor figure. The cases check the
+    logic around the model, and every lane bench already trains rd_train on its own corner's
+    transistor block runs, so this bench runs no ngspice. The file is checked as the model loads it.
     """
     path = folder / "blocks.json"
     if path.exists():
         path.unlink()
-    command = [sys.executable, str(Path(__file__).resolve()), "--block-runs", str(path),
-               "--folder", str(folder / "blocks")]
-    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=environment)
-    (folder / "blocks.log").write_text(done.stdout + done.stderr)
-    if done.returncode:
-        raise BenchError(f"the block runs failed (exit {done.returncode}, see {folder / 'blocks.log'})")
-    try:
-        model.load(path)
-    except model.ModelError as error:
-        raise BenchError(f"the block-run file is unusable: {error}") from error
-    return json.loads(path.read_text())
+    data = made.write(path)
+    model.load(path)
+    return data
 
 
 # CASES
@@ -129,14 +112,10 @@ def parse(lines):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--folder", help="work folder (default: $SIGNOFF_DIR or build/rtl)")
-    parser.add_argument("--blocks", help="a block-run file to use in place of the block runs, by hand only")
+    parser.add_argument("--blocks", help="a block-run file to use in place of the made one, by hand only")
     parser.add_argument("--only", default="", help="comma-separated case names, by hand only")
     parser.add_argument("--jobs", type=int, default=4)
-    parser.add_argument("--block-runs", help="write the logic bench's block-run file here and stop")
     args = parser.parse_args()
-    if args.block_runs:
-        logic_block_runs(Path(args.block_runs), Path(args.folder).resolve())
-        return
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "rtl").resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -145,7 +124,7 @@ def main():
         data = json.loads(Path(args.blocks).read_text())
         model.Blocks.from_dict(data)
     else:
-        data = block_runs(folder)
+        data = made_blocks(folder)
     tops = {case.toplevel for case in case_list.cases()} | set(RESET_TOPS)
     builds = {}
     for top in sorted(tops):
@@ -196,7 +175,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, runner.RunError, model.ModelError, blocks.MeasureError, blocks.spice.SimulationError,
-            OSError, ValueError) as error:
+    except (BenchError, runner.RunError, model.ModelError, made.MadeError, OSError, ValueError) as error:
         print(f"rtl: {error}", file=sys.stderr)
         sys.exit(1)

@@ -278,9 +278,13 @@ def _periodic(blocks, channel, boost, bits):
 def _at(blocks, y, times):
     """Linear interpolation of a periodic waveform."""
     position = np.mod(np.asarray(times, dtype=float) / blocks.step, y.size)
-    index = np.floor(position).astype(int) % y.size
-    fraction = position - np.floor(position)
-    return y[index] * (1 - fraction) + y[(index + 1) % y.size] * fraction
+    floor = np.floor(position)
+    index = floor.astype(np.intp)
+    index %= y.size
+    fraction = position - floor
+    following = index + 1
+    following[following == y.size] = 0
+    return y[index] * (1 - fraction) + y[following] * fraction
 
 
 def waveform(blocks, channel, boost, bits, vref_code=VREF_MID):
@@ -356,17 +360,31 @@ def decide(blocks, channel, boost, vref_code, dqs_code, swap, bits, skew=0.0, of
     does not resolve and repeats its previous decision, so the worst ISI pattern (a long run into
     a transition) is read as an error.
     """
+    _code(dqs_code, blocks.dqs.codes, "DQS code")
+    return sweep_decisions(blocks, channel, boost, vref_code, [dqs_code], swap, bits, skew, offset)[0]
+
+
+def sweep_decisions(blocks, channel, boost, vref_code, dqs_codes, swap, bits, skew=0.0, offset=(0.0, 0.0)):
+    """decide() at several DQS codes at once, one row a code."""
     bits = _pattern(bits)
     if len(offset) != 2:
         raise ModelError("offset must give the even and the odd slicer")
+    codes = np.asarray(dqs_codes)
+    if codes.ndim != 1 or codes.size == 0:
+        raise ModelError("a sweep takes one or more DQS codes")
+    for code in codes:
+        _code(code, blocks.dqs.codes, "DQS code")
+    _code(swap, 2, "swap")
     y = _periodic(blocks, channel, boost, bits) + blocks.vref_shift(boost, vref_code)
     ui, slicer = blocks.ui, blocks.slicer
 
     # clock edges, odd after even
-    even, odd = sample_times(blocks, channel, dqs_code, swap)
+    strobe = blocks.dqs.strobe(channel)
+    even = strobe.clk_e[swap] + blocks.dqs.delay_e[codes]
+    odd = strobe.clk_o[swap] + blocks.dqs.delay_o[codes]
     odd = even + np.mod(odd - even, 2 * ui)
     clocks = 2 * ui * np.arange(np.lcm(bits.size, 2) // 2)
-    edges = np.stack([even + clocks, odd + clocks]) + slicer.sample_delay - skew
+    edges = np.stack([even[:, None] + clocks, odd[:, None] + clocks], axis=1) + slicer.sample_delay - skew
     aperture = np.array([-0.5, 0.0, 0.5]) * slicer.aperture
 
     # resolve
@@ -374,25 +392,28 @@ def decide(blocks, channel, boost, vref_code, dqs_code, swap, bits, skew=0.0, of
     values -= slicer.offset + np.asarray(offset, dtype=float)[:, None, None]
     high = np.all(values >= slicer.sensitivity, axis=-1)
     low = np.all(values <= -slicer.sensitivity, axis=-1)
-    decisions = np.zeros(edges.shape, dtype=np.uint8)
-    count = edges.shape[1]
-    for row in range(2):
-        resolved = high[row] | low[row]
-        if not resolved.any():
-            continue
-        last = np.maximum.accumulate(np.where(resolved, np.arange(count), -1))
-        last[last < 0] = np.flatnonzero(resolved)[-1]
-        decisions[row] = high[row][last]
-    return decisions.T.reshape(-1)
+    resolved = high | low
+    count = edges.shape[-1]
+    latest = np.maximum.accumulate(np.where(resolved, np.arange(count), -1), axis=-1)
+    final = latest[..., -1:]
+    latest = np.where(latest < 0, final, latest)
+    decisions = np.take_along_axis(high, np.maximum(latest, 0), axis=-1) & (final >= 0)
+    return decisions.astype(np.uint8).transpose(0, 2, 1).reshape(codes.size, -1)
+
+
+def sweep_errors(decisions, bits):
+    """Fewest errors of each row of decisions against the pattern at any alignment."""
+    bits = _pattern(bits)
+    decisions = np.atleast_2d(decisions)
+    repeated = np.tile(bits, decisions.shape[1] // bits.size + 2)
+    windows = np.lib.stride_tricks.sliding_window_view(repeated, decisions.shape[1])[:bits.size]
+    return np.count_nonzero(windows[None] != decisions[:, None], axis=2).min(axis=1)
 
 
 def bit_errors(blocks, channel, boost, vref_code, dqs_code, swap, bits, skew=0.0, offset=(0.0, 0.0)):
     """Fewest errors of the decisions against the pattern at any alignment."""
-    bits = _pattern(bits)
     decisions = decide(blocks, channel, boost, vref_code, dqs_code, swap, bits, skew, offset)
-    repeated = np.tile(bits, decisions.size // bits.size + 2)
-    windows = np.lib.stride_tricks.sliding_window_view(repeated, decisions.size)[:bits.size]
-    return int(np.count_nonzero(windows != decisions, axis=1).min())
+    return int(sweep_errors(decisions, bits)[0])
 
 
 def passes(blocks, channel, boost, vref_code, dqs_code, swap, bits, skew=0.0, offset=(0.0, 0.0)):

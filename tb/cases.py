@@ -39,7 +39,7 @@ EYE_R2 = 0.090
 OFFSET_MARGIN = 0.015
 OFFSET_ROUNDS = 10
 
-# G4: the delay line's step at ff_cold, stated because the bench runs its blocks at tt alone.
+# G4: the delay line's step at ff_cold, stated because the bench's blocks stand for tt alone.
 # The ff_cold block runs of the 7-bit line give 1.45 ns over 127 codes.
 FF_COLD_STEP = 11.4e-12
 SKEW_POINTS = 8
@@ -126,7 +126,7 @@ def scale_eye(data, height, channel=CHANNEL):
 
 
 def r2_termination(data):
-    """The tt blocks with the pad centre of a 66 ohm termination and the eye scaled to 90 mV."""
+    """The blocks with the pad centre of a 66 ohm termination and the eye scaled to 90 mV."""
     vddq = data["vddq"]
     shifted = shift_mean(data, pad_centre(vddq, RTT_HIGH) - pad_centre(vddq, RTT_NOMINAL))
     return scale_eye(shifted, EYE_R2)
@@ -157,7 +157,7 @@ def offset_eye(data, channel=CHANNEL, dq=None):
 
 
 def ff_cold_line(data, step=FF_COLD_STEP):
-    """The tt blocks with a delay line stepping `step` a code, as at ff_cold."""
+    """The blocks with a delay line stepping `step` a code, as at ff_cold."""
     data = copy.deepcopy(data)
     table = (step * np.arange(CODES)).tolist()
     data["dqs"]["code_delay"] = {"clk_e": table, "clk_o": list(table)}
@@ -196,9 +196,10 @@ def widest_whole(windows):
 
 def bit_passing(blocks, channel, entry, boost, vref):
     """Whether each delay code passes, per swap state, from the model."""
-    return {swap: np.array([model.passes(blocks, channel, boost, vref, code, swap, PRBS,
-                                         skew=entry["skew"], offset=tuple(entry["offset"]))
-                            for code in range(CODES)])
+    codes = np.arange(blocks.dqs.codes)
+    return {swap: model.sweep_errors(model.sweep_decisions(blocks, channel, boost, vref, codes, swap, PRBS,
+                                                           skew=entry["skew"], offset=tuple(entry["offset"])),
+                                     PRBS) == 0
             for swap in (0, 1)}
 
 
@@ -422,7 +423,7 @@ def cases(ui=5e-10):
     zq = ("zq_cal", "tb.zq_calibration")
     found = [
         Case("clean_byte_tt", *read, lambda folder, data: training(data, folder), check_clean,
-             "a clean byte on the tt blocks"),
+             "a clean byte on the made tt blocks"),
         Case("r2_rtt66_eye90mv", *read, lambda folder, data: training(r2_termination(data), folder),
              check_clean, "pad centre of a 66 ohm termination, eye scaled to 90 mV"),
         Case("r6_dq_stuck_low", *read, stuck(3, 0), check_flagged(3), "DQ3 held at 0"),

@@ -1,10 +1,11 @@
 import cocotb
+import numpy as np
 from cocotb.triggers import FallingEdge, First, RisingEdge, Timer, ValueChange
 
 from dqslice import model
 from dqslice.prbs import prbs7
 from tb import runner
-from tb.stream import WORD_BITS, DqStream, prbs7_clean, unpack, word_table
+from tb.stream import WORD_BITS, DqStream, prbs7_clean_rows, unpack, word_tables
 
 PRBS = prbs7(127)
 AHEAD = 24          # words written ahead of the clock, fewer than the buffer's 64
@@ -28,7 +29,12 @@ def parameter(handle, name):
 
 
 class Bit:
-    """The model's decisions for one DQ bit, with its own skew and slicer offsets."""
+    """The model's decisions for one DQ bit, with its own skew and slicer offsets.
+
+    A delay sweep asks for every code of one boost, VREF, swap and pattern in turn, so the second
+    code asked for in such a group decides the whole group at once. The log holds the settings
+    in the order that rd_train drove them.
+    """
 
     def __init__(self, blocks, channel, skew, offset, marker):
         self.blocks = blocks
@@ -36,18 +42,31 @@ class Bit:
         self.skew = skew
         self.offset = tuple(offset)
         self.marker = marker
+        self.decided = {}            # setting -> (word table, clean PRBS7)
+        self.groups = set()
         self.tables = {}
         self.log = []
 
+    def decide(self, setting):
+        boost, vref, code, swap, pattern = setting
+        group = (boost, vref, swap, pattern)
+        codes = np.arange(self.blocks.dqs.codes) if group in self.groups else np.array([code])
+        self.groups.add(group)
+        bits = PRBS if pattern == "prbs" else self.marker
+        decisions = model.sweep_decisions(self.blocks, self.channel, boost, vref, codes, swap, bits,
+                                          skew=self.skew, offset=self.offset)
+        clean = prbs7_clean_rows(decisions) if pattern == "prbs" else np.zeros(codes.size, dtype=bool)
+        for index, table, good in zip(codes, word_tables(decisions), clean):
+            self.decided.setdefault((boost, vref, int(index), swap, pattern), (table, bool(good)))
+
     def table(self, setting):
         if setting not in self.tables:
+            if setting not in self.decided:
+                self.decide(setting)
+            self.tables[setting], clean = self.decided[setting]
             boost, vref, code, swap, pattern = setting
-            bits = PRBS if pattern == "prbs" else self.marker
-            decisions = model.decide(self.blocks, self.channel, boost, vref, code, swap, bits,
-                                     skew=self.skew, offset=self.offset)
-            self.tables[setting] = word_table(decisions)
             if pattern == "prbs":
-                self.log.append([boost, vref, swap, code, prbs7_clean(decisions)])
+                self.log.append([boost, vref, swap, code, clean])
         return self.tables[setting]
 
 
@@ -127,7 +146,7 @@ async def run(dut, case, result):
     # edge: `edges` rising edges have passed, and the next word is read at edge `edges + 1`.
     watched = [dut.dqs_code, dut.dqs_swap, dut.boost, dut.vref, dut.slip, dut.marker_ack, dut.done]
     settings = [None] * count
-    written = [None] * depth
+    buffer = np.zeros((depth, count), dtype="<u2")   # slot by DQ, as written
     filled = 0          # last edge whose word is in the buffer and still right
     dut.rx_valid.value = (1 << count) - 1
     dut.start.value = 1
@@ -166,13 +185,12 @@ async def run(dut, case, result):
         first = following if moved else max(following, filled + 1)
         filled = following + AHEAD - 1
         if first <= filled:
-            columns = [stream.words(first, filled + 1 - first) for stream in streams]
-            for offset, ahead in enumerate(range(first, filled + 1)):
-                word = sum(int(column[offset]) << (WORD_BITS * index) for index, column in enumerate(columns))
-                slot = (ahead - 1) % depth
-                if written[slot] != (ahead, word):
-                    dut.words[slot].value = word
-                    written[slot] = (ahead, word)
+            slots = (np.arange(first, filled + 1) - 1) % depth
+            words = np.stack([stream.words(first, filled + 1 - first) for stream in streams], axis=1)
+            words = words.astype("<u2")
+            for position in np.flatnonzero(np.any(buffer[slots] != words, axis=1)):
+                buffer[slots[position]] = words[position]
+                dut.words[int(slots[position])].value = int.from_bytes(words[position].tobytes(), "little")
 
         # a slip is a one-cycle pulse that may repeat, so look again at the next edge
         wait = 1 if slip or not started else REFILL

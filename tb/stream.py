@@ -25,12 +25,22 @@ def unpack(word):
 def word_table(decisions):
     """Every word a periodic stream can give: entry s starts at bit s."""
     decisions = np.asarray(decisions)
-    if decisions.ndim != 1 or decisions.size == 0:
+    if decisions.ndim != 1:
+        raise StreamError("a stream is one row of decisions")
+    return word_tables(decisions[None])[0]
+
+
+def word_tables(decisions):
+    """word_table of each row."""
+    decisions = np.asarray(decisions)
+    if decisions.ndim != 2 or decisions.size == 0:
         raise StreamError("a stream needs at least one decision")
     if not np.all((decisions == 0) | (decisions == 1)):
         raise StreamError("a stream holds a value other than 0 and 1")
-    index = (np.arange(decisions.size)[:, None] + np.arange(WORD_BITS)) % decisions.size
-    return (decisions[index].astype(np.int64) << np.arange(WORD_BITS)).sum(axis=1)
+    size = decisions.shape[1]
+    index = (np.arange(size)[:, None] + np.arange(WORD_BITS)) % size
+    packed = np.packbits(decisions.astype(np.uint8)[:, index], axis=-1, bitorder="little")
+    return packed.astype(np.int64) @ (1 << 8 * np.arange(WORD_BITS // 8))
 
 
 def prbs7_clean(decisions):
@@ -39,21 +49,34 @@ def prbs7_clean(decisions):
     Every bit must follow b[n] = b[n-6] xor b[n-7] around the period, and the
     stream must not be all zeros, which satisfies the recursion too.
     """
+    decisions = np.asarray(decisions)
+    if decisions.ndim != 1:
+        raise StreamError("a stream is one row of decisions")
+    return bool(prbs7_clean_rows(decisions[None])[0])
+
+
+def prbs7_clean_rows(decisions):
+    """prbs7_clean of each row."""
     decisions = np.asarray(decisions).astype(np.uint8)
-    if decisions.ndim != 1 or decisions.size % 127:
-        raise StreamError(f"a PRBS7 stream is a whole number of periods long, got {decisions.size} bits")
-    wrapped = np.concatenate([decisions[-7:], decisions])
-    predicted = wrapped[1:-6] ^ wrapped[:-7]
-    return bool(decisions.any() and np.array_equal(predicted, decisions))
+    if decisions.ndim != 2 or decisions.shape[1] % 127:
+        raise StreamError(f"a PRBS7 stream is a whole number of periods long, got {decisions.shape[-1]} bits")
+    wrapped = np.concatenate([decisions[:, -7:], decisions], axis=1)
+    predicted = wrapped[:, 1:-6] ^ wrapped[:, :-7]
+    return decisions.any(axis=1) & np.all(predicted == decisions, axis=1)
+
+
+MASK64 = (1 << 64) - 1
 
 
 def noise(seed, edges):
     """Fixed pseudo-random words, one for each edge (splitmix64, low bits)."""
-    value = np.asarray(edges, dtype=np.uint64) * np.uint64(0xBF58476D1CE4E5B9)
-    value += np.uint64((seed * 0x9E3779B97F4A7C15 + 0x94D049BB133111EB) % 2**64)
-    value = (value ^ (value >> np.uint64(30))) * np.uint64(0xBF58476D1CE4E5B9)
-    value = (value ^ (value >> np.uint64(27))) * np.uint64(0x94D049BB133111EB)
-    return ((value ^ (value >> np.uint64(31))) & np.uint64(FULL)).astype(np.int64)
+    words = []
+    for edge in edges:
+        value = (int(edge) * 0xBF58476D1CE4E5B9 + seed * 0x9E3779B97F4A7C15 + 0x94D049BB133111EB) & MASK64
+        value = ((value ^ (value >> 30)) * 0xBF58476D1CE4E5B9) & MASK64
+        value = ((value ^ (value >> 27)) * 0x94D049BB133111EB) & MASK64
+        words.append((value ^ (value >> 31)) & FULL)
+    return np.array(words, dtype=np.int64)
 
 
 class DqStream:

@@ -11,8 +11,10 @@ sys.path.insert(0, str(ROOT))
 
 from dqslice import model  # noqa: E402
 from dqslice.prbs import prbs7  # noqa: E402
-from tb import cases, runner, synthetic  # noqa: E402
-from tb.stream import DqStream, StreamError, pack, prbs7_clean, unpack, word_table  # noqa: E402
+from tb import cases, made_blocks, runner, synthetic  # noqa: E402
+from tb.read_training import Bit  # noqa: E402
+from tb.stream import (DqStream, StreamError, noise, pack, prbs7_clean, prbs7_clean_rows, unpack,  # noqa: E402
+                       word_table, word_tables)
 
 SPEC = importlib.util.spec_from_file_location("rtl_bench", ROOT / "benches" / "rtl.py")
 rtl = importlib.util.module_from_spec(SPEC)
@@ -166,6 +168,144 @@ def test_byte_centre_prefers_a_whole_window_to_a_wider_clipped_one():
 def test_byte_centre_keeps_near_ties_within_the_tolerance():
     found = cases.byte_centres({0: passing((10, 49)), 1: passing((60, 97))})
     assert found == [(0, 29.5, 40), (1, 78.5, 38)]
+
+
+# MADE BLOCKS
+
+def test_a_pulse_through_one_pole_rises_and_decays_with_its_time_constant():
+    tau = 100e-12
+    frequency = made_blocks.frequencies()
+    found = made_blocks.response(1 / (1 + 2j * np.pi * frequency * tau), 1.0, edge=0.0)
+    t = np.arange(found.size) * made_blocks.STEP
+    ui = made_blocks.UI
+    expected = np.where(t <= ui, 1 - np.exp(-t / tau), (1 - np.exp(-ui / tau)) * np.exp(-(t - ui) / tau))
+    assert np.abs(found - expected).max() < 0.01
+    slow = made_blocks.response(1 / (1 + 2j * np.pi * frequency * 2 * tau), 1.0, edge=0.0)
+    assert slow[int(ui / made_blocks.STEP) // 4] == pytest.approx(1 - np.exp(-ui / 8 / tau), abs=0.01)
+
+
+def test_a_delay_moves_the_pulse_by_exactly_that_delay():
+    frequency = made_blocks.frequencies()
+    plain = made_blocks.response(np.ones(frequency.size), 1.0)
+    later = made_blocks.response(np.exp(-2j * np.pi * frequency * 1e-9), 1.0)
+    shift = int(round(1e-9 / made_blocks.STEP))
+    assert np.abs(later[shift:] - plain[:-shift]).max() < 1e-6
+    assert plain.max() == pytest.approx(1.0, abs=1e-3)
+
+
+def test_the_long_channel_divides_at_dc_and_delays_by_its_line():
+    line = made_blocks.channels.CHANNELS["chan_long"]
+    frequency = made_blocks.frequencies()
+    transfer = made_blocks.pad_transfer("long", frequency)
+    assert transfer[0].real == pytest.approx(60 / (60 + 40 + line.r_dc), rel=1e-5)
+    assert abs(transfer[0].imag) < 1e-9
+    pulse = made_blocks.response(transfer, 1.0)
+    half = np.flatnonzero(pulse > pulse.max() / 2)[0] * made_blocks.STEP
+    assert line.delay < half < line.delay + made_blocks.UI / 2
+    assert 3.0e-9 < line.delay < 3.5e-9
+    assert made_blocks.pad_mean("long") == pytest.approx(0.9 + 0.9 * (40 + line.r_dc) / (100 + line.r_dc))
+
+
+def test_the_eq_has_its_gain_at_dc_and_its_pairs_above():
+    boost = 5
+    gain, zero, pole = made_blocks.CTLE[boost]
+    lfeq_zero, lfeq_pole = made_blocks.lfeq_pair(boost)
+    found = made_blocks.eq_transfer(boost, np.array([0.0, 1e13]))
+    assert found[0].real == pytest.approx(10 ** (gain / 20))
+    assert abs(found[1]) == pytest.approx(10 ** (gain / 20) * pole / zero * lfeq_pole / lfeq_zero, rel=1e-3)
+    assert made_blocks.lfeq_pair(0) == made_blocks.LFEQ[0]
+    assert made_blocks.lfeq_pair(7) == pytest.approx(made_blocks.LFEQ[7])
+
+
+def test_the_output_limit_is_linear_when_small_and_bounded_when_large():
+    assert made_blocks.swing(1e-3) == pytest.approx(1e-3, rel=1e-4)
+    assert made_blocks.swing(-10.0) == pytest.approx(-made_blocks.OUTPUT_LIMIT)
+
+
+def test_a_pulse_that_has_not_settled_fails():
+    per_ui = int(round(made_blocks.UI / made_blocks.STEP))
+    t = np.arange(20 * per_ui)
+    assert made_blocks.settled(np.exp(-t / per_ui))
+    assert not made_blocks.settled(np.exp(-t / (5 * per_ui)))
+    with pytest.raises(made_blocks.MadeError):
+        made_blocks.settled(np.zeros(20 * per_ui))
+
+
+def test_a_slow_pole_stops_the_record(monkeypatch):
+    monkeypatch.setattr(made_blocks, "CTLE", {boost: (0.0, 1e12, 5e6) for boost in range(8)})
+    with pytest.raises(made_blocks.MadeError, match="settled"):
+        made_blocks.record()
+
+
+def test_the_record_loads_and_opens_an_eye_like_the_tt_blocks(tmp_path):
+    made_blocks.write(tmp_path / "blocks.json")
+    blocks = model.load(tmp_path / "blocks.json")
+    assert blocks.vref[0] == pytest.approx(0.55 * 1.8) and blocks.vref[63] == pytest.approx(0.85 * 1.8)
+    assert blocks.vref[32] == pytest.approx(0.70 * 1.8, abs=0.005)
+    assert all(blocks.vref_gain[boost] < 0 for boost in range(8))
+    assert blocks.vref_gain[0] < blocks.vref_gain[7]
+    strobe = blocks.dqs.strobe("long")
+    assert strobe.clk_e[0] == pytest.approx(made_blocks.channels.CHANNELS["chan_long"].delay
+                                            + made_blocks.STROBE_PATH)
+    assert strobe.clk_o[1] == strobe.clk_e[0] and strobe.clk_e[1] == strobe.clk_o[0]
+    assert blocks.dqs.delay_e[127] == pytest.approx(1.808e-9)
+    best = model.best_codes(blocks, "long")
+    assert best.boost == 2
+    assert 0.6 < best.eye.height < 0.75
+    assert 0.85 < best.eye.width_ui < 0.95
+
+
+def test_the_record_refuses_an_unknown_channel():
+    with pytest.raises(made_blocks.MadeError):
+        made_blocks.record(("short",))
+
+
+# DECISIONS A SWEEP AT A TIME
+
+def test_a_sweep_decides_each_code_as_decide_does():
+    blocks = model.Blocks.from_dict(synthetic.record())
+    codes = np.array([0, 40, 77, 127])
+    for swap in (0, 1):
+        rows = model.sweep_decisions(blocks, "long", 3, 30, codes, swap, prbs7(127), skew=7e-12,
+                                     offset=(0.02, -0.03))
+        for code, row in zip(codes, rows):
+            single = model.decide(blocks, "long", 3, 30, int(code), swap, prbs7(127), skew=7e-12,
+                                  offset=(0.02, -0.03))
+            assert np.array_equal(row, single)
+            assert model.sweep_errors(row, prbs7(127))[0] == model.bit_errors(
+                blocks, "long", 3, 30, int(code), swap, prbs7(127), skew=7e-12, offset=(0.02, -0.03))
+    with pytest.raises(model.ModelError):
+        model.sweep_decisions(blocks, "long", 3, 30, [0, 128], 0, prbs7(127))
+
+
+def test_row_helpers_agree_with_their_single_forms():
+    generator = np.random.default_rng(4)
+    rows = generator.integers(0, 2, (6, 254)).astype(np.uint8)
+    rows[0] = np.tile(prbs7(127), 2)
+    rows[1] = np.roll(rows[0], 9)
+    assert np.array_equal(word_tables(rows), np.array([word_table(row) for row in rows]))
+    assert list(prbs7_clean_rows(rows)) == [prbs7_clean(row) for row in rows]
+    assert list(prbs7_clean_rows(rows)[:2]) == [True, True]
+    assert word_table(np.array([1] + [0] * 15 + [1] * 2))[2] == 1 << 14 | 1 << 15
+
+
+def test_noise_words_are_fixed_by_seed_and_edge():
+    assert noise(1003, [0, 1, 40, 123456]).tolist() == [36966, 23860, 31907, 28058]
+
+
+def test_a_bit_logs_only_the_settings_driven_and_matches_decide():
+    blocks = model.Blocks.from_dict(synthetic.record())
+    marker = np.array([1, 0] * 8, dtype=np.uint8)
+    bit = Bit(blocks, "long", 5e-12, (0.01, 0.0), marker)
+    asked = [(3, 32, 10, 0, "prbs"), (3, 32, 11, 0, "prbs"), (3, 32, 12, 0, "prbs"), (3, 40, 12, 0, "prbs"),
+             (3, 32, 11, 0, "prbs"), (3, 40, 12, 1, "marker")]
+    for setting in asked:
+        boost, vref, code, swap, pattern = setting
+        bits = prbs7(127) if pattern == "prbs" else marker
+        expected = model.decide(blocks, "long", boost, vref, code, swap, bits, skew=5e-12, offset=(0.01, 0.0))
+        assert np.array_equal(bit.table(setting), word_table(expected))
+    assert [entry[:4] for entry in bit.log] == [[3, 32, 0, 10], [3, 32, 0, 11], [3, 32, 0, 12], [3, 40, 0, 12]]
+    assert (3, 32, 100, 0, "prbs") in bit.decided and (3, 40, 100, 0, "prbs") not in bit.decided
 
 
 # BLOCK-RUN TRANSFORMS
@@ -382,18 +522,17 @@ def test_a_case_that_cannot_run_is_a_failure(tmp_path):
     assert problems and error
 
 
-def test_failed_or_unusable_block_runs_stop_the_bench(tmp_path, monkeypatch):
-    monkeypatch.setattr(rtl.sys, "executable", "false")
-    with pytest.raises(rtl.BenchError):
-        rtl.block_runs(tmp_path)
-    fake = tmp_path / "fake_python"
-    fake.write_text('#!/bin/sh\nwhile [ "$1" != "--block-runs" ]; do shift; done\n'
-                    'echo \'{"format": "dqslice-blocks-2"}\' > "$2"\n')
-    fake.chmod(0o755)
-    monkeypatch.setattr(rtl.sys, "executable", str(fake))
-    with pytest.raises(rtl.BenchError, match="unusable"):
-        rtl.block_runs(tmp_path)
-    assert (tmp_path / "blocks.json").read_text().startswith('{"format"')
+def test_the_bench_writes_the_made_blocks_and_stops_on_a_bad_one(tmp_path, monkeypatch):
+    data = rtl.made_blocks(tmp_path)
+    assert model.load(tmp_path / "blocks.json").read["long"][2].pulse.size == len(data["read"]["long"]["2"]["pulse"])
+    monkeypatch.setattr(made_blocks, "CTLE", {boost: (0.0, 1e12, 5e6) for boost in range(8)})
+    with pytest.raises(made_blocks.MadeError):
+        rtl.made_blocks(tmp_path)
+    assert not (tmp_path / "blocks.json").exists()
+
+
+def test_the_bench_has_no_block_run_entry_left():
+    assert not hasattr(rtl, "block_runs") and not hasattr(rtl, "logic_block_runs")
 
 
 def test_every_case_has_a_unique_name_and_enough_cases_run():
