@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CORNERS := tt ss_hot ff_cold
 
-.PHONY: all setup headers tables channels lane lane-short write blocks rtl test plots review review-r4 review-r9 \
+.PHONY: all setup headers tables channels lane write blocks rtl test plots review review-r4 review-r9 \
 	review-r10 eq-ac eq-pulse ser8-dcd clean
 
 all: headers channels
@@ -26,12 +26,9 @@ tables: headers
 channels:
 	$(PYTHON) -m dqslice.channel
 
-# LANES
+# BOTH READ LANES
 lane: setup headers channels
-	$(PYTHON) benches/lane.py --channel long --corner $(CORNER)
-
-lane-short: setup headers channels
-	$(PYTHON) benches/lane.py --channel short --corner $(CORNER)
+	$(PYTHON) benches/lane.py --corner $(CORNER)
 
 write: setup headers channels
 	$(PYTHON) benches/write.py --corner $(CORNER)
@@ -55,7 +52,7 @@ review-r4: headers
 	$(PYTHON) benches/eq_range.py --corner ss_hot
 
 review-r9: headers channels
-	$(PYTHON) benches/preroll_check.py --corner tt
+	$(PYTHON) benches/preroll_check.py --corner ss_hot
 
 review-r10: headers
 	$(PYTHON) benches/eq_stability.py --corner ff_cold
@@ -80,7 +77,7 @@ ser8-dcd: headers
 # PLOTS
 plots:
 	$(PYTHON) benches/channel.py --plot doc/plots/channel_loss.png
-	$(PYTHON) benches/lane.py --channel long --corner tt --plot doc/plots/read_eye_tt.png \
+	$(PYTHON) benches/lane.py --corner tt --plot doc/plots/read_eye_tt.png \
 		--plot-training doc/plots/training_tt.png
 	$(PYTHON) benches/write.py --corner tt --plot doc/plots/write_eye_tt.png
 

@@ -4,6 +4,8 @@ import json
 import math
 import os
 import sys
+import threading
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -23,12 +25,15 @@ EDGE = 80e-12                # DRAM driver edge, 0 to 100 %, about 50 ps 20 to 8
 DRAM_OHM = 40
 CODE_OHM = 1000              # register output impedance seen by a static code
 LFEQ_POLE_HZ = 21.7e6        # closed-loop LFEQ pole, lowest over the corners (ss_hot), eq ac run
-PREROLL_TAUS = 5
-COMPARED_WORDS = 17          # 136 bits, more than one PRBS7 period
+PREROLL_TAUS = 2.5           # twice this moves the eye by 0.0 % at ss_hot and tt (lane_cost.md)
+COMPARED_WORDS = 16          # 128 bits, one PRBS7 period and one bit
+SPARE_WORDS = 2              # the word after the pre-roll, and the word edge's phase
 STEP = 10e-12                # step bound; 20 ps moves clock edges by up to 14 ps against 5 ps
 OPERATING_POINT = "op.raw"
 DUMMY_BITS = 7               # the byte's other DQ bits on clk_e and clk_o
 DQS_SPLIT = 0.02             # DQS sources at 0.52 and 0.48 VDDQ in the operating point
+KICK_SPAN = 150e-12          # the slicers' kick on the eq outputs settles within this
+PROGRESS_SECONDS = 180       # between reports of a running transient
 
 LEAVES = ["esd", "pu_leg", "pd_leg", "predrv", "vref_dac", "ctle", "afeq", "ncap",
           "slicer", "deser8", "dqs_rx", "dqs_dly"]
@@ -94,9 +99,9 @@ def sequence(preroll_bits):
     """The DRAM's bits: the pre-roll, then the compared words.
 
     The first compared word edge comes up to a word after the pre-roll and its
-    first word, and the transient ends one word after the last one.
+    first word, so the last one comes at least a word before the transient ends.
     """
-    total = preroll_bits + (COMPARED_WORDS + 3) * 8
+    total = preroll_bits + (COMPARED_WORDS + SPARE_WORDS) * 8
     return prbs7(total)
 
 
@@ -138,6 +143,7 @@ def build_deck(setup, channel, codes, bits, stop, channel_netlist=None, dram_net
         "* SUPPLIES",
         f"vvdd_rx vdd_rx 0 {{{vdd}}}",
         f"vvdd_dqs vdd_dqs 0 {{{vdd}}}",
+        f"vvdd_load vdd_load 0 {{{vdd}}}",
         f"vvdd_tx vdd_tx 0 {{{vdd}}}",
         "vvddq vddq 0 {vddq}",
         "vvddq_ref vddq_ref 0 {vddq}",
@@ -229,14 +235,14 @@ def build_deck(setup, channel, codes, bits, stop, channel_netlist=None, dram_net
 def clock_load(netlist):
     """The clock pins of the byte's other DQ bits and the byte's clock wire, from the slicer and deser8 leaves."""
     text = clockload.subcircuit(netlist, DUMMY_BITS)
-    return text.splitlines() + ["xbyte_load clk_e clk_o vdd_rx 0 byte_clock_load"]
+    return text.splitlines() + ["xbyte_load clk_e clk_o vdd_load 0 byte_clock_load"]
 
 
 # RUN AND MEASURE
 
 COLUMNS = ["time", "v(xdq.eqp)", "v(xdq.eqn)"] + [f"v(q{index})" for index in range(8)] + [
     "v(rx_div4)", "v(xdqs.clk)", "v(clk_e)", "v(clk_o)", "i(vvdd_rx)", "i(vvdd_dqs)",
-    "i(vvddq_ref)", "v(pad_dq)", "v(xdq.core)", "v(xdq.vref)"]
+    "i(vvdd_load)", "i(vvddq_ref)", "v(pad_dq)", "v(xdq.core)", "v(xdq.vref)"]
 
 
 @dataclass
@@ -246,10 +252,35 @@ class Result:
     gbps: float
     eye: measure.Eye
     energy_pj: float
+    energy_byte_pj: float
+    dq_path_mw: float
+    strobe_path_mw: float
+    clock_load_mw: float
+    kickback: measure.Kickback
     sample_offset: float
     clock_spacing: float
     cpu_s: float
     simulated_bits: int
+
+
+@dataclass
+class Measured:
+    comparison: measure.Comparison
+    eye: measure.Eye
+    gbps: float
+    sample_offset: float
+    clock_spacing: float
+    kickback: measure.Kickback
+    energy_pj: float
+    energy_byte_pj: float
+    dq_path_mw: float
+    strobe_path_mw: float
+    clock_load_mw: float
+
+
+def average_mw(t, power, start, stop):
+    bits = int(round((stop - start) / UI))
+    return measure.energy_pj_per_bit(t, power, bits, start=start, stop=stop) * bits / (stop - start) * 1e-9
 
 
 def measure_lane(data, bits, start, preroll, vdd, vddq):
@@ -288,10 +319,38 @@ def measure_lane(data, bits, start, preroll, vdd, vddq):
     odd_edges = measure.crossings(t, data["v(clk_o)"], half, "rise")
     clock_spacing = measure.spacing(sample_edges, odd_edges[odd_edges > window_start])
 
-    power = -(data["i(vvdd_rx)"] + data["i(vvdd_dqs)"]) * float(vdd) - data["i(vvddq_ref)"] * float(vddq)
-    energy = measure.energy_pj_per_bit(t, power, int(round((window_stop - window_start) / UI)),
+    # kickback: each clk_e rise samples the bit whose eye centre is nearest
+    kicked = sample_edges[sample_edges + KICK_SPAN < window_stop]
+    sampled = eye.shift + np.rint((kicked - eye.centre) / UI).astype(int)
+    if sampled.size == 0 or sampled.min() < 1 or sampled.max() + 1 >= len(bits):
+        raise measure.MeasureError("a clk_e rise samples a bit outside the sent stream")
+    sent = np.asarray(bits)
+    kickback = measure.kickback(t, data["v(xdq.eqp)"], data["v(xdq.eqn)"], kicked, sent[sampled - 1],
+                                sent[sampled], sent[sampled + 1], span=KICK_SPAN)
+
+    # POWER
+    # dq path: this bit's receiver (eq, slicers and deser8 on vdd_rx) and its VREF ladder (vddq_ref)
+    # strobe path: dqs_rx, the delay line and the clock drivers, which charge the byte's clock pins
+    # clock load: what the other seven bits' slicers and deser8 draw at their clock pins (vdd_load)
+    # The termination on vddq is left out. energy_pj charges all three to the bit, as the limit
+    # reads it; the byte figure shares the strobe path among eight bits and leaves the other
+    # bits' own draw to them.
+    dq_path = -data["i(vvdd_rx)"] * float(vdd) - data["i(vvddq_ref)"] * float(vddq)
+    strobe_path = -data["i(vvdd_dqs)"] * float(vdd)
+    clock_load = -data["i(vvdd_load)"] * float(vdd)
+    compared = int(round((window_stop - window_start) / UI))
+    energy = measure.energy_pj_per_bit(t, dq_path + strobe_path + clock_load, compared,
                                        start=window_start, stop=window_stop)
-    return comparison, eye, gbps, energy, sample_offset, clock_spacing
+    energy_byte = measure.energy_pj_per_bit(t, dq_path + strobe_path / 8, compared,
+                                            start=window_start, stop=window_stop)
+    return Measured(comparison, eye, gbps, sample_offset, clock_spacing, kickback, energy, energy_byte,
+                    average_mw(t, dq_path, window_start, window_stop),
+                    average_mw(t, strobe_path, window_start, window_stop),
+                    average_mw(t, clock_load, window_start, window_stop))
+
+
+def progress(message):
+    print(f"lane: {message}", file=sys.stderr, flush=True)
 
 
 def prepare(args):
@@ -299,7 +358,7 @@ def prepare(args):
     behavioural = [name for name in args.behavioural.split(",") if name]
     leaves = [leaf for leaf in LEAVES if not (leaf in EQ_LEAVES and "eq" in behavioural)]
     extra = [ROOT / "benches" / "behavioural" / "eq.sp"] if "eq" in behavioural else []
-    folder = args.folder or ROOT / "build" / "lane" / f"{args.channel}_{corner}"
+    folder = args.folder or ROOT / "build" / "lane" / corner
     return prepare_bench(leaves, corner, folder, behavioural, args.circuits, extra)
 
 
@@ -311,41 +370,62 @@ def corner_supplies(name):
 @dataclass
 class Training:
     blocks: model.Blocks
-    result: dict
+    result: dict           # what rd_train found, by channel
     blocks_cpu_s: float
     training_cpu_s: float
 
 
-def block_plan(channel):
-    """Read runs for the model: every boost code on the lane's channel, and on the long one for the VREF gain."""
-    return {name: tuple(blocks.BOOSTS) for name in dict.fromkeys([blocks.GAIN_CHANNEL, channel])}
+class ReportedBlockRun(blocks.BlockRun):
+    """The corner's block runs, each reported as it ends."""
+
+    def simulate(self, name, text):
+        log = super().simulate(name, text)
+        progress(f"block run {name} done")
+        return log
+
+    def steps(self):
+        found = super().steps()
+        progress("block run code_step done")
+        return found
 
 
-def trained_codes(setup, channel):
-    """Block runs at the corner, the model, and rd_train in Icarus around it."""
-    run = blocks.BlockRun(setup, block_plan(channel))
-    data = run.run()
+def block_plan():
+    """Read runs for the model: every boost code on each channel; the long one also gives the VREF gain."""
+    return {name: tuple(blocks.BOOSTS) for name in dict.fromkeys([blocks.GAIN_CHANNEL, *CHANNELS])}
+
+
+def trained_codes(setup):
+    """One set of block runs at the corner, the model, and rd_train in Icarus around it on each channel."""
+    progress(f"block runs at {setup.corner}")
+    data = ReportedBlockRun(setup, block_plan()).run()
     path = blocks.write(data, setup.folder / "blocks.json")
-    found = train.train(path, channel, setup.folder / f"train_{channel}")
-    (setup.folder / "training.json").write_text(json.dumps(found, indent=1))
-    flags = [name for name in ("byte_fail", "timeout") if found[name]]
-    flags += [name for name in ("bit_fail", "slip_fail") if found["bits"][0][name]]
-    if flags:
-        raise train.TrainingError(f"training ended with {', '.join(flags)} set (see training.json)")
-    codes = Codes(boost=found["boost"], vref=found["vref"], dqs=found["dqs"], swap=found["swap"])
-    return codes, Training(model.load(path), found, data["cpu_s"], found["cpu_s"])
+    codes, found, cpu = {}, {}, 0.0
+    for channel in CHANNELS:
+        progress(f"training on the {channel} channel")
+        found[channel] = train.train(path, channel, setup.folder / f"train_{channel}")
+        (setup.folder / f"training_{channel}.json").write_text(json.dumps(found[channel], indent=1))
+        flags = [name for name in ("byte_fail", "timeout") if found[channel][name]]
+        flags += [name for name in ("bit_fail", "slip_fail") if found[channel]["bits"][0][name]]
+        if flags:
+            raise train.TrainingError(f"training on the {channel} channel ended with {', '.join(flags)} set "
+                                      f"(see training_{channel}.json)")
+        codes[channel] = Codes(boost=found[channel]["boost"], vref=found[channel]["vref"],
+                               dqs=found[channel]["dqs"], swap=found[channel]["swap"])
+        cpu += found[channel]["cpu_s"]
+    return codes, Training(model.load(path), found, data["cpu_s"], cpu)
 
 
 def choose_codes(args, setup=None):
-    """Trained codes, or the hand-picked ones; a code given on the command line overrides either."""
+    """Trained codes, or the hand-picked ones; a code given on the command line overrides either on both lanes."""
     training = None
     if args.hand_picked:
-        codes = Codes(**vars(HAND_PICKED[args.channel]))
+        codes = {channel: Codes(**vars(HAND_PICKED[channel])) for channel in CHANNELS}
     else:
-        codes, training = trained_codes(setup, args.channel)
-    for name in ("boost", "vref", "dqs", "swap", "lfeq"):
-        if getattr(args, name) is not None:
-            setattr(codes, name, getattr(args, name))
+        codes, training = trained_codes(setup)
+    for lane_codes in codes.values():
+        for name in ("boost", "vref", "dqs", "swap", "lfeq"):
+            if getattr(args, name) is not None:
+                setattr(lane_codes, name, getattr(args, name))
     return codes, training
 
 
@@ -369,34 +449,123 @@ def model_errors(result, training, channel, codes):
     }
 
 
+def watch(log, channel, stop, done):
+    """Report a running transient's simulated time until done is set."""
+    while not done.wait(PROGRESS_SECONDS):
+        now = spice.simulated_time(log)
+        if now is None:
+            progress(f"{channel} lane: transient not started yet")
+        else:
+            progress(f"{channel} lane: transient at {now * 1e9:.1f} of {stop * 1e9:.1f} ns")
+
+
 def run_lane(setup, channel, codes, preroll, stop_ns=None, channel_netlist=None, dram_netlist=None):
-    """The whole read lane in transistors: an operating point, then the transient."""
+    """One read lane in transistors, in its own folder: an operating point, then the transient.
+
+    The CPU is that of the lane's own two ngspice processes, so a lane that runs beside
+    another is charged for itself alone.
+    """
     bits = sequence(preroll)
     stop = stop_ns * 1e-9 if stop_ns else START + len(bits) * UI
     vdd, vddq = corner_supplies(setup.corner)
-    before = spice.child_cpu_seconds()
+    folder = Path(setup.folder) / channel
+    folder.mkdir(parents=True, exist_ok=True)
 
-    operating_deck = setup.folder / "lane_op.sp"
+    progress(f"{channel} lane: operating point")
+    operating_deck = folder / "lane_op.sp"
     operating_deck.write_text(build_deck(setup, CHANNELS[channel], codes, bits, stop,
                                          channel_netlist, dram_netlist))
-    spice.run(operating_deck, setup.folder)
-    nodeset = spice.write_nodeset(setup.folder / OPERATING_POINT, setup.folder / "nodeset.spice")
+    _, cpu = spice.run_with_cpu(operating_deck, folder)
+    nodeset = spice.write_nodeset(folder / OPERATING_POINT, folder / "nodeset.spice")
 
-    deck = setup.folder / "lane.sp"
+    progress(f"{channel} lane: transient of {len(bits)} bits, {stop * 1e9:.1f} ns")
+    deck = folder / "lane.sp"
     deck.write_text(build_deck(setup, CHANNELS[channel], codes, bits, stop,
                                channel_netlist, dram_netlist, nodeset))
-    spice.run(deck, setup.folder)
-    cpu = spice.child_cpu_seconds() - before
+    done = threading.Event()
+    watcher = threading.Thread(target=watch, args=(folder / "lane.log", channel, stop, done), daemon=True)
+    watcher.start()
+    try:
+        _, transient_cpu = spice.run_with_cpu(deck, folder)
+    finally:
+        done.set()
+    cpu += transient_cpu
+    progress(f"{channel} lane: transient done, {cpu:.0f} CPU s")
 
-    data = spice.read_wrdata(setup.folder / "lane.dat", COLUMNS)
-    comparison, eye, gbps, energy, offset, spacing = measure_lane(data, bits, START, preroll, vdd, vddq)
-    return Result(comparison.errors, comparison.bits, gbps, eye, energy, offset, spacing, cpu,
-                  len(bits)), data
+    data = spice.read_wrdata(folder / "lane.dat", COLUMNS)
+    found = measure_lane(data, bits, START, preroll, vdd, vddq)
+    return Result(found.comparison.errors, found.comparison.bits, found.gbps, found.eye, found.energy_pj,
+                  found.energy_byte_pj, found.dq_path_mw, found.strobe_path_mw, found.clock_load_mw,
+                  found.kickback, found.sample_offset, found.clock_spacing, cpu, len(bits)), data
+
+
+def run_lanes(setup, codes, preroll, stop_ns=None, netlists=None, dram_netlist=None):
+    """Both lanes at once, as two ngspice processes each; a lane that fails fails the bench."""
+    netlists = netlists or {}
+    with ThreadPoolExecutor(len(CHANNELS)) as pool:
+        futures = {channel: pool.submit(run_lane, setup, channel, codes[channel], preroll, stop_ns,
+                                        netlists.get(channel), dram_netlist)
+                   for channel in CHANNELS}
+        finished, running = wait(futures.values(), return_when=FIRST_EXCEPTION)
+        for channel, future in futures.items():
+            if future in finished and future.exception() is not None:
+                if running:
+                    progress(f"{channel} lane failed; waiting for the other lane to end")
+                raise future.exception()
+        return {channel: future.result() for channel, future in futures.items()}
+
+
+def lane_figures(result, codes, training, channel):
+    figures = {
+        "boost_code": codes.boost,
+        "vref_code": codes.vref,
+        "dqs_code": codes.dqs,
+        "swap": codes.swap,
+        "errors": result.errors,
+        "bits": result.bits,
+        "gbps": result.gbps,
+        "eye_mv": result.eye.height * 1e3,
+        "eye_ui": result.eye.width_ui,
+        "energy_pj": result.energy_pj,
+        "energy_byte_pj": result.energy_byte_pj,
+        "dq_path_mw": result.dq_path_mw,
+        "strobe_path_mw": result.strobe_path_mw,
+        "clock_load_mw": result.clock_load_mw,
+        "kickback_diff_mv": result.kickback.differential * 1e3,
+        "kickback_cm_mv": result.kickback.common_mode * 1e3,
+        "sample_offset_ps": result.sample_offset * 1e12,
+        "clock_spacing_ps": result.clock_spacing * 1e12,
+    }
+    if training is not None:
+        figures.update(model_errors(result, training, channel, codes))
+    return figures
+
+
+def figures(results, codes, training, preroll, cpu_s):
+    """Every figure in print order: the long lane's under their own names, the short lane's as short_*, CPU last."""
+    found = dict(lane_figures(results["long"], codes["long"], training, "long"))
+    found.update({f"short_{name}": value
+                  for name, value in lane_figures(results["short"], codes["short"], training, "short").items()})
+    found["preroll_bits"] = preroll
+    found["simulated_bits"] = results["long"].simulated_bits
+    found["lane_cpu_s"] = results["long"].cpu_s
+    found["short_lane_cpu_s"] = results["short"].cpu_s
+    found["cpu_s_per_bit"] = results["long"].cpu_s / results["long"].simulated_bits
+    found["short_cpu_s_per_bit"] = results["short"].cpu_s / results["short"].simulated_bits
+    if training is not None:
+        found["blocks_cpu_s"] = training.blocks_cpu_s
+        found["training_cpu_s"] = training.training_cpu_s
+    found["cpu_s"] = cpu_s
+    return found
+
+
+def figure_lines(found):
+    return [f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}"
+            for name, value in found.items()]
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--channel", default="long", choices=sorted(CHANNELS))
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder")
     parser.add_argument("--behavioural", default="", help="leaves taken from benches/behavioural")
@@ -409,54 +578,38 @@ def main():
     parser.add_argument("--dqs", type=int)
     parser.add_argument("--swap", type=int)
     parser.add_argument("--lfeq", type=int)
-    parser.add_argument("--plot")
-    parser.add_argument("--plot-training")
-    parser.add_argument("--stop-ns", type=float, help="cut the transient short, for bring-up")
-    parser.add_argument("--channel-netlist")
+    parser.add_argument("--plot", help="eye of the long lane")
+    parser.add_argument("--plot-short", help="eye of the short lane")
+    parser.add_argument("--plot-training", help="training windows on the long channel")
+    parser.add_argument("--stop-ns", type=float, help="cut the transients short, for bring-up")
+    parser.add_argument("--long-netlist", help="a netlist of subcircuit chan_long for the long lane")
+    parser.add_argument("--short-netlist", help="a netlist of subcircuit chan_short for the short lane")
     parser.add_argument("--dram-netlist")
     args = parser.parse_args()
-    for name in ("channel_netlist", "dram_netlist"):
+    for name in ("long_netlist", "short_netlist", "dram_netlist"):
         if getattr(args, name):
             setattr(args, name, Path(getattr(args, name)).resolve())
 
     setup = prepare(args)
     codes, training = choose_codes(args, setup)
     preroll = preroll_bits(args.preroll_scale)
-    result, data = run_lane(setup, args.channel, codes, preroll, args.stop_ns,
-                            args.channel_netlist, args.dram_netlist)
-    figures = {
-        "boost_code": codes.boost,
-        "vref_code": codes.vref,
-        "dqs_code": codes.dqs,
-        "swap": codes.swap,
-        "errors": result.errors,
-        "bits": result.bits,
-        "gbps": result.gbps,
-        "eye_mv": result.eye.height * 1e3,
-        "eye_ui": result.eye.width_ui,
-        "energy_pj": result.energy_pj,
-        "sample_offset_ps": result.sample_offset * 1e12,
-        "clock_spacing_ps": result.clock_spacing * 1e12,
-        "preroll_bits": preroll,
-        "simulated_bits": result.simulated_bits,
-        "lane_cpu_s": result.cpu_s,
-        "cpu_s_per_bit": result.cpu_s / result.simulated_bits,
-    }
-    if training is not None:
-        figures.update(model_errors(result, training, args.channel, codes))
-        figures["blocks_cpu_s"] = training.blocks_cpu_s
-        figures["training_cpu_s"] = training.training_cpu_s
-    figures["cpu_s"] = result.cpu_s + (training.blocks_cpu_s + training.training_cpu_s if training else 0)
+    lanes = run_lanes(setup, codes, preroll, args.stop_ns,
+                      {"long": args.long_netlist, "short": args.short_netlist}, args.dram_netlist)
+    results = {channel: result for channel, (result, _) in lanes.items()}
+
+    # the whole command: this process and every child it has reaped
+    found = figures(results, codes, training, preroll, runner.cpu_seconds())
     print("codes = " + ("hand-picked" if training is None else "trained by rd_train on the model"))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    if args.plot:
-        plot_eye(data, result.eye, args.plot,
-                 f"{args.channel} channel, {setup.corner}, schematic, {result.bits} bits")
+    print("\n".join(figure_lines(found)), flush=True)
+
+    for channel, path in (("long", args.plot), ("short", args.plot_short)):
+        if path:
+            result, data = lanes[channel]
+            plot_eye(data, result.eye, path, f"{channel} channel, {setup.corner}, schematic, {result.bits} bits")
     if args.plot_training:
         if training is None:
             raise train.TrainingError("--plot-training needs trained codes")
-        plot_training(training.result, args.plot_training)
+        plot_training(training.result["long"], args.plot_training)
 
 
 def plot_eye(data, eye, path, title):

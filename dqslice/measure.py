@@ -227,3 +227,64 @@ def energy_pj_per_bit(t, power, bits, start=None, stop=None):
                           t[-1] if stop is None else stop)
     energy = np.sum((power[1:] + power[:-1]) / 2 * np.diff(t))
     return energy / bits * 1e12
+
+
+# KICKBACK
+
+@dataclass
+class Kickback:
+    differential: float    # median, volts; positive when the kick moves the pair towards the other level
+    common_mode: float     # median, volts; positive upwards, so a dip is negative
+    count: int             # clock rises measured
+
+
+def _largest(excursions):
+    """Per row, the signed value of largest magnitude."""
+    index = np.argmax(np.abs(excursions), axis=1)
+    return excursions[np.arange(excursions.shape[0]), index]
+
+
+def kickback(t, positive, negative, rises, previous_bits, bits, next_bits, span=150e-12, lead=20e-12,
+             points=61):
+    """Disturbance of a differential pair by the clock rises of the latches that it drives.
+
+    For each rise, the pair's differential and common-mode voltages over span after it
+    are taken from their levels lead before it, and the excursion of largest magnitude
+    is kept. Only rises whose bit equals the next one are used, so that no data edge
+    falls in the span, and the previous one as well, because the eq output is still
+    settling from an edge one UI back when it is sampled early. The differential
+    excursion is signed against the bit (a kick that pulls a 1 down or a 0 up is
+    positive, as it closes the eye); the common mode is signed as measured. Returns the
+    medians.
+    """
+    t, positive = _waveform(t, positive)
+    _, negative = _waveform(t, negative)
+    rises = np.asarray(rises, dtype=float)
+    previous_bits = _bits(previous_bits, "the bits before the clock rises")
+    bits = _bits(bits, "the bits at the clock rises")
+    next_bits = _bits(next_bits, "the bits after the clock rises")
+    if rises.ndim != 1 or not rises.shape == previous_bits.shape == bits.shape == next_bits.shape:
+        raise MeasureError(f"{rises.size} clock rises for {previous_bits.size}, {bits.size} and "
+                           f"{next_bits.size} bits")
+    if not np.all(np.isfinite(rises)):
+        raise MeasureError("a clock rise time is not finite")
+    if span <= 0 or lead < 0:
+        raise MeasureError("the span must be positive and the lead not negative")
+    if rises.size and (rises.min() - lead < t[0] or rises.max() + span > t[-1]):
+        raise MeasureError("a clock rise lies too near an end of the waveform to measure its kick")
+
+    quiet = (previous_bits == bits) & (bits == next_bits)
+    if not np.any(quiet):
+        raise MeasureError("no clock rise with a bit equal to its neighbours")
+    rises = rises[quiet]
+    sign = np.where(bits[quiet] == 1, -1.0, 1.0)[:, None]
+
+    differential = positive - negative
+    common_mode = (positive + negative) / 2
+    offsets = np.linspace(0, span, points)
+    times = rises[:, None] + offsets[None, :]
+    before = rises - lead
+    kick_differential = (np.interp(times, t, differential) - np.interp(before, t, differential)[:, None]) * sign
+    kick_common_mode = np.interp(times, t, common_mode) - np.interp(before, t, common_mode)[:, None]
+    return Kickback(float(np.median(_largest(kick_differential))),
+                    float(np.median(_largest(kick_common_mode))), int(rises.size))

@@ -78,21 +78,59 @@ def run(deck, folder, log_name=None):
     expansion time and memory grow faster than the device count. The skywaterpdk
     switch in the run folder's .spiceinit halves both.
     """
+    return run_with_cpu(deck, folder, log_name)[0]
+
+
+def run_with_cpu(deck, folder, log_name=None):
+    """Run one deck as run() does; return the log text and the CPU seconds of that ngspice alone.
+
+    The CPU comes from the rusage that the kernel hands back when the process is reaped,
+    so runs in other threads that overlap this one are never counted with it, as they
+    would be in a difference of RUSAGE_CHILDREN.
+    """
     deck = Path(deck)
     folder = Path(folder).resolve()
     (folder / ".spiceinit").write_text(SPICEINIT)
     log = folder / (log_name or deck.with_suffix(".log").name)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     with slot(), open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck.resolve())], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, env=environment)
+        process = subprocess.Popen(["ngspice", "-b", str(deck.resolve())], cwd=folder, stdout=handle,
+                                   stderr=subprocess.STDOUT, env=environment)
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        except BaseException:
+            process.kill()
+            process.wait()
+            raise
+        # reaped here, so Popen must not wait for it again
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited with {result.returncode} on {deck.name}; see {log}")
+    if process.returncode != 0:
+        raise SimulationError(f"ngspice exited with {process.returncode} on {deck.name}; see {log}")
     found = FATAL.search(text)
     if found:
         raise SimulationError(f"ngspice reported '{found.group(0)}' on {deck.name}; see {log}")
-    return text
+    return text, cpu
+
+
+REFERENCE_VALUE = re.compile(r"Reference value\s*:\s*([-+]?\d\.\d+e[-+]\d+)")
+
+
+def simulated_time(log, tail=4096):
+    """The last time point that a running transient reported in its log, or None before the first.
+
+    ngspice writes its reference value to stderr about four times a CPU second.
+    """
+    try:
+        with open(log, "rb") as handle:
+            handle.seek(0, os.SEEK_END)
+            handle.seek(max(0, handle.tell() - tail))
+            text = handle.read().decode(errors="replace")
+    except FileNotFoundError:
+        return None
+    found = REFERENCE_VALUE.findall(text)
+    return float(found[-1]) if found else None
 
 
 def read_wrdata(path, names):

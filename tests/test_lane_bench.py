@@ -83,11 +83,19 @@ def test_transient_deck_starts_from_the_nodeset(setup, tmp_path):
     assert saved == lane.COLUMNS[1:]
 
 
-def test_preroll_covers_five_pole_time_constants():
+def test_preroll_covers_its_pole_time_constants():
     tau = 1 / (2 * 3.141592653589793 * lane.LFEQ_POLE_HZ)
-    assert lane.preroll_bits() * lane.UI >= 5 * tau
-    assert (lane.preroll_bits() - 1) * lane.UI < 5 * tau
+    assert lane.preroll_bits() * lane.UI >= lane.PREROLL_TAUS * tau
+    assert (lane.preroll_bits() - 1) * lane.UI < lane.PREROLL_TAUS * tau
     assert lane.preroll_bits(2.0) >= 2 * lane.preroll_bits() - 1
+    assert lane.preroll_bits() == 37
+
+
+def test_transient_ends_a_word_after_the_latest_compared_word():
+    preroll = lane.preroll_bits()
+    # the first compared word edge comes at most two words after the pre-roll
+    latest_last_edge = preroll + 16 + 8 * (lane.COMPARED_WORDS - 1)
+    assert len(lane.sequence(preroll)) - latest_last_edge >= 8
 
 
 def test_compared_bits_cover_a_prbs7_period():
@@ -97,7 +105,7 @@ def test_compared_bits_cover_a_prbs7_period():
 # FAILURES
 
 def test_lane_without_ngspice_output_fails(silent_ngspice):
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "lane.py"), "--channel", "long"],
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "lane.py")],
                             cwd=ROOT, env=silent_ngspice, capture_output=True, text=True)
     assert result.returncode != 0
     assert "errors" not in result.stdout
@@ -163,12 +171,111 @@ def test_model_errors_swap_moves_the_clock():
 
 
 def test_block_plan_keeps_the_gain_channel():
-    assert set(lane.block_plan("short")) == {"long", "short"}
-    assert set(lane.block_plan("long")) == {"long"}
+    plan = lane.block_plan()
+    assert set(plan) == {"long", "short"}
+    assert set(plan["long"]) == set(range(8))
+    assert set(plan["short"]) == set(range(8))
 
 
 def test_hand_picked_lane_without_ngspice_output_fails(silent_ngspice):
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "lane.py"), "--channel", "long",
-                             "--hand-picked"], cwd=ROOT, env=silent_ngspice, capture_output=True, text=True)
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "lane.py"), "--hand-picked"],
+                            cwd=ROOT, env=silent_ngspice, capture_output=True, text=True)
     assert result.returncode != 0
     assert "errors" not in result.stdout
+
+
+# BOTH LANES
+
+def test_both_decks_name_their_own_channel(setup):
+    bits = lane.sequence(lane.preroll_bits())
+    for channel, other in (("long", "short"), ("short", "long")):
+        text = lane.build_deck(setup, lane.CHANNELS[channel], lane.Codes(), bits, 100e-9)
+        assert re.search(rf"^xchan_dq dram_dq pad_dq chan_{channel}$", text, re.MULTILINE)
+        assert re.search(rf"^xchan_dqs_p dram_dqs_p pad_dqs_p chan_{channel}$", text, re.MULTILINE)
+        assert f"chan_{other}" not in text
+
+
+def test_byte_clock_load_has_its_own_supply(setup):
+    text = lane.build_deck(setup, "chan_long", lane.Codes(), lane.sequence(lane.preroll_bits()), 100e-9)
+    assert re.search(r"^xbyte_load clk_e clk_o vdd_load 0 byte_clock_load$", text, re.MULTILINE)
+    assert re.search(r"^vvdd_load vdd_load 0 \{vdd\}$", text, re.MULTILINE)
+    assert "i(vvdd_load)" in lane.COLUMNS
+
+
+def fake_result(errors, cpu):
+    return lane.Result(errors, 136, 2.0, SimpleNamespace(height=0.6, width_ui=0.77), 10.0, 6.0, 11.0, 10.0, 1.0,
+                       SimpleNamespace(differential=0.1, common_mode=-0.2), -10e-12, 500e-12, cpu, 234)
+
+
+def test_lanes_run_at_once_in_their_own_folders(setup, monkeypatch):
+    started = []
+    both = __import__("threading").Barrier(2, timeout=10)
+
+    def run_lane(setup, channel, codes, preroll, *rest):
+        started.append((channel, codes.boost))
+        both.wait()
+        return fake_result(0, 100.0), {}
+
+    monkeypatch.setattr(lane, "run_lane", run_lane)
+    codes = {"long": lane.Codes(boost=7), "short": lane.Codes(boost=2)}
+    results = lane.run_lanes(setup, codes, 74)
+    assert sorted(started) == [("long", 7), ("short", 2)]
+    assert set(results) == {"long", "short"}
+
+
+@pytest.mark.parametrize("failing", ["long", "short"])
+def test_a_failing_lane_fails_the_bench(setup, monkeypatch, failing):
+    def run_lane(setup, channel, *rest):
+        if channel == failing:
+            raise spice.SimulationError(f"ngspice exited with 1 on the {channel} lane")
+        return fake_result(0, 100.0), {}
+
+    monkeypatch.setattr(lane, "run_lane", run_lane)
+    with pytest.raises(spice.SimulationError, match=failing):
+        lane.run_lanes(setup, {"long": lane.Codes(), "short": lane.Codes()}, 74)
+
+
+def both_channels_training():
+    data = block_run(pulses=square(0.4))
+    data["read"]["short"] = data["read"]["long"]
+    data["dqs"]["path"]["short"] = data["dqs"]["path"]["long"]
+    return lane.Training(model.Blocks.from_dict(data), {}, 300.0, 60.0)
+
+
+def test_figures_name_both_lanes_and_end_with_the_cpu():
+    training = both_channels_training()
+    codes = {"long": lane.Codes(boost=0, dqs=0), "short": lane.Codes(boost=1, dqs=0)}
+    results = {"long": fake_result(0, 500.0), "short": fake_result(3, 700.0)}
+    found = lane.figures(results, codes, training, 74, 2000.0)
+    for name in ("errors", "bits", "boost_code", "eye_mv_err_pct", "eye_ui_err_pct", "centre_err_ps",
+                 "energy_pj", "energy_byte_pj", "dq_path_mw", "strobe_path_mw", "kickback_diff_mv",
+                 "kickback_cm_mv", "clock_spacing_ps", "gbps", "eye_mv", "eye_ui", "vref_code", "dqs_code",
+                 "swap"):
+        assert name in found and f"short_{name}" in found
+    assert found["errors"] == 0 and found["short_errors"] == 3
+    assert found["boost_code"] == 0 and found["short_boost_code"] == 1
+    assert found["lane_cpu_s"] == 500.0 and found["short_lane_cpu_s"] == 700.0
+    assert found["cpu_s_per_bit"] == pytest.approx(500 / 234)
+    assert found["short_cpu_s_per_bit"] == pytest.approx(700 / 234)
+    assert found["kickback_diff_mv"] == pytest.approx(100)
+    assert found["kickback_cm_mv"] == pytest.approx(-200)
+
+    lines = lane.figure_lines(found)
+    parsed = [re.fullmatch(r"([a-z_0-9]+) = ([-+0-9.e]+)", line) for line in lines]
+    assert all(parsed), [line for line, match in zip(lines, parsed) if not match]
+    names = [match.group(1) for match in parsed]
+    assert len(names) == len(set(names))
+    assert names[-1] == "cpu_s"
+    assert float(parsed[-1].group(2)) == 2000.0
+    for name in ("lane_cpu_s", "short_lane_cpu_s", "cpu_s_per_bit", "short_cpu_s_per_bit", "blocks_cpu_s",
+                 "training_cpu_s"):
+        assert name in names
+
+
+def test_hand_picked_figures_have_no_model_errors():
+    codes = {"long": lane.Codes(), "short": lane.Codes()}
+    results = {"long": fake_result(0, 500.0), "short": fake_result(0, 600.0)}
+    found = lane.figures(results, codes, None, 74, 1200.0)
+    assert "eye_mv_err_pct" not in found and "short_eye_mv_err_pct" not in found
+    assert "blocks_cpu_s" not in found
+    assert list(found)[-1] == "cpu_s"

@@ -186,3 +186,88 @@ def test_energy_rejects_no_bits():
     t = np.linspace(0, 1e-9, 11)
     with pytest.raises(MeasureError):
         measure.energy_pj_per_bit(t, np.ones_like(t), 0)
+
+
+# KICKBACK
+
+KICK_TAU = 40e-12
+
+
+def kicked_pair(bits, differential_kicks, common_kicks, late=150e-12, swing=0.3, centre=0.9):
+    """eq outputs carrying NRZ bits, kicked after a clock rise at every even bit.
+
+    Each rise comes late in its bit, so a data edge falls in the 150 ps after it wherever
+    the next bit differs. A differential kick is given towards closing the eye.
+    """
+    bits = np.asarray(bits)
+    t, data = nrz(bits, amplitude=swing / 2, step=1e-12)
+    sampled = np.arange(2, len(bits) - 1, 2)
+    rises = UI * sampled + UI / 2 + late
+    differential = data.copy()
+    common_mode = np.full_like(t, centre)
+    for rise, bit, kick_d, kick_c in zip(rises, bits[sampled], differential_kicks, common_kicks):
+        since = np.clip(t - rise, 0, None) / KICK_TAU
+        shape = since * np.exp(1 - since)
+        differential += (-1 if bit else 1) * kick_d * shape
+        common_mode += kick_c * shape
+    return (t, common_mode + differential / 2, common_mode - differential / 2, rises, bits[sampled - 1],
+            bits[sampled], bits[sampled + 1])
+
+
+def test_kickback_known_answer_skips_data_edges():
+    bits = prbs7(64)
+    count = len(bits) // 2
+    t, p, n, rises, previous, sampled, following = kicked_pair(bits, [0.1] * count, [-0.15] * count)
+    found = measure.kickback(t, p, n, rises, previous, sampled, following)
+    assert found.differential == pytest.approx(0.1, abs=2e-3)
+    assert found.common_mode == pytest.approx(-0.15, abs=2e-3)
+    assert found.count == np.count_nonzero((previous == sampled) & (sampled == following))
+    # the rises before a data edge, taken as quiet, would measure the edge
+    edge = sampled != following
+    wrong = measure.kickback(t, p, n, rises[edge], sampled[edge], sampled[edge], sampled[edge])
+    assert wrong.differential > 0.25
+
+
+def test_kickback_signs():
+    bits = prbs7(64)
+    count = len(bits) // 2
+    t, p, n, rises, previous, sampled, following = kicked_pair(bits, [-0.08] * count, [0.05] * count)
+    found = measure.kickback(t, p, n, rises, previous, sampled, following)
+    # a kick that opens the eye is negative; a common-mode rise is positive
+    assert found.differential == pytest.approx(-0.08, abs=2e-3)
+    assert found.common_mode == pytest.approx(0.05, abs=2e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_kickback_median_of_unequal_kicks_in_both_orders(order):
+    bits = np.array([1, 1, 1, 1, 0, 0, 0, 0] * 4 + [1])
+    sampled = np.arange(2, len(bits) - 1, 2)
+    quiet = (bits[sampled - 1] == bits[sampled]) & (bits[sampled] == bits[sampled + 1])
+    # larger kicks where an edge is near, which must be left out
+    differential = np.full(sampled.size, 0.25)
+    differential[quiet] = [0.02, 0.2, 0.05, 0.04, 0.03, 0.3, 0.01, 0.06][::order]
+    t, p, n, rises, previous, sampled, following = kicked_pair(bits, differential, -differential)
+    found = measure.kickback(t, p, n, rises, previous, sampled, following)
+    assert found.count == 8
+    assert found.differential == pytest.approx(0.045, abs=2e-3)
+    assert found.common_mode == pytest.approx(-0.045, abs=2e-3)
+
+
+def test_kickback_rejects_bad_input():
+    bits = prbs7(32)
+    count = len(bits) // 2
+    t, p, n, rises, previous, sampled, following = kicked_pair(bits, [0.1] * count, [-0.1] * count)
+    with pytest.raises(MeasureError):
+        measure.kickback(t, p, n[:-1], rises, previous, sampled, following)
+    garbled = p.copy()
+    garbled[100] = np.nan
+    with pytest.raises(MeasureError):
+        measure.kickback(t, garbled, n, rises, previous, sampled, following)
+    with pytest.raises(MeasureError):
+        measure.kickback(t, p, n, rises[:-1], previous, sampled, following)
+    with pytest.raises(MeasureError):
+        measure.kickback(t, p, n, rises, previous, sampled, 1 - sampled)
+    with pytest.raises(MeasureError):
+        measure.kickback(t, p, n, rises + t[-1], previous, sampled, following)
+    with pytest.raises(MeasureError):
+        measure.kickback(t, p, n, [], [], [], [])
