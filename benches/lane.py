@@ -331,7 +331,8 @@ def measure_lane(data, bits, start, preroll, vdd, vddq):
     # POWER
     # dq path: this bit's receiver (eq, slicers and deser8 on vdd_rx) and its VREF ladder (vddq_ref)
     # strobe path: dqs_rx, the delay line and the clock drivers, which charge the byte's clock pins
-    # clock load: what the other seven bits' slicers and deser8 draw at their clock pins (vdd_load)
+    # clock load: what the clocked devices of the other seven bits draw from their own rail (vdd_load);
+    # the charge of their gates comes through the clock drivers, in the strobe path
     # The termination on vddq is left out. energy_pj charges all three to the bit, as the limit
     # reads it; the byte figure shares the strobe path among eight bits and leaves the other
     # bits' own draw to them.
