@@ -134,6 +134,18 @@ def reset_rails(devices):
     return high
 
 
+def shared_nodes(devices):
+    """Nodes that a clock PMOS and a clock NMOS both touch, such as a clock inverter's output.
+
+    Such a node stays a node of the load. Tied to a rail it would put one of the two devices
+    straight across the supply whenever the clock turns it on.
+    """
+    touched = {"p": set(), "n": set()}
+    for _, _, kind, nodes, _, _, scope in devices:
+        touched[kind].update((scope, node) for node in (nodes[0], nodes[2]) if node not in RAILS)
+    return touched["p"] & touched["n"]
+
+
 def subcircuit(netlist_path, dq_count):
     """SPICE text of byte_clock_load: the clock pins of dq_count DQ bits and the byte's clock wire."""
     if not isinstance(dq_count, int) or not 1 <= dq_count <= BYTE_BITS:
@@ -155,9 +167,17 @@ def subcircuit(netlist_path, dq_count):
         lines.append(f"* DQ {bit}")
         for group, devices in enumerate(groups):
             high = reset_rails(devices)
+            shared = shared_nodes(devices)
+
+            def terminal(node, scope):
+                if node in RAILS:
+                    return node
+                if (scope, node) in shared:
+                    return f"n{group}_{scope}{node}_{bit}"
+                return "vdd" if (scope, node) in high else "vss"
+
             for name, model, kind, nodes, parameters, clock, scope in devices:
-                drain, _, source, body = (node if node in RAILS else "vdd" if (scope, node) in high
-                                          else "vss" for node in nodes)
+                drain, _, source, body = (terminal(node, scope) for node in nodes)
                 values = " ".join(f"{key}={value}" for key, value in parameters.items())
                 lines.append(f"x{group}_{name}_{bit} {drain} {clock} {source} {body} {model} {values}")
 

@@ -70,8 +70,19 @@ def test_load_keeps_junction_areas_and_ties_nodes_to_their_reset_rails(netlist):
             devices(text)}
     assert rows["xtail"] == ("vss", "vss")
     assert rows["xpre"] == ("vdd", "vdd")
-    # the buffer output sits high while its clock pmos conducts
-    assert rows["xeven_xn"] == ("vdd", "vss")
+    # the buffer output is a node of its own, shared by its two devices, never a rail
+    assert rows["xeven_xn"] == ("n2_xeven_y_0", "vss")
+    assert rows["xeven_xp"] == ("n2_xeven_y_0", "vdd")
+    # a lone clock nmos has its drain at the low rail, so it carries no current
+    assert rows["xoddn"] == ("vss", "vss")
+
+
+def test_no_clock_device_sits_across_the_supply(tmp_path):
+    root = Path(__file__).resolve().parent.parent / "circuits"
+    path = tmp_path / "cells.spice"
+    path.write_text("\n".join((root / name).read_text() for name in ("slicer.sp", "deser8.sp")))
+    for name, drain, _, source, _, _ in devices(clockload.subcircuit(path, 2)):
+        assert {drain, source} != {"vdd", "vss"}, name
 
 
 def test_wire_covers_the_byte_whatever_the_count(netlist):
