@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CORNERS := tt ss_hot ff_cold
 
-.PHONY: all setup headers tables channels lane lane-short write blocks rtl test plots review review-r4 review-r9 \
+.PHONY: all setup headers tables channels test-cases lane lane-short write blocks rtl test plots review review-r4 review-r9 \
 	review-r10 eq-ac eq-pulse ser8-dcd clean
 
 all: headers channels
@@ -25,6 +25,9 @@ tables: headers
 # CHANNEL NETLISTS
 channels:
 	$(PYTHON) -m dqslice.channel
+
+test-cases:
+	$(PYTHON) -m dqslice.channel --cases
 
 # LANES
 lane: setup headers channels

@@ -4,6 +4,7 @@ import json
 import os
 import re
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -11,6 +12,7 @@ import numpy as np
 
 from . import clockload, codestep, corners, spice
 from .benchsetup import prepare
+from .channel import netlist_delay
 from .measure import MeasureError, _waveform, crossings
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -82,15 +84,22 @@ def dram_source(mean, high, low):
 
 
 def read_deck(setup, channel, boost, vdd, vddq, output, step=READ_STEP, gain=True):
-    """The read path on one channel at one boost code, a high pulse and then a low one.
+    """The read path on one channel, a high pulse and then a low one, at one boost code or at each of several.
 
-    Operating points at VREF code 32 (and, with gain, at the codes either side) come
-    first. The transient starts from the mean level of the DRAM driver.
+    With several codes (boost a sequence), one process runs them in turn, so the netlist is
+    expanded once; output is then a pattern with {boost}, and each printed value carries the
+    code's tag (read_tag). At each code, operating points at VREF code 32 (and, with gain, at
+    the codes either side) come first. The transient starts from the mean level of the DRAM
+    driver.
     """
+    boosts = (boost,) if isinstance(boost, int) else tuple(boost)
+    if not boosts:
+        raise MeasureError("a read deck needs a boost code")
     stop = read_times()[2]
-    lines = [f"* read path pulses, {channel} channel, boost {boost}"] + include_lines(setup)
+    path, name = channel_netlist(channel)
+    lines = [f"* read path pulses, {path.stem} channel, boost {' '.join(map(str, boosts))}"] + include_lines(setup)
     lines += [
-        f".include {ROOT / 'channels' / (CHANNELS[channel] + '.sp')}",
+        f".include {path.resolve()}",
         f".include {ROOT / 'benches' / 'dram.sp'}",
         "",
         "* SUPPLIES",
@@ -105,13 +114,17 @@ def read_deck(setup, channel, boost, vdd, vddq, output, step=READ_STEP, gain=Tru
         f"vdram dram_src 0 pwl({dram_source(vddq / 2, vddq, 0.0)})",
         f"rdram dram_src dram {DRAM_OHM}",
         "xdram dram 0 dram_pad",
-        f"xchan dram pad {CHANNELS[channel]}",
+        f"xchan dram pad {name}",
         "",
         "* REGISTERS",
     ]
     lines += static_code("put", bits_of(TRIM_CODE, 6))
     lines += static_code("pdt", bits_of(TRIM_CODE, 6))
-    lines += static_code("b", bits_of(boost, 3))
+    if isinstance(boost, int):
+        lines += static_code("b", bits_of(boost, 3))
+    else:
+        for index, bit in enumerate(bits_of(boosts[0], 3)):
+            lines += [f"vvb{index} vb{index}_src 0 {vdd * bit:g}", f"rcode_b{index} vb{index}_src b{index} {CODE_OHM}"]
     lines += static_code("ser_out", [0]) + static_code("oe", [0]) + static_code("odt", [1])
     lines += static_code("lfeq_en", [1])
     for index, bit in enumerate(bits_of(VREF_CODE, 6)):
@@ -139,27 +152,31 @@ def read_deck(setup, channel, boost, vdd, vddq, output, step=READ_STEP, gain=Tru
         ".control",
         "set num_threads=1",
     ]
-    for code in (VREF_PROBE if gain else ()) + (VREF_CODE,):
-        lines += [f"alter vvc{index} = {vdd * bit:g}" for index, bit in enumerate(bits_of(code, 6))]
-        lines += ["op",
-                  f"let out_{code} = v(eqp) - v(eqn)",
-                  f"let vref_{code} = v(vref)",
-                  f"let cm_{code} = (v(eqp) + v(eqn)) / 2",
-                  f'echo "out_{code} = $&out_{code}"',
-                  f'echo "vref_{code} = $&vref_{code}"',
-                  f'echo "cm_{code} = $&cm_{code}"']
-    lines += [
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=7",
-        f"tran {step:.0e} {stop:.5e} 0 {step:.0e}",
-        "rusage all",
-        f"wrdata {output} v(eqp) v(eqn)",
-        "quit",
-        ".endc",
-        ".end",
-    ]
+    lines += ["set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
+    for code in boosts:
+        tag = read_tag(boost, code)
+        if not isinstance(boost, int):
+            lines += [f"alter vvb{index} = {vdd * bit:g}" for index, bit in enumerate(bits_of(code, 3))]
+        for vref_code in (VREF_PROBE if gain else ()) + (VREF_CODE,):
+            lines += [f"alter vvc{index} = {vdd * bit:g}" for index, bit in enumerate(bits_of(vref_code, 6))]
+            lines += ["op",
+                      f"let out_{vref_code}{tag} = v(eqp) - v(eqn)",
+                      f"let vref_{vref_code}{tag} = v(vref)",
+                      f"let cm_{vref_code}{tag} = (v(eqp) + v(eqn)) / 2",
+                      f'echo "out_{vref_code}{tag} = $&out_{vref_code}{tag}"',
+                      f'echo "vref_{vref_code}{tag} = $&vref_{vref_code}{tag}"',
+                      f'echo "cm_{vref_code}{tag} = $&cm_{vref_code}{tag}"']
+        lines += [f"tran {step:.0e} {stop:.5e} 0 {step:.0e}",
+                  "rusage all",
+                  f"wrdata {output.format(boost=code)} v(eqp) v(eqn)",
+                  "destroy all"]
+    lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def read_tag(boost, code):
+    """Suffix of the values printed for one code: none for a single-code deck."""
+    return "" if isinstance(boost, int) else f"_b{code}"
 
 
 def pulse_samples(t, difference):
@@ -174,12 +191,12 @@ def pulse_samples(t, difference):
     return np.interp(high + grid, t, difference) - np.interp(low + grid, t, difference)
 
 
-def read_result(log, data_path, gain=True):
-    """Mean level, operating points and odd pulse of one read run."""
+def read_result(log, data_path, gain=True, tag=""):
+    """Mean level, operating points and odd pulse of one read run, or of one code of a batch (tag)."""
     names = [f"out_{VREF_CODE}", f"cm_{VREF_CODE}", f"vref_{VREF_CODE}"]
     if gain:
         names += [f"{kind}_{code}" for code in VREF_PROBE for kind in ("out", "vref")]
-    values = spice.measures(log, names)
+    values = {name: value for name, value in zip(names, spice.measures(log, [name + tag for name in names]).values())}
     data = spice.read_wrdata(data_path, ["time", "v(eqp)", "v(eqn)"])
     difference = data["v(eqp)"] - data["v(eqn)"]
     start = difference[0] - values[f"out_{VREF_CODE}"]
@@ -450,13 +467,42 @@ def output_delay(t, outp, outn, rises, decided, vdd):
 
 # DQS PATH
 
-DQS_START = 1e-9             # first rising DQS boundary at the DRAM
-DQS_SWAP = 14e-9             # swap is set here
-DQS_STOP = 20e-9
-DQS_SETTLE = 1.8e-9          # from the first clock rise, and from the swap, to the rises that count
+DQS_START = 0.2e-9           # first rising DQS boundary at the DRAM
+DQS_PATH = 4.2e-9            # pad arrival to the later clock's first rise at code 0; 3.97 ns at ss_hot
+DQS_SETTLE = 0.8e-9          # from the first clock rise, and from the swap, to the rises that count
+DQS_RISES = 2                # rises counted in each swap state
+DQS_MARGIN = 0.2e-9
 DQS_SPLIT = 0.02             # DQS sources at 0.48 and 0.52 VDDQ in the operating point
 DQS_STEP = 10e-12
 DQS_LOAD_BITS = 8            # no real DQ receiver here, so the whole byte is load
+
+
+def channel_netlist(channel):
+    """Netlist file and subcircuit name of a channel, given by its name here or as a netlist path."""
+    path = ROOT / "channels" / (CHANNELS[channel] + ".sp") if channel in CHANNELS else Path(channel)
+    if not path.exists():
+        raise MeasureError(f"no channel netlist {path}")
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) > 1 and fields[0].lower() == ".subckt":
+            return path, fields[1]
+    raise MeasureError(f"{path.name} holds no subcircuit")
+
+
+def dqs_times(channel_delay):
+    """Swap and stop times of the DQS run for a channel of the given delay.
+
+    The later clock's first rise comes at most DQS_PATH after the first edge reaches the pad,
+    and DQS_SETTLE (under a period) skips just that rise, so the next DQS_RISES rises come
+    before the swap. After the swap each state holds DQS_RISES whole periods past DQS_SETTLE.
+    """
+    if not 0 <= channel_delay < 50e-9:
+        raise MeasureError(f"a channel delay of {channel_delay:.4g} s")
+    period = 2 * UI
+    swap = DQS_START + channel_delay + DQS_PATH + DQS_RISES * period + DQS_MARGIN
+    return swap, swap + DQS_SETTLE + DQS_RISES * period + DQS_MARGIN
+
+
 def code_pins(netlist_text, name):
     """Delay-code pins (c0, c1, ...) of a subcircuit, in order."""
     for line in netlist_text.splitlines():
@@ -475,12 +521,12 @@ def code_pins(netlist_text, name):
     raise MeasureError(f"no subcircuit {name} in the netlist")
 
 
-def dqs_pwl(first_level, rising_first, vddq):
+def dqs_pwl(first_level, rising_first, vddq, stop):
     """A DQS pad source from its split mean level, toggling every UI from DQS_START."""
     points = [(0.0, first_level)]
     level, high = first_level, rising_first
     boundary = DQS_START
-    while boundary < DQS_STOP:
+    while boundary < stop:
         target = vddq if high else 0.0
         points += [(boundary - EDGE / 2, level), (boundary + EDGE / 2, target)]
         level, high = target, not high
@@ -488,17 +534,21 @@ def dqs_pwl(first_level, rising_first, vddq):
     return pwl_text(points)
 
 
-def dqs_deck(setup, vdd, vddq, load, output, channel="long"):
+def dqs_deck(setup, vdd, vddq, load, output, channel="long", channel_delay=None):
     """The DQS path from the DRAM through the channel to the slicer clock pins at code 0.
 
     Both sources start at the mean level split against the first edge, so the first DRAM
     boundary, a rising one, is the receiver's first crossing. Swap is set part way through,
-    so one run gives both states.
+    so one run gives both states; the swap and the end follow the channel's group delay.
     """
+    path, name = channel_netlist(channel)
+    if channel_delay is None:
+        channel_delay = netlist_delay(path)
+    swap_time, stop = dqs_times(channel_delay)
     pins = code_pins((ROOT / "circuits" / "dqs_slice.sp").read_text(), "dqs_slice")
-    lines = ["* dqs path, code 0, both swap states", f".include {setup.header}", f".include {setup.netlist}",
-             f".include {ROOT / 'circuits' / 'dqs_slice.sp'}", f".include {load}",
-             f".include {ROOT / 'channels' / (CHANNELS[channel] + '.sp')}",
+    lines = [f"* dqs path, code 0, both swap states, {path.name}", f".include {setup.header}",
+             f".include {setup.netlist}", f".include {ROOT / 'circuits' / 'dqs_slice.sp'}", f".include {load}",
+             f".include {path.resolve()}",
              f".include {ROOT / 'benches' / 'dram.sp'}",
              "",
              "* SUPPLIES",
@@ -510,15 +560,15 @@ def dqs_deck(setup, vdd, vddq, load, output, channel="long"):
              "",
              "* DRAM DRIVERS AND CHANNELS"]
     for side, first, rising in (("p", 0.5 - DQS_SPLIT, True), ("n", 0.5 + DQS_SPLIT, False)):
-        lines += [f"vdram_{side} dram_{side}_src 0 pwl({dqs_pwl(vddq * first, rising, vddq)})",
+        lines += [f"vdram_{side} dram_{side}_src 0 pwl({dqs_pwl(vddq * first, rising, vddq, stop)})",
                   f"rdram_{side} dram_{side}_src dram_{side} {DRAM_OHM}",
                   f"xdram_{side} dram_{side} 0 dram_pad",
-                  f"xchan_{side} dram_{side} pad_{side} {CHANNELS[channel]}"]
+                  f"xchan_{side} dram_{side} pad_{side} {name}"]
     lines += ["", "* REGISTERS"]
     lines += static_code("put", bits_of(TRIM_CODE, 6))
     lines += static_code("dc", [0] * len(pins))
     lines += static_code("odt", [1])
-    swap = [(0.0, 0.0), (DQS_SWAP, 0.0), (DQS_SWAP + EDGE, vdd)]
+    swap = [(0.0, 0.0), (swap_time, 0.0), (swap_time + EDGE, vdd)]
     lines += [f"vswap swap_src 0 pwl({pwl_text(swap)})", f"rcode_swap swap_src swap {CODE_OHM}"]
     codes = " ".join(f"dc{index}" for index in range(len(pins)))
     lines += [
@@ -535,7 +585,7 @@ def dqs_deck(setup, vdd, vddq, load, output, channel="long"):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=7",
-        f"tran {DQS_STEP:.0e} {DQS_STOP:.5e} 0 {DQS_STEP:.0e}",
+        f"tran {DQS_STEP:.0e} {stop:.5e} 0 {DQS_STEP:.0e}",
         "rusage all",
         f"wrdata {output} v(clk_e) v(clk_o)",
         "quit",
@@ -562,16 +612,16 @@ def clock_delay(t, clock, vdd, start, stop, reference):
     period = 2 * UI
     rises = crossings(t, clock, vdd / 2, "rise")
     chosen = rises[(rises > start) & (rises < stop)]
-    if chosen.size < 3:
-        raise MeasureError(f"{chosen.size} clock rises between {start:.3g} and {stop:.3g} s, 3 needed")
+    if chosen.size < DQS_RISES:
+        raise MeasureError(f"{chosen.size} clock rises between {start:.3g} and {stop:.3g} s, {DQS_RISES} needed")
     folded = np.mod(chosen - DQS_START - reference + period / 2, period) - period / 2 + reference
     if np.ptp(folded) > UI / 4:
         raise MeasureError(f"the clock rises spread over {np.ptp(folded) * 1e12:.0f} ps")
     return float(np.median(folded))
 
 
-def dqs_delays(t, clk_e, clk_o, vdd):
-    """clk_e and clk_o rises after the rising DRAM boundary, per swap state.
+def dqs_delays(t, clk_e, clk_o, vdd, swap, stop):
+    """clk_e and clk_o rises after the rising DRAM boundary, per swap state, with swap set at swap.
 
     The first DQS edge launches each clock's first rise, which fixes the whole number of
     periods. That rise comes early from the split start, so the value is taken from the
@@ -581,64 +631,26 @@ def dqs_delays(t, clk_e, clk_o, vdd):
     plain = {}
     for name, wave in (("clk_e", clk_e), ("clk_o", clk_o)):
         first = first_rise(t, wave, vdd)
-        plain[name] = clock_delay(t, wave, vdd, first + DQS_SETTLE, DQS_SWAP, first - DQS_START)
-    after = DQS_SWAP + DQS_SETTLE
-    swapped = {"clk_e": clock_delay(t, clk_e, vdd, after, DQS_STOP, plain["clk_o"]),
-               "clk_o": clock_delay(t, clk_o, vdd, after, DQS_STOP, plain["clk_e"])}
+        if first + DQS_SETTLE >= swap:
+            raise MeasureError(f"{name} first rises at {first:.4g} s, too late for a swap at {swap:.4g} s")
+        plain[name] = clock_delay(t, wave, vdd, first + DQS_SETTLE, swap, first - DQS_START)
+    after = swap + DQS_SETTLE
+    swapped = {"clk_e": clock_delay(t, clk_e, vdd, after, stop, plain["clk_o"]),
+               "clk_o": clock_delay(t, clk_o, vdd, after, stop, plain["clk_e"])}
     return {name: {"0": plain[name], "1": swapped[name]} for name in ("clk_e", "clk_o")}
 
 
-def dqs_bench_module():
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("dqs_bench", ROOT / "benches" / "dqs_bench.py")
-    bench = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(bench)
-    return bench
-
-
-def code_windows():
-    """The code windows of codestep, in order. No idle window follows a jump: at tt the windows at 32,
-    64, 96 and 127 came within 1.2 ps of the same codes reached one step at a time."""
-    return [(code, 0, "probe") for code in codestep.WINDOW_CODES]
-
-
 def code_step_delays(setup, folder):
-    """Added delay of every code, built stage by stage from an eight-window code-stepping run of the slice
-    without a channel, probed at every node of both lines (dqslice/codestep.py)."""
-    bench = dqs_bench_module()
-    plan = code_windows()
-    cell = Path(setup.netlist).read_text()
-    probes = codestep.probe_names(text=cell)
-    waves, plan, changes, vdd, _ = bench.simulate(setup.corner, setup.header, setup.netlist, folder,
-                                                  None, plan, list(probes.values()))
-    time = np.asarray(waves["time"], dtype=float)
-    edges = {name: crossings(time, np.asarray(waves[name], dtype=float), vdd / 2, "rise") for name in ("clk", "clkb")}
-    launches = {"t": [], "c": []}
-    deadlines = []
-    for index, (code, _, role) in enumerate(plan):
-        if role != "probe":
-            continue
-        rises = edges["clk"][edges["clk"] > changes[index] + bench.SETTLE]
-        if rises.size == 0:
-            raise MeasureError(f"no line input rise in the window of code {code}")
-        complement = edges["clkb"][edges["clkb"] > rises[0]]
-        if complement.size == 0:
-            raise MeasureError(f"no complement line input rise in the window of code {code}")
-        launches["t"].append(float(rises[0]))
-        launches["c"].append(float(complement[0]))
-        deadlines.append(changes[index + 1])
-    named = {inner: waves[outer] for inner, outer in probes.items()}
-    delays = codestep.code_delays(time, named, launches, vdd, deadlines, cell)
-    for name, values in delays.items():
-        if values.size != codestep.CODES or abs(values[0]) > 1e-15:
-            raise MeasureError(f"the code-stepping run gave no usable {name} delays")
-    return delays
+    """Added delay of every code and the run's CPU seconds, from an eight-window code-stepping run of the
+    slice without a channel, probed at every node of both lines (dqslice/codestep.py)."""
+    return codestep.measure(setup, folder)
 
 
 # WHOLE BLOCK RUN
 
 READ_PLAN = {"long": tuple(BOOSTS), "short": tuple(BOOSTS), "12db": (7,)}
 GAIN_CHANNEL = "long"        # vref gain from this channel's runs
+READ_BATCH = 8               # read runs of one channel in one process
 SLICER_COMMON_MODE = ("long", 7)
 
 
@@ -647,27 +659,46 @@ def rounded(values, digits=7):
 
 
 class BlockRun:
-    """The block runs of one corner, each ngspice run in its own process, up to jobs at once."""
+    """The block runs of one corner, each ngspice run in its own process, up to jobs at once.
 
-    def __init__(self, setup, plan=None, jobs=3):
+    The read runs of a channel share a process, READ_BATCH codes at a time. strobes names the
+    channels that get a DQS path run (every channel of the plan by default).
+    """
+
+    def __init__(self, setup, plan=None, jobs=3, strobes=None):
         self.setup = setup
         self.plan = dict(plan or READ_PLAN)
+        self.strobes = tuple(self.plan if strobes is None else strobes)
         self.jobs = jobs
         self.vdd, self.vddq = supplies(setup.corner)
         self.folder = Path(setup.folder) / "blocks"
         self.folder.mkdir(parents=True, exist_ok=True)
+        self.cpu = {}
+        self.lock = threading.Lock()
 
-    def simulate(self, name, text):
+    def simulate(self, name, text, part=None):
         deck = self.folder / f"{name}.sp"
         deck.write_text(text)
-        return spice.run(deck, self.folder)
+        log, cpu = spice.run_with_cpu(deck, self.folder)
+        self.count(part or name, cpu)
+        return log
+
+    def count(self, part, cpu):
+        with self.lock:
+            self.cpu[part] = self.cpu.get(part, 0.0) + cpu
 
     def read(self, channel, boost):
-        name = f"read_{channel}_{boost}"
+        return self.reads(channel, (boost,))[boost]
+
+    def reads(self, channel, boosts):
+        boosts = tuple(boosts)
+        name = f"read_{channel}_{''.join(map(str, boosts))}"
         gain = channel == GAIN_CHANNEL
-        log = self.simulate(name, read_deck(self.setup, channel, boost, self.vdd, self.vddq,
-                                            f"{name}.dat", gain=gain))
-        return read_result(log, self.folder / f"{name}.dat", gain)
+        output = f"read_{channel}_{{boost}}.dat"
+        log = self.simulate(name, read_deck(self.setup, channel, boosts, self.vdd, self.vddq, output, gain=gain),
+                            "reads")
+        return {boost: read_result(log, self.folder / output.format(boost=boost), gain, read_tag(boosts, boost))
+                for boost in boosts}
 
     def vref(self):
         return vref_levels(self.simulate("vref", vref_deck(self.setup, self.vdd, self.vddq)))
@@ -678,34 +709,49 @@ class BlockRun:
         return slicer_figures(spice.read_wrdata(self.folder / "slicer.dat", names), self.vdd)
 
     def dqs(self, channel):
-        name = f"dqs_{channel}"
+        name = f"dqs_{Path(str(channel)).stem}"
         load = self.folder / f"{name}_clock_load.spice"
         load.write_text(f"* written by dqslice/clockload.py from {Path(self.setup.netlist).name}\n"
                         + clockload.subcircuit(self.setup.netlist, DQS_LOAD_BITS))
-        self.simulate(name, dqs_deck(self.setup, self.vdd, self.vddq, load, f"{name}.dat", channel))
+        delay = netlist_delay(channel_netlist(channel)[0])
+        self.simulate(name, dqs_deck(self.setup, self.vdd, self.vddq, load, f"{name}.dat", channel, delay))
         data = spice.read_wrdata(self.folder / f"{name}.dat", ["time", "v(clk_e)", "v(clk_o)"])
-        return dqs_delays(data["time"], data["v(clk_e)"], data["v(clk_o)"], self.vdd)
+        return dqs_delays(data["time"], data["v(clk_e)"], data["v(clk_o)"], self.vdd, *dqs_times(delay))
 
     def steps(self):
-        return code_step_delays(self.setup, self.folder / "code_step")
+        delays, cpu = code_step_delays(self.setup, self.folder / "code_step")
+        self.count("code_step", cpu)
+        return delays
+
+    def batches(self):
+        """Read batches in launch order, the one that sets the slicer's common mode first."""
+        found = []
+        for channel, boosts in self.plan.items():
+            boosts = sorted(boosts, key=lambda boost: (channel, boost) != SLICER_COMMON_MODE)
+            found += [(channel, tuple(boosts[first:first + READ_BATCH]))
+                      for first in range(0, len(boosts), READ_BATCH)]
+        return sorted(found, key=lambda batch: (batch[0], batch[1][0]) != SLICER_COMMON_MODE)
 
     def run(self):
         if SLICER_COMMON_MODE[1] not in self.plan.get(SLICER_COMMON_MODE[0], ()):
             raise MeasureError("the read plan lacks the run that sets the slicer's common mode")
         if set(self.plan.get(GAIN_CHANNEL, ())) != set(BOOSTS):
             raise MeasureError(f"the read plan must hold every boost code on the {GAIN_CHANNEL} channel")
-        before = spice.child_cpu_seconds()
-        order = [SLICER_COMMON_MODE] + [(channel, boost) for channel, boosts in self.plan.items()
-                                        for boost in boosts if (channel, boost) != SLICER_COMMON_MODE]
+        if not self.strobes:
+            raise MeasureError("no channel gets a DQS path run")
+        self.cpu = {}
+        batches = self.batches()
         pool = ThreadPoolExecutor(self.jobs)
         try:
-            reads = {key: pool.submit(self.read, *key) for key in order[:1]}
-            strobes = {channel: pool.submit(self.dqs, channel) for channel in self.plan}
             steps = pool.submit(self.steps)
-            reads.update({key: pool.submit(self.read, *key) for key in order[1:]})
+            reads = {batch: pool.submit(self.reads, *batch) for batch in batches[:1]}
+            strobes = {channel: pool.submit(self.dqs, channel) for channel in self.strobes}
+            reads.update({batch: pool.submit(self.reads, *batch) for batch in batches[1:]})
+            first = reads[batches[0]]
+            slicer = pool.submit(lambda: self.slicer(first.result()[SLICER_COMMON_MODE[1]]["cm"]))
             vref = pool.submit(self.vref)
-            slicer = pool.submit(lambda: self.slicer(reads[SLICER_COMMON_MODE].result()["cm"]))
-            results = {key: future.result() for key, future in reads.items()}
+            results = {(channel, boost): result for (channel, _), future in reads.items()
+                       for boost, result in future.result().items()}
             paths = {channel: future.result() for channel, future in strobes.items()}
             code_delay = steps.result()
             levels = vref.result()
@@ -713,7 +759,7 @@ class BlockRun:
         finally:
             # runs already started finish; the rest are dropped
             pool.shutdown(wait=True, cancel_futures=True)
-        cpu = spice.child_cpu_seconds() - before
+        cpu = sum(self.cpu.values())
 
         read = {}
         for (channel, boost), result in results.items():
@@ -756,12 +802,14 @@ def main(argv=None):
     setup = prepare(LEAVES, corner, args.folder or ROOT / "build" / "blocks" / corner)
     plan = dict(READ_PLAN, **({"12db": tuple(BOOSTS)} if args.every_code else {}))
     try:
-        data = BlockRun(setup, plan, args.jobs).run()
+        run = BlockRun(setup, plan, args.jobs)
+        data = run.run()
     except (MeasureError, spice.SimulationError, clockload.ClockLoadError, OSError, ValueError) as error:
         print(f"blocks: {error}", file=sys.stderr)
         return 1
     write(data, args.out)
-    print(f"blocks: {args.out} written, {data['cpu_s']:.0f} CPU s")
+    parts = ", ".join(f"{name} {cpu:.0f}" for name, cpu in sorted(run.cpu.items()))
+    print(f"blocks: {args.out} written, {data['cpu_s']:.0f} CPU s ({parts})")
     return 0
 
 

@@ -17,11 +17,14 @@ at 8, 16 and 24, where the two counts differ. A stage whose own node has no unit
 whose driving node has none has r_n = 1, and one with neither does not move. The added delay of a code
 is the sum over the stages of the line that drives the clock.
 """
+import importlib.util
+import math
 import re
 from pathlib import Path
 
 import numpy as np
 
+from . import clockload, spice
 from .measure import MeasureError, crossings
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -245,3 +248,85 @@ def probe_names(instance="xdqs.xdly", text=None):
         for name, _ in line_stages(line, text):
             names[name] = name if name == CLOCK_OF_LINE[line] else f"{instance}.{name}"
     return names
+
+
+# RUN
+
+PERIOD = 1e-9
+PREROLL = 20e-9                  # first code change after the first line-input rise
+SETTLE = 1e-9                    # code change to the first measured launch at the line input
+MARGIN = 0.1e-9
+LOAD_BITS = 8                    # no real DQ receiver here, so the whole byte is load
+
+
+def dqs_bench():
+    spec = importlib.util.spec_from_file_location("dqs_bench", ROOT / "benches" / "dqs_bench.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+def window_length(code, bound, settle=SETTLE):
+    """Whole periods from a code change until the complement line's measured edge has reached its clock.
+
+    The true line launches a quarter period after settle and the complement line half a period
+    later; bound is the line's delay at code 0 and its growth per code.
+    """
+    first, per_code = bound
+    span = settle + PERIOD / 4 + PERIOD / 2 + first + per_code * code + MARGIN
+    return math.ceil(span / PERIOD - 1e-9) * PERIOD
+
+
+def change_times(bound, arrival, preroll=PREROLL, settle=SETTLE, codes=WINDOW_CODES):
+    """Code change times, a quarter period ahead of a clk rise at the line input, and the end of the run."""
+    times = [arrival + preroll - PERIOD / 4]
+    for code in codes:
+        times.append(times[-1] + window_length(code, bound, settle))
+    return times
+
+
+def measure(setup, folder, preroll=PREROLL, settle=SETTLE):
+    """Added clk_e and clk_o delay of every code, and the CPU seconds of the run.
+
+    The deck is the dqs bench's code-stepping deck without a channel, at WINDOW_CODES on this
+    file's own schedule, with every node of both lines saved.
+    """
+    bench = dqs_bench()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd, vddq = bench.supplies(setup.corner)
+    cell = Path(setup.netlist).read_text()
+    probes = probe_names(text=cell)
+    load = folder / "clock_load.spice"
+    load.write_text(f"* written by dqslice/clockload.py from {Path(setup.netlist).name}\n"
+                    + clockload.subcircuit(setup.netlist, LOAD_BITS))
+    plan = [(code, 0, "probe") for code in WINDOW_CODES]
+    bound = bench.LINE_BOUND.get(setup.corner, bench.LINE_BOUND["ss_hot"])
+    changes = change_times(bound, bench.START + bench.RECEIVER_DELAY, preroll, settle)
+    deck = folder / "dqs.sp"
+    deck.write_text(bench.deck(setup.header, setup.netlist, load, vdd, vddq, plan, changes, None,
+                               list(probes.values())))
+    _, cpu = spice.run_with_cpu(deck, folder)
+    columns = bench.columns_with(list(probes.values()))
+    data = spice.read_wrdata(folder / "sweep.dat", columns)
+    names = ("time", "dqs_p", "dqs_n", "clk", "clkb", "clk_e", "clk_o", "supply") + tuple(probes.values())
+    waves = {name: np.asarray(data[column], dtype=float) for name, column in zip(names, columns)}
+
+    time = waves["time"]
+    edges = {name: crossings(time, waves[name], vdd / 2, "rise") for name in ("clk", "clkb")}
+    launches = {"t": [], "c": []}
+    for index, code in enumerate(WINDOW_CODES):
+        rises = edges["clk"][edges["clk"] > changes[index] + settle]
+        if rises.size == 0:
+            raise MeasureError(f"no line input rise in the window of code {code}")
+        complement = edges["clkb"][edges["clkb"] > rises[0]]
+        if complement.size == 0:
+            raise MeasureError(f"no complement line input rise in the window of code {code}")
+        launches["t"].append(float(rises[0]))
+        launches["c"].append(float(complement[0]))
+    named = {inner: waves[outer] for inner, outer in probes.items()}
+    delays = code_delays(time, named, launches, vdd, changes[1:], cell)
+    for name, values in delays.items():
+        if values.size != CODES or abs(values[0]) > 1e-15:
+            raise MeasureError(f"the code-stepping run gave no usable {name} delays")
+    return delays, cpu

@@ -71,9 +71,10 @@ def slot():
         time.sleep(2)
 
 
-def run(deck, folder, log_name=None):
-    """Run one deck with one thread; return the log text.
+def run_with_cpu(deck, folder, log_name=None):
+    """Run one deck with one thread; return the log text and the CPU seconds of that ngspice process alone.
 
+    The CPU comes from os.wait4 on the child, so runs overlapping in other threads are not counted.
     The kit keeps its binned models inside each device subcircuit, and ngspice's
     expansion time and memory grow faster than the device count. The skywaterpdk
     switch in the run folder's .spiceinit halves both.
@@ -84,15 +85,33 @@ def run(deck, folder, log_name=None):
     log = folder / (log_name or deck.with_suffix(".log").name)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     with slot(), open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck.resolve())], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, env=environment)
+        process = subprocess.Popen(["ngspice", "-b", str(deck.resolve())], cwd=folder, stdout=handle,
+                                   stderr=subprocess.STDOUT, env=environment)
+        status, cpu = wait_with_cpu(process)
     text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited with {result.returncode} on {deck.name}; see {log}")
+    if status != 0:
+        raise SimulationError(f"ngspice exited with {status} on {deck.name}; see {log}")
     found = FATAL.search(text)
     if found:
         raise SimulationError(f"ngspice reported '{found.group(0)}' on {deck.name}; see {log}")
-    return text
+    return text, cpu
+
+
+def wait_with_cpu(process):
+    """Exit status and user plus system CPU seconds of one child process, reaped by os.wait4."""
+    try:
+        _, status, usage = os.wait4(process.pid, 0)
+    except BaseException:
+        process.kill()
+        process.wait()
+        raise
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def run(deck, folder, log_name=None):
+    """Run one deck with one thread; return the log text."""
+    return run_with_cpu(deck, folder, log_name)[0]
 
 
 def read_wrdata(path, names):

@@ -17,3 +17,7 @@ def silent_ngspice(tmp_path):
                 SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(tmp_path / "header.spice"),
                 SIGNOFF_NETLIST=str(tmp_path / "cells.spice"),
                 DQSLICE_SLOT_FOLDER=str(tmp_path / "slots"))
+
+
+def pytest_configure(config):
+    config.addinivalue_line("markers", "simulation: runs ngspice on the kit (a minute or two of CPU)")

@@ -66,6 +66,38 @@ def test_read_deck_ends_its_operating_points_at_vref_code_32(setup):
     assert re.findall(r"^let out_(\d+) ", only, re.MULTILINE) == ["32"]
 
 
+def test_read_batch_runs_each_code_in_turn_with_its_own_tags(setup):
+    deck = blocks.read_deck(setup, "long", (7, 0), VDD, VDD, "read_long_{boost}.dat")
+    assert "rcode_b0 vb0_src b0 1000" in deck
+    assert re.findall(r"^wrdata (\S+) ", deck, re.MULTILINE) == ["read_long_7.dat", "read_long_0.dat"]
+    assert re.findall(r"^let out_(\d+_b\d) ", deck, re.MULTILINE) == ["31_b7", "33_b7", "32_b7",
+                                                                      "31_b0", "33_b0", "32_b0"]
+    seven, zero = deck.split("wrdata read_long_7.dat")
+    assert all(f"alter vvb{index} = {VDD:g}" in seven for index in range(3))
+    assert all(f"alter vvb{index} = 0" in zero for index in range(3))
+    assert zero.index("alter vvb0") < zero.index("let out_31_b0") < zero.index("tran ")
+    with pytest.raises(MeasureError):
+        blocks.read_deck(setup, "long", (), VDD, VDD, "read_{boost}.dat")
+
+
+def test_read_result_takes_the_values_of_its_own_code(tmp_path):
+    write_wave(tmp_path / "read.dat", *two_pulses(triangle, mean=LOG["out_32"]))
+    text = read_log({f"{name}_b3": value for name, value in LOG.items()})
+    text += read_log({f"{name}_b4": value * 3 for name, value in LOG.items()})
+    result = blocks.read_result(text, tmp_path / "read.dat", tag="_b3")
+    assert result["mean"] == pytest.approx(LOG["out_32"])
+    with pytest.raises(MeasureError):
+        blocks.read_result(text, tmp_path / "read.dat", tag="_b5")
+
+
+def test_read_batches_put_the_slicer_run_first(setup):
+    run = blocks.BlockRun(setup, {"short": (0, 1), "long": tuple(blocks.BOOSTS)})
+    batches = run.batches()
+    assert batches[0][0] == "long" and batches[0][1][0] == 7
+    assert sorted(boost for channel, boosts in batches if channel == "long" for boost in boosts) == list(blocks.BOOSTS)
+    assert ("short", (0, 1)) in batches
+
+
 # PULSES
 
 def two_pulses(shape, even=None, mean=0.02):
@@ -305,8 +337,10 @@ def test_output_delay_is_the_worst_changed_decision():
 
 # DQS PATH
 
-def clocks(delay_e, delay_o, swapped_e, swapped_o, first_early=100e-12):
-    t = np.arange(0.0, blocks.DQS_STOP, 2e-12)
+def clocks(delay_e, delay_o, swapped_e, swapped_o, first_early=100e-12, channel_delay=3.3e-9):
+    """Clock waves at the slicer pins for a DQS run on a channel of the given delay, and its swap and stop."""
+    swap, stop = blocks.dqs_times(channel_delay)
+    t = np.arange(0.0, stop, 2e-12)
     waves = {}
     for name, plain, swapped in (("e", delay_e, swapped_e), ("o", delay_o, swapped_o)):
         wave = np.zeros_like(t)
@@ -315,19 +349,19 @@ def clocks(delay_e, delay_o, swapped_e, swapped_o, first_early=100e-12):
             rise = blocks.DQS_START + edge * 2 * blocks.UI + plain
             if edge == 0:
                 rise -= first_early
-            if rise > blocks.DQS_SWAP + 0.5e-9:
+            if rise > swap + 0.2e-9:
                 rise = blocks.DQS_START + edge * 2 * blocks.UI + swapped
-            if rise > blocks.DQS_STOP - 0.6e-9:
+            if rise > stop - 0.1e-9:
                 break
             wave[(t >= rise) & (t < rise + 480e-12)] = VDD
             edge += 1
         waves[name] = wave
-    return t, waves["e"], waves["o"]
+    return t, waves["e"], waves["o"], swap, stop
 
 
 def test_dqs_delays_fold_each_swap_state_onto_its_own_period():
-    t, clk_e, clk_o = clocks(5.06e-9, 5.56e-9, 5.56e-9, 5.06e-9)
-    found = blocks.dqs_delays(t, clk_e, clk_o, VDD)
+    t, clk_e, clk_o, swap, stop = clocks(5.06e-9, 5.56e-9, 5.56e-9, 5.06e-9)
+    found = blocks.dqs_delays(t, clk_e, clk_o, VDD, swap, stop)
     assert found["clk_e"]["0"] == pytest.approx(5.06e-9, abs=2e-12)
     assert found["clk_o"]["0"] == pytest.approx(5.56e-9, abs=2e-12)
     assert found["clk_e"]["1"] == pytest.approx(5.56e-9, abs=2e-12)
@@ -335,26 +369,56 @@ def test_dqs_delays_fold_each_swap_state_onto_its_own_period():
 
 
 def test_dqs_delays_skip_an_early_first_rise_at_a_long_delay():
-    t, clk_e, clk_o = clocks(6.64e-9, 7.32e-9, 7.30e-9, 6.66e-9, first_early=160e-12)
-    found = blocks.dqs_delays(t, clk_e, clk_o, VDD)
-    assert found["clk_e"]["0"] == pytest.approx(6.64e-9, abs=2e-12)
-    assert found["clk_o"]["1"] == pytest.approx(6.66e-9, abs=2e-12)
+    t, clk_e, clk_o, swap, stop = clocks(7.64e-9, 8.32e-9, 8.30e-9, 7.66e-9, first_early=160e-12,
+                                         channel_delay=4.1e-9)
+    found = blocks.dqs_delays(t, clk_e, clk_o, VDD, swap, stop)
+    assert found["clk_e"]["0"] == pytest.approx(7.64e-9, abs=2e-12)
+    assert found["clk_o"]["1"] == pytest.approx(7.66e-9, abs=2e-12)
 
 
 def test_dqs_delays_keep_unequal_clocks_apart():
-    t, clk_e, clk_o = clocks(4.20e-9, 4.75e-9, 4.72e-9, 4.23e-9)
-    found = blocks.dqs_delays(t, clk_e, clk_o, VDD)
+    t, clk_e, clk_o, swap, stop = clocks(4.20e-9, 4.75e-9, 4.72e-9, 4.23e-9, channel_delay=1.0e-9)
+    found = blocks.dqs_delays(t, clk_e, clk_o, VDD, swap, stop)
     assert found["clk_o"]["0"] - found["clk_e"]["0"] == pytest.approx(550e-12, abs=3e-12)
     assert found["clk_e"]["1"] - found["clk_o"]["1"] == pytest.approx(490e-12, abs=3e-12)
 
 
 def test_dqs_delays_refuse_a_stopped_clock():
-    t, clk_e, clk_o = clocks(5.06e-9, 5.56e-9, 5.56e-9, 5.06e-9)
-    clk_e[t > 11e-9] = 0.0
+    t, clk_e, clk_o, swap, stop = clocks(5.06e-9, 5.56e-9, 5.56e-9, 5.06e-9)
+    stopped = clk_e.copy()
+    stopped[t > swap - 1.5e-9] = 0.0
     with pytest.raises(MeasureError):
-        blocks.dqs_delays(t, clk_e, clk_o, VDD)
+        blocks.dqs_delays(t, stopped, clk_o, VDD, swap, stop)
     with pytest.raises(MeasureError):
-        blocks.dqs_delays(t, np.zeros_like(t), clk_o, VDD)
+        blocks.dqs_delays(t, np.zeros_like(t), clk_o, VDD, swap, stop)
+
+
+def test_dqs_windows_follow_the_channel_delay():
+    for delay in (1.0e-9, 3.3e-9, 5.2e-9):
+        swap, stop = blocks.dqs_times(delay)
+        later_first = blocks.DQS_START + delay + blocks.DQS_PATH
+        counted = later_first + np.arange(1, blocks.DQS_RISES + 1) * 2 * blocks.UI
+        assert np.all(counted > later_first + blocks.DQS_SETTLE) and np.all(counted < swap)
+        assert stop - (swap + blocks.DQS_SETTLE) >= blocks.DQS_RISES * 2 * blocks.UI
+    assert blocks.dqs_times(5.2e-9)[0] - blocks.dqs_times(1.0e-9)[0] == pytest.approx(4.2e-9)
+    with pytest.raises(MeasureError):
+        blocks.dqs_times(-1e-9)
+
+
+def test_dqs_delays_refuse_a_clock_too_late_for_the_swap():
+    t, clk_e, clk_o, swap, stop = clocks(5.06e-9, 5.56e-9, 5.56e-9, 5.06e-9)
+    with pytest.raises(MeasureError):
+        blocks.dqs_delays(t, clk_e, clk_o, VDD, blocks.DQS_START + 4e-9, stop)
+
+
+def test_channel_netlist_takes_a_name_or_a_file(tmp_path):
+    path, name = blocks.channel_netlist("short")
+    assert name == "chan_short" and path.exists()
+    other = tmp_path / "board.sp"
+    other.write_text("* a board\n.subckt board_x a b\nr1 a b 1\n.ends board_x\n")
+    assert blocks.channel_netlist(other) == (other, "board_x")
+    with pytest.raises(MeasureError):
+        blocks.channel_netlist(tmp_path / "missing.sp")
 
 
 def test_code_pins_follow_the_port_list():
@@ -367,12 +431,15 @@ def test_code_pins_follow_the_port_list():
 
 
 def test_dqs_deck_sets_swap_part_way_and_holds_code_0(setup, tmp_path):
-    deck = blocks.dqs_deck(setup, VDD, VDD, tmp_path / "load.spice", "dqs.dat")
+    deck = blocks.dqs_deck(setup, VDD, VDD, tmp_path / "load.spice", "dqs.dat", "long", 3.3e-9)
+    swap, stop = blocks.dqs_times(3.3e-9)
     pins = blocks.code_pins((ROOT / "circuits" / "dqs_slice.sp").read_text(), "dqs_slice")
     assert all(f"rcode_dc{index} code_low dc{index} 1000" in deck for index in range(len(pins)))
+    assert f"tran 1e-11 {stop:.5e} 0 1e-11" in deck
+    assert "xchan_p dram_p pad_p chan_long" in deck
     t, v = pwl_points(deck, "vswap")
-    assert np.interp(blocks.DQS_SWAP - 0.1e-9, t, v) == 0.0
-    assert np.interp(blocks.DQS_SWAP + blocks.DQS_SETTLE, t, v) == pytest.approx(VDD)
+    assert np.interp(swap - 0.1e-9, t, v) == 0.0
+    assert np.interp(swap + blocks.DQS_SETTLE, t, v) == pytest.approx(VDD)
     p_t, p_v = pwl_points(deck, "vdram_p")
     n_t, n_v = pwl_points(deck, "vdram_n")
     assert p_v[0] < n_v[0]
@@ -401,3 +468,24 @@ def test_bench_without_ngspice_output_prints_no_figure(silent_ngspice):
                             cwd=ROOT, env=silent_ngspice, capture_output=True, text=True)
     assert result.returncode != 0
     assert "eye_mv" not in result.stdout
+
+
+# DQS PATH ON A LONG BOARD
+
+CASE_CHANNEL = ROOT / "tests" / "cases" / "chan_board_5ns.sp"
+
+
+@pytest.mark.simulation
+def test_dqs_block_run_measures_both_swap_states_on_a_5ns_channel(tmp_path):
+    from dqslice.benchsetup import prepare
+    from dqslice.channel import netlist_delay
+
+    delay = netlist_delay(CASE_CHANNEL)
+    assert delay > 5e-9
+    setup = prepare(blocks.LEAVES, "tt", tmp_path)
+    found = blocks.BlockRun(setup, jobs=1).dqs(CASE_CHANNEL)
+    plain_e, plain_o = found["clk_e"]["0"], found["clk_o"]["0"]
+    assert 2e-9 < plain_e - delay < blocks.DQS_PATH
+    assert plain_o - plain_e == pytest.approx(blocks.UI, abs=30e-12)
+    assert found["clk_e"]["1"] == pytest.approx(plain_o, abs=10e-12)
+    assert found["clk_o"]["1"] == pytest.approx(plain_e, abs=10e-12)
