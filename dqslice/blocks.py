@@ -65,7 +65,7 @@ def pwl_text(points):
 
 PULSE_START = 0.2e-9         # leading UI boundary of the high pulse at the DRAM source
 PULSE_LENGTH = 40e-9         # five closed-loop LFEQ time constants at ss_hot after the 12 dB channel delay
-READ_STEP = 20e-12           # step bound; the eye moves by under 0.5 % against 5 ps
+READ_STEP = 25e-12           # step bound; the eye moves by under 0.5 % against 5 ps and 20 ps
 VREF_PROBE = (31, 33)        # codes either side of 32 for the vref gain
 START_AGREEMENT = 1e-3       # transient start against the operating point at code 32
 
@@ -166,7 +166,7 @@ def read_deck(setup, channel, boost, vdd, vddq, output, step=READ_STEP, gain=Tru
                       f'echo "out_{vref_code}{tag} = $&out_{vref_code}{tag}"',
                       f'echo "vref_{vref_code}{tag} = $&vref_{vref_code}{tag}"',
                       f'echo "cm_{vref_code}{tag} = $&cm_{vref_code}{tag}"']
-        lines += [f"tran {step:.0e} {stop:.5e} 0 {step:.0e}",
+        lines += [f"tran {step:.4g} {stop:.5e} 0 {step:.4g}",
                   "rusage all",
                   f"wrdata {output.format(boost=code)} v(eqp) v(eqn)",
                   "destroy all"]
@@ -343,7 +343,7 @@ def slicer_deck(setup, vdd, cm, output, step=SLICER_STEP):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=7",
-        f"tran {step:.0e} {stop:.5e} 0 {step:.0e}",
+        f"tran {step:.4g} {stop:.5e} 0 {step:.4g}",
         "rusage all",
         f"wrdata {output} {' '.join(columns)}",
         "quit",

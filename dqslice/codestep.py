@@ -253,8 +253,12 @@ def probe_names(instance="xdqs.xdly", text=None):
 # RUN
 
 PERIOD = 1e-9
-PREROLL = 20e-9                  # first code change after the first line-input rise
-SETTLE = 1e-9                    # code change to the first measured launch at the line input
+PREROLL = 4e-9                   # first line-input rise to the launch measured at code 0
+LEAD = 1.25e-9                   # code change to the launch of the measured edge at the line input
+
+# Without a channel the clocks settle within 0.3 ps by the fourth rise, so a 4 ns preroll gives the
+# table of the bench's 21 ns one. A lead of 0.75 ns moved codes 36 to 60 by up to 4.4 ps at tt: the
+# thermometer is still settling when the edge passes.
 MARGIN = 0.1e-9
 LOAD_BITS = 8                    # no real DQ receiver here, so the whole byte is load
 
@@ -266,26 +270,29 @@ def dqs_bench():
     return bench
 
 
-def window_length(code, bound, settle=SETTLE):
+def window_length(code, bound, lead=LEAD):
     """Whole periods from a code change until the complement line's measured edge has reached its clock.
 
-    The true line launches a quarter period after settle and the complement line half a period
-    later; bound is the line's delay at code 0 and its growth per code.
+    The true line launches lead after the change and the complement line half a period later;
+    bound is the line's delay at code 0 and its growth per code.
     """
     first, per_code = bound
-    span = settle + PERIOD / 4 + PERIOD / 2 + first + per_code * code + MARGIN
+    span = lead + PERIOD / 2 + first + per_code * code + MARGIN
     return math.ceil(span / PERIOD - 1e-9) * PERIOD
 
 
-def change_times(bound, arrival, preroll=PREROLL, settle=SETTLE, codes=WINDOW_CODES):
-    """Code change times, a quarter period ahead of a clk rise at the line input, and the end of the run."""
-    times = [arrival + preroll - PERIOD / 4]
+def change_times(bound, arrival, preroll=PREROLL, lead=LEAD, codes=WINDOW_CODES):
+    """Code change times, each lead ahead of a clk rise at the line input, and the end of the run.
+
+    The clk rises at the line input come at arrival and every period after it.
+    """
+    times = [arrival + preroll - lead]
     for code in codes:
-        times.append(times[-1] + window_length(code, bound, settle))
+        times.append(times[-1] + window_length(code, bound, lead))
     return times
 
 
-def measure(setup, folder, preroll=PREROLL, settle=SETTLE):
+def measure(setup, folder, preroll=PREROLL, lead=LEAD):
     """Added clk_e and clk_o delay of every code, and the CPU seconds of the run.
 
     The deck is the dqs bench's code-stepping deck without a channel, at WINDOW_CODES on this
@@ -300,9 +307,12 @@ def measure(setup, folder, preroll=PREROLL, settle=SETTLE):
     load = folder / "clock_load.spice"
     load.write_text(f"* written by dqslice/clockload.py from {Path(setup.netlist).name}\n"
                     + clockload.subcircuit(setup.netlist, LOAD_BITS))
+    # No idle window follows a jump: at tt the windows at 32, 64, 96 and 127 came within 1.2 ps of
+    # the same codes reached one step at a time.
     plan = [(code, 0, "probe") for code in WINDOW_CODES]
     bound = bench.LINE_BOUND.get(setup.corner, bench.LINE_BOUND["ss_hot"])
-    changes = change_times(bound, bench.START + bench.RECEIVER_DELAY, preroll, settle)
+    changes = change_times(bound, bench.START + bench.RECEIVER_DELAY, preroll, lead)
+    settle = lead - PERIOD / 4
     deck = folder / "dqs.sp"
     deck.write_text(bench.deck(setup.header, setup.netlist, load, vdd, vddq, plan, changes, None,
                                list(probes.values())))

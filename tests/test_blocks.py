@@ -76,6 +76,8 @@ def test_read_batch_runs_each_code_in_turn_with_its_own_tags(setup):
     assert all(f"alter vvb{index} = {VDD:g}" in seven for index in range(3))
     assert all(f"alter vvb{index} = 0" in zero for index in range(3))
     assert zero.index("alter vvb0") < zero.index("let out_31_b0") < zero.index("tran ")
+    steps = re.findall(r"^tran (\S+) \S+ 0 (\S+)$", deck, re.MULTILINE)
+    assert [tuple(float(value) for value in step) for step in steps] == [(blocks.READ_STEP,) * 2] * 2
     with pytest.raises(MeasureError):
         blocks.read_deck(setup, "long", (), VDD, VDD, "read_{boost}.dat")
 

@@ -172,3 +172,29 @@ def test_code_delays_fail_when_the_clock_falls_or_comes_after_the_next_change():
     del waves["xpairt4.inner"]
     with pytest.raises(MeasureError):
         codestep.code_delays(t, waves, launches, 1.8, [2e-9 + (w + 1) * 8e-9 for w in range(8)])
+
+
+# SCHEDULE
+
+def test_a_21ns_preroll_gives_the_dqs_bench_probe_schedule():
+    bench = codestep.dqs_bench()
+    plan = [(code, 0, "probe") for code in codestep.WINDOW_CODES]
+    for corner, bound in bench.LINE_BOUND.items():
+        expected = bench.change_times(plan, bound, None)
+        found = codestep.change_times(bound, bench.START + bench.RECEIVER_DELAY, 21e-9, 1.25e-9)
+        assert found == pytest.approx(expected, abs=1e-15)
+
+
+def test_each_change_comes_lead_ahead_of_a_line_input_rise_and_after_the_last_edge():
+    bound = (2.55e-9, 15e-12)
+    arrival = 2.3e-9
+    for preroll, lead in ((21e-9, 1.25e-9), (4e-9, 0.75e-9)):
+        times = np.array(codestep.change_times(bound, arrival, preroll, lead))
+        phase = np.mod(times + lead - arrival, codestep.PERIOD)
+        assert np.all((phase < 1e-15) | (phase > codestep.PERIOD - 1e-15))
+        for code, start, end in zip(codestep.WINDOW_CODES, times[:-1], times[1:]):
+            complement_edge = start + lead + codestep.PERIOD / 2 + bound[0] + bound[1] * code
+            assert complement_edge < end
+            assert end - start <= codestep.window_length(code, bound, lead) + 1e-15
+    lean = codestep.change_times(bound, arrival, 4e-9, 0.75e-9)
+    assert lean[-1] - lean[0] < codestep.change_times(bound, arrival)[-1] - codestep.change_times(bound, arrival)[0]
