@@ -469,7 +469,7 @@ def output_delay(t, outp, outn, rises, decided, vdd):
 
 DQS_START = 0.2e-9           # first rising DQS boundary at the DRAM
 DQS_PATH = 4.2e-9            # pad arrival to the later clock's first rise at code 0; 3.97 ns at ss_hot
-DQS_SETTLE = 0.8e-9          # from the first clock rise, and from the swap, to the rises that count
+DQS_SETTLE = 0.8e-9          # least time from the first clock rise, and from the swap, to the rises that count
 DQS_RISES = 2                # rises counted in each swap state
 DQS_MARGIN = 0.2e-9
 DQS_SPLIT = 0.02             # DQS sources at 0.48 and 0.52 VDDQ in the operating point
@@ -490,17 +490,20 @@ def channel_netlist(channel):
 
 
 def dqs_times(channel_delay):
-    """Swap and stop times of the DQS run for a channel of the given delay.
+    """Settling time after the first clock rise, swap time and stop time of the DQS run on a channel.
 
-    The later clock's first rise comes at most DQS_PATH after the first edge reaches the pad,
-    and DQS_SETTLE (under a period) skips just that rise, so the next DQS_RISES rises come
-    before the swap. After the swap each state holds DQS_RISES whole periods past DQS_SETTLE.
+    The later clock's first rise comes at most DQS_PATH after the first edge reaches the pad. The
+    mean level at the pad settles over about one channel delay (the long channel's clk_e moved 6 ps
+    over its first five rises), so the rises counted before the swap start that long after the first
+    rise, and DQS_RISES whole periods follow. After the swap each state holds DQS_RISES whole periods
+    past DQS_SETTLE.
     """
     if not 0 <= channel_delay < 50e-9:
         raise MeasureError(f"a channel delay of {channel_delay:.4g} s")
     period = 2 * UI
-    swap = DQS_START + channel_delay + DQS_PATH + DQS_RISES * period + DQS_MARGIN
-    return swap, swap + DQS_SETTLE + DQS_RISES * period + DQS_MARGIN
+    settle = max(DQS_SETTLE, channel_delay)
+    swap = DQS_START + channel_delay + DQS_PATH + settle + DQS_RISES * period + DQS_MARGIN
+    return settle, swap, swap + DQS_SETTLE + DQS_RISES * period + DQS_MARGIN
 
 
 def code_pins(netlist_text, name):
@@ -544,7 +547,7 @@ def dqs_deck(setup, vdd, vddq, load, output, channel="long", channel_delay=None)
     path, name = channel_netlist(channel)
     if channel_delay is None:
         channel_delay = netlist_delay(path)
-    swap_time, stop = dqs_times(channel_delay)
+    _, swap_time, stop = dqs_times(channel_delay)
     pins = code_pins((ROOT / "circuits" / "dqs_slice.sp").read_text(), "dqs_slice")
     lines = [f"* dqs path, code 0, both swap states, {path.name}", f".include {setup.header}",
              f".include {setup.netlist}", f".include {ROOT / 'circuits' / 'dqs_slice.sp'}", f".include {load}",
@@ -620,20 +623,20 @@ def clock_delay(t, clock, vdd, start, stop, reference):
     return float(np.median(folded))
 
 
-def dqs_delays(t, clk_e, clk_o, vdd, swap, stop):
+def dqs_delays(t, clk_e, clk_o, vdd, settle, swap, stop):
     """clk_e and clk_o rises after the rising DRAM boundary, per swap state, with swap set at swap.
 
     The first DQS edge launches each clock's first rise, which fixes the whole number of
     periods. That rise comes early from the split start, so the value is taken from the
-    rises after DQS_SETTLE. With swap set the clocks change places, so each takes the
+    rises from settle after it. With swap set the clocks change places, so each takes the
     other's value as its reference.
     """
     plain = {}
     for name, wave in (("clk_e", clk_e), ("clk_o", clk_o)):
         first = first_rise(t, wave, vdd)
-        if first + DQS_SETTLE >= swap:
+        if first + settle >= swap:
             raise MeasureError(f"{name} first rises at {first:.4g} s, too late for a swap at {swap:.4g} s")
-        plain[name] = clock_delay(t, wave, vdd, first + DQS_SETTLE, swap, first - DQS_START)
+        plain[name] = clock_delay(t, wave, vdd, first + settle, swap, first - DQS_START)
     after = swap + DQS_SETTLE
     swapped = {"clk_e": clock_delay(t, clk_e, vdd, after, stop, plain["clk_o"]),
                "clk_o": clock_delay(t, clk_o, vdd, after, stop, plain["clk_e"])}

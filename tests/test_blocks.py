@@ -39,7 +39,7 @@ def test_read_deck_pulses_high_then_low_from_the_mean(setup):
     assert np.interp(high - blocks.EDGE, t, v) == pytest.approx(1.71 / 2)
     assert np.interp(high + blocks.UI + blocks.EDGE, t, v) == pytest.approx(1.71 / 2)
     assert np.interp(high, t, v) == pytest.approx((1.71 / 2 + 1.71) / 2)
-    assert re.search(rf"^tran 2e-11 {stop:.5e} 0 2e-11$", deck, re.MULTILINE)
+    assert re.search(rf"^tran {blocks.READ_STEP:.4g} {stop:.5e} 0 {blocks.READ_STEP:.4g}$", deck, re.MULTILINE)
 
 
 def test_read_deck_sets_boost_and_termination_through_registers(setup):
@@ -339,9 +339,9 @@ def test_output_delay_is_the_worst_changed_decision():
 
 # DQS PATH
 
-def clocks(delay_e, delay_o, swapped_e, swapped_o, first_early=100e-12, channel_delay=3.3e-9):
+def clocks(delay_e, delay_o, swapped_e, swapped_o, first_early=100e-12, channel_delay=3.3e-9, early_rises=1):
     """Clock waves at the slicer pins for a DQS run on a channel of the given delay, and its swap and stop."""
-    swap, stop = blocks.dqs_times(channel_delay)
+    settle, swap, stop = blocks.dqs_times(channel_delay)
     t = np.arange(0.0, stop, 2e-12)
     waves = {}
     for name, plain, swapped in (("e", delay_e, swapped_e), ("o", delay_o, swapped_o)):
@@ -349,7 +349,7 @@ def clocks(delay_e, delay_o, swapped_e, swapped_o, first_early=100e-12, channel_
         edge = 0
         while True:
             rise = blocks.DQS_START + edge * 2 * blocks.UI + plain
-            if edge == 0:
+            if edge < early_rises:
                 rise -= first_early
             if rise > swap + 0.2e-9:
                 rise = blocks.DQS_START + edge * 2 * blocks.UI + swapped
@@ -358,12 +358,12 @@ def clocks(delay_e, delay_o, swapped_e, swapped_o, first_early=100e-12, channel_
             wave[(t >= rise) & (t < rise + 480e-12)] = VDD
             edge += 1
         waves[name] = wave
-    return t, waves["e"], waves["o"], swap, stop
+    return t, waves["e"], waves["o"], (settle, swap, stop)
 
 
 def test_dqs_delays_fold_each_swap_state_onto_its_own_period():
-    t, clk_e, clk_o, swap, stop = clocks(5.06e-9, 5.56e-9, 5.56e-9, 5.06e-9)
-    found = blocks.dqs_delays(t, clk_e, clk_o, VDD, swap, stop)
+    t, clk_e, clk_o, times = clocks(5.06e-9, 5.56e-9, 5.56e-9, 5.06e-9)
+    found = blocks.dqs_delays(t, clk_e, clk_o, VDD, *times)
     assert found["clk_e"]["0"] == pytest.approx(5.06e-9, abs=2e-12)
     assert found["clk_o"]["0"] == pytest.approx(5.56e-9, abs=2e-12)
     assert found["clk_e"]["1"] == pytest.approx(5.56e-9, abs=2e-12)
@@ -371,46 +371,53 @@ def test_dqs_delays_fold_each_swap_state_onto_its_own_period():
 
 
 def test_dqs_delays_skip_an_early_first_rise_at_a_long_delay():
-    t, clk_e, clk_o, swap, stop = clocks(7.64e-9, 8.32e-9, 8.30e-9, 7.66e-9, first_early=160e-12,
+    t, clk_e, clk_o, times = clocks(7.64e-9, 8.32e-9, 8.30e-9, 7.66e-9, first_early=160e-12,
                                          channel_delay=4.1e-9)
-    found = blocks.dqs_delays(t, clk_e, clk_o, VDD, swap, stop)
+    found = blocks.dqs_delays(t, clk_e, clk_o, VDD, *times)
     assert found["clk_e"]["0"] == pytest.approx(7.64e-9, abs=2e-12)
     assert found["clk_o"]["1"] == pytest.approx(7.66e-9, abs=2e-12)
 
 
+def test_dqs_delays_wait_one_channel_delay_for_the_pad_to_settle():
+    t, clk_e, clk_o, times = clocks(6.06e-9, 6.56e-9, 6.56e-9, 6.06e-9, first_early=10e-12, early_rises=3)
+    found = blocks.dqs_delays(t, clk_e, clk_o, VDD, *times)
+    assert found["clk_e"]["0"] == pytest.approx(6.06e-9, abs=1.5e-12)
+    assert found["clk_o"]["0"] == pytest.approx(6.56e-9, abs=1.5e-12)
+
+
 def test_dqs_delays_keep_unequal_clocks_apart():
-    t, clk_e, clk_o, swap, stop = clocks(4.20e-9, 4.75e-9, 4.72e-9, 4.23e-9, channel_delay=1.0e-9)
-    found = blocks.dqs_delays(t, clk_e, clk_o, VDD, swap, stop)
+    t, clk_e, clk_o, times = clocks(4.20e-9, 4.75e-9, 4.72e-9, 4.23e-9, channel_delay=1.0e-9)
+    found = blocks.dqs_delays(t, clk_e, clk_o, VDD, *times)
     assert found["clk_o"]["0"] - found["clk_e"]["0"] == pytest.approx(550e-12, abs=3e-12)
     assert found["clk_e"]["1"] - found["clk_o"]["1"] == pytest.approx(490e-12, abs=3e-12)
 
 
 def test_dqs_delays_refuse_a_stopped_clock():
-    t, clk_e, clk_o, swap, stop = clocks(5.06e-9, 5.56e-9, 5.56e-9, 5.06e-9)
+    t, clk_e, clk_o, times = clocks(5.06e-9, 5.56e-9, 5.56e-9, 5.06e-9)
     stopped = clk_e.copy()
-    stopped[t > swap - 1.5e-9] = 0.0
+    stopped[t > times[1] - 1.5e-9] = 0.0
     with pytest.raises(MeasureError):
-        blocks.dqs_delays(t, stopped, clk_o, VDD, swap, stop)
+        blocks.dqs_delays(t, stopped, clk_o, VDD, *times)
     with pytest.raises(MeasureError):
-        blocks.dqs_delays(t, np.zeros_like(t), clk_o, VDD, swap, stop)
+        blocks.dqs_delays(t, np.zeros_like(t), clk_o, VDD, *times)
 
 
 def test_dqs_windows_follow_the_channel_delay():
-    for delay in (1.0e-9, 3.3e-9, 5.2e-9):
-        swap, stop = blocks.dqs_times(delay)
+    for delay in (0.2e-9, 1.0e-9, 3.3e-9, 5.2e-9):
+        settle, swap, stop = blocks.dqs_times(delay)
+        assert settle >= max(blocks.DQS_SETTLE, delay)
         later_first = blocks.DQS_START + delay + blocks.DQS_PATH
-        counted = later_first + np.arange(1, blocks.DQS_RISES + 1) * 2 * blocks.UI
-        assert np.all(counted > later_first + blocks.DQS_SETTLE) and np.all(counted < swap)
+        assert swap - (later_first + settle) >= blocks.DQS_RISES * 2 * blocks.UI
         assert stop - (swap + blocks.DQS_SETTLE) >= blocks.DQS_RISES * 2 * blocks.UI
-    assert blocks.dqs_times(5.2e-9)[0] - blocks.dqs_times(1.0e-9)[0] == pytest.approx(4.2e-9)
+    assert blocks.dqs_times(5.2e-9)[1] - blocks.dqs_times(1.0e-9)[1] == pytest.approx(2 * 4.2e-9)
     with pytest.raises(MeasureError):
         blocks.dqs_times(-1e-9)
 
 
 def test_dqs_delays_refuse_a_clock_too_late_for_the_swap():
-    t, clk_e, clk_o, swap, stop = clocks(5.06e-9, 5.56e-9, 5.56e-9, 5.06e-9)
+    t, clk_e, clk_o, times = clocks(5.06e-9, 5.56e-9, 5.56e-9, 5.06e-9)
     with pytest.raises(MeasureError):
-        blocks.dqs_delays(t, clk_e, clk_o, VDD, blocks.DQS_START + 4e-9, stop)
+        blocks.dqs_delays(t, clk_e, clk_o, VDD, times[0], blocks.DQS_START + 4e-9, times[2])
 
 
 def test_channel_netlist_takes_a_name_or_a_file(tmp_path):
@@ -434,7 +441,7 @@ def test_code_pins_follow_the_port_list():
 
 def test_dqs_deck_sets_swap_part_way_and_holds_code_0(setup, tmp_path):
     deck = blocks.dqs_deck(setup, VDD, VDD, tmp_path / "load.spice", "dqs.dat", "long", 3.3e-9)
-    swap, stop = blocks.dqs_times(3.3e-9)
+    _, swap, stop = blocks.dqs_times(3.3e-9)
     pins = blocks.code_pins((ROOT / "circuits" / "dqs_slice.sp").read_text(), "dqs_slice")
     assert all(f"rcode_dc{index} code_low dc{index} 1000" in deck for index in range(len(pins)))
     assert f"tran 1e-11 {stop:.5e} 0 1e-11" in deck
