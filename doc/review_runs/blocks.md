@@ -9,10 +9,10 @@ thread, and nothing is cached.
 
 | run | deck | gives |
 |---|---|---|
-| read path, one per channel and boost code | PWL DRAM source behind 40 ohm with the lane's 80 ps edges, dram_pad, channel, dq_drv idle with its termination on (four pu_legs at trim 32), esd, vref_dac at code 32, eq, both slicers at static clocks (one evaluating, one precharging) | mean output at VREF 32, the odd pulse, and the vref gain from operating points at VREF 31 and 33 (long channel) |
+| read path, one process per channel running each of its boost codes in turn | PWL DRAM source behind 40 ohm with the lane's 80 ps edges, dram_pad, channel, dq_drv idle with its termination on (four pu_legs at trim 32), esd, vref_dac at code 32, eq, both slicers at static clocks (one evaluating, one precharging) | mean output at VREF 32, the odd pulse, and the vref gain from operating points at VREF 31 and 33 (long channel) |
 | VREF DAC | the DAC alone, one operating point a code | 64 levels |
 | slicer | twelve slicers at the eq's output common mode (aperture steps, sensitivity levels of 1 to 50 mV, offset ramp), each with its own two-stage clock buffer, inputs through 300 ohm, a deser8 flop on each output | offset, sensitivity, aperture, clock to output, sampling delay |
-| DQS path | both DQS pads driven from the DRAM model through the long channel, dqs_slice at code 0, the byte clock load of eight DQ bits, swap set part way through | clk_e and clk_o rise after the rising DRAM boundary, both swap states |
+| DQS path, one per channel read | both DQS pads driven from the DRAM model through the channel, dqs_slice at code 0, the byte clock load of eight DQ bits, swap set part way through | clk_e and clk_o rise after the rising DRAM boundary, both swap states, for that channel |
 | code step | the DQS bench's code-stepping deck (slice without a channel) at codes 0, 8, 16, 24, 32, 64, 96 and 127, every node of both lines saved | added delay of each of the 128 codes, from the stage delays (dqslice/codestep.py) |
 
 Each read run starts from an operating point with the DRAM driver at the pattern's mean level, sends a
@@ -42,8 +42,22 @@ Several choices in the decks came from failed or slow first runs.
 - The slicer's kickback through the 300 ohm inputs crosses any level at the pin more than once, so the
   step and ramp times are taken at the source.
 - From the split start the first clock rise at the slicer pin comes 157 ps (tt) early. A window fixed in
-  time took that rise in at ss_hot (158 ps of spread). The DQS delay now comes from the rises from 1.8 ns
+  time took that rise in at ss_hot (158 ps of spread). The DQS delay first came from the rises from 1.8 ns
   after the first one.
+- The DQS run set its swap at 14 ns, so a board channel of about 4.8 ns left two clock rises before it
+  and the run stopped. The swap and the end of the run now follow the channel's group delay over 0.1 to
+  1 GHz, taken by nodal analysis of the channel netlist (dqslice/channel.py, netlist_delay: 1.02, 3.34
+  and 3.99 ns for the short, long and 12 dB channels against 0.98, 3.23 and 3.88 ns of line delay). The
+  later clock's first rise comes within DQS_PATH (4.2 ns, against 3.97 ns at ss_hot on the long channel)
+  of the first edge reaching the pad. Two rises are taken in each swap state.
+- Through a lossy channel the pad's mean level settles over several rises: on the long channel at tt
+  clk_e came 8.5 ps early at the second rise and 1.3 ps at the fifth, and on the 5 ns board 10 ps early
+  at the second. The rises counted before the swap start one channel delay (at least 0.8 ns) after the
+  first rise. Counting from 0.8 ns put clk_e 4.6 ps early on the long channel at tt and 5 ps at ss_hot. tests/cases/chan_board_5ns.sp (5.19 ns of line delay, 5.31 ns group delay, 12.6 dB) is run
+  at tt by tests/test_blocks.py, and `make test-cases` writes it again.
+- The read runs' windows are fixed in time from the DRAM launch (40 ns a pulse), so a longer channel
+  leaves less of the window for the LFEQ tail: 36.0 ns after the 12 dB channel's group delay, 34.7 ns after
+  the 5 ns board's.
 
 ## Results
 
@@ -86,6 +100,23 @@ gives) and with the offset ramp read at the slicer pin. That tt run gave 660.2 m
 0.647 UI in the four model rows, within 0.7 % of the run without bypass. The DQS line changed between the
 runs, and its code-stepping run went from a 20 ps to a 10 ps step bound.
 
+### DQS path through each channel
+
+Each channel read gets its own DQS run, and the model samples that channel with it. Rise of each clock
+after the rising DRAM boundary, swap 0 / swap 1, in ps (DQS runs by hand with the final windows, one
+process each):
+
+| corner | long clk_e | long clk_o | short clk_e | short clk_o |
+|---|---|---|---|---|
+| tt | 6061.1 / 6559.5 | 6559.4 / 6061.4 | 3705.2 / 4204.8 | 4204.8 / 3705.1 |
+| ss_hot | 6802.1 / 7300.9 | 7301.0 / 6803.6 | 4442.0 / 4941.9 | 4941.9 / 4442.0 |
+| ff_cold | 5526.3 / 6024.2 | 6024.2 / 5526.3 | 3171.5 / 3671.5 | 3671.6 / 3171.6 |
+
+The long channel's figures are within 1 ps of the committed 20 ns run at tt (6060.2 / 6559.6 and
+6559.6 / 6061.3) and of the CI run's at ss_hot and ff_cold. The short channel's strobe comes 2.36 ns
+(tt) earlier, as its DQ pulse does.
+
+
 ## Model against the transistor lane at tt
 
 The transistor lane at tt, on hand-picked codes (boost 7, VREF 32, DQS 42 on the 6-bit line), measured
@@ -95,7 +126,7 @@ and 0.731 UI from the first tt run, with bypass). The specification's model rows
 superposition of the odd pulse holds on these codes. The model prefers boost 2 on the long channel
 (659.6 mV, 0.907 UI at tt), where the transistor lane has not yet run.
 
-## Cost
+## Cost of the first form
 
 The first form of the block runs cost 28 to 35 CPU min a corner by hand and 41 to 44 in the CI run, far
 over the 5 CPU min planned (CPU s by part below, first three columns).
@@ -124,6 +155,67 @@ block runs, with swap 1 in place of 0 and the sample 0.76 ps from the eye centre
 block run is now about 9.5 CPU min at tt by hand, still about twice the 5 planned: the 17 read runs
 cost 13 to 24 CPU s each at 4,000 points of a 20 ps bound (signoff/pending, block_run_cost). The runs
 were made on a machine shared with other simulations, so the times are upper figures.
+
+## Cost
+
+The lane bench runs one block run a corner for both channels: every boost code on the long and short
+channels, the DQS path through each of them, the code step, the slicer and the VREF DAC. The blocks bench
+runs READ_PLAN, which adds one read on the 12 dB channel at code 7. Every CPU figure below is that of one
+ngspice process, taken by os.wait4 (`spice.run_with_cpu`), so runs that overlap in threads count once,
+and a block run's `cpu_s` is their sum. The runs were made by hand (`BlockRun(setup, {"long": all,
+"short": all}, jobs=2).run()`) on a machine shared with other simulations at a load of 12 to 19 on
+8 cores. There a read run that costs about 20 CPU s on a quiet machine cost 40 to 55, so CPU seconds are
+compared only between runs made in the same hour, and ngspice's iteration counts, which the load does
+not move, are given beside them.
+
+| part | before, tt | after, tt | after, ss_hot | iterations before → after, tt |
+|---|---|---|---|---|
+| reads (16) | | 505 | 450 | 136,143 → 109,507 |
+| DQS path, long channel | | 77 | 78 | 8,343 → 6,817 |
+| DQS path, short channel | | 64 | 59 | 8,553 → 4,977 |
+| code step | | 235 | 265 | 29,068 → 21,515 |
+| slicer | | 73 | 66 | 22,177 → 22,177 |
+| VREF DAC | | 3 | 3 | |
+| whole block run | 1328 | 957 | 920 | |
+
+The before column is the committed code (block run at tt, 09:17 to 09:47 on the shared machine), whose
+total came from RUSAGE_CHILDREN; it had no per-run figure. The after columns are one block run at each
+corner, with the DQS rows from separate runs of the final windows (the block runs still counted rises
+from 0.8 ns after the first, at 75 and 71 CPU s at tt and 79 and 76 at ss_hot). At tt the after run
+cost 28 % less CPU than the before run, with 20 % fewer iterations in the reads, so the lane's block
+run is about 7.5 CPU min a corner on a quiet machine (10.3 CPU min for the committed code at the quiet
+figures of 20 CPU s a read, 141 for the code step, 63 a DQS run and 31 for the slicer, scaled by 0.72),
+against the 6 aimed at. The blocks bench adds one read run on the 12 dB channel (about 20 CPU s quiet). The reads are over half of it and their stimulus is fixed (two 40 ns pulses at a 25 ps
+bound).
+
+Run side by side, the committed DQS deck (20 ns on the long channel) cost 95.7 CPU s and the new one
+(16.3 ns) 87.5. Each simulated ns costs about 2.2 CPU s, so about 52 CPU s of a run is fixed: parsing and
+expanding the slice, its 7-bit delay line and the byte clock load (29 CPU s in a parse-only run of the
+deck) and the operating point. Every channel pays it, so the two runs (the short one simulates 11.6 ns)
+cost about 1.7 times one run of the committed deck, more than the aim of less than one and a bit.
+
+Levers tried, at tt on the long channel at boost 7 unless named (model figures are the PRBS7 eye by
+superposition on the tt block runs, 604.4 mV and 0.737 UI before):
+
+| lever | CPU s (runs side by side) | iterations | effect | taken |
+|---|---|---|---|---|
+| read step bound 20 → 25 ps | 55.0 → 40.0 (not side by side) | 8,467 → 6,800 | eye −0.27 % in height, +0.02 % in width; largest pulse change 4.4 mV | yes |
+| read step bound 30 ps | 36.0 | 5,711 | eye −0.61 %, −0.07 % | no, over 0.5 % |
+| read step bound 50 ps | 34.0 | 5,624 | eye −20.2 %, −6.9 % | no |
+| read, trtol=1 and a 100 ps bound | 55.0 → 46.2 | 6,797 | pulse tail off by 8 to 16 mV where it is 1 to 8 mV; eye −5.0 %, +1.1 % | no |
+| read, bypass=1 | 55.0 → 48.2 | 12,630 | eye −1.5 %, −0.8 % | no |
+| the eight codes of a channel in one ngspice process | parse and expansion of a read deck alone: 6.2 | | seven of eight expansions a channel saved; same pulses to the digit | yes |
+| code step, 4 ns preroll in place of 21 | ss_hot: 333.7 → 248.7 | 31,133 → 23,934 | worst code 0.20 ps at ss_hot, 0.26 ps at tt against the 21 ns preroll | yes |
+| code step, 4 ns preroll and the code change 0.75 ns ahead of the launch in place of 1.25 | tt: 191.4 | 20,408 | codes 36 to 60 off by up to 4.4 ps (clk_e, code 57) and 2.0 ps (clk_o, code 63) | no |
+| DQS windows from the channel's delay | see above | long 8,343 → 6,817 | clk_e and clk_o within 1 ps of the committed run at tt | yes |
+| DQS, rises counted from 0.8 ns after the first | long 75.4, short 71.0 | long 5,336 | clk_e 4.6 ps early on the long channel at tt, 5 ps at ss_hot | no |
+
+Without a channel the code step's clocks settle within 0.3 ps by the fourth rise, which is why the short
+preroll holds. With the code change 0.75 ns ahead of the launch the thermometer is still settling when
+the edge passes. The slicer deck's twelve instances each give a figure the model reads (three aperture
+steps for the aperture and sampling delay, seven sensitivity levels, the 5 mV one also for the clock to
+output, and the offset ramp), and the 20 and 50 mV levels are what the eq-bias fault needs, so it was
+left as it is.
 
 ## Fault
 
