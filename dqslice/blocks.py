@@ -493,8 +493,8 @@ def dqs_times(channel_delay):
     """Settling time after the first clock rise, swap time and stop time of the DQS run on a channel.
 
     The later clock's first rise comes at most DQS_PATH after the first edge reaches the pad. The
-    mean level at the pad settles over about one channel delay (the long channel's clk_e moved 6 ps
-    over its first five rises), so the rises counted before the swap start that long after the first
+    mean level at the pad settles over about one channel delay (the long channel's clk_e came 8.5 ps
+    early at its second rise), so the rises counted before the swap start that long after the first
     rise, and DQS_RISES whole periods follow. After the swap each state holds DQS_RISES whole periods
     past DQS_SETTLE.
     """
