@@ -53,8 +53,10 @@ Several choices in the decks came from failed or slow first runs.
 - Through a lossy channel the pad's mean level settles over several rises: on the long channel at tt
   clk_e came 8.5 ps early at the second rise and 1.3 ps at the fifth, and on the 5 ns board 10 ps early
   at the second. The rises counted before the swap start one channel delay (at least 0.8 ns) after the
-  first rise. Counting from 0.8 ns put clk_e 4.6 ps early on the long channel at tt and 5 ps at ss_hot. tests/cases/chan_board_5ns.sp (5.19 ns of line delay, 5.31 ns group delay, 12.6 dB) is run
-  at tt by tests/test_blocks.py, and `make test-cases` writes it again.
+  first rise. Counting from 0.8 ns put clk_e 4.6 ps early on the long channel at tt and 5 ps at ss_hot.
+- tests/cases/chan_board_5ns.sp (5.19 ns of line delay, 5.31 ns of group delay, 12.6 dB at 1 GHz) is
+  written by `make test-cases` and run at tt by tests/test_blocks.py. Its DQS run covers 20.2 ns with the
+  swap at 17.2 ns and gives clk_e at 8063.9 / 8560.5 ps and clk_o at 8560.9 / 8064.8 ps (swap 0 / 1).
 - The read runs' windows are fixed in time from the DRAM launch (40 ns a pulse), so a longer channel
   leaves less of the window for the LFEQ tail: 36.0 ns after the 12 dB channel's group delay, 34.7 ns after
   the 5 ns board's.
