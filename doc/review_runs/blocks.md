@@ -51,7 +51,7 @@ Several choices in the decks came from failed or slow first runs.
   later clock's first rise comes within DQS_PATH (4.2 ns, against 3.97 ns at ss_hot on the long channel)
   of the first edge reaching the pad. Two rises are taken in each swap state.
 - Through a lossy channel the pad's mean level settles over several rises: on the long channel at tt
-  clk_e came 8.5 ps early at the second rise and 1.3 ps at the fifth, and on the 5 ns board 10 ps early
+  clk_e came 8.5 ps early at the second rise and 1.3 ps at the fifth, and on the 5 ns board 14 ps early
   at the second. The rises counted before the swap start one channel delay (at least 0.8 ns) after the
   first rise. Counting from 0.8 ns put clk_e 4.6 ps early on the long channel at tt and 5 ps at ss_hot.
 - tests/cases/chan_board_5ns.sp (5.19 ns of line delay, 5.31 ns of group delay, 12.6 dB at 1 GHz) is
