@@ -187,8 +187,13 @@ from 0.8 ns after the first, at 75 and 71 CPU s at tt and 79 and 76 at ss_hot). 
 cost 28 % less CPU than the before run, with 20 % fewer iterations in the reads, so the lane's block
 run is about 7.5 CPU min a corner on a quiet machine (10.3 CPU min for the committed code at the quiet
 figures of 20 CPU s a read, 141 for the code step, 63 a DQS run and 31 for the slicer, scaled by 0.72),
-against the 6 aimed at. The blocks bench adds one read run on the 12 dB channel (about 20 CPU s quiet). The reads are over half of it and their stimulus is fixed (two 40 ns pulses at a 25 ps
-bound).
+against the 6 aimed at. The blocks bench adds one read run on the 12 dB channel (about 20 CPU s quiet).
+The reads are over half of it, and their stimulus is fixed (two 40 ns pulses at a 25 ps bound).
+
+The 25 ps bound was held on the row it was chosen for. On the other tt eyes of the after run against the
+before run it moved the long channel at boost 0 (a 248 mV eye) by −2.0 % in height and the short channel
+at boost 7 by −0.7 % in height and width; the long channel at boost 7 and the short one at boost 0 moved
+by 0.3 % or less.
 
 Run side by side, the committed DQS deck (20 ns on the long channel) cost 95.7 CPU s and the new one
 (16.3 ns) 87.5. Each simulated ns costs about 2.2 CPU s, so about 52 CPU s of a run is fixed: parsing and
