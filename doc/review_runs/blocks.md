@@ -193,7 +193,7 @@ The reads are over half of it, and their stimulus is fixed (two 40 ns pulses at 
 The 25 ps bound was held on the row it was chosen for. On the other tt eyes of the after run against the
 before run it moved the long channel at boost 0 (a 248 mV eye) by −2.0 % in height and the short channel
 at boost 7 by −0.7 % in height and width; the long channel at boost 7 and the short one at boost 0 moved
-by 0.3 % or less.
+by 0.4 % or less.
 
 Run side by side, the committed DQS deck (20 ns on the long channel) cost 95.7 CPU s and the new one
 (16.3 ns) 87.5. Each simulated ns costs about 2.2 CPU s, so about 52 CPU s of a run is fixed: parsing and
