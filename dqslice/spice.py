@@ -72,21 +72,18 @@ def slot():
 
 
 def run(deck, folder, log_name=None):
-    """Run one deck with one thread; return the log text.
-
-    The kit keeps its binned models inside each device subcircuit, and ngspice's
-    expansion time and memory grow faster than the device count. The skywaterpdk
-    switch in the run folder's .spiceinit halves both.
-    """
+    """Run one deck with one thread; return the log text."""
     return run_with_cpu(deck, folder, log_name)[0]
 
 
 def run_with_cpu(deck, folder, log_name=None):
-    """Run one deck as run() does; return the log text and the CPU seconds of that ngspice alone.
+    """Run one deck with one thread; return the log text and the CPU seconds of that ngspice alone.
 
-    The CPU comes from the rusage that the kernel hands back when the process is reaped,
-    so runs in other threads that overlap this one are never counted with it, as they
-    would be in a difference of RUSAGE_CHILDREN.
+    The CPU comes from os.wait4 on the child, so runs overlapping in other threads are not
+    counted with it, as they would be in a difference of RUSAGE_CHILDREN. The kit keeps its
+    binned models inside each device subcircuit, and ngspice's expansion time and memory grow
+    faster than the device count. The skywaterpdk switch in the run folder's .spiceinit
+    halves both.
     """
     deck = Path(deck)
     folder = Path(folder).resolve()
@@ -96,22 +93,26 @@ def run_with_cpu(deck, folder, log_name=None):
     with slot(), open(log, "w") as handle:
         process = subprocess.Popen(["ngspice", "-b", str(deck.resolve())], cwd=folder, stdout=handle,
                                    stderr=subprocess.STDOUT, env=environment)
-        try:
-            _, status, usage = os.wait4(process.pid, 0)
-        except BaseException:
-            process.kill()
-            process.wait()
-            raise
-        # reaped here, so Popen must not wait for it again
-        process.returncode = os.waitstatus_to_exitcode(status)
-    cpu = usage.ru_utime + usage.ru_stime
+        status, cpu = wait_with_cpu(process)
     text = log.read_text(errors="replace")
-    if process.returncode != 0:
-        raise SimulationError(f"ngspice exited with {process.returncode} on {deck.name}; see {log}")
+    if status != 0:
+        raise SimulationError(f"ngspice exited with {status} on {deck.name}; see {log}")
     found = FATAL.search(text)
     if found:
         raise SimulationError(f"ngspice reported '{found.group(0)}' on {deck.name}; see {log}")
     return text, cpu
+
+
+def wait_with_cpu(process):
+    """Exit status and user plus system CPU seconds of one child process, reaped by os.wait4."""
+    try:
+        _, status, usage = os.wait4(process.pid, 0)
+    except BaseException:
+        process.kill()
+        process.wait()
+        raise
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
 
 
 REFERENCE_VALUE = re.compile(r"Reference value\s*:\s*([-+]?\d\.\d+e[-+]\d+)")
