@@ -61,33 +61,39 @@ def pwl_text(points):
 
 # READ PULSES
 
-PULSE_START = 0.2e-9         # leading UI boundary of the high pulse at the DRAM source
+PULSE_START = 0.2e-9         # leading UI boundary of the small pulse at the DRAM source
 PULSE_LENGTH = 40e-9         # five closed-loop LFEQ time constants at ss_hot after the 12 dB channel delay
+PULSE_SHARE = 0.1            # small pulse, as a share of the swing from the mean to the high level
+LARGE_SPACING = 8e-9         # between the full-swing pulses; holds a channel delay of up to 7 ns
+EDGE_FLOOR = 0.02            # leading edge of the pulse starts here, as a share of its peak
+TRANSFER_RESOLUTION = 1e-6   # V
 READ_STEP = 20e-12           # step bound; the eye moves by under 0.5 % against 5 ps
 VREF_PROBE = (31, 33)        # codes either side of 32 for the vref gain
 START_AGREEMENT = 1e-3       # transient start against the operating point at code 32
 
 
 def read_times():
-    """Leading UI boundaries of the high and the low pulse, and the end of the transient."""
-    return PULSE_START, PULSE_START + PULSE_LENGTH, PULSE_START + 2 * PULSE_LENGTH
+    """Leading UI boundaries of the small, the high and the low pulse, and the end of the transient."""
+    high = PULSE_START + PULSE_LENGTH
+    return PULSE_START, high, high + LARGE_SPACING, high + 2 * LARGE_SPACING
 
 
 def dram_source(mean, high, low):
     points = [(0.0, mean)]
-    for start, level in zip(read_times()[:2], (high, low)):
+    small = mean + PULSE_SHARE * (high - mean)
+    for start, level in zip(read_times()[:3], (small, high, low)):
         points += [(start - EDGE / 2, mean), (start + EDGE / 2, level),
                    (start + UI - EDGE / 2, level), (start + UI + EDGE / 2, mean)]
     return pwl_text(points)
 
 
 def read_deck(setup, channel, boost, vdd, vddq, output, step=READ_STEP, gain=True):
-    """The read path on one channel at one boost code, a high pulse and then a low one.
+    """The read path on one channel at one boost code: a small pulse, then a high and a low one.
 
     Operating points at VREF code 32 (and, with gain, at the codes either side) come
     first. The transient starts from the mean level of the DRAM driver.
     """
-    stop = read_times()[2]
+    stop = read_times()[3]
     lines = [f"* read path pulses, {channel} channel, boost {boost}"] + include_lines(setup)
     lines += [
         f".include {ROOT / 'channels' / (CHANNELS[channel] + '.sp')}",
@@ -162,20 +168,54 @@ def read_deck(setup, channel, boost, vdd, vddq, output, step=READ_STEP, gain=Tru
     return "\n".join(lines) + "\n"
 
 
-def pulse_samples(t, difference):
-    """The odd part of the two pulses on the file's grid: high pulse minus low pulse."""
-    high, low, stop = read_times()
-    count = int(round(PULSE_LENGTH / STEP))
-    grid = np.arange(count) * STEP
+def pulse_samples(t, difference, mean):
+    """The small pulse on the file's grid, scaled to a full swing (high level minus low level)."""
+    small, high, low, stop = read_times()
+    grid = np.arange(int(round(PULSE_LENGTH / STEP))) * STEP
     t, difference = _waveform(t, difference)
-    if t[0] > high or t[-1] < low + grid[-1]:
+    if t[0] > small or t[-1] < stop - STEP:
         raise MeasureError(f"the pulse waveform spans {t[0]:.4g} to {t[-1]:.4g} s, "
-                           f"short of {high:.4g} to {low + grid[-1]:.4g} s")
-    return np.interp(high + grid, t, difference) - np.interp(low + grid, t, difference)
+                           f"short of {small:.4g} to {stop:.4g} s")
+    return 2 * (np.interp(small + grid, t, difference) - mean) / PULSE_SHARE
+
+
+def transfer_points(t, difference, mean, pulse):
+    """The eq's output against the small-signal superposition, on the leading edge of each full-swing pulse.
+
+    Both are in eqp - eqn. The points run from the lowest to the highest level, and a level the
+    eq gives twice (within 1 mV) is kept once, as is a step of under 1 uV, which the file's
+    rounding would flatten.
+    """
+    small, high, low, stop = read_times()
+    t, difference = _waveform(t, difference)
+    peak = int(np.argmax(pulse))
+    if peak == 0 or pulse[peak] <= 0:
+        raise MeasureError("the small pulse has no positive peak")
+    first = np.flatnonzero(pulse[:peak] < EDGE_FLOOR * pulse[peak])
+    if first.size == 0:
+        raise MeasureError("the small pulse rises from its first sample")
+    offsets = STEP * np.arange(first[-1], peak + 1)
+    grid = STEP * np.arange(pulse.size)
+    linear, actual = [], []
+    for start in (high, low):
+        times = start + offsets
+        linear.append((np.interp(times - high, grid, pulse, left=0.0)
+                       - np.interp(times - low, grid, pulse, left=0.0)) / 2)
+        actual.append(np.interp(times, t, difference) - mean)
+    linear, actual = np.concatenate(linear), np.concatenate(actual)
+    order = np.argsort(linear, kind="stable")
+    linear, actual = linear[order], actual[order]
+    if np.any(np.diff(actual) < -1e-3):
+        raise MeasureError("the eq's output falls while the small-signal superposition rises")
+    keep = [0]
+    for index in range(1, linear.size):
+        if linear[index] > linear[keep[-1]] + TRANSFER_RESOLUTION and actual[index] > actual[keep[-1]] + TRANSFER_RESOLUTION:
+            keep.append(index)
+    return mean + linear[keep], mean + actual[keep]
 
 
 def read_result(log, data_path, gain=True):
-    """Mean level, operating points and odd pulse of one read run."""
+    """Mean level, operating points, small-signal pulse and output transfer of one read run."""
     names = [f"out_{VREF_CODE}", f"cm_{VREF_CODE}", f"vref_{VREF_CODE}"]
     if gain:
         names += [f"{kind}_{code}" for code in VREF_PROBE for kind in ("out", "vref")]
@@ -185,8 +225,11 @@ def read_result(log, data_path, gain=True):
     start = difference[0] - values[f"out_{VREF_CODE}"]
     if abs(start) > START_AGREEMENT:
         raise MeasureError(f"the transient starts {start * 1e3:.1f} mV away from the operating point")
-    result = {"mean": values[f"out_{VREF_CODE}"], "cm": values[f"cm_{VREF_CODE}"],
-              "pulse": pulse_samples(data["time"], difference)}
+    mean = values[f"out_{VREF_CODE}"]
+    pulse = pulse_samples(data["time"], difference, mean)
+    linear, actual = transfer_points(data["time"], difference, mean, pulse)
+    result = {"mean": mean, "cm": values[f"cm_{VREF_CODE}"], "pulse": pulse,
+              "transfer": {"in": linear, "out": actual}}
     if gain:
         low, high = VREF_PROBE
         moved = values[f"vref_{high}"] - values[f"vref_{low}"]
@@ -717,8 +760,9 @@ class BlockRun:
 
         read = {}
         for (channel, boost), result in results.items():
-            read.setdefault(channel, {})[str(boost)] = {"mean": round(result["mean"], 7),
-                                                        "pulse": rounded(result["pulse"])}
+            read.setdefault(channel, {})[str(boost)] = {
+                "mean": round(result["mean"], 7), "pulse": rounded(result["pulse"]),
+                "transfer": {name: rounded(values) for name, values in result["transfer"].items()}}
         return {
             "format": FORMAT,
             "corner": self.setup.corner,

@@ -65,9 +65,20 @@ class Dqs:
 
 
 @dataclass
+class Transfer:
+    linear: np.ndarray        # eqp - eqn by superposition of the small-signal pulse, V, rising
+    output: np.ndarray        # eqp - eqn of the eq at full swing, V, rising
+
+    def apply(self, y):
+        """The eq's output for a superposed waveform; beyond the measured levels the end values hold."""
+        return np.interp(y, self.linear, self.output)
+
+
+@dataclass
 class Response:
     mean: float
     pulse: np.ndarray
+    transfer: Transfer
 
 
 @dataclass
@@ -124,7 +135,7 @@ class Blocks:
                                      f"fewer than two UIs ({2 * per_ui})")
                 if np.abs(pulse[-per_ui:]).max() > TAIL_LEFT * np.abs(pulse).max():
                     raise ModelError(f"{where}{code}.pulse has not settled in its last UI")
-                read[channel][boost] = Response(mean, pulse)
+                read[channel][boost] = Response(mean, pulse, _transfer(run, f"{where}{code}.", mean))
 
         # VREF
         vref = _array(data, "vref", "", length=VREF_CODES)
@@ -219,6 +230,23 @@ def _array(data, name, where, length=None):
     return array
 
 
+def _transfer(run, where, mean):
+    block = _item(run, "transfer", where)
+    linear = _array(block, "in", f"{where}transfer.")
+    output = _array(block, "out", f"{where}transfer.")
+    if linear.size != output.size or linear.size < 3:
+        raise ModelError(f"{where}transfer holds {linear.size} inputs and {output.size} outputs; "
+                         "it needs three or more of each, in pairs")
+    if np.any(np.diff(linear) <= 0):
+        raise ModelError(f"{where}transfer.in does not rise at every point")
+    if np.any(np.diff(output) <= 0):
+        raise ModelError(f"{where}transfer.out does not rise with its input")
+    if not linear[0] < mean < linear[-1]:
+        raise ModelError(f"{where}mean ({mean:g} V) lies outside the transfer's input "
+                         f"({linear[0]:g} to {linear[-1]:g} V)")
+    return Transfer(linear, output)
+
+
 def _boost(code, where):
     if code not in {str(boost) for boost in BOOSTS}:
         raise ModelError(f"{where} has a boost code {code!r}; codes are '0' to '7'")
@@ -271,7 +299,8 @@ def _periodic(blocks, channel, boost, bits):
         # circular convolution over the UI index, one column a phase
         weights = bits - 0.5
         spectrum = np.fft.rfft(weights)[:, None] * np.fft.rfft(folded, axis=0)
-        blocks.cache[key] = response.mean + np.fft.irfft(spectrum, n=count, axis=0).reshape(-1)
+        linear = response.mean + np.fft.irfft(spectrum, n=count, axis=0).reshape(-1)
+        blocks.cache[key] = response.transfer.apply(linear)
     return blocks.cache[key]
 
 

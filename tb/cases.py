@@ -114,7 +114,13 @@ def shift_mean(data, pad_shift):
 
 
 def scale_eye(data, height, channel=CHANNEL):
-    """Scale every pulse of the channel by one factor that makes the widest eye `height` tall."""
+    """Scale every pulse of the channel by one factor that makes the widest eye `height` tall.
+
+    The eq is linear at such a small eye, so its output transfer goes.
+    """
+    data = copy.deepcopy(data)
+    for run in data["read"][channel].values():
+        run["transfer"] = {"in": [-10.0, run["mean"], 10.0], "out": [-10.0, run["mean"], 10.0]}
     blocks = model.Blocks.from_dict(data)
     tallest = max(model.eye(blocks, channel, int(boost)).height for boost in data["read"][channel])
     if tallest <= 0:
@@ -132,6 +138,13 @@ def r2_termination(data):
     return scale_eye(shifted, EYE_R2)
 
 
+def lower(run, amount):
+    """Move a read run's output down, after the eq's transfer."""
+    run["mean"] -= amount
+    for name in ("in", "out"):
+        run["transfer"][name] = [value - amount for value in run["transfer"][name]]
+
+
 def offset_eye(data, channel=CHANNEL, dq=None):
     """The eye moved down until VREF code 32 lies above its top edge at every boost code.
 
@@ -145,12 +158,12 @@ def offset_eye(data, channel=CHANNEL, dq=None):
     for _ in range(OFFSET_ROUNDS):
         shifted = copy.deepcopy(data)
         for run in shifted["read"][channel].values():
-            run["mean"] -= shift
+            lower(run, shift)
         moved = model.Blocks.from_dict(shifted)
         if not any(passing[swap].any() for entry in (dq or byte()) for boost in data["read"][channel]
                    for passing in [bit_passing(moved, channel, entry, int(boost), 32)] for swap in (0, 1)):
             for run in shifted["read"][channel].values():
-                run["mean"] -= OFFSET_MARGIN
+                lower(run, OFFSET_MARGIN)
             return shifted
         shift += OFFSET_MARGIN
     raise ValueError(f"the eye still opens at VREF code 32 after a shift of {shift * 1e3:.0f} mV")

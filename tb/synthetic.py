@@ -22,7 +22,8 @@ def record(amplitudes=(0.16, 0.18, 0.2, 0.22, 0.24, 0.26, 0.28, 0.3), mean=0.0, 
     """Boost code k gets amplitudes[k]; VREF code 32 sits at 0.70 VDDQ."""
     read = {}
     for channel in channels:
-        read[channel] = {str(code): {"mean": float(mean), "pulse": pulse(amplitude).tolist()}
+        read[channel] = {str(code): {"mean": float(mean), "pulse": pulse(amplitude).tolist(),
+                                     "transfer": {"in": [-VDDQ, 0.0, VDDQ], "out": [-VDDQ, 0.0, VDDQ]}}
                          for code, amplitude in enumerate(amplitudes)}
     vref = (VDDQ * (0.70 + (np.arange(64) - 32) * 0.30 / 63)).tolist()
     delay = (code_step * np.arange(codes)).tolist()

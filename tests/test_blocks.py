@@ -29,16 +29,20 @@ def pwl_points(deck, source):
 
 # READ DECK
 
-def test_read_deck_pulses_high_then_low_from_the_mean(setup):
+def test_read_deck_sends_a_small_pulse_then_high_and_low_ones_from_the_mean(setup):
     deck = blocks.read_deck(setup, "long", 5, VDD, 1.71, "read.dat")
     t, v = pwl_points(deck, "vdram")
-    high, low, stop = blocks.read_times()
-    assert v[0] == pytest.approx(1.71 / 2)
+    small, high, low, stop = blocks.read_times()
+    mean = 1.71 / 2
+    assert small < high - blocks.PULSE_LENGTH + 1e-15 and high < low < stop
+    assert v[0] == pytest.approx(mean)
+    assert np.interp(small + blocks.UI / 2, t, v) == pytest.approx(mean * (1 + blocks.PULSE_SHARE))
     assert np.interp(high + blocks.UI / 2, t, v) == pytest.approx(1.71)
     assert np.interp(low + blocks.UI / 2, t, v) == pytest.approx(0.0)
-    assert np.interp(high - blocks.EDGE, t, v) == pytest.approx(1.71 / 2)
-    assert np.interp(high + blocks.UI + blocks.EDGE, t, v) == pytest.approx(1.71 / 2)
-    assert np.interp(high, t, v) == pytest.approx((1.71 / 2 + 1.71) / 2)
+    for start in (small, high, low):
+        assert np.interp(start - blocks.EDGE, t, v) == pytest.approx(mean)
+        assert np.interp(start + blocks.UI + blocks.EDGE, t, v) == pytest.approx(mean)
+    assert np.interp(high, t, v) == pytest.approx((mean + 1.71) / 2)
     assert re.search(rf"^tran 2e-11 {stop:.5e} 0 2e-11$", deck, re.MULTILINE)
 
 
@@ -68,44 +72,86 @@ def test_read_deck_ends_its_operating_points_at_vref_code_32(setup):
 
 # PULSES
 
-def two_pulses(shape, even=None, mean=0.02):
-    """A waveform with a known odd pulse: half of it up at the high pulse and down at the low one."""
-    high, low, stop = blocks.read_times()
+def squash(x):
+    """A compressing eq output: unit gain at small signal, 0.3 V at most."""
+    return 0.3 * np.tanh(x / 0.3)
+
+
+def three_pulses(shape, output=squash, even=None, mean=0.02):
+    """A waveform with a known small-signal pulse and a known output transfer.
+
+    The small pulse shows shape * PULSE_SHARE / 2 above the mean; the full-swing pulses pass
+    +shape / 2 and -shape / 2, and the high one's tail under the low one, through output.
+    """
+    small, high, low, stop = blocks.read_times()
     t = np.linspace(0.0, stop, int(round(stop / 2e-12)) + 1)
     even = even or (lambda x: np.zeros_like(x))
-    return t, mean + shape(t - high) / 2 + even(t - high) - shape(t - low) / 2 + even(t - low)
+    linear = shape(t - high) / 2 - shape(t - low) / 2
+    return t, (mean + blocks.PULSE_SHARE * shape(t - small) / 2 + even(t - small) + output(linear))
 
 
 def triangle(x):
     return np.where((x > 1e-9) & (x < 2e-9), 0.4 * (1 - np.abs(x - 1.5e-9) / 0.5e-9), 0.0)
 
 
-def test_pulse_is_the_odd_part_at_full_swing():
-    t, y = two_pulses(triangle, even=lambda x: 0.05 * triangle(x))
-    pulse = blocks.pulse_samples(t, y)
+def undershoot(x):
+    """A triangle with a negative tail that runs under the next pulse."""
+    return triangle(x) - np.where(x > 2e-9, 0.05 * np.exp(-(x - 2e-9) / 4e-9), 0.0)
+
+
+def test_pulse_is_the_small_pulse_at_full_swing():
+    t, y = three_pulses(triangle, even=lambda x: 1e-4 * triangle(x))
+    pulse = blocks.pulse_samples(t, y, 0.02)
     assert pulse.size == int(round(blocks.PULSE_LENGTH / blocks.STEP))
-    assert pulse.max() == pytest.approx(0.4, rel=1e-3)
+    assert pulse.max() == pytest.approx(0.4, rel=3e-3)
     assert np.argmax(pulse) * blocks.STEP == pytest.approx(1.5e-9, abs=blocks.STEP)
     assert pulse[: int(0.9e-9 / blocks.STEP)] == pytest.approx(0.0, abs=1e-9)
 
 
-def test_pulse_sign_follows_the_order_of_the_pulses():
-    t, y = two_pulses(lambda x: -triangle(x))
-    assert blocks.pulse_samples(t, y).min() == pytest.approx(-0.4, rel=1e-3)
+def test_pulse_sign_follows_the_level_of_the_small_pulse():
+    t, y = three_pulses(lambda x: -triangle(x))
+    assert blocks.pulse_samples(t, y, 0.02).min() == pytest.approx(-0.4, rel=1e-3)
 
 
 def test_pulse_refuses_a_short_garbled_or_unordered_waveform():
-    t, y = two_pulses(triangle)
+    t, y = three_pulses(triangle)
     with pytest.raises(MeasureError):
-        blocks.pulse_samples(t[: t.size // 2], y[: t.size // 2])
+        blocks.pulse_samples(t[: t.size // 2], y[: t.size // 2], 0.02)
     bad = y.copy()
     bad[100] = np.nan
     with pytest.raises(MeasureError):
-        blocks.pulse_samples(t, bad)
+        blocks.pulse_samples(t, bad, 0.02)
     with pytest.raises(MeasureError):
-        blocks.pulse_samples(t[::-1], y)
+        blocks.pulse_samples(t[::-1], y, 0.02)
     with pytest.raises(MeasureError):
-        blocks.pulse_samples(t, y[:-1])
+        blocks.pulse_samples(t, y[:-1], 0.02)
+
+
+@pytest.mark.parametrize("shape", [triangle, undershoot])
+def test_transfer_follows_a_known_compression_on_both_sides(shape):
+    # the full-swing pulses reach +-0.2 V by superposition, where the output is 0.3 tanh(2/3) = 0.175
+    t, y = three_pulses(shape)
+    pulse = blocks.pulse_samples(t, y, 0.02)
+    linear, actual = blocks.transfer_points(t, y, 0.02, pulse)
+    assert np.all(np.diff(linear) > 0) and np.all(np.diff(actual) > 0)
+    assert linear.min() == pytest.approx(0.02 - 0.2, abs=5e-3) and linear.max() == pytest.approx(0.22, abs=2e-3)
+    assert actual.max() == pytest.approx(0.02 + squash(0.2), abs=2e-3)
+    assert actual == pytest.approx(0.02 + squash(linear - 0.02), abs=2e-3)
+
+
+def test_transfer_is_the_identity_for_a_linear_eq():
+    t, y = three_pulses(undershoot, output=lambda x: x)
+    linear, actual = blocks.transfer_points(t, y, 0.02, blocks.pulse_samples(t, y, 0.02))
+    assert actual == pytest.approx(linear, abs=1e-3)
+
+
+def test_transfer_refuses_an_output_that_falls_or_a_pulse_without_a_peak():
+    t, y = three_pulses(triangle, output=lambda x: -x)
+    pulse = blocks.pulse_samples(t, y, 0.02)
+    with pytest.raises(MeasureError):
+        blocks.transfer_points(t, y, 0.02, pulse)
+    with pytest.raises(MeasureError):
+        blocks.transfer_points(t, y, 0.02, -np.abs(pulse))
 
 
 def read_log(values):
@@ -123,18 +169,19 @@ LOG = {"out_31": 0.0272, "vref_31": 1.2557, "cm_31": 1.2, "out_33": 0.0164, "vre
        "cm_33": 1.2, "out_32": 0.02, "vref_32": 1.2643, "cm_32": 1.2}
 
 
-def test_read_result_gives_mean_gain_and_pulse(tmp_path):
-    t, y = two_pulses(triangle)
+def test_read_result_gives_mean_gain_pulse_and_transfer(tmp_path):
+    t, y = three_pulses(triangle)
     write_wave(tmp_path / "read.dat", t[::4], y[::4])
     result = blocks.read_result(read_log(LOG), tmp_path / "read.dat")
     assert result["mean"] == pytest.approx(0.02)
     assert result["cm"] == pytest.approx(1.2)
     assert result["vref_gain"] == pytest.approx((0.0164 - 0.0272) / (1.2729 - 1.2557))
     assert result["pulse"].max() == pytest.approx(0.4, rel=1e-2)
+    assert result["transfer"]["out"].max() == pytest.approx(0.02 + squash(0.2), abs=3e-3)
 
 
 def test_read_result_fails_on_a_missing_value_or_file(tmp_path):
-    t, y = two_pulses(triangle)
+    t, y = three_pulses(triangle)
     write_wave(tmp_path / "read.dat", t[::4], y[::4])
     partial = dict(LOG)
     del partial["vref_33"]

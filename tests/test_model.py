@@ -31,14 +31,18 @@ def pulse(main=1.0, post=0.0, pre=0.0, edge=250e-12, tail=0.0, tau=20e-9, length
     return shape + tail * np.exp(-(t - DELAY) / tau) * (t >= DELAY)
 
 
+IDENTITY = {"in": [-2.0, 0.0, 2.0], "out": [-2.0, 0.0, 2.0]}
+
+
 def block_run(pulses=None, mean=0.0, vref_step=0.0086, gain=-1.0, offset=0.0, sensitivity=0.0,
               aperture=0.0, clk_e=(1.2e-9, 1.7e-9), clk_o=(1.7e-9, 2.2e-9), code_step=5e-12,
-              codes=128):
+              codes=128, transfer=IDENTITY):
     pulses = pulses or {boost: pulse(post=0.4) for boost in range(8)}
     delay = [code_step * code for code in range(codes)]
     return {
         "format": "dqslice-blocks-2", "corner": "tt", "vdd": 1.8, "vddq": 1.8, "ui": UI, "step": STEP,
-        "read": {"long": {str(boost): {"mean": mean, "pulse": [float(v) for v in shape]}
+        "read": {"long": {str(boost): {"mean": mean, "pulse": [float(v) for v in shape],
+                                       "transfer": copy.deepcopy(transfer)}
                           for boost, shape in pulses.items()}},
         "vref": [1.26 + vref_step * (code - 32) for code in range(64)],
         "vref_gain": {str(boost): gain for boost in range(8)},
@@ -110,6 +114,51 @@ def test_mean_and_vref_move_the_level_with_the_right_sign():
     _, at_32 = model.waveform(run, "long", 7, BITS)
     _, at_27 = model.waveform(run, "long", 7, BITS, vref_code=27)
     assert np.allclose(at_27 - at_32, 0.043)
+
+
+def compressing(knee=0.1, outer=0.5):
+    """Unit gain within knee of the centre, outer gain beyond, on a uniform grid."""
+    source = np.linspace(-1.0, 1.0, 201)
+    inner = np.clip(source, -knee, knee)
+    return {"in": source.tolist(), "out": (inner + outer * (source - inner)).tolist()}
+
+
+def test_a_compressing_transfer_lowers_the_outer_levels_by_hand():
+    # Main cursor 0.4 and postcursor 0.1 give levels of 0.15 and 0.25 either side. Above 0.1 the
+    # transfer has half the gain, so they become 0.125 and 0.175, and the eye 0.25 instead of 0.3.
+    # The threshold crossings keep their times, so the width does not move.
+    shapes = {2: 0.4 * pulse(post=0.25, edge=10e-12)}
+    linear = model.eye(blocks(pulses=shapes), "long", 2)
+    squeezed = blocks(pulses=shapes, transfer=compressing())
+    found = model.eye(squeezed, "long", 2)
+    assert linear.height == pytest.approx(0.3, abs=1e-6)
+    assert found.height == pytest.approx(0.25, abs=1e-6)
+    assert found.width_ui == pytest.approx(linear.width_ui, abs=1e-3)
+    _, y = model.waveform(squeezed, "long", 2, BITS)
+    assert y.max() == pytest.approx(0.175, abs=1e-6) and y.min() == pytest.approx(-0.175, abs=1e-6)
+
+
+def test_compression_on_one_side_lowers_only_that_side():
+    # levels of 0.35 and 0.65 either side; above 0.2 the gain halves, so the inner one becomes 0.275
+    source = np.linspace(-1.0, 1.0, 201)
+    upper = {"in": source.tolist(), "out": np.where(source > 0.2, 0.2 + 0.5 * (source - 0.2), source).tolist()}
+    shapes = {6: pulse(post=0.3, edge=10e-12)}
+    plain = model.eye(blocks(pulses=shapes), "long", 6)
+    found = model.eye(blocks(pulses=shapes, transfer=upper), "long", 6)
+    assert plain.height == pytest.approx(0.7, abs=1e-6)
+    assert found.height == pytest.approx(0.625, abs=1e-6)
+    assert found.level == pytest.approx((0.275 - 0.35) / 2, abs=1e-6)
+
+
+def test_an_identity_transfer_leaves_the_superposition_alone():
+    shapes = {1: pulse(post=0.3, tail=0.02)}
+    wide = {"in": [-5.0, -1.0, 3.0, 5.0], "out": [-5.0, -1.0, 3.0, 5.0]}
+    run, same = blocks(pulses=shapes, mean=0.02), blocks(pulses=shapes, mean=0.02, transfer=wide)
+    _, y = model.waveform(run, "long", 1, BITS)
+    _, z = model.waveform(same, "long", 1, BITS)
+    assert np.allclose(y, z, rtol=0, atol=1e-12)
+    for name, value in vars(model.eye(run, "long", 1)).items():
+        assert getattr(model.eye(same, "long", 1), name) == pytest.approx(value, abs=1e-12)
 
 
 def test_waveform_is_the_periodic_steady_state():
@@ -451,7 +500,15 @@ def put(value, *keys):
     (remove("vref_gain", "5"), "vref_gain.5"),
     (remove("read", "long", "3", "pulse"), "pulse"),
     (put({}, "read", "long"), "no boost"),
-    (put({"mean": 0.0, "pulse": [0.0] * 400}, "read", "long", "8"), "boost code"),
+    (put({"mean": 0.0, "pulse": [0.0] * 400, "transfer": IDENTITY}, "read", "long", "8"), "boost code"),
+    (remove("read", "long", "3", "transfer"), "transfer"),
+    (remove("read", "long", "3", "transfer", "out"), "transfer.out"),
+    (put([-1.0, 0.5, 0.4], "read", "long", "1", "transfer", "out"), "does not rise with"),
+    (put([-1.0, 0.0, 0.0], "read", "long", "1", "transfer", "in"), "does not rise at"),
+    (put([-1.0, 1.0], "read", "long", "1", "transfer", "in"), "three or more"),
+    (put([0.0, 0.5, float("nan")], "read", "long", "1", "transfer", "out"), "finite"),
+    (put("garbled", "read", "long", "1", "transfer", "in"), "transfer.in"),
+    (put([0.1, 0.2, 0.3], "read", "long", "1", "transfer", "in"), "outside"),
     (put([1.26] * 63, "vref"), "63"),
     (put([0.0] * 100, "dqs", "code_delay", "clk_e"), "100"),
     (put([0.0] * 64, "dqs", "code_delay", "clk_o"), "different"),
