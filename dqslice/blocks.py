@@ -62,12 +62,12 @@ def pwl_text(points):
 # READ PULSES
 
 PULSE_START = 0.2e-9         # leading UI boundary of the small pulse at the DRAM source
-PULSE_LENGTH = 40e-9         # five closed-loop LFEQ time constants at ss_hot after the 12 dB channel delay
+PULSE_LENGTH = 30e-9         # against 40 ns the eye moves by under 0.1 % (long channel, boost 7, tt and ss_hot)
 PULSE_SHARE = 0.1            # small pulse, as a share of the swing from the mean to the high level
 LARGE_SPACING = 8e-9         # between the full-swing pulses; holds a channel delay of up to 7 ns
 EDGE_FLOOR = 0.02            # leading edge of the pulse starts here, as a share of its peak
 TRANSFER_RESOLUTION = 1e-6   # V
-READ_STEP = 20e-12           # step bound; the eye moves by under 0.5 % against 5 ps
+READ_STEP = 30e-12           # step bound; the eye moves by 0.3 % against 20 ps, and 20 ps by under 0.5 % against 5 ps
 VREF_PROBE = (31, 33)        # codes either side of 32 for the vref gain
 START_AGREEMENT = 1e-3       # transient start against the operating point at code 32
 

@@ -43,7 +43,7 @@ def test_read_deck_sends_a_small_pulse_then_high_and_low_ones_from_the_mean(setu
         assert np.interp(start - blocks.EDGE, t, v) == pytest.approx(mean)
         assert np.interp(start + blocks.UI + blocks.EDGE, t, v) == pytest.approx(mean)
     assert np.interp(high, t, v) == pytest.approx((mean + 1.71) / 2)
-    assert re.search(rf"^tran 2e-11 {stop:.5e} 0 2e-11$", deck, re.MULTILINE)
+    assert re.search(rf"^tran 3e-11 {stop:.5e} 0 3e-11$", deck, re.MULTILINE)
 
 
 def test_read_deck_sets_boost_and_termination_through_registers(setup):
