@@ -95,11 +95,12 @@ swap 0, no training), whose clock lands 115 to 140 ps ahead of the eye centre. T
 full-swing odd pulse of the old read deck and the new one the new read run (30 ns, 30 ps), both at the
 lane's boost code. The rest of the block-run file (VREF levels and gain, DQS path) is the tt lanes' own,
 so the phase is given only at tt. Errors are signed, model minus lane, as shares of the lane's figure.
-Every lane compared 136 bits (234 simulated) with no error.
+Every lane compared 136 bits (234 simulated) with no error. The new run on the long channel at tt had
+the 40 ns window at 30 ps, and its pulse was cut at 30 ns.
 
 | channel | corner | codes | lane eye | lane CPU s | before: height, width, phase | after: height, width, phase |
 |---|---|---|---|---|---|---|
-| long | tt | 7, 31, 46, 0 (trained) | 741.0 mV, 0.779 UI | 854 | -18.4 %, -6.4 %, 19.5 ps | -7.4 %, +0.3 %, 20.9 ps |
+| long | tt | 7, 31, 46, 0 (trained) | 741.0 mV, 0.779 UI | 854 | -18.4 %, -6.4 %, 19.5 ps | -7.6 %, +0.4 %, 19.2 ps |
 | short | tt | 2, 31, 46, 0 (trained) | 934.0 mV, 0.897 UI | 826 | -20.7 %, -11.4 %, 18.2 ps | -4.5 %, -1.8 %, 15.7 ps |
 | long | ss_hot | 7, 31, 47, 0 (fixed) | 598.7 mV, 0.768 UI | 797 | -11.8 %, -12.8 % | +11.4 %, -2.4 % |
 | short | ss_hot | 2, 31, 47, 0 (fixed) | 922.7 mV, 0.872 UI | 733 | -28.7 %, -17.7 % | -6.4 %, -2.8 % |
@@ -113,12 +114,16 @@ The read deck with PRBS7 (static clocks, VREF 32) against the new model at the s
 |---|---|---|---|
 | long, tt, 7 | 734.2 mV, 0.799 UI | 686.2 mV, 0.788 UI (-6.5 %, -1.4 %) | 741.0 mV, 0.779 UI |
 | long, ss_hot, 7 | 678.1 mV, 0.769 UI | 666.7 mV, 0.749 UI (-1.7 %, -2.6 %) | 598.7 mV, 0.768 UI |
+| long, ff_cold, 7 | 752.3 mV, 0.798 UI | 692.1 mV, 0.786 UI (-8.0 %, -1.5 %) | 821.9 mV, 0.795 UI |
 
-At ss_hot the new model follows the read deck within 3 %, but the lane's eye is 11.7 % under the deck,
-where at tt it was 1 % over it. The lane differs from the deck in its clocked slicers, whose kickback
-(D10) lands 116 ps ahead of the centre on these fixed codes, and in the DQS path on the same supplies.
-That loss is not in any block run, so the model's +11.4 % there is not the eq's compression. A lane on
-trained codes at ss_hot is needed to tell.
+Against the read deck the new model is 1.7 to 8.0 % low in height and 1.4 to 2.6 % in width at the three
+corners, where the old one was 17.7 % and 7.8 % low at tt. The lanes on fixed codes, though, sit 11.7 %
+under the deck at ss_hot and 9.2 % over it at ff_cold, against 1 % at tt on trained codes. The lane
+differs from the deck in its clocked slicers, whose kickback (D10) lands 115 ps ahead of the eye centre
+on these fixed codes, and in the DQS path on the same supplies. That difference is in no block run, so
+the model's +11.4 % at ss_hot and -15.8 % at ff_cold are not the eq's compression. Lanes on trained
+codes at ss_hot and ff_cold are needed to tell. The same PRBS7 deck on the short channel gave a
+misaligned eye measurement (one decision error at VREF 32) and is not used.
 
 ## The read run's cost
 
