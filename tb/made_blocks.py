@@ -37,6 +37,8 @@ CTLE = {
 # interpolated in the code
 LFEQ = {0: (17.1e6, 28.3e6), 7: (16.6e6, 28.9e6)}
 OUTPUT_LIMIT = 0.5           # V, differential; see swing()
+TRANSFER_REACH = 2.5         # V before the limit, either side of the operating point; the ends stay apart after rounding
+TRANSFER_POINTS = 401
 
 # VREF DAC
 VREF_LOW = 0.55              # VDDQ at code 0
@@ -145,20 +147,24 @@ def pad_mean(name):
 
 
 def read_run(name, boost, pad, vref):
-    """Mean output at VREF code 32, the odd pulse and the vref gain at one boost code.
+    """Mean output at VREF code 32, the small-signal pulse, the output transfer and the vref gain
+    at one boost code.
 
-    As in a block run, the pulse is the response to a one-UI pulse from the mean to VDDQ minus
-    the one from the mean to 0, each through the output limit, so the pulse is a full swing's.
-    The eq is pseudo-differential, so vref enters with the opposite sign of the pad.
+    As in a block run, the pulse is the small-signal response scaled to a full swing, and the
+    transfer maps the small-signal superposition onto the eq's limited output, so that it passes
+    through the mean with unit slope. The eq is pseudo-differential, so vref enters with the
+    opposite sign of the pad.
     """
     gain = eq_gain(boost)
     centre = gain * (pad_mean(name) - vref)
-    half = response(pad * eq_transfer(boost, frequencies()), VDDQ / 2)
-    pulse = swing(centre + half) - swing(centre - half)
+    slope = 1.0 - math.tanh(centre / OUTPUT_LIMIT) ** 2
+    pulse = slope * 2 * response(pad * eq_transfer(boost, frequencies()), VDDQ / 2)
     if not settled(pulse):
         raise MadeError(f"the {name} channel's pulse at boost {boost} has not settled in its last UI")
-    slope = 1.0 - math.tanh(centre / OUTPUT_LIMIT) ** 2
-    return {"mean": float(swing(centre)), "pulse": pulse, "vref_gain": -gain * slope}
+    mean = float(swing(centre))
+    before = np.linspace(-TRANSFER_REACH, TRANSFER_REACH, TRANSFER_POINTS)
+    transfer = {"in": mean + slope * before, "out": swing(centre + before)}
+    return {"mean": mean, "pulse": pulse, "transfer": transfer, "vref_gain": -gain * slope}
 
 
 # VREF, DQS
@@ -181,10 +187,11 @@ def record(names=("long",)):
     The read path is the 40 ohm DRAM driver's 80 ps edge, the channel's S21, the termination and
     pin capacitance, and the eq as its gain, zeros and poles from the tt ac record with an output
     limit. VREF is the nominal ladder, the slicer takes its typical figures and the DQS table is
-    the channel delay plus a fixed path at code 0 and an even step a code. On the long channel the
-    model's best codes on it are boost 2 and VREF 36, with a PRBS7 eye of 681 mV and 0.906 UI,
-    near the 660 mV and 0.907 UI (same codes) of the model on the tt transistor block runs, so
-    the logic bench's cases see an eye of the same size and shape. These are no transistor
+    the channel delay plus a fixed path at code 0 and an even step a code. As in the block runs,
+    the pulse is small-signal and the limit acts on the superposition. On the long channel the
+    model's best codes on it are boost 2 and VREF 33, with a PRBS7 eye of 868 mV and 0.93 UI, a
+    wide eye of the same shape as the tt transistor one, so the logic bench's cases see the
+    training problem that the lanes see. These are no transistor
     figures: the design's eye comes from the blocks and lane benches alone.
     """
     start = resource.getrusage(resource.RUSAGE_SELF)
@@ -199,7 +206,9 @@ def record(names=("long",)):
         for boost in CTLE:
             run = read_run(name, boost, pad, vref[VREF_MID])
             read[name][str(boost)] = {"mean": round(run["mean"], 7),
-                                      "pulse": [round(float(value), 7) for value in run["pulse"]]}
+                                      "pulse": [round(float(value), 7) for value in run["pulse"]],
+                                      "transfer": {side: [round(float(value), 7) for value in values]
+                                                   for side, values in run["transfer"].items()}}
             if name == names[0]:
                 gains[str(boost)] = round(run["vref_gain"], 6)
     table = (CODE_STEP * np.arange(DQS_CODES)).tolist()

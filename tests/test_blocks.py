@@ -14,6 +14,7 @@ from dqslice.benchsetup import Setup  # noqa: E402
 from dqslice.measure import MeasureError  # noqa: E402
 
 VDD = 1.8
+DELAY = 3.3e-9           # channel delay of the synthetic waveforms
 
 
 @pytest.fixture
@@ -29,16 +30,20 @@ def pwl_points(deck, source):
 
 # READ DECK
 
-def test_read_deck_pulses_high_then_low_from_the_mean(setup):
-    deck = blocks.read_deck(setup, "long", 5, VDD, 1.71, "read.dat")
+def test_read_deck_sends_a_small_pulse_then_high_and_low_ones_from_the_mean(setup):
+    deck = blocks.read_deck(setup, "long", 5, VDD, 1.71, "read.dat", channel_delay=DELAY)
     t, v = pwl_points(deck, "vdram")
-    high, low, stop = blocks.read_times()
-    assert v[0] == pytest.approx(1.71 / 2)
+    small, high, low, stop = blocks.read_times(DELAY)
+    mean = 1.71 / 2
+    assert small + DELAY + blocks.PULSE_TAIL == pytest.approx(high) and high < low < stop
+    assert v[0] == pytest.approx(mean)
+    assert np.interp(small + blocks.UI / 2, t, v) == pytest.approx(mean * (1 + blocks.PULSE_SHARE))
     assert np.interp(high + blocks.UI / 2, t, v) == pytest.approx(1.71)
     assert np.interp(low + blocks.UI / 2, t, v) == pytest.approx(0.0)
-    assert np.interp(high - blocks.EDGE, t, v) == pytest.approx(1.71 / 2)
-    assert np.interp(high + blocks.UI + blocks.EDGE, t, v) == pytest.approx(1.71 / 2)
-    assert np.interp(high, t, v) == pytest.approx((1.71 / 2 + 1.71) / 2)
+    for start in (small, high, low):
+        assert np.interp(start - blocks.EDGE, t, v) == pytest.approx(mean)
+        assert np.interp(start + blocks.UI + blocks.EDGE, t, v) == pytest.approx(mean)
+    assert np.interp(high, t, v) == pytest.approx((mean + 1.71) / 2)
     assert re.search(rf"^tran {blocks.READ_STEP:.4g} {stop:.5e} 0 {blocks.READ_STEP:.4g}$", deck, re.MULTILINE)
 
 
@@ -83,13 +88,13 @@ def test_read_batch_runs_each_code_in_turn_with_its_own_tags(setup):
 
 
 def test_read_result_takes_the_values_of_its_own_code(tmp_path):
-    write_wave(tmp_path / "read.dat", *two_pulses(triangle, mean=LOG["out_32"]))
+    write_wave(tmp_path / "read.dat", *three_pulses(triangle, mean=LOG["out_32"]))
     text = read_log({f"{name}_b3": value for name, value in LOG.items()})
     text += read_log({f"{name}_b4": value * 3 for name, value in LOG.items()})
-    result = blocks.read_result(text, tmp_path / "read.dat", tag="_b3")
+    result = blocks.read_result(text, tmp_path / "read.dat", DELAY, tag="_b3")
     assert result["mean"] == pytest.approx(LOG["out_32"])
     with pytest.raises(MeasureError):
-        blocks.read_result(text, tmp_path / "read.dat", tag="_b5")
+        blocks.read_result(text, tmp_path / "read.dat", DELAY, tag="_b5")
 
 
 def test_read_batches_put_the_slicer_run_first(setup):
@@ -102,44 +107,86 @@ def test_read_batches_put_the_slicer_run_first(setup):
 
 # PULSES
 
-def two_pulses(shape, even=None, mean=0.02):
-    """A waveform with a known odd pulse: half of it up at the high pulse and down at the low one."""
-    high, low, stop = blocks.read_times()
+def squash(x):
+    """A compressing eq output: unit gain at small signal, 0.3 V at most."""
+    return 0.3 * np.tanh(x / 0.3)
+
+
+def three_pulses(shape, output=squash, even=None, mean=0.02):
+    """A waveform with a known small-signal pulse and a known output transfer.
+
+    The small pulse shows shape * PULSE_SHARE / 2 above the mean; the full-swing pulses pass
+    +shape / 2 and -shape / 2, and the high one's tail under the low one, through output.
+    """
+    small, high, low, stop = blocks.read_times(DELAY)
     t = np.linspace(0.0, stop, int(round(stop / 2e-12)) + 1)
     even = even or (lambda x: np.zeros_like(x))
-    return t, mean + shape(t - high) / 2 + even(t - high) - shape(t - low) / 2 + even(t - low)
+    linear = shape(t - high) / 2 - shape(t - low) / 2
+    return t, (mean + blocks.PULSE_SHARE * shape(t - small) / 2 + even(t - small) + output(linear))
 
 
 def triangle(x):
     return np.where((x > 1e-9) & (x < 2e-9), 0.4 * (1 - np.abs(x - 1.5e-9) / 0.5e-9), 0.0)
 
 
-def test_pulse_is_the_odd_part_at_full_swing():
-    t, y = two_pulses(triangle, even=lambda x: 0.05 * triangle(x))
-    pulse = blocks.pulse_samples(t, y)
-    assert pulse.size == int(round(blocks.PULSE_LENGTH / blocks.STEP))
-    assert pulse.max() == pytest.approx(0.4, rel=1e-3)
+def undershoot(x):
+    """A triangle with a negative tail that runs under the next pulse."""
+    return triangle(x) - np.where(x > 2e-9, 0.05 * np.exp(-(x - 2e-9) / 4e-9), 0.0)
+
+
+def test_pulse_is_the_small_pulse_at_full_swing():
+    t, y = three_pulses(triangle, even=lambda x: 1e-4 * triangle(x))
+    pulse = blocks.pulse_samples(t, y, 0.02, DELAY)
+    assert pulse.size == int(round((DELAY + blocks.PULSE_TAIL) / blocks.STEP))
+    assert pulse.max() == pytest.approx(0.4, rel=3e-3)
     assert np.argmax(pulse) * blocks.STEP == pytest.approx(1.5e-9, abs=blocks.STEP)
     assert pulse[: int(0.9e-9 / blocks.STEP)] == pytest.approx(0.0, abs=1e-9)
 
 
-def test_pulse_sign_follows_the_order_of_the_pulses():
-    t, y = two_pulses(lambda x: -triangle(x))
-    assert blocks.pulse_samples(t, y).min() == pytest.approx(-0.4, rel=1e-3)
+def test_pulse_sign_follows_the_level_of_the_small_pulse():
+    t, y = three_pulses(lambda x: -triangle(x))
+    assert blocks.pulse_samples(t, y, 0.02, DELAY).min() == pytest.approx(-0.4, rel=1e-3)
 
 
 def test_pulse_refuses_a_short_garbled_or_unordered_waveform():
-    t, y = two_pulses(triangle)
+    t, y = three_pulses(triangle)
     with pytest.raises(MeasureError):
-        blocks.pulse_samples(t[: t.size // 2], y[: t.size // 2])
+        blocks.pulse_samples(t[: t.size // 2], y[: t.size // 2], 0.02, DELAY)
     bad = y.copy()
     bad[100] = np.nan
     with pytest.raises(MeasureError):
-        blocks.pulse_samples(t, bad)
+        blocks.pulse_samples(t, bad, 0.02, DELAY)
     with pytest.raises(MeasureError):
-        blocks.pulse_samples(t[::-1], y)
+        blocks.pulse_samples(t[::-1], y, 0.02, DELAY)
     with pytest.raises(MeasureError):
-        blocks.pulse_samples(t, y[:-1])
+        blocks.pulse_samples(t, y[:-1], 0.02, DELAY)
+
+
+@pytest.mark.parametrize("shape", [triangle, undershoot])
+def test_transfer_follows_a_known_compression_on_both_sides(shape):
+    # the full-swing pulses reach +-0.2 V by superposition, where the output is 0.3 tanh(2/3) = 0.175
+    t, y = three_pulses(shape)
+    pulse = blocks.pulse_samples(t, y, 0.02, DELAY)
+    linear, actual = blocks.transfer_points(t, y, 0.02, pulse, DELAY)
+    assert np.all(np.diff(linear) > 0) and np.all(np.diff(actual) > 0)
+    assert linear.min() == pytest.approx(0.02 - 0.2, abs=5e-3) and linear.max() == pytest.approx(0.22, abs=2e-3)
+    assert actual.max() == pytest.approx(0.02 + squash(0.2), abs=2e-3)
+    assert actual == pytest.approx(0.02 + squash(linear - 0.02), abs=2e-3)
+
+
+def test_transfer_is_the_identity_for_a_linear_eq():
+    t, y = three_pulses(undershoot, output=lambda x: x)
+    linear, actual = blocks.transfer_points(t, y, 0.02, blocks.pulse_samples(t, y, 0.02, DELAY), DELAY)
+    assert actual == pytest.approx(linear, abs=1e-3)
+
+
+def test_transfer_refuses_an_output_that_falls_or_a_pulse_without_a_peak():
+    t, y = three_pulses(triangle, output=lambda x: -x)
+    pulse = blocks.pulse_samples(t, y, 0.02, DELAY)
+    with pytest.raises(MeasureError):
+        blocks.transfer_points(t, y, 0.02, pulse, DELAY)
+    with pytest.raises(MeasureError):
+        blocks.transfer_points(t, y, 0.02, -np.abs(pulse), DELAY)
 
 
 def read_log(values):
@@ -157,33 +204,34 @@ LOG = {"out_31": 0.0272, "vref_31": 1.2557, "cm_31": 1.2, "out_33": 0.0164, "vre
        "cm_33": 1.2, "out_32": 0.02, "vref_32": 1.2643, "cm_32": 1.2}
 
 
-def test_read_result_gives_mean_gain_and_pulse(tmp_path):
-    t, y = two_pulses(triangle)
+def test_read_result_gives_mean_gain_pulse_and_transfer(tmp_path):
+    t, y = three_pulses(triangle)
     write_wave(tmp_path / "read.dat", t[::4], y[::4])
-    result = blocks.read_result(read_log(LOG), tmp_path / "read.dat")
+    result = blocks.read_result(read_log(LOG), tmp_path / "read.dat", DELAY)
     assert result["mean"] == pytest.approx(0.02)
     assert result["cm"] == pytest.approx(1.2)
     assert result["vref_gain"] == pytest.approx((0.0164 - 0.0272) / (1.2729 - 1.2557))
     assert result["pulse"].max() == pytest.approx(0.4, rel=1e-2)
+    assert result["transfer"]["out"].max() == pytest.approx(0.02 + squash(0.2), abs=3e-3)
 
 
 def test_read_result_fails_on_a_missing_value_or_file(tmp_path):
-    t, y = two_pulses(triangle)
+    t, y = three_pulses(triangle)
     write_wave(tmp_path / "read.dat", t[::4], y[::4])
     partial = dict(LOG)
     del partial["vref_33"]
     with pytest.raises(MeasureError):
-        blocks.read_result(read_log(partial), tmp_path / "read.dat")
+        blocks.read_result(read_log(partial), tmp_path / "read.dat", DELAY)
     with pytest.raises(MeasureError):
-        blocks.read_result(read_log(LOG), tmp_path / "missing.dat")
+        blocks.read_result(read_log(LOG), tmp_path / "missing.dat", DELAY)
     still = dict(LOG, vref_33=LOG["vref_31"])
     with pytest.raises(MeasureError):
-        blocks.read_result(read_log(still), tmp_path / "read.dat")
+        blocks.read_result(read_log(still), tmp_path / "read.dat", DELAY)
     with pytest.raises(MeasureError):
-        blocks.read_result(read_log(dict(LOG, out_32=0.05)), tmp_path / "read.dat")
+        blocks.read_result(read_log(dict(LOG, out_32=0.05)), tmp_path / "read.dat", DELAY)
     (tmp_path / "garbled.dat").write_text("time v(eqp) v(eqn)\n0 1.2 1.2\n1e-9 oops 1.2\n")
     with pytest.raises(MeasureError):
-        blocks.read_result(read_log(LOG), tmp_path / "garbled.dat")
+        blocks.read_result(read_log(LOG), tmp_path / "garbled.dat", DELAY)
 
 
 # VREF DAC
@@ -498,3 +546,15 @@ def test_dqs_block_run_measures_both_swap_states_on_a_5ns_channel(tmp_path):
     assert plain_o - plain_e == pytest.approx(blocks.UI, abs=30e-12)
     assert found["clk_e"]["1"] == pytest.approx(plain_o, abs=10e-12)
     assert found["clk_o"]["1"] == pytest.approx(plain_e, abs=10e-12)
+
+
+def test_read_windows_follow_the_channel_delay():
+    short, board = blocks.read_times(1.0e-9), blocks.read_times(5.3e-9)
+    assert short[0] == board[0] == blocks.PULSE_START
+    # the small pulse keeps the same tail after its arrival, and each full-swing pulse its gap
+    assert board[1] - short[1] == pytest.approx(4.3e-9)
+    assert board[2] - board[1] == pytest.approx(5.3e-9 + blocks.LARGE_GAP)
+    assert board[3] - board[2] == pytest.approx(5.3e-9 + blocks.LARGE_GAP)
+    for delay in (-1e-12, 60e-9, float("nan")):
+        with pytest.raises(MeasureError):
+            blocks.read_times(delay)

@@ -251,8 +251,8 @@ def test_the_record_loads_and_opens_an_eye_like_the_tt_blocks(tmp_path):
     assert blocks.dqs.delay_e[127] == pytest.approx(1.808e-9)
     best = model.best_codes(blocks, "long")
     assert best.boost == 2
-    assert 0.6 < best.eye.height < 0.75
-    assert 0.85 < best.eye.width_ui < 0.95
+    assert 0.8 < best.eye.height < 0.95
+    assert 0.88 < best.eye.width_ui < 0.97
 
 
 def test_the_record_refuses_an_unknown_channel():
