@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -17,11 +16,6 @@ from dqslice.measure import MeasureError  # noqa: E402
 LONG, SHORT, LOSSY = "long", "short", "12db"
 LOSSY_BOOST = 7
 LANE_CODES = (7, 32)         # boost and VREF of the transistor lane's hand-picked codes
-
-
-def own_cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_SELF)
-    return usage.ru_utime + usage.ru_stime
 
 
 def figures(data):
@@ -63,10 +57,11 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
     setup = prepare(blocks.LEAVES, corner, args.folder or ROOT / "build" / "blocks" / corner)
 
-    data = blocks.BlockRun(setup, jobs=args.jobs).run()
+    # The 12 dB row is the statistical eye at that channel's own best phase, which takes no strobe.
+    data = blocks.BlockRun(setup, jobs=args.jobs, strobes=(LONG, SHORT)).run()
     path = blocks.write(data, Path(setup.folder) / "blocks.json")
     out = figures(data)
-    out.update(blocks_cpu_s=data["cpu_s"], cpu_s=spice.child_cpu_seconds() + own_cpu_seconds())
+    out.update(blocks_cpu_s=data["cpu_s"], cpu_s=spice.process_cpu_seconds())
     for name, value in out.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
     print(f"block-run file: {path}")

@@ -39,11 +39,6 @@ def work_folder():
     return folder
 
 
-def cpu_seconds():
-    times = os.times()
-    return times.user + times.system + times.children_user + times.children_system
-
-
 # CHANNEL FILES
 
 def check_channel_files(names):
@@ -203,7 +198,7 @@ def measure(plot_path=None):
     figures["pulse_err_pct"] = channel.pulse_error_pct(time, simulated, reference, TRAN_STEP)
     if plot_path:
         plot(plot_path, frequency, s21)
-    figures["cpu_s"] = cpu_seconds()
+    figures["cpu_s"] = spice.process_cpu_seconds()
     return figures
 
 

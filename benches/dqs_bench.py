@@ -428,9 +428,7 @@ def simulate(corner, header, netlist, folder, channel="long", plan=None, probes=
     times = change_times(plan, LINE_BOUND.get(corner, LINE_BOUND["ss_hot"]), channel)
     path = folder / "dqs.sp"
     path.write_text(deck(header, netlist, load, vdd, vddq, plan, times, channel, probes))
-    before = spice.child_cpu_seconds()
-    spice.run(path, folder)
-    cpu = spice.child_cpu_seconds() - before
+    _, cpu = spice.run_with_cpu(path, folder)
     columns = columns_with(probes)
     data = spice.read_wrdata(folder / "sweep.dat", columns)
     names = ("time", "dqs_p", "dqs_n", "clk", "clkb", "clk_e", "clk_o", "supply") + tuple(probes)
@@ -495,7 +493,8 @@ def report(corner, setup):
         "supply_ma": current * 1e3,
         "power_mw": current * vdd * 1e3,
         "simulated_ns": times[-1] * 1e9,
-        "cpu_s": cpu,
+        "ngspice_cpu_s": cpu,
+        "cpu_s": spice.process_cpu_seconds(),
     }
     for name, value in figures_out.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.2f}")

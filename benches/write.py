@@ -229,9 +229,7 @@ def main():
     deck = setup.folder / "write.sp"
     deck.write_text(build_deck(setup, bits, stop, channel_netlist, dram_netlist,
                                args.pu_trim, args.pd_trim))
-    before = spice.child_cpu_seconds()
-    spice.run(deck, setup.folder)
-    cpu = spice.child_cpu_seconds() - before
+    _, ngspice_cpu = spice.run_with_cpu(deck, setup.folder)
     data = spice.read_wrdata(setup.folder / "write.dat", COLUMNS)
 
     result = measure_write(data, bits, corner_supply(setup.corner), start, stop - TAIL / 2)
@@ -239,12 +237,13 @@ def main():
         "errors": result.comparison.errors,
         "bits": result.comparison.bits,
         "gbps": result.gbps,
-        "cpu_s": cpu,
         "eye_mv": result.eye.height_centre * 1e3,
         "eye_ui": result.eye.width_ui,
         "threshold_v": result.threshold,
         "latency_bits": result.comparison.shift,
         "simulated_bits": len(bits),
+        "ngspice_cpu_s": ngspice_cpu,
+        "cpu_s": spice.process_cpu_seconds(),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

@@ -20,9 +20,14 @@ class SimulationError(RuntimeError):
     pass
 
 
-def child_cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+def process_cpu_seconds():
+    """CPU seconds of this process and of every child it has waited for.
+
+    A bench takes its cpu_s as the difference of this around its whole command.
+    """
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 SPICEINIT = """* written by dqslice/spice.py

@@ -1,8 +1,9 @@
 import json
 import os
-import resource
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
+
+from dqslice.spice import process_cpu_seconds as cpu_seconds  # noqa: F401
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
@@ -12,12 +13,6 @@ BENCH_HDL = ROOT / "tb" / "hdl"
 class RunError(RuntimeError):
     pass
 
-
-def cpu_seconds():
-    """CPU seconds of this process and of the simulators it has waited for."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def sources(bench=False):

@@ -81,3 +81,15 @@ def test_simulated_time_takes_the_last_whole_value(tmp_path):
     assert spice.simulated_time(log) is None
     log.write_text(" Reference value :  1.20000e-09\r Reference value :  3.45000e-08\r Reference value :  3.5")
     assert spice.simulated_time(log) == pytest.approx(3.45e-8)
+
+
+def test_process_cpu_counts_this_process_and_a_waited_child():
+    import subprocess
+    before = spice.process_cpu_seconds()
+    subprocess.run([sys.executable, "-c", "import time\nwhile time.process_time() < 0.3:\n    pass"], check=True)
+    child = spice.process_cpu_seconds() - before
+    assert 0.3 <= child < 0.8
+    start = spice.process_cpu_seconds()
+    while spice.process_cpu_seconds() - start < 0.2:
+        pass
+    assert spice.process_cpu_seconds() - start >= 0.2
