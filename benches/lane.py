@@ -379,8 +379,8 @@ class Training:
 class ReportedBlockRun(blocks.BlockRun):
     """The corner's block runs, each reported as it ends."""
 
-    def simulate(self, name, text):
-        log = super().simulate(name, text)
+    def simulate(self, name, text, part=None):
+        log = super().simulate(name, text, part)
         progress(f"block run {name} done")
         return log
 

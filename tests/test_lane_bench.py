@@ -279,3 +279,10 @@ def test_hand_picked_figures_have_no_model_errors():
     assert "eye_mv_err_pct" not in found and "short_eye_mv_err_pct" not in found
     assert "blocks_cpu_s" not in found
     assert list(found)[-1] == "cpu_s"
+
+
+def test_the_reported_block_run_keeps_the_block_run_interface():
+    import inspect
+    for name in ("simulate", "steps"):
+        assert (inspect.signature(getattr(lane.ReportedBlockRun, name))
+                == inspect.signature(getattr(lane.blocks.BlockRun, name)))
