@@ -9,7 +9,9 @@ belongs to a part that is not built yet, the row says so, and the part stands in
 Rows D1 to D7 come from a later review of the first lane, in which every netlist and bench was read,
 short block runs were made at one corner each and the lane's CPU time was profiled. Rows G1 to G5 come
 from a review of the planned DQS-path change (gate, idle state and 7-bit delay line), which moved the
-gate out of this version.
+gate out of this version. Rows D8 to D13 come from a review of the trained lanes at three corners (read
+as waveforms, and run on channels the project had not seen), and rows B1 to B4 from a review of the
+budget change that followed it.
 
 .. list-table::
    :header-rows: 1
@@ -96,11 +98,15 @@ gate out of this version.
      - Each lane starts at the pattern's mean level and pre-rolls five LFEQ time constants. Benches
        print their CPU time.
      - ``make review-r9`` (lane at tt with twice the pre-roll, recorded in doc/review_runs/lane_r9.md
-       by benches/preroll_check.py): the eye moved by 0.33 % in height and 0.11 % in width. The
-       pre-roll is five time constants of the closed-loop LFEQ pole (21.7 MHz at ss_hot), 74 bits. A
-       first run moved the eye by 2.1 %, because DQS was parked before its first edge and its duty
-       cycle drifted with the channel's slowest skin branch; DQS now starts at its running mean.
-       Every lane and write log prints cpu_s.
+       by benches/preroll_check.py): the eye moved by 0.33 % in height and 0.11 % in width at the
+       first pre-roll of five time constants of the closed-loop LFEQ pole (21.7 MHz at ss_hot, 74
+       bits). A first run moved the eye by 2.1 %, because DQS was parked before its first edge and its
+       duty cycle drifted with the channel's slowest skin branch; DQS now starts at its running mean.
+       The same criterion then set a shorter pre-roll (doc/review_runs/lane_cost.md): windows of one
+       long-channel transient at tt and ss_hot show 37 bits (2.5 time constants) moving the eye by
+       0.00 % when doubled, and 18 bits by 2.09 % in width at tt, so the lanes pre-roll 37 bits.
+       ``make review-r9`` now measures both pre-rolls in one ss_hot transient and was not run after
+       that change. Every bench prints cpu_s.
    * - R10
      - Biasing ncap below afeq does not keep it stable. If its negative conductance exceeds the afeq load
        conductance at ff_cold the output latches.
@@ -240,3 +246,91 @@ gate out of this version.
        ss_hot and ff_cold, for about 2 CPU min in place of 22 to 33. A block run cost 568 CPU s at tt
        by hand against the 5 min planned (signoff/pending, block_run_cost). Bench CPU seconds are
        printed in the CI log.
+   * - D8
+     - The DQS block run set its swap at 14 ns and counted clock rises from fixed times. A board
+       channel with about 4.8 ns of delay brought the first clock rise near 10 ns, and the block run
+       stopped with two rises where three were needed, so nothing could train on that channel.
+     - every read on a longer channel
+     - Every time window of a block run follows the channel's group delay, taken from its netlist by
+       nodal analysis (dqslice/channel.py netlist_delay): the DQS run's swap and end, the rises it
+       counts (from one channel delay after the first), and the read runs' pulse spacing.
+     - tests/test_blocks.py, the simulation test on tests/cases/chan_board_5ns.sp (5.31 ns of group
+       delay, 12.6 dB, made by ``make test-cases``): the DQS block run at tt measures both swap
+       states. A unit test holds the read windows to the channel delay.
+   * - D9
+     - The model took its DQS table through the long channel only. On the short channel the data
+       arrives about 2.25 ns earlier, so the model's phase was 130 to 136 ps off and the trained code
+       put clk_e 88 to 124 ps after the transistor eye centre.
+     - timing margin, and the model's phase on any channel but the long one
+     - The DQS path at code 0 runs through every channel that the model samples, and the block-run
+       file holds one strobe a channel (format dqslice-blocks-2). The model samples each channel with
+       its own.
+     - Rows model_match_phase and model_match_phase_short at every corner (lane bench), and
+       tests/test_model.py (each channel samples with its own strobe; a channel without one fails).
+   * - D10
+     - At each clk_e edge the slicers kick the eq outputs by a median 108 mV differential and 194 mV
+       common mode at tt, settling in about 150 ps, inside the sampling aperture.
+     - margin near the limit
+     - Recorded at three corners. The fix (a smaller input pair trimmed by VREF training, or isolation
+       between the eq and the slicers) goes with the energy work.
+     - The lane prints kickback_diff_mv and kickback_cm_mv on both channels (dqslice/measure.py
+       kickback, tests/test_measure.py). The CI figures are in the README.
+   * - D11
+     - The model's eye was lower than the transistor eye on every channel and corner but the lossiest,
+       by 16.5 to 18.4 % in height on the long channel and 24 to 54 % on the short one, and more so
+       the larger the eye.
+     - model_match_height on a lossier channel or at a crossed corner
+     - The eq compresses at the data rate. A full-swing pulse measured its main cursor already
+       compressed, so superposition understated the inner eye. The read run now takes a pulse at a
+       tenth of the swing and the eq's output against the small-signal superposition on the leading
+       edges of two full-swing pulses, and the model applies that transfer after the superposition.
+       The eq's DC transfer was tried first and overstated the eye by 14.5 %, because the LFEQ loop
+       linearises the stage at DC.
+     - doc/review_runs/model_error.md; rows model_match_height and model_match_width on both channels
+       at every corner. The crossed corners were not run again.
+   * - D12
+     - The CI run cost 301 CPU min, where a 2-core machine allows about 200 in CI's 120 min.
+     - every landing on a 2-core machine
+     - One lane bench a corner for both channels with one set of block runs and a shorter transient,
+       cheaper block runs, and the logic bench on block-run input made without transistors. The dqs
+       bench has no measured saving.
+     - .ci/run prints the CPU seconds of every bench and fault run and their sum, and fails on a log
+       without a cpu_s line. The sum is above 200 CPU min (signoff/pending, cpu_budget).
+   * - D13
+     - Read energy charged the whole DQS path to one DQ bit, where the field quotes a byte's energy
+       per bit with the strobe shared by eight bits.
+     - none (the row reads the conservative figure)
+     - The lane prints dq_path_mw, strobe_path_mw and energy_byte_pj beside energy_pj, on both
+       channels. The byte clock load has its own supply, and energy_pj counts it.
+     - Lane logs. The lane's first run also showed that the clock load put each deser8 clock
+       inverter's NMOS across the supply (about 5 mW); its output is now a node of the load
+       (tests/test_clockload.py).
+   * - B1
+     - The first budget took the dqs bench for 128 separate runs. It is one code-stepping transient,
+       and one period a code lets an edge in flight see two codes.
+     - the budget was unreachable as written
+     - The dqs budget is 12 CPU min a corner, reached only by measured savings checked against the
+       present transient at ss_hot on every code.
+     - doc/review_runs/dqs_cost.md: an overlapped sweep at ss_hot came 8.5 ps and then 4.3 ps off the
+       sequential run (limit 2 ps), and a deck without the channel saved nothing. The bench keeps its
+       schedule (signoff/pending, dqs_cost).
+   * - B2
+     - Every lever of the lane-cost study was already in the lane deck, so a budget of 2 CPU s a bit
+       had nothing behind it.
+     - the whole specification does not fit a 2-core machine
+     - The budget counts a saving only once a run has measured it.
+     - doc/review_runs/lane_cost.md and doc/review_runs/blocks.md, section Cost; .ci/run CPU sum.
+   * - B3
+     - With two lanes at once, a RUSAGE_CHILDREN difference around one of them counts the other too.
+     - the budget's evidence would be wrong
+     - Each ngspice process's CPU from os.wait4 on that process, and the bench's cpu_s from one
+       difference of its own and its children's CPU around the whole command.
+     - tests/test_spice.py: two overlapping children of 0.4 and 1.6 CPU s, in both orders, each get
+       their own.
+   * - B4
+     - A kickback taken over 200 ps after each clk_e rise also catches the next data edge.
+     - a misleading figure near the limit
+     - Each kick is taken from the level just before the rise, over 150 ps, only where the bit equals
+       the next one (and the one before).
+     - tests/test_measure.py: synthetic waves with data edges and with kicks after rises only, kicks
+       of both signs, garbled input.

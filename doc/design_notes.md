@@ -191,6 +191,17 @@ that was kept. Figures are from schematic ngspice runs unless a note says otherw
   channel closed them. The pre-driver was rebuilt (see above), and the write lane is error-free at
   the three corners.
 
+- Five LFEQ time constants of pre-roll (74 bits) were more than the lanes need, since each starts
+  from an operating point at the pattern's mean. Windows of one long transient at tt and ss_hot
+  showed 37 bits moving the eye by 0.00 % when doubled and 18 bits moving it by 2.1 % in width, so the
+  lanes now pre-roll 37 bits and compare 16 words, 181 bits a lane in place of 234.
+- The byte clock load tied every node of a clock device to the rail it sits at while the clock is
+  low. A deser8 clock inverter's output is touched by a PMOS and an NMOS, so its NMOS sat with its
+  drain at vdd and its source at vss, and conducted whenever its clock was high, about 5 mW in the
+  lane's energy. A node that a clock PMOS and a clock NMOS both touch is now a node of the load.
+- With both lanes at once, the CPU of each came from a RUSAGE_CHILDREN difference, which counts the
+  other lane too. Each ngspice process's CPU now comes from os.wait4 on that process.
+
 ## Model
 
 - A closed eye left the eye measurement's alignment to chance (62 errors in 253 samples), so the eye
@@ -201,6 +212,20 @@ that was kept. Figures are from schematic ngspice runs unless a note says otherw
 - A slicer sample that does not resolve (input inside the sensitivity band over the aperture)
   repeats that slicer's last decision. Returning the wrong bit instead would make a transition
   sample equal to its neighbour, and one alignment of the pattern would still pass.
+
+- The model's eye was 16 to 54 % below the transistor eye, more so the larger the eye. Sent at 1,
+  0.5 and 0.1 of the swing, the read pulse's main cursor at boost 7 (long channel, tt) was 905, 1,132
+  and 1,218 mV, so the full-swing pulse was measured already compressed, and superposition of it
+  understated the inner eye. The read deck driven with PRBS7 gave 734 mV where the lane gave 741.
+- The eq's DC transfer from a .dc sweep is linear to about 400 mV and limits at 490 mV, and with it
+  the model overstated the eye by 14.5 %. At DC the LFEQ loop linearises the afeq stage, and above
+  its zero (about 20 MHz) the stage compresses from about 300 mV, which a DC sweep cannot show. The
+  read run now gives a pulse at a tenth of the swing and the eq's output against the small-signal
+  superposition on the leading edges of two full-swing pulses, and the model applies that transfer
+  after the superposition (doc/review_runs/model_error.md).
+- The model sampled every channel with the strobe of the long channel, so on the short channel its
+  phase was 130 to 136 ps off. The block run now takes the DQS path through each channel that the
+  model samples.
 
 ## Logic
 
@@ -230,7 +255,16 @@ that was kept. Figures are from schematic ngspice runs unless a note says otherw
 - The slicer's kickback crosses any level at its input pin more than once, so step and ramp times
   are taken at the source.
 - From the split start the first DQS edge comes about 157 ps early, and a fixed window caught it at
-  ss_hot. The path delay is taken from rises 1.8 ns after the first.
+  ss_hot. The path delay was taken from rises 1.8 ns after the first.
+- A board channel of about 4.8 ns stopped the DQS run, whose swap and windows were fixed in time. The
+  DQS run's swap and end now follow the channel's group delay (dqslice/channel.py netlist_delay), and
+  the rises counted start one channel delay after the first, because the pad's mean level settles
+  over about one channel delay. Counting from 0.8 ns put clk_e 4.6 ps early on the long channel at tt.
+  The read runs' windows follow the channel delay too.
+- Each read run paid about 4 s of netlist expansion. The read runs of a channel now share one ngspice
+  process, which changes the boost code with alter between transients.
+- The read deck's step bound was written with one significant digit, so 25 ps went into the deck as
+  30 ps. Every step is now written in full.
 - The delay line's code-stepping run through all 128 codes (130 windows of 5 to 8 ns) cost about
   2,000 CPU s of a 2,460 s block run in CI. The block run now steps eight codes (0, 8, 16, 24, 32,
   64, 96, 127) in one transient, probes every node of both lines, and builds every code from the
@@ -258,3 +292,9 @@ that was kept. Figures are from schematic ngspice runs unless a note says otherw
   bit's window touched code 0 while the byte sampled the whole common window (codes 5 to 34), whose
   edges come from bits with real edges, and the case was reported as a miss. Only a clipped common
   window is wrong while a whole one exists, which the byte check holds.
+- The logic bench ran its own transistor block runs at tt, several CPU minutes that every lane bench
+  repeats at its corner. It now makes its block-run file at run time from the read path's equations
+  (tb/made_blocks.py): the DRAM edge, the channel's S21, the termination and pin capacitance, the eq's
+  gain, zeros and poles from its tt ac run with an output limit, the nominal VREF ladder and a linear
+  DQS table. Batching the model's decisions over a delay sweep cut the bench's Python time by two
+  thirds, but Icarus simulating rd_train remains about 60 % of a case.
