@@ -74,4 +74,5 @@ if __name__ == "__main__":
     except (MeasureError, model.ModelError, spice.SimulationError, clockload.ClockLoadError,
             OSError, ValueError) as error:
         print(f"blocks: {error}", file=sys.stderr)
+        print(f"cpu_s = {spice.process_cpu_seconds():.6g}")
         sys.exit(1)

@@ -511,6 +511,7 @@ def main():
         report(setup.corner, setup)
     except (RuntimeError, ValueError, OSError, MeasureError) as error:
         print(f"dqs bench: {error}", file=sys.stderr)
+        print(f"cpu_s = {spice.process_cpu_seconds():.6g}")
         return 1
     return 0
 

@@ -671,4 +671,5 @@ if __name__ == "__main__":
     except (measure.MeasureError, spice.SimulationError, model.ModelError, train.TrainingError,
             runner.RunError, OSError) as error:
         print(f"lane: {error}", file=sys.stderr)
+        print(f"cpu_s = {spice.process_cpu_seconds():.6g}")
         sys.exit(1)

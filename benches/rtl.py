@@ -177,4 +177,5 @@ if __name__ == "__main__":
         main()
     except (BenchError, runner.RunError, model.ModelError, made.MadeError, OSError, ValueError) as error:
         print(f"rtl: {error}", file=sys.stderr)
+        print(f"cpu_s = {runner.cpu_seconds():.6g}")
         sys.exit(1)

@@ -257,4 +257,5 @@ if __name__ == "__main__":
         main()
     except (measure.MeasureError, spice.SimulationError, OSError) as error:
         print(f"write: {error}", file=sys.stderr)
+        print(f"cpu_s = {spice.process_cpu_seconds():.6g}")
         sys.exit(1)

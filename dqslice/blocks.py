@@ -69,6 +69,7 @@ PULSE_SHARE = 0.1            # small pulse, as a share of the swing from the mea
 LARGE_GAP = 4.7e-9           # after the channel delay, between and after the full-swing pulses
 EDGE_FLOOR = 0.02            # leading edge of the pulse starts here, as a share of its peak
 TRANSFER_RESOLUTION = 1e-6   # V
+TRANSFER_SPREAD = 0.1        # largest distance of a point from the rising fit, as a share of its span
 READ_STEP = 30e-12           # step bound; the eye moves by 0.3 % against 20 ps, and 20 ps by under 0.5 % against 5 ps
 VREF_PROBE = (31, 33)        # codes either side of 32 for the vref gain
 START_AGREEMENT = 1e-3       # transient start against the operating point at code 32
@@ -206,6 +207,18 @@ def pulse_samples(t, difference, mean, channel_delay):
     return 2 * (np.interp(small + grid, t, difference) - mean) / PULSE_SHARE
 
 
+def monotone_fit(values):
+    """Least-squares non-decreasing fit of values in their order (pool adjacent violators)."""
+    pools = []
+    for value in np.asarray(values, dtype=float):
+        pools.append([value, 1])
+        while len(pools) > 1 and pools[-2][0] * pools[-1][1] > pools[-1][0] * pools[-2][1]:
+            total, count = pools.pop()
+            pools[-1][0] += total
+            pools[-1][1] += count
+    return np.concatenate([np.full(count, total / count) for total, count in pools])
+
+
 def transfer_points(t, difference, mean, pulse, channel_delay):
     """The eq's output against the small-signal superposition, on the leading edge of each full-swing pulse.
 
@@ -232,8 +245,14 @@ def transfer_points(t, difference, mean, pulse, channel_delay):
     linear, actual = np.concatenate(linear), np.concatenate(actual)
     order = np.argsort(linear, kind="stable")
     linear, actual = linear[order], actual[order]
-    if np.any(np.diff(actual) < -1e-3):
+
+    # A stage that slews gives edges that are not one static curve. The rising curve nearest the
+    # points stands for them, unless a point lies far from it.
+    fitted = monotone_fit(actual)
+    span = fitted[-1] - fitted[0]
+    if not span > 0 or np.abs(actual - fitted).max() > TRANSFER_SPREAD * span:
         raise MeasureError("the eq's output falls while the small-signal superposition rises")
+    actual = fitted
     keep = [0]
     for index in range(1, linear.size):
         if linear[index] > linear[keep[-1]] + TRANSFER_RESOLUTION and actual[index] > actual[keep[-1]] + TRANSFER_RESOLUTION:

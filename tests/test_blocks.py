@@ -189,6 +189,26 @@ def test_transfer_refuses_an_output_that_falls_or_a_pulse_without_a_peak():
         blocks.transfer_points(t, y, 0.02, -np.abs(pulse), DELAY)
 
 
+def test_monotone_fit_pools_what_falls():
+    assert blocks.monotone_fit([1.0, 3.0, 2.0, 4.0]) == pytest.approx([1.0, 2.5, 2.5, 4.0])
+    assert blocks.monotone_fit([3.0, 2.0, 1.0]) == pytest.approx([2.0, 2.0, 2.0])
+    assert blocks.monotone_fit([0.0, 1.0, 2.0]) == pytest.approx([0.0, 1.0, 2.0])
+
+
+def test_transfer_takes_the_rising_curve_through_an_edge_that_dips():
+    # a dip of 5 mV in a 350 mV swing, where the slewing output lags the superposition
+    dip = lambda x: squash(x) - 0.005 * np.exp(-((x - 0.05) / 0.01) ** 2)
+    t, y = three_pulses(triangle, output=dip)
+    linear, actual = blocks.transfer_points(t, y, 0.02, blocks.pulse_samples(t, y, 0.02, DELAY), DELAY)
+    assert np.all(np.diff(linear) > 0) and np.all(np.diff(actual) > 0)
+    assert actual == pytest.approx(0.02 + squash(linear - 0.02), abs=6e-3)
+    # a dip of a fifth of the swing is refused
+    deep = lambda x: squash(x) - 0.08 * np.exp(-((x - 0.05) / 0.01) ** 2)
+    t, y = three_pulses(triangle, output=deep)
+    with pytest.raises(MeasureError):
+        blocks.transfer_points(t, y, 0.02, blocks.pulse_samples(t, y, 0.02, DELAY), DELAY)
+
+
 def read_log(values):
     return "\n".join(f"{name} = {value}" for name, value in values.items()) + "\n"
 

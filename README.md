@@ -30,30 +30,36 @@ build/signoff/dqslice/spec/BENCH/CORNER/command.log in a `signoff run` (`make te
 figures here are from the CI run of this version. The corners are tt (27 °C, 1.8 V), ss_hot (125 °C,
 1.71 V, resistors and capacitors high) and ff_cold (−40 °C, 1.89 V, low).
 
-The read lanes run on the codes that the RTL found. Each lane bench runs its own block runs at its
-corner, then rd_train in Icarus around the statistical model of those runs for a byte of eight DQ
-bits, and then the transistor lane with bit 0's boost and VREF codes and the byte's delay code and
-swap state. The termination and driver legs still run at trim code 32, because ZQ calibration is not
+The read lanes run on the codes that the RTL found. The lane bench runs one set of block runs at its
+corner for both channels, then rd_train in Icarus around the statistical model of those runs for a
+byte of eight DQ bits on each channel, and then both transistor lanes at once (two ngspice processes),
+each with bit 0's boost and VREF codes and the byte's delay code and swap state of its channel.
+Long-channel figures print under their own names and short-channel ones as short_*. The termination and driver legs still run at trim code 32, because ZQ calibration is not
 built yet.
 
 | row | limit | tt | ss_hot | ff_cold | source and run |
 |---|---|---|---|---|---|
-| read, PRBS7 errors, long channel | 0 | 0 of 136 bits | 0 of 136 bits | 0 of 136 bits | schematic, bench lane, trained codes (234 bits simulated, 74 of them pre-roll) |
-| trained codes, long channel (boost, VREF, DQS, swap) | | 7, 31, 46, 0 | 3, 31, 108, 0 | 6, 31, 99, 0 | rd_train in Icarus on the model, bench lane |
+| read, PRBS7 errors, long channel | 0 | 0 of 128 bits | 0 of 128 bits | 0 of 128 bits | schematic, bench lane, trained codes (181 bits simulated, 37 of them pre-roll) |
+| trained codes, long channel (boost, VREF, DQS, swap) | | 3, 31, 81, 0 | 2, 31, 109, 0 | 7, 31, 57, 0 | rd_train in Icarus on the model, bench lane |
 | read rate | 1.99 to 2.01 Gb/s | 2.0000 | 2.0000 | 2.0000 | schematic, bench lane, from the DQS period at the receiver |
-| read eye at the slicer input, long channel | ≥ 90 mV and 0.5 UI at ss_hot (extracted) | 741 mV, 0.779 UI | 627 mV, 0.881 UI | 802 mV, 0.793 UI | schematic, bench lane, differential, 136 bits |
-| model against transistors, height | ≤ 20 % | 18.44 % | 16.55 % | 16.95 % | bench lane, the model's PRBS7 eye at the trained codes |
-| model against transistors, width | ≤ 20 % | 6.39 % | 6.38 % | 6.04 % | bench lane |
-| model against transistors, eye centre from clk_e | ≤ 50 ps | 19.5 ps | 10.4 ps | 9.0 ps | bench lane |
-| read energy | ≤ 14 pJ/bit at tt | 10.93 pJ/bit | 9.44 pJ/bit | 14.09 pJ/bit | schematic, bench lane, DQS path charged to the bit, termination excluded |
-| clk_o rise after clk_e rise, long channel | 500 ± 15 ps (budget) | 501.1 ps | 503.0 ps | 501.4 ps | schematic, bench lane (median over the compared bits) |
-| read, PRBS7 errors, short channel | 0 | 0 of 136 bits | 0 of 136 bits | 0 of 136 bits | schematic, bench lane_short, trained codes |
-| trained codes, short channel | | 2, 32, 57, 0 | 0, 29, 33, 0 | 7, 38, 70, 1 | bench lane_short |
-| read eye at the slicer input, short channel | | 991 mV, 0.901 UI | 932 mV, 0.909 UI | 883 mV, 0.896 UI | schematic, bench lane_short |
-| model read eye, long channel, best codes | ≥ 90 mV and 0.5 UI | 660 mV, 0.907 UI | 537 mV, 0.875 UI | 734 mV, 0.899 UI | model on the corner's block runs, bench blocks |
-| model read eye, short channel | ≥ 90 mV | 802 mV | 712 mV | 410 mV | bench blocks |
-| timing margin at an estimated 1e-12 | ≥ 0.3 UI (stretch) | 0.65 UI | 0.59 UI | 0.65 UI | bench blocks, an estimate with 5 ps rms jitter and 3 mV rms noise |
-| logic bench: failed cases, cases, unknown outputs after reset | 0, ≥ 5, 0 | 0, 18, 0 | | | cocotb on Icarus around the model at tt, bench rtl |
+| read eye at the slicer input, long channel | ≥ 90 mV and 0.5 UI at ss_hot (extracted) | 746 mV, 0.856 UI | 671 mV, 0.912 UI | 770 mV, 0.792 UI | schematic, bench lane, differential, 128 bits |
+| model against transistors, height | ≤ 20 % | 11.03 % | 11.80 % | 10.08 % | bench lane, the model's PRBS7 eye at the trained codes (model above, above, below) |
+| model against transistors, width | ≤ 20 % | 1.79 % | 0.73 % | 0.89 % | bench lane |
+| model against transistors, eye centre from clk_e | ≤ 50 ps | 23.2 ps | 18.5 ps | 10.6 ps | bench lane |
+| read energy | ≤ 14 pJ/bit at tt | 8.76 pJ/bit | 7.90 pJ/bit | 9.82 pJ/bit | schematic, bench lane, DQS path charged to the bit, termination excluded |
+| read energy, byte (DQ path and an eighth of the strobe path) | | 3.68 pJ/bit (5.91, 11.51 mW) | 3.13 pJ/bit (4.91, 10.79 mW) | 4.36 pJ/bit (7.17, 12.37 mW) | schematic, bench lane, long channel (DQ path, strobe path) |
+| slicer kickback on the eq outputs, differential and common mode | | 166, −178 mV | 168, −176 mV | 160, −217 mV | schematic, bench lane, long channel, median over the quiet clk_e rises |
+| clk_o rise after clk_e rise, long channel | 500 ± 15 ps (budget) | 501.6 ps | 504.1 ps | 501.6 ps | schematic, bench lane (median over the compared bits) |
+| read, PRBS7 errors, short channel | 0 | 0 of 128 bits | 0 of 128 bits | 0 of 128 bits | schematic, bench lane (short_*), trained codes |
+| trained codes, short channel | | 4, 31, 46, 0 | 3, 31, 108, 0 | 3, 31, 58, 0 | bench lane (short_*) |
+| read eye at the slicer input, short channel | | 862 mV, 0.869 UI | 774 mV, 0.837 UI | 1082 mV, 0.903 UI | schematic, bench lane (short_*) |
+| model against transistors, short channel, height | ≤ 20 % | 12.97 % | 5.04 % | 21.24 % (unmet) | bench lane (short_*) (model below, above, below) |
+| model against transistors, short channel, width | ≤ 20 % | 2.57 % | 1.87 % | 3.16 % | bench lane (short_*) |
+| model against transistors, short channel, eye centre | ≤ 50 ps | 19.7 ps | 14.9 ps | 8.5 ps | bench lane (short_*) |
+| model read eye, long channel, best codes | ≥ 90 mV and 0.5 UI | 838 mV, 0.908 UI | 750 mV, 0.905 UI | 871 mV, 0.857 UI | model on the corner's block runs, bench blocks |
+| model read eye, short channel | ≥ 90 mV | 1021 mV | 962 mV | 919 mV | bench blocks |
+| timing margin at an estimated 1e-12 | ≥ 0.3 UI (stretch) | 0.67 UI | 0.64 UI | 0.66 UI | bench blocks, an estimate with 5 ps rms jitter and 3 mV rms noise |
+| logic bench: failed cases, cases, unknown outputs after reset | 0, ≥ 5, 0 | 0, 18, 0 | | | cocotb on Icarus around the model of block runs made from equations (no transistor run), bench rtl |
 | write, PRBS7 errors, long channel | 0 | 0 of 136 bits | 0 of 136 bits | 0 of 136 bits | schematic, bench write (168 bits simulated) |
 | write rate | 1.99 to 2.01 Gb/s | 1.9999 | 1.9998 | 1.9999 | schematic, bench write |
 | write eye at the DRAM pad | | 187 mV, 0.510 UI | 123 mV, 0.397 UI | 253 mV, 0.554 UI | schematic, bench write |
@@ -72,20 +78,27 @@ built yet.
 
 doc/plots/read_eye_tt.png (the eye at the slicer input) and doc/plots/training_tt.png (the model's
 delay-sweep windows of bit 0 at every boost code and the codes that rd_train chose) come from the
-lane bench at tt of that CI run, long channel, 136 bits compared; `make plots` makes them again.
+lane bench at tt of that CI run (its lane.dat and training file, drawn with benches/lane.py's plot
+functions), long channel, 128 bits compared; `make plots` makes them again from a new lane run.
 
-The model is dqslice/model.py. It superposes the read path's pulse responses from the block runs
-(DRAM driver, channel, pad with its termination and ESD, eq, one pulse for each boost code), samples
-them at the instant that the DQS table gives (the whole DQS path at code 0 in both swap states, and
-the added delay of every code, built stage by stage from one code-stepping run at eight codes,
-dqslice/codestep.py), and decides them with the slicer's offset,
-sensitivity and aperture from its own deck. Its statistical eye and bathtub carry 5 ps rms of jitter
+The model is dqslice/model.py. It superposes the read path's small-signal pulse responses from the
+block runs (DRAM driver, channel, pad with its termination and ESD, eq, one pulse for each boost code),
+passes the sum through the eq's output transfer at that code (measured on the leading edges of two
+full-swing pulses in the same run, because the eq compresses at the data rate), samples it at the
+instant that the DQS table of that channel gives (the whole DQS path through the same channel at code
+0 in both swap states, and the added delay of every code, built stage by stage from one code-stepping
+run at eight codes, dqslice/codestep.py), and decides it with the slicer's offset, sensitivity and
+aperture from its own deck. Its statistical eye and bathtub carry 5 ps rms of jitter
 and 3 mV rms of noise, and every rate from it is an estimate. The logic bench (rtl) runs 18
-self-checking cocotb cases on the RTL in Icarus around the model of a tt block run, among them a
+self-checking cocotb cases on the RTL in Icarus around the model, among them a
 clean byte, the ss_hot eye with RTT at 66 Ω scaled to 90 mV, a stuck DQ and a stopped DQS, an eye with
 no window at VREF code 32, unequal word boundaries across the byte, eight DQ-to-DQS skews over one UI
-at the ff_cold delay step, and ZQ calibration with and without its resistor. The logic bench runs
-its own tt block runs on the long channel, the delay line's code step among them. A planted bug in rd_train
+at the ff_cold delay step, and ZQ calibration with and without its resistor. The logic bench makes
+its block-run file at run time from the read path's equations (tb/made_blocks.py): the DRAM driver's
+edge, the long channel's S21 from scikit-rf, the termination and pin capacitance, the eq's gain, zeros
+and poles from its tt ac run with an output limit, the nominal VREF ladder, typical slicer figures and a
+linear DQS table. It runs no transistor simulation, because every lane bench trains rd_train on its own
+corner's transistor block runs. A planted bug in rd_train
 (tests/faults/rd_train_byte_centre.patch) must fail the logic bench in every signoff run.
 
 Reads are continuous in this version: DQS toggles through the whole read, as in the benches. Bursts
@@ -93,20 +106,27 @@ with an idle strobe between them need a DQS gate trained on the preamble, an idl
 keeps its duty cycle, a deserialiser that flushes the last bits of a burst and a DQS table that covers
 the preamble's first edges, so they come with a burst mode after this specification.
 
-On the long channel the model's eye is 17 to 18 % lower than the transistor eye at the trained codes,
-close to the 20 % that the match row allows, and its eye centre is within 20 ps. On the short channel
-it is 24 to 54 % low and its centre is 130 to 136 ps off, yet the trained codes read the short channel
-without error at every corner. Both stand in signoff/pending.
+The model's eye height now lies within 10.1 to 11.8 % of the transistor eye on the long channel and
+within 5.0 to 21.2 % on the short one, above it at some corners and below it at others, where the
+full-swing pulses of the first model put it 16.5 to 54 % below at every one. Its width is within
+3.2 % and its eye centre within 24 ps on both channels. The short channel at ff_cold (21.2 % below,
+against the 20 % that the match row allows) stands in signoff/pending. The trained codes read both
+channels without error at every corner.
 
-A read lane costs 2.4 to 2.8 CPU s a simulated bit in the CI run (`cpu_s_per_bit` in each lane log),
-more than before the 7-bit delay line and the byte clock load went in. Each lane bench also repeats
-its own block runs, which cost 405 to 862 CPU s in the CI run (568 at tt by hand) against the 5 CPU
-minutes planned: the delay line's code step now takes eight codes in one run and builds the rest stage
-by stage, and the 17 read runs take most of what is left. A lane bench cost 17 to 26 CPU minutes. The
-dqs bench, which sweeps all 128 codes through the long channel for the dqs rows, cost 31 to 37 CPU
-minutes a corner and is now the largest part. The spec benches took 288 CPU minutes and the planted
-faults 57, and the whole CI run 52 minutes on 8 cores against the 30 aimed at. These costs stand in
-signoff/pending.
+The lane bench runs one set of block runs a corner for both channels and then the two transistor
+lanes at once, each 181 bits (37 of pre-roll, 16 compared words, 2 spare), with each ngspice process's
+CPU taken from that process alone. In the first CI run of this version a lane bench cost 38 to 42 CPU
+minutes a corner: block runs 749 to 851 CPU s, training on both channels 208 to 220 s, and the two
+lanes 645 to 747 s each (3.6 to 4.1 CPU s a simulated bit). The blocks bench cost 12.6 to 15.7 CPU
+minutes a corner, the dqs bench, whose code-stepping transient is unchanged (doc/review_runs/dqs_cost.md),
+47 to 55, the logic bench 22 and the write bench 3.3 to 4.7. .ci/run prints every bench's and fault
+run's cpu_s and their sum. That run's spec benches took 348 CPU minutes, more than the 252 of the CI
+run of a22e450, but the dqs and write benches, whose decks did not change, cost 1.7 and 2.0 times
+their a22e450 figures in it, so the machine did about half the work a CPU second. Scaled by those two
+factors, the lane bench cost 0.57 to 0.66 times the two lane benches of a22e450 and the logic bench
+0.65 to 0.76 times its figure there. The sum still stands over the 200 CPU minutes that a 2-core machine allows, mostly in the dqs
+bench and in the block runs that the lane, blocks and fault benches each repeat (signoff/pending,
+cpu_budget, dqs_cost, block_run_cost, lane_cost, rtl_cost).
 
 The driver legs trim to 240 Ω within 0.6 % at every corner (benches/leg_trim.py), and the pin
 capacitance is 931 fF at ss_hot (benches/leg_pincap.py). The trim codes in the lanes are 32 until
@@ -125,12 +145,12 @@ below.
 
 | command | what it does |
 |---|---|
-| `make lane` | the read lane at tt on the long channel: block runs, the model, rd_train in Icarus around it, and then the transistor lane on the trained codes, printing errors, bits, rate, eye, energy, the codes, the model's errors and the CPU seconds (about 20 CPU minutes) |
+| `make lane` | the read lanes at tt on both channels: one set of block runs, the model, rd_train in Icarus around it on each channel, and then both transistor lanes at once on their trained codes, printing errors, bits, rate, eye, energy, kickback, the codes, the model's errors and the CPU seconds, with a line a stage on standard error (about 40 CPU minutes, 15 to 25 minutes on 8 cores) |
 | `make test` | the unit tests, then `signoff run signoff/dqslice.toml` |
 
 Other targets: `make blocks` (block runs and the model at one corner), `make rtl` (the logic bench),
-`make write` (the write lane), `make lane-short`, `make ser8-dcd`, `make channels` (regenerates
-channels/ from dqslice/channel.py), `make tables` (gm/ID and inverter delay tables in sizing/tables),
+`make write` (the write lane), `make ser8-dcd`, `make channels` (regenerates
+channels/ from dqslice/channel.py), `make test-cases` (regenerates the 5 ns board channel of tests/cases), `make tables` (gm/ID and inverter delay tables in sizing/tables),
 `make review` (review runs R4, R9 and R10, recorded in doc/review_runs) and `make plots`. Set
 `CORNER=ss_hot` or `CORNER=ff_cold` for another corner. `python3 benches/lane.py --hand-picked` runs
 the lane on fixed codes without the block runs and training.

@@ -223,6 +223,12 @@ that was kept. Figures are from schematic ngspice runs unless a note says otherw
   read run now gives a pulse at a tenth of the swing and the eq's output against the small-signal
   superposition on the leading edges of two full-swing pulses, and the model applies that transfer
   after the superposition (doc/review_runs/model_error.md).
+- With the planted eq bias fault the starved eq slews, and on the short channel its output fell by
+  up to 5 mV while the small-signal superposition rose, in a swing of 90 mV. The read run refused it,
+  the blocks bench stopped without a figure at tt and ss_hot, and signoff could not see the model's
+  eye row fail. The transfer is now the least-squares rising curve through the edge's points (pool
+  adjacent violators), and a point more than a tenth of the swing from that curve still stops the run.
+  On the design's own eq the points rise within 1 mV, so the curve is the points.
 - The model sampled every channel with the strobe of the long channel, so on the short channel its
   phase was 130 to 136 ps off. The block run now takes the DQS path through each channel that the
   model samples.

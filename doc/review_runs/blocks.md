@@ -9,16 +9,18 @@ thread, and nothing is cached.
 
 | run | deck | gives |
 |---|---|---|
-| read path, one process per channel running each of its boost codes in turn | PWL DRAM source behind 40 ohm with the lane's 80 ps edges, dram_pad, channel, dq_drv idle with its termination on (four pu_legs at trim 32), esd, vref_dac at code 32, eq, both slicers at static clocks (one evaluating, one precharging) | mean output at VREF 32, the odd pulse, and the vref gain from operating points at VREF 31 and 33 (long channel) |
+| read path, one process per channel running each of its boost codes in turn | PWL DRAM source behind 40 ohm with the lane's 80 ps edges, dram_pad, channel, dq_drv idle with its termination on (four pu_legs at trim 32), esd, vref_dac at code 32, eq, both slicers at static clocks (one evaluating, one precharging) | mean output at VREF 32, a pulse at a tenth of the swing scaled to a full swing, the eq's output against the small-signal superposition from a full-swing high and low pulse, and the vref gain from operating points at VREF 31 and 33 (long channel) |
 | VREF DAC | the DAC alone, one operating point a code | 64 levels |
 | slicer | twelve slicers at the eq's output common mode (aperture steps, sensitivity levels of 1 to 50 mV, offset ramp), each with its own two-stage clock buffer, inputs through 300 ohm, a deser8 flop on each output | offset, sensitivity, aperture, clock to output, sampling delay |
 | DQS path, one per channel read | both DQS pads driven from the DRAM model through the channel, dqs_slice at code 0, the byte clock load of eight DQ bits, swap set part way through | clk_e and clk_o rise after the rising DRAM boundary, both swap states, for that channel |
 | code step | the DQS bench's code-stepping deck (slice without a channel) at codes 0, 8, 16, 24, 32, 64, 96 and 127, every node of both lines saved | added delay of each of the 128 codes, from the stage delays (dqslice/codestep.py) |
 
-Each read run starts from an operating point with the DRAM driver at the pattern's mean level, sends a
-one-UI pulse to the high level and 40 ns later one to the low level, and runs 40 ns after each. The file's
-pulse is the first response minus the second, so the even-order distortion cancels and the pulse is that of
-a full swing. The long and short channels run at every boost code and the 12 dB channel at code 7, the
+Each read run starts from an operating point with the DRAM driver at the pattern's mean level and sends a
+one-UI pulse at a tenth of the swing. One channel delay and 26.7 ns later it sends a full-swing pulse to
+the high level, and one channel delay and 4.7 ns after that one to the low level, and it ends one channel
+delay and 4.7 ns after the last, at a 30 ps step bound. The file's pulse is the small one scaled to a full
+swing, and the file's transfer pairs the small-signal superposition with the eq's output on the leading
+edges of the two full-swing pulses (doc/review_runs/model_error.md). The long and short channels run at every boost code and the 12 dB channel at code 7, the
 only code its row reads (`--every-code` runs all eight).
 
 The aperture comes from input steps that cross the clock edge in 5 ps increments. A step from -a to +b
@@ -57,9 +59,8 @@ Several choices in the decks came from failed or slow first runs.
 - tests/cases/chan_board_5ns.sp (5.19 ns of line delay, 5.31 ns of group delay, 12.6 dB at 1 GHz) is
   written by `make test-cases` and run at tt by tests/test_blocks.py. Its DQS run covers 20.2 ns with the
   swap at 17.2 ns and gives clk_e at 8063.9 / 8560.5 ps and clk_o at 8560.9 / 8064.8 ps (swap 0 / 1).
-- The read runs' windows are fixed in time from the DRAM launch (40 ns a pulse), so a longer channel
-  leaves less of the window for the LFEQ tail: 36.0 ns after the 12 dB channel's group delay, 34.7 ns after
-  the 5 ns board's.
+- The read runs' windows were fixed in time from the DRAM launch, so a longer channel left less of the
+  window for the LFEQ tail. Each window now runs one channel delay and then a fixed time.
 
 ## Results
 
@@ -188,7 +189,9 @@ cost 28 % less CPU than the before run, with 20 % fewer iterations in the reads,
 run is about 7.5 CPU min a corner on a quiet machine (10.3 CPU min for the committed code at the quiet
 figures of 20 CPU s a read, 141 for the code step, 63 a DQS run and 31 for the slicer, scaled by 0.72),
 against the 6 aimed at. The blocks bench adds one read run on the 12 dB channel (about 20 CPU s quiet).
-The reads are over half of it, and their stimulus is fixed (two 40 ns pulses at a 25 ps bound).
+The reads are over half of it. Their stimulus then changed to the small-signal pulse and two full-swing
+edges (46 ns on the long channel at a 30 ps bound, about half the transient of the two 40 ns pulses),
+which doc/review_runs/model_error.md measures; at that stimulus the 30 ps bound moved the eye by 0.28 %.
 
 The 25 ps bound was held on the row it was chosen for. On the other tt eyes of the after run against the
 before run it moved the long channel at boost 0 (a 248 mV eye) by −2.0 % in height and the short channel
