@@ -99,7 +99,10 @@ edge, the long channel's S21 from scikit-rf, the termination and pin capacitance
 and poles from its tt ac run with an output limit, the nominal VREF ladder, typical slicer figures and a
 linear DQS table. It runs no transistor simulation, because every lane bench trains rd_train on its own
 corner's transistor block runs. A planted bug in rd_train
-(tests/faults/rd_train_byte_centre.patch) must fail the logic bench in every signoff run.
+(tests/faults/rd_train_byte_centre.patch) must fail the logic bench in every signoff run. A planted
+eq bias fault (tests/faults/eq_bias_resistor.patch) drops the model's long-channel eye to 56.9 mV at
+tt and 71.3 mV at ff_cold, but at ss_hot the starved eq's small-signal pulse does not settle and the
+blocks bench gives no figure, so signoff does not count it as caught (signoff/pending).
 
 Reads are continuous in this version: DQS toggles through the whole read, as in the benches. Bursts
 with an idle strobe between them need a DQS gate trained on the preamble, an idle state in dqs_rx that
