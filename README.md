@@ -27,7 +27,8 @@ LOGIC  dqslice_ctrl @125M: regs, rd_train (boost, VREF, DQS code, swap, bit slip
 Every figure below is from ngspice on the schematic netlists (no block is drawn yet), at the corner
 named, from the bench named in the last column. Signoff benches print their figures to
 build/signoff/dqslice/spec/BENCH/CORNER/command.log in a `signoff run` (`make test`, CI), and the
-figures here are from the CI run of this version. The corners are tt (27 °C, 1.8 V), ss_hot (125 °C,
+figures here are from the CI run of this version (16d518c; an earlier run on a51a101 gave the same
+figures but for CPU). The corners are tt (27 °C, 1.8 V), ss_hot (125 °C,
 1.71 V, resistors and capacitors high) and ff_cold (−40 °C, 1.89 V, low).
 
 The read lanes run on the codes that the RTL found. The lane bench runs one set of block runs at its
@@ -78,7 +79,7 @@ built yet.
 
 doc/plots/read_eye_tt.png (the eye at the slicer input) and doc/plots/training_tt.png (the model's
 delay-sweep windows of bit 0 at every boost code and the codes that rd_train chose) come from the
-lane bench at tt of that CI run (its lane.dat and training file, drawn with benches/lane.py's plot
+lane bench at tt of the CI run on a51a101 (its lane.dat and training file, drawn with benches/lane.py's plot
 functions), long channel, 128 bits compared; `make plots` makes them again from a new lane run.
 
 The model is dqslice/model.py. It superposes the read path's small-signal pulse responses from the
@@ -100,8 +101,8 @@ and poles from its tt ac run with an output limit, the nominal VREF ladder, typi
 linear DQS table. It runs no transistor simulation, because every lane bench trains rd_train on its own
 corner's transistor block runs. A planted bug in rd_train
 (tests/faults/rd_train_byte_centre.patch) must fail the logic bench in every signoff run. A planted
-eq bias fault (tests/faults/eq_bias_resistor.patch) drops the model's long-channel eye to 56.9 mV at
-tt and 71.3 mV at ff_cold, but at ss_hot the starved eq's small-signal pulse does not settle and the
+eq bias fault (tests/faults/eq_bias_resistor.patch) drops the model's long-channel eye below 90 mV at
+tt and ff_cold (56.9 and 71.3 mV), but at ss_hot the starved eq's small-signal pulse does not settle and the
 blocks bench gives no figure, so signoff does not count it as caught (signoff/pending).
 
 Reads are continuous in this version: DQS toggles through the whole read, as in the benches. Bursts
@@ -118,18 +119,19 @@ channels without error at every corner.
 
 The lane bench runs one set of block runs a corner for both channels and then the two transistor
 lanes at once, each 181 bits (37 of pre-roll, 16 compared words, 2 spare), with each ngspice process's
-CPU taken from that process alone. In the first CI run of this version a lane bench cost 38 to 42 CPU
-minutes a corner: block runs 749 to 851 CPU s, training on both channels 208 to 220 s, and the two
-lanes 645 to 747 s each (3.6 to 4.1 CPU s a simulated bit). The blocks bench cost 12.6 to 15.7 CPU
-minutes a corner, the dqs bench, whose code-stepping transient is unchanged (doc/review_runs/dqs_cost.md),
-47 to 55, the logic bench 22 and the write bench 3.3 to 4.7. .ci/run prints every bench's and fault
-run's cpu_s and their sum. That run's spec benches took 348 CPU minutes, more than the 252 of the CI
-run of a22e450, but the dqs and write benches, whose decks did not change, cost 1.7 and 2.0 times
-their a22e450 figures in it, so the machine did about half the work a CPU second. Scaled by those two
-factors, the lane bench cost 0.57 to 0.66 times the two lane benches of a22e450 and the logic bench
-0.65 to 0.76 times its figure there. The sum still stands over the 200 CPU minutes that a 2-core machine allows, mostly in the dqs
-bench and in the block runs that the lane, blocks and fault benches each repeat (signoff/pending,
-cpu_budget, dqs_cost, block_run_cost, lane_cost, rtl_cost).
+CPU taken from that process alone. In the CI run of this version (16d518c, 77 minutes on 8 cores) a
+lane bench cost 39 to 45 CPU minutes a corner: block runs 754 to 891 CPU s, training on both channels
+201 to 213 s, and the two lanes 686 to 797 s each (3.8 to 4.4 CPU s a simulated bit). The blocks bench
+cost 13.0 to 14.8 CPU minutes a corner, the dqs bench, whose code-stepping transient is unchanged
+(doc/review_runs/dqs_cost.md), 48 to 58, the logic bench 24 and the write bench 3.5 to 5.1. .ci/run
+prints every bench's and fault run's cpu_s and their sum: the spec benches took 362 CPU minutes and
+the planted faults 66, 428 in all, against 252 and 49 in the CI run of a22e450. The dqs and write
+benches, whose decks did not change, cost 1.8 and 2.1 times their a22e450 figures in this run, so the
+machine did about half the work a CPU second. Scaled by those two factors, the lane bench cost 0.55 to
+0.65 times the two lane benches of a22e450 and the logic bench 0.68 to 0.81 times its figure there.
+The sum stands far over the 200 CPU minutes that a 2-core machine allows, mostly in the dqs bench and
+in the block runs that the lane, blocks and fault benches each repeat (signoff/pending, cpu_budget,
+dqs_cost, block_run_cost, lane_cost, rtl_cost).
 
 The driver legs trim to 240 Ω within 0.6 % at every corner (benches/leg_trim.py), and the pin
 capacitance is 931 fF at ss_hot (benches/leg_pincap.py). The trim codes in the lanes are 32 until
