@@ -246,24 +246,6 @@ COLUMNS = ["time", "v(xdq.eqp)", "v(xdq.eqn)"] + [f"v(q{index})" for index in ra
 
 
 @dataclass
-class Result:
-    errors: int
-    bits: int
-    gbps: float
-    eye: measure.Eye
-    energy_pj: float
-    energy_byte_pj: float
-    dq_path_mw: float
-    strobe_path_mw: float
-    clock_load_mw: float
-    kickback: measure.Kickback
-    sample_offset: float
-    clock_spacing: float
-    cpu_s: float
-    simulated_bits: int
-
-
-@dataclass
 class Measured:
     comparison: measure.Comparison
     eye: measure.Eye
@@ -276,6 +258,13 @@ class Measured:
     dq_path_mw: float
     strobe_path_mw: float
     clock_load_mw: float
+
+
+@dataclass
+class Result:
+    measured: Measured
+    cpu_s: float
+    simulated_bits: int
 
 
 def average_mw(t, power, start, stop):
@@ -494,10 +483,7 @@ def run_lane(setup, channel, codes, preroll, stop_ns=None, channel_netlist=None,
     progress(f"{channel} lane: transient done, {cpu:.0f} CPU s")
 
     data = spice.read_wrdata(folder / "lane.dat", COLUMNS)
-    found = measure_lane(data, bits, START, preroll, vdd, vddq)
-    return Result(found.comparison.errors, found.comparison.bits, found.gbps, found.eye, found.energy_pj,
-                  found.energy_byte_pj, found.dq_path_mw, found.strobe_path_mw, found.clock_load_mw,
-                  found.kickback, found.sample_offset, found.clock_spacing, cpu, len(bits)), data
+    return Result(measure_lane(data, bits, START, preroll, vdd, vddq), cpu, len(bits)), data
 
 
 def run_lanes(setup, codes, preroll, stop_ns=None, netlists=None, dram_netlist=None):
@@ -517,28 +503,29 @@ def run_lanes(setup, codes, preroll, stop_ns=None, netlists=None, dram_netlist=N
 
 
 def lane_figures(result, codes, training, channel):
+    measured = result.measured
     figures = {
         "boost_code": codes.boost,
         "vref_code": codes.vref,
         "dqs_code": codes.dqs,
         "swap": codes.swap,
-        "errors": result.errors,
-        "bits": result.bits,
-        "gbps": result.gbps,
-        "eye_mv": result.eye.height * 1e3,
-        "eye_ui": result.eye.width_ui,
-        "energy_pj": result.energy_pj,
-        "energy_byte_pj": result.energy_byte_pj,
-        "dq_path_mw": result.dq_path_mw,
-        "strobe_path_mw": result.strobe_path_mw,
-        "clock_load_mw": result.clock_load_mw,
-        "kickback_diff_mv": result.kickback.differential * 1e3,
-        "kickback_cm_mv": result.kickback.common_mode * 1e3,
-        "sample_offset_ps": result.sample_offset * 1e12,
-        "clock_spacing_ps": result.clock_spacing * 1e12,
+        "errors": measured.comparison.errors,
+        "bits": measured.comparison.bits,
+        "gbps": measured.gbps,
+        "eye_mv": measured.eye.height * 1e3,
+        "eye_ui": measured.eye.width_ui,
+        "energy_pj": measured.energy_pj,
+        "energy_byte_pj": measured.energy_byte_pj,
+        "dq_path_mw": measured.dq_path_mw,
+        "strobe_path_mw": measured.strobe_path_mw,
+        "clock_load_mw": measured.clock_load_mw,
+        "kickback_diff_mv": measured.kickback.differential * 1e3,
+        "kickback_cm_mv": measured.kickback.common_mode * 1e3,
+        "sample_offset_ps": measured.sample_offset * 1e12,
+        "clock_spacing_ps": measured.clock_spacing * 1e12,
     }
     if training is not None:
-        figures.update(model_errors(result, training, channel, codes))
+        figures.update(model_errors(measured, training, channel, codes))
     return figures
 
 
@@ -606,7 +593,9 @@ def main():
     for channel, path in (("long", args.plot), ("short", args.plot_short)):
         if path:
             result, data = lanes[channel]
-            plot_eye(data, result.eye, path, f"{channel} channel, {setup.corner}, schematic, {result.bits} bits")
+            measured = result.measured
+            plot_eye(data, measured.eye, path,
+                     f"{channel} channel, {setup.corner}, schematic, {measured.comparison.bits} bits")
     if args.plot_training:
         if training is None:
             raise train.TrainingError("--plot-training needs trained codes")

@@ -203,8 +203,10 @@ def test_byte_clock_load_has_its_own_supply(setup):
 
 
 def fake_result(errors, cpu):
-    return lane.Result(errors, 136, 2.0, SimpleNamespace(height=0.6, width_ui=0.77), 10.0, 6.0, 11.0, 10.0, 1.0,
-                       SimpleNamespace(differential=0.1, common_mode=-0.2), -10e-12, 500e-12, cpu, 234)
+    measured = lane.Measured(SimpleNamespace(errors=errors, bits=136), SimpleNamespace(height=0.6, width_ui=0.77),
+                             2.0, -10e-12, 500e-12, SimpleNamespace(differential=0.1, common_mode=-0.2),
+                             10.0, 6.0, 11.0, 10.0, 1.0)
+    return lane.Result(measured, cpu, 234)
 
 
 def test_lanes_run_at_once_in_their_own_folders(setup, monkeypatch):
