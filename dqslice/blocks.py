@@ -222,9 +222,9 @@ def monotone_fit(values):
 def transfer_points(t, difference, mean, pulse, channel_delay):
     """The eq's output against the small-signal superposition, on the leading edge of each full-swing pulse.
 
-    Both are in eqp - eqn. The points run from the lowest to the highest level, and a level the
-    eq gives twice (within 1 mV) is kept once, as is a step of under 1 uV, which the file's
-    rounding would flatten.
+    Both are in eqp - eqn. The points run from the lowest to the highest level on the rising
+    curve nearest them, and a step of under 1 uV in either, which the file's rounding would
+    flatten, is dropped.
     """
     small, high, low, stop = read_times(channel_delay)
     t, difference = _waveform(t, difference)
@@ -750,6 +750,7 @@ class BlockRun:
         self.folder = Path(setup.folder) / "blocks"
         self.folder.mkdir(parents=True, exist_ok=True)
         self.cpu = {}
+        self.delays = {}
         self.lock = threading.Lock()
 
     def simulate(self, name, text, part=None):
@@ -758,6 +759,13 @@ class BlockRun:
         log, cpu = spice.run_with_cpu(deck, self.folder)
         self.count(part or name, cpu)
         return log
+
+    def channel_delay(self, channel):
+        """The channel's group delay, found once for its read and DQS runs."""
+        with self.lock:
+            if channel not in self.delays:
+                self.delays[channel] = netlist_delay(channel_netlist(channel)[0])
+            return self.delays[channel]
 
     def count(self, part, cpu):
         with self.lock:
@@ -771,7 +779,7 @@ class BlockRun:
         name = f"read_{channel}_{''.join(map(str, boosts))}"
         gain = channel == GAIN_CHANNEL
         output = f"read_{channel}_{{boost}}.dat"
-        delay = netlist_delay(channel_netlist(channel)[0])
+        delay = self.channel_delay(channel)
         log = self.simulate(name, read_deck(self.setup, channel, boosts, self.vdd, self.vddq, output, gain=gain,
                                             channel_delay=delay), "reads")
         return {boost: read_result(log, self.folder / output.format(boost=boost), delay, gain,
@@ -791,7 +799,7 @@ class BlockRun:
         load = self.folder / f"{name}_clock_load.spice"
         load.write_text(f"* written by dqslice/clockload.py from {Path(self.setup.netlist).name}\n"
                         + clockload.subcircuit(self.setup.netlist, DQS_LOAD_BITS))
-        delay = netlist_delay(channel_netlist(channel)[0])
+        delay = self.channel_delay(channel)
         self.simulate(name, dqs_deck(self.setup, self.vdd, self.vddq, load, f"{name}.dat", channel, delay))
         data = spice.read_wrdata(self.folder / f"{name}.dat", ["time", "v(clk_e)", "v(clk_o)"])
         return dqs_delays(data["time"], data["v(clk_e)"], data["v(clk_o)"], self.vdd, *dqs_times(delay))

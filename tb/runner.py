@@ -14,7 +14,6 @@ class RunError(RuntimeError):
     pass
 
 
-
 def sources(bench=False):
     """The RTL, and with bench the testbench's own wrappers after it."""
     files = sorted(RTL.glob("*.sv"))

@@ -578,3 +578,12 @@ def test_read_windows_follow_the_channel_delay():
     for delay in (-1e-12, 60e-9, float("nan")):
         with pytest.raises(MeasureError):
             blocks.read_times(delay)
+
+
+def test_block_run_finds_each_channel_delay_once(setup, monkeypatch):
+    calls = []
+    monkeypatch.setattr(blocks, "netlist_delay", lambda path: calls.append(path.name) or 3.3e-9)
+    run = blocks.BlockRun(setup, {"long": (7,), "short": (0,)})
+    assert run.channel_delay("long") == run.channel_delay("long") == 3.3e-9
+    run.channel_delay("short")
+    assert calls == ["chan_long.sp", "chan_short.sp"]
