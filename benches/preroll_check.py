@@ -78,7 +78,8 @@ def main():
         "# Lane pre-roll run (R9)",
         "",
         f"Both read lanes were run at {args.corner} in transistors (schematic) on the hand-picked codes, "
-        f"with twice the pre-roll of five time constants of the closed-loop LFEQ pole, by `make review-r9` "
+        f"with twice the pre-roll of {lane.PREROLL_TAUS:g} time constants of the closed-loop LFEQ pole "
+        f"({lane.preroll_bits()} bits), by `make review-r9` "
         f"({cpu['simulated_bits']:.0f} bits simulated, {cpu['lane_cpu_s']:.0f} and "
         f"{cpu['short_lane_cpu_s']:.0f} CPU s). Each eye was measured after the single and after the double "
         f"pre-roll in that one transient. Twice the pre-roll moved the eye by at most "

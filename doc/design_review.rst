@@ -105,8 +105,9 @@ budget change that followed it.
        The same criterion then set a shorter pre-roll (doc/review_runs/lane_cost.md): windows of one
        long-channel transient at tt and ss_hot show 37 bits (2.5 time constants) moving the eye by
        0.00 % when doubled, and 18 bits by 2.09 % in width at tt, so the lanes pre-roll 37 bits.
-       ``make review-r9`` now measures both pre-rolls in one ss_hot transient and was not run after
-       that change. Every bench prints cpu_s.
+       ``make review-r9`` now runs both lanes at ss_hot with 74 bits and measures the eye after 37 and
+       after 74 in the one transient: 0.00 % on both channels (hand-picked codes, 128 bits compared,
+       218 simulated). Every bench prints cpu_s.
    * - R10
      - Biasing ncap below afeq does not keep it stable. If its negative conductance exceeds the afeq load
        conductance at ff_cold the output latches.
