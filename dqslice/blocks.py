@@ -63,7 +63,10 @@ def pwl_text(points):
 
 # READ PULSES
 
-PULSE_START = 0.2e-9         # leading UI boundary of the small pulse at the DRAM source
+# The small pulse waits 3 ns and is read against the output's level in the UI before it. Under a
+# starved eq bias the operating point sat 0.13 mV off the level the transient settles to, inside
+# ngspice's tolerances, and against the operating point that step read as 2 % of the pulse unsettled.
+PULSE_START = 3.2e-9         # leading UI boundary of the small pulse at the DRAM source
 PULSE_TAIL = 26.7e-9         # after the channel delay; 30 ns on the long channel moves the eye under 0.1 % against 40
 PULSE_SHARE = 0.1            # small pulse, as a share of the swing from the mean to the high level
 LARGE_GAP = 4.7e-9           # after the channel delay, between and after the full-swing pulses
@@ -73,6 +76,7 @@ TRANSFER_SPREAD = 0.1        # largest distance of a point from the rising fit, 
 READ_STEP = 30e-12           # step bound; the eye moves by 0.3 % against 20 ps, and 20 ps by under 0.5 % against 5 ps
 VREF_PROBE = (31, 33)        # codes either side of 32 for the vref gain
 START_AGREEMENT = 1e-3       # transient start against the operating point at code 32
+REST_SPREAD = 0.01           # largest move of the output in the UI before the small pulse, as a share of its peak
 
 
 def read_times(channel_delay):
@@ -207,6 +211,30 @@ def pulse_samples(t, difference, mean, channel_delay):
     return 2 * (np.interp(small + grid, t, difference) - mean) / PULSE_SHARE
 
 
+def rest_level(t, difference):
+    """Level and peak-to-peak move of the output over the UI before the small pulse leaves the source."""
+    t, difference = _waveform(t, difference)
+    end = PULSE_START - EDGE / 2
+    if t[0] > end - UI or t[-1] < end:
+        raise MeasureError(f"the waveform spans {t[0]:.4g} to {t[-1]:.4g} s, short of the UI before the small pulse")
+    inside = (t > end - UI) & (t < end)
+    times = np.concatenate(([end - UI], t[inside], [end]))
+    values = np.interp(times, t, difference)
+    level = np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2) / UI
+    return level, np.ptp(values)
+
+
+def small_pulse(t, difference, channel_delay):
+    """The small pulse against the output's level just before it, scaled to a full swing."""
+    level, spread = rest_level(t, difference)
+    pulse = pulse_samples(t, difference, level, channel_delay)
+    peak = np.abs(pulse).max() * PULSE_SHARE / 2
+    if spread > REST_SPREAD * peak:
+        raise MeasureError(f"the eq's output moves by {spread * 1e3:.3g} mV in the UI before the small pulse, "
+                           f"which peaks at {peak * 1e3:.3g} mV")
+    return pulse
+
+
 def monotone_fit(values):
     """Least-squares non-decreasing fit of values in their order (pool adjacent violators)."""
     pools = []
@@ -273,7 +301,7 @@ def read_result(log, data_path, channel_delay, gain=True, tag=""):
     if abs(start) > START_AGREEMENT:
         raise MeasureError(f"the transient starts {start * 1e3:.1f} mV away from the operating point")
     mean = values[f"out_{VREF_CODE}"]
-    pulse = pulse_samples(data["time"], difference, mean, channel_delay)
+    pulse = small_pulse(data["time"], difference, channel_delay)
     linear, actual = transfer_points(data["time"], difference, mean, pulse, channel_delay)
     result = {"mean": mean, "cm": values[f"cm_{VREF_CODE}"], "pulse": pulse,
               "transfer": {"in": linear, "out": actual}}

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from dqslice import blocks  # noqa: E402
+from dqslice.model import TAIL_LEFT  # noqa: E402
 from dqslice.benchsetup import Setup  # noqa: E402
 from dqslice.measure import MeasureError  # noqa: E402
 
@@ -160,6 +161,42 @@ def test_pulse_refuses_a_short_garbled_or_unordered_waveform():
         blocks.pulse_samples(t[::-1], y, 0.02, DELAY)
     with pytest.raises(MeasureError):
         blocks.pulse_samples(t, y[:-1], 0.02, DELAY)
+
+
+def start_up(t, step=2e-4, burst=2e-3):
+    """A start from an operating point 0.2 mV off the level the transient settles to, with a
+    burst of 2 mV dying out over the first 2 ns, as the read run gave under a starved eq bias."""
+    return step * (1 - np.exp(-t / 0.3e-9)) + burst * np.sin(t / 0.1e-9) * np.exp(-((t - 0.8e-9) / 0.3e-9) ** 2)
+
+
+def test_small_pulse_is_read_against_the_settled_level_and_not_the_operating_point():
+    t, y = three_pulses(triangle)
+    y = y + start_up(t)
+    pulse = blocks.small_pulse(t, y, DELAY)
+    grid = np.arange(pulse.size) * blocks.STEP
+    assert pulse == pytest.approx(triangle(grid), abs=2e-4)
+    # against the operating point the same run keeps 4 mV, 1 % of the peak, to its last sample
+    assert blocks.pulse_samples(t, y, 0.02, DELAY)[-1] == pytest.approx(2 * 2e-4 / blocks.PULSE_SHARE, rel=1e-3)
+    level, spread = blocks.rest_level(t, y)
+    assert level == pytest.approx(0.02 + 2e-4, abs=1e-6) and spread < 1e-6
+
+
+def test_small_pulse_keeps_a_true_long_tail():
+    tail = lambda x: triangle(x) + np.where(x > 2e-9, 0.04 * np.exp(-(x - 2e-9) / 20e-9), 0.0)
+    t, y = three_pulses(tail, output=lambda x: x)
+    pulse = blocks.small_pulse(t, y + start_up(t), DELAY)
+    last = np.abs(pulse[-int(round(blocks.UI / blocks.STEP)):]).max()
+    assert last == pytest.approx(0.04 * np.exp(-(pulse.size * blocks.STEP - 2e-9) / 20e-9), rel=0.05)
+    assert last > TAIL_LEFT * pulse.max()
+
+
+def test_small_pulse_refuses_an_output_that_moves_before_the_pulse():
+    t, y = three_pulses(triangle)
+    with pytest.raises(MeasureError, match="before the small pulse"):
+        blocks.small_pulse(t, y + start_up(t, burst=0.0) + 2e-3 * np.sin(t / 0.2e-9), DELAY)
+    late = t > blocks.PULSE_START - blocks.UI
+    with pytest.raises(MeasureError):
+        blocks.small_pulse(t[late], y[late], DELAY)
 
 
 @pytest.mark.parametrize("shape", [triangle, undershoot])

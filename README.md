@@ -101,9 +101,12 @@ and poles from its tt ac run with an output limit, the nominal VREF ladder, typi
 linear DQS table. It runs no transistor simulation, because every lane bench trains rd_train on its own
 corner's transistor block runs. A planted bug in rd_train
 (tests/faults/rd_train_byte_centre.patch) must fail the logic bench in every signoff run. A planted
-eq bias fault (tests/faults/eq_bias_resistor.patch) drops the model's long-channel eye below 90 mV at
-tt and ff_cold (56.9 and 71.3 mV), but at ss_hot the starved eq's small-signal pulse does not settle and the
-blocks bench gives no figure, so signoff does not count it as caught (signoff/pending).
+eq bias fault (tests/faults/eq_bias_resistor.patch) dropped the model's long-channel eye below 90 mV at
+tt and ff_cold (56.9 and 71.3 mV) in the CI run of 16d518c, but at ss_hot the blocks bench gave no figure,
+so signoff did not count it as caught (signoff/pending). The starved eq's operating point sat 0.13 mV from
+the level its transient settles to, which read as an unsettled small pulse. The read run now reads that
+pulse against the output's level just before it, and by hand the patched bench prints eye_mv = 56.5,
+38.1 and 72.2 mV at tt, ss_hot and ff_cold (doc/review_runs/blocks.md, Fault).
 
 Reads are continuous in this version: DQS toggles through the whole read, as in the benches. Bursts
 with an idle strobe between them need a DQS gate trained on the preamble, an idle state in dqs_rx that

@@ -290,6 +290,15 @@ that was kept. Figures are from schematic ngspice runs unless a note says otherw
   run. The block run stopped without a figure, so signoff could not see the eye row fail. The slicer
   deck now also runs 20 and 50 mV; at 1.575 V the slicer resolves 20 mV, and at the three corners
   without the fault its figures are unchanged (2, 1 and 5 mV).
+- Under the same fault at ss_hot the small pulse on the short channel at boost 6 kept 2.06 % of its
+  peak in its last UI, and the model refused the block run. The pulse itself had settled. The eq's
+  operating point sat 0.11 to 0.13 mV from the level at which its transient rests, a step inside
+  ngspice's default reltol at the starved ctle's tail nodes, and the transient moved there within
+  2 ns, after a burst of about 2 mV, with or without a pulse. The burst also fell on the pulse's
+  first 0.5 ns, ahead of its arrival, as precursors of up to 33 mV at full-swing scale (ff_cold). The
+  small pulse now leaves the source 3 ns into the transient and is read against the output's level
+  over the UI before it. Under the fault the last UI then holds 0.023 %, and the healthy figures move
+  by under 0.05 % for 2.7 % more transient iterations in a block run.
 - The rtl bench first built its S2 eye by moving the mean past the eye's top edge at the centre
   phase. With a fresh tt block run the eye was taller away from its centre, and some delay code
   still passed at VREF code 32. The eye now moves down a margin at a time until no code passes for any

@@ -15,11 +15,11 @@ thread, and nothing is cached.
 | DQS path, one per channel read | both DQS pads driven from the DRAM model through the channel, dqs_slice at code 0, the byte clock load of eight DQ bits, swap set part way through | clk_e and clk_o rise after the rising DRAM boundary, both swap states, for that channel |
 | code step | the DQS bench's code-stepping deck (slice without a channel) at codes 0, 8, 16, 24, 32, 64, 96 and 127, every node of both lines saved | added delay of each of the 128 codes, from the stage delays (dqslice/codestep.py) |
 
-Each read run starts from an operating point with the DRAM driver at the pattern's mean level and sends a
-one-UI pulse at a tenth of the swing. One channel delay and 26.7 ns later it sends a full-swing pulse to
+Each read run starts from an operating point with the DRAM driver at the pattern's mean level and 3 ns
+later sends a one-UI pulse at a tenth of the swing. One channel delay and 26.7 ns later it sends a full-swing pulse to
 the high level, and one channel delay and 4.7 ns after that one to the low level, and it ends one channel
-delay and 4.7 ns after the last, at a 30 ps step bound. The file's pulse is the small one scaled to a full
-swing, and the file's transfer pairs the small-signal superposition with the eq's output on the leading
+delay and 4.7 ns after the last, at a 30 ps step bound. The file's pulse is the small one, read against the
+eq's output over the UI before it leaves the source and scaled to a full swing, and the file's transfer pairs the small-signal superposition with the eq's output on the leading
 edges of the two full-swing pulses (doc/review_runs/model_error.md). The long and short channels run at every boost code and the 12 dB channel at code 7, the
 only code its row reads (`--every-code` runs all eight).
 
@@ -244,3 +244,63 @@ resistor 200 um long instead of 20 um. It is a [[fault]] of signoff/dqslice.toml
   and ff_cold, and signoff counted the fault as caught (faults 2 of 2).
 - The long channel's eye stayed 0.815 UI wide at tt (a first run by hand, with the 128-code step), so
   model_eye_ui still passes under this fault.
+
+### The small pulse at ss_hot
+
+In the CI run of 16d518c the patched bench printed eye_mv = 56.9 at tt and 71.3 at ff_cold, but no
+figure at ss_hot. The model refused the block run because the small pulse on the short channel at
+boost 6 kept 2.06 % of its peak in its last UI (limit 2 %). We ran the read deck of that batch on a
+patched copy at ss_hot (short channel, boost 6 and 7) as the block run sends it, and with the DRAM
+source held at its mean. Levels are eqp - eqn against the operating point, before scaling to a full
+swing.
+
+| run | boost 6 | boost 7 |
+|---|---|---|
+| small pulse, peak | 6.15 mV | 6.08 mV |
+| small pulse, last UI | 0.126 mV (2.06 %) | 0.115 mV (1.89 %) |
+| no pulse, first 1.5 ns | -1.89 to +0.82 mV | -1.97 to +0.82 mV |
+| no pulse, 2.5 ns to the end (39.4 ns) | +0.125 to +0.128 mV | +0.114 to +0.116 mV |
+| small pulse less the no-pulse run, peak and last UI | 6.01 mV, 0.015 % | 5.96 mV, 0.013 % |
+
+- The pulse itself settles within about 6 ns. The tail that the model saw is a step between the
+  operating point and the level at which the transient rests, and it is the same with no pulse.
+  With no pulse the output holds that level within 3 uV for 37 ns, and the bias node moves by 12 uV at
+  most, so it is neither a slow settling of the LFEQ loop or the bias decap nor a low-frequency
+  oscillation.
+- At a 10 ps step bound and with gear integration the step (0.125 and 0.114 mV) and the burst (1.7 to
+  2.0 mV down, 0.8 to 1.0 mV up) are the same, so they are not noise at the step bound.
+- With reltol at 1e-6 (vntol 0.1 nV, abstol 1 fA) the operating point lands on the resting level
+  (-3.308 mV against -3.422 mV at boost 7), and the step is gone. The default operating point leaves
+  the starved ctle's tail nodes (0.61 V) 0.43 to 0.56 mV off, inside the default reltol of 1e-3, and
+  the output 0.11 mV off. The burst remains, from 0.9 to 2.3 ns. Without the fault the deck held at
+  its mean stays within 0.3 uV of its operating point.
+
+The read run now waits 3 ns before the small pulse, and the pulse is read against the output's mean
+over the UI before it leaves the source. The run fails when the output moves by more than 1 % of the
+small pulse's peak over that UI. The file's mean is still the operating point. Figures at ss_hot, the
+healthy ones from the bench on the committed code and on the change, run one after the other:
+
+| figure | healthy, before | healthy, after | patched, after |
+|---|---|---|---|
+| eye_mv | 750.182 | 750.176 | 38.1 |
+| eye_ui | 0.90500 | 0.90499 | 0.747 |
+| short_eye_mv | 962.116 | 962.208 | 71.0 |
+| short_eye_ui | 0.89636 | 0.89597 | 0.785 |
+| margin_ui | 0.63530 | 0.63529 | -0.031 |
+| long codes (boost, vref, dqs, swap), short codes | 2, 34, 26, 0 and 0, 33 | 2, 34, 26, 0 and 0, 33 | 7, 37, 85, 0 and 2, 47 |
+| block run, CPU s | 870 | 821 | 869 |
+| transient iterations, reads / whole block run | 57,551 / 114,574 | 60,638 / 117,661 | |
+
+Under the fault the short channel at boost 6 now keeps 0.023 % of its peak in its last UI, and no
+read is above 0.15 %. The healthy pulses moved by 0.29 mV at most (short channel, boost 0, 2.66 V
+peak). The 3 ns add 5.4 % to the reads' iterations and 2.7 % to the block run's. The CPU seconds
+came from a machine shared with other simulations, which the iterations do not depend on.
+
+On the patched copy at tt and ff_cold the bench now prints eye_mv = 56.5 and 72.2 mV and short_eye_mv =
+84.9 and 94.9 mV (margin_ui 0.191 and -0.022). There the operating point lies within 0.04 mV of the
+resting level, and the same runs read against the operating point give the same rows within 0.1 %. The
+burst, though, is there at ff_cold too. Before the change it fell on the first 0.5 ns of the small
+pulse, ahead of its arrival, and the patched ff_cold bench on the committed code gave
+precursors of up to 33 mV (full-swing scale) where the pulse is now flat, and eye_mv = 71.3 and
+short_eye_mv = 92.4 mV. The short channel's eye at ff_cold stays above 90 mV under this fault with
+either measurement, and the fault's row is eye_mv.
