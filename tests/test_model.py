@@ -316,14 +316,17 @@ def test_decide_rejects_a_bad_argument(change):
                      offset=arguments.get("offset", (0.0, 0.0)))
 
 
-def test_decide_is_fast():
-    import time
+def test_decide_superposes_once_for_every_code(monkeypatch):
     run = blocks()
     model.passes(run, "long", 7, 32, 0, 0, BITS)
-    start = time.perf_counter()
+    calls = []
+    inverse = np.fft.irfft
+    monkeypatch.setattr(np.fft, "irfft", lambda *args, **kwargs: calls.append(1) or inverse(*args, **kwargs))
     for code in range(128):
         model.passes(run, "long", 7, 32, code, code % 2, BITS, skew=1e-12 * code)
-    assert (time.perf_counter() - start) / 128 < 2e-3
+    assert not calls
+    model.passes(run, "long", 6, 32, 0, 0, BITS)
+    assert len(calls) == 1
 
 
 # STATISTICAL EYE
