@@ -12,52 +12,38 @@ module prbs_check (
   logic [6:0] history;  // last seven bits, bit 6 the latest
   logic       primed;   // history holds real bits
 
-  // STREAM VIEWS
-  // Bit 7 + k of each view is data bit k. Unknown history reads as zero
+  // ERRORS IN ONE WORD
+  // Bit 7 + k of each stream is word bit k. Unknown history reads as zero
   // where it must not extend a run of ones and as one where it must not
   // extend a run of zeros.
-  logic        known;
-  logic [22:0] stream;
-  logic [22:0] stream_ones;
-  logic [22:0] stream_zeros;
-  logic [22:0] stream_known;
+  function automatic logic [5:0] word_errors(input logic [15:0] word, input logic [6:0] last,
+                                             input logic known);
+    logic [22:0] ones;
+    logic [22:0] zeros;
+    logic [47:0] flags;
 
-  assign known        = primed && !restart;
-  assign stream       = {data, history};
-  assign stream_ones  = {data, known ? history : 7'h00};
-  assign stream_zeros = {data, known ? history : 7'h7f};
-  assign stream_known = {16'hffff, {7{known}}};
+    // RUNS: PRBS7 holds at most 7 ones or 6 zeros in a row
+    ones  = {word, known ? last : 7'h00};
+    zeros = {word, known ? last : 7'h7f};
+    ones  = ones & ones >> 1;
+    ones  = ones & ones >> 2;
+    zeros = zeros | zeros >> 1;
+    zeros = zeros | zeros >> 2;
 
-  // PREDICTION: b[n] = b[n-6] ^ b[n-7]
-  logic [15:0] usable;
-  logic [15:0] mismatch;
+    // PREDICTION: b[n] = b[n-6] ^ b[n-7]
+    flags = {(word ^ {word[9:0], last[6:1]} ^ {word[8:0], last}) & (known ? 16'hffff : 16'hff80),
+             16'(ones & ones >> 4), ~16'((zeros | zeros >> 3) >> 1)};
 
-  assign usable   = stream_known[16:1] & stream_known[15:0];
-  assign mismatch = (data ^ stream[16:1] ^ stream[15:0]) & usable;
+    // Icarus miscounts $countones of an expression here, so it takes a variable.
+    return 6'($countones(flags));
+  endfunction
 
-  // RUNS: PRBS7 holds at most 7 ones or 6 zeros in a row
-  logic [15:0] long_ones;
-  logic [15:0] long_zeros;
+  function automatic logic [15:0] saturate(input logic [16:0] sum);
+    return sum[16] ? 16'hffff : sum[15:0];
+  endfunction
 
-  assign long_ones  = stream_ones[22:7] & stream_ones[21:6] & stream_ones[20:5] &
-                      stream_ones[19:4] & stream_ones[18:3] & stream_ones[17:2] &
-                      stream_ones[16:1] & stream_ones[15:0];
-  assign long_zeros = ~(stream_zeros[22:7] | stream_zeros[21:6] | stream_zeros[20:5] |
-                        stream_zeros[19:4] | stream_zeros[18:3] | stream_zeros[17:2] |
-                        stream_zeros[16:1]);
-
-  // COUNTS
-  logic [5:0]  word_errors;
-  logic [4:0]  word_checked;
-  logic [16:0] error_sum;
-  logic [16:0] checked_sum;
-
-  assign word_errors  = 6'($countones(mismatch)) + 6'($countones(long_ones)) +
-                        6'($countones(long_zeros));
-  assign word_checked = 5'($countones(usable));
-  assign error_sum    = (restart ? 17'd0 : {1'b0, errors}) + 17'(word_errors);
-  assign checked_sum  = (restart ? 17'd0 : {1'b0, checked}) + 17'(word_checked);
-
+  // The word checks sit in the clocked block rather than in continuous
+  // assignments, so that a simulator evaluates them on valid words alone.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       history <= '0;
@@ -67,8 +53,9 @@ module prbs_check (
     end else if (valid) begin
       history <= data[15:9];
       primed  <= 1'b1;
-      errors  <= error_sum[16] ? 16'hffff : error_sum[15:0];
-      checked <= checked_sum[16] ? 16'hffff : checked_sum[15:0];
+      errors  <= saturate((restart ? 17'd0 : {1'b0, errors}) +
+                          17'(word_errors(data, history, primed && !restart)));
+      checked <= saturate((restart ? 17'd0 : {1'b0, checked}) + (primed && !restart ? 17'd16 : 17'd9));
     end else if (restart) begin
       history <= '0;
       primed  <= 1'b0;

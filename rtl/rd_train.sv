@@ -211,16 +211,17 @@ module rd_train #(
   logic [DQ-1:0] complete;
   logic          judge_end;
 
-  always_comb begin
-    for (int i = 0; i < DQ; i++) begin
-      fail_now[i] = marker_mode ? marker_bad[i]
-                                : (word_count[i] != 4'd0 && check_errors[i] != 16'd0);
-      full[i]     = word_count[i] == target;
-      complete[i] = !active[i] || fail_now[i] || full[i];
-    end
-    judge_end = &complete || (all_needed && |(active & fail_now)) ||
-                judge_timer == 8'(WORD_TIMEOUT);
+  // One assignment a bit rather than a loop in always_comb, which Icarus
+  // reruns whenever any bit's count moves.
+  for (genvar i = 0; i < DQ; i++) begin : g_judge
+    assign fail_now[i] = marker_mode ? marker_bad[i]
+                                     : (word_count[i] != 4'd0 && check_errors[i] != 16'd0);
+    assign full[i]     = word_count[i] == target;
+    assign complete[i] = !active[i] || fail_now[i] || full[i];
   end
+
+  assign judge_end = &complete || (all_needed && |(active & fail_now)) ||
+                     judge_timer == 8'(WORD_TIMEOUT);
 
   // WINDOW TRACKING
   // A run of passing codes closes at its first failing code or at the last
