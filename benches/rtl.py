@@ -10,6 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")   # idle BLAS threads spin, and their CPU counts here
 
 from dqslice import model  # noqa: E402
 from tb import cases as case_list, made_blocks as made, runner  # noqa: E402

@@ -8,8 +8,7 @@ from tb import runner
 from tb.stream import WORD_BITS, DqStream, prbs7_clean_rows, unpack, word_tables
 
 PRBS = prbs7(127)
-AHEAD = 24          # words written ahead of the clock, fewer than the buffer's 64
-REFILL = 16         # cycles between refills when no code moves
+MARGIN = 16         # words left in the buffer when the bench wakes to refill it
 
 
 def unsigned(handle):
@@ -121,8 +120,7 @@ async def run(dut, case, result):
     dut.rst_n.value = 0
     dut.start.value = 0
     dut.rx_valid.value = 0
-    for slot in range(depth):
-        dut.words[slot].value = 0
+    dut.words.value = 0
     await FallingEdge(dut.clk)
     await cycles(4)
     dut.rst_n.value = 1
@@ -142,11 +140,11 @@ async def run(dut, case, result):
         return
 
     # TRAINING
-    # The bench wakes when a code output moves, or to top up the buffer, always at a falling
-    # edge: `edges` rising edges have passed, and the next word is read at edge `edges + 1`.
+    # The bench wakes when a code output moves, or to refill the buffer, always at a falling edge:
+    # `edges` rising edges have passed, and the next word is read at edge `edges + 1`. Each write
+    # fills the whole buffer, DEPTH words from that edge on.
     watched = [dut.dqs_code, dut.dqs_swap, dut.boost, dut.vref, dut.slip, dut.marker_ack, dut.done]
     settings = [None] * count
-    buffer = np.zeros((depth, count), dtype="<u2")   # slot by DQ, as written
     filled = 0          # last edge whose word is in the buffer and still right
     dut.rx_valid.value = (1 << count) - 1
     dut.start.value = 1
@@ -182,18 +180,14 @@ async def run(dut, case, result):
                 streams[index].slip(following, dqs_wait)
                 moved = True
 
-        first = following if moved else max(following, filled + 1)
-        filled = following + AHEAD - 1
-        if first <= filled:
-            slots = (np.arange(first, filled + 1) - 1) % depth
-            words = np.stack([stream.words(first, filled + 1 - first) for stream in streams], axis=1)
-            words = words.astype("<u2")
-            for position in np.flatnonzero(np.any(buffer[slots] != words, axis=1)):
-                buffer[slots[position]] = words[position]
-                dut.words[int(slots[position])].value = int.from_bytes(words[position].tobytes(), "little")
+        if moved or filled - edge <= MARGIN:
+            words = np.stack([stream.words(following, depth) for stream in streams], axis=1)
+            words = np.roll(words.astype("<u2"), (following - 1) % depth, axis=0)
+            dut.words.value = int.from_bytes(words.tobytes(), "little")
+            filled = following + depth - 1
 
         # a slip is a one-cycle pulse that may repeat, so look again at the next edge
-        wait = 1 if slip or not started else REFILL
+        wait = 1 if slip or not started else filled - edge - MARGIN
         await First(ValueChange(dut.watch), Timer(wait * period_ps - period_ps // 4, unit="ps"))
         await FallingEdge(dut.clk)
 

@@ -50,7 +50,8 @@ def run(toplevel, module, build_folder, folder, case):
     case_path.write_text(json.dumps(case, indent=1))
 
     runner = get_runner("icarus")
-    environment = {"DQSLICE_CASE": str(case_path),
+    # One BLAS thread, because idle OpenBLAS threads spin and their CPU counts against the bench.
+    environment = {"DQSLICE_CASE": str(case_path), "OPENBLAS_NUM_THREADS": "1",
                    "PYTHONPATH": os.pathsep.join([str(ROOT), os.environ.get("PYTHONPATH", "")])}
     try:
         xml = runner.test(test_module=module, hdl_toplevel=toplevel, hdl_toplevel_lang="verilog",

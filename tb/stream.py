@@ -37,10 +37,15 @@ def word_tables(decisions):
         raise StreamError("a stream needs at least one decision")
     if not np.all((decisions == 0) | (decisions == 1)):
         raise StreamError("a stream holds a value other than 0 and 1")
+
+    # each word from its two halves, each half from its quarters, and so on down to single bits
     size = decisions.shape[1]
-    index = (np.arange(size)[:, None] + np.arange(WORD_BITS)) % size
-    packed = np.packbits(decisions.astype(np.uint8)[:, index], axis=-1, bitorder="little")
-    return packed.astype(np.int64) @ (1 << 8 * np.arange(WORD_BITS // 8))
+    words = decisions[:, np.arange(size + WORD_BITS - 1) % size].astype(np.int64)
+    width = 1
+    while width < WORD_BITS:
+        words = words[:, :-width] | words[:, width:] << width
+        width *= 2
+    return words
 
 
 def prbs7_clean(decisions):
@@ -139,15 +144,18 @@ class DqStream:
 
     def words(self, first, count):
         """The words at edges first .. first + count - 1."""
-        edges = np.arange(first, first + count)
         if self.held is not None:
             return np.full(count, FULL if self.held else 0, dtype=np.int64)
         if self.table is None:
             raise StreamError("no stream set")
-        found = self.table[(WORD_BITS * edges + self.phase) % self.table.size]
-        if self.pending is not None:
-            # One noise word holds until the change settles: the core ignores these words, and a
-            # still input keeps Icarus from evaluating the checkers on them.
-            table, phase, due, settling = self.pending
-            found = np.where(edges >= due, table[(WORD_BITS * edges + phase) % table.size], settling)
+        starts = WORD_BITS * np.arange(count)
+        if self.pending is None:
+            return self.table[(starts + WORD_BITS * first + self.phase) % self.table.size]
+
+        # One noise word holds until the change settles: the core ignores these words, and a
+        # still input keeps Icarus from evaluating the checkers on them.
+        table, phase, due, settling = self.pending
+        settled = min(max(due - first, 0), count)
+        found = np.full(count, settling, dtype=np.int64)
+        found[settled:] = table[(starts[settled:] + WORD_BITS * first + phase) % table.size]
         return found

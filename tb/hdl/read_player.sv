@@ -37,8 +37,9 @@ module read_player #(
   always #(PERIOD_PS / 2 * 1ps) clk = ~clk;
 
   // WORD BUFFER
-  // The word at rising edge n (counted from reset release) is words[(n - 1) % DEPTH].
-  logic [16*DQ-1:0]      words [DEPTH];
+  // The word at rising edge n (counted from reset release) is slot (n - 1) % DEPTH, and slot s sits
+  // at bit 16*DQ*s. The buffer is one vector, so that the bench fills it with one write.
+  logic [16*DQ*DEPTH-1:0] words;
   logic [31:0]           edges;
 
   always_ff @(posedge clk or negedge rst_n)
@@ -47,7 +48,7 @@ module read_player #(
     else
       edges <= edges + 32'd1;
 
-  assign rx_data = words[edges % DEPTH];
+  assign rx_data = words[16*DQ*(edges % DEPTH) +: 16*DQ];
 
   // DRAM ANSWER
   // The DRAM acknowledges the marker request a few cycles late.
