@@ -309,7 +309,7 @@ def _at(blocks, y, times):
     position = np.mod(np.asarray(times, dtype=float) / blocks.step, y.size)
     floor = np.floor(position)
     index = floor.astype(np.intp)
-    index %= y.size
+    index[index == y.size] = 0       # a remainder that rounds up to the period
     fraction = position - floor
     following = index + 1
     following[following == y.size] = 0
@@ -419,8 +419,11 @@ def sweep_decisions(blocks, channel, boost, vref_code, dqs_codes, swap, bits, sk
     # resolve
     values = _at(blocks, y, edges[..., None] + aperture)
     values -= slicer.offset + np.asarray(offset, dtype=float)[:, None, None]
-    high = np.all(values >= slicer.sensitivity, axis=-1)
-    low = np.all(values <= -slicer.sensitivity, axis=-1)
+    above, below = values >= slicer.sensitivity, values <= -slicer.sensitivity
+    high, low = above[..., 0], below[..., 0]
+    for point in range(1, aperture.size):      # np.all over so short an axis is slow
+        high = high & above[..., point]
+        low = low & below[..., point]
     resolved = high | low
     count = edges.shape[-1]
     latest = np.maximum.accumulate(np.where(resolved, np.arange(count), -1), axis=-1)
