@@ -14,6 +14,7 @@ from . import clockload, codestep, corners, spice
 from .benchsetup import prepare
 from .channel import netlist_delay
 from .measure import MeasureError, _waveform, crossings
+from .prbs import prbs7
 
 ROOT = Path(__file__).resolve().parent.parent
 FORMAT = "dqslice-blocks-2"
@@ -66,34 +67,47 @@ def pwl_text(points):
 PULSE_START = 0.2e-9         # leading UI boundary of the small pulse at the DRAM source
 PULSE_TAIL = 26.7e-9         # after the channel delay; 30 ns on the long channel moves the eye under 0.1 % against 40
 PULSE_SHARE = 0.1            # small pulse, as a share of the swing from the mean to the high level
-LARGE_GAP = 4.7e-9           # after the channel delay, between and after the full-swing pulses
-EDGE_FLOOR = 0.02            # leading edge of the pulse starts here, as a share of its peak
+BURST_OPENING = 114          # PRBS7 bit that opens the burst: alternate bits, both longest runs, a lone one
+BURST_BITS = 24
+BURST_GUARD = 0.5e-9         # between the small pulse's window and the burst's arrival, for its precursor
+BURST_TAIL = 0.5e-9          # after the last bit's arrival, for its main cursor
+SAMPLE_REACH = 50e-12        # transfer points lie this close to a main cursor; at 75 ps the short channel's edges enter
 TRANSFER_RESOLUTION = 1e-6   # V
-TRANSFER_SPREAD = 0.1        # largest distance of a point from the rising fit, as a share of its span
+TRANSFER_SPREAD = 0.35       # largest distance of a point from the rising fit, as a share of its span
 READ_STEP = 30e-12           # step bound; the eye moves by 0.3 % against 20 ps, and 20 ps by under 0.5 % against 5 ps
 VREF_PROBE = (31, 33)        # codes either side of 32 for the vref gain
 START_AGREEMENT = 1e-3       # transient start against the operating point at code 32
 
 
 def read_times(channel_delay):
-    """Leading UI boundaries of the small, the high and the low pulse, and the end of the transient.
+    """Leading UI boundary of the small pulse, end of its window at the eq, leading UI boundary of the
+    full-swing burst and end of the transient.
 
-    Each window runs a channel delay and then a fixed time, so a longer channel keeps the whole
-    LFEQ tail of the small pulse and the leading edge of each full-swing one.
+    The small pulse's window runs a channel delay and then a fixed time, so a longer channel keeps
+    its whole LFEQ tail. The burst leaves the source while that window is still open and reaches
+    the eq just after it closes.
     """
     if not 0 <= channel_delay < 50e-9:
         raise MeasureError(f"a channel delay of {channel_delay:.4g} s")
-    high = PULSE_START + channel_delay + PULSE_TAIL
-    low = high + channel_delay + LARGE_GAP
-    return PULSE_START, high, low, low + channel_delay + LARGE_GAP
+    window = PULSE_START + channel_delay + PULSE_TAIL
+    burst = window - channel_delay + BURST_GUARD
+    return PULSE_START, window, burst, burst + channel_delay + BURST_BITS * UI + BURST_TAIL
+
+
+def burst_bits():
+    return np.roll(prbs7(127), -BURST_OPENING)[:BURST_BITS]
 
 
 def dram_source(mean, high, low, channel_delay):
-    points = [(0.0, mean)]
-    small = mean + PULSE_SHARE * (high - mean)
-    for start, level in zip(read_times(channel_delay)[:3], (small, high, low)):
-        points += [(start - EDGE / 2, mean), (start + EDGE / 2, level),
-                   (start + UI - EDGE / 2, level), (start + UI + EDGE / 2, mean)]
+    small, _, burst, _ = read_times(channel_delay)
+    level = mean + PULSE_SHARE * (high - mean)
+    points = [(0.0, mean), (small - EDGE / 2, mean), (small + EDGE / 2, level),
+              (small + UI - EDGE / 2, level), (small + UI + EDGE / 2, mean)]
+    levels = [mean] + [high if bit else low for bit in burst_bits()] + [mean]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            boundary = burst + (index - 1) * UI
+            points += [(boundary - EDGE / 2, levels[index - 1]), (boundary + EDGE / 2, levels[index])]
     return pwl_text(points)
 
 
@@ -198,8 +212,8 @@ def read_tag(boost, code):
 
 def pulse_samples(t, difference, mean, channel_delay):
     """The small pulse on the file's grid, scaled to a full swing (high level minus low level)."""
-    small, high, low, stop = read_times(channel_delay)
-    grid = np.arange(int(round((high - small) / STEP))) * STEP
+    small, window, _, stop = read_times(channel_delay)
+    grid = np.arange(int(round((window - small) / STEP))) * STEP
     t, difference = _waveform(t, difference)
     if t[0] > small or t[-1] < stop - STEP:
         raise MeasureError(f"the pulse waveform spans {t[0]:.4g} to {t[-1]:.4g} s, "
@@ -219,45 +233,70 @@ def monotone_fit(values):
     return np.concatenate([np.full(count, total / count) for total, count in pools])
 
 
-def transfer_points(t, difference, mean, pulse, channel_delay):
-    """The eq's output against the small-signal superposition, on the leading edge of each full-swing pulse.
-
-    Both are in eqp - eqn. The points run from the lowest to the highest level on the rising
-    curve nearest them, and a step of under 1 uV in either, which the file's rounding would
-    flatten, is dropped.
-    """
-    small, high, low, stop = read_times(channel_delay)
-    t, difference = _waveform(t, difference)
+def main_cursors(pulse):
+    """Offsets on the file's grid from the burst's leading UI boundary at which the transfer is
+    taken: the main cursor of every bit, within SAMPLE_REACH either side."""
     peak = int(np.argmax(pulse))
     if peak == 0 or pulse[peak] <= 0:
         raise MeasureError("the small pulse has no positive peak")
-    first = np.flatnonzero(pulse[:peak] < EDGE_FLOOR * pulse[peak])
-    if first.size == 0:
-        raise MeasureError("the small pulse rises from its first sample")
-    offsets = STEP * np.arange(first[-1], peak + 1)
-    grid = STEP * np.arange(pulse.size)
-    linear, actual = [], []
-    for start in (high, low):
-        times = start + offsets
-        linear.append((np.interp(times - high, grid, pulse, left=0.0)
-                       - np.interp(times - low, grid, pulse, left=0.0)) / 2)
-        actual.append(np.interp(times, t, difference) - mean)
-    linear, actual = np.concatenate(linear), np.concatenate(actual)
+    per_ui, reach = int(round(UI / STEP)), int(round(SAMPLE_REACH / STEP))
+    if peak < reach:
+        raise MeasureError("the small pulse peaks at its first sample")
+    return (peak + per_ui * np.arange(BURST_BITS)[:, None] + np.arange(-reach, reach + 1)).reshape(-1)
+
+
+def burst_superposition(pulse, offsets):
+    """The small-signal superposition of the burst at offsets on the file's grid from its leading UI
+    boundary, from the mean."""
+    per_ui = int(round(UI / STEP))
+    bits = burst_bits()
+    train = np.zeros((bits.size - 1) * per_ui + 1)
+    train[::per_ui] = bits - 0.5
+    if pulse.size <= offsets.max():
+        raise MeasureError(f"the small pulse spans {pulse.size} samples, short of the burst's {offsets.max() + 1}")
+    return np.convolve(train, pulse)[offsets]
+
+
+def rising_transfer(linear, actual):
+    """The least-squares rising curve through the points (linear, actual), from the lowest level.
+
+    Each run of points that the fit pools into one level becomes one point at their mean input,
+    and a step of under 1 uV in either, which the file's rounding would flatten, is dropped.
+    A point far from the curve fails the fit.
+    """
     order = np.argsort(linear, kind="stable")
     linear, actual = linear[order], actual[order]
-
-    # A stage that slews gives edges that are not one static curve. The rising curve nearest the
-    # points stands for them, unless a point lies far from it.
     fitted = monotone_fit(actual)
     span = fitted[-1] - fitted[0]
     if not span > 0 or np.abs(actual - fitted).max() > TRANSFER_SPREAD * span:
         raise MeasureError("the eq's output falls while the small-signal superposition rises")
-    actual = fitted
+    # Levels of a healthy eq lie within 11 % of the curve (boost 0, long channel, ff_cold). Under the
+    # eq bias fault the starved eq's levels scatter by up to 29 % at tt, and that run must still give
+    # the model its small eye.
+    levels = np.split(np.arange(linear.size), np.flatnonzero(np.diff(fitted) > TRANSFER_RESOLUTION) + 1)
+    inputs = np.array([linear[level].mean() for level in levels])
+    outputs = np.array([fitted[level[0]] for level in levels])
     keep = [0]
-    for index in range(1, linear.size):
-        if linear[index] > linear[keep[-1]] + TRANSFER_RESOLUTION and actual[index] > actual[keep[-1]] + TRANSFER_RESOLUTION:
+    for index in range(1, inputs.size):
+        if inputs[index] > inputs[keep[-1]] + TRANSFER_RESOLUTION:
             keep.append(index)
-    return mean + linear[keep], mean + actual[keep]
+    return inputs[keep], outputs[keep]
+
+
+def transfer_points(t, difference, mean, pulse, channel_delay):
+    """The eq's output against the small-signal superposition at the burst's main cursors.
+
+    Both are in eqp - eqn. The eq's output lags the superposition on a full-swing edge, so
+    points on the edges would pull the curve under the levels that the eye is made of.
+    """
+    small, window, burst, stop = read_times(channel_delay)
+    t, difference = _waveform(t, difference)
+    offsets = main_cursors(pulse)
+    times = burst + STEP * offsets
+    if times[-1] > t[-1]:
+        raise MeasureError(f"the burst waveform ends at {t[-1]:.4g} s, before its last main cursor at {times[-1]:.4g} s")
+    linear, actual = rising_transfer(burst_superposition(pulse, offsets), np.interp(times, t, difference) - mean)
+    return mean + linear, mean + actual
 
 
 def read_result(log, data_path, channel_delay, gain=True, tag=""):

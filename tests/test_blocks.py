@@ -30,21 +30,29 @@ def pwl_points(deck, source):
 
 # READ DECK
 
-def test_read_deck_sends_a_small_pulse_then_high_and_low_ones_from_the_mean(setup):
+def test_read_deck_sends_a_small_pulse_then_a_full_swing_burst_from_the_mean(setup):
     deck = blocks.read_deck(setup, "long", 5, VDD, 1.71, "read.dat", channel_delay=DELAY)
     t, v = pwl_points(deck, "vdram")
-    small, high, low, stop = blocks.read_times(DELAY)
+    small, window, burst, stop = blocks.read_times(DELAY)
     mean = 1.71 / 2
-    assert small + DELAY + blocks.PULSE_TAIL == pytest.approx(high) and high < low < stop
+    assert small + DELAY + blocks.PULSE_TAIL == pytest.approx(window)
+    assert burst + DELAY == pytest.approx(window + blocks.BURST_GUARD)
     assert v[0] == pytest.approx(mean)
     assert np.interp(small + blocks.UI / 2, t, v) == pytest.approx(mean * (1 + blocks.PULSE_SHARE))
-    assert np.interp(high + blocks.UI / 2, t, v) == pytest.approx(1.71)
-    assert np.interp(low + blocks.UI / 2, t, v) == pytest.approx(0.0)
-    for start in (small, high, low):
-        assert np.interp(start - blocks.EDGE, t, v) == pytest.approx(mean)
-        assert np.interp(start + blocks.UI + blocks.EDGE, t, v) == pytest.approx(mean)
-    assert np.interp(high, t, v) == pytest.approx((mean + 1.71) / 2)
+    assert np.interp(small + blocks.UI + blocks.EDGE, t, v) == pytest.approx(mean)
+    assert np.interp(burst - blocks.EDGE, t, v) == pytest.approx(mean)
+    centres = burst + blocks.UI * (np.arange(blocks.BURST_BITS) + 0.5)
+    assert np.interp(centres, t, v) == pytest.approx(1.71 * blocks.burst_bits())
+    assert np.interp(burst + blocks.BURST_BITS * blocks.UI + blocks.EDGE, t, v) == pytest.approx(mean)
+    assert np.interp(burst, t, v) == pytest.approx((mean + 1.71) / 2)
+    assert stop == pytest.approx(burst + DELAY + blocks.BURST_BITS * blocks.UI + blocks.BURST_TAIL)
     assert re.search(rf"^tran {blocks.READ_STEP:.4g} {stop:.5e} 0 {blocks.READ_STEP:.4g}$", deck, re.MULTILINE)
+
+
+def test_burst_holds_both_longest_runs_of_prbs7_and_lone_bits():
+    text = "".join(map(str, blocks.burst_bits()))
+    assert len(text) == blocks.BURST_BITS
+    assert "1111111" in text and "000000" in text and "10101" in text and "00000100" in text
 
 
 def test_read_deck_sets_boost_and_termination_through_registers(setup):
@@ -88,7 +96,7 @@ def test_read_batch_runs_each_code_in_turn_with_its_own_tags(setup):
 
 
 def test_read_result_takes_the_values_of_its_own_code(tmp_path):
-    write_wave(tmp_path / "read.dat", *three_pulses(triangle, mean=LOG["out_32"]))
+    write_wave(tmp_path / "read.dat", *pulse_and_burst(triangle, mean=LOG["out_32"]))
     text = read_log({f"{name}_b3": value for name, value in LOG.items()})
     text += read_log({f"{name}_b4": value * 3 for name, value in LOG.items()})
     result = blocks.read_result(text, tmp_path / "read.dat", DELAY, tag="_b3")
@@ -112,44 +120,52 @@ def squash(x):
     return 0.3 * np.tanh(x / 0.3)
 
 
-def three_pulses(shape, output=squash, even=None, mean=0.02):
+def burst_linear(shape, t):
+    """The burst's superposition of shape, each bit from the mean."""
+    burst = blocks.read_times(DELAY)[2]
+    return sum((bit - 0.5) * shape(t - burst - index * blocks.UI)
+               for index, bit in enumerate(blocks.burst_bits()))
+
+
+def pulse_and_burst(shape, output=squash, even=None, mean=0.02, edges=None):
     """A waveform with a known small-signal pulse and a known output transfer.
 
-    The small pulse shows shape * PULSE_SHARE / 2 above the mean; the full-swing pulses pass
-    +shape / 2 and -shape / 2, and the high one's tail under the low one, through output.
+    The small pulse shows shape * PULSE_SHARE / 2 above the mean; the burst passes its
+    superposition of shape through output, and edges(t) is added on top.
     """
-    small, high, low, stop = blocks.read_times(DELAY)
+    small, window, burst, stop = blocks.read_times(DELAY)
     t = np.linspace(0.0, stop, int(round(stop / 2e-12)) + 1)
     even = even or (lambda x: np.zeros_like(x))
-    linear = shape(t - high) / 2 - shape(t - low) / 2
-    return t, (mean + blocks.PULSE_SHARE * shape(t - small) / 2 + even(t - small) + output(linear))
+    extra = edges(t) if edges else 0.0
+    return t, (mean + blocks.PULSE_SHARE * shape(t - small) / 2 + even(t - small) + output(burst_linear(shape, t)) + extra)
 
 
 def triangle(x):
-    return np.where((x > 1e-9) & (x < 2e-9), 0.4 * (1 - np.abs(x - 1.5e-9) / 0.5e-9), 0.0)
+    return np.where((x > 3.5e-9) & (x < 4.5e-9), 0.4 * (1 - np.abs(x - 4e-9) / 0.5e-9), 0.0)
 
 
 def undershoot(x):
-    """A triangle with a negative tail that runs under the next pulse."""
-    return triangle(x) - np.where(x > 2e-9, 0.05 * np.exp(-(x - 2e-9) / 4e-9), 0.0)
+    """A triangle with a negative tail that runs under the following bits."""
+    after = np.maximum(x - 4.5e-9, 0.0)
+    return triangle(x) - 0.05 * np.exp(-after / 4e-9) * (1 - np.exp(-after / 0.1e-9))
 
 
 def test_pulse_is_the_small_pulse_at_full_swing():
-    t, y = three_pulses(triangle, even=lambda x: 1e-4 * triangle(x))
+    t, y = pulse_and_burst(triangle, even=lambda x: 1e-4 * triangle(x))
     pulse = blocks.pulse_samples(t, y, 0.02, DELAY)
     assert pulse.size == int(round((DELAY + blocks.PULSE_TAIL) / blocks.STEP))
     assert pulse.max() == pytest.approx(0.4, rel=3e-3)
-    assert np.argmax(pulse) * blocks.STEP == pytest.approx(1.5e-9, abs=blocks.STEP)
-    assert pulse[: int(0.9e-9 / blocks.STEP)] == pytest.approx(0.0, abs=1e-9)
+    assert np.argmax(pulse) * blocks.STEP == pytest.approx(4e-9, abs=blocks.STEP)
+    assert pulse[: int(3.4e-9 / blocks.STEP)] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_pulse_sign_follows_the_level_of_the_small_pulse():
-    t, y = three_pulses(lambda x: -triangle(x))
+    t, y = pulse_and_burst(lambda x: -triangle(x))
     assert blocks.pulse_samples(t, y, 0.02, DELAY).min() == pytest.approx(-0.4, rel=1e-3)
 
 
 def test_pulse_refuses_a_short_garbled_or_unordered_waveform():
-    t, y = three_pulses(triangle)
+    t, y = pulse_and_burst(triangle)
     with pytest.raises(MeasureError):
         blocks.pulse_samples(t[: t.size // 2], y[: t.size // 2], 0.02, DELAY)
     bad = y.copy()
@@ -162,26 +178,48 @@ def test_pulse_refuses_a_short_garbled_or_unordered_waveform():
         blocks.pulse_samples(t, y[:-1], 0.02, DELAY)
 
 
+def test_main_cursors_lie_one_ui_apart_around_the_peak():
+    pulse = np.zeros(2000)
+    pulse[300] = 1.0
+    offsets = blocks.main_cursors(pulse)
+    reach = int(round(blocks.SAMPLE_REACH / blocks.STEP))
+    assert offsets.size == blocks.BURST_BITS * (2 * reach + 1)
+    assert offsets.min() == 300 - reach and offsets.max() == 300 + 100 * (blocks.BURST_BITS - 1) + reach
+    assert np.all(np.abs(np.mod(offsets - 300 + 50, 100) - 50) <= reach)
+    with pytest.raises(MeasureError):
+        blocks.main_cursors(-pulse)
+
+
+def test_burst_superposition_is_the_sum_of_shifted_pulses():
+    pulse = np.zeros(4000)
+    pulse[200:240] = 1.0
+    offsets = 200 + 100 * np.arange(blocks.BURST_BITS)
+    assert blocks.burst_superposition(pulse, offsets) == pytest.approx(blocks.burst_bits() - 0.5)
+    with pytest.raises(MeasureError):
+        blocks.burst_superposition(pulse[:1000], offsets)
+
+
 @pytest.mark.parametrize("shape", [triangle, undershoot])
 def test_transfer_follows_a_known_compression_on_both_sides(shape):
-    # the full-swing pulses reach +-0.2 V by superposition, where the output is 0.3 tanh(2/3) = 0.175
-    t, y = three_pulses(shape)
+    # the main cursors reach +-0.2 V by superposition, where the output is 0.3 tanh(2/3) = 0.175
+    t, y = pulse_and_burst(shape)
     pulse = blocks.pulse_samples(t, y, 0.02, DELAY)
     linear, actual = blocks.transfer_points(t, y, 0.02, pulse, DELAY)
     assert np.all(np.diff(linear) > 0) and np.all(np.diff(actual) > 0)
-    assert linear.min() == pytest.approx(0.02 - 0.2, abs=5e-3) and linear.max() == pytest.approx(0.22, abs=2e-3)
-    assert actual.max() == pytest.approx(0.02 + squash(0.2), abs=2e-3)
+    assert linear.min() < 0.02 - 0.15 and linear.max() > 0.02 + 0.15
+    assert 0.22 - 2e-3 < linear.max() < 0.3
+    assert actual.max() == pytest.approx(0.02 + squash(linear.max() - 0.02), abs=2e-3)
     assert actual == pytest.approx(0.02 + squash(linear - 0.02), abs=2e-3)
 
 
 def test_transfer_is_the_identity_for_a_linear_eq():
-    t, y = three_pulses(undershoot, output=lambda x: x)
+    t, y = pulse_and_burst(undershoot, output=lambda x: x)
     linear, actual = blocks.transfer_points(t, y, 0.02, blocks.pulse_samples(t, y, 0.02, DELAY), DELAY)
     assert actual == pytest.approx(linear, abs=1e-3)
 
 
 def test_transfer_refuses_an_output_that_falls_or_a_pulse_without_a_peak():
-    t, y = three_pulses(triangle, output=lambda x: -x)
+    t, y = pulse_and_burst(triangle, output=lambda x: -x)
     pulse = blocks.pulse_samples(t, y, 0.02, DELAY)
     with pytest.raises(MeasureError):
         blocks.transfer_points(t, y, 0.02, pulse, DELAY)
@@ -195,16 +233,30 @@ def test_monotone_fit_pools_what_falls():
     assert blocks.monotone_fit([0.0, 1.0, 2.0]) == pytest.approx([0.0, 1.0, 2.0])
 
 
-def test_transfer_takes_the_rising_curve_through_an_edge_that_dips():
-    # a dip of 5 mV in a 350 mV swing, where the slewing output lags the superposition
-    dip = lambda x: squash(x) - 0.005 * np.exp(-((x - 0.05) / 0.01) ** 2)
-    t, y = three_pulses(triangle, output=dip)
+def test_rising_transfer_gives_a_pooled_level_at_its_mean_input():
+    linear, actual = blocks.rising_transfer(np.array([0.0, 1.0, 2.0, 3.0]), np.array([0.0, 1.2, 1.0, 3.0]))
+    assert linear == pytest.approx([0.0, 1.5, 3.0])
+    assert actual == pytest.approx([0.0, 1.1, 3.0])
+
+
+def test_transfer_leaves_out_the_edges_between_main_cursors():
+    # 100 mV on every sample more than 100 ps from a main cursor, as a lagging edge would add
+    small, window, burst, stop = blocks.read_times(DELAY)
+
+    def lag(t):
+        phase = np.mod(t - burst - 4e-9 + blocks.UI / 2, blocks.UI) - blocks.UI / 2
+        return np.where((np.abs(phase) > 100e-12) & (t > window), 0.1, 0.0)
+
+    t, y = pulse_and_burst(triangle, edges=lag)
     linear, actual = blocks.transfer_points(t, y, 0.02, blocks.pulse_samples(t, y, 0.02, DELAY), DELAY)
-    assert np.all(np.diff(linear) > 0) and np.all(np.diff(actual) > 0)
-    assert actual == pytest.approx(0.02 + squash(linear - 0.02), abs=6e-3)
-    # a dip of a fifth of the swing is refused
-    deep = lambda x: squash(x) - 0.08 * np.exp(-((x - 0.05) / 0.01) ** 2)
-    t, y = three_pulses(triangle, output=deep)
+    assert actual == pytest.approx(0.02 + squash(linear - 0.02), abs=2e-3)
+
+
+def test_transfer_refuses_a_level_far_from_the_others_at_its_input():
+    # the first bit, a one, 0.2 V under the other ones of the same input
+    burst = blocks.read_times(DELAY)[2]
+    first = lambda t: np.where((t > burst + 3.9e-9) & (t < burst + 4.1e-9), -0.2, 0.0)
+    t, y = pulse_and_burst(triangle, edges=first)
     with pytest.raises(MeasureError):
         blocks.transfer_points(t, y, 0.02, blocks.pulse_samples(t, y, 0.02, DELAY), DELAY)
 
@@ -225,7 +277,7 @@ LOG = {"out_31": 0.0272, "vref_31": 1.2557, "cm_31": 1.2, "out_33": 0.0164, "vre
 
 
 def test_read_result_gives_mean_gain_pulse_and_transfer(tmp_path):
-    t, y = three_pulses(triangle)
+    t, y = pulse_and_burst(triangle)
     write_wave(tmp_path / "read.dat", t[::4], y[::4])
     result = blocks.read_result(read_log(LOG), tmp_path / "read.dat", DELAY)
     assert result["mean"] == pytest.approx(0.02)
@@ -236,7 +288,7 @@ def test_read_result_gives_mean_gain_pulse_and_transfer(tmp_path):
 
 
 def test_read_result_fails_on_a_missing_value_or_file(tmp_path):
-    t, y = three_pulses(triangle)
+    t, y = pulse_and_burst(triangle)
     write_wave(tmp_path / "read.dat", t[::4], y[::4])
     partial = dict(LOG)
     del partial["vref_33"]
@@ -571,10 +623,10 @@ def test_dqs_block_run_measures_both_swap_states_on_a_5ns_channel(tmp_path):
 def test_read_windows_follow_the_channel_delay():
     short, board = blocks.read_times(1.0e-9), blocks.read_times(5.3e-9)
     assert short[0] == board[0] == blocks.PULSE_START
-    # the small pulse keeps the same tail after its arrival, and each full-swing pulse its gap
+    # the small pulse keeps the same tail after its arrival, and the burst its length after its own
     assert board[1] - short[1] == pytest.approx(4.3e-9)
-    assert board[2] - board[1] == pytest.approx(5.3e-9 + blocks.LARGE_GAP)
-    assert board[3] - board[2] == pytest.approx(5.3e-9 + blocks.LARGE_GAP)
+    assert board[2] == pytest.approx(short[2])
+    assert board[3] - board[2] == pytest.approx(5.3e-9 + blocks.BURST_BITS * blocks.UI + blocks.BURST_TAIL)
     for delay in (-1e-12, 60e-9, float("nan")):
         with pytest.raises(MeasureError):
             blocks.read_times(delay)
