@@ -84,8 +84,8 @@ functions), long channel, 128 bits compared; `make plots` makes them again from 
 
 The model is dqslice/model.py. It superposes the read path's small-signal pulse responses from the
 block runs (DRAM driver, channel, pad with its termination and ESD, eq, one pulse for each boost code),
-passes the sum through the eq's output transfer at that code (measured on the leading edges of two
-full-swing pulses in the same run, because the eq compresses at the data rate), samples it at the
+passes the sum through the eq's output transfer at that code (measured at the main cursors of a
+full-swing PRBS7 burst in the same run, because the eq compresses at the data rate), samples it at the
 instant that the DQS table of that channel gives (the whole DQS path through the same channel at code
 0 in both swap states, and the added delay of every code, built stage by stage from one code-stepping
 run at eight codes, dqslice/codestep.py), and decides it with the slicer's offset, sensitivity and

@@ -228,6 +228,13 @@ that was kept. Figures are from schematic ngspice runs unless a note says otherw
   the blocks bench stopped without a figure at tt and ss_hot, and signoff could not see the model's
   eye row fail. The transfer is now the least-squares rising curve through the edge's points (pool
   adjacent violators), and a point more than a tenth of the swing from that curve still stops the run.
+- Taken from isolated pulses, the transfer stopped at the peak of one full-swing pulse, while in a
+  PRBS stream the eq's levels go higher, and the model was 9 to 18 % under the read deck driven with
+  PRBS7 on the short channel. The read run now sends 24 full-swing bits of PRBS7 in place of the two
+  pulses, and the transfer is fitted to the samples within 50 ps of each bit's main cursor. On the
+  edges the eq's output lags the superposition, and a fit over every sample fell back under the
+  levels (doc/attempts/model_match_height_short.md). A point more than 35 % of the swing from the
+  curve stops the run, since under the eq bias fault the levels scatter by up to 29 %.
   On the design's own eq the points rise within 1 mV, so the curve is the points.
 - The model sampled every channel with the strobe of the long channel, so on the short channel its
   phase was 130 to 136 ps off. The block run now takes the DQS path through each channel that the

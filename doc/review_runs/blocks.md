@@ -9,18 +9,18 @@ thread, and nothing is cached.
 
 | run | deck | gives |
 |---|---|---|
-| read path, one process per channel running each of its boost codes in turn | PWL DRAM source behind 40 ohm with the lane's 80 ps edges, dram_pad, channel, dq_drv idle with its termination on (four pu_legs at trim 32), esd, vref_dac at code 32, eq, both slicers at static clocks (one evaluating, one precharging) | mean output at VREF 32, a pulse at a tenth of the swing scaled to a full swing, the eq's output against the small-signal superposition from a full-swing high and low pulse, and the vref gain from operating points at VREF 31 and 33 (long channel) |
+| read path, one process per channel running each of its boost codes in turn | PWL DRAM source behind 40 ohm with the lane's 80 ps edges, dram_pad, channel, dq_drv idle with its termination on (four pu_legs at trim 32), esd, vref_dac at code 32, eq, both slicers at static clocks (one evaluating, one precharging) | mean output at VREF 32, a pulse at a tenth of the swing scaled to a full swing, the eq's output against the small-signal superposition at the main cursors of a full-swing PRBS7 burst, and the vref gain from operating points at VREF 31 and 33 (long channel) |
 | VREF DAC | the DAC alone, one operating point a code | 64 levels |
 | slicer | twelve slicers at the eq's output common mode (aperture steps, sensitivity levels of 1 to 50 mV, offset ramp), each with its own two-stage clock buffer, inputs through 300 ohm, a deser8 flop on each output | offset, sensitivity, aperture, clock to output, sampling delay |
 | DQS path, one per channel read | both DQS pads driven from the DRAM model through the channel, dqs_slice at code 0, the byte clock load of eight DQ bits, swap set part way through | clk_e and clk_o rise after the rising DRAM boundary, both swap states, for that channel |
 | code step | the DQS bench's code-stepping deck (slice without a channel) at codes 0, 8, 16, 24, 32, 64, 96 and 127, every node of both lines saved | added delay of each of the 128 codes, from the stage delays (dqslice/codestep.py) |
 
 Each read run starts from an operating point with the DRAM driver at the pattern's mean level and sends a
-one-UI pulse at a tenth of the swing. One channel delay and 26.7 ns later it sends a full-swing pulse to
-the high level, and one channel delay and 4.7 ns after that one to the low level, and it ends one channel
-delay and 4.7 ns after the last, at a 30 ps step bound. The file's pulse is the small one scaled to a full
-swing, and the file's transfer pairs the small-signal superposition with the eq's output on the leading
-edges of the two full-swing pulses (doc/review_runs/model_error.md). The long and short channels run at every boost code and the 12 dB channel at code 7, the
+one-UI pulse at a tenth of the swing. 27.2 ns later it sends 24 full-swing bits of PRBS7, which reach
+the eq 0.5 ns after the small pulse's window (one channel delay and 26.7 ns) closes, and it ends one
+channel delay and 12.5 ns after the burst leaves, at a 30 ps step bound. The file's pulse is the small
+one scaled to a full swing, and the file's transfer pairs the small-signal superposition with the eq's
+output within 50 ps of each bit's main cursor (doc/attempts/model_match_height_short.md). The long and short channels run at every boost code and the 12 dB channel at code 7, the
 only code its row reads (`--every-code` runs all eight).
 
 The aperture comes from input steps that cross the clock edge in 5 ps increments. A step from -a to +b
