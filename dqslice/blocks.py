@@ -271,8 +271,8 @@ def rising_transfer(linear, actual):
     if not span > 0 or np.abs(actual - fitted).max() > TRANSFER_SPREAD * span:
         raise MeasureError("the eq's output falls while the small-signal superposition rises")
     # Levels of a healthy eq lie within 11 % of the curve (boost 0, long channel, ff_cold). Under the
-    # eq bias fault the starved eq's levels scatter by up to 29 % at tt, and that run must still give
-    # the model its small eye.
+    # eq bias fault the starved eq's levels scatter by up to 30 % on the short channel, and that run
+    # must still give the model its small eye.
     levels = np.split(np.arange(linear.size), np.flatnonzero(np.diff(fitted) > TRANSFER_RESOLUTION) + 1)
     inputs = np.array([linear[level].mean() for level in levels])
     outputs = np.array([fitted[level[0]] for level in levels])

@@ -234,7 +234,7 @@ that was kept. Figures are from schematic ngspice runs unless a note says otherw
   pulses, and the transfer is fitted to the samples within 50 ps of each bit's main cursor. On the
   edges the eq's output lags the superposition, and a fit over every sample fell back under the
   levels (doc/attempts/model_match_height_short.md). A point more than 35 % of the swing from the
-  curve stops the run, since under the eq bias fault the levels scatter by up to 29 %.
+  curve stops the run, since under the eq bias fault the levels scatter by up to 30 %.
   On the design's own eq the points rise within 1 mV, so the curve is the points.
 - The model sampled every channel with the strobe of the long channel, so on the short channel its
   phase was 130 to 136 ps off. The block run now takes the DQS path through each channel that the

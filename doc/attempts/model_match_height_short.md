@@ -108,8 +108,10 @@ peak), 21 samples a bit. A run of samples that the fit pools into one level beco
 their mean input, so a long flat stretch keeps its place. The check now allows 35 % of the swing.
 A healthy eq's levels lie within 11 % of the curve (boost 0 on the long channel at ff_cold), but
 with the planted eq bias fault (tests/faults/eq_bias_resistor.patch) the starved eq's levels
-scatter by 22 to 29 % on the short channel at tt, and that read run must still give the model its
-small eye, or signoff cannot see the fault. A falling output or a level far from the others at its
+scatter by 22 to 30 % on the short channel (tt, ss_hot and ff_cold, every boost code), and that
+read run must still give the model its small eye, or signoff cannot see the fault. At tt the
+model's short-channel eye on the faulted reads is 52 to 59 mV (boost 0, 4 and 7), under the row's
+90 mV. The long channel was not run with the fault. A falling output or a level far from the others at its
 input still fails the run (tests/test_blocks.py).
 
 | channel | corner | model | height | width | centre | height against static deck |
