@@ -297,6 +297,15 @@ def test_transfer_refuses_a_level_far_from_the_others_at_its_input():
         blocks.transfer_points(t, y, 0.02, blocks.pulse_samples(t, y, 0.02, DELAY), DELAY)
 
 
+def test_transfer_refuses_a_burst_read_a_ui_off():
+    t, y = pulse_and_burst(triangle)
+    pulse = blocks.pulse_samples(t, y, 0.02, DELAY)
+    late = 0.02 + squash(burst_linear(triangle, t - blocks.UI))
+    burst = t > blocks.read_times(DELAY)[1]
+    with pytest.raises(MeasureError):
+        blocks.transfer_points(t, np.where(burst, late, y), 0.02, pulse, DELAY)
+
+
 def read_log(values):
     return "\n".join(f"{name} = {value}" for name, value in values.items()) + "\n"
 

@@ -227,15 +227,17 @@ that was kept. Figures are from schematic ngspice runs unless a note says otherw
   up to 5 mV while the small-signal superposition rose, in a swing of 90 mV. The read run refused it,
   the blocks bench stopped without a figure at tt and ss_hot, and signoff could not see the model's
   eye row fail. The transfer is now the least-squares rising curve through the edge's points (pool
-  adjacent violators), and a point more than a tenth of the swing from that curve still stops the run.
+  adjacent violators), and a point more than a tenth of the swing from that curve still stopped the run.
+  On the design's own eq the edge points rose within 1 mV, so the curve was the points.
 - Taken from isolated pulses, the transfer stopped at the peak of one full-swing pulse, while in a
   PRBS stream the eq's levels go higher, and the model was 9 to 18 % under the read deck driven with
   PRBS7 on the short channel. The read run now sends 24 full-swing bits of PRBS7 in place of the two
   pulses, and the transfer is fitted to the samples within 50 ps of each bit's main cursor. On the
   edges the eq's output lags the superposition, and a fit over every sample fell back under the
-  levels (doc/attempts/model_match_height_short.md). A point more than 35 % of the swing from the
-  curve stops the run, since under the eq bias fault the levels scatter by up to 30 %.
-  On the design's own eq the points rise within 1 mV, so the curve is the points.
+  levels (doc/attempts/model_match_height_short.md). The levels of the design's own eq lie within
+  11 % of the swing from the curve, and those of the starved eq under the planted bias fault within
+  30 %, because its output carries more memory than one curve holds. A point more than 35 % from the
+  curve stops the run, which still refuses a falling output or a burst read a UI off.
 - The model sampled every channel with the strobe of the long channel, so on the short channel its
   phase was 130 to 136 ps off. The block run now takes the DQS path through each channel that the
   model samples.
