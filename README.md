@@ -27,8 +27,7 @@ LOGIC  dqslice_ctrl @125M: regs, rd_train (boost, VREF, DQS code, swap, bit slip
 Every figure below is from ngspice on the schematic netlists (no block is drawn yet), at the corner
 named, from the bench named in the last column. Signoff benches print their figures to
 build/signoff/dqslice/spec/BENCH/CORNER/command.log in a `signoff run` (`make test`, CI), and the
-figures here are from the CI run of this version (16d518c; an earlier run on a51a101 gave the same
-figures but for CPU). The corners are tt (27 °C, 1.8 V), ss_hot (125 °C,
+figures here are from the CI run of this version (8651ff9). The corners are tt (27 °C, 1.8 V), ss_hot (125 °C,
 1.71 V, resistors and capacitors high) and ff_cold (−40 °C, 1.89 V, low).
 
 The read lanes run on the codes that the RTL found. The lane bench runs one set of block runs at its
@@ -41,25 +40,26 @@ built yet.
 | row | limit | tt | ss_hot | ff_cold | source and run |
 |---|---|---|---|---|---|
 | read, PRBS7 errors, long channel | 0 | 0 of 128 bits | 0 of 128 bits | 0 of 128 bits | schematic, bench lane, trained codes (181 bits simulated, 37 of them pre-roll) |
-| trained codes, long channel (boost, VREF, DQS, swap) | | 3, 31, 81, 0 | 2, 31, 109, 0 | 7, 31, 57, 0 | rd_train in Icarus on the model, bench lane |
+| trained codes, long channel (boost, VREF, DQS, swap) | | 2, 31, 46, 1 | 2, 31, 109, 0 | 7, 31, 100, 0 | rd_train in Icarus on the model, bench lane |
 | read rate | 1.99 to 2.01 Gb/s | 2.0000 | 2.0000 | 2.0000 | schematic, bench lane, from the DQS period at the receiver |
-| read eye at the slicer input, long channel | ≥ 90 mV and 0.5 UI at ss_hot (extracted) | 746 mV, 0.856 UI | 671 mV, 0.912 UI | 770 mV, 0.792 UI | schematic, bench lane, differential, 128 bits |
-| model against transistors, height | ≤ 20 % | 11.03 % | 11.80 % | 10.08 % | bench lane, the model's PRBS7 eye at the trained codes (model above, above, below) |
-| model against transistors, width | ≤ 20 % | 1.79 % | 0.73 % | 0.89 % | bench lane |
-| model against transistors, eye centre from clk_e | ≤ 50 ps | 23.2 ps | 18.5 ps | 10.6 ps | bench lane |
-| read energy | ≤ 14 pJ/bit at tt | 8.76 pJ/bit | 7.90 pJ/bit | 9.82 pJ/bit | schematic, bench lane, DQS path charged to the bit, termination excluded |
-| read energy, byte (DQ path and an eighth of the strobe path) | | 3.68 pJ/bit (5.91, 11.51 mW) | 3.13 pJ/bit (4.91, 10.79 mW) | 4.36 pJ/bit (7.17, 12.37 mW) | schematic, bench lane, long channel (DQ path, strobe path) |
-| slicer kickback on the eq outputs, differential and common mode | | 166, −178 mV | 168, −176 mV | 160, −217 mV | schematic, bench lane, long channel, median over the quiet clk_e rises |
-| clk_o rise after clk_e rise, long channel | 500 ± 15 ps (budget) | 501.6 ps | 504.1 ps | 501.6 ps | schematic, bench lane (median over the compared bits) |
+| read eye at the slicer input, long channel | ≥ 90 mV and 0.5 UI at ss_hot (extracted) | 757 mV, 0.877 UI | 671 mV, 0.912 UI | 769 mV, 0.793 UI | schematic, bench lane, differential, 128 bits |
+| model against transistors, height | ≤ 20 % | 4.89 % | 10.19 % | 0.91 % | bench lane, the model's PRBS7 eye at the trained codes (model above, above, below) |
+| model against transistors, width | ≤ 20 % | 0.53 % | 3.21 % | 0.89 % | bench lane |
+| model against transistors, eye centre from clk_e | ≤ 50 ps | 22.2 ps | 18.4 ps | 10.5 ps | bench lane |
+| read energy | ≤ 14 pJ/bit at tt | 8.43 pJ/bit | 7.90 pJ/bit | 10.28 pJ/bit | schematic, bench lane, DQS path charged to the bit, termination excluded |
+| read energy, byte (DQ path and an eighth of the strobe path) | | 3.63 pJ/bit (5.91, 10.84 mW) | 3.13 pJ/bit (4.91, 10.79 mW) | 4.42 pJ/bit (7.17, 13.29 mW) | schematic, bench lane, long channel (DQ path, strobe path) |
+| slicer kickback on the eq outputs, differential and common mode | | 169, −184 mV | 168, −176 mV | 162, −211 mV | schematic, bench lane, long channel, median over the quiet clk_e rises |
+| clk_o rise after clk_e rise, long channel | 500 ± 15 ps (budget) | 498.5 ps | 504.1 ps | 501.6 ps | schematic, bench lane (median over the compared bits) |
+| clk_e rise against the transistor eye centre, long and short channel | | −53, −58 ps | −39, −52 ps | −14, −24 ps | schematic, bench lane (sample_offset_ps), trained codes, negative ahead of the centre; the slicer samples 13, 20 and 6 ps after its clock's crossing (block runs), so the sampling instant lies within 45 ps of the centre, inside the 50 ps of the timing budget |
 | read, PRBS7 errors, short channel | 0 | 0 of 128 bits | 0 of 128 bits | 0 of 128 bits | schematic, bench lane (short_*), trained codes |
-| trained codes, short channel | | 4, 31, 46, 0 | 3, 31, 108, 0 | 3, 31, 58, 0 | bench lane (short_*) |
-| read eye at the slicer input, short channel | | 862 mV, 0.869 UI | 774 mV, 0.837 UI | 1082 mV, 0.903 UI | schematic, bench lane (short_*) |
-| model against transistors, short channel, height | ≤ 20 % | 12.97 % | 5.04 % | 21.24 % (unmet) | bench lane (short_*) (model below, above, below) |
-| model against transistors, short channel, width | ≤ 20 % | 2.57 % | 1.87 % | 3.16 % | bench lane (short_*) |
-| model against transistors, short channel, eye centre | ≤ 50 ps | 19.7 ps | 14.9 ps | 8.5 ps | bench lane (short_*) |
-| model read eye, long channel, best codes | ≥ 90 mV and 0.5 UI | 838 mV, 0.908 UI | 750 mV, 0.905 UI | 871 mV, 0.857 UI | model on the corner's block runs, bench blocks |
-| model read eye, short channel | ≥ 90 mV | 1021 mV | 962 mV | 919 mV | bench blocks |
-| timing margin at an estimated 1e-12 | ≥ 0.3 UI (stretch) | 0.67 UI | 0.64 UI | 0.66 UI | bench blocks, an estimate with 5 ps rms jitter and 3 mV rms noise |
+| trained codes, short channel | | 3, 31, 45, 0 | 5, 31, 107, 0 | 6, 31, 101, 1 | bench lane (short_*) |
+| read eye at the slicer input, short channel | | 943 mV, 0.882 UI | 740 mV, 0.808 UI | 944 mV, 0.892 UI | schematic, bench lane (short_*) |
+| model against transistors, short channel, height | ≤ 20 % | 4.56 % | 13.99 % | 5.27 % | bench lane (short_*) (model below, above, below) |
+| model against transistors, short channel, width | ≤ 20 % | 4.43 % | 3.69 % | 1.96 % | bench lane (short_*) |
+| model against transistors, short channel, eye centre | ≤ 50 ps | 17.1 ps | 14.8 ps | 9.0 ps | bench lane (short_*) |
+| model read eye, long channel, best codes | ≥ 90 mV and 0.5 UI | 794 mV, 0.930 UI | 739 mV, 0.917 UI | 875 mV, 0.902 UI | model on the corner's block runs, bench blocks |
+| model read eye, short channel | ≥ 90 mV | 932 mV | 910 mV | 1015 mV | bench blocks |
+| timing margin at an estimated 1e-12 | ≥ 0.3 UI (stretch) | 0.67 UI | 0.63 UI | 0.66 UI | bench blocks, an estimate with 5 ps rms jitter and 3 mV rms noise |
 | logic bench: failed cases, cases, unknown outputs after reset | 0, ≥ 5, 0 | 0, 18, 0 | | | cocotb on Icarus around the model of block runs made from equations (no transistor run), bench rtl |
 | write, PRBS7 errors, long channel | 0 | 0 of 136 bits | 0 of 136 bits | 0 of 136 bits | schematic, bench write (168 bits simulated) |
 | write rate | 1.99 to 2.01 Gb/s | 1.9999 | 1.9998 | 1.9999 | schematic, bench write |
@@ -101,37 +101,41 @@ and poles from its tt ac run with an output limit, the nominal VREF ladder, typi
 linear DQS table. It runs no transistor simulation, because every lane bench trains rd_train on its own
 corner's transistor block runs. A planted bug in rd_train
 (tests/faults/rd_train_byte_centre.patch) must fail the logic bench in every signoff run. A planted
-eq bias fault (tests/faults/eq_bias_resistor.patch) dropped the model's long-channel eye below 90 mV at
-tt and ff_cold (56.9 and 71.3 mV) in the CI run of 16d518c, but at ss_hot the blocks bench gave no figure,
-so signoff did not count it as caught (signoff/pending). The starved eq's operating point sat 0.13 mV from
-the level its transient settles to, which read as an unsettled small pulse. The read run now reads that
-pulse against the output's level just before it, and by hand the patched bench prints eye_mv = 56.5,
-38.1 and 72.2 mV at tt, ss_hot and ff_cold (doc/review_runs/blocks.md, Fault).
+eq bias fault (tests/faults/eq_bias_resistor.patch) drops the model's long-channel eye to 47.9, 28.6
+and 65.9 mV at tt, ss_hot and ff_cold (CI run of 8651ff9), under the 90 mV row. The starved eq's
+operating point sits 0.13 mV from the level its transient settles to, so the read run reads the small
+pulse against the output's level over the UI before it (doc/review_runs/blocks.md, Fault).
 
 Reads are continuous in this version: DQS toggles through the whole read, as in the benches. Bursts
 with an idle strobe between them need a DQS gate trained on the preamble, an idle state in dqs_rx that
 keeps its duty cycle, a deserialiser that flushes the last bits of a burst and a DQS table that covers
 the preamble's first edges, so they come with a burst mode after this specification.
 
-The model's eye height now lies within 10.1 to 11.8 % of the transistor eye on the long channel and
-within 5.0 to 21.2 % on the short one, above it at some corners and below it at others, where the
-full-swing pulses of the first model put it 16.5 to 54 % below at every one. Its width is within
-3.2 % and its eye centre within 24 ps on both channels. The short channel at ff_cold (21.2 % below,
-against the 20 % that the match row allows) stands in signoff/pending. The trained codes read both
-channels without error at every corner.
+The model's eye height lies within 0.9 to 10.2 % of the transistor eye on the long channel and within
+4.6 to 14.0 % on the short one (CI run of 8651ff9, trained codes, 128 bits compared). Its width is
+within 4.5 % and its eye centre within 23 ps on both channels. The transfer taken from the edges of two
+isolated pulses had left the short channel 21.2 % low at ff_cold. What remains is mostly the slicers'
+kickback, which no block run holds: against the read deck with static slicer clocks, driven with PRBS7,
+the model lies within 0.5 % on the short channel and 7.4 % on the long one, while the clocked slicers
+move the lane's eye by −14 to +9 % from that deck (doc/attempts/model_match_height_short.md). The aim
+of 10 % is missed at ss_hot (10.2 and 14.0 %). The trained codes read both channels without error at
+every corner. At tt and ss_hot the clk_e crossing lands 39 to 58 ps ahead of the transistor eye
+centre, and with the slicer's sample delay the sampling instant 19 to 45 ps ahead, within the 50 ps of
+the timing budget. The model's centre error is 15 to 22 ps of that.
 
 The lane bench runs one set of block runs a corner for both channels and then the two transistor
 lanes at once, each 181 bits (37 of pre-roll, 16 compared words, 2 spare), with each ngspice process's
-CPU taken from that process alone. In the CI run of this version (16d518c, 77 minutes on 8 cores) a
-lane bench cost 39 to 45 CPU minutes a corner: block runs 754 to 891 CPU s, training on both channels
-201 to 213 s, and the two lanes 686 to 797 s each (3.8 to 4.4 CPU s a simulated bit). The blocks bench
-cost 13.0 to 14.8 CPU minutes a corner, the dqs bench, whose code-stepping transient is unchanged
-(doc/review_runs/dqs_cost.md), 48 to 58, the logic bench 24 and the write bench 3.5 to 5.1. .ci/run
-prints every bench's and fault run's cpu_s and their sum: the spec benches took 362 CPU minutes and
-the planted faults 66, 428 in all, against 252 and 49 in the CI run of a22e450. The dqs and write
-benches, whose decks did not change, cost 1.8 and 2.1 times their a22e450 figures in this run, so the
-machine did about half the work a CPU second. Scaled by those two factors, the lane bench cost 0.55 to
-0.65 times the two lane benches of a22e450 and the logic bench 0.68 to 0.81 times its figure there.
+CPU taken from that process alone. In the CI run of this version (8651ff9, 77 minutes on 8 cores) a
+lane bench cost 43 to 50 CPU minutes a corner: block runs 924 to 1,077 CPU s, training on both channels
+82 to 87 s, and the two lanes 760 to 933 s each (4.2 to 5.2 CPU s a simulated bit). The blocks bench
+cost 15.9 to 19.2 CPU minutes a corner, the dqs bench, whose code-stepping transient is unchanged
+(doc/review_runs/dqs_cost.md), 52 to 63, the logic bench 9.7 and the write bench 3.8 to 5.8. .ci/run
+prints every bench's and fault run's cpu_s and their sum: the spec benches took 383 CPU minutes and
+the planted faults 52, 435 in all, against 252 and 49 in the CI run of a22e450. The dqs and write
+benches, whose decks did not change, cost 1.9 and 2.4 times their a22e450 figures in this run, so the
+machine did about half the work a CPU second. The logic bench and its fault now cost 582 and 520 CPU s,
+against 1,465 and 1,443 in the run before (doc/review_runs/rtl_cost.md), and the read runs' burst costs
+5 to 11 % more than the two pulses it replaced.
 The sum stands far over the 200 CPU minutes that a 2-core machine allows, mostly in the dqs bench and
 in the block runs that the lane, blocks and fault benches each repeat (signoff/pending, cpu_budget,
 dqs_cost, block_run_cost, lane_cost, rtl_cost).

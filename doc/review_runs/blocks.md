@@ -305,3 +305,13 @@ pulse, ahead of its arrival, and the patched ff_cold bench on the committed code
 precursors of up to 33 mV (full-swing scale) where the pulse is now flat, and eye_mv = 71.3 and
 short_eye_mv = 92.4 mV. The short channel's eye at ff_cold stays above 90 mV under this fault with
 either measurement, and the fault's row is eye_mv.
+
+With the full-swing burst in place of the two pulses (doc/attempts/model_match_height_short.md), the
+CI run of 8651ff9 re-ran the patched blocks bench at every corner and signoff counted the fault as
+caught (faults 2 of 2):
+
+| corner | eye_mv | short_eye_mv | CPU s |
+|---|---|---|---|
+| tt | 47.9 | 63.2 | 807 |
+| ss_hot | 28.6 | 45.2 | 847 |
+| ff_cold | 65.9 | 68.9 | 973 |

@@ -12,7 +12,8 @@ In the CI run of 16d518c the bench took 1,465 CPU s and its fault 1,443, against
 minutes for both. A run of the old tree on this machine took 1,462.2. After the changes below the bench
 takes 608.9 CPU s, with every case's result file (codes, flags, cycle count and the log of settings
 driven) identical to the old tree's, and its fault takes 627.3. That is still twice the 5 minutes aimed
-at for each, and the cost stands in signoff/pending (rtl_cost).
+at for each, and the cost stands in signoff/pending (rtl_cost). In the CI run of 8651ff9 the bench took
+582 CPU s and its fault 520, with 0 of 18 cases failed and 14 failed under the fault.
 
 ## Where the CPU went
 
