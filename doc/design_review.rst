@@ -283,20 +283,24 @@ budget change that followed it.
      - model_match_height on a lossier channel or at a crossed corner
      - The eq compresses at the data rate. A full-swing pulse measured its main cursor already
        compressed, so superposition understated the inner eye. The read run now takes a pulse at a
-       tenth of the swing and the eq's output against the small-signal superposition on the leading
-       edges of two full-swing pulses, and the model applies that transfer after the superposition.
-       The eq's DC transfer was tried first and overstated the eye by 14.5 %, because the LFEQ loop
-       linearises the stage at DC.
-     - doc/review_runs/model_error.md; rows model_match_height and model_match_width on both channels
-       at every corner. The crossed corners were not run again.
+       tenth of the swing and the eq's output against the small-signal superposition at the main
+       cursors of 24 full-swing PRBS7 bits, and the model applies that transfer after the
+       superposition. The eq's DC transfer overstated the eye by 14.5 %, because the LFEQ loop
+       linearises the stage at DC, and a transfer from the edges of two isolated pulses stopped at the
+       peak of one pulse and left the short channel 21.2 % low at ff_cold.
+     - doc/review_runs/model_error.md and doc/attempts/model_match_height_short.md; rows
+       model_match_height and model_match_width on both channels at every corner (CI run of 8651ff9:
+       0.9 to 14.0 % in height, the rest mostly the slicers' kickback). The crossed corners were not
+       run again.
    * - D12
      - The CI run cost 301 CPU min, where a 2-core machine allows about 200 in CI's 120 min.
      - every landing on a 2-core machine
      - One lane bench a corner for both channels with one set of block runs and a shorter transient,
-       cheaper block runs, and the logic bench on block-run input made without transistors. The dqs
-       bench has no measured saving.
+       cheaper block runs, and the logic bench on block-run input made without transistors, whose
+       PRBS checkers judge a word only when it is valid. The dqs bench has no measured saving.
      - .ci/run prints the CPU seconds of every bench and fault run and their sum, and fails on a log
-       without a cpu_s line. The sum is above 200 CPU min (signoff/pending, cpu_budget).
+       without a cpu_s line. The sum was 435 CPU min in the CI run of 8651ff9, above 200
+       (signoff/pending, cpu_budget).
    * - D13
      - Read energy charged the whole DQS path to one DQ bit, where the field quotes a byte's energy
        per bit with the strobe shared by eight bits.
