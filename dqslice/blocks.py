@@ -296,11 +296,17 @@ def rising_transfer(linear, actual):
     linear, actual = linear[order], actual[order]
     fitted = monotone_fit(actual)
     span = fitted[-1] - fitted[0]
-    if not span > 0 or np.abs(actual - fitted).max() > TRANSFER_SPREAD * span:
+    if not span > 0:
         raise MeasureError("the eq's output falls while the small-signal superposition rises")
+
     # Levels of a healthy eq lie within 11 % of the curve (boost 0, long channel, ff_cold). Under the
     # eq bias fault the starved eq's levels scatter by up to 30 % on the short channel, and that run
     # must still give the model its small eye.
+    distance = np.abs(actual - fitted).max() / span
+    if distance > TRANSFER_SPREAD:
+        raise MeasureError(f"the eq's output lies {distance:.0%} of its span from the rising curve through it, "
+                           f"more than {TRANSFER_SPREAD:.0%}")
+
     levels = np.split(np.arange(linear.size), np.flatnonzero(np.diff(fitted) > TRANSFER_RESOLUTION) + 1)
     inputs = np.array([linear[level].mean() for level in levels])
     outputs = np.array([fitted[level[0]] for level in levels])
@@ -317,7 +323,7 @@ def transfer_points(t, difference, mean, pulse, channel_delay):
     Both are in eqp - eqn. The eq's output lags the superposition on a full-swing edge, so
     points on the edges would pull the curve under the levels that the eye is made of.
     """
-    small, window, burst, stop = read_times(channel_delay)
+    burst = read_times(channel_delay)[2]
     t, difference = _waveform(t, difference)
     offsets = main_cursors(pulse)
     times = burst + STEP * offsets
