@@ -299,7 +299,7 @@ budget change that followed it.
        cheaper block runs, and the logic bench on block-run input made without transistors, whose
        PRBS checkers judge a word only when it is valid. The dqs bench has no measured saving.
      - .ci/run prints the CPU seconds of every bench and fault run and their sum, and fails on a log
-       without a cpu_s line. The sum was 435 CPU min in the CI run of 8651ff9, above 200
+       without a cpu_s line. The sum was 370 CPU min in the CI run of 0f1d9e6, above 200
        (signoff/pending, cpu_budget).
    * - D13
      - Read energy charged the whole DQS path to one DQ bit, where the field quotes a byte's energy
