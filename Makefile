@@ -60,8 +60,12 @@ review-r9: headers channels
 review-r10: headers
 	$(PYTHON) benches/eq_stability.py --corner ff_cold
 
-eq-ac: headers
-	$(PYTHON) benches/eq_ac.py
+# EQ AC AT EVERY CORNER (signoff bench eq_ac)
+eq-ac:
+	@for corner in $(CORNERS); do \
+		mkdir -p build/eq_ac/$$corner; \
+		$(PYTHON) benches/eq_ac.py --corner $$corner --table build/eq_ac/$$corner/table.md || exit 1; \
+	done
 
 eq-pulse: headers
 	$(PYTHON) benches/eq_pulse.py

@@ -1,19 +1,28 @@
 #!/usr/bin/env python3
 import argparse
+import os
+import sys
+from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
 
-import eq_common as common
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
+from dqslice import blocks, spice  # noqa: E402
+from dqslice.benchsetup import prepare  # noqa: E402
+from dqslice.measure import MeasureError  # noqa: E402
+
+LEAVES = ["esd", "pu_leg", "pd_leg", "predrv", "vref_dac", "ctle", "afeq", "ncap", "slicer"]
+LEVELS = ["circuits/eq.sp", "circuits/dq_drv.sp"]
 LOW = 1e6
 NYQUIST = 1e9
-BOOST_MAX_CODE0 = 2.0        # dB, slow corner
-BOOST_MIN_CODE7 = 6.0
-SUPPLY_MAX = 4e-3
-PAIR_BAND = (0.15e9, 1e9)
-LFEQ_BAND = (10e6, 100e6)
-CURRENTS = {
+BOOSTS = range(8)
+SWEEP = "dec 40 1e5 1e10"
+PAIR_FIT = (1e6, 2e9)        # CTLE fit band
+LFEQ_FIT = (1e5, 3e8)        # LFEQ fit band, on over off
+BIAS = {
     "reference": "xctle.xrefdiode",
     "ctle tail, each": "xctle.xtailp",
     "afeq tail": "xafeq.xtail",
@@ -21,6 +30,8 @@ CURRENTS = {
     "ncap tail, each": "xncap.xtailp",
 }
 
+
+# FITS
 
 def fit_pair(frequency, response, start, stop):
     """Zero and pole of K (1 + s/wz) / (1 + s/wp) fitted to a complex response."""
@@ -40,111 +51,229 @@ def fit_pair(frequency, response, start, stop):
     return 10 ** zero, 10 ** pole
 
 
-def device_current(path):
-    return f"@m.xeq.{path}.msky130_fd_pr__nfet_01v8[id]"
-
-
-def simulate(corner):
-    vdd, vddq = common.supply(corner)
-    body = f"vpad padsrc 0 dc {0.7 * vddq:.4f} ac 1\nrpad padsrc in {common.PAD_OHM}"
-    currents = " ".join(device_current(path) for path in CURRENTS.values())
-    lines = ["op", f"print i(vsupplyeq) v(outp) v(outn) v(xeq.midp) v(vref) {currents}"]
-    for code in range(8):
-        for lfeq in (0, 1):
-            lines += [
-                common.set_codes(code, lfeq, vdd),
-                "ac dec 40 1e5 1e10",
-                "let hd = (v(outp) - v(outn)) / v(in)",
-                "let hs = (v(xeq.xctle.sourcep) - v(xeq.xctle.sourcen))"
-                " / (v(xeq.xctle.gatep) - v(xeq.xctle.gaten))",
-                f"wrdata ac_{corner}_{code}_{lfeq}.txt real(hd) imag(hd) real(hs) imag(hs)",
-            ]
-    name = f"ac_{corner}"
-    stdout, cpu = common.run(name, common.deck(corner, name, body, "\n".join(lines)))
-    bias = {label: abs(common.printed(stdout, device_current(path))) for label, path in CURRENTS.items()}
-    operating = {key: common.printed(stdout, vector) for key, vector in (
-        ("supply", "i(vsupplyeq)"), ("outp", "v(outp)"), ("outn", "v(outn)"),
-        ("midp", "v(xeq.midp)"), ("vref", "v(vref)"))}
-    curves = {}
-    for code in range(8):
-        for lfeq in (0, 1):
-            columns = common.table(common.WORK / f"ac_{corner}_{code}_{lfeq}.txt", 4)
-            curves[code, lfeq] = (columns[0], columns[1] + 1j * columns[2], columns[3] + 1j * columns[4])
-    return curves, bias, operating, cpu
-
-
 def level(frequency, response, point):
     return float(np.interp(np.log10(point), np.log10(frequency), 20 * np.log10(np.abs(response))))
 
 
-def report(corner):
-    curves, bias, operating, cpu = simulate(corner)
-    failed = []
-    print(f"## {corner}")
-    print()
-    print("| code | LFEQ | gain 1 MHz (dB) | gain 1 GHz (dB) | 1 GHz over 1 MHz (dB) | peak (dB) | "
-          "peak at (GHz) | CTLE zero (MHz) | CTLE pole (MHz) |")
-    print("|---|---|---|---|---|---|---|---|---|")
-    outside = []
-    for code in range(8):
+# DECK
+
+def device_current(path):
+    return f"@m.xeq.{path}.msky130_fd_pr__nfet_01v8[id]"
+
+
+def curve_file(code, lfeq):
+    return f"ac_{code}_{lfeq}.dat"
+
+
+def ac_deck(setup, vdd, vddq, trim_code=blocks.TRIM_CODE, vref_code=blocks.VREF_CODE):
+    """The eq behind the read pad, loaded by both slicers, in an ac run at every boost code with LFEQ
+    off and on.
+
+    The 40 ohm DRAM driver sits at its mean level, so the pad settles where the termination legs
+    (trim_code) put the middle of a read, and the ac source is its own. The CTLE fit reads the
+    pair's source and gate swings as well as the output.
+    """
+    lines = [f"* eq ac through the read pad, termination trim {trim_code}, vref code {vref_code}"]
+    lines += blocks.include_lines(setup)[:2] + [f".include {ROOT / level}" for level in LEVELS]
+    lines += [
+        f".include {ROOT / 'benches' / 'dram.sp'}",
+        "",
+        "* SUPPLIES",
+        f"vvdd_rx vdd_rx 0 {vdd}",
+        f"vvdd_tx vdd_tx 0 {vdd}",
+        f"vvddq vddq 0 {vddq}",
+        f"vvddq_ref vddq_ref 0 {vddq}",
+        f"vcode_high code_high 0 {vdd}",
+        "vcode_low code_low 0 0",
+        "",
+        "* DRAM DRIVER",
+        f"vdram dram_src 0 dc {vddq / 2:.5g} ac 1",
+        f"rdram dram_src pad {blocks.DRAM_OHM}",
+        "xdram pad 0 dram_pad",
+        "",
+        "* REGISTERS",
+    ]
+    lines += blocks.static_code("put", blocks.bits_of(trim_code, 6))
+    lines += blocks.static_code("pdt", blocks.bits_of(trim_code, 6))
+    lines += blocks.static_code("vc", blocks.bits_of(vref_code, 6))
+    lines += blocks.static_code("ser_out", [0]) + blocks.static_code("oe", [0]) + blocks.static_code("odt", [1])
+    for index in range(3):
+        lines += [f"vvb{index} vb{index}_src 0 0", f"rcode_b{index} vb{index}_src b{index} {blocks.CODE_OHM}"]
+    lines += ["vvlfeq lfeq_src 0 0", f"rcode_lfeq lfeq_src lfeq_en {blocks.CODE_OHM}"]
+    lines += [
+        "",
+        "* READ PAD, EQ AND SLICERS",
+        "* The slicers sit at static clocks, one evaluating and one precharging, as clk_e and clk_o",
+        "* leave them between edges.",
+        "xdrv pad ser_out0 oe0 odt0 put0 put1 put2 put3 put4 put5 pdt0 pdt1 pdt2 pdt3 pdt4 pdt5",
+        "+ vdd_tx vddq 0 dq_drv",
+        "xesd pad core vddq 0 esd",
+        "xvref vc0 vc1 vc2 vc3 vc4 vc5 vref vddq_ref 0 vref_dac",
+        "xeq core vref eqp eqn b0 b1 b2 lfeq_en vdd_rx 0 eq",
+        f"vclk_high clk_high 0 {vdd}",
+        "vclk_low clk_low 0 0",
+        "xslice_e eqp eqn clk_high de den vdd_rx 0 slicer",
+        "xslice_o eqp eqn clk_low do don vdd_rx 0 slicer",
+        "",
+        ".options klu",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        "op",
+    ]
+    probes = {"supply": "i(vvdd_rx)", "pad": "v(pad)", "core": "v(core)", "vref": "v(vref)",
+              "outp": "v(eqp)", "outn": "v(eqn)"}
+    probes.update({f"bias_{index}": device_current(path) for index, path in enumerate(BIAS.values())})
+    for name, vector in probes.items():
+        lines += [f"let op_{name} = {vector}", f'echo "op_{name} = $&op_{name}"']
+    for code in BOOSTS:
         for lfeq in (0, 1):
-            frequency, gain, source = curves[code, lfeq]
-            low = level(frequency, gain, LOW)
-            high = level(frequency, gain, NYQUIST)
-            peak = 20 * np.log10(np.abs(gain)).max()
-            peak_at = frequency[np.abs(gain).argmax()]
-            # The source swing over the gate swing is gm Zs/2 / (1 + gm Zs/2), so one minus it
-            # carries the CTLE zero and pole without the afeq loop around the ctle outputs.
-            zero, pole = fit_pair(frequency, 1 - source, 1e6, 2e9)
-            print(f"| {code} | {'on' if lfeq else 'off'} | {low:.2f} | {high:.2f} | {high - low:.2f} | "
-                  f"{peak:.2f} | {peak_at / 1e9:.2f} | {zero / 1e6:.0f} | {pole / 1e6:.0f} |")
-            if lfeq:
-                continue
-            if zero < PAIR_BAND[0] or pole > PAIR_BAND[1]:
-                outside.append(code)
-            if corner == "ss_hot" and code == 0 and high - low > BOOST_MAX_CODE0:
-                failed.append("code 0 boost")
-            if corner == "ss_hot" and code == 7 and high - low < BOOST_MIN_CODE7:
-                failed.append("code 7 boost")
-    print()
-    print("| code | LFEQ zero (MHz) | LFEQ pole (MHz) | LFEQ lift (dB) |")
-    print("|---|---|---|---|")
-    for code in (0, 7):
+            lines += [f"alter vvb{index} = {vdd * bit:g}" for index, bit in enumerate(blocks.bits_of(code, 3))]
+            lines += [f"alter vvlfeq = {vdd * lfeq:g}",
+                      f"ac {SWEEP}",
+                      "let gain_re = real((v(eqp) - v(eqn)) / v(pad))",
+                      "let gain_im = imag((v(eqp) - v(eqn)) / v(pad))",
+                      "let swing = (v(xeq.xctle.sourcep) - v(xeq.xctle.sourcen))"
+                      " / (v(xeq.xctle.gatep) - v(xeq.xctle.gaten))",
+                      "let source_re = real(swing)",
+                      "let source_im = imag(swing)",
+                      f"wrdata {curve_file(code, lfeq)} gain_re gain_im source_re source_im",
+                      "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", list(probes)
+
+
+# MEASURE
+
+def read_curves(folder):
+    """{(code, lfeq): (frequency, gain from the pad, CTLE source over gate swing)}."""
+    curves = {}
+    for code in BOOSTS:
+        for lfeq in (0, 1):
+            path = Path(folder) / curve_file(code, lfeq)
+            data = spice.read_wrdata(path, ["frequency", "gain_re", "gain_im", "source_re", "source_im"])
+            frequency = data["frequency"]
+            gain = data["gain_re"] + 1j * data["gain_im"]
+            source = data["source_re"] + 1j * data["source_im"]
+            if frequency[0] > LOW or frequency[-1] < NYQUIST:
+                raise MeasureError(f"{path.name} spans {frequency[0]:.3g} to {frequency[-1]:.3g} Hz")
+            if not (np.all(np.isfinite(gain)) and np.all(np.isfinite(source))) or np.any(gain == 0):
+                raise MeasureError(f"{path.name} holds a gain that is zero or not finite")
+            curves[code, lfeq] = frequency, gain, source
+    return curves
+
+
+def code_rows(curves):
+    """Per code and LFEQ state: gain at 1 MHz and 1 GHz, peak and the fitted CTLE pair."""
+    rows = {}
+    for (code, lfeq), (frequency, gain, source) in curves.items():
+        # One minus the source swing over the gate swing is 1 / (1 + gm Zs/2), which carries the
+        # CTLE zero and pole without the afeq loop around the ctle outputs.
+        zero, pole = fit_pair(frequency, 1 - source, *PAIR_FIT)
+        magnitude = np.abs(gain)
+        rows[code, lfeq] = {"low": level(frequency, gain, LOW), "high": level(frequency, gain, NYQUIST),
+                            "peak": 20 * np.log10(magnitude.max()), "peak_at": frequency[magnitude.argmax()],
+                            "zero": zero, "pole": pole}
+    return rows
+
+
+def lfeq_pairs(curves):
+    """LFEQ zero and pole at each code, fitted to the LFEQ-on response over the LFEQ-off one."""
+    pairs = {}
+    for code in BOOSTS:
         frequency, off, _ = curves[code, 0]
-        _, on, _ = curves[code, 1]
-        zero, pole = fit_pair(frequency, on / off, 1e5, 3e8)
-        print(f"| {code} | {zero / 1e6:.1f} | {pole / 1e6:.1f} | {20 * np.log10(pole / zero):.2f} |")
-        if not LFEQ_BAND[0] <= zero <= LFEQ_BAND[1]:
-            failed.append(f"LFEQ zero at code {code}")
-    print()
-    print("| operating point | value |")
-    print("|---|---|")
-    print(f"| eq supply current | {-operating['supply'] * 1e3:.2f} mA |")
-    print(f"| output common mode | {(operating['outp'] + operating['outn']) / 2:.3f} V |")
-    print(f"| output offset, pad at 0.7 VDDQ | {(operating['outp'] - operating['outn']) * 1e3:.1f} mV |")
-    print(f"| ctle output common mode | {operating['midp']:.3f} V |")
-    print(f"| vref from the DAC | {operating['vref']:.4f} V |")
-    for label, value in bias.items():
-        print(f"| {label} | {value * 1e6:.0f} uA |")
-    print()
-    if -operating["supply"] > SUPPLY_MAX:
-        failed.append("supply current")
-    if outside:
-        failed.append(f"CTLE pair outside {PAIR_BAND[0] / 1e9:.2f} to {PAIR_BAND[1] / 1e9:.0f} GHz "
-                      f"at codes {outside}")
-    print(f"ngspice CPU {cpu:.1f} s. Misses: {', '.join(failed) if failed else 'none'}.")
-    print()
-    return failed
+        on_frequency, on, _ = curves[code, 1]
+        if on_frequency.shape != frequency.shape or np.any(on_frequency != frequency):
+            raise MeasureError(f"the LFEQ runs at code {code} differ in their frequencies")
+        pairs[code] = fit_pair(frequency, on / off, *LFEQ_FIT)
+    return pairs
+
+
+def figures(rows):
+    """Boost of the lowest and highest code, lowest CTLE zero and highest pole, all with LFEQ off."""
+    codes = sorted(code for code, lfeq in rows if lfeq == 0)
+    if not codes:
+        raise MeasureError("no run with LFEQ off")
+    boost = {code: rows[code, 0]["high"] - rows[code, 0]["low"] for code in codes}
+    return {"boost_lowest_db": boost[codes[0]], "boost_highest_db": boost[codes[-1]],
+            "ctle_zero_ghz": min(rows[code, 0]["zero"] for code in codes) / 1e9,
+            "ctle_pole_ghz": max(rows[code, 0]["pole"] for code in codes) / 1e9}
+
+
+def table(corner, rows, pairs, operating, trim_code, cpu):
+    lines = [f"## {corner}, termination trim {trim_code}", "",
+             "| code | LFEQ | gain 1 MHz (dB) | gain 1 GHz (dB) | 1 GHz over 1 MHz (dB) | peak (dB) | "
+             "peak at (GHz) | CTLE zero (MHz) | CTLE pole (MHz) |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for code in BOOSTS:
+        for lfeq in (0, 1):
+            row = rows[code, lfeq]
+            lines.append(f"| {code} | {'on' if lfeq else 'off'} | {row['low']:.2f} | {row['high']:.2f} | "
+                         f"{row['high'] - row['low']:.2f} | {row['peak']:.2f} | {row['peak_at'] / 1e9:.2f} | "
+                         f"{row['zero'] / 1e6:.0f} | {row['pole'] / 1e6:.0f} |")
+    lines += ["", "| code | LFEQ zero (MHz) | LFEQ pole (MHz) | LFEQ lift (dB) |", "|---|---|---|---|"]
+    for code, (zero, pole) in pairs.items():
+        lines.append(f"| {code} | {zero / 1e6:.1f} | {pole / 1e6:.1f} | {20 * np.log10(pole / zero):.2f} |")
+    lines += ["", "| operating point | value |", "|---|---|",
+              f"| eq and slicer supply current | {-operating['supply'] * 1e3:.2f} mA |",
+              f"| pad | {operating['pad']:.4f} V |",
+              f"| eq input (core) | {operating['core']:.4f} V |",
+              f"| vref from the DAC | {operating['vref']:.4f} V |",
+              f"| output common mode | {(operating['outp'] + operating['outn']) / 2:.3f} V |",
+              f"| output offset | {(operating['outp'] - operating['outn']) * 1e3:.1f} mV |"]
+    lines += [f"| {label} | {abs(operating[f'bias_{index}']) * 1e6:.0f} uA |" for index, label in enumerate(BIAS)]
+    lines += ["", f"ngspice CPU {cpu:.1f} s.", ""]
+    return "\n".join(lines)
+
+
+def run(setup, trim_code=blocks.TRIM_CODE):
+    vdd, vddq = blocks.supplies(setup.corner)
+    folder = Path(setup.folder) / "eq_ac"
+    folder.mkdir(parents=True, exist_ok=True)
+    text, probes = ac_deck(setup, vdd, vddq, trim_code)
+    deck = folder / "eq_ac.sp"
+    deck.write_text(text)
+    log, cpu = spice.run_with_cpu(deck, folder)
+    values = spice.measures(log, [f"op_{name}" for name in probes])
+    operating = {name: values[f"op_{name}"] for name in probes}
+    curves = read_curves(folder)
+    rows = code_rows(curves)
+    pairs = lfeq_pairs(curves)
+    return rows, pairs, operating, cpu
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Eq ac gain, CTLE and LFEQ pairs and bias at each corner")
-    parser.add_argument("--corner", nargs="+", default=["tt", "ss_hot", "ff_cold"])
+    parser = argparse.ArgumentParser(description="Eq gain, CTLE and LFEQ pairs behind the read pad, one corner")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--folder")
+    parser.add_argument("--trim", type=int, default=blocks.TRIM_CODE, help="termination trim code")
+    parser.add_argument("--table", help="write the per-code table (markdown) here")
     args = parser.parse_args()
-    failed = [miss for corner in args.corner for miss in report(corner)]
-    print(f"RESULT eq_ac {' '.join(args.corner)} {'FAIL' if failed else 'PASS'}")
-    return 1 if failed else 0
+    corner = os.environ.get("SIGNOFF_CORNER", args.corner)
+    setup = prepare(LEAVES, corner, args.folder or ROOT / "build" / "eq_ac" / corner)
+    try:
+        rows, pairs, operating, cpu = run(setup, args.trim)
+    except (MeasureError, spice.SimulationError, OSError, ValueError) as error:
+        print(f"eq_ac: {error}", file=sys.stderr)
+        print(f"cpu_s = {spice.process_cpu_seconds():.6g}")
+        return 1
+    found = figures(rows)
+    text = table(setup.corner, rows, pairs, operating, args.trim, cpu)
+    if args.table:
+        Path(args.table).write_text(text)
+    print(text, file=sys.stderr)
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    # one value a code, each judged against the LFEQ band
+    for code in BOOSTS:
+        print(f"lfeq_zero_mhz = {pairs[code][0] / 1e6:.6g}")
+    print(f"trim_code = {args.trim}")
+    print(f"ngspice_cpu_s = {cpu:.6g}")
+    print(f"cpu_s = {spice.process_cpu_seconds():.6g}")
+    return 0
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    sys.exit(main())

@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import eq_ac  # noqa: E402
 import eq_common  # noqa: E402
 import eq_range  # noqa: E402
+from dqslice.measure import MeasureError  # noqa: E402
 
 FREQUENCY = np.logspace(5, 10, 201)
 
@@ -53,3 +54,62 @@ def test_devices_flag_only_switches():
     assert found["ctle.xrsshort0"] is True
     assert found["afeq.xbypassp"] is True
     assert all(instance.startswith("m.xeq.x") for _, instance, _ in eq_range.devices())
+
+
+# EQ_AC FIGURES
+
+def rows_with(zeros, poles, boosts):
+    rows = {}
+    for code, (zero, pole, boost) in enumerate(zip(zeros, poles, boosts)):
+        rows[code, 0] = {"low": 1.0, "high": 1.0 + boost, "zero": zero, "pole": pole}
+        rows[code, 1] = {"low": 1.0, "high": 9.0, "zero": 1e6, "pole": 9e9}
+    return rows
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_figures_take_lowest_zero_highest_pole_in_either_order(order):
+    zeros = [300e6, 160e6, 220e6, 250e6][::order]
+    poles = [500e6, 420e6, 910e6, 600e6][::order]
+    found = eq_ac.figures(rows_with(zeros, poles, [-0.3, 2.0, 5.0, 8.8]))
+    assert found["ctle_zero_ghz"] == pytest.approx(0.16)
+    assert found["ctle_pole_ghz"] == pytest.approx(0.91)
+
+
+def test_figures_read_boost_at_the_end_codes_with_lfeq_off():
+    found = eq_ac.figures(rows_with([2e8] * 8, [6e8] * 8, [-0.3, 1.7, 3.3, 4.6, 6.4, 7.3, 8.2, 8.8]))
+    assert found["boost_lowest_db"] == pytest.approx(-0.3)
+    assert found["boost_highest_db"] == pytest.approx(8.8)
+
+
+def test_figures_refuse_rows_without_lfeq_off():
+    with pytest.raises(MeasureError):
+        eq_ac.figures({(0, 1): {"low": 1.0, "high": 2.0, "zero": 1e8, "pole": 1e9}})
+
+
+def write_curve(path, frequency, values):
+    lines = ["frequency gain_re gain_im source_re source_im"]
+    lines += [" ".join(f"{number:.6e}" for number in (f, *row)) for f, row in zip(frequency, values)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_read_curves_refuses_a_missing_or_garbled_file(tmp_path):
+    frequency = np.logspace(5, 10, 41)
+    good = np.tile([0.5, 0.0, 0.2, 0.0], (frequency.size, 1))
+    for code in eq_ac.BOOSTS:
+        for lfeq in (0, 1):
+            write_curve(tmp_path / eq_ac.curve_file(code, lfeq), frequency, good)
+    assert len(eq_ac.read_curves(tmp_path)) == 16
+
+    garbled = good.copy()
+    garbled[20, 0] = np.nan
+    write_curve(tmp_path / eq_ac.curve_file(3, 0), frequency, garbled)
+    with pytest.raises(MeasureError):
+        eq_ac.read_curves(tmp_path)
+
+    write_curve(tmp_path / eq_ac.curve_file(3, 0), frequency[frequency < 5e8], good[frequency < 5e8])
+    with pytest.raises(MeasureError):
+        eq_ac.read_curves(tmp_path)
+
+    (tmp_path / eq_ac.curve_file(3, 0)).unlink()
+    with pytest.raises(MeasureError):
+        eq_ac.read_curves(tmp_path)
