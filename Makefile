@@ -3,7 +3,7 @@ CORNER ?= tt
 CORNERS := tt ss_hot ff_cold
 
 .PHONY: all setup headers tables channels test-cases lane write blocks rtl test plots review review-r4 review-r9 \
-	review-r10 eq-ac eq-pulse ser8-dcd clean
+	review-r10 eq-ac eqjit eq-pulse ser8-dcd clean
 
 all: headers channels
 
@@ -60,12 +60,15 @@ review-r9: headers channels
 review-r10: headers
 	$(PYTHON) benches/eq_stability.py --corner ff_cold
 
-# EQ AC AT EVERY CORNER (signoff bench eq_ac)
+# EQ BENCHES (signoff benches eq_ac and eqjit)
 eq-ac:
 	@for corner in $(CORNERS); do \
 		mkdir -p build/eq_ac/$$corner; \
 		$(PYTHON) benches/eq_ac.py --corner $$corner --table build/eq_ac/$$corner/table.md || exit 1; \
 	done
+
+eqjit: channels
+	$(PYTHON) benches/eqjit.py --corner $(CORNER)
 
 eq-pulse: headers
 	$(PYTHON) benches/eq_pulse.py
