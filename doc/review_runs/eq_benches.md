@@ -59,13 +59,14 @@ crossing.
 | crossings measured | 463 | 463 |
 | ngspice CPU (s) | 258 | 270 |
 
-LFEQ removes 73.8 ps of peak-to-peak jitter, so lfeq_jitter_gain is met. The bench simulated 1,164 bits
-(160 of pre-roll, 1,000 measured and 4 after them) in each process and cost 530 CPU s in all, against an
-aim of about 600.
+The 463 crossings in each run are exactly the transitions among the measured bits, so no edge was lost
+and no runt crossed zero. LFEQ removes 73.8 ps of peak-to-peak jitter, so lfeq_jitter_gain is met. The
+bench simulated 1,164 bits (160 of pre-roll, 1,000 measured and 4 after them) in each process and cost
+530 CPU s in all, against an aim of about 600.
 
-The step bound is 25 ps with bypass. On a 100-bit window, a run at 10 ps without bypass cost 165 CPU s a
-process against 76 to 80, and its jitter was 119.8 and 52.9 ps against 118.8 and 52.1 ps, so the gain
-moved by 0.2 ps.
+The step bound is 25 ps with bypass. On a 100-bit window run by hand, a step bound of 10 ps without
+bypass cost 165 CPU s a process against 76 to 80, and gave 119.8 and 52.9 ps of jitter against 118.8 and
+52.1 ps, so the gain moved by 0.2 ps.
 
 ## Corners that signoff runs
 
@@ -74,3 +75,9 @@ needs every corner. A bench runs once for each corner that any of its rows needs
 name tt, so eqjit runs at tt alone. `signoff sim signoff/dqslice.toml eqjit` without `--corner` made
 only the tt run. A whole `signoff run` was not made. eq_ac runs at all three corners, because its three
 fit rows carry no corners key.
+
+## Open points
+
+- Neither bench has the slicers' kickback on the eq outputs, because both hold the slicer clocks static.
+- signoff/pending still lists eq_boost_lowest, eq_boost_highest and lfeq_jitter_gain as having no bench.
+  signoff fails a pending row under which nothing fails, so those rows must go when these benches land.
