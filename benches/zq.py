@@ -19,7 +19,6 @@ def figures(calibration):
         ("pu_code", calibration.pu_code),
         ("pd_code", calibration.pd_code),
         ("threshold_mv", calibration.threshold_mv),
-        ("half_mv", 1e3 * (calibration.half_v - calibration.vddq / 2)),
         ("flip_codes", check.flip_codes),
         ("pu_flip_codes", check.pu_flip_codes),
         ("pd_flip_codes", check.pd_flip_codes),
