@@ -352,7 +352,6 @@ def ramp_stop():
 
 def pin_deck(setup, resistor_ohm, vdd, vddq, output):
     """The ZQ pin at every pull-up code, then a ramp into the comparator for its threshold."""
-    centre = vddq / 2
     ramp_start = CLOCK_START - CLOCK_PERIOD / 2
     ramp_end = CLOCK_START + (RAMP_CYCLES - 1) * CLOCK_PERIOD
     step = 2 * RAMP / (RAMP_CYCLES - 1)
@@ -369,8 +368,11 @@ def pin_deck(setup, resistor_ohm, vdd, vddq, output):
         "* REFERENCE AND COMPARATOR",
         "xref vddq 0 half ramp_core zq_ref",
         clock_source(vdd),
-        f"vramp ramp_src 0 pwl(0 {centre - RAMP:.6g} {ramp_start:.5e} {centre - RAMP:.6g} "
-        f"{ramp_end:.5e} {centre + RAMP:.6g})",
+        "* The ramp rides on a second zq_ref that no comparator kicks, so it brackets the",
+        "* reference's level wherever the divider puts it.",
+        "xref_base vddq 0 ramp_base ramp_base zq_ref",
+        f"vramp ramp_src ramp_base pwl(0 {-RAMP:.6g} {ramp_start:.5e} {-RAMP:.6g} "
+        f"{ramp_end:.5e} {RAMP:.6g})",
         f"rramp ramp_src ramp_pad {NODE_OHM}",
         "xesd_ramp ramp_pad ramp_core vddq 0 esd",
     ] + comparator("ramp", "ramp_core", "half") + [
