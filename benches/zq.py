@@ -19,6 +19,7 @@ def figures(calibration):
         ("pu_code", calibration.pu_code),
         ("pd_code", calibration.pd_code),
         ("threshold_mv", calibration.threshold_mv),
+        ("replica_threshold_mv", calibration.replica_threshold_mv),
         ("flip_codes", check.flip_codes),
         ("pu_flip_codes", check.pu_flip_codes),
         ("pd_flip_codes", check.pd_flip_codes),

@@ -41,6 +41,8 @@ STEP = 20e-12
 LOOP_CYCLES = 5000
 LOOP_SEED = 7
 
+PATHS = ("pin", "rep")       # compared nodes: the ZQ pin behind its ESD cell, and the replica node
+
 
 class CalibrationError(RuntimeError):
     pass
@@ -66,9 +68,10 @@ class Calibration:
     resistor_ohm: float
     vdd: float
     vddq: float
-    threshold_v: float           # comparator's flip point at the compared node
+    threshold_v: float           # comparator's flip point at the ZQ pin
+    replica_threshold_v: float   # and at the replica node
     half_v: float                # zq_ref output
-    half_kick_v: float           # move of half's mean over the comparator's first cycle
+    half_kick_v: dict            # move of half's mean over the comparator's first cycle, by path
     pin_table: np.ndarray        # ZQ pin voltage at each pull-up code
     replica_table: np.ndarray    # replica node at each pull-down code, pull-up at pu_code
     pu_code: int
@@ -83,6 +86,10 @@ class Calibration:
     @property
     def threshold_mv(self):
         return 1e3 * (self.threshold_v - self.vddq / 2)
+
+    @property
+    def replica_threshold_mv(self):
+        return 1e3 * (self.replica_threshold_v - self.vddq / 2)
 
     @property
     def pu_spare_codes(self):
@@ -351,7 +358,8 @@ def ramp_stop():
 
 
 def pin_deck(setup, resistor_ohm, vdd, vddq, output):
-    """The ZQ pin at every pull-up code, then a ramp into the comparator for its threshold."""
+    """The ZQ pin at every pull-up code, then a ramp into the comparator for its threshold at each
+    compared node: through the pin's ESD cell, and straight onto the replica node."""
     ramp_start = CLOCK_START - CLOCK_PERIOD / 2
     ramp_end = CLOCK_START + (RAMP_CYCLES - 1) * CLOCK_PERIOD
     step = 2 * RAMP / (RAMP_CYCLES - 1)
@@ -365,26 +373,30 @@ def pin_deck(setup, resistor_ohm, vdd, vddq, output):
         f"rcode_pu_en code_high pu_en {CODE_OHM}",
     ] + loop_code("pu") + [
         "",
-        "* REFERENCE AND COMPARATOR",
-        "xref vddq 0 half ramp_core zq_ref",
+        "* REFERENCES AND COMPARATORS",
+        "xref_pin vddq 0 half_pin ramp_core zq_ref",
+        "xref_rep vddq 0 half_rep ramp_rep zq_ref",
         clock_source(vdd),
-        "* The ramp rides on a second zq_ref that no comparator kicks, so it brackets the",
-        "* reference's level wherever the divider puts it.",
+        "* The ramp rides on a buffered copy of a second zq_ref that no comparator kicks, so it",
+        "* brackets the reference's level wherever the divider puts it.",
         "xref_base vddq 0 ramp_base ramp_base zq_ref",
-        f"vramp ramp_src ramp_base pwl(0 {-RAMP:.6g} {ramp_start:.5e} {-RAMP:.6g} "
+        "ebase ramp_buffer 0 ramp_base 0 1",
+        f"vramp ramp_src ramp_buffer pwl(0 {-RAMP:.6g} {ramp_start:.5e} {-RAMP:.6g} "
         f"{ramp_end:.5e} {RAMP:.6g})",
-        f"rramp ramp_src ramp_pad {NODE_OHM}",
+        f"rramp_pin ramp_src ramp_pad {NODE_OHM}",
         "xesd_ramp ramp_pad ramp_core vddq 0 esd",
-    ] + comparator("ramp", "ramp_core", "half") + [
+        f"rramp_rep ramp_src ramp_rep {NODE_OHM}",
+    ] + comparator("pin", "ramp_core", "half_pin") + comparator("rep", "ramp_rep", "half_rep") + [
         "",
         f"* ramp of {1e3 * step:.3g} mV a cycle",
         ".options klu bypass=1",
-        ".save v(clk_ramp) v(outp_ramp) v(outn_ramp) v(ramp_src) v(half) v(zq)",
     ]
-    columns = "v(clk_ramp) v(outp_ramp) v(outn_ramp) v(ramp_src) v(half)"
+    columns = " ".join(f"v({kind}_{tag})" for tag in PATHS for kind in ("clk", "outp", "outn", "half"))
+    columns += " v(ramp_core) v(ramp_rep)"
+    lines.append(f".save {columns} v(zq)")
     body = code_loop("zq_pin", "pu", "v(zq)", vdd) + [
         "op",
-        "let halfop = v(half)",
+        "let halfop = v(half_pin)",
         'echo "half_op 0 $&halfop"',
         "destroy all",
         "set wr_singlescale", "set wr_vecnames",
@@ -467,8 +479,8 @@ def flip_deck(setup, calibration, output):
     lines += comparator("rep", "rep", "half_rep") + ["", clock_source(vdd), ""]
     # Both references start off their level by the first cycle's kick, so that half's mean sits at its
     # level from the first cycle on instead of returning to it over about 300 ns.
-    start = calibration.half_v - calibration.half_kick_v
-    lines += [f".ic v(half_pin)={start:.6g} v(half_rep)={start:.6g}", ""]
+    starts = {tag: calibration.half_v - calibration.half_kick_v[tag] for tag in PATHS}
+    lines += [f".ic v(half_pin)={starts['pin']:.6g} v(half_rep)={starts['rep']:.6g}", ""]
     columns = "v(clk_pin) v(outp_pin) v(outn_pin) v(clk_rep) v(outp_rep) v(outn_rep)"
     lines += [".options klu bypass=1", f".save {columns}"]
     body = [
@@ -491,11 +503,13 @@ def run_deck(text, folder, name):
 
 
 def pin_run(setup, folder, resistor_ohm, vdd, vddq):
-    """Pull-up table, zq_ref's level, the comparator's threshold and the kick of its first cycle on half.
+    """Pull-up table, zq_ref's level, and for each compared node the comparator's threshold and the
+    move of half's mean over the comparator's first cycle.
 
     From the operating point half's mean takes about 4 time constants of zq_ref (over 300 ns) to
     come back after the comparator starts, so each decision is referred to half's mean over the
-    period before it.
+    period before it. The compared node is taken as its own mean over that period too, because it
+    lags the ramp by up to 1 mV through its source and decoupling, and is kicked at every rise.
     """
     output = Path(folder) / "zq_ramp.dat"
     if output.exists():
@@ -503,14 +517,20 @@ def pin_run(setup, folder, resistor_ohm, vdd, vddq):
     log, cpu = run_deck(pin_deck(setup, resistor_ohm, vdd, vddq, output), folder, "zq_pin")
     table = read_table(log, "zq_pin")
     half = read_table(log, "half_op", 1)[0]
-    data = spice.read_wrdata(output, ["time", "v(clk_ramp)", "v(outp_ramp)", "v(outn_ramp)",
-                                      "v(ramp_src)", "v(half)"])
+    inputs = {"pin": "v(ramp_core)", "rep": "v(ramp_rep)"}
+    names = ["time"] + list(inputs.values()) + [f"v({kind}_{tag})" for tag in PATHS
+                                                for kind in ("clk", "outp", "outn", "half")]
+    data = spice.read_wrdata(output, names)
     t = data["time"]
-    rises, decided = decisions_at(t, data["v(clk_ramp)"], data["v(outp_ramp)"], data["v(outn_ramp)"],
-                                  vdd, RAMP_CYCLES)
-    means = cycle_means(t, data["v(half)"], rises)
-    relative = sample(t, data["v(ramp_src)"], rises) - means
-    return table, half, half + ramp_threshold(relative, decided), means[1] - half, cpu
+    thresholds, kicks = {}, {}
+    for tag in PATHS:
+        rises, decided = decisions_at(t, data[f"v(clk_{tag})"], data[f"v(outp_{tag})"],
+                                      data[f"v(outn_{tag})"], vdd, RAMP_CYCLES)
+        means = cycle_means(t, data[f"v(half_{tag})"], rises)
+        relative = cycle_means(t, data[inputs[tag]], rises) - means
+        thresholds[tag] = half + ramp_threshold(relative, decided)
+        kicks[tag] = means[1] - half
+    return table, half, thresholds, kicks, cpu
 
 
 def replica_table(setup, folder, pu_code):
@@ -551,12 +571,13 @@ def check_run(setup, folder, calibration):
     return check, legs_cpu + flip_cpu
 
 
-def loop_run(setup, folder, pin, threshold, vdd, vddq):
+def loop_run(setup, folder, pin, thresholds, vdd, vddq):
     """zq_cal in Icarus, with the replica table simulated when the loop reaches its pull-down phase."""
     from tb import runner
     build = runner.build("zq_cal", folder)
     case = {
-        "pin_table": [float(value) for value in pin], "threshold_v": float(threshold),
+        "pin_table": [float(value) for value in pin], "threshold_v": float(thresholds["pin"]),
+        "replica_threshold_v": float(thresholds["rep"]),
         "vddq": vddq, "cycles": LOOP_CYCLES, "seed": LOOP_SEED,
         "corner": setup.corner, "folder": str(Path(folder).resolve()),
         "header": str(Path(setup.header).resolve()), "netlist": str(Path(setup.netlist).resolve()),
@@ -580,8 +601,8 @@ def calibrate(setup, folder, resistor_ohm=RESISTOR_OHM, verify=True):
     folder.mkdir(parents=True, exist_ok=True)
     vdd, vddq = header_supplies(setup.header)
 
-    pin, half, threshold, kick, pin_cpu = pin_run(setup, folder, resistor_ohm, vdd, vddq)
-    result = loop_run(setup, folder, pin, threshold, vdd, vddq)
+    pin, half, thresholds, kicks, pin_cpu = pin_run(setup, folder, resistor_ohm, vdd, vddq)
+    result = loop_run(setup, folder, pin, thresholds, vdd, vddq)
     finished = bool(result.get("finished")) and bool(result.get("cocotb_passed"))
     fail = bool(result.get("fail", 1)) or not finished
     parts = {"pin_and_threshold": pin_cpu, "replica": float(result.get("replica_cpu_s", 0.0)),
@@ -589,13 +610,15 @@ def calibrate(setup, folder, resistor_ohm=RESISTOR_OHM, verify=True):
     replica = np.asarray(result.get("replica_table") or np.full(CODES, np.nan), dtype=float)
     calibration = Calibration(
         corner=setup.corner, resistor_ohm=float(resistor_ohm), vdd=vdd, vddq=vddq,
-        threshold_v=float(threshold), half_v=float(half), half_kick_v=float(kick), pin_table=pin, replica_table=replica,
+        threshold_v=float(thresholds["pin"]), replica_threshold_v=float(thresholds["rep"]),
+        half_v=float(half), half_kick_v=kicks, pin_table=pin, replica_table=replica,
         pu_code=int(result.get("pu_code", -1)), pd_code=int(result.get("pd_code", -1)),
         fail=fail, finished=finished, cycles=int(result.get("cycles", 0)),
         cpu_s=0.0, cpu_parts=parts)
 
     if not fail:
-        expected = (pick_pull_up(pin, threshold), pick_pull_down(replica, threshold))
+        expected = (pick_pull_up(pin, calibration.threshold_v),
+                    pick_pull_down(replica, calibration.replica_threshold_v))
         if int(result.get("replica_pu_code", -1)) != calibration.pu_code:
             raise CalibrationError(f"the replica table was run at pull-up code {result.get('replica_pu_code')}, "
                                    f"zq_cal holds {calibration.pu_code}")

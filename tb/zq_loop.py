@@ -27,7 +27,7 @@ async def run(dut, case, result):
     settle = int(dut.SETTLE.value)
     lag = settle - 5              # the comparator is right from E0 + SETTLE - 5 on, the latest allowed
     noise = np.random.default_rng(case["seed"])
-    threshold = case["threshold_v"]
+    thresholds = (case["threshold_v"], case["replica_threshold_v"])   # by cmp_sel
     pin = np.asarray(case["pin_table"], dtype=float)
     folder = Path(case["folder"])
     setup = Setup(case["corner"], folder, Path(case["header"]), Path(case["netlist"]))
@@ -77,7 +77,7 @@ async def run(dut, case, result):
             break
         settled = edge - changed >= lag - 1
         if settled:
-            dut.cmp.value = int(compared_node(*state) > threshold)
+            dut.cmp.value = int(compared_node(*state) > thresholds[state[0]])
         else:
             dut.cmp.value = int(noise.integers(0, 2))
 
