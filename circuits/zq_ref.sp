@@ -18,7 +18,7 @@ xbot4 bot3 vss vss sky130_fd_pr__res_high_po_0p69 l=22.8  $ matches xtop4
 * of fF on it, the two kicks differ by about 100 mV at the decision. Equal MIMs on half and
 * on sense (the comparator's other input) make the kicks small and alike.
 xdecap half vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44  $ about 4 pF, so a 60 fF gate moves half by under 10 mV
-xsensecap sense vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44  $ matches xdecap, and settles the compared node within 2 ns
+xsensecap sense vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44  $ matches xdecap, about 1 ns behind the 270 ohm of the ZQ pin and its ESD resistor
 
 * WIRES
 cw_half half vss 3f  $ 20 um from the divider to the comparator input

@@ -134,6 +134,29 @@ that was kept. Figures are from schematic ngspice runs unless a note says otherw
 - A weak delay stage that balances the rising and falling pad delays at tt drifts to -42 ps at
   ss_hot. Balancing with matched gate types is the next step.
 
+## ZQ calibration
+
+- The comparator's 40 um input pair kicks both of its gates at every clock rise. The compared node
+  has only tens of fF behind about 120 ohm, and it dipped by about 30 mV at the decision on the
+  replica node and about 100 mV on the ZQ pin behind its 150 ohm ESD resistor, while zq_ref's
+  decoupled half moved about 2 mV. The comparator read the pin low and never flipped in a ramp to
+  34 mV above half. zq_ref now carries a second 4 pF MIM on the comparator's other input (port
+  sense), equal to the one on half, so that the two kicks are small and alike. The threshold is now
+  0.4 to 2.5 mV above VDDQ/2 at the ZQ pin and 1.2 to 3.9 mV at the replica node over the three
+  corners.
+- With the comparator running, half's mean falls by about 8 mV over the first cycle and comes back
+  through zq_ref's 90 ns time constant, and the compared node lags a 1 mV a cycle ramp by up to 1 mV.
+  Each ramp decision is therefore referred to the means of both inputs over the period before it,
+  and the run that steps the codes starts both references off their level by the first cycle's
+  kick (a .ic), which holds half's mean within 0.4 mV of its level from the first cycle on.
+- A single threshold, measured through the ESD cell, left the comparator one code past the loop's
+  pull-down code at every corner. The threshold is now measured on each compared node's own path,
+  and zq_cal's loop uses the one that cmp_sel selects. Some flips still lie one code from the loop's
+  code (pull-up at tt, pull-down at tt and ff_cold), because the node moves 3 to 5 mV a code and the
+  ramp and the code-stepping run agree only to about 1 mV.
+- ron_pd and rtt held at every corner with the legs as they are (39.6 to 40.2 and 59.1 to 59.8 ohm),
+  and the codes stay 9 or more from either end.
+
 ## Serialiser and VREF DAC
 
 - The first ser8 had output highs 39 ps longer than lows at tt, because the output mux select went
