@@ -53,8 +53,8 @@ reference. Both flips were 0, and the bench took 32.1 CPU s.
 tests/faults/zq_ref_unit_length.patch draws one unit of zq_ref's lower side 12.8 um long instead of
 22.8 um. The reference then sits about 50 mV low, the pull-up is trimmed about 12 % weak, and rtt
 lands at 66.1 to 66.8 ohm at the three corners while ron_pd holds. In a copy of the project,
-`signoff run` with the faults check caught it on spec:rtt (66.45 ohm at tt, 6 values from 66.07 to
-66.45 outside the row). A unit drawn on 1.41 um poly, about half the resistance of a unit, moves the
+`signoff run` with the faults check caught it on spec:rtt (66.79 ohm at ss_hot, and all 6 values,
+from 66.07 to 66.79 ohm, outside the row). A unit drawn on 1.41 um poly, about half the resistance of a unit, moves the
 reference about 60 mV and runs the pull-up out of codes at ss_hot, where the calibration sets its
 fail flag and the bench stops without a figure, so signoff reads it as a missing value and not as a
 failed row.
