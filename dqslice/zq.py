@@ -12,7 +12,6 @@ from .benchsetup import Setup
 from .blocks import CODE_OHM
 from .measure import MeasureError, crossings, sample
 
-ROOT = Path(__file__).resolve().parent.parent
 LEAVES = ["esd", "pu_leg", "pd_leg", "zq_ref", "slicer", "deser8"]
 
 CODES = 64
@@ -22,7 +21,6 @@ PAD_POINTS = (0.5, 0.8)      # pad voltage as a share of VDDQ
 RTT_LEGS = 4
 RON_LEGS = 6
 NODE_OHM = 120               # the compared node's source: a 240 ohm leg against 240 ohm
-SPARE_CODES = 2              # least distance of a code from either end
 
 # COMPARATOR CLOCK AND RAMP
 CLOCK_PERIOD = 1e-9
@@ -30,7 +28,7 @@ CLOCK_START = 2e-9           # first rise at the clock source
 CLOCK_EDGE = 30e-12
 CODE_EDGE = 100e-12          # register output, 0 to 100 %
 DECIDE_AT = 0.8              # share of a period after the rise at which a decision is read
-RAMP = 0.03                  # input from -RAMP to +RAMP about VDDQ/2
+RAMP = 0.03                  # input from -RAMP to +RAMP about zq_ref's level
 RAMP_CYCLES = 61             # 1 mV a cycle
 HOLD_CYCLES = 8              # cycles a code is held in the flip run, about 4 time constants of the compared node
 VOTE_CYCLES = 3              # last cycles of a hold that vote
@@ -52,7 +50,7 @@ class CalibrationError(RuntimeError):
 class Check:
     ron_pd_ohm: list             # at each of PAD_POINTS
     rtt_ohm: list
-    pu_flip_codes: int           # flip's code less the loop's code; FLIP_REACH means at least that far
+    pu_flip_codes: int           # flip's code less the loop's code; FLIP_REACH + 1 beyond the run
     pd_flip_codes: int
     pu_decisions: dict           # code -> comparator says above
     pd_decisions: dict
@@ -603,6 +601,8 @@ def calibrate(setup, folder, resistor_ohm=RESISTOR_OHM, verify=True):
 
     pin, half, thresholds, kicks, pin_cpu = pin_run(setup, folder, resistor_ohm, vdd, vddq)
     result = loop_run(setup, folder, pin, thresholds, vdd, vddq)
+    if result.get("error"):
+        raise CalibrationError(result["error"])
     finished = bool(result.get("finished")) and bool(result.get("cocotb_passed"))
     fail = bool(result.get("fail", 1)) or not finished
     parts = {"pin_and_threshold": pin_cpu, "replica": float(result.get("replica_cpu_s", 0.0)),

@@ -41,7 +41,11 @@ async def run(dut, case, result):
             return case["vddq"] if pu_en else 0.0
         # The replica node depends on the pull-up code, so it is simulated once the loop holds one.
         if pu_code not in replicas:
-            table, cpu = zq.replica_table(setup, folder, pu_code)
+            try:
+                table, cpu = zq.replica_table(setup, folder, pu_code)
+            except Exception as error:
+                result["error"] = f"replica run at pull-up code {pu_code}: {error}"
+                raise
             replicas[pu_code] = table
             result["replica_cpu_s"] += cpu
             result["replica_pu_code"] = pu_code

@@ -312,3 +312,56 @@ def test_replica_node_falls_as_the_pull_down_code_rises(tmp_path):
     table, cpu = zq.replica_table(setup, tmp_path, 30)
     assert np.all(np.diff(table) < 0)
     assert 0.80 < table[30] < 1.0 and cpu > 0
+
+
+# CALIBRATION AROUND THE LOOP
+
+def fake_runs(monkeypatch, tmp_path, loop_result):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n.param vddq=1.8\n")
+    pin = rising_table()
+    replica = rising_table()[::-1]
+    thresholds = {"pin": 0.9001, "rep": 0.9001}
+    kicks = {"pin": -0.008, "rep": -0.008}
+    monkeypatch.setattr(zq, "pin_run", lambda *args: (pin, 0.9, thresholds, kicks, 2.0))
+    result = {"replica_table": replica.tolist(), "replica_cpu_s": 0.5, "logic_cpu_s": 1.5,
+              "finished": True, "cocotb_passed": True, "cycles": 100}
+    result.update(loop_result)
+    monkeypatch.setattr(zq, "loop_run", lambda *args: result)
+    return zq.Setup("tt", tmp_path, header, tmp_path / "cells.spice")
+
+
+def test_calibration_takes_the_loop_codes_where_the_tables_cross(monkeypatch, tmp_path):
+    setup = fake_runs(monkeypatch, tmp_path, {"pu_code": 26, "pd_code": 38, "fail": 0, "replica_pu_code": 26})
+    calibration = zq.calibrate(setup, tmp_path, verify=False)
+    assert (calibration.pu_code, calibration.pd_code, calibration.fail) == (26, 38, False)
+    assert calibration.threshold_mv == pytest.approx(0.1)
+    assert calibration.cpu_s == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("codes", [(27, 38), (26, 37), (38, 26)])
+def test_calibration_refuses_a_loop_that_disagrees_with_its_tables(monkeypatch, tmp_path, codes):
+    setup = fake_runs(monkeypatch, tmp_path, {"pu_code": codes[0], "pd_code": codes[1], "fail": 0,
+                                              "replica_pu_code": codes[0]})
+    with pytest.raises(zq.CalibrationError, match="tables cross at 26 and 38"):
+        zq.calibrate(setup, tmp_path, verify=False)
+
+
+def test_calibration_refuses_a_replica_table_of_another_pull_up_code(monkeypatch, tmp_path):
+    setup = fake_runs(monkeypatch, tmp_path, {"pu_code": 26, "pd_code": 38, "fail": 0, "replica_pu_code": 25})
+    with pytest.raises(zq.CalibrationError, match="pull-up code 25"):
+        zq.calibrate(setup, tmp_path, verify=False)
+
+
+@pytest.mark.parametrize("loop", [{"fail": 1, "pu_code": 32, "pd_code": 32},
+                                  {"fail": 0, "pu_code": 26, "pd_code": 38, "finished": False}])
+def test_calibration_reports_a_failed_or_unfinished_loop(monkeypatch, tmp_path, loop):
+    setup = fake_runs(monkeypatch, tmp_path, loop)
+    calibration = zq.calibrate(setup, tmp_path)
+    assert calibration.fail and calibration.check is None
+
+
+def test_calibration_raises_on_a_replica_run_that_failed(monkeypatch, tmp_path):
+    setup = fake_runs(monkeypatch, tmp_path, {"error": "replica run at pull-up code 26: ngspice exited with 1"})
+    with pytest.raises(zq.CalibrationError, match="ngspice exited"):
+        zq.calibrate(setup, tmp_path)
