@@ -8,7 +8,7 @@ root, at tt, ss_hot and ff_cold, against the 240 ohm board resistor.
 ## How the bench works
 
 - One ngspice process steps the pull-up replica on the ZQ pin through every code (an operating point
-  a code) and then runs a 61 ns transient in which a ramp of 1 mV a cycle is fed into two zq_cmp
+  a code) and then runs a 63 ns transient in which a ramp of 1 mV a cycle is fed into two zq_cmp
   instances (the slicer cell, clocked at 1 GHz through a two-inverter driver and loaded by two
   deser8_flop inputs). One ramp passes through the pin's ESD cell and one goes straight onto the
   compared node, each through 120 ohm, and each comparator has its own zq_ref. The threshold of each
