@@ -3,7 +3,7 @@ CORNER ?= tt
 CORNERS := tt ss_hot ff_cold
 
 .PHONY: all setup headers tables channels test-cases lane write blocks rtl test plots review review-r4 review-r9 \
-	review-r10 eq-ac eqjit eq-pulse ser8-dcd clean
+	review-r10 review-rtt66 eq-ac eqjit eq-pulse ser8-dcd clean
 
 all: headers channels
 
@@ -49,7 +49,7 @@ test: setup headers channels
 	signoff run signoff/dqslice.toml
 
 # REVIEW RUNS (results in doc/review_runs)
-review: review-r4 review-r9 review-r10
+review: review-r4 review-r9 review-r10 review-rtt66
 
 review-r4: headers
 	$(PYTHON) benches/eq_range.py --corner ss_hot
@@ -59,6 +59,14 @@ review-r9: headers channels
 
 review-r10: headers
 	$(PYTHON) benches/eq_stability.py --corner ff_cold
+
+# both lanes at ss_hot with the termination trimmed to 66 ohm (record in doc/review_runs/rtt_66.md)
+review-rtt66: headers channels
+	@mkdir -p build/lane
+	$(PYTHON) benches/lane.py --corner ss_hot --zq-ohm 264 --folder build/lane/ss_hot_rtt66 \
+		> build/lane/ss_hot_rtt66.log
+	@grep -E "^(zq_ohm|pu_trim|pd_trim|errors|bits|eye_mv|eye_ui|short_errors|short_bits|short_eye_mv|short_eye_ui|cpu_s) =" \
+		build/lane/ss_hot_rtt66.log
 
 # EQ BENCHES (signoff benches eq_ac and eqjit)
 eq-ac:

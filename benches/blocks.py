@@ -60,7 +60,8 @@ def main():
     # The 12 dB row is the statistical eye at that channel's own best phase, which takes no strobe.
     data = blocks.BlockRun(setup, jobs=args.jobs, strobes=(LONG, SHORT)).run()
     path = blocks.write(data, Path(setup.folder) / "blocks.json")
-    out = figures(data)
+    out = dict(pu_trim=data["zq"]["pu_code"], pd_trim=data["zq"]["pd_code"])
+    out.update(figures(data))
     out.update(blocks_cpu_s=data["cpu_s"], cpu_s=spice.process_cpu_seconds())
     for name, value in out.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")

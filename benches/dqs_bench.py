@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from dqslice import clockload, corners, spice  # noqa: E402
+from dqslice import clockload, corners, spice, zq  # noqa: E402
 from dqslice.benchsetup import prepare  # noqa: E402
 from dqslice.measure import MeasureError  # noqa: E402
 
@@ -18,7 +18,6 @@ EDGE = 80e-12                # DRAM driver edge, 0 to 100 %
 DRAM_OHM = 40
 CODE_OHM = 1000
 DQS_SPLIT = 0.02             # DQS sources at 0.52 and 0.48 VDDQ in the operating point
-PU_TRIM = 32
 PREROLL = 20e-9              # the pad duty cycle settles within 1 ps of its final value
 DQ_LOAD = 8                  # no real DQ receiver here, so the whole byte is load
 CODES = 128
@@ -26,7 +25,7 @@ SWAP_CODES = (127, 0)
 SETTLE = 1e-9                # code change to the first measured launch at the line input
 MARGIN = 0.1e-9
 STEP = 10e-12                # a 20 ps bound moved single edges by up to 6 ps at ff_cold
-LEAVES = ["esd", "pu_leg", "dqs_rx", "dqs_dly", "slicer", "deser8"]
+LEAVES = ["esd", "pu_leg", "pd_leg", "dqs_rx", "dqs_dly", "slicer", "deser8", "zq_ref"]
 CHANNEL_DELAY = {"long": 3.234e-9, None: 0.0}
 RECEIVER_DELAY = 0.3e-9      # pad to line input, 0.2 to 0.36 ns over the corners
 
@@ -118,7 +117,7 @@ def columns_with(probes):
     return COLUMNS + [f"v({node})" for node in probes]
 
 
-def deck(header, netlist, load, vdd, vddq, plan, times, channel, probes=()):
+def deck(header, netlist, load, vdd, vddq, plan, times, channel, pu_trim, probes=()):
     """The code-stepping deck; probes are extra node names saved and written after COLUMNS."""
     stop = times[-1]
     columns = columns_with(probes)
@@ -147,7 +146,7 @@ def deck(header, netlist, load, vdd, vddq, plan, times, channel, probes=()):
                   f"xchan_n dram_n pad_dqs_n chan_{channel}"]
     lines += ["", "* REGISTERS"]
     for bit in range(6):
-        level = (PU_TRIM >> bit & 1) * vdd
+        level = (pu_trim >> bit & 1) * vdd
         lines += [f"vput{bit} put{bit}_src 0 {level:g}", f"rput{bit} put{bit}_src put{bit} {CODE_OHM}"]
     lines += [f"vodt odt_src 0 {vdd}", f"rodt odt_src odt {CODE_OHM}"]
     lines += code_sources(plan, times, vdd)
@@ -411,7 +410,7 @@ def supplies(corner):
     return table[corner]["vdd"], table[corner].get("params", {}).get("vddq", table[corner]["vdd"])
 
 
-def simulate(corner, header, netlist, folder, channel="long", plan=None, probes=()):
+def simulate(corner, header, netlist, folder, pu_trim, channel="long", plan=None, probes=()):
     """The code-stepping run of the DQS slice with the byte's clock load; returns the waves and CPU seconds.
 
     With channel None the DRAM pads sit on the slice pads directly, which is cheaper and leaves the code
@@ -427,7 +426,7 @@ def simulate(corner, header, netlist, folder, channel="long", plan=None, probes=
     plan = plan or windows()
     times = change_times(plan, LINE_BOUND.get(corner, LINE_BOUND["ss_hot"]), channel)
     path = folder / "dqs.sp"
-    path.write_text(deck(header, netlist, load, vdd, vddq, plan, times, channel, probes))
+    path.write_text(deck(header, netlist, load, vdd, vddq, plan, times, channel, pu_trim, probes))
     _, cpu = spice.run_with_cpu(path, folder)
     columns = columns_with(probes)
     data = spice.read_wrdata(folder / "sweep.dat", columns)
@@ -447,7 +446,8 @@ def sweep_measure(waves, plan, times, vdd):
 
 
 def report(corner, setup):
-    waves, plan, times, vdd, cpu = simulate(corner, setup.header, setup.netlist, setup.folder, "long")
+    trim, zq_cpu = zq.trim_codes(setup, Path(setup.folder) / "zq")
+    waves, plan, times, vdd, cpu = simulate(corner, setup.header, setup.netlist, setup.folder, trim[0], "long")
     edges, rises, falls, delays, swapped = sweep_measure(waves, plan, times, vdd)
     nonmonotonic, step_max, range_min = figures(delays)
     spacing = spacings(delays, rises, falls)
@@ -493,6 +493,8 @@ def report(corner, setup):
         "supply_ma": current * 1e3,
         "power_mw": current * vdd * 1e3,
         "simulated_ns": times[-1] * 1e9,
+        "pu_trim": trim[0],
+        "zq_cpu_s": zq_cpu,
         "ngspice_cpu_s": cpu,
         "cpu_s": spice.process_cpu_seconds(),
     }

@@ -10,11 +10,11 @@ from scipy.optimize import least_squares
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from dqslice import blocks, spice  # noqa: E402
+from dqslice import blocks, spice, zq  # noqa: E402
 from dqslice.benchsetup import prepare  # noqa: E402
 from dqslice.measure import MeasureError  # noqa: E402
 
-LEAVES = ["esd", "pu_leg", "pd_leg", "predrv", "vref_dac", "ctle", "afeq", "ncap", "slicer"]
+LEAVES = ["esd", "pu_leg", "pd_leg", "predrv", "vref_dac", "ctle", "afeq", "ncap", "slicer", "deser8", "zq_ref"]
 LEVELS = ["circuits/eq.sp", "circuits/dq_drv.sp"]
 LOW = 1e6
 NYQUIST = 1e9
@@ -65,15 +65,15 @@ def curve_file(code, lfeq):
     return f"ac_{code}_{lfeq}.dat"
 
 
-def ac_deck(setup, vdd, vddq, trim_code=blocks.TRIM_CODE, vref_code=blocks.VREF_CODE):
+def ac_deck(setup, vdd, vddq, trim, vref_code=blocks.VREF_CODE):
     """The eq behind the read pad, loaded by both slicers, in an ac run at every boost code with LFEQ
     off and on.
 
     The 40 ohm DRAM driver sits at its mean level, so the pad settles where the termination legs
-    (trim_code) put the middle of a read, and the ac source is its own. The CTLE fit reads the
+    (trim, the pull-up and pull-down codes) put the middle of a read, and the ac source is its own. The CTLE fit reads the
     pair's source and gate swings as well as the output.
     """
-    lines = [f"* eq ac through the read pad, termination trim {trim_code}, vref code {vref_code}"]
+    lines = [f"* eq ac through the read pad, leg trims {trim[0]} and {trim[1]}, vref code {vref_code}"]
     lines += blocks.include_lines(setup)[:2] + [f".include {ROOT / level}" for level in LEVELS]
     lines += [
         f".include {ROOT / 'benches' / 'dram.sp'}",
@@ -93,8 +93,8 @@ def ac_deck(setup, vdd, vddq, trim_code=blocks.TRIM_CODE, vref_code=blocks.VREF_
         "",
         "* REGISTERS",
     ]
-    lines += blocks.static_code("put", blocks.bits_of(trim_code, 6))
-    lines += blocks.static_code("pdt", blocks.bits_of(trim_code, 6))
+    lines += blocks.static_code("put", blocks.bits_of(trim[0], 6))
+    lines += blocks.static_code("pdt", blocks.bits_of(trim[1], 6))
     lines += blocks.static_code("vc", blocks.bits_of(vref_code, 6))
     lines += blocks.static_code("ser_out", [0]) + blocks.static_code("oe", [0]) + blocks.static_code("odt", [1])
     for index in range(3):
@@ -202,8 +202,8 @@ def figures(rows):
             "ctle_pole_ghz": max(rows[code, 0]["pole"] for code in codes) / 1e9}
 
 
-def table(corner, rows, pairs, operating, trim_code, cpu):
-    lines = [f"## {corner}, termination trim {trim_code}", "",
+def table(corner, rows, pairs, operating, trim, cpu):
+    lines = [f"## {corner}, leg trims {trim[0]} and {trim[1]}", "",
              "| code | LFEQ | gain 1 MHz (dB) | gain 1 GHz (dB) | 1 GHz over 1 MHz (dB) | peak (dB) | "
              "peak at (GHz) | CTLE zero (MHz) | CTLE pole (MHz) |",
              "|---|---|---|---|---|---|---|---|---|"]
@@ -228,11 +228,11 @@ def table(corner, rows, pairs, operating, trim_code, cpu):
     return "\n".join(lines)
 
 
-def run(setup, trim_code=blocks.TRIM_CODE):
+def run(setup, trim):
     vdd, vddq = blocks.supplies(setup.corner)
     folder = Path(setup.folder) / "eq_ac"
     folder.mkdir(parents=True, exist_ok=True)
-    text, probes = ac_deck(setup, vdd, vddq, trim_code)
+    text, probes = ac_deck(setup, vdd, vddq, trim)
     deck = folder / "eq_ac.sp"
     deck.write_text(text)
     log, cpu = spice.run_with_cpu(deck, folder)
@@ -248,19 +248,24 @@ def main():
     parser = argparse.ArgumentParser(description="Eq gain, CTLE and LFEQ pairs behind the read pad, one corner")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder")
-    parser.add_argument("--trim", type=int, default=blocks.TRIM_CODE, help="termination trim code")
+    parser.add_argument("--trim", type=int, nargs=2, metavar=("PU", "PD"),
+                        help="leg trim codes in place of ZQ calibration")
     parser.add_argument("--table", help="write the per-code table (markdown) here")
     args = parser.parse_args()
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
     setup = prepare(LEAVES, corner, args.folder or ROOT / "build" / "eq_ac" / corner)
     try:
-        rows, pairs, operating, cpu = run(setup, args.trim)
-    except (MeasureError, spice.SimulationError, OSError, ValueError) as error:
+        if args.trim:
+            trim, zq_cpu = tuple(args.trim), 0.0
+        else:
+            trim, zq_cpu = zq.trim_codes(setup, Path(setup.folder) / "zq")
+        rows, pairs, operating, cpu = run(setup, trim)
+    except (MeasureError, spice.SimulationError, RuntimeError, OSError, ValueError) as error:
         print(f"eq_ac: {error}", file=sys.stderr)
         print(f"cpu_s = {spice.process_cpu_seconds():.6g}")
         return 1
     found = figures(rows)
-    text = table(setup.corner, rows, pairs, operating, args.trim, cpu)
+    text = table(setup.corner, rows, pairs, operating, trim, cpu)
     if args.table:
         Path(args.table).write_text(text)
     print(text, file=sys.stderr)
@@ -269,7 +274,9 @@ def main():
     # one value a code, each judged against the LFEQ band
     for code in BOOSTS:
         print(f"lfeq_zero_mhz = {pairs[code][0] / 1e6:.6g}")
-    print(f"trim_code = {args.trim}")
+    print(f"pu_trim = {trim[0]}")
+    print(f"pd_trim = {trim[1]}")
+    print(f"zq_cpu_s = {zq_cpu:.6g}")
     print(f"ngspice_cpu_s = {cpu:.6g}")
     print(f"cpu_s = {spice.process_cpu_seconds():.6g}")
     return 0

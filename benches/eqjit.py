@@ -12,14 +12,14 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from dqslice import blocks, spice  # noqa: E402
+from dqslice import blocks, spice, zq  # noqa: E402
 from dqslice.benchsetup import prepare  # noqa: E402
 from dqslice.channel import netlist_delay  # noqa: E402
 from dqslice.jitter import data_jitter  # noqa: E402
 from dqslice.measure import MeasureError  # noqa: E402
 from dqslice.prbs import prbs15  # noqa: E402
 
-LEAVES = ["esd", "pu_leg", "pd_leg", "predrv", "vref_dac", "ctle", "afeq", "ncap", "slicer"]
+LEAVES = ["esd", "pu_leg", "pd_leg", "predrv", "vref_dac", "ctle", "afeq", "ncap", "slicer", "deser8", "zq_ref"]
 LEVELS = ["circuits/eq.sp", "circuits/dq_drv.sp"]
 UI = 500e-12
 START = 2e-9                 # first DRAM bit boundary
@@ -85,8 +85,8 @@ def stop_time(bits, channel_delay):
 
 
 def jitter_deck(setup, vdd, vddq, bits, lfeq, channel_path, channel_name, stop, output,
-                trim_code=blocks.TRIM_CODE, boost=BOOST, vref=VREF, step=STEP):
-    """DRAM driver, channel, read pad (termination legs at trim_code, ESD), eq and both slicers.
+                trim, boost=BOOST, vref=VREF, step=STEP):
+    """DRAM driver, channel, read pad (termination legs at the trim codes, ESD), eq and both slicers.
 
     The transient starts from the operating point with the driver at the stream's mean level.
     """
@@ -112,8 +112,8 @@ def jitter_deck(setup, vdd, vddq, bits, lfeq, channel_path, channel_name, stop, 
         "",
         "* REGISTERS",
     ]
-    lines += blocks.static_code("put", blocks.bits_of(trim_code, 6))
-    lines += blocks.static_code("pdt", blocks.bits_of(trim_code, 6))
+    lines += blocks.static_code("put", blocks.bits_of(trim[0], 6))
+    lines += blocks.static_code("pdt", blocks.bits_of(trim[1], 6))
     lines += blocks.static_code("vc", blocks.bits_of(vref, 6))
     lines += blocks.static_code("b", blocks.bits_of(boost, 3))
     lines += blocks.static_code("lfeq_en", [lfeq])
@@ -165,12 +165,12 @@ def start_agreement(log, data):
                abs(values["op_vref"] - data["v(vref)"][0]))
 
 
-def simulate(setup, lfeq, bits, measured, channel, stop, measured_window, trim_code, step):
+def simulate(setup, lfeq, bits, measured, channel, stop, measured_window, trim, step):
     vdd, vddq = blocks.supplies(setup.corner)
     folder = Path(setup.folder) / "eqjit" / f"lfeq{lfeq}"
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "eqjit.sp"
-    deck.write_text(jitter_deck(setup, vdd, vddq, bits, lfeq, *channel, stop, "eqjit.dat", trim_code, step=step))
+    deck.write_text(jitter_deck(setup, vdd, vddq, bits, lfeq, *channel, stop, "eqjit.dat", trim, step=step))
     log, cpu = spice.run_with_cpu(deck, folder)
     data = spice.read_wrdata(folder / "eqjit.dat", ["time", "v(eqp)", "v(eqn)", "v(vref)"])
     gap = start_agreement(log, data)
@@ -181,7 +181,7 @@ def simulate(setup, lfeq, bits, measured, channel, stop, measured_window, trim_c
     return Run(lfeq, found.pp, found.rms, found.times.size, found.bits, cpu)
 
 
-def run(setup, channel=CHANNEL, measured=MEASURED_BITS, trim_code=blocks.TRIM_CODE, step=STEP):
+def run(setup, trim, channel=CHANNEL, measured=MEASURED_BITS, step=STEP):
     """LFEQ off and on as two ngspice processes at once."""
     netlist = blocks.channel_netlist(channel)
     delay = netlist_delay(netlist[0])
@@ -190,7 +190,7 @@ def run(setup, channel=CHANNEL, measured=MEASURED_BITS, trim_code=blocks.TRIM_CO
     stop = stop_time(bits, delay)
     measured_window = window(preroll, delay, measured)
     with ThreadPoolExecutor(2) as pool:
-        futures = [pool.submit(simulate, setup, lfeq, bits, measured, netlist, stop, measured_window, trim_code,
+        futures = [pool.submit(simulate, setup, lfeq, bits, measured, netlist, stop, measured_window, trim,
                                step)
                    for lfeq in (0, 1)]
         off, on = [future.result() for future in futures]
@@ -202,14 +202,19 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder")
     parser.add_argument("--bits", type=int, default=MEASURED_BITS, help="measured bits")
-    parser.add_argument("--trim", type=int, default=blocks.TRIM_CODE, help="termination trim code")
+    parser.add_argument("--trim", type=int, nargs=2, metavar=("PU", "PD"),
+                        help="leg trim codes in place of ZQ calibration")
     parser.add_argument("--step", type=float, default=STEP, help="step bound, s")
     args = parser.parse_args()
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
     setup = prepare(LEAVES, corner, args.folder or ROOT / "build" / "eqjit" / corner)
     try:
-        off, on, preroll, simulated, delay = run(setup, CHANNEL, args.bits, args.trim, args.step)
-    except (MeasureError, spice.SimulationError, OSError, ValueError) as error:
+        if args.trim:
+            trim, zq_cpu = tuple(args.trim), 0.0
+        else:
+            trim, zq_cpu = zq.trim_codes(setup, Path(setup.folder) / "zq")
+        off, on, preroll, simulated, delay = run(setup, trim, CHANNEL, args.bits, args.step)
+    except (MeasureError, spice.SimulationError, RuntimeError, OSError, ValueError) as error:
         print(f"eqjit: {error}", file=sys.stderr)
         print(f"cpu_s = {spice.process_cpu_seconds():.6g}")
         return 1
@@ -226,7 +231,9 @@ def main():
         "simulated_bits": simulated,
         "boost_code": BOOST,
         "vref_code": VREF,
-        "trim_code": args.trim,
+        "pu_trim": trim[0],
+        "pd_trim": trim[1],
+        "zq_cpu_s": zq_cpu,
         "channel_delay_ns": delay * 1e9,
         "step_ps": args.step * 1e12,
         "off_cpu_s": off.cpu,

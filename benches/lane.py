@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from dqslice import blocks, clockload, corners, measure, model, spice  # noqa: E402
+from dqslice import blocks, clockload, corners, measure, model, spice, zq  # noqa: E402
 from dqslice.benchsetup import prepare as prepare_bench  # noqa: E402
 from dqslice.prbs import prbs7  # noqa: E402
 from tb import runner, train  # noqa: E402
@@ -36,7 +36,7 @@ KICK_SPAN = 150e-12          # the slicers' kick on the eq outputs settles withi
 PROGRESS_SECONDS = 180       # between reports of a running transient
 
 LEAVES = ["esd", "pu_leg", "pd_leg", "predrv", "vref_dac", "ctle", "afeq", "ncap",
-          "slicer", "deser8", "dqs_rx", "dqs_dly"]
+          "slicer", "deser8", "dqs_rx", "dqs_dly", "zq_ref"]
 EQ_LEAVES = ["ctle", "afeq", "ncap"]
 LEVELS = ["circuits/eq.sp", "circuits/dq_drv.sp", "circuits/dq_rx.sp", "circuits/dqs_slice.sp"]
 CHANNELS = {"long": "chan_long", "short": "chan_short"}
@@ -384,10 +384,20 @@ def block_plan():
     return {name: tuple(blocks.BOOSTS) for name in dict.fromkeys([blocks.GAIN_CHANNEL, *CHANNELS])}
 
 
-def trained_codes(setup):
+def calibrate(setup, zq_ohm):
+    """ZQ calibration at the corner, whose codes every run of the bench uses."""
+    progress(f"ZQ calibration against {zq_ohm:g} ohm")
+    found = zq.calibrate(setup, setup.folder / "zq", zq_ohm)
+    if found.fail:
+        raise train.TrainingError(f"ZQ calibration against {zq_ohm:g} ohm failed (see {setup.folder / 'zq'})")
+    progress(f"ZQ codes: pull-up {found.pu_code}, pull-down {found.pd_code}")
+    return found
+
+
+def trained_codes(setup, calibration):
     """One set of block runs at the corner, the model, and rd_train in Icarus around it on each channel."""
     progress(f"block runs at {setup.corner}")
-    data = ReportedBlockRun(setup, block_plan()).run()
+    data = ReportedBlockRun(setup, block_plan(), calibration=calibration).run()
     path = blocks.write(data, setup.folder / "blocks.json")
     codes, found, cpu = {}, {}, 0.0
     for channel in CHANNELS:
@@ -400,18 +410,22 @@ def trained_codes(setup):
             raise train.TrainingError(f"training on the {channel} channel ended with {', '.join(flags)} set "
                                       f"(see training_{channel}.json)")
         codes[channel] = Codes(boost=found[channel]["boost"], vref=found[channel]["vref"],
-                               dqs=found[channel]["dqs"], swap=found[channel]["swap"])
+                               dqs=found[channel]["dqs"], swap=found[channel]["swap"],
+                               pu_trim=calibration.pu_code, pd_trim=calibration.pd_code)
         cpu += found[channel]["cpu_s"]
     return codes, Training(model.load(path), found, data["cpu_s"], cpu)
 
 
-def choose_codes(args, setup=None):
-    """Trained codes, or the hand-picked ones; a code given on the command line overrides either on both lanes."""
+def choose_codes(args, setup, calibration):
+    """Trained codes, or the hand-picked ones, on the ZQ codes; a code given on the command line overrides
+    either on both lanes."""
     training = None
     if args.hand_picked:
-        codes = {channel: Codes(**vars(HAND_PICKED[channel])) for channel in CHANNELS}
+        codes = {channel: Codes(**dict(vars(HAND_PICKED[channel]), pu_trim=calibration.pu_code,
+                                       pd_trim=calibration.pd_code))
+                 for channel in CHANNELS}
     else:
-        codes, training = trained_codes(setup)
+        codes, training = trained_codes(setup, calibration)
     for lane_codes in codes.values():
         for name in ("boost", "vref", "dqs", "swap", "lfeq"):
             if getattr(args, name) is not None:
@@ -529,9 +543,12 @@ def lane_figures(result, codes, training, channel):
     return figures
 
 
-def figures(results, codes, training, preroll, cpu_s):
+def figures(results, codes, training, preroll, cpu_s, calibration=None):
     """Every figure in print order: the long lane's under their own names, the short lane's as short_*, CPU last."""
-    found = dict(lane_figures(results["long"], codes["long"], training, "long"))
+    found = {}
+    if calibration is not None:
+        found.update(zq_ohm=calibration.resistor_ohm, pu_trim=calibration.pu_code, pd_trim=calibration.pd_code)
+    found.update(lane_figures(results["long"], codes["long"], training, "long"))
     found.update({f"short_{name}": value
                   for name, value in lane_figures(results["short"], codes["short"], training, "short").items()})
     found["preroll_bits"] = preroll
@@ -540,6 +557,8 @@ def figures(results, codes, training, preroll, cpu_s):
     found["short_lane_cpu_s"] = results["short"].cpu_s
     found["cpu_s_per_bit"] = results["long"].cpu_s / results["long"].simulated_bits
     found["short_cpu_s_per_bit"] = results["short"].cpu_s / results["short"].simulated_bits
+    if calibration is not None:
+        found["zq_cpu_s"] = calibration.cpu_s
     if training is not None:
         found["blocks_cpu_s"] = training.blocks_cpu_s
         found["training_cpu_s"] = training.training_cpu_s
@@ -573,20 +592,23 @@ def main():
     parser.add_argument("--long-netlist", help="a netlist of subcircuit chan_long for the long lane")
     parser.add_argument("--short-netlist", help="a netlist of subcircuit chan_short for the short lane")
     parser.add_argument("--dram-netlist")
+    parser.add_argument("--zq-ohm", type=float, default=blocks.ZQ_OHM,
+                        help="ZQ resistor; 264 ohm trims the termination to 66 ohm")
     args = parser.parse_args()
     for name in ("long_netlist", "short_netlist", "dram_netlist"):
         if getattr(args, name):
             setattr(args, name, Path(getattr(args, name)).resolve())
 
     setup = prepare(args)
-    codes, training = choose_codes(args, setup)
+    calibration = calibrate(setup, args.zq_ohm)
+    codes, training = choose_codes(args, setup, calibration)
     preroll = preroll_bits(args.preroll_scale)
     lanes = run_lanes(setup, codes, preroll, args.stop_ns,
                       {"long": args.long_netlist, "short": args.short_netlist}, args.dram_netlist)
     results = {channel: result for channel, (result, _) in lanes.items()}
 
     # the whole command: this process and every child it has reaped
-    found = figures(results, codes, training, preroll, runner.cpu_seconds())
+    found = figures(results, codes, training, preroll, runner.cpu_seconds(), calibration)
     print("codes = " + ("hand-picked" if training is None else "trained by rd_train on the model"))
     print("\n".join(figure_lines(found)), flush=True)
 

@@ -9,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from dqslice import corners, measure, spice  # noqa: E402
+from dqslice import corners, measure, spice, zq  # noqa: E402
 from dqslice.benchsetup import prepare as prepare_bench  # noqa: E402
 from dqslice.prbs import prbs7  # noqa: E402
 
@@ -27,7 +27,7 @@ TAIL = 1e-9
 # The RTL stage launches a word 0.4 ns after that edge, and ser8 captures it on the next falling edge.
 FIRST_LAUNCH = 3.5e-9
 
-LEAVES = ["ser8", "predrv", "pu_leg", "pd_leg", "esd"]
+LEAVES = ["ser8", "predrv", "pu_leg", "pd_leg", "esd", "zq_ref", "slicer", "deser8"]
 COLUMNS = ["time", "v(pad_dram)", "v(ser_out)", "v(pad)"]
 
 
@@ -71,7 +71,7 @@ def dram_instance(path, pad):
     return f"xdram {' '.join(nodes)} dram_odt"
 
 
-def build_deck(setup, bits, stop, channel_netlist, dram_netlist, pu_trim=32, pd_trim=32):
+def build_deck(setup, bits, stop, channel_netlist, dram_netlist, pu_trim, pd_trim):
     lines = [
         "* arldqslice write path",
         f".include {setup.header}",
@@ -215,20 +215,24 @@ def main():
     parser.add_argument("--behavioural", default="", help="leaves taken from benches/behavioural")
     parser.add_argument("--channel-netlist", default=str(ROOT / "channels" / "chan_long.sp"))
     parser.add_argument("--dram-netlist", default=str(ROOT / "benches" / "dram.sp"))
-    parser.add_argument("--pu-trim", type=int, default=32)
-    parser.add_argument("--pd-trim", type=int, default=32)
+    parser.add_argument("--trim", type=int, nargs=2, metavar=("PU", "PD"),
+                        help="leg trim codes in place of ZQ calibration")
     parser.add_argument("--plot")
     args = parser.parse_args()
     channel_netlist = Path(args.channel_netlist).resolve()
     dram_netlist = Path(args.dram_netlist).resolve()
 
     setup = prepare(args)
+    if args.trim:
+        trim, zq_cpu = tuple(args.trim), 0.0
+    else:
+        trim, zq_cpu = zq.trim_codes(setup, Path(setup.folder) / "zq")
     bits = prbs7(WORDS * 8)
     start = FIRST_LAUNCH + PREROLL_WORDS * WORD
     stop = FIRST_LAUNCH + WORDS * WORD + TAIL
     deck = setup.folder / "write.sp"
     deck.write_text(build_deck(setup, bits, stop, channel_netlist, dram_netlist,
-                               args.pu_trim, args.pd_trim))
+                               *trim))
     _, ngspice_cpu = spice.run_with_cpu(deck, setup.folder)
     data = spice.read_wrdata(setup.folder / "write.dat", COLUMNS)
 
@@ -242,6 +246,9 @@ def main():
         "threshold_v": result.threshold,
         "latency_bits": result.comparison.shift,
         "simulated_bits": len(bits),
+        "pu_trim": trim[0],
+        "pd_trim": trim[1],
+        "zq_cpu_s": zq_cpu,
         "ngspice_cpu_s": ngspice_cpu,
         "cpu_s": spice.process_cpu_seconds(),
     }
@@ -255,7 +262,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (measure.MeasureError, spice.SimulationError, OSError) as error:
+    except (measure.MeasureError, RuntimeError, OSError) as error:
         print(f"write: {error}", file=sys.stderr)
         print(f"cpu_s = {spice.process_cpu_seconds():.6g}")
         sys.exit(1)

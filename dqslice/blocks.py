@@ -24,14 +24,14 @@ STEP = 5e-12                 # spacing of every waveform in the file
 EDGE = 80e-12                # DRAM driver edge, 0 to 100 %, as in the lane
 DRAM_OHM = 40
 CODE_OHM = 1000              # register output driving a static code
-TRIM_CODE = 32
+ZQ_OHM = 240                 # bench ZQ resistor
 VREF_CODE = 32
 VREF_CODES = 64
 BOOSTS = range(8)
 CHANNELS = {"long": "chan_long", "short": "chan_short", "12db": "chan_12db"}
 
 LEAVES = ["esd", "pu_leg", "pd_leg", "predrv", "vref_dac", "ctle", "afeq", "ncap",
-          "slicer", "deser8", "dqs_rx", "dqs_dly"]
+          "slicer", "deser8", "dqs_rx", "dqs_dly", "zq_ref"]
 LEVELS = ["circuits/eq.sp", "circuits/dq_drv.sp", "circuits/dqs_slice.sp"]
 
 
@@ -115,7 +115,7 @@ def dram_source(mean, high, low, channel_delay):
     return pwl_text(points)
 
 
-def read_deck(setup, channel, boost, vdd, vddq, output, step=READ_STEP, gain=True, channel_delay=None):
+def read_deck(setup, channel, boost, vdd, vddq, output, trim, step=READ_STEP, gain=True, channel_delay=None):
     """The read path on one channel, a small pulse and then a high and a low one, at one boost code or
     at each of several.
 
@@ -123,7 +123,7 @@ def read_deck(setup, channel, boost, vdd, vddq, output, step=READ_STEP, gain=Tru
     expanded once; output is then a pattern with {boost}, and each printed value carries the
     code's tag (read_tag). At each code, operating points at VREF code 32 (and, with gain, at
     the codes either side) come first. The transient starts from the mean level of the DRAM
-    driver.
+    driver. trim holds the pull-up and pull-down codes that ZQ calibration found.
     """
     boosts = (boost,) if isinstance(boost, int) else tuple(boost)
     if not boosts:
@@ -153,8 +153,8 @@ def read_deck(setup, channel, boost, vdd, vddq, output, step=READ_STEP, gain=Tru
         "",
         "* REGISTERS",
     ]
-    lines += static_code("put", bits_of(TRIM_CODE, 6))
-    lines += static_code("pdt", bits_of(TRIM_CODE, 6))
+    lines += static_code("put", bits_of(trim[0], 6))
+    lines += static_code("pdt", bits_of(trim[1], 6))
     if isinstance(boost, int):
         lines += static_code("b", bits_of(boost, 3))
     else:
@@ -683,7 +683,7 @@ def dqs_pwl(first_level, rising_first, vddq, stop):
     return pwl_text(points)
 
 
-def dqs_deck(setup, vdd, vddq, load, output, channel="long", channel_delay=None):
+def dqs_deck(setup, vdd, vddq, load, output, trim, channel="long", channel_delay=None):
     """The DQS path from the DRAM through the channel to the slicer clock pins at code 0.
 
     Both sources start at the mean level split against the first edge, so the first DRAM
@@ -714,7 +714,7 @@ def dqs_deck(setup, vdd, vddq, load, output, channel="long", channel_delay=None)
                   f"xdram_{side} dram_{side} 0 dram_pad",
                   f"xchan_{side} dram_{side} pad_{side} {name}"]
     lines += ["", "* REGISTERS"]
-    lines += static_code("put", bits_of(TRIM_CODE, 6))
+    lines += static_code("put", bits_of(trim[0], 6))
     lines += static_code("dc", [0] * len(pins))
     lines += static_code("odt", [1])
     swap = [(0.0, 0.0), (swap_time, 0.0), (swap_time + EDGE, vdd)]
@@ -811,11 +811,15 @@ class BlockRun:
     """The block runs of one corner, each ngspice run in its own process, up to jobs at once.
 
     The read runs of a channel share a process, READ_BATCH codes at a time. strobes names the
-    channels that get a DQS path run (every channel of the plan by default).
+    channels that get a DQS path run (every channel of the plan by default). ZQ calibration
+    comes first, so the termination and the idle driver sit at their trimmed codes, unless a
+    calibration made at the same corner is given.
     """
 
-    def __init__(self, setup, plan=None, jobs=3, strobes=None):
+    def __init__(self, setup, plan=None, jobs=3, strobes=None, calibration=None, zq_ohm=ZQ_OHM):
         self.setup = setup
+        self.calibration = calibration
+        self.zq_ohm = zq_ohm
         self.plan = dict(plan or READ_PLAN)
         self.strobes = tuple(self.plan if strobes is None else strobes)
         self.jobs = jobs
@@ -844,6 +848,20 @@ class BlockRun:
         with self.lock:
             self.cpu[part] = self.cpu.get(part, 0.0) + cpu
 
+    @property
+    def trim(self):
+        if self.calibration is None:
+            raise MeasureError("the block runs need ZQ calibration first")
+        return (self.calibration.pu_code, self.calibration.pd_code)
+
+    def calibrate(self):
+        from . import zq   # zq takes the register's output resistance from here
+        found = zq.calibrate(self.setup, self.folder / "zq", self.zq_ohm, verify=False)
+        self.count("zq", found.cpu_s)
+        if found.fail:
+            raise MeasureError(f"ZQ calibration against {self.zq_ohm} ohm failed (see {self.folder / 'zq'})")
+        return found
+
     def read(self, channel, boost):
         return self.reads(channel, (boost,))[boost]
 
@@ -853,7 +871,7 @@ class BlockRun:
         gain = channel == GAIN_CHANNEL
         output = f"read_{channel}_{{boost}}.dat"
         delay = self.channel_delay(channel)
-        log = self.simulate(name, read_deck(self.setup, channel, boosts, self.vdd, self.vddq, output, gain=gain,
+        log = self.simulate(name, read_deck(self.setup, channel, boosts, self.vdd, self.vddq, output, self.trim, gain=gain,
                                             channel_delay=delay), "reads")
         return {boost: read_result(log, self.folder / output.format(boost=boost), delay, gain,
                                    read_tag(boosts, boost))
@@ -873,7 +891,8 @@ class BlockRun:
         load.write_text(f"* written by dqslice/clockload.py from {Path(self.setup.netlist).name}\n"
                         + clockload.subcircuit(self.setup.netlist, DQS_LOAD_BITS))
         delay = self.channel_delay(channel)
-        self.simulate(name, dqs_deck(self.setup, self.vdd, self.vddq, load, f"{name}.dat", channel, delay))
+        self.simulate(name, dqs_deck(self.setup, self.vdd, self.vddq, load, f"{name}.dat", self.trim, channel,
+                                          delay))
         data = spice.read_wrdata(self.folder / f"{name}.dat", ["time", "v(clk_e)", "v(clk_o)"])
         return dqs_delays(data["time"], data["v(clk_e)"], data["v(clk_o)"], self.vdd, *dqs_times(delay))
 
@@ -899,6 +918,8 @@ class BlockRun:
         if not self.strobes:
             raise MeasureError("no channel gets a DQS path run")
         self.cpu = {}
+        if self.calibration is None:
+            self.calibration = self.calibrate()
         batches = self.batches()
         pool = ThreadPoolExecutor(self.jobs)
         try:
@@ -934,6 +955,8 @@ class BlockRun:
             "step": STEP,
             "read": read,
             "vref": rounded(levels),
+            "zq": {"resistor_ohm": self.calibration.resistor_ohm, "pu_code": self.calibration.pu_code,
+                   "pd_code": self.calibration.pd_code},
             "vref_gain": {str(boost): round(results[(GAIN_CHANNEL, boost)]["vref_gain"], 6) for boost in BOOSTS},
             "slicer": slicer_data,
             "dqs": {"path": paths,

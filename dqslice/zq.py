@@ -629,3 +629,11 @@ def calibrate(setup, folder, resistor_ohm=RESISTOR_OHM, verify=True):
             calibration.check, parts["check"] = check_run(setup, folder, calibration)
     calibration.cpu_s = float(sum(parts.values()))
     return calibration
+
+
+def trim_codes(setup, folder, resistor_ohm=RESISTOR_OHM):
+    """Pull-up and pull-down codes from the loop alone, for a bench that needs nothing else of ZQ."""
+    found = calibrate(setup, folder, resistor_ohm, verify=False)
+    if found.fail:
+        raise CalibrationError(f"ZQ calibration against {resistor_ohm:g} ohm failed (see {folder})")
+    return (found.pu_code, found.pd_code), found.cpu_s

@@ -2,6 +2,7 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -16,6 +17,7 @@ from dqslice.measure import MeasureError  # noqa: E402
 
 VDD = 1.8
 DELAY = 3.3e-9           # channel delay of the synthetic waveforms
+TRIM = (32, 32)          # pull-up and pull-down leg codes
 
 
 @pytest.fixture
@@ -32,7 +34,7 @@ def pwl_points(deck, source):
 # READ DECK
 
 def test_read_deck_sends_a_small_pulse_then_a_full_swing_burst_from_the_mean(setup):
-    deck = blocks.read_deck(setup, "long", 5, VDD, 1.71, "read.dat", channel_delay=DELAY)
+    deck = blocks.read_deck(setup, "long", 5, VDD, 1.71, "read.dat", TRIM, channel_delay=DELAY)
     t, v = pwl_points(deck, "vdram")
     small, window, burst, stop = blocks.read_times(DELAY)
     mean = 1.71 / 2
@@ -57,7 +59,7 @@ def test_burst_holds_both_longest_runs_of_prbs7_and_lone_bits():
 
 
 def test_read_deck_sets_boost_and_termination_through_registers(setup):
-    deck = blocks.read_deck(setup, "short", 5, VDD, VDD, "read.dat")
+    deck = blocks.read_deck(setup, "short", 5, VDD, VDD, "read.dat", TRIM)
     assert "rcode_b0 code_high b0 1000" in deck
     assert "rcode_b1 code_low b1 1000" in deck
     assert "rcode_b2 code_high b2 1000" in deck
@@ -68,20 +70,32 @@ def test_read_deck_sets_boost_and_termination_through_registers(setup):
     assert not re.search(r"^x.* deser8$", deck, re.MULTILINE)
 
 
+def test_read_deck_sets_the_zq_codes_on_the_legs(setup):
+    deck = blocks.read_deck(setup, "long", 0, VDD, VDD, "read.dat", (45, 20))
+    levels = {name: level for level, name in re.findall(r"^rcode_(?:put|pdt)\d (code_\w+) (\w+) ", deck, re.MULTILINE)}
+    assert [levels[f"put{bit}"] == "code_high" for bit in range(6)] == [bool(45 >> bit & 1) for bit in range(6)]
+    assert [levels[f"pdt{bit}"] == "code_high" for bit in range(6)] == [bool(20 >> bit & 1) for bit in range(6)]
+
+
+def test_block_run_without_zq_codes_makes_no_deck(setup):
+    with pytest.raises(MeasureError):
+        blocks.BlockRun(setup, {"long": (7,)}).trim
+
+
 def test_read_deck_ends_its_operating_points_at_vref_code_32(setup):
-    deck = blocks.read_deck(setup, "long", 0, VDD, VDD, "read.dat")
+    deck = blocks.read_deck(setup, "long", 0, VDD, VDD, "read.dat", TRIM)
     points = re.findall(r"^let out_(\d+) ", deck, re.MULTILINE)
     assert points == ["31", "33", "32"]
     last = deck.rindex("op\n")
     code32 = [f"alter vvc{index} = {VDD * bit:g}" for index, bit in enumerate([0, 0, 0, 0, 0, 1])]
     block = deck[:last].rsplit("let out_33", 1)[1]
     assert all(line in block for line in code32)
-    only = blocks.read_deck(setup, "long", 0, VDD, VDD, "read.dat", gain=False)
+    only = blocks.read_deck(setup, "long", 0, VDD, VDD, "read.dat", TRIM, gain=False)
     assert re.findall(r"^let out_(\d+) ", only, re.MULTILINE) == ["32"]
 
 
 def test_read_batch_runs_each_code_in_turn_with_its_own_tags(setup):
-    deck = blocks.read_deck(setup, "long", (7, 0), VDD, VDD, "read_long_{boost}.dat")
+    deck = blocks.read_deck(setup, "long", (7, 0), VDD, VDD, "read_long_{boost}.dat", TRIM)
     assert "rcode_b0 vb0_src b0 1000" in deck
     assert re.findall(r"^wrdata (\S+) ", deck, re.MULTILINE) == ["read_long_7.dat", "read_long_0.dat"]
     assert re.findall(r"^let out_(\d+_b\d) ", deck, re.MULTILINE) == ["31_b7", "33_b7", "32_b7",
@@ -93,7 +107,7 @@ def test_read_batch_runs_each_code_in_turn_with_its_own_tags(setup):
     steps = re.findall(r"^tran (\S+) \S+ 0 (\S+)$", deck, re.MULTILINE)
     assert [tuple(float(value) for value in step) for step in steps] == [(blocks.READ_STEP,) * 2] * 2
     with pytest.raises(MeasureError):
-        blocks.read_deck(setup, "long", (), VDD, VDD, "read_{boost}.dat")
+        blocks.read_deck(setup, "long", (), VDD, VDD, "read_{boost}.dat", TRIM)
 
 
 def test_read_result_takes_the_values_of_its_own_code(tmp_path):
@@ -605,10 +619,11 @@ def test_code_pins_follow_the_port_list():
 
 
 def test_dqs_deck_sets_swap_part_way_and_holds_code_0(setup, tmp_path):
-    deck = blocks.dqs_deck(setup, VDD, VDD, tmp_path / "load.spice", "dqs.dat", "long", 3.3e-9)
+    deck = blocks.dqs_deck(setup, VDD, VDD, tmp_path / "load.spice", "dqs.dat", (45, 20), "long", 3.3e-9)
     _, swap, stop = blocks.dqs_times(3.3e-9)
     pins = blocks.code_pins((ROOT / "circuits" / "dqs_slice.sp").read_text(), "dqs_slice")
     assert all(f"rcode_dc{index} code_low dc{index} 1000" in deck for index in range(len(pins)))
+    assert "rcode_put0 code_high put0 1000" in deck and "rcode_put1 code_low put1 1000" in deck
     assert f"tran 1e-11 {stop:.5e} 0 1e-11" in deck
     assert "xchan_p dram_p pad_p chan_long" in deck
     t, v = pwl_points(deck, "vswap")
@@ -657,7 +672,8 @@ def test_dqs_block_run_measures_both_swap_states_on_a_5ns_channel(tmp_path):
     delay = netlist_delay(CASE_CHANNEL)
     assert delay > 5e-9
     setup = prepare(blocks.LEAVES, "tt", tmp_path)
-    found = blocks.BlockRun(setup, jobs=1).dqs(CASE_CHANNEL)
+    calibration = SimpleNamespace(resistor_ohm=240, pu_code=32, pd_code=32)
+    found = blocks.BlockRun(setup, jobs=1, calibration=calibration).dqs(CASE_CHANNEL)
     plain_e, plain_o = found["clk_e"]["0"], found["clk_o"]["0"]
     assert 2e-9 < plain_e - delay < blocks.DQS_PATH
     assert plain_o - plain_e == pytest.approx(blocks.UI, abs=30e-12)

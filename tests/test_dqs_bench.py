@@ -252,10 +252,11 @@ def test_receiver_skew_fails_without_clkb():
 def test_deck_drives_the_pads_through_the_channel_with_the_byte_load(tmp_path):
     plan = bench.windows()
     times = bench.change_times(plan, BOUND, "long")
-    text = bench.deck("header.spice", "cells.spice", "load.spice", 1.8, 1.8, plan, times, "long")
+    text = bench.deck("header.spice", "cells.spice", "load.spice", 1.8, 1.8, plan, times, "long", 45)
     assert "xchan_p dram_p pad_dqs_p chan_long" in text
     assert re.search(r"^rdram_p dram_p_src dram_p 40$", text, re.MULTILINE)
     assert "xload clk_e clk_o vdd_load 0 byte_clock_load" in text
+    assert all(f"vput{bit} put{bit}_src 0 {1.8 * (45 >> bit & 1):g}" in text for bit in range(6))
     assert "+ dc0 dc1 dc2 dc3 dc4 dc5 dc6 swap clk_e clk_o" in text
     assert len(re.findall(r"^vcode\d ", text, re.MULTILINE)) == 7
     first = re.search(r"^vdram_p \S+ 0 pwl\(0\.00000e\+00 (\S+) ", text, re.MULTILINE)

@@ -24,7 +24,7 @@ def deck(tmp_path):
     dram.write_text(".subckt dram_odt pad vddq vss\nrodt pad vddq 60\n.ends dram_odt\n")
     setup = Setup("tt", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
     bits = prbs7(write.WORDS * 8)
-    return write.build_deck(setup, bits, 100e-9, tmp_path / "long.sp", dram), bits
+    return write.build_deck(setup, bits, 100e-9, tmp_path / "long.sp", dram, 45, 20), bits
 
 
 def pwl_level(deck_text, position, time):
@@ -48,6 +48,13 @@ def test_deck_holds_the_write_path(deck):
     assert re.search(r"^xdram pad_dram vddq 0 dram_odt$", text, re.MULTILINE)
     assert len(re.findall(r"^xpu[0-3] pad pu_a ", text, re.MULTILINE)) == 4
     assert len(re.findall(r"^xpu[45] pad pu_b ", text, re.MULTILINE)) == 2
+
+
+def test_legs_take_the_given_trim_codes(deck):
+    text, _ = deck
+    for name, code in (("pu", 45), ("pd", 20)):
+        levels = [f"v{name}t{bit} {name}t{bit}_src 0 {{vdd*{code >> bit & 1}}}" for bit in range(6)]
+        assert all(level in text for level in levels)
 
 
 def test_oe_is_high_and_odt_low(deck):
