@@ -47,7 +47,9 @@ budget change that followed it.
        termination at 49 ohm, while the pull-down copies the error and ron_pd hides it.
      - rtt
      - A matched res_high_po divider (zq_ref) sets the comparator threshold at VDDQ/2.
-     - Not built yet: the zq bench prints the threshold and rtt at every corner.
+     - zq bench at every corner (rows ron_pd and rtt, with the comparator's threshold printed as
+       threshold_mv), doc/review_runs/zq.md. The planted fault tests/faults/zq_ref_unit_length.patch
+       draws one zq_ref unit short, and row rtt catches it.
    * - R4
      - The eq input range stopped at 0.72 V. At ss_hot with RTT at 66 ohm the low level is 0.645 V, six
        zeros on the short channel reach it, and the tail leaves saturation. dqs_rx shares the common
@@ -82,8 +84,9 @@ budget change that followed it.
        plus about 2 codes of comparator offset, so a 20 % switch share runs off the end at a corner.
      - ron_pd and rtt margin
      - A 6-bit trim with the switch at most 10 % of the leg.
-     - benches/leg_trim.py (every code at three corners, at least 9 spare codes at each end). Not built
-       yet: zq.pu_code and zq.pd_code at every corner.
+     - benches/leg_trim.py (every code at three corners, at least 9 spare codes at each end) and the zq
+       bench, which prints zq.pu_code and zq.pd_code (stretch rows) and the spare codes at every
+       corner: 9 or more at each end. No row bounds the spare codes (signoff/pending, zq_margins).
    * - R8
      - The timing allowances leave 112.5 ps against the 150 ps that the stretch row asks at 1e-12, and a
        90 mV eye leaves 4 mV a side after half a VREF code and vref coupling.
@@ -169,7 +172,12 @@ budget change that followed it.
      - read margin
      - The offset bench runs in the configuration at every corner (rows slicer_offset_before and
        slicer_offset_after) and shows that its samples are independent.
-     - Open. The offset bench is not in the configuration yet. Listed in signoff/pending.
+     - offset bench (rows slicer_offset_before and slicer_offset_after, ten samples at tt in CI),
+       doc/review_runs/offset.md. The identical pairs were not a seeding fault: the hand deck read the
+       offset in 0.4 mV steps, and two pairs of samples whose devices drew differently landed in the
+       same step. The bench prints each sample's draws, and all ten differ at each corner. The sigma
+       still misses its budget (6.35, 6.75 and 5.78 mV at tt, ss_hot and ff_cold), listed in
+       signoff/pending as slicer_offset_sigma.
    * - D4
      - The ser8 bench loads its output with about 20 fF, while the predrv input is about 80 fF, so the
        ser8 duty figure reads better than it is.

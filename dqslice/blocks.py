@@ -789,10 +789,10 @@ def dqs_delays(t, clk_e, clk_o, vdd, settle, swap, stop):
     return {name: {"0": plain[name], "1": swapped[name]} for name in ("clk_e", "clk_o")}
 
 
-def code_step_delays(setup, folder):
+def code_step_delays(setup, folder, pu_trim):
     """Added delay of every code and the run's CPU seconds, from an eight-window code-stepping run of the
     slice without a channel, probed at every node of both lines (dqslice/codestep.py)."""
-    return codestep.measure(setup, folder)
+    return codestep.measure(setup, folder, pu_trim)
 
 
 # WHOLE BLOCK RUN
@@ -897,7 +897,7 @@ class BlockRun:
         return dqs_delays(data["time"], data["v(clk_e)"], data["v(clk_o)"], self.vdd, *dqs_times(delay))
 
     def steps(self):
-        delays, cpu = code_step_delays(self.setup, self.folder / "code_step")
+        delays, cpu = code_step_delays(self.setup, self.folder / "code_step", self.trim[0])
         self.count("code_step", cpu)
         return delays
 

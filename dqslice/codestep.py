@@ -292,7 +292,7 @@ def change_times(bound, arrival, preroll=PREROLL, lead=LEAD, codes=WINDOW_CODES)
     return times
 
 
-def measure(setup, folder, preroll=PREROLL, lead=LEAD):
+def measure(setup, folder, pu_trim, preroll=PREROLL, lead=LEAD):
     """Added clk_e and clk_o delay of every code, and the CPU seconds of the run.
 
     The deck is the dqs bench's code-stepping deck without a channel, at WINDOW_CODES on this
@@ -314,7 +314,7 @@ def measure(setup, folder, preroll=PREROLL, lead=LEAD):
     changes = change_times(bound, bench.START + bench.RECEIVER_DELAY, preroll, lead)
     settle = lead - PERIOD / 4
     deck = folder / "dqs.sp"
-    deck.write_text(bench.deck(setup.header, setup.netlist, load, vdd, vddq, plan, changes, None,
+    deck.write_text(bench.deck(setup.header, setup.netlist, load, vdd, vddq, plan, changes, None, pu_trim,
                                list(probes.values())))
     _, cpu = spice.run_with_cpu(deck, folder)
     columns = bench.columns_with(list(probes.values()))
