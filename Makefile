@@ -3,7 +3,7 @@ CORNER ?= tt
 CORNERS := tt ss_hot ff_cold
 
 .PHONY: all setup headers tables channels test-cases lane write blocks rtl test plots review review-r4 review-r9 \
-	review-r10 eq-ac eq-pulse ser8-dcd clean
+	review-r10 eq-ac eq-pulse ser8-dcd crossed clean
 
 all: headers channels
 
@@ -76,6 +76,11 @@ ser8-dcd: headers
 		if grep -qiE "^error|aborted|timestep too small" build/ser8/$$corner/ser8_tran.log; then exit 1; fi; \
 		echo "== $$corner"; grep -E "^(pw_|dcd|gbps|delay|power|setup|hold|div4)" build/ser8/$$corner/ser8_tran.log || exit 1; \
 	done
+
+# CROSSED CORNERS (record in doc/review_runs/crossed_corners.md)
+# The shortest bench of each block at the crossings of dqslice/corners.py, three runs at once
+crossed:
+	$(PYTHON) benches/crossed.py --jobs 3
 
 # PLOTS
 plots:

@@ -405,7 +405,7 @@ def average_current(waves, start, stop):
 # RUN
 
 def supplies(corner):
-    table = corners.corners()
+    table = corners.every()
     if corner not in table:
         raise ValueError(f"unknown corner {corner}")
     return table[corner]["vdd"], table[corner].get("params", {}).get("vddq", table[corner]["vdd"])

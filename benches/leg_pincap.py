@@ -26,9 +26,9 @@ CASES = [
 ]
 
 
-def deck(corner, header):
-    vddq = corners.corners()[corner]["params"]["vddq"]
-    pu_code, pd_code = TRIMMED[corner]
+def deck(corner, header, codes):
+    vddq = corners.every()[corner]["params"]["vddq"]
+    pu_code, pd_code = codes
     lines = [f"{corner} pin capacitance at {FREQUENCY / 1e9:g} GHz", f".include {header}"]
     for block in ("esd", "pu_leg", "pd_leg"):
         lines.append(f".include {ROOT / 'circuits' / (block + '.sp')}")
@@ -54,12 +54,12 @@ def deck(corner, header):
     return "\n".join(lines)
 
 
-def run(corner, folder):
+def run(corner, folder, codes):
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / f"{corner}.spice"
     corners.write_header(corner, header)
     path = folder / f"leg_pincap_{corner}.sp"
-    path.write_text(deck(corner, header))
+    path.write_text(deck(corner, header, codes))
     result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True)
     values = {}
     for name, *_ in CASES:
@@ -73,12 +73,16 @@ def run(corner, folder):
 
 def main():
     parser = argparse.ArgumentParser(description="pad capacitance of esd with 6+6 legs")
-    parser.add_argument("--corner", action="append", choices=sorted(corners.corners()))
+    parser.add_argument("--corner", action="append", choices=sorted(corners.every()))
     parser.add_argument("--folder", type=Path, default=ROOT / "build" / "work" / "driver2")
+    parser.add_argument("--codes", type=int, nargs=2, metavar=("PU", "PD"),
+                        help="trim codes, needed at a corner without a TRIMMED entry")
     args = parser.parse_args()
 
     for corner in args.corner or ["tt", "ss_hot", "ff_cold"]:
-        for name, value in run(corner, args.folder).items():
+        if not args.codes and corner not in TRIMMED:
+            parser.error(f"no trim codes for {corner}, give --codes")
+        for name, value in run(corner, args.folder, args.codes or TRIMMED[corner]).items():
             print(f"{corner}.pincap.{name}_ff = {value:.4g}")
 
 

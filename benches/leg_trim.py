@@ -20,7 +20,7 @@ NODES = ("sf", "s0", "s1", "s2", "s3", "s4", "s5")    # poly to switch node of e
 
 
 def deck(corner, header, out):
-    vddq = corners.corners()[corner]["params"]["vddq"]
+    vddq = corners.every()[corner]["params"]["vddq"]
     low, high = (fraction * vddq for fraction in PAD_POINTS)
     step = high - low
     lines = [f"{corner} leg impedance over every trim code", f".include {header}"]
@@ -115,7 +115,7 @@ def summary(ohms, shares):
 
 def main():
     parser = argparse.ArgumentParser(description="pu_leg and pd_leg resistance at every trim code")
-    parser.add_argument("--corner", action="append", choices=sorted(corners.corners()))
+    parser.add_argument("--corner", action="append", choices=sorted(corners.every()))
     parser.add_argument("--folder", type=Path, default=ROOT / "build" / "work" / "driver2")
     parser.add_argument("--table", action="store_true", help="print every code")
     args = parser.parse_args()

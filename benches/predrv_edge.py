@@ -40,14 +40,44 @@ def prbs7(count):
     return bits
 
 
-def threshold(device, corner):
+def threshold(device, corner, folder=None):
     path = ROOT / "sizing" / "tables" / f"gmid_{device}_{corner}.csv"
+    if not path.exists() and corner not in corners.corners():
+        return measured_threshold(device, corner, folder or ROOT / "build" / "work" / "driver2")
     with open(path) as handle:
         rows = [row for row in csv.reader(line for line in handle if not line.startswith("#"))]
     values = [float(row[6]) for row in rows[1:] if float(row[0]) == 0.15]
     if not values:
         raise SystemExit(f"predrv_edge: no threshold in {path}")
     return values[-1]
+
+
+def measured_threshold(device, corner, folder):
+    """Threshold at a crossed corner, which has no sizing table, at the table's bias point.
+
+    The tables hold the last row of a W = 5 um, L = 0.15 um sweep, at Vgs = VDD and Vds = VDD/2.
+    """
+    vdd = corners.every()[corner]["vdd"]
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = corners.write_header(corner, folder / f"{corner}.spice")
+    pmos = device.startswith("p")
+    source, drain, gate = (vdd, vdd / 2, 0) if pmos else (0, vdd / 2, vdd)
+    area, perimeter = 5 * 0.29, 2 * (5 + 0.29)
+    text = "\n".join([
+        f"{device} threshold at {corner}", f".include {header}", ".options num_threads=1",
+        f"vs s 0 {source}", f"vd d 0 {drain}", f"vg g 0 {gate}",
+        f"xdut d g s s sky130_fd_pr__{device} w=5 l=0.15 nf=1 ad={area:.4g} as={area:.4g} "
+        f"pd={perimeter:.4g} ps={perimeter:.4g}",
+        ".control", "op", f"print @m.xdut.msky130_fd_pr__{device}[vth]", ".endc", ".end", ""])
+    path = folder / f"vth_{device}_{corner}.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True)
+    found = [line.split("=")[-1] for line in result.stdout.splitlines() if "[vth]" in line and "=" in line]
+    if result.returncode != 0 or not found:
+        sys.stderr.write(result.stdout[-2000:] + result.stderr[-2000:])
+        raise SystemExit(f"predrv_edge: no threshold for {device} at {corner}")
+    return abs(float(found[-1]))
 
 
 def pwl(bits, high):
@@ -71,7 +101,7 @@ def inverter(name, a, y, wn, wp):
 
 
 def deck(corner, header, bits, codes, out, load):
-    vdd = corners.corners()[corner]["vdd"]
+    vdd = corners.every()[corner]["vdd"]
     pu_code, pd_code = codes
     lines = [f"{corner} pre-driver and legs into {load}", f".include {header}"]
     for block in ("esd", "pu_leg", "pd_leg", "predrv"):
@@ -219,18 +249,18 @@ def run(corner, folder, codes, load):
         sys.stderr.write(result.stdout[-2000:] + result.stderr[-2000:])
         raise SystemExit(f"predrv_edge: ngspice failed at {corner}")
     data = np.loadtxt(out, skiprows=1)
-    vddq = corners.corners()[corner]["params"]["vddq"]
+    vddq = corners.every()[corner]["params"]["vddq"]
     gates = len(PU_GATES)
     figures = measure(data[:, 0], data[:, 1], data[:, 2], data[:, 6:6 + gates], data[:, 6 + gates:],
-                      bits, corners.corners()[corner]["vdd"], vddq,
-                      threshold("nfet_01v8", corner), threshold("pfet_01v8", corner))
+                      bits, corners.every()[corner]["vdd"], vddq,
+                      threshold("nfet_01v8", corner, folder), threshold("pfet_01v8", corner, folder))
     figures["vddq_ma"] = -1e3 * np.mean(data[:, 5])
     return figures
 
 
 def main():
     parser = argparse.ArgumentParser(description="pad edges and PU/PD overlap of predrv with 6+6 legs")
-    parser.add_argument("--corner", action="append", choices=sorted(corners.corners()))
+    parser.add_argument("--corner", action="append", choices=sorted(corners.every()))
     parser.add_argument("--folder", type=Path, default=ROOT / "build" / "work" / "driver2")
     parser.add_argument("--codes", type=int, nargs=2, metavar=("PU", "PD"))
     parser.add_argument("--load", choices=("standin", "channel"), default="channel",
@@ -238,6 +268,8 @@ def main():
     args = parser.parse_args()
 
     for corner in args.corner or ["tt", "ss_hot", "ff_cold"]:
+        if not args.codes and corner not in TRIMMED:
+            parser.error(f"no trim codes for {corner}, give --codes from leg_trim.py")
         figures = run(corner, args.folder, args.codes or TRIMMED[corner], args.load)
         for name, value in figures.items():
             print(f"{corner}.predrv_{args.load}.{name} = {value:.4g}")

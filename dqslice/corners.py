@@ -2,7 +2,8 @@
 
 Signoff writes its own header for every run it makes. Sizing scripts and review
 runs that are not signoff benches take the same corners from the locked limits
-and load the kit in the same way, so their numbers agree with signoff's.
+and load the kit in the same way, so their numbers agree with signoff's. The
+crossed corners are review runs only and never enter the limits.
 """
 import os
 import tomllib
@@ -14,6 +15,19 @@ LIMITS = ROOT / "signoff" / "dqslice.limits.toml"
 RESCAP = {"nom": "typical", "low": "low", "high": "high"}
 MODEL_FILES = ("global", "fet", "bjt", "diodes", "resistors", "capacitors")
 
+# Crossings that the supply and temperature ranges allow, with the passives set apart from the
+# transistors. VDDQ follows VDD.
+CROSSED = [
+    {"name": "ss_cold", "process": "ss", "vdd": 1.71, "temp": -40, "res": "high", "cap": "high",
+     "params": {"vddq": 1.71}},
+    {"name": "ff_hot_low", "process": "ff", "vdd": 1.71, "temp": 125, "res": "low", "cap": "low",
+     "params": {"vddq": 1.71}},
+    {"name": "ff_rc_high", "process": "ff", "vdd": 1.89, "temp": -40, "res": "high", "cap": "high",
+     "params": {"vddq": 1.89}},
+    {"name": "ss_rc_low", "process": "ss", "vdd": 1.71, "temp": 125, "res": "low", "cap": "low",
+     "params": {"vddq": 1.71}},
+]
+
 
 def corners():
     with open(LIMITS, "rb") as handle:
@@ -21,8 +35,17 @@ def corners():
     return {corner["name"]: corner for corner in table["corner"]}
 
 
+def crossed():
+    return {corner["name"]: corner for corner in CROSSED}
+
+
+def every():
+    """The locked corners and then the crossed ones."""
+    return {**corners(), **crossed()}
+
+
 def header(name):
-    corner = corners()[name]
+    corner = every()[name]
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
     process = corner["process"]
     passive = corner.get("res", "nom")
