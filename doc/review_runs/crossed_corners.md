@@ -214,13 +214,23 @@ against at most 10 %. The locked corners give 9.4 to 9.7 %. The share is Rsw/(Rs
 junction (higher switch resistance) together with low poly (lower Rpoly) pushes it up, and the locked
 corners never combine the two. At ss_cold the pull-up's PMOS switch loses drive to the cold junction
 while the pull-down's NMOS switch gains (6.65 % against 9.66 % at ss_hot), the same split between the
-two device types as in ser8 and predrv. The leg still works: it trims to within 0.8 % of 240 Ω over 0.5 to
-0.8 VDDQ at every crossing, with at least 17 spare codes at each end and steps of 1.21 % at most.
+two device types as in ser8 and predrv. The leg still works: it trims to within 0.8 % of 240 Ω over
+0.5 to 0.8 VDDQ at every crossing, with at least 17 spare codes at each end and steps of 1.21 % at
+most.
 
-Proposed fix, not simulated: widen the fixed-branch switch of each leg (xswf in pu_leg and its match in
-pd_leg) by about 1.4 times, which takes the share at ss_rc_low from 12.7 to about 9.5 %. The switch
-sits behind the poly (286 and 294 Ω at tt), so its junctions add little at the pad, but the pin
-capacitance at ss_rc_low (918 fF against 1 pF) must be run again with benches/leg_pincap.py.
+A width change was tried on copies of both legs in build/: the fixed-branch switch (xswf) 1.4 times
+wider, with its fingers and junction areas scaled to match. At ss_rc_low the fixed branch fell from
+12.4 to 9.0 % (pull-up) and from 12.7 to 9.1 % (pull-down), but the trim branches that the trimmed code
+turns on stay at 12.3 to 12.9 %, and the pin capacitance rose from 918 to 1050 fF at ss_rc_low and from
+931 to 1064 fF at ss_hot, against 1 pF. The switches sit behind the poly, but at 1 GHz their junctions
+still reach the pad. Widening every switch by 1.4 times is therefore ruled out by the pin capacitance,
+and the variant was not kept.
+
+Proposed fix, not simulated: lower the switches' on-resistance per unit of junction capacitance, with
+the kit's low-threshold devices (nfet_01v8_lvt and pfet_01v8_lvt) at the present widths, and run
+leg_trim and leg_pincap again at ss_hot, ss_rc_low and ff_hot_low. The rule itself stands for the trim
+range, which holds at every crossing with 17 or more spare codes, so the plan's review may instead
+replace it by that check.
 
 ### Near misses
 
@@ -248,7 +258,8 @@ capacitance at ss_rc_low (918 fF against 1 pF) must be run again with benches/le
   (signoff/pending, dqs_rx_common_mode).
 - The ZQ calibration (zq_ref, the comparator and the zq bench) is not built, so driver and termination
   after calibration were not checked. leg_trim shows that the trim reaches 240 Ω at every crossing.
-- Of the proposed fixes, only the ser8 buffer variant was simulated. eq_stage_gain.py ran at ss_hot,
+- Of the fixes, only the ser8 buffer and the wider leg switch were simulated, and both were
+  rejected. eq_stage_gain.py ran at ss_hot,
   ss_cold and tt only.
 - The lanes, the write bench, the block runs with the model, eqjit, eq_pulse and the pre-roll check
   were not run. They are lane-level or model runs, not a block's shortest bench.
@@ -270,8 +281,9 @@ was stopped and started again later.
 | an earlier complete run of the crossed corners, without the DQS path check, same figures | 2805 |
 | eq_stage_gain.py, three corners | 31 |
 | ser8 edge runs and the buffer variant, six runs (estimated from the bench's own cost) | about 1090 |
+| the wider leg switch and the per-branch shares, five runs (estimated) | about 290 |
 | trial runs of the script | about 220 |
-| in all | about 9,840 (164 CPU min) |
+| in all | about 10,130 (169 CPU min) |
 
 A crossed corner costs about 14 CPU min with every check above, or about 7 CPU min without the two DQS
 runs.
