@@ -202,9 +202,9 @@ at ss_rc_low, against 150 ps. The same bench misses at the locked corners too (1
 ss_hot and a fastest edge of 56.6 ps at ff_cold), which signoff/pending lists as predrv_budget. The cold
 slow corner is its worst case so far. At ss_cold the rise is the slow edge (mean 199 ps against a 124 ps
 fall) where ss_hot has 183 ps for both, so the NMOS side gains far more from the cold junction than the
-PMOS side, as in ser8. The fast crossings pass (78 to 149 ps). Any fix to predrv_budget should be checked at ss_cold as well as
-ss_hot, and the rise and fall pre-driver strengths set apart, since the ratio between them moves with
-temperature.
+PMOS side, as in ser8. The fast crossings pass (78 to 149 ps). Any fix to predrv_budget should be
+checked at ss_cold as well as ss_hot, with the rise and fall pre-driver strengths set apart, since the
+ratio between them moves with temperature.
 
 ### Leg switch share
 
