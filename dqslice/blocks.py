@@ -40,7 +40,7 @@ def bits_of(value, width):
 
 
 def supplies(corner):
-    table = corners.corners()[corner]
+    table = corners.every()[corner]
     return float(table["vdd"]), float(table.get("params", {}).get("vddq", table["vdd"]))
 
 
