@@ -60,8 +60,9 @@ budget change that followed it.
      - ``make review-r4`` (eq DC sweep at ss_hot from 0.60 V, doc/review_runs/eq_range.md) and
        lane_short at every corner. The dqs bench swept the receiver's common mode from 0.60 V to VDDQ
        less 75 mV with the 6-bit line; it now drives the pads through the long channel, and that
-       sweep stands in signoff/pending (dqs_rx_common_mode). The make target that runs lane and
-       lane_short at ss_hot with RTT at 66 ohm comes with ZQ.
+       sweep stands in signoff/pending (dqs_rx_common_mode). ``make review-rtt66`` runs both lanes
+       at ss_hot with ZQ against 264 ohm, so the termination trims to 66 ohm: 0 errors of 128 bits on
+       both channels, eyes of 667 and 736 mV (doc/review_runs/rtt_66.md).
    * - R5
      - A 600 ps range against a 500 ps UI clips the window for 40 % of DQ-to-DQS phases, bits choose
        different copies and the byte's common window is empty. MIM loads move 2.9 times from slow to
@@ -347,3 +348,16 @@ budget change that followed it.
        the next one (and the one before).
      - tests/test_measure.py: synthetic waves with data edges and with kicks after rises only, kicks
        of both signs, garbled input.
+
+Crossed corners
+---------------
+
+Before the corners were taken as closed, each block's shortest bench was run once at four crossings
+that the specification's ranges allow and the locked corners leave out: ss_cold, ff_hot_low (1.71 V),
+ff_rc_high and ss_rc_low (``make crossed``, doc/review_runs/crossed_corners.md, schematic, outside
+CI). Every block worked at every crossing, and ZQ held ron_pd and rtt. Four budgets were missed, and
+each stands in signoff/pending: the eq's lowest boost code gives 2.28 dB at ss_cold against the 2 dB
+that its row asks at ss_hot (crossed_eq_boost), the ser8 output has 16.1 ps of duty-cycle distortion
+at ss_cold against 10 ps (crossed_ser8_dcd), the pad edges reach 221 ps at ss_cold (predrv_budget), and
+the legs' trim switch takes 10.2 to 12.7 % of a leg at three crossings against the 10 % of R7
+(crossed_leg_switch).

@@ -62,6 +62,11 @@ that was kept. Figures are from schematic ngspice runs unless a note says otherw
 - The vref-side divider (16 kohm) pulled the DAC to 0.68 to 0.74 VDDQ over its whole range. A
   follower now drives a divider ten times higher in resistance, and its mirror uses pfet_01v8_lvt
   because a regular pfet needed 1.4 V of Vsg and the follower collapsed.
+- At the crossed corner ss_cold (ss, 1.71 V, −40 °C) code 0 boosts 2.28 dB, over the 2 dB that the row
+  asks at the slow corner. Cold, the pair's gm rises 37 to 50 % at nearly the same bias current, which
+  adds 1.4 dB of CTLE peaking and removes 2.0 dB of afeq roll-off, so ss_hot is not the corner of least
+  boost. The bias comes from a resistor reference (xrefres). A constant-gm reference is the fix and is
+  not yet in the netlist (doc/review_runs/crossed_corners.md).
 
 ## DQS path
 
@@ -172,6 +177,10 @@ that was kept. Figures are from schematic ngspice runs unless a note says otherw
 - Single long end bars make the range drift with temperature, because the poly heads carry no
   temperature coefficient. Long 5p73 units, whose head is an eighth of their resistance, hold the
   drift to 0.2 LSB.
+- At the crossed corner ss_cold the ser8 output into the write driver has 16.1 ps of duty-cycle
+  distortion against 10 ps, because the output NAND of the last 2:1 stage rises in 112 ps and falls in
+  69 ps. Two inverters behind it made 22.9 ps and were dropped. Launching each bit boundary from its
+  own clock phase through matched devices, or a duty-cycle corrector, is still to be tried.
 
 ## Lanes
 

@@ -245,6 +245,23 @@ replace it by that check.
 - The DQS step is 21.9 ps at ss_rc_low and 20.5 ps at ss_cold, against 25 ps, about as at ss_hot
   (22.1 ps). The range at the fast crossings (1454 and 1757 ps) is well above 1 ns.
 
+## ZQ calibration
+
+The zq bench was built after the runs above, and was then run once at each crossing with
+`python3 benches/zq.py --corner CORNER` (schematic, 240 Ω board resistor). The legs were set at the
+codes that zq_cal found, and both rows hold with room to spare.
+
+| corner | pu / pd code | ron_pd at 0.5 / 0.8 VDDQ (Ω) | rtt at 0.5 / 0.8 VDDQ (Ω) | threshold (mV from VDDQ/2) | flip (codes) | spare codes, pu / pd | cpu_s |
+|---|---|---|---|---|---|---|---|
+| ss_cold | 43 / 42 | 39.48 / 39.56 | 59.48 / 59.25 | 0.52 | 0 | 20 / 21 | 32.1 |
+| ff_hot_low | 18 / 21 | 40.03 / 40.22 | 59.69 / 59.48 | 1.79 | 1 | 18 / 21 | 30.6 |
+| ff_rc_high | 41 / 40 | 39.55 / 39.57 | 59.42 / 59.32 | 1.72 | 0 | 22 / 23 | 42.4 |
+| ss_rc_low | 20 / 22 | 39.69 / 39.95 | 59.32 / 59.06 | 1.22 | 0 | 20 / 22 | 30.4 |
+
+The DQS runs in the tables above held the DQS termination at trim code 32. benches/crossed.py now
+runs ZQ calibration at the corner first and sets the termination at its pull-up code, as every signoff
+bench does, and the DQS figures have not been taken again with it.
+
 ## Not run
 
 - The full dqs bench (every code through the long channel, both swap states at its end codes, the
@@ -256,8 +273,7 @@ replace it by that check.
   no mismatch, so its zero errors at 5 mV show the resolution only.
 - The dqs_rx input common-mode sweep from 0.35 VDDQ is not a bench in the project yet
   (signoff/pending, dqs_rx_common_mode).
-- The ZQ calibration (zq_ref, the comparator and the zq bench) is not built, so driver and termination
-  after calibration were not checked. leg_trim shows that the trim reaches 240 Ω at every crossing.
+- The slicer offset bench (benches/offset.py), built later, was not run at the crossings.
 - Of the fixes, only the ser8 buffer and the wider leg switch were simulated, and both were
   rejected. eq_stage_gain.py ran at ss_hot,
   ss_cold and tt only.
