@@ -75,16 +75,9 @@ def ac_deck(setup, vdd, vddq, trim, vref_code=blocks.VREF_CODE):
     """
     lines = [f"* eq ac through the read pad, leg trims {trim[0]} and {trim[1]}, vref code {vref_code}"]
     lines += blocks.include_lines(setup)[:2] + [f".include {ROOT / level}" for level in LEVELS]
+    lines += [f".include {ROOT / 'benches' / 'dram.sp'}"]
+    lines += blocks.read_supplies(vdd, vddq)
     lines += [
-        f".include {ROOT / 'benches' / 'dram.sp'}",
-        "",
-        "* SUPPLIES",
-        f"vvdd_rx vdd_rx 0 {vdd}",
-        f"vvdd_tx vdd_tx 0 {vdd}",
-        f"vvddq vddq 0 {vddq}",
-        f"vvddq_ref vddq_ref 0 {vddq}",
-        f"vcode_high code_high 0 {vdd}",
-        "vcode_low code_low 0 0",
         "",
         "* DRAM DRIVER",
         f"vdram dram_src 0 dc {vddq / 2:.5g} ac 1",
@@ -255,10 +248,7 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
     setup = prepare(LEAVES, corner, args.folder or ROOT / "build" / "eq_ac" / corner)
     try:
-        if args.trim:
-            trim, zq_cpu = tuple(args.trim), 0.0
-        else:
-            trim, zq_cpu = zq.trim_codes(setup, Path(setup.folder) / "zq")
+        trim, zq_cpu = zq.trim_codes(setup, Path(setup.folder) / "zq", given=args.trim)
         rows, pairs, operating, cpu = run(setup, trim)
     except (MeasureError, spice.SimulationError, RuntimeError, OSError, ValueError) as error:
         print(f"eq_ac: {error}", file=sys.stderr)

@@ -92,17 +92,9 @@ def jitter_deck(setup, vdd, vddq, bits, lfeq, channel_path, channel_name, stop, 
     """
     lines = [f"* eq output jitter, {channel_name}, boost {boost}, vref {vref}, LFEQ {'on' if lfeq else 'off'}"]
     lines += blocks.include_lines(setup)[:2] + [f".include {ROOT / level}" for level in LEVELS]
+    lines += [f".include {Path(channel_path).resolve()}", f".include {ROOT / 'benches' / 'dram.sp'}"]
+    lines += blocks.read_supplies(vdd, vddq)
     lines += [
-        f".include {Path(channel_path).resolve()}",
-        f".include {ROOT / 'benches' / 'dram.sp'}",
-        "",
-        "* SUPPLIES",
-        f"vvdd_rx vdd_rx 0 {vdd}",
-        f"vvdd_tx vdd_tx 0 {vdd}",
-        f"vvddq vddq 0 {vddq}",
-        f"vvddq_ref vddq_ref 0 {vddq}",
-        f"vcode_high code_high 0 {vdd}",
-        "vcode_low code_low 0 0",
         "",
         "* DRAM DRIVER AND CHANNEL",
         f"vdram dram_src 0 pwl({nrz_pwl(bits, START, 0.0, vddq, vddq * np.mean(bits))})",
@@ -123,15 +115,9 @@ def jitter_deck(setup, vdd, vddq, bits, lfeq, channel_path, channel_name, stop, 
         "* READ PAD, EQ AND SLICERS",
         "* The slicers sit at static clocks, one evaluating and one precharging, as clk_e and clk_o",
         "* leave them between edges, so their kickback is left out.",
-        "xdrv pad ser_out0 oe0 odt0 put0 put1 put2 put3 put4 put5 pdt0 pdt1 pdt2 pdt3 pdt4 pdt5",
-        "+ vdd_tx vddq 0 dq_drv",
-        "xesd pad core vddq 0 esd",
-        "xvref vc0 vc1 vc2 vc3 vc4 vc5 vref vddq_ref 0 vref_dac",
-        "xeq core vref eqp eqn b0 b1 b2 lfeq_en0 vdd_rx 0 eq",
-        f"vclk_high clk_high 0 {vdd}",
-        "vclk_low clk_low 0 0",
-        "xslice_e eqp eqn clk_high de den vdd_rx 0 slicer",
-        "xslice_o eqp eqn clk_low do don vdd_rx 0 slicer",
+    ]
+    lines += blocks.read_receiver(vdd)
+    lines += [
         "",
         ".options klu",
         ".save v(eqp) v(eqn) v(vref)",
@@ -209,10 +195,7 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
     setup = prepare(LEAVES, corner, args.folder or ROOT / "build" / "eqjit" / corner)
     try:
-        if args.trim:
-            trim, zq_cpu = tuple(args.trim), 0.0
-        else:
-            trim, zq_cpu = zq.trim_codes(setup, Path(setup.folder) / "zq")
+        trim, zq_cpu = zq.trim_codes(setup, Path(setup.folder) / "zq", given=args.trim)
         off, on, preroll, simulated, delay = run(setup, trim, CHANNEL, args.bits, args.step)
     except (MeasureError, spice.SimulationError, RuntimeError, OSError, ValueError) as error:
         print(f"eqjit: {error}", file=sys.stderr)

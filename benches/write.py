@@ -223,10 +223,7 @@ def main():
     dram_netlist = Path(args.dram_netlist).resolve()
 
     setup = prepare(args)
-    if args.trim:
-        trim, zq_cpu = tuple(args.trim), 0.0
-    else:
-        trim, zq_cpu = zq.trim_codes(setup, Path(setup.folder) / "zq")
+    trim, zq_cpu = zq.trim_codes(setup, Path(setup.folder) / "zq", given=args.trim)
     bits = prbs7(WORDS * 8)
     start = FIRST_LAUNCH + PREROLL_WORDS * WORD
     stop = FIRST_LAUNCH + WORDS * WORD + TAIL

@@ -52,6 +52,31 @@ def include_lines(setup):
     return lines
 
 
+def read_supplies(vdd, vddq):
+    """Supplies of the read path and the code levels that its registers drive."""
+    return ["",
+            "* SUPPLIES",
+            f"vvdd_rx vdd_rx 0 {vdd}",
+            f"vvdd_tx vdd_tx 0 {vdd}",
+            f"vvddq vddq 0 {vddq}",
+            f"vvddq_ref vddq_ref 0 {vddq}",
+            f"vcode_high code_high 0 {vdd}",
+            "vcode_low code_low 0 0"]
+
+
+def read_receiver(vdd):
+    """The idle driver with its termination, the pad, the VREF DAC, the eq and both slicers at static clocks."""
+    return ["xdrv pad ser_out0 oe0 odt0 put0 put1 put2 put3 put4 put5 pdt0 pdt1 pdt2 pdt3 pdt4 pdt5",
+            "+ vdd_tx vddq 0 dq_drv",
+            "xesd pad core vddq 0 esd",
+            "xvref vc0 vc1 vc2 vc3 vc4 vc5 vref vddq_ref 0 vref_dac",
+            "xeq core vref eqp eqn b0 b1 b2 lfeq_en0 vdd_rx 0 eq",
+            f"vclk_high clk_high 0 {vdd}",
+            "vclk_low clk_low 0 0",
+            "xslice_e eqp eqn clk_high de den vdd_rx 0 slicer",
+            "xslice_o eqp eqn clk_low do don vdd_rx 0 slicer"]
+
+
 def static_code(name, bits):
     """Register outputs behind their output resistance."""
     return [f"rcode_{name}{index} {'code_high' if bit else 'code_low'} {name}{index} {CODE_OHM}"
@@ -133,17 +158,9 @@ def read_deck(setup, channel, boost, vdd, vddq, output, trim, step=READ_STEP, ga
         channel_delay = netlist_delay(path)
     stop = read_times(channel_delay)[3]
     lines = [f"* read path pulses, {path.stem} channel, boost {' '.join(map(str, boosts))}"] + include_lines(setup)
+    lines += [f".include {path.resolve()}", f".include {ROOT / 'benches' / 'dram.sp'}"]
+    lines += read_supplies(vdd, vddq)
     lines += [
-        f".include {path.resolve()}",
-        f".include {ROOT / 'benches' / 'dram.sp'}",
-        "",
-        "* SUPPLIES",
-        f"vvdd_rx vdd_rx 0 {vdd}",
-        f"vvdd_tx vdd_tx 0 {vdd}",
-        f"vvddq vddq 0 {vddq}",
-        f"vvddq_ref vddq_ref 0 {vddq}",
-        f"vcode_high code_high 0 {vdd}",
-        "vcode_low code_low 0 0",
         "",
         "* DRAM DRIVER AND CHANNEL",
         f"vdram dram_src 0 pwl({dram_source(vddq / 2, vddq, 0.0, channel_delay)})",
@@ -171,15 +188,9 @@ def read_deck(setup, channel, boost, vdd, vddq, output, trim, step=READ_STEP, ga
         "* deser8: the slicers sit at static clocks, one evaluating and one precharging as clk_e and",
         "* clk_o leave them between edges, so deser8 would load only their outputs. It doubled the",
         "* cost of a pulse.",
-        "xdrv pad ser_out0 oe0 odt0 put0 put1 put2 put3 put4 put5 pdt0 pdt1 pdt2 pdt3 pdt4 pdt5",
-        "+ vdd_tx vddq 0 dq_drv",
-        "xesd pad core vddq 0 esd",
-        "xvref vc0 vc1 vc2 vc3 vc4 vc5 vref vddq_ref 0 vref_dac",
-        "xeq core vref eqp eqn b0 b1 b2 lfeq_en0 vdd_rx 0 eq",
-        f"vclk_high clk_high 0 {vdd}",
-        "vclk_low clk_low 0 0",
-        "xslice_e eqp eqn clk_high de den vdd_rx 0 slicer",
-        "xslice_o eqp eqn clk_low do don vdd_rx 0 slicer",
+    ]
+    lines += read_receiver(vdd)
+    lines += [
         "",
         "* Bypass is left off: with it the operating point at ff_cold put vref at vddq.",
         ".options klu",

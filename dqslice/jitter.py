@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .measure import MeasureError
+from .measure import MeasureError, _waveform
 
 LEAST_DENSITY = 0.25         # crossings a UI below which the waveform is taken as stuck or garbled
 LEAST_LOCK = 0.5             # length of the mean crossing phasor below which no grid fits
@@ -23,16 +23,7 @@ class Jitter:
 
 
 def _checked(t, v, start, stop, ui):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape:
-        raise MeasureError(f"time and value differ in shape: {t.shape} and {v.shape}")
-    if t.size < 2:
-        raise MeasureError("a waveform needs at least two points")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise MeasureError("the waveform holds a value that is not finite")
-    if np.any(np.diff(t) <= 0):
-        raise MeasureError("time does not increase strictly")
+    t, v = _waveform(t, v)
     if not (np.isfinite(ui) and ui > 0):
         raise MeasureError(f"a UI of {ui!r} s")
     if not (np.isfinite(start) and np.isfinite(stop) and start < stop):

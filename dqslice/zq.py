@@ -631,8 +631,13 @@ def calibrate(setup, folder, resistor_ohm=RESISTOR_OHM, verify=True):
     return calibration
 
 
-def trim_codes(setup, folder, resistor_ohm=RESISTOR_OHM):
-    """Pull-up and pull-down codes from the loop alone, for a bench that needs nothing else of ZQ."""
+def trim_codes(setup, folder, resistor_ohm=RESISTOR_OHM, given=None):
+    """Pull-up and pull-down codes from the loop alone, for a bench that needs nothing else of ZQ.
+
+    Codes given (a bench's command line) take the place of the calibration.
+    """
+    if given:
+        return tuple(int(code) for code in given), 0.0
     found = calibrate(setup, folder, resistor_ohm, verify=False)
     if found.fail:
         raise CalibrationError(f"ZQ calibration against {resistor_ohm:g} ohm failed (see {folder})")

@@ -31,11 +31,21 @@ async def zq_calibration(dut):
 
 
 async def run(dut, case, result):
+    offset = case["cmp_offset"]   # fraction of VDDQ, referred to the compared node
+    await close_loop(dut, case, result, lambda state: compared_node(case, *state) > 0.5 + offset)
+
+
+async def close_loop(dut, case, result, above):
+    """Reset zq_cal, start it and answer its comparator until it is done or the cycle limit passes.
+
+    above(state) gives the decision for the loop's state (cmp_sel, pu_code, pd_code, pu_en, pd_en)
+    once the code has settled; before that the comparator is random, from the case's seed.
+    """
     settle = int(dut.SETTLE.value)
     lag = settle - 5              # the comparator is right from E0 + SETTLE - 5 on, the latest allowed
-    offset = case["cmp_offset"]   # fraction of VDDQ, referred to the compared node
     noise = np.random.default_rng(case.get("seed", 1))
 
+    # RESET
     cocotb.start_soon(Clock(dut.clk, PERIOD_NS, unit="ns").start())
     dut.rst_n.value = 0
     dut.start.value = 0
@@ -46,6 +56,7 @@ async def run(dut, case, result):
     await ClockCycles(dut.clk, 2)
     await FallingEdge(dut.clk)
 
+    # LOOP
     last = None
     changed = 0
     edge = 0
@@ -61,9 +72,8 @@ async def run(dut, case, result):
             last, changed = state, edge
         if int(dut.done.value):
             break
-        node = compared_node(case, *state)
         settled = edge - changed >= lag - 1
-        dut.cmp.value = int(node > 0.5 + offset) if settled else int(noise.integers(0, 2))
+        dut.cmp.value = int(above(state)) if settled else int(noise.integers(0, 2))
 
     result.update({name: int(getattr(dut, name).value)
                    for name in ("done", "fail", "pu_code", "pd_code", "busy")})
