@@ -28,8 +28,7 @@ LOGIC  dqslice_ctrl @125M: regs, rd_train (boost, VREF, DQS code, swap, bit slip
 Every figure below is from ngspice on the schematic netlists (no block is drawn yet), at the corner
 named, from the bench named in the last column. Signoff benches print their figures to
 build/signoff/dqslice/spec/BENCH/CORNER/command.log in a `signoff run` (`make test`, CI), and the
-figures here are from the CI run of 8651ff9, and the CI run of this version (0f1d9e6) printed the same
-figures but for CPU. The corners are tt (27 °C, 1.8 V), ss_hot (125 °C,
+figures here are from the CI run of 6252878, which ended SIGNOFF FAIL on one row (below). The corners are tt (27 °C, 1.8 V), ss_hot (125 °C,
 1.71 V, resistors and capacitors high) and ff_cold (−40 °C, 1.89 V, low).
 
 The read lanes run on the codes that the RTL found. The lane bench runs one set of block runs at its
@@ -44,38 +43,44 @@ slicer cell as zq_cmp (dqslice/zq.py, about 12 CPU s a corner without the check 
 
 | row | limit | tt | ss_hot | ff_cold | source and run |
 |---|---|---|---|---|---|
-| read, PRBS7 errors, long channel | 0 | 0 of 128 bits | 0 of 128 bits | 0 of 128 bits | schematic, bench lane, trained codes (181 bits simulated, 37 of them pre-roll) |
-| trained codes, long channel (boost, VREF, DQS, swap) | | 2, 31, 46, 1 | 2, 31, 109, 0 | 7, 31, 100, 0 | rd_train in Icarus on the model, bench lane |
+| ZQ codes, pull-up and pull-down | codes 2 or more from each end | 29, 29 | 50, 54 | 12, 9 | schematic, bench zq, zq_cal in Icarus on transistor tables, 240 Ω board resistor |
+| driver pull-down after ZQ, pad at 0.5 and 0.8 VDDQ | 36 to 44 Ω | 40.08, 40.18 Ω | 39.62, 39.77 Ω | 39.83, 39.88 Ω | schematic, bench zq, six pd_legs at the found code |
+| termination after ZQ, pad at 0.5 and 0.8 VDDQ | 54 to 66 Ω | 59.82, 59.65 Ω | 59.68, 59.52 Ω | 59.30, 59.13 Ω | schematic, bench zq, four pu_legs at the found code |
+| ZQ comparator threshold against VDDQ/2, pin and replica node | | 1.14, 2.64 mV | 0.39, 1.16 mV | 2.49, 3.86 mV | schematic, bench zq (the slicer cell against zq_ref); it flips within one code of where zq_cal stopped |
+| read, PRBS7 errors, long channel | 0 | 0 of 128 bits | 0 of 128 bits | 0 of 128 bits | schematic, bench lane, ZQ and trained codes (181 bits simulated, 37 of them pre-roll) |
+| trained codes, long channel (boost, VREF, DQS, swap) | | 2, 31, 46, 1 | 6, 31, 108, 0 | 5, 31, 100, 0 | rd_train in Icarus on the model, bench lane |
 | read rate | 1.99 to 2.01 Gb/s | 2.0000 | 2.0000 | 2.0000 | schematic, bench lane, from the DQS period at the receiver |
-| read eye at the slicer input, long channel | ≥ 90 mV and 0.5 UI at ss_hot (extracted) | 757 mV, 0.877 UI | 671 mV, 0.912 UI | 769 mV, 0.793 UI | schematic, bench lane, differential, 128 bits |
-| model against transistors, height | ≤ 20 % | 4.89 % | 10.19 % | 0.91 % | bench lane, the model's PRBS7 eye at the trained codes (model above, above, below) |
-| model against transistors, width | ≤ 20 % | 0.53 % | 3.21 % | 0.89 % | bench lane |
-| model against transistors, eye centre from clk_e | ≤ 50 ps | 22.2 ps | 18.4 ps | 10.5 ps | bench lane |
-| read energy | ≤ 14 pJ/bit at tt | 8.43 pJ/bit | 7.90 pJ/bit | 10.28 pJ/bit | schematic, bench lane, DQS path charged to the bit, termination excluded |
-| read energy, byte (DQ path and an eighth of the strobe path) | | 3.63 pJ/bit (5.91, 10.84 mW) | 3.13 pJ/bit (4.91, 10.79 mW) | 4.42 pJ/bit (7.17, 13.29 mW) | schematic, bench lane, long channel (DQ path, strobe path) |
-| slicer kickback on the eq outputs, differential and common mode | | 169, −184 mV | 168, −176 mV | 162, −211 mV | schematic, bench lane, long channel, median over the quiet clk_e rises |
-| clk_o rise after clk_e rise, long channel | 500 ± 15 ps (budget) | 498.5 ps | 504.1 ps | 501.6 ps | schematic, bench lane (median over the compared bits) |
-| clk_e rise against the transistor eye centre, long and short channel | | −53, −58 ps | −39, −52 ps | −14, −24 ps | schematic, bench lane (sample_offset_ps), trained codes, negative ahead of the centre; the slicer samples 13, 20 and 6 ps after its clock's crossing (block runs), so the sampling instant lies within 45 ps of the centre, inside the 50 ps of the timing budget |
-| read, PRBS7 errors, short channel | 0 | 0 of 128 bits | 0 of 128 bits | 0 of 128 bits | schematic, bench lane (short_*), trained codes |
-| trained codes, short channel | | 3, 31, 45, 0 | 5, 31, 107, 0 | 6, 31, 101, 1 | bench lane (short_*) |
-| read eye at the slicer input, short channel | | 943 mV, 0.882 UI | 740 mV, 0.808 UI | 944 mV, 0.892 UI | schematic, bench lane (short_*) |
-| model against transistors, short channel, height | ≤ 20 % | 4.56 % | 13.99 % | 5.27 % | bench lane (short_*) (model below, above, below) |
-| model against transistors, short channel, width | ≤ 20 % | 4.43 % | 3.69 % | 1.96 % | bench lane (short_*) |
-| model against transistors, short channel, eye centre | ≤ 50 ps | 17.1 ps | 14.8 ps | 9.0 ps | bench lane (short_*) |
-| model read eye, long channel, best codes | ≥ 90 mV and 0.5 UI | 794 mV, 0.930 UI | 739 mV, 0.917 UI | 875 mV, 0.902 UI | model on the corner's block runs, bench blocks |
-| model read eye, short channel | ≥ 90 mV | 932 mV | 910 mV | 1015 mV | bench blocks |
+| read eye at the slicer input, long channel | ≥ 90 mV and 0.5 UI at ss_hot (extracted) | 761 mV, 0.887 UI | 575 mV, 0.722 UI | 858 mV, 0.844 UI | schematic, bench lane, differential, 128 bits |
+| model against transistors, height | ≤ 20 % | 4.34 % | **20.71 %, missed** | 6.65 % | bench lane, the model's PRBS7 eye at the trained codes (model above at every corner); doc/attempts/model_match_height_ss_hot.md |
+| model against transistors, width | ≤ 20 % | 0.96 % | 1.67 % | 4.57 % | bench lane |
+| model against transistors, eye centre from clk_e | ≤ 50 ps | 21.7 ps | 14.9 ps | 9.5 ps | bench lane |
+| read energy | ≤ 14 pJ/bit at tt | 8.43 pJ/bit | 7.89 pJ/bit | 10.29 pJ/bit | schematic, bench lane, DQS path charged to the bit, termination excluded |
+| read energy, byte (DQ path and an eighth of the strobe path) | | 3.63 pJ/bit | 3.13 pJ/bit | 4.42 pJ/bit | schematic, bench lane, long channel |
+| slicer kickback on the eq outputs, differential and common mode | | 170, −184 mV | 161, −175 mV | 178, −210 mV | schematic, bench lane, long channel, median over the quiet clk_e rises |
+| clk_o rise after clk_e rise, long channel | 500 ± 15 ps (budget) | 498.4 ps | 503.9 ps | 501.3 ps | schematic, bench lane (median over the compared bits) |
+| clk_e rise against the transistor eye centre, long and short channel | | −53, −52 ps | −25, −51 ps | −33, −26 ps | schematic, bench lane (sample_offset_ps), trained codes, negative ahead of the centre |
+| read, PRBS7 errors, short channel | 0 | 0 of 128 bits | 0 of 128 bits | 0 of 128 bits | schematic, bench lane (short_*), ZQ and trained codes |
+| trained codes, short channel | | 4, 31, 45, 0 | 5, 31, 107, 0 | 6, 31, 101, 1 | bench lane (short_*) |
+| read eye at the slicer input, short channel | | 893 mV, 0.874 UI | 726 mV, 0.798 UI | 995 mV, 0.907 UI | schematic, bench lane (short_*) |
+| model against transistors, short channel, height | ≤ 20 % | 2.90 % | 14.24 % | 6.44 % | bench lane (short_*) |
+| model against transistors, short channel, width | ≤ 20 % | 3.54 % | 2.34 % | 3.72 % | bench lane (short_*) |
+| model against transistors, short channel, eye centre | ≤ 50 ps | 19.5 ps | 16.0 ps | 11.1 ps | bench lane (short_*) |
+| model read eye, long channel, best codes | ≥ 90 mV and 0.5 UI | 794 mV, 0.927 UI | 725 mV, 0.915 UI | 883 mV, 0.905 UI | model on the corner's block runs, bench blocks |
+| model read eye, short channel | ≥ 90 mV | 932 mV | 866 mV | 931 mV | bench blocks |
 | timing margin at an estimated 1e-12 | ≥ 0.3 UI (stretch) | 0.67 UI | 0.63 UI | 0.66 UI | bench blocks, an estimate with 5 ps rms jitter and 3 mV rms noise |
+| eq boost, code 0, LFEQ off | ≤ 2 dB at ss_hot (extracted) | −0.29 dB | −1.12 dB | −0.20 dB | schematic, bench eq_ac, eq behind the read pad on the ZQ codes, loaded by both slicers |
+| eq boost, code 7, LFEQ off | ≥ 6 dB at ss_hot (extracted) | 8.84 dB | 7.21 dB | 9.55 dB | schematic, bench eq_ac |
+| CTLE zero (lowest code) and pole (highest code) | ≥ 0.15 GHz, ≤ 1 GHz (stretch) | 0.214, 0.629 GHz | 0.156, 0.423 GHz | 0.302, 0.914 GHz | schematic, bench eq_ac |
+| LFEQ zero over the boost codes | 10 to 100 MHz (stretch) | 16.6 to 17.1 MHz | 13.1 to 13.4 MHz | 21.5 to 22.3 MHz | schematic, bench eq_ac |
+| data jitter at the eq output, LFEQ off and on, and the gain | gain ≥ 0 ps at tt | 148.7, 75.6 ps; 73.1 ps | | | schematic, bench eqjit, 1,000 bits of PRBS15 measured (1,164 simulated) through the long channel, boost 2, VREF 31 |
+| slicer offset before and after VREF training, worst of 10 samples | (stretch) | 11.8, 11.8 mV | | | schematic, bench offset, mismatch, 10 fixed seeds of the lane's two slicers (doc/review_runs/offset.md for ss_hot and ff_cold by hand) |
 | logic bench: failed cases, cases, unknown outputs after reset | 0, ≥ 5, 0 | 0, 18, 0 | | | cocotb on Icarus around the model of block runs made from equations (no transistor run), bench rtl |
-| write, PRBS7 errors, long channel | 0 | 0 of 136 bits | 0 of 136 bits | 0 of 136 bits | schematic, bench write (168 bits simulated) |
-| write rate | 1.99 to 2.01 Gb/s | 1.9999 | 1.9998 | 1.9999 | schematic, bench write |
-| write eye at the DRAM pad | | 187 mV, 0.510 UI | 123 mV, 0.397 UI | 253 mV, 0.554 UI | schematic, bench write |
-| DQS delay, non-monotonic steps | 0 | 0 | 0 | 0 | schematic, bench dqs (128 codes, four edges, through the long channel) |
-| DQS delay step | ≤ 25 ps at ss_hot | 17.2 ps | 23.3 ps | 15.2 ps | schematic, bench dqs |
-| DQS delay range | ≥ 600 ps at ff_cold (1 ns by design) | 1798 ps | 2297 ps | 1444 ps | schematic, bench dqs |
-| clk_o rise after clk_e rise over every code | 500 ± 15 ps (budget) | 499.7 to 502.2 ps | 499.3 to 502.6 ps | 499.6 to 502.5 ps | schematic, bench dqs, byte clock load |
-| clock edge at the slicer pin, 20 to 80 % | | 83/70 ps | 98/90 ps | 70/53 ps | schematic, bench dqs, rise and fall at code 0 |
-| eq boost, code 0, LFEQ off | ≤ 2 dB at ss_hot | −0.28 dB | −1.10 dB | −0.21 dB | schematic, `make eq-ac`, doc/review_runs/eq_ac.md (the row asks for the extracted eq) |
-| eq boost, code 7, LFEQ off | ≥ 6 dB at ss_hot | 8.85 dB | 7.23 dB | 9.55 dB | schematic, `make eq-ac`, doc/review_runs/eq_ac.md |
+| write, PRBS7 errors, long channel | 0 | 0 of 136 bits | 0 of 136 bits | 0 of 136 bits | schematic, bench write on the ZQ codes (168 bits simulated) |
+| write rate | 1.99 to 2.01 Gb/s | 1.9999 | 1.9999 | 1.9999 | schematic, bench write |
+| write eye at the DRAM pad | | 188 mV, 0.510 UI | 125 mV, 0.330 UI | 234 mV, 0.568 UI | schematic, bench write |
+| DQS delay, non-monotonic steps | 0 | DQS_NM | | | schematic, bench dqs (128 codes, four edges, through the long channel) |
+| DQS delay step | ≤ 25 ps at ss_hot | DQS_STEP | | | schematic, bench dqs |
+| DQS delay range | ≥ 600 ps at ff_cold (1 ns by design) | DQS_RANGE | | | schematic, bench dqs |
 | ser8 output DCD into the write driver | ≤ 10 ps (budget) | 7.2 ps | 8.3 ps | 6.8 ps | schematic, `make ser8-dcd`, doc/review_runs/ser8_dcd.md |
 | long channel loss at 1 GHz | 9.8 to 10.2 dB | 10.001 dB | | | ngspice ac of the RLGC ladder, bench channel |
 | short channel loss at 1 GHz | 2.8 to 3.2 dB | 2.999 dB | | | bench channel |
@@ -116,17 +121,18 @@ with an idle strobe between them need a DQS gate trained on the preamble, an idl
 keeps its duty cycle, a deserialiser that flushes the last bits of a burst and a DQS table that covers
 the preamble's first edges, so they come with a burst mode after this specification.
 
-The model's eye height lies within 0.9 to 10.2 % of the transistor eye on the long channel and within
-4.6 to 14.0 % on the short one (CI run of 8651ff9, trained codes, 128 bits compared). Its width is
-within 4.5 % and its eye centre within 23 ps on both channels. The transfer taken from the edges of two
-isolated pulses had left the short channel 21.2 % low at ff_cold. What remains is mostly the slicers'
-kickback, which no block run holds: against the read deck with static slicer clocks, driven with PRBS7,
-the model lies within 0.5 % on the short channel and 7.4 % on the long one, while the clocked slicers
-move the lane's eye by −14 to +9 % from that deck (doc/attempts/model_match_height_short.md). The aim
-of 10 % is missed at ss_hot (10.2 and 14.0 %). The trained codes read both channels without error at
-every corner. At tt and ss_hot the clk_e crossing lands 39 to 58 ps ahead of the transistor eye
-centre, and with the slicer's sample delay the sampling instant 19 to 45 ps ahead, within the 50 ps of
-the timing budget. The model's centre error is 15 to 22 ps of that.
+With the legs on the ZQ codes, the model's eye height lies within 4.3 and 6.7 % of the transistor eye
+on the long channel at tt and ff_cold and within 2.9 to 14.2 % on the short one (CI run of 6252878,
+trained codes, 128 bits compared), and its width within 4.6 % and its eye centre within 22 ps on both
+channels. At ss_hot rd_train now chooses boost 6 on the long channel, by one delay code over boost 2,
+and there the model's 694 mV lies 20.7 % over the lane's 575 mV, so row model_match_height fails in CI
+at ss_hot. The read deck with static slicer clocks gives 660 mV at boost 6, so the clocked slicers'
+kickback takes 12.8 % and the eq's large-signal response at boost 6 the rest. Four attempts at the
+model (a larger pulse at two sizes, a UI-spaced term fitted on the burst, and the slicers' kick from
+their block run) did not close it (doc/attempts/model_match_height_ss_hot.md). The trained codes read
+both channels without error at every corner, and with the termination trimmed to 66 ohm at ss_hot as
+well (doc/review_runs/rtt_66.md). The clk_e crossing lands 25 to 53 ps ahead of the transistor eye
+centre, and the model's centre error is 9.5 to 22 ps of that.
 
 The lane bench runs one set of block runs a corner for both channels and then the two transistor
 lanes at once, each 181 bits (37 of pre-roll, 16 compared words, 2 spare), with each ngspice process's
@@ -158,8 +164,9 @@ edges are slower than at ss_hot, and the leg's trim switch passes 10 % of the le
 crossings. Each stands in signoff/pending.
 
 Only `signoff run signoff/dqslice.toml` judges the design, and only its last line SIGNOFF PASS means
-signed off. The run currently ends SIGNOFF OPEN: every row not yet met, and every part not yet built,
-stands in signoff/pending with its reason.
+signed off. The run currently ends SIGNOFF FAIL, because row model_match_height, met before the lanes
+took the ZQ codes, misses at ss_hot (20.7 % against 20). Every other row not yet met, and every part
+not yet built, stands in signoff/pending with its reason.
 
 ## Set-up and use
 
