@@ -78,9 +78,11 @@ slicer cell as zq_cmp (dqslice/zq.py, about 12 CPU s a corner without the check 
 | write, PRBS7 errors, long channel | 0 | 0 of 136 bits | 0 of 136 bits | 0 of 136 bits | schematic, bench write on the ZQ codes (168 bits simulated) |
 | write rate | 1.99 to 2.01 Gb/s | 1.9999 | 1.9999 | 1.9999 | schematic, bench write |
 | write eye at the DRAM pad | | 188 mV, 0.510 UI | 125 mV, 0.330 UI | 234 mV, 0.568 UI | schematic, bench write |
-| DQS delay, non-monotonic steps | 0 | DQS_NM | | | schematic, bench dqs (128 codes, four edges, through the long channel) |
-| DQS delay step | ≤ 25 ps at ss_hot | DQS_STEP | | | schematic, bench dqs |
-| DQS delay range | ≥ 600 ps at ff_cold (1 ns by design) | DQS_RANGE | | | schematic, bench dqs |
+| DQS delay, non-monotonic steps | 0 | 0 | 0 | 0 | schematic, bench dqs (128 codes, four edges, through the long channel) |
+| DQS delay step | ≤ 25 ps at ss_hot | 17.2 ps | 23.0 ps | 15.0 ps | schematic, bench dqs |
+| DQS delay range | ≥ 600 ps at ff_cold (1 ns by design) | 1798 ps | 2297 ps | 1444 ps | schematic, bench dqs |
+| clk_o rise after clk_e rise over every code | 500 ± 15 ps (budget) | 499.7 to 502.7 ps | 499.0 to 503.0 ps | 499.7 to 501.9 ps | schematic, bench dqs, byte clock load, termination on the ZQ pull-up code |
+| clock edge at the slicer pin, 20 to 80 % | | 84/71 ps | 99/90 ps | 70/53 ps | schematic, bench dqs, rise and fall at code 0 |
 | ser8 output DCD into the write driver | ≤ 10 ps (budget) | 7.2 ps | 8.3 ps | 6.8 ps | schematic, `make ser8-dcd`, doc/review_runs/ser8_dcd.md |
 | long channel loss at 1 GHz | 9.8 to 10.2 dB | 10.001 dB | | | ngspice ac of the RLGC ladder, bench channel |
 | short channel loss at 1 GHz | 2.8 to 3.2 dB | 2.999 dB | | | bench channel |
