@@ -299,8 +299,9 @@ budget change that followed it.
        peak of one pulse and left the short channel 21.2 % low at ff_cold.
      - doc/review_runs/model_error.md and doc/attempts/model_match_height_short.md; rows
        model_match_height and model_match_width on both channels at every corner (CI run of 8651ff9:
-       0.9 to 14.0 % in height, the rest mostly the slicers' kickback). The crossed corners were not
-       run again.
+       0.9 to 14.0 % in height, the rest mostly the slicers' kickback). On the ZQ codes (CI runs of
+       6252878 and b3893c9) training picks boost 6 on the long channel at ss_hot and the height misses
+       at 20.7 % (doc/attempts/model_match_height_ss_hot.md), so this finding is open again.
    * - D12
      - The CI run cost 301 CPU min, where a 2-core machine allows about 200 in CI's 120 min.
      - every landing on a 2-core machine
@@ -308,8 +309,8 @@ budget change that followed it.
        cheaper block runs, and the logic bench on block-run input made without transistors, whose
        PRBS checkers judge a word only when it is valid. The dqs bench has no measured saving.
      - .ci/run prints the CPU seconds of every bench and fault run and their sum, and fails on a log
-       without a cpu_s line. The sum was 370 CPU min in the CI run of 0f1d9e6, above 200
-       (signoff/pending, cpu_budget).
+       without a cpu_s line. The sum was 427 CPU min in the CI run of b3893c9, with the zq, eq_ac,
+       eqjit and offset benches and the zq fault, above 200 (signoff/pending, cpu_budget).
    * - D13
      - Read energy charged the whole DQS path to one DQ bit, where the field quotes a byte's energy
        per bit with the strobe shared by eight bits.

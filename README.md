@@ -28,7 +28,8 @@ LOGIC  dqslice_ctrl @125M: regs, rd_train (boost, VREF, DQS code, swap, bit slip
 Every figure below is from ngspice on the schematic netlists (no block is drawn yet), at the corner
 named, from the bench named in the last column. Signoff benches print their figures to
 build/signoff/dqslice/spec/BENCH/CORNER/command.log in a `signoff run` (`make test`, CI), and the
-figures here are from the CI run of 6252878, which ended SIGNOFF FAIL on one row (below). The corners are tt (27 °C, 1.8 V), ss_hot (125 °C,
+figures here are from the CI run of 6252878. The CI run of this version (b3893c9) printed the same
+figures but for CPU, and both ended SIGNOFF FAIL on one row (below). The corners are tt (27 °C, 1.8 V), ss_hot (125 °C,
 1.71 V, resistors and capacitors high) and ff_cold (−40 °C, 1.89 V, low).
 
 The read lanes run on the codes that the RTL found. The lane bench runs one set of block runs at its
@@ -136,23 +137,21 @@ both channels without error at every corner, and with the termination trimmed to
 well (doc/review_runs/rtt_66.md). The clk_e crossing lands 25 to 53 ps ahead of the transistor eye
 centre, and the model's centre error is 9.5 to 22 ps of that.
 
-The lane bench runs one set of block runs a corner for both channels and then the two transistor
-lanes at once, each 181 bits (37 of pre-roll, 16 compared words, 2 spare), with each ngspice process's
-CPU taken from that process alone. In the CI run of this version (0f1d9e6, 69 minutes on 8 cores) a
-lane bench cost 36 to 38 CPU minutes a corner: block runs 673 to 837 CPU s, training on both channels
-75 to 76 s, and the two lanes 678 to 718 s each (3.7 to 4.0 CPU s a simulated bit). The blocks bench
-cost 13.1 to 15.4 CPU minutes a corner, the dqs bench, whose code-stepping transient is unchanged
-(doc/review_runs/dqs_cost.md), 46 to 55, the logic bench 8.8 and the write bench 2.9 to 4.1. .ci/run
-prints every bench's and fault run's cpu_s and their sum: the spec benches took 321 CPU minutes and
-the planted faults 49, 370 in all, against 252 and 49 in the CI run of a22e450. The dqs and write
-benches, whose decks did not change, both cost about 1.7 times their a22e450 figures in this run, so
-the machine did a little over half the work a CPU second, and the same two benches took 14 and 36 % more
-CPU in the run of 8651ff9 an hour before (435 CPU minutes in all). The logic bench and its fault now cost 530
-and 503 CPU s, against 1,465 and 1,443 in the CI run of 16d518c (doc/review_runs/rtl_cost.md), and the
-read runs' burst costs 5 to 11 % more than the two pulses it replaced.
-The sum stands far over the 200 CPU minutes that a 2-core machine allows, mostly in the dqs bench and
-in the block runs that the lane, blocks and fault benches each repeat (signoff/pending, cpu_budget,
-dqs_cost, block_run_cost, lane_cost, rtl_cost).
+The lane bench runs ZQ calibration and one set of block runs a corner for both channels and then the
+two transistor lanes at once, each 181 bits (37 of pre-roll, 16 compared words, 2 spare), with each
+ngspice process's CPU taken from that process alone. In the CI run of this version (b3893c9, 90
+minutes on 8 cores) a lane bench cost 37 to 43 CPU minutes a corner: ZQ 21 to 39 CPU s, block runs
+713 to 883, training on both channels 63 to 80, and the two lanes 661 to 823 s each (3.65 to 4.55 CPU s
+a simulated bit, against 3.7 to 4.0 in the CI run of 0f1d9e6; ff_cold's 4.37 and 4.55 are over). The
+blocks bench cost 13.1 to 16.8 CPU minutes a corner, the dqs bench, whose code-stepping transient is
+unchanged (doc/review_runs/dqs_cost.md), 54 to 66, the logic bench 9.1, the write bench 3.4 to 4.7,
+eqjit 9.7 at tt, eq_ac 0.6 to 1.3, zq 0.5 to 0.7 and each offset sample about 0.2. .ci/run prints every
+bench's and fault run's cpu_s and their sum: the spec benches took 374 CPU minutes and the planted
+faults 53, 427 in all, against 321 and 49 in the CI run of 0f1d9e6. The new benches (zq, eq_ac,
+eqjit, offset) and their fault take about 18 of that, and ZQ inside the other benches about 4. The sum
+stands far over the 200 CPU minutes that a 2-core machine allows, mostly in the dqs bench and in the
+block runs that the lane, blocks and fault benches each repeat (signoff/pending, cpu_budget, dqs_cost,
+block_run_cost, lane_cost, rtl_cost).
 
 The driver legs trim to 240 Ω within 0.6 % at every corner (benches/leg_trim.py), and the pin
 capacitance is 931 fF at ss_hot (benches/leg_pincap.py).
