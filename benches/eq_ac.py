@@ -98,15 +98,9 @@ def ac_deck(setup, vdd, vddq, trim, vref_code=blocks.VREF_CODE):
         "* READ PAD, EQ AND SLICERS",
         "* The slicers sit at static clocks, one evaluating and one precharging, as clk_e and clk_o",
         "* leave them between edges.",
-        "xdrv pad ser_out0 oe0 odt0 put0 put1 put2 put3 put4 put5 pdt0 pdt1 pdt2 pdt3 pdt4 pdt5",
-        "+ vdd_tx vddq 0 dq_drv",
-        "xesd pad core vddq 0 esd",
-        "xvref vc0 vc1 vc2 vc3 vc4 vc5 vref vddq_ref 0 vref_dac",
-        "xeq core vref eqp eqn b0 b1 b2 lfeq_en vdd_rx 0 eq",
-        f"vclk_high clk_high 0 {vdd}",
-        "vclk_low clk_low 0 0",
-        "xslice_e eqp eqn clk_high de den vdd_rx 0 slicer",
-        "xslice_o eqp eqn clk_low do don vdd_rx 0 slicer",
+    ]
+    lines += blocks.read_receiver(vdd, lfeq="lfeq_en")
+    lines += [
         "",
         ".options klu",
         ".control",

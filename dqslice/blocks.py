@@ -64,13 +64,16 @@ def read_supplies(vdd, vddq):
             "vcode_low code_low 0 0"]
 
 
-def read_receiver(vdd):
-    """The idle driver with its termination, the pad, the VREF DAC, the eq and both slicers at static clocks."""
+def read_receiver(vdd, lfeq="lfeq_en0"):
+    """The idle driver with its termination, the pad, the VREF DAC, the eq and both slicers at static clocks.
+
+    lfeq names the net of the eq's LFEQ enable.
+    """
     return ["xdrv pad ser_out0 oe0 odt0 put0 put1 put2 put3 put4 put5 pdt0 pdt1 pdt2 pdt3 pdt4 pdt5",
             "+ vdd_tx vddq 0 dq_drv",
             "xesd pad core vddq 0 esd",
             "xvref vc0 vc1 vc2 vc3 vc4 vc5 vref vddq_ref 0 vref_dac",
-            "xeq core vref eqp eqn b0 b1 b2 lfeq_en0 vdd_rx 0 eq",
+            f"xeq core vref eqp eqn b0 b1 b2 {lfeq} vdd_rx 0 eq",
             f"vclk_high clk_high 0 {vdd}",
             "vclk_low clk_low 0 0",
             "xslice_e eqp eqn clk_high de den vdd_rx 0 slicer",
