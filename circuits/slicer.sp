@@ -2,10 +2,14 @@
 
 * TAIL AND INPUT PAIR
 * The pair is lvt so that it still carries current at a 0.9 V common mode
-* at ss_hot. Its width is set by offset, not by speed.
+* at ss_hot. Its gate charge loads the eq output: at each clock rise both
+* gates give up their inversion charge, and the eq output stage, pulled down in
+* common mode, loses up to 30 % of its swing for 100 ps (design note: slicer
+* kickback). Half the area halves that charge and the load, for a 1.4 times
+* larger share of the offset, which VREF training and the eye's margin carry.
 xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 32 um rather than 24 um saves 8 ps at ss_hot
-xinp pairp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ Pelgrom, 2.4 mV pair sigma at W*L = 10 um^2, gm/ID 12 to 15 at 0.7 V (gmid_nfet_01v8_lvt_ss_hot.csv)
-xinn pairn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches xinp
+xinp pairp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ Pelgrom, 3.4 mV pair sigma at W*L = 5 um^2; at 40 um the clocked read deck at ss_hot, boost 6, read 595 mV of eye against 738
+xinn pairn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xinp
 
 * REGENERATIVE LATCH
 * At W = 3 um the common-mode dip of setb and resetb at ff_cold with 1.4 V
