@@ -3,7 +3,7 @@ CORNER ?= tt
 CORNERS := tt ss_hot ff_cold
 
 .PHONY: all setup headers tables channels test-cases lane write blocks rtl test plots review review-r4 review-r9 \
-	review-r10 review-rtt66 eq-ac eqjit eq-pulse ser8-dcd crossed clean
+	review-r10 review-rtt66 review-kick eq-ac eqjit eq-pulse ser8-dcd crossed clean
 
 all: headers channels
 
@@ -67,6 +67,13 @@ review-rtt66: headers channels
 		> build/lane/ss_hot_rtt66.log
 	@grep -E "^(zq_ohm|pu_trim|pd_trim|errors|bits|eye_mv|eye_ui|short_errors|short_bits|short_eye_mv|short_eye_ui|cpu_s) =" \
 		build/lane/ss_hot_rtt66.log
+
+# the read path at ss_hot on PRBS7 with its slicers held still and clocked at three phases
+# (record in doc/review_runs/slicer_kickback.md)
+review-kick: headers channels
+	@mkdir -p build/kick_read
+	$(PYTHON) benches/kick_read.py --corner ss_hot --folder build/kick_read > build/kick_read/ss_hot.log
+	@cat build/kick_read/ss_hot.log
 
 # EQ BENCHES (signoff benches eq_ac and eqjit)
 eq-ac:

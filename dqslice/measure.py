@@ -288,3 +288,34 @@ def kickback(t, positive, negative, rises, previous_bits, bits, next_bits, span=
     kick_common_mode = np.interp(times, t, common_mode) - np.interp(before, t, common_mode)[:, None]
     return Kickback(float(np.median(_largest(kick_differential))),
                     float(np.median(_largest(kick_common_mode))), int(rises.size))
+
+
+def kick_share(t, kicked, calm, rises, delays, least=8):
+    """Share of the level that the latches' kick takes, at each delay after their clock rises.
+
+    kicked and calm are the same node on the same time base under the same stimulus, with the
+    latches clocked and with them held still. At each delay the least-squares slope of
+    (kicked - calm) against calm over the rises is that share: -0.3 when the kick pulls the
+    level 30 % of the way to zero, positive when it pushes the level out.
+    """
+    t, kicked = _waveform(t, kicked)
+    _, calm = _waveform(t, calm)
+    rises = np.asarray(rises, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if rises.ndim != 1 or rises.size < least:
+        raise MeasureError(f"{rises.size} clock rises, at least {least} needed")
+    if delays.ndim != 1 or delays.size == 0 or not np.all(np.isfinite(delays)):
+        raise MeasureError("the delays must be a list of finite times")
+    if not np.all(np.isfinite(rises)):
+        raise MeasureError("a clock rise time is not finite")
+    if rises.min() + delays.min() < t[0] or rises.max() + delays.max() > t[-1]:
+        raise MeasureError("a delay after a clock rise lies outside the waveforms")
+    shares = []
+    for delay in delays:
+        level = np.interp(rises + delay, t, calm)
+        change = np.interp(rises + delay, t, kicked) - level
+        spread = level - level.mean()
+        if np.ptp(level) < 1e-9:
+            raise MeasureError("the calm level is the same at every rise: no share to fit")
+        shares.append(float(np.sum(spread * (change - change.mean())) / np.sum(spread ** 2)))
+    return np.array(shares)

@@ -271,3 +271,41 @@ def test_kickback_rejects_bad_input():
         measure.kickback(t, p, n, rises + t[-1], previous, sampled, following)
     with pytest.raises(MeasureError):
         measure.kickback(t, p, n, [], [], [], [])
+
+
+# KICK SHARE
+
+def kicked_nrz(shape_peak, peak_delay=50e-12, span=100e-12):
+    """PRBS7 NRZ, and the same pulled toward zero by a triangle of shares after a rise in each UI."""
+    bits = prbs7(127)
+    t, calm = nrz(bits, amplitude=0.3, edge=60e-12)
+    rises = UI * np.arange(2, 120) + UI / 2
+    since = np.mod(t - UI / 2, UI)
+    share = np.where(since < span, shape_peak * (1 - np.abs(since - peak_delay) / peak_delay), 0.0)
+    share[(t < rises[0]) | (since >= span)] = 0.0
+    return t, calm * (1 + share), calm, rises
+
+
+def test_kick_share_gives_the_triangle_back():
+    t, kicked, calm, rises = kicked_nrz(-0.3)
+    shares = measure.kick_share(t, kicked, calm, rises, [25e-12, 50e-12, 75e-12, 200e-12])
+    assert shares == pytest.approx([-0.15, -0.3, -0.15, 0.0], abs=0.005)
+
+
+def test_kick_share_is_positive_when_the_kick_pushes_out():
+    t, kicked, calm, rises = kicked_nrz(0.12)
+    assert measure.kick_share(t, kicked, calm, rises, [50e-12])[0] == pytest.approx(0.12, abs=0.003)
+
+
+def test_kick_share_refuses_bad_input():
+    t, kicked, calm, rises = kicked_nrz(-0.3)
+    with pytest.raises(MeasureError):
+        measure.kick_share(t, kicked, calm, rises[:3], [50e-12])
+    with pytest.raises(MeasureError):
+        measure.kick_share(t, kicked, calm, rises, [t[-1]])
+    with pytest.raises(MeasureError):
+        measure.kick_share(t, kicked, np.full_like(calm, 0.2), rises, [50e-12])
+    with pytest.raises(MeasureError):
+        measure.kick_share(t, kicked[:-5], calm, rises, [50e-12])
+    with pytest.raises(MeasureError):
+        measure.kick_share(t, kicked, calm, rises, [])
