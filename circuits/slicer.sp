@@ -2,13 +2,13 @@
 
 * TAIL AND INPUT PAIR
 * The pair is lvt so that it still carries current at a 0.9 V common mode
-* at ss_hot. Its gate charge loads the eq output: at each clock rise both
-* gates give up their inversion charge, and the eq output stage, pulled down in
-* common mode, loses up to 30 % of its swing for 100 ps (design note: slicer
-* kickback). Half the area halves that charge and the load, for a 1.4 times
-* larger share of the offset, which VREF training and the eye's margin carry.
+* at ss_hot. At each clock rise both gates draw their inversion charge from
+* the eq outputs, which lost 30 % of their differential swing 50 ps after the
+* rise with a 40/0.25 um pair.
+* Half the area halves that charge and the load on the eq, for a 1.4 times
+* larger share of the offset (doc/review_runs/slicer_kickback.md).
 xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 32 um rather than 24 um saves 8 ps at ss_hot
-xinp pairp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ Pelgrom, 3.4 mV pair sigma at W*L = 5 um^2; at 40 um the clocked read deck at ss_hot, boost 6, read 595 mV of eye against 738
+xinp pairp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ Pelgrom, 3.4 mV pair sigma at W*L = 5 um^2; eye at ss_hot, boost 6, clocked: 721 to 734 mV, against 598 to 642 at 40 um
 xinn pairn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xinp
 
 * REGENERATIVE LATCH

@@ -281,10 +281,15 @@ budget change that followed it.
      - At each clk_e edge the slicers kick the eq outputs by a median 108 mV differential and 194 mV
        common mode at tt, settling in about 150 ps, inside the sampling aperture.
      - margin near the limit
-     - Recorded at three corners. The fix (a smaller input pair trimmed by VREF training, or isolation
-       between the eq and the slicers) goes with the energy work.
+     - Recorded at three corners. On the ZQ codes it cost the long lane at ss_hot 13 % of its eye, and
+       the model missed it by 20.7 %. Cross-coupled neutralisation cancelled the differential kick but
+       deepened the common-mode dip and loaded the eq, and the eye fell further. The input pair is now
+       20/0.25 um, with half the gate charge and load: the clocked eye is within 1 % of the still one.
+       The offset sigma rose to 7.3 to 8.1 mV (signoff/pending, slicer_offset_sigma).
      - The lane prints kickback_diff_mv and kickback_cm_mv on both channels (dqslice/measure.py
-       kickback, tests/test_measure.py). The CI figures are in the README.
+       kickback, tests/test_measure.py). `make review-kick` (benches/kick_read.py) runs the read path
+       with the slicers still and clocked and prints the kick's share of the level after the clock
+       (measure.kick_share); doc/review_runs/slicer_kickback.md. The CI figures are in the README.
    * - D11
      - The model's eye was lower than the transistor eye on every channel and corner but the lossiest,
        by 16.5 to 18.4 % in height on the long channel and 24 to 54 % on the short one, and more so
@@ -300,8 +305,10 @@ budget change that followed it.
      - doc/review_runs/model_error.md and doc/attempts/model_match_height_short.md; rows
        model_match_height and model_match_width on both channels at every corner (CI run of 8651ff9:
        0.9 to 14.0 % in height, the rest mostly the slicers' kickback). On the ZQ codes (CI runs of
-       6252878 and b3893c9) training picks boost 6 on the long channel at ss_hot and the height misses
-       at 20.7 % (doc/attempts/model_match_height_ss_hot.md), so this finding is open again.
+       6252878 and b3893c9) training picked boost 6 on the long channel at ss_hot and the height missed
+       at 20.7 % (doc/attempts/model_match_height_ss_hot.md). With the smaller slicer input pair (D10)
+       the lanes read 0.5 to 12.4 % from the model in height at the three corners
+       (doc/review_runs/slicer_kickback.md).
    * - D12
      - The CI run cost 301 CPU min, where a 2-core machine allows about 200 in CI's 120 min.
      - every landing on a 2-core machine

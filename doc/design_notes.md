@@ -42,6 +42,14 @@ that was kept. Figures are from schematic ngspice runs unless a note says otherw
   both output drivers. It is 4/0.18 um.
 - The first slicer had 6.9 mV of offset sigma with a 24 um pair. A 40/0.25 um lvt pair gives
   4.74 mV over 10 fixed-seed samples.
+- The 40/0.25 um input pair drew its inversion charge from the eq outputs at every clock rise, and
+  they lost 30 % of their differential swing 50 ps after the rise and still 5 % at 150 ps. On the ZQ
+  codes the long lane at ss_hot read 575 mV where the model, with no kick, gave 694 mV (20.7 %, CI run
+  of b3893c9). Cross-coupled neutralisation, with dummy devices or MIM capacitors, cancelled the
+  differential kick but deepened the common-mode dip and loaded the eq, and the eye fell further. A
+  20/0.25 um pair halves the charge and the load: the clocked eye is within 1 % of the still one, and
+  the lane at ss_hot reads 754 mV against the model's 781 mV. The offset sigma rose to 7.3 to 8.1 mV
+  (doc/review_runs/slicer_kickback.md).
 - A static master-slave deser8 cost 90 CPU s per 100 ns. True single-phase flops cost 36 to 54 s.
 
 ## Equaliser
@@ -141,7 +149,7 @@ that was kept. Figures are from schematic ngspice runs unless a note says otherw
 
 ## ZQ calibration
 
-- The comparator's 40 um input pair kicks both of its gates at every clock rise. The compared node
+- The comparator's input pair (40 um then) kicks both of its gates at every clock rise. The compared node
   has only tens of fF behind about 120 ohm, and it dipped by about 30 mV at the decision on the
   replica node and about 100 mV on the ZQ pin behind its 150 ohm ESD resistor, while zq_ref's
   decoupled half moved about 2 mV. The comparator read the pin low and never flipped in a ramp to

@@ -1,7 +1,7 @@
 # Model eye height at ss_hot on the ZQ codes
 
-With the legs on the codes that ZQ calibration finds, the long lane at ss_hot misses row
-model_match_height. In the CI run of 6252878 the model's PRBS7 eye at the lane's codes is 694.1 mV and
+With the legs on the codes that ZQ calibration finds, the long lane at ss_hot missed row
+model_match_height with the slicer's 40/0.25 um input pair, until attempt 5 below. In the CI run of 6252878 the model's PRBS7 eye at the lane's codes is 694.1 mV and
 the transistor lane's is 575.0 mV, 20.7 % apart against the 20 % limit. Every other model_match row
 holds at every corner in that run (long channel 4.3 and 6.7 % at tt and ff_cold, short channel 2.9 to
 14.2 %). The figures are schematic, 181 bits simulated and 128 compared.
@@ -66,8 +66,16 @@ block-run file, and the model's eye was compared with the CI lane's.
    or 40 ps before it) and at tt from 794.4 to between 821.8 and 864.5 mV. The rebound lifts the
    levels that the model's best phase uses, so this form of the kick does not close the gap.
 
-None of the four meets the row. The remaining gap at boost 6 is the eq's large-signal response to
-patterns with lone bits together with the kickback notch, and a model that follows it needs the
-slicers' kick from their own block run, placed at the trained sampling instants, or a read path
-whose eq outputs the slicers do not kick (review finding D10). Row model_match_height therefore fails
-in CI at ss_hot.
+5. **A slicer pair that kicks less** (design change, review finding D10). The read path run with its
+   slicers clocked (`make review-kick`, doc/review_runs/slicer_kickback.md) showed that the 40/0.25 um
+   input pair's kick took 30 % of the eq's swing 50 ps after each clock rise, so that the clocked eye
+   was 4 to 10 % under the still one that the block runs see. Neutralisation at the pair drains made it
+   worse. With a 20/0.25 um pair the clocked eye is within 1 % of the still one, and the lane bench
+   (`signoff sim signoff/dqslice.toml lane --corner ss_hot`, 181 bits a channel, schematic) trains the
+   long channel to boost 2 and reads 754.4 mV against the model's 780.6 mV: 3.5 %. The short channel
+   reads 0.5 %, and tt and ff_cold 4.1 to 12.4 % on both channels. The row is met.
+
+The first four, on the model, did not meet the row: the gap at boost 6 was the eq's large-signal
+response to patterns with lone bits together with the kickback notch, which no block run held. The
+fifth, on the design, removes most of the notch, and the row is met again at every corner; the CI
+figures are in the README.
