@@ -244,7 +244,7 @@ def eq_ac(corner, folder):
     text = python_bench(record, "eq_ac.py", ["--corner", corner], folder)
     gains = {(int(row[0]), row[1]): [float(cell) for cell in row[2:]] for row in table_rows(text, 9)}
     lfeq = {int(row[0]): [float(cell) for cell in row[1:]] for row in table_rows(text, 4)}
-    supply = re.search(r"^\| eq supply current \| (\S+) mA", text, re.M)
+    supply = re.search(r"^\| eq and slicer supply current \| (\S+) mA", text, re.M)
     if record.error:
         return [record]
     if len(gains) != 16 or set(lfeq) != {0, 7} or not supply:
@@ -262,7 +262,7 @@ def eq_ac(corner, folder):
     record.figure("LFEQ zero at codes 0 and 7 (MHz)", f"{zero[0]:.1f}, {zero[1]:.1f}", "10 to 100",
                   all(10 <= value <= 100 for value in zero))
     current = float(supply.group(1))
-    record.figure("eq supply current (mA)", current, "<= 4", current <= 4)
+    record.figure("eq and slicer supply current (mA)", current, "<= 4", current <= 4)
     return [record]
 
 

@@ -47,16 +47,14 @@ def deck(setup, corner, channel, boost, vref, trim, phase=None, centre=None):
     text = blocks.read_deck(setup, channel, boost, vdd, vddq, "read.dat", trim, gain=False)
     _, bits = stimulus()
     stop = START + bits.size * UI + 4e-9
-    replaced = [0, 0, 0]
+    replaced = [0, 0, 0, 0]
     text, replaced[0] = re.subn(r"^vdram dram_src 0 pwl\([^)]*\)",
                                 f"vdram dram_src 0 pwl({nrz_pwl(bits, START, 0.0, vddq, vddq / 2)})", text,
                                 flags=re.M)
     text, replaced[1] = re.subn(r"^tran \S+ \S+ 0 \S+$", f"tran {STEP:g} {stop:.5e} 0 {STEP:g}", text, flags=re.M)
-    for index, (mid, bit) in enumerate(zip(blocks.bits_of(blocks.VREF_CODE, 6), blocks.bits_of(vref, 6))):
-        old = f"vvc{index} vc{index}_src 0 {vdd * mid:g}\n"
-        if old not in text:
-            raise measure.MeasureError(f"the read deck has no VREF source {index} to set")
-        text = text.replace(old, f"vvc{index} vc{index}_src 0 {vdd * bit:g}\n")
+    levels = [vdd * bit for bit in blocks.bits_of(vref, 6)]
+    text, replaced[2] = re.subn(r"^alter vvc(\d) = \S+$", lambda m: f"alter vvc{m.group(1)} = {levels[int(m.group(1))]:g}",
+                                text, flags=re.M)
     if phase is not None:
         first = np.mod(centre + phase - BUFFER_DELAY - SOURCE_EDGE / 2, PERIOD) + PERIOD
         clocks = [f"vclock clock 0 pulse(0 {vdd} {first:.5e} {SOURCE_EDGE:g} {SOURCE_EDGE:g} "
@@ -77,9 +75,9 @@ def deck(setup, corner, channel, boost, vref, trim, phase=None, centre=None):
         text = text.replace("eqp eqn clk_low do don", "eqp eqn clk_o do don")
     else:
         text = text.replace(f"vclk_high clk_high 0 {vdd}", f"vclk_high clk_high 0 {vdd}\nvclk_e clk_e 0 0\nvclk_o clk_o 0 0")
-    text, replaced[2] = re.subn(r"^\.save .*$", ".save v(eqp) v(eqn) v(clk_e) v(clk_o)", text, flags=re.M)
+    text, replaced[3] = re.subn(r"^\.save .*$", ".save v(eqp) v(eqn) v(vref) v(clk_e) v(clk_o)", text, flags=re.M)
     text, count = re.subn(r"^wrdata (\S+) .*$", r"wrdata \1 v(eqp) v(eqn) v(clk_e) v(clk_o)", text, flags=re.M)
-    if min(replaced) != 1 or count != 1:
+    if replaced != [1, 1, 6, 1] or count != 1:
         raise measure.MeasureError("the read deck no longer has the lines this run replaces")
     return text
 

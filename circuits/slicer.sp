@@ -4,12 +4,12 @@
 * The pair is lvt so that it still carries current at a 0.9 V common mode
 * at ss_hot. At each clock rise both gates draw their inversion charge from
 * the eq outputs, which lost 30 % of their differential swing 50 ps after the
-* rise with a 40/0.25 um pair.
-* Half the area halves that charge and the load on the eq, for a 1.4 times
-* larger share of the offset (doc/review_runs/slicer_kickback.md).
+* rise with a 40/0.25 um pair. A 32/0.25 um pair takes a fifth less charge and
+* load. At 28 um and below the slicer got half of its 5 mV decisions wrong at
+* a 1.4 V common mode at ff_cold (doc/review_runs/slicer_kickback.md).
 xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 32 um rather than 24 um saves 8 ps at ss_hot
-xinp pairp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ Pelgrom, 3.4 mV pair sigma at W*L = 5 um^2; eye at ss_hot, boost 6, clocked: 721 to 734 mV, against 598 to 642 at 40 um
-xinn pairn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xinp
+xinp pairp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.25 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ Pelgrom, 2.7 mV pair sigma at W*L = 8 um^2; of 20, 24, 28 and 32 um the one that decides 5 mV at 1.4 V at ff_cold
+xinn pairn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.25 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches xinp
 
 * REGENERATIVE LATCH
 * At W = 3 um the common-mode dip of setb and resetb at ff_cold with 1.4 V
