@@ -247,7 +247,7 @@ def eq_ac(corner, folder):
     supply = re.search(r"^\| eq and slicer supply current \| (\S+) mA", text, re.M)
     if record.error:
         return [record]
-    if len(gains) != 16 or set(lfeq) != {0, 7} or not supply:
+    if len(gains) != 16 or not {0, 7} <= set(lfeq) or not supply:
         record.fail("eq_ac printed no whole gain, LFEQ or operating point table")
         return [record]
     boost = {code: gains[code, "off"][2] for code in range(8)}

@@ -283,9 +283,10 @@ budget change that followed it.
      - margin near the limit
      - Recorded at three corners. On the ZQ codes it cost the long lane at ss_hot 13 % of its eye, and
        the model missed it by 20.7 %. Cross-coupled neutralisation cancelled the differential kick but
-       deepened the common-mode dip and loaded the eq, and the eye fell further. The input pair is now
-       20/0.25 um, with half the gate charge and load: the clocked eye is within 1 % of the still one.
-       The offset sigma rose to 7.3 to 8.1 mV (signoff/pending, slicer_offset_sigma).
+       deepened the common-mode dip and loaded the eq, and the eye fell further. A 20/0.25 um pair took
+       the kick out of the eye but missed 5 mV at a 1.4 V common mode at ff_cold, as did 24 and 28 um.
+       The input pair is now 32/0.25 um, whose kick is over by 150 ps; the offset sigma is 6.3 to 7.5 mV
+       (signoff/pending, slicer_offset_sigma).
      - The lane prints kickback_diff_mv and kickback_cm_mv on both channels (dqslice/measure.py
        kickback, tests/test_measure.py). `make review-kick` (benches/kick_read.py) runs the read path
        with the slicers still and clocked and prints the kick's share of the level after the clock
@@ -307,7 +308,8 @@ budget change that followed it.
        0.9 to 14.0 % in height, the rest mostly the slicers' kickback). On the ZQ codes (CI runs of
        6252878 and b3893c9) training picked boost 6 on the long channel at ss_hot and the height missed
        at 20.7 % (doc/attempts/model_match_height_ss_hot.md). With the smaller slicer input pair (D10)
-       the lanes read 0.5 to 12.4 % from the model in height at the three corners
+       the lanes read 0.9 to 18.7 % from the model in height at the three corners, the most on the long
+       channel at ss_hot, where part of the kick is still in the lane's eye
        (doc/review_runs/slicer_kickback.md).
    * - D12
      - The CI run cost 301 CPU min, where a 2-core machine allows about 200 in CI's 120 min.

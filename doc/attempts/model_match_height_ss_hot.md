@@ -70,12 +70,15 @@ block-run file, and the model's eye was compared with the CI lane's.
    slicers clocked (`make review-kick`, doc/review_runs/slicer_kickback.md) showed that the 40/0.25 um
    input pair's kick took 30 % of the eq's swing 50 ps after each clock rise, so that the clocked eye
    was 4 to 10 % under the still one that the block runs see. Neutralisation at the pair drains made it
-   worse. With a 20/0.25 um pair the clocked eye is within 1 % of the still one, and the lane bench
-   (`signoff sim signoff/dqslice.toml lane --corner ss_hot`, 181 bits a channel, schematic) trains the
-   long channel to boost 2 and reads 754.4 mV against the model's 780.6 mV: 3.5 %. The short channel
-   reads 0.5 %, and tt and ff_cold 4.1 to 12.4 % on both channels. The row is met.
+   worse. A 20/0.25 um pair brought the long lane at ss_hot to 754.4 mV against the model's 780.6 mV
+   (3.5 %), but the slicer then missed 5 mV at a 1.4 V common mode at ff_cold. With the 32/0.25 um pair
+   that holds every corner and common mode, the lane bench (`signoff sim signoff/dqslice.toml lane
+   --corner ss_hot`, 181 bits a channel, schematic) trains the long channel to boost 5 and reads
+   617.8 mV against the model's 733.3 mV: 18.7 %. tt and ff_cold read 0.9 to 8.7 % on both channels.
+   The row is met, close to its limit.
 
 The first four, on the model, did not meet the row: the gap at boost 6 was the eq's large-signal
 response to patterns with lone bits together with the kickback notch, which no block run held. The
-fifth, on the design, removes most of the notch, and the row is met again at every corner; the CI
-figures are in the README.
+fifth, on the design, shortens the notch, and the row is met again at every corner; the CI figures are
+in the README. What is left at ss_hot is the part of the kick within 150 ps of the clock, which a model
+needs from a clocked block run to follow.

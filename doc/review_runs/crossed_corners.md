@@ -262,6 +262,28 @@ The DQS runs in the tables above held the DQS termination at trim code 32. bench
 runs ZQ calibration at the corner first and sets the termination at its pull-up code, as every signoff
 bench does, and the DQS figures have not been taken again with it.
 
+## The slicer's input pair at 32/0.25 um
+
+The tables above are of the slicer's 40/0.25 um input pair. After it went to 32/0.25 um
+(doc/review_runs/slicer_kickback.md), the eq_ac and slicer checks were run again at the four crossings
+(`python3 benches/crossed.py --check eq_ac slicer`, which until then read a label that eq_ac no longer
+printed and failed its eq_ac check at every corner before any figure). The other checks were not run
+again.
+
+| bench | figure | requirement | ss_cold | ff_hot_low | ff_rc_high | ss_rc_low |
+|---|---|---|---|---|---|---|
+| eq_ac | boost at code 0, LFEQ off (dB) | ≤ 2 at ss | 2.44 **miss** | −0.85 | 0.05 | −0.44 |
+| eq_ac | boost at code 7, LFEQ off (dB) | ≥ 6 at ss | 12.6 | 6.1 | 11.5 | 6.65 |
+| eq_ac | lowest CTLE zero (MHz) | ≥ 150 | 178 | 250 | 189 | 250 |
+| eq_ac | highest CTLE pole (MHz) | ≤ 1000 | 555 | 629 | 613 | 649 |
+| eq_ac | LFEQ zero at codes 0 and 7 (MHz) | 10 to 100 | 13.0, 12.7 | 22.7, 21.7 | 13.2, 12.5 | 23.2, 22.8 |
+| eq_ac | eq and slicer supply current (mA) | ≤ 4 | 1.79 | 2.21 | 2.52 | 2.28 |
+| slicer | wrong decisions of 10 at 5 mV, common mode 0.9, 1.15, 1.4 V | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| slicer | clock to output, worst at 0.9, 1.15, 1.4 V (ps) | ≤ 250 | 212, 211, 223 | 181, 194, 203 | 142, 134, 176 | 236, 227, 247 |
+
+The lighter load on the eq outputs lifts the lowest code's boost at ss_cold from 2.28 to 2.44 dB, further
+over the 2 dB that the row asks at ss_hot (signoff/pending, crossed_eq_boost).
+
 ## Not run
 
 - The full dqs bench (every code through the long channel, both swap states at its end codes, the

@@ -13,10 +13,10 @@ LFEQ zero and pole are fitted to the ratio of the LFEQ-on response to the LFEQ-o
 
 ## Results
 
-The tables below are of the slicer's 40/0.25 um input pair. With the 20/0.25 um pair that replaced it
+The tables below are of the slicer's 40/0.25 um input pair. With the 32/0.25 um pair that replaced it
 (doc/review_runs/slicer_kickback.md) the signoff bench (`signoff sim signoff/dqslice.toml eq_ac --corner
-ss_hot`) gives -0.49 dB at code 0 and 7.84 dB at code 7 at ss_hot, the CTLE zero at 156 MHz and the
-LFEQ zero at 13.4 to 13.7 MHz; the tables were not run again.
+ss_hot`) gives -0.85 dB at code 0 and 7.47 dB at code 7 at ss_hot, the CTLE zero at 156 MHz and the
+LFEQ zero at 13.2 to 13.5 MHz; the tables were not run again.
 
 Every budget is met. At ss_hot with LFEQ off, code 0 lifts 1 GHz over 1 MHz by -1.10 dB (limit 2 dB) and
 code 7 by 7.23 dB (limit 6 dB, aim 7 dB). The boost rises monotonically with the code at every corner, in

@@ -113,20 +113,21 @@ slicer_offset_before and slicer_offset_after have no corners key. Run without `-
 above simulated the ten samples at tt alone and repeated the tt record exactly. The ss_hot and ff_cold
 records come from `--corner`, and adding those corners to CI needs a corners key in the locked limits.
 
-## With the 20/0.25 um input pair
+## With the 32/0.25 um input pair
 
-The tables above are of the 40/0.25 um input pair. The pair is now 20/0.25 um, because the larger one's
+The tables above are of the 40/0.25 um input pair. The pair is now 32/0.25 um, because the larger one's
 gate charge took 30 % of the eq's swing at each clock rise (doc/review_runs/slicer_kickback.md). The same
 command at the three corners, ten samples each:
 
 | corner | sigma, even slicer (mV) | sigma, odd slicer (mV) | sigma, both (20 values, mV) | sigma of the difference (mV) | worst before_mv | worst after_mv | cpu_s a run |
 |---|---|---|---|---|---|---|---|
-| tt | 7.63 | 6.97 | 7.28 | 11.65 | 12.99 | 12.99 | 7.1 to 9.9 |
-| ss_hot | 8.05 | 8.09 | 8.08 | 12.72 | 16.26 | 16.26 | 9.0 to 9.7 |
-| ff_cold | 8.42 | 7.78 | 8.06 | 12.69 | 14.75 | 14.75 | 11.5 to 12.4 |
+| tt | 6.72 | 5.98 | 6.36 | 10.09 | 11.91 | 11.91 | 6.1 to 9.9 |
+| ss_hot | 7.65 | 7.16 | 7.45 | 11.62 | 14.75 | 14.75 | 5.5 to 6.5 |
+| ff_cold | 6.56 | 6.12 | 6.32 | 9.99 | 11.33 | 11.33 | 8.8 to 10.7 |
 
-The sigma rose by 15 to 40 %, and half the slicers' difference at 3 sigma is now 17.5, 19.1 and 19.0 mV
-against the 15 mV budget. The latch pair, which carried most of the sigma before, is unchanged.
+The sigma is unchanged at tt and rose by 10 % at ss_hot and ff_cold; half the slicers' difference at
+3 sigma is 15.1, 17.4 and 15.0 mV against the 15 mV budget. A 20/0.25 um pair, tried on the way, gave
+7.28, 8.08 and 8.06 mV. The latch pair, which carried most of the sigma before, is unchanged.
 
 ## Why a bisection and not a ramp
 
