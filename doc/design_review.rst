@@ -318,7 +318,7 @@ budget change that followed it.
        cheaper block runs, and the logic bench on block-run input made without transistors, whose
        PRBS checkers judge a word only when it is valid. The dqs bench has no measured saving.
      - .ci/run prints the CPU seconds of every bench and fault run and their sum, and fails on a log
-       without a cpu_s line. The sum was 427 CPU min in the CI run of b3893c9, with the zq, eq_ac,
+       without a cpu_s line. The sum was 387 CPU min in the CI run of 958dbba, with the zq, eq_ac,
        eqjit and offset benches and the zq fault, above 200 (signoff/pending, cpu_budget).
    * - D13
      - Read energy charged the whole DQS path to one DQ bit, where the field quotes a byte's energy

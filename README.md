@@ -28,8 +28,8 @@ LOGIC  dqslice_ctrl @125M: regs, rd_train (boost, VREF, DQS code, swap, bit slip
 Every figure below is from ngspice on the schematic netlists (no block is drawn yet), at the corner
 named, from the bench named in the last column. Signoff benches print their figures to
 build/signoff/dqslice/spec/BENCH/CORNER/command.log in a `signoff run` (`make test`, CI), and the
-figures here are from the CI run of 6252878. The CI run of this version (b3893c9) printed the same
-figures but for CPU, and both ended SIGNOFF FAIL on one row (below). The corners are tt (27 °C, 1.8 V), ss_hot (125 °C,
+figures here are from the CI run of 958dbba, which ended SIGNOFF OPEN: every row that fails is in
+signoff/pending. The corners are tt (27 °C, 1.8 V), ss_hot (125 °C,
 1.71 V, resistors and capacitors high) and ff_cold (−40 °C, 1.89 V, low).
 
 The read lanes run on the codes that the RTL found. The lane bench runs one set of block runs at its
@@ -44,41 +44,41 @@ slicer cell as zq_cmp (dqslice/zq.py, about 12 CPU s a corner without the check 
 
 | row | limit | tt | ss_hot | ff_cold | source and run |
 |---|---|---|---|---|---|
-| ZQ codes, pull-up and pull-down | codes 2 or more from each end | 29, 29 | 50, 54 | 12, 9 | schematic, bench zq, zq_cal in Icarus on transistor tables, 240 Ω board resistor |
-| driver pull-down after ZQ, pad at 0.5 and 0.8 VDDQ | 36 to 44 Ω | 40.08, 40.18 Ω | 39.62, 39.77 Ω | 39.83, 39.88 Ω | schematic, bench zq, six pd_legs at the found code |
+| ZQ codes, pull-up and pull-down | codes 2 or more from each end | 29, 30 | 50, 54 | 12, 10 | schematic, bench zq, zq_cal in Icarus on transistor tables, 240 Ω board resistor |
+| driver pull-down after ZQ, pad at 0.5 and 0.8 VDDQ | 36 to 44 Ω | 39.75, 39.85 Ω | 39.62, 39.77 Ω | 39.44, 39.49 Ω | schematic, bench zq, six pd_legs at the found code |
 | termination after ZQ, pad at 0.5 and 0.8 VDDQ | 54 to 66 Ω | 59.82, 59.65 Ω | 59.68, 59.52 Ω | 59.30, 59.13 Ω | schematic, bench zq, four pu_legs at the found code |
-| ZQ comparator threshold against VDDQ/2, pin and replica node | | 1.14, 2.64 mV | 0.39, 1.16 mV | 2.49, 3.86 mV | schematic, bench zq (the slicer cell against zq_ref); it flips within one code of where zq_cal stopped |
+| ZQ comparator threshold against VDDQ/2, pin and replica node | | 0.96, 1.57 mV | 0.26, 1.05 mV | 2.14, 3.51 mV | schematic, bench zq (the slicer cell against zq_ref); it flips within one code of where zq_cal stopped |
 | read, PRBS7 errors, long channel | 0 | 0 of 128 bits | 0 of 128 bits | 0 of 128 bits | schematic, bench lane, ZQ and trained codes (181 bits simulated, 37 of them pre-roll) |
-| trained codes, long channel (boost, VREF, DQS, swap) | | 2, 31, 46, 1 | 6, 31, 108, 0 | 5, 31, 100, 0 | rd_train in Icarus on the model, bench lane |
+| trained codes, long channel (boost, VREF, DQS, swap) | | 2, 31, 46, 0 | 5, 31, 107, 0 | 7, 31, 57, 0 | rd_train in Icarus on the model, bench lane |
 | read rate | 1.99 to 2.01 Gb/s | 2.0000 | 2.0000 | 2.0000 | schematic, bench lane, from the DQS period at the receiver |
-| read eye at the slicer input, long channel | ≥ 90 mV and 0.5 UI at ss_hot (extracted) | 761 mV, 0.887 UI | 575 mV, 0.722 UI | 858 mV, 0.844 UI | schematic, bench lane, differential, 128 bits |
-| model against transistors, height | ≤ 20 % | 4.34 % | **20.71 %, missed** | 6.65 % | bench lane, the model's PRBS7 eye at the trained codes (model above at every corner); doc/attempts/model_match_height_ss_hot.md |
-| model against transistors, width | ≤ 20 % | 0.96 % | 1.67 % | 4.57 % | bench lane |
-| model against transistors, eye centre from clk_e | ≤ 50 ps | 21.7 ps | 14.9 ps | 9.5 ps | bench lane |
-| read energy | ≤ 14 pJ/bit at tt | 8.43 pJ/bit | 7.89 pJ/bit | 10.29 pJ/bit | schematic, bench lane, DQS path charged to the bit, termination excluded |
-| read energy, byte (DQ path and an eighth of the strobe path) | | 3.63 pJ/bit | 3.13 pJ/bit | 4.42 pJ/bit | schematic, bench lane, long channel |
-| slicer kickback on the eq outputs, differential and common mode | | 170, −184 mV | 161, −175 mV | 178, −210 mV | schematic, bench lane, long channel, median over the quiet clk_e rises |
-| clk_o rise after clk_e rise, long channel | 500 ± 15 ps (budget) | 498.4 ps | 503.9 ps | 501.3 ps | schematic, bench lane (median over the compared bits) |
-| clk_e rise against the transistor eye centre, long and short channel | | −53, −52 ps | −25, −51 ps | −33, −26 ps | schematic, bench lane (sample_offset_ps), trained codes, negative ahead of the centre |
+| read eye at the slicer input, long channel | ≥ 90 mV and 0.5 UI at ss_hot (extracted) | 821 mV, 0.893 UI | 618 mV, 0.759 UI | 827 mV, 0.841 UI | schematic, bench lane, differential, 128 bits |
+| model against transistors, height | ≤ 20 % | 7.13 % | 18.71 % | 0.90 % | bench lane, the model's PRBS7 eye at the trained codes (model above at every corner); doc/attempts/model_match_height_ss_hot.md |
+| model against transistors, width | ≤ 20 % | 1.62 % | 0.52 % | 2.65 % | bench lane |
+| model against transistors, eye centre from clk_e | ≤ 50 ps | 22.5 ps | 14.3 ps | 9.5 ps | bench lane |
+| read energy | ≤ 14 pJ/bit at tt | 8.34 pJ/bit | 7.80 pJ/bit | 9.73 pJ/bit | schematic, bench lane, DQS path charged to the bit, termination excluded |
+| read energy, byte (DQ path and an eighth of the strobe path) | | 3.54 pJ/bit | 3.04 pJ/bit | 4.26 pJ/bit | schematic, bench lane, long channel |
+| slicer kickback on the eq outputs, differential and common mode | | 158, −168 mV | 152, −154 mV | 156, −200 mV | schematic, bench lane, long channel, median over the quiet clk_e rises |
+| clk_o rise after clk_e rise, long channel | 500 ± 15 ps (budget) | 501.6 ps | 503.3 ps | 501.1 ps | schematic, bench lane (median over the compared bits) |
+| clk_e rise against the transistor eye centre, long and short channel | | −40, −46 ps | −35, −45 ps | +3, −17 ps | schematic, bench lane (sample_offset_ps), trained codes, negative ahead of the centre |
 | read, PRBS7 errors, short channel | 0 | 0 of 128 bits | 0 of 128 bits | 0 of 128 bits | schematic, bench lane (short_*), ZQ and trained codes |
-| trained codes, short channel | | 4, 31, 45, 0 | 5, 31, 107, 0 | 6, 31, 101, 1 | bench lane (short_*) |
-| read eye at the slicer input, short channel | | 893 mV, 0.874 UI | 726 mV, 0.798 UI | 995 mV, 0.907 UI | schematic, bench lane (short_*) |
-| model against transistors, short channel, height | ≤ 20 % | 2.90 % | 14.24 % | 6.44 % | bench lane (short_*) |
-| model against transistors, short channel, width | ≤ 20 % | 3.54 % | 2.34 % | 3.72 % | bench lane (short_*) |
-| model against transistors, short channel, eye centre | ≤ 50 ps | 19.5 ps | 16.0 ps | 11.1 ps | bench lane (short_*) |
-| model read eye, long channel, best codes | ≥ 90 mV and 0.5 UI | 794 mV, 0.927 UI | 725 mV, 0.915 UI | 883 mV, 0.905 UI | model on the corner's block runs, bench blocks |
-| model read eye, short channel | ≥ 90 mV | 932 mV | 866 mV | 931 mV | bench blocks |
-| timing margin at an estimated 1e-12 | ≥ 0.3 UI (stretch) | 0.67 UI | 0.63 UI | 0.66 UI | bench blocks, an estimate with 5 ps rms jitter and 3 mV rms noise |
-| eq boost, code 0, LFEQ off | ≤ 2 dB at ss_hot (extracted) | −0.29 dB | −1.12 dB | −0.20 dB | schematic, bench eq_ac, eq behind the read pad on the ZQ codes, loaded by both slicers |
-| eq boost, code 7, LFEQ off | ≥ 6 dB at ss_hot (extracted) | 8.84 dB | 7.21 dB | 9.55 dB | schematic, bench eq_ac |
-| CTLE zero (lowest code) and pole (highest code) | ≥ 0.15 GHz, ≤ 1 GHz (stretch) | 0.214, 0.629 GHz | 0.156, 0.423 GHz | 0.302, 0.914 GHz | schematic, bench eq_ac |
-| LFEQ zero over the boost codes | 10 to 100 MHz (stretch) | 16.6 to 17.1 MHz | 13.1 to 13.4 MHz | 21.5 to 22.3 MHz | schematic, bench eq_ac |
-| data jitter at the eq output, LFEQ off and on, and the gain | gain ≥ 0 ps at tt | 148.7, 75.6 ps; 73.1 ps | | | schematic, bench eqjit, 1,000 bits of PRBS15 measured (1,164 simulated) through the long channel, boost 2, VREF 31 |
-| slicer offset before and after VREF training, worst of 10 samples | (stretch) | 11.8, 11.8 mV | | | schematic, bench offset, mismatch, 10 fixed seeds of the lane's two slicers (doc/review_runs/offset.md for ss_hot and ff_cold by hand) |
+| trained codes, short channel | | 3, 31, 80, 0 | 3, 31, 107, 1 | 4, 31, 58, 0 | bench lane (short_*) |
+| read eye at the slicer input, short channel | | 985 mV, 0.892 UI | 803 mV, 0.838 UI | 1080 mV, 0.917 UI | schematic, bench lane (short_*) |
+| model against transistors, short channel, height | ≤ 20 % | 8.03 % | 11.07 % | 8.71 % | bench lane (short_*) |
+| model against transistors, short channel, width | ≤ 20 % | 4.02 % | 1.80 % | 4.43 % | bench lane (short_*) |
+| model against transistors, short channel, eye centre | ≤ 50 ps | 15.2 ps | 9.7 ps | 8.5 ps | bench lane (short_*) |
+| model read eye, long channel, best codes | ≥ 90 mV and 0.5 UI | 879 mV, 0.930 UI | 722 mV, 0.923 UI | 924 mV, 0.908 UI | model on the corner's block runs, bench blocks |
+| model read eye, short channel | ≥ 90 mV | 943 mV | 908 mV | 900 mV | bench blocks |
+| timing margin at an estimated 1e-12 | ≥ 0.3 UI (stretch) | 0.69 UI | 0.65 UI | 0.68 UI | bench blocks, an estimate with 5 ps rms jitter and 3 mV rms noise |
+| eq boost, code 0, LFEQ off | ≤ 2 dB at ss_hot (extracted) | −0.12 dB | −0.85 dB | −0.11 dB | schematic, bench eq_ac, eq behind the read pad on the ZQ codes, loaded by both slicers |
+| eq boost, code 7, LFEQ off | ≥ 6 dB at ss_hot (extracted) | 9.01 dB | 7.47 dB | 9.62 dB | schematic, bench eq_ac |
+| CTLE zero (lowest code) and pole (highest code) | ≥ 0.15 GHz, ≤ 1 GHz (stretch) | 0.215, 0.630 GHz | 0.156, 0.424 GHz | 0.303, 0.917 GHz | schematic, bench eq_ac |
+| LFEQ zero over the boost codes | 10 to 100 MHz (stretch) | 16.7 to 17.2 MHz | 13.2 to 13.5 MHz | 21.6 to 22.4 MHz | schematic, bench eq_ac |
+| data jitter at the eq output, LFEQ off and on, and the gain | gain ≥ 0 ps at tt | 142.1, 72.5 ps; 69.6 ps | | | schematic, bench eqjit, 1,000 bits of PRBS15 measured (1,164 simulated) through the long channel, boost 2, VREF 31 |
+| slicer offset before and after VREF training, worst of 10 samples | (stretch) | 11.9, 11.9 mV | | | schematic, bench offset, mismatch, 10 fixed seeds of the lane's two slicers (doc/review_runs/offset.md for ss_hot and ff_cold by hand: 14.8 and 11.3 mV) |
 | logic bench: failed cases, cases, unknown outputs after reset | 0, ≥ 5, 0 | 0, 18, 0 | | | cocotb on Icarus around the model of block runs made from equations (no transistor run), bench rtl |
 | write, PRBS7 errors, long channel | 0 | 0 of 136 bits | 0 of 136 bits | 0 of 136 bits | schematic, bench write on the ZQ codes (168 bits simulated) |
 | write rate | 1.99 to 2.01 Gb/s | 1.9999 | 1.9999 | 1.9999 | schematic, bench write |
-| write eye at the DRAM pad | | 188 mV, 0.510 UI | 125 mV, 0.330 UI | 234 mV, 0.568 UI | schematic, bench write |
+| write eye at the DRAM pad | | 189 mV, 0.509 UI | 125 mV, 0.330 UI | 235 mV, 0.565 UI | schematic, bench write |
 | DQS delay, non-monotonic steps | 0 | 0 | 0 | 0 | schematic, bench dqs (128 codes, four edges, through the long channel) |
 | DQS delay step | ≤ 25 ps at ss_hot | 17.2 ps | 23.0 ps | 15.0 ps | schematic, bench dqs |
 | DQS delay range | ≥ 600 ps at ff_cold (1 ns by design) | 1798 ps | 2297 ps | 1444 ps | schematic, bench dqs |
@@ -124,31 +124,29 @@ with an idle strobe between them need a DQS gate trained on the preamble, an idl
 keeps its duty cycle, a deserialiser that flushes the last bits of a burst and a DQS table that covers
 the preamble's first edges, so they come with a burst mode after this specification.
 
-With the legs on the ZQ codes, the model's eye height lies within 4.3 and 6.7 % of the transistor eye
-on the long channel at tt and ff_cold and within 2.9 to 14.2 % on the short one (CI run of 6252878,
-trained codes, 128 bits compared), and its width within 4.6 % and its eye centre within 22 ps on both
-channels. At ss_hot rd_train now chooses boost 6 on the long channel, by one delay code over boost 2,
-and there the model's 694 mV lies 20.7 % over the lane's 575 mV, so row model_match_height fails in CI
-at ss_hot. The read deck with static slicer clocks gives 660 mV at boost 6, so the clocked slicers'
-kickback takes 12.8 % and the eq's large-signal response at boost 6 the rest. Four attempts at the
-model (a larger pulse at two sizes, a UI-spaced term fitted on the burst, and the slicers' kick from
-their block run) did not close it (doc/attempts/model_match_height_ss_hot.md). The trained codes read
+With the legs on the ZQ codes, the model's eye height lies within 0.9 to 18.7 % of the transistor eye
+on both channels at the three corners (CI run of 958dbba, trained codes, 128 bits compared), its width
+within 4.5 % and its eye centre within 23 ps. The largest error is on the long channel at ss_hot, where
+rd_train chooses boost 5 and the model's 733 mV lies 18.7 % over the lane's 618 mV. The clocked slicers
+still take up to 6 % of the eye there (`make review-kick`, boost 6), and the model has none of it,
+because its block runs hold the slicer clocks still. With the slicer's former 40/0.25 um input pair the kick took 30 % of the eq's
+swing 50 ps after each clock rise and the same row missed at 20.7 %; the pair is now 32/0.25 um
+(doc/review_runs/slicer_kickback.md, doc/attempts/model_match_height_ss_hot.md). The trained codes read
 both channels without error at every corner, and with the termination trimmed to 66 ohm at ss_hot as
-well (doc/review_runs/rtt_66.md). The clk_e crossing lands 25 to 53 ps ahead of the transistor eye
-centre, and the model's centre error is 9.5 to 22 ps of that.
+well (doc/review_runs/rtt_66.md, with the 40 um pair). The clk_e crossing lands from 46 ps ahead of the
+transistor eye centre to 3 ps after it, and the model's centre error is 8.5 to 22.5 ps of that.
 
 The lane bench runs ZQ calibration and one set of block runs a corner for both channels and then the
 two transistor lanes at once, each 181 bits (37 of pre-roll, 16 compared words, 2 spare), with each
-ngspice process's CPU taken from that process alone. In the CI run of this version (b3893c9, 90
-minutes on 8 cores) a lane bench cost 37 to 43 CPU minutes a corner: ZQ 21 to 39 CPU s, block runs
-713 to 883, training on both channels 63 to 80, and the two lanes 661 to 823 s each (3.65 to 4.55 CPU s
-a simulated bit, against 3.7 to 4.0 in the CI run of 0f1d9e6; ff_cold's 4.37 and 4.55 are over). The
-blocks bench cost 13.1 to 16.8 CPU minutes a corner, the dqs bench, whose code-stepping transient is
-unchanged (doc/review_runs/dqs_cost.md), 54 to 66, the logic bench 9.1, the write bench 3.4 to 4.7,
-eqjit 9.7 at tt, eq_ac 0.6 to 1.3, zq 0.5 to 0.7 and each offset sample about 0.2. .ci/run prints every
-bench's and fault run's cpu_s and their sum: the spec benches took 374 CPU minutes and the planted
-faults 53, 427 in all, against 321 and 49 in the CI run of 0f1d9e6. The new benches (zq, eq_ac,
-eqjit, offset) and their fault take about 18 of that, and ZQ inside the other benches about 4. The sum
+ngspice process's CPU taken from that process alone. In the CI run of 958dbba (78 minutes on 8 cores)
+a lane bench cost 36 to 39 CPU minutes a corner: ZQ 19 to 30 CPU s, block runs 732 to 779, training on
+both channels 60 to 66, and the two lanes 664 to 765 s each (3.67 to 4.23 CPU s a simulated bit,
+against 3.7 to 4.0 in the CI run of 0f1d9e6; ff_cold's long lane, at 4.23, is over, with 4 % more Newton
+iterations than then). The blocks bench cost 12.6 to 16.3 CPU minutes a corner, the dqs bench, whose
+code-stepping transient is unchanged (doc/review_runs/dqs_cost.md), 46 to 56, the logic bench 8.5, the
+write bench 2.9 to 4.6, eqjit 9.9 at tt, eq_ac 0.6 to 1.2, zq 0.5 to 0.7 and each offset sample 0.1
+to 0.2. .ci/run prints every bench's and fault run's cpu_s and their sum: the spec benches took 338 CPU
+minutes and the planted faults 49, 387 in all, against 374 and 53 in the CI run of b3893c9. The sum
 stands far over the 200 CPU minutes that a 2-core machine allows, mostly in the dqs bench and in the
 block runs that the lane, blocks and fault benches each repeat (signoff/pending, cpu_budget, dqs_cost,
 block_run_cost, lane_cost, rtl_cost).
@@ -159,15 +157,14 @@ capacitance is 931 fF at ss_hot (benches/leg_pincap.py).
 The blocks were also run once, outside CI, at four crossed corners (slow and cold, fast and hot at
 1.71 V, and each transistor corner against the other passive corner), with `make crossed`
 (doc/review_runs/crossed_corners.md). Every block works at every crossing, and ZQ holds ron_pd and
-rtt there. At ss_cold the eq's lowest boost code gives 2.28 dB against the 2 dB that the row asks at
-ss_hot and the ser8 output has 16.1 ps of duty-cycle distortion against its 10 ps budget, the pad
+rtt there. At ss_cold the eq's lowest boost code gives 2.44 dB (2.28 dB with the 40 um slicer pair)
+against the 2 dB that the row asks at ss_hot and the ser8 output has 16.1 ps of duty-cycle distortion against its 10 ps budget, the pad
 edges are slower than at ss_hot, and the leg's trim switch passes 10 % of the leg at three
 crossings. Each stands in signoff/pending.
 
 Only `signoff run signoff/dqslice.toml` judges the design, and only its last line SIGNOFF PASS means
-signed off. The run currently ends SIGNOFF FAIL, because row model_match_height, met before the lanes
-took the ZQ codes, misses at ss_hot (20.7 % against 20). Every other row not yet met, and every part
-not yet built, stands in signoff/pending with its reason.
+signed off. The run currently ends SIGNOFF OPEN: every row not yet met (the logic's flow rows among
+them), and every part not yet built, stands in signoff/pending with its reason.
 
 ## Set-up and use
 
@@ -185,7 +182,8 @@ Other targets: `make blocks` (block runs and the model at one corner), `make rtl
 `make write` (the write lane), `make ser8-dcd`, `make channels` (regenerates
 channels/ from dqslice/channel.py), `make test-cases` (regenerates the 5 ns board channel of tests/cases), `make tables` (gm/ID and inverter delay tables in sizing/tables),
 `make review` (review runs R4, R9, R10 and the lanes with the termination at 66 Ω, recorded in
-doc/review_runs), `make crossed` (each block's shortest bench at four crossed corners), `make eq-ac`,
+doc/review_runs), `make review-kick` (the read path at ss_hot with its slicers still and clocked,
+doc/review_runs/slicer_kickback.md), `make crossed` (each block's shortest bench at four crossed corners), `make eq-ac`,
 `make eqjit` and `make plots`. Set
 `CORNER=ss_hot` or `CORNER=ff_cold` for another corner. `python3 benches/lane.py --hand-picked` runs
 the lane on fixed codes without the block runs and training.
@@ -199,7 +197,7 @@ the lane on fixed codes without the block runs and training.
 | rtl/ | the logic: prbs_gen, prbs_check, rd_train, zq_cal, regs, tx_2to1, rx_1to2 and the top, dqslice_ctrl |
 | tb/ | cocotb benches of the logic around the model, and the training that the lanes run |
 | benches/ | lane, write, dqs, blocks, zq, eq_ac, eqjit, offset, rtl and channel benches, block benches, the crossed-corner runs, the DRAM bench model, and behavioural views used only to bring the lane up |
-| dqslice/ | block runs, ZQ calibration, the statistical model, measurement code (eye, bit errors, rate, energy, jitter, offset), the byte clock load, PRBS, corners and the channel model |
+| dqslice/ | block runs, ZQ calibration, the statistical model, measurement code (eye, bit errors, rate, energy, jitter, offset, kickback), the byte clock load, PRBS, corners and the channel model |
 | sizing/ | gm/ID and delay tables from ngspice runs on the kit |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | design notes, the review table, review-run records and plots |
