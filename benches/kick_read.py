@@ -71,8 +71,10 @@ def deck(setup, corner, channel, boost, vref, trim, phase=None, centre=None):
         if still not in text:
             raise measure.MeasureError("the read deck has no still slicer clocks to replace")
         text = text.replace(still, "\n".join(clocks))
-        text = text.replace("eqp eqn clk_high de den", "eqp eqn clk_e de den")
-        text = text.replace("eqp eqn clk_low do don", "eqp eqn clk_o do don")
+        for held, pin in (("clk_high de den", "clk_e de den"), ("clk_low do don", "clk_o do don")):
+            if text.count(f"eqp eqn {held}") != 1:
+                raise measure.MeasureError(f"the read deck has no slicer on {held.split()[0]} to clock")
+            text = text.replace(f"eqp eqn {held}", f"eqp eqn {pin}")
     else:
         text = text.replace(f"vclk_high clk_high 0 {vdd}", f"vclk_high clk_high 0 {vdd}\nvclk_e clk_e 0 0\nvclk_o clk_o 0 0")
     text, replaced[3] = re.subn(r"^\.save .*$", ".save v(eqp) v(eqn) v(vref) v(clk_e) v(clk_o)", text, flags=re.M)
