@@ -309,8 +309,8 @@ budget change that followed it.
        6252878 and b3893c9) training picked boost 6 on the long channel at ss_hot and the height missed
        at 20.7 % (doc/attempts/model_match_height_ss_hot.md). With the smaller slicer input pair (D10)
        the lanes read 0.9 to 18.7 % from the model in height at the three corners, the most on the long
-       channel at ss_hot, where part of the kick is still in the lane's eye
-       (doc/review_runs/slicer_kickback.md).
+       channel at ss_hot, where the clocked slicers still take up to 6 % of the eye at boost 6 and the
+       model has none of it (`make review-kick`, doc/review_runs/slicer_kickback.md).
    * - D12
      - The CI run cost 301 CPU min, where a 2-core machine allows about 200 in CI's 120 min.
      - every landing on a 2-core machine

@@ -48,8 +48,8 @@ that was kept. Figures are from schematic ngspice runs unless a note says otherw
   of b3893c9). Cross-coupled neutralisation, with dummy devices or MIM capacitors, cancelled the
   differential kick but deepened the common-mode dip and loaded the eq, and the eye fell further. A
   20/0.25 um pair took the kick out of the eye but got half of its 5 mV decisions wrong at a 1.4 V
-  common mode at ff_cold, and so did 24 and 28 um; a wider latch NMOS kept the decisions but slowed the
-  output past 250 ps. The pair is 32/0.25 um: its kick is over by 150 ps, it decides at every corner
+  common mode at ff_cold, and so did 24 and 28 um; with the 20 um pair an 8/0.18 um latch NMOS kept the
+  decisions but slowed the output past 250 ps, and 6/0.18 and 6/0.25 um did not keep them. The pair is 32/0.25 um: its kick is over by 150 ps, it decides at every corner
   and common mode, and the offset sigma is 6.3 to 7.5 mV (doc/review_runs/slicer_kickback.md).
 - A static master-slave deser8 cost 90 CPU s per 100 ns. True single-phase flops cost 36 to 54 s.
 
