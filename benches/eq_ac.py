@@ -14,8 +14,8 @@ from dqslice import blocks, spice, zq  # noqa: E402
 from dqslice.benchsetup import prepare  # noqa: E402
 from dqslice.measure import MeasureError  # noqa: E402
 
-LEAVES = ["esd", "pu_leg", "pd_leg", "predrv", "vref_dac", "ctle", "afeq", "ncap", "slicer", "deser8", "zq_ref"]
-LEVELS = ["circuits/eq.sp", "circuits/dq_drv.sp"]
+LEAVES = ["esd", "pu_leg", "pd_leg", "predrv", "vref_dac", "eq", "slicer", "deser8", "zq_ref"]
+LEVELS = ["circuits/dq_drv.sp"]
 LOW = 1e6
 NYQUIST = 1e9
 BOOSTS = range(8)
@@ -59,6 +59,19 @@ def level(frequency, response, point):
 
 def device_current(path):
     return f"@m.xeq.{path}.msky130_fd_pr__nfet_01v8[id]"
+
+
+def hierarchical(netlist_text):
+    """Whether the eq is simulated as its schematic, with its stages as subcircuits.
+
+    The extracted eq is one flat subcircuit, where a net xctle/sourcep is named xctle_sourcep and
+    the devices are renumbered, so its tail currents cannot be probed by name.
+    """
+    return any(line.split()[:2] == [".subckt", "ctle"] for line in netlist_text.lower().splitlines())
+
+
+def ctle_net(netlist_text, net):
+    return f"xeq.xctle{'.' if hierarchical(netlist_text) else '_'}{net}"
 
 
 def curve_file(code, lfeq):
@@ -112,7 +125,10 @@ def ac_deck(setup, vdd, vddq, trim, vref_code=blocks.VREF_CODE):
     ]
     probes = {"supply": "i(vvdd_rx)", "pad": "v(pad)", "core": "v(core)", "vref": "v(vref)",
               "outp": "v(eqp)", "outn": "v(eqn)"}
-    probes.update({f"bias_{index}": device_current(path) for index, path in enumerate(BIAS.values())})
+    netlist_text = Path(setup.netlist).read_text()
+    if hierarchical(netlist_text):
+        probes.update({f"bias_{index}": device_current(path) for index, path in enumerate(BIAS.values())})
+    source = [ctle_net(netlist_text, net) for net in ("sourcep", "sourcen", "gatep", "gaten")]
     for name, vector in probes.items():
         lines += [f"let op_{name} = {vector}", f'echo "op_{name} = $&op_{name}"']
     for code in BOOSTS:
@@ -122,8 +138,7 @@ def ac_deck(setup, vdd, vddq, trim, vref_code=blocks.VREF_CODE):
                       f"ac {SWEEP}",
                       "let gain_re = real((v(eqp) - v(eqn)) / v(pad))",
                       "let gain_im = imag((v(eqp) - v(eqn)) / v(pad))",
-                      "let swing = (v(xeq.xctle.sourcep) - v(xeq.xctle.sourcen))"
-                      " / (v(xeq.xctle.gatep) - v(xeq.xctle.gaten))",
+                      f"let swing = (v({source[0]}) - v({source[1]})) / (v({source[2]}) - v({source[3]}))",
                       "let source_re = real(swing)",
                       "let source_im = imag(swing)",
                       f"wrdata {curve_file(code, lfeq)} gain_re gain_im source_re source_im",
@@ -210,7 +225,10 @@ def table(corner, rows, pairs, operating, trim, cpu):
               f"| vref from the DAC | {operating['vref']:.4f} V |",
               f"| output common mode | {(operating['outp'] + operating['outn']) / 2:.3f} V |",
               f"| output offset | {(operating['outp'] - operating['outn']) * 1e3:.1f} mV |"]
-    lines += [f"| {label} | {abs(operating[f'bias_{index}']) * 1e6:.0f} uA |" for index, label in enumerate(BIAS)]
+    if "bias_0" in operating:
+        lines += [f"| {label} | {abs(operating[f'bias_{index}']) * 1e6:.0f} uA |" for index, label in enumerate(BIAS)]
+    else:
+        lines += ["", "Tail currents are not listed: the extracted eq renumbers its devices."]
     lines += ["", f"ngspice CPU {cpu:.1f} s.", ""]
     return "\n".join(lines)
 

@@ -19,8 +19,8 @@ from dqslice.jitter import data_jitter  # noqa: E402
 from dqslice.measure import MeasureError  # noqa: E402
 from dqslice.prbs import prbs15  # noqa: E402
 
-LEAVES = ["esd", "pu_leg", "pd_leg", "predrv", "vref_dac", "ctle", "afeq", "ncap", "slicer", "deser8", "zq_ref"]
-LEVELS = ["circuits/eq.sp", "circuits/dq_drv.sp"]
+LEAVES = ["esd", "pu_leg", "pd_leg", "predrv", "vref_dac", "eq", "slicer", "deser8", "zq_ref"]
+LEVELS = ["circuits/dq_drv.sp"]
 UI = 500e-12
 START = 2e-9                 # first DRAM bit boundary
 EDGE = blocks.EDGE           # DRAM driver edge, 0 to 100 %, as in the lane

@@ -35,10 +35,9 @@ DQS_SPLIT = 0.02             # DQS sources at 0.52 and 0.48 VDDQ in the operatin
 KICK_SPAN = 150e-12          # the slicers' kick on the eq outputs settles within this
 PROGRESS_SECONDS = 180       # between reports of a running transient
 
-LEAVES = ["esd", "pu_leg", "pd_leg", "predrv", "vref_dac", "ctle", "afeq", "ncap",
+LEAVES = ["esd", "pu_leg", "pd_leg", "predrv", "vref_dac", "eq",
           "slicer", "deser8", "dqs_rx", "dqs_dly", "zq_ref"]
-EQ_LEAVES = ["ctle", "afeq", "ncap"]
-LEVELS = ["circuits/eq.sp", "circuits/dq_drv.sp", "circuits/dq_rx.sp", "circuits/dqs_slice.sp"]
+LEVELS = ["circuits/dq_drv.sp", "circuits/dq_rx.sp", "circuits/dqs_slice.sp"]
 CHANNELS = {"long": "chan_long", "short": "chan_short"}
 
 # deser8 loads its word on the falling edge of clk_div4; the core samples on the rising edge
@@ -131,10 +130,7 @@ def build_deck(setup, channel, codes, bits, stop, channel_netlist=None, dram_net
         f".include {setup.header}",
         f".include {setup.netlist}",
     ]
-    for level in LEVELS:
-        if Path(level).name == "eq.sp" and "eq" in setup.behavioural:
-            continue
-        lines.append(f".include {ROOT / level}")
+    lines += [f".include {ROOT / level}" for level in LEVELS]
     lines += [
         f".include {channel_netlist or ROOT / 'channels' / (channel + '.sp')}",
         f".include {dram_netlist or ROOT / 'benches' / 'dram.sp'}",
@@ -346,10 +342,8 @@ def progress(message):
 def prepare(args):
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
     behavioural = [name for name in args.behavioural.split(",") if name]
-    leaves = [leaf for leaf in LEAVES if not (leaf in EQ_LEAVES and "eq" in behavioural)]
-    extra = [ROOT / "benches" / "behavioural" / "eq.sp"] if "eq" in behavioural else []
     folder = args.folder or ROOT / "build" / "lane" / corner
-    return prepare_bench(leaves, corner, folder, behavioural, args.circuits, extra)
+    return prepare_bench(LEAVES, corner, folder, behavioural, args.circuits)
 
 
 def corner_supplies(name):

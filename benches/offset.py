@@ -15,7 +15,7 @@ from dqslice.benchsetup import prepare  # noqa: E402
 from dqslice.blocks import bits_of, pwl_text, supplies  # noqa: E402
 from dqslice.measure import MeasureError  # noqa: E402
 
-LEAVES = ["vref_dac", "ctle", "afeq", "ncap", "slicer", "deser8"]
+LEAVES = ["vref_dac", "eq", "slicer", "deser8"]
 SLICERS = ("e", "o")
 PAIR = {"inp": "nfet_01v8_lvt", "inn": "nfet_01v8_lvt", "latchnp": "nfet_01v8", "latchnn": "nfet_01v8"}
 

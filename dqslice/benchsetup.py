@@ -1,11 +1,13 @@
 """Header and cell netlist for a command bench, under signoff or by hand."""
 import os
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import corners
 
 ROOT = Path(__file__).resolve().parent.parent
+CONFIGURATION = ROOT / "signoff" / "dqslice.toml"
 
 
 @dataclass
@@ -33,9 +35,24 @@ def prepare(leaves, corner, folder, behavioural=(), circuits=None, extra=()):
     circuits = Path(circuits or ROOT / "circuits")
     parts = []
     for leaf in leaves:
-        source = (ROOT / "benches" / "behavioural" if leaf in behavioural else circuits) / f"{leaf}.sp"
-        parts.append(source.read_text())
+        if leaf in behavioural:
+            parts.append((ROOT / "benches" / "behavioural" / f"{leaf}.sp").read_text())
+        else:
+            parts += [(circuits / name).read_text() for name in schematic_files(leaf)]
     parts += [Path(path).read_text() for path in extra]
     netlist = folder / "cells.spice"
     netlist.write_text("\n".join(parts))
     return Setup(corner, folder, header, netlist, list(behavioural))
+
+
+def schematic_files(leaf):
+    """File names of a leaf's schematic: its [[cell]] list in the configuration, else LEAF.sp.
+
+    The drawn eq is one leaf whose schematic holds the stages under it, as signoff reads it.
+    """
+    configuration = tomllib.loads(CONFIGURATION.read_text())
+    for cell in configuration.get("cell", []):
+        if cell.get("name") == leaf and cell.get("schematic"):
+            listed = cell["schematic"]
+            return [Path(path).name for path in ([listed] if isinstance(listed, str) else listed)]
+    return [f"{leaf}.sp"]

@@ -30,9 +30,9 @@ VREF_CODES = 64
 BOOSTS = range(8)
 CHANNELS = {"long": "chan_long", "short": "chan_short", "12db": "chan_12db"}
 
-LEAVES = ["esd", "pu_leg", "pd_leg", "predrv", "vref_dac", "ctle", "afeq", "ncap",
+LEAVES = ["esd", "pu_leg", "pd_leg", "predrv", "vref_dac", "eq",
           "slicer", "deser8", "dqs_rx", "dqs_dly", "zq_ref"]
-LEVELS = ["circuits/eq.sp", "circuits/dq_drv.sp", "circuits/dqs_slice.sp"]
+LEVELS = ["circuits/dq_drv.sp", "circuits/dqs_slice.sp"]
 
 
 def bits_of(value, width):
