@@ -24,10 +24,4 @@ xbypassn outn lfeq_en filtn vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32
 xfeedbackp inp filtp fbtail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ loop gain 0.6 to 1 over the corners, lvt for tail headroom
 xfeedbackn inn filtn fbtail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches xfeedbackp
 xfbtail fbtail bias vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ 1.9x the reference, 90 uA
-
-* WIRE LOADS
-cw_outp outp vss 15f $ 100 um to ncap and both slicers
-cw_outn outn vss 15f $ 100 um to ncap and both slicers
-cw_filtp filtp vss 2f $ 15 um
-cw_filtn filtn vss 2f $ 15 um
 .ends afeq

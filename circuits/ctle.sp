@@ -73,11 +73,4 @@ xcsswitch1 cs1 b1b sourcen vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.1
 xcsswitch2 cs2 b2b sourcen vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ Ron C above 4 GHz
 xcslowswitch1 cslow b1b cslowmid vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ the pair in series keeps Ron C above 2 GHz
 xcslowswitch2 cslowmid b2b sourcen vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ matches xcslowswitch1
-
-* WIRE LOADS
-cw_gatep gatep vss 3f $ 20 um
-cw_gaten gaten vss 3f $ 20 um
-cw_outp outp vss 6f $ 40 um to afeq
-cw_outn outn vss 6f $ 40 um to afeq
-cw_bias bias vss 20f $ 150 um to the afeq and ncap mirrors
 .ends ctle

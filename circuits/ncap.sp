@@ -8,8 +8,4 @@ xtailn sourcen bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.
 
 * SOURCE CAPACITOR
 xsourcecap sourcep sourcen sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ 30 fF, about -60 fF a side below gm/(2 Cn)
-
-* WIRE LOADS
-cw_sourcep sourcep vss 1f $ 5 um
-cw_sourcen sourcen vss 1f $ 5 um
 .ends ncap
