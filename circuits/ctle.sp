@@ -13,7 +13,7 @@ xattserp inp gatep vss sky130_fd_pr__res_high_po_0p35 l=6.47 $ R1 7.4 kohm
 xattupp vdd gatep vss sky130_fd_pr__res_high_po_0p35 l=11.43 $ R2 12.3 kohm, so that 0.7 vdd maps onto itself
 xattdnp gatep vss vss sky130_fd_pr__res_high_po_0p35 l=28.78 $ R3 29.6 kohm
 xattcserp inp gatep sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 $ 60 fF, R1 C1 near the lower arm time constant
-xattcdnp gatep vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 $ 36 fF plus the gate makes the lower arm
+xattcdnp gatep vss sky130_fd_pr__cap_mim_m3_1 w=3.15 l=3.15 $ 22 fF, plus the gate and about 19 fF of gatep wiring in the drawn cell, makes the lower arm
 
 * VREF BUFFER
 * The vref DAC has 50 to 90 kohm of output resistance, and the divider on its side would

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import math
 from pathlib import Path
 
 import gdstk
@@ -32,7 +31,7 @@ RPM = (86, 20)
 LVTN = (125, 44)
 TEXT = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 
-# metal stack: layer, cut above it, cut size, cut space, enclosure below, enclosure above
+# cut above each metal: cut layer, size, space, enclosure by the metal below, by the metal above
 METALS = [LI, MET1, MET2, MET3, MET4]
 CUTS = {
     LI: (MCON, 0.17, 0.19, 0.0, 0.06),
@@ -981,7 +980,7 @@ def capacitors(d, nets, vss_x, stack, ctle, afeq, ncap):
     # Lower plates reach vss through via2 in a widened margin, never through met3 tabs, which
     # would run beside another cap inside capm.11's 1.34 um.
     se_bottom, se_top = mim(d, 9.4, 1.9, 5.4)            # attcserp: in over gatep
-    dn_bottom, dn_top = mim(d, 17.2, 1.9, 4.2)           # attcdnp: gatep over vss
+    dn_bottom, dn_top = mim(d, 17.2, 1.9, 3.15)          # attcdnp: gatep over vss
     bc_bottom, bc_top = mim(d, 2.6, 9.2, 22.0)           # bufcomp: vrefbuf over vss
     rd_bottom, rd_top = mim(d, 2.6, 32.9, 10.0)          # refdecap: bias over vss
     d.rect(MET3, dn_bottom[0], RAIL[0] + 0.2, dn_bottom[2], dn_bottom[1])
@@ -1087,14 +1086,45 @@ def ports(d, nets, stack, ctle, afeq, width):
     d.label(MET2, "vss", 0.6, sum(RAIL) / 2)
 
 
+# PLOT
+
+SHOWN = [(NWELL, "#f2e6a0"), (DIFF, "#3a9a3a"), (POLY, "#c83c3c"), (MET1, "#3c64c8"), (MET2, "#c850a0"),
+         (MET3, "#40b0b0"), (CAPM, "#e09020"), (MET4, "#808000")]
+
+
+def plot(cell, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.collections import PolyCollection
+
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    figure, axes = plt.subplots(figsize=(8, 8 * (y1 - y0) / (x1 - x0) + 0.6), dpi=110)
+    for layer, colour in SHOWN:
+        shapes = [p.points for p in cell.polygons if (p.layer, p.datatype) == layer]
+        axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=0.45))
+    axes.set_xlim(x0, x1)
+    axes.set_ylim(y0, y1)
+    axes.set_aspect("equal")
+    axes.set_xlabel("um")
+    axes.set_title(f"eq, {x1 - x0:.1f} x {y1 - y0:.1f} um = {(x1 - x0) * (y1 - y0):.0f} um2 (layout/eq.py)",
+                   fontsize=10)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Draws the equaliser cell eq")
     parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "eq.gds"))
+    parser.add_argument("--plot", help="also write a PNG of the layout here")
     args = parser.parse_args()
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    cell = build().cell
     library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(build().cell)
+    library.add(cell)
     library.write_gds(args.out)
+    if args.plot:
+        plot(cell, args.plot)
 
 
 if __name__ == "__main__":
