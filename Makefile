@@ -2,8 +2,8 @@ PYTHON ?= python3
 CORNER ?= tt
 CORNERS := tt ss_hot ff_cold
 
-.PHONY: all setup headers tables channels test-cases lane write blocks rtl test plots review review-r4 review-r9 \
-	review-r10 review-rtt66 review-kick eq-ac eqjit eq-pulse ser8-dcd crossed clean
+.PHONY: all setup headers tables channels test-cases lane write blocks rtl layout layout-plot test plots review \
+	review-r4 review-r9 review-r10 review-rtt66 review-kick eq-ac eqjit eq-pulse ser8-dcd crossed clean
 
 all: headers channels
 
@@ -43,9 +43,17 @@ blocks: setup headers channels
 rtl: setup
 	$(PYTHON) benches/rtl.py
 
+# EQUALISER LAYOUT (signoff/eq.toml)
+layout:
+	$(PYTHON) layout/eq.py
+
+layout-plot:
+	$(PYTHON) layout/eq.py --plot doc/plots/eq_layout.png
+
 # TESTS AND SIGN-OFF
-test: setup headers channels
+test: setup headers channels layout
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/eq.toml
 	signoff run signoff/dqslice.toml
 
 # REVIEW RUNS (results in doc/review_runs)
