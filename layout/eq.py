@@ -649,6 +649,7 @@ def ctle_section(d, x0, nets):
     n["y_midp"] = middle.bus["midp"][2]
     n["x_mid"] = first.bus["midn"][0]
     hline(d, MET2, middle.bus["midp"][0], middle.bus["midp"][1], n["y_midp"])
+    n["middle_midp"] = middle.bus["midp"][0] + 0.2
 
     # LOADS beside the tails: vdd on the lower heads
     x = tails.x1 + 1.0
@@ -1084,6 +1085,16 @@ def ports(d, nets, stack, ctle, afeq, width):
         d.label(MET2, net, width - 0.3, y)
     d.label(MET2, "vdd", min(nets["vdd"]) + 0.2, CHANNEL["vdd"])
     d.label(MET2, "vss", 0.6, sum(RAIL) / 2)
+
+    # inner nets that benches probe, named as in the flattened schematic
+    x = ctle["x_mid"] + 0.2
+    d.label(MET2, "midp", ctle["middle_midp"], ctle["y_midp"])
+    d.label(MET2, "midn", x, ctle["y_midn"])
+    for name in ("bias", "gatep", "gaten"):
+        d.label(MET2, name if name == "bias" else f"xctle_{name}", min(nets[name]) + 0.2, CHANNEL[name])
+    tails = ctle["tails"]
+    for net in ("sourcep", "sourcen"):
+        d.label(MET2, f"xctle_{net}", tails.bus[net][0] + 0.2, tails.bus[net][2])
 
 
 # PLOT

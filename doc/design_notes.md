@@ -77,6 +77,25 @@ that was kept. Figures are from schematic ngspice runs unless a note says otherw
   boost. The bias comes from a resistor reference (xrefres). A constant-gm reference is the fix and is
   not yet in the netlist (doc/review_runs/crossed_corners.md).
 
+## Drawn equaliser
+
+Figures in this section are from the extracted cell unless a note says otherwise.
+
+- In the drawn cell gatep carries 21 fF of wiring (its channel run, its riser to the pair and the
+  divider's plates) where the schematic estimated 3 fF. The divider's lower arm grew against its upper
+  one, and code 7 at ss_hot fell from 7.86 dB (schematic with the estimated loads) to 6.71 dB on the
+  cell alone. xattcdnp went from 4.2 to 3.15 um, which gives the lower arm back its capacitance, and
+  the cell gives 7.77 dB. The schematic alone now peaks slightly more (9.04 dB).
+- The first extraction joined bias and the feedback tail: the feedback pair's tail riser and the
+  feedback tail's bias riser had been placed 0.27 um apart and merged. The tail riser now rises from
+  the island's far drain.
+- Magic's capm.11 counts any met3 within 1.34 um of a capm that does not continue its own plate in
+  that direction, even a tab that joins the plate further on. Lower plates now reach their nets
+  through via2 in a widened margin of their own plate, and met3 risers that pass under another cap's
+  plate stop 1.5 um below it.
+- Islands 0.5 um apart in one row left a 0.25 um gap in nsdm (KLayout nsdm.1; Magic does not see
+  implants). Islands in one row are 0.8 um apart.
+
 ## DQS path
 
 - A self-biased (Bazes) receiver's output rest level followed the input common mode and gave 60 to
