@@ -42,8 +42,9 @@ widths, and it simulated at tt, ss_hot and ff_cold with no abort.
 
 `signoff run signoff/eq.toml` gave SIGNOFF PASS: DRC with zero errors in the kit's KLayout deck and in
 Magic's full rules, an LVS match (unique, with the shorted dummies left out of the comparison), the extraction
-(capacitance only, eq.wiring_fF = 624 fF), eq_boost_highest at ss_hot and the layout fault
-(tests/faults/eq_layout_rs_via.patch, caught by lvs). Density and antenna rules were not run, as signoff
+(capacitance only, eq.wiring_fF = 624 fF), eq_boost_highest at ss_hot (7.77 dB) and the layout fault
+(tests/faults/eq_layout_rs_via.patch, caught by lvs). A stretch row prints code 0 at every corner, which
+makes the bench run at all three. Density and antenna rules were not run, as signoff
 notes.
 
 Magic counts the met4 over each MIM as met3 to met4 wiring beside the MIM device, at 0.084 fF/um2. That is
