@@ -339,8 +339,8 @@ def head_centre(box):
 # Every attenuator resistor of both arms and the bias reference, 0.35 um stripes at one pitch.
 # The vref arm is ten times the pad arm, so its three resistors are split into units, each
 # resistor in two halves on either side of the pad arm. Units of one resistor are equal, and
-# the three resistors' units are within 15 % of each other in length, so the added heads
-# scale the three alike and the divider ratio holds.
+# the three resistors' units are within 16 % of each other in length, so the added heads
+# scale the three alike and the divider ratio holds to 0.4 %.
 
 ARRAY = [
     ("dummy", 21.175),
@@ -968,7 +968,7 @@ def supplies(d, nets, vss_x, vdd_x, stack, ctle, afeq, ncap, width):
 # MIM CAPS
 # Those of the vref follower and the bias sit over the attenuator array, whose wiring stays on
 # met1 and met2; the rest sit in a band above the rows. Every lower plate is met3, so a riser
-# that ends under a plate other than its own stops 2 um short of the band.
+# that ends under a plate other than its own stops at least 1.5 um under the band.
 
 BAND = 44.0
 
