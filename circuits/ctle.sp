@@ -13,7 +13,7 @@ xattserp inp gatep vss sky130_fd_pr__res_high_po_0p35 l=6.47 $ R1 7.4 kohm
 xattupp vdd gatep vss sky130_fd_pr__res_high_po_0p35 l=11.43 $ R2 12.3 kohm, so that 0.7 vdd maps onto itself
 xattdnp gatep vss vss sky130_fd_pr__res_high_po_0p35 l=28.78 $ R3 29.6 kohm
 xattcserp inp gatep sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 $ 60 fF, R1 C1 near the lower arm time constant
-xattcdnp gatep vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 $ 36 fF plus the gate makes the lower arm
+xattcdnp gatep vss sky130_fd_pr__cap_mim_m3_1 w=3.15 l=3.15 $ 22 fF, plus the gate and about 19 fF of gatep wiring in the drawn cell, makes the lower arm
 
 * VREF BUFFER
 * The vref DAC has 50 to 90 kohm of output resistance, and the divider on its side would
@@ -73,11 +73,4 @@ xcsswitch1 cs1 b1b sourcen vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.1
 xcsswitch2 cs2 b2b sourcen vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ Ron C above 4 GHz
 xcslowswitch1 cslow b1b cslowmid vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ the pair in series keeps Ron C above 2 GHz
 xcslowswitch2 cslowmid b2b sourcen vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ matches xcslowswitch1
-
-* WIRE LOADS
-cw_gatep gatep vss 3f $ 20 um
-cw_gaten gaten vss 3f $ 20 um
-cw_outp outp vss 6f $ 40 um to afeq
-cw_outn outn vss 6f $ 40 um to afeq
-cw_bias bias vss 20f $ 150 um to the afeq and ncap mirrors
 .ends ctle
