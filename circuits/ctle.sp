@@ -63,7 +63,7 @@ xrsshort2 rs2 b2b sourcen vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 a
 * A set bit disconnects its capacitor. Codes 0 and 1 have so little Rs that they need more
 * Cs than any binary weight allows without pulling the zero of code 3 under 150 MHz, so
 * xcslow hangs off two switches in series and joins only while b1 and b2 are both low.
-xcsbase sourcep sourcen sky130_fd_pr__cap_mim_m3_1 w=17.7 l=17.7 $ 0.645 pF alone at code 7
+xcsbase sourcep sourcen sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2 $ 0.54 pF alone at code 7; the drawn band adds about 0.08 pF on the source nodes
 xcs0 sourcep cs0 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4 $ 0.04 pF
 xcs1 sourcep cs1 sky130_fd_pr__cap_mim_m3_1 w=7.63 l=7.63 $ 0.12 pF
 xcs2 sourcep cs2 sky130_fd_pr__cap_mim_m3_1 w=13.9 l=13.9 $ 0.4 pF

@@ -1024,8 +1024,8 @@ def capacitors(d, nets, vss_x, stack, ctle, afeq, ncap):
     nets["bias"].append(x_bias)
 
     # BAND: lower plates from risers below, upper plates from one sourcep run under the band
-    sides = {"attcdnn": 15.6, "csbase": 17.7, "cs0": 4.4, "cs1": 7.63, "cs2": 13.9, "cslow": 24.1}
-    corners = {"attcdnn": 13.8, "csbase": 31.6, "cs0": 50.9, "cs1": 56.9, "cs2": 66.13, "cslow": 81.63}
+    sides = {"attcdnn": 15.6, "csbase": 16.2, "cs0": 4.4, "cs1": 7.63, "cs2": 13.9, "cslow": 24.1}
+    corners = {"attcdnn": 13.8, "csbase": 33.1, "cs0": 50.9, "cs1": 56.9, "cs2": 66.13, "cslow": 81.63}
     plates = {name: mim(d, corners[name], BAND, side) for name, side in sides.items()}
     vline(d, MET3, vss_x, 30.0, BAND + 1.0)
     vline(d, MET3, ctle["x_sn"], ctle["y_r2"], BAND + 1.0)
