@@ -9,9 +9,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from dqslice import blocks, clockload, model, spice  # noqa: E402
+from dqslice import blocks, clockload, model, spice, zq  # noqa: E402
 from dqslice.benchsetup import prepare  # noqa: E402
 from dqslice.measure import MeasureError  # noqa: E402
+from tb import zq_cal  # noqa: E402
 
 LONG, SHORT, LOSSY = "long", "short", "12db"
 LOSSY_BOOST = 7
@@ -58,7 +59,7 @@ def main():
     setup = prepare(blocks.LEAVES, corner, args.folder or ROOT / "build" / "blocks" / corner)
 
     # The 12 dB row is the statistical eye at that channel's own best phase, which takes no strobe.
-    data = blocks.BlockRun(setup, jobs=args.jobs, strobes=(LONG, SHORT)).run()
+    data = blocks.BlockRun(setup, jobs=args.jobs, strobes=(LONG, SHORT), calibrator=zq_cal.calibrate).run()
     path = blocks.write(data, Path(setup.folder) / "blocks.json")
     out = dict(pu_trim=data["zq"]["pu_code"], pd_trim=data["zq"]["pd_code"])
     out.update(figures(data))
@@ -73,7 +74,7 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (MeasureError, model.ModelError, spice.SimulationError, clockload.ClockLoadError,
-            OSError, ValueError) as error:
+            zq.CalibrationError, OSError, ValueError) as error:
         print(f"blocks: {error}", file=sys.stderr)
         print(f"cpu_s = {spice.process_cpu_seconds():.6g}")
         sys.exit(1)

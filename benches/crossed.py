@@ -332,12 +332,13 @@ def dqs_step(corner, folder):
 
 def dqs_step_run(corner, folder):
     """The block run's code-stepping transient of the DQS slice without a channel, with the byte's clock load."""
-    from dqslice import codestep, zq
+    from dqslice import codestep
+    from tb import zq_cal
     from dqslice.benchsetup import prepare
 
     bench = codestep.dqs_bench()
     setup = prepare(bench.LEAVES, corner, folder / "dqs")
-    trim, _ = zq.trim_codes(setup, folder / "dqs" / "zq")
+    trim, _ = zq_cal.trim_codes(setup, folder / "dqs" / "zq")
     delays, cpu = codestep.measure(setup, folder / "dqs" / "code_step", trim[0])
     nonmonotonic, step_max, range_min = bench.figures({name: list(values) for name, values in delays.items()})
     print(f"edges = {', '.join(delays)}")
@@ -371,13 +372,14 @@ def dqs_path(corner, folder):
 
 def dqs_path_run(corner, folder):
     """The block run's DQS path at code 0 through the long channel, both swap states."""
-    from dqslice import blocks, clockload, codestep, spice, zq
+    from dqslice import blocks, clockload, codestep, spice
+    from tb import zq_cal
     from dqslice.benchsetup import prepare
     from dqslice.channel import netlist_delay
 
     bench = codestep.dqs_bench()
     setup = prepare(bench.LEAVES, corner, folder / "dqs")
-    trim, _ = zq.trim_codes(setup, folder / "dqs" / "zq_path")
+    trim, _ = zq_cal.trim_codes(setup, folder / "dqs" / "zq_path")
     vdd, vddq = bench.supplies(corner)
     work = folder / "dqs" / "path"
     work.mkdir(parents=True, exist_ok=True)

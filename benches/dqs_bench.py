@@ -8,9 +8,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from dqslice import clockload, corners, spice, zq  # noqa: E402
+from dqslice import clockload, corners, spice  # noqa: E402
 from dqslice.benchsetup import prepare  # noqa: E402
 from dqslice.measure import MeasureError  # noqa: E402
+from tb import zq_cal  # noqa: E402
 
 PERIOD = 1e-9
 START = 2e-9                 # first DQS boundary at the DRAM
@@ -446,7 +447,7 @@ def sweep_measure(waves, plan, times, vdd):
 
 
 def report(corner, setup):
-    trim, zq_cpu = zq.trim_codes(setup, Path(setup.folder) / "zq")
+    trim, zq_cpu = zq_cal.trim_codes(setup, Path(setup.folder) / "zq")
     waves, plan, times, vdd, cpu = simulate(corner, setup.header, setup.netlist, setup.folder, trim[0], "long")
     edges, rises, falls, delays, swapped = sweep_measure(waves, plan, times, vdd)
     nonmonotonic, step_max, range_min = figures(delays)

@@ -10,9 +10,10 @@ from scipy.optimize import least_squares
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from dqslice import blocks, spice, zq  # noqa: E402
+from dqslice import blocks, spice  # noqa: E402
 from dqslice.benchsetup import prepare  # noqa: E402
 from dqslice.measure import MeasureError  # noqa: E402
+from tb import zq_cal  # noqa: E402
 
 LEAVES = ["esd", "pu_leg", "pd_leg", "predrv", "vref_dac", "ctle", "afeq", "ncap", "slicer", "deser8", "zq_ref"]
 LEVELS = ["circuits/eq.sp", "circuits/dq_drv.sp"]
@@ -242,7 +243,7 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
     setup = prepare(LEAVES, corner, args.folder or ROOT / "build" / "eq_ac" / corner)
     try:
-        trim, zq_cpu = zq.trim_codes(setup, Path(setup.folder) / "zq", given=args.trim)
+        trim, zq_cpu = zq_cal.trim_codes(setup, Path(setup.folder) / "zq", given=args.trim)
         rows, pairs, operating, cpu = run(setup, trim)
     except (MeasureError, spice.SimulationError, RuntimeError, OSError, ValueError) as error:
         print(f"eq_ac: {error}", file=sys.stderr)

@@ -12,12 +12,13 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from dqslice import blocks, spice, zq  # noqa: E402
+from dqslice import blocks, spice  # noqa: E402
 from dqslice.benchsetup import prepare  # noqa: E402
 from dqslice.channel import netlist_delay  # noqa: E402
 from dqslice.jitter import data_jitter  # noqa: E402
 from dqslice.measure import MeasureError  # noqa: E402
 from dqslice.prbs import prbs15  # noqa: E402
+from tb import zq_cal  # noqa: E402
 
 LEAVES = ["esd", "pu_leg", "pd_leg", "predrv", "vref_dac", "ctle", "afeq", "ncap", "slicer", "deser8", "zq_ref"]
 LEVELS = ["circuits/eq.sp", "circuits/dq_drv.sp"]
@@ -195,7 +196,7 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
     setup = prepare(LEAVES, corner, args.folder or ROOT / "build" / "eqjit" / corner)
     try:
-        trim, zq_cpu = zq.trim_codes(setup, Path(setup.folder) / "zq", given=args.trim)
+        trim, zq_cpu = zq_cal.trim_codes(setup, Path(setup.folder) / "zq", given=args.trim)
         off, on, preroll, simulated, delay = run(setup, trim, CHANNEL, args.bits, args.step)
     except (MeasureError, spice.SimulationError, RuntimeError, OSError, ValueError) as error:
         print(f"eqjit: {error}", file=sys.stderr)

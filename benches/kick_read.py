@@ -23,6 +23,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from dqslice import blocks, measure, spice, zq  # noqa: E402
 from dqslice.benchsetup import prepare  # noqa: E402
 from dqslice.model import PATTERN  # noqa: E402
+from tb import zq_cal  # noqa: E402
 from lane import nrz_pwl  # noqa: E402
 
 UI = blocks.UI
@@ -110,7 +111,7 @@ def main():
 
     folder = Path(args.folder) / args.corner
     setup = prepare(blocks.LEAVES, args.corner, folder)
-    trim, zq_cpu = zq.trim_codes(setup, folder / "zq", zq.RESISTOR_OHM)
+    trim, zq_cpu = zq_cal.trim_codes(setup, folder / "zq", zq.RESISTOR_OHM)
     vdd, _ = blocks.supplies(args.corner)
     print(f"corner = {args.corner}\nchannel = {args.channel}\nboost = {args.boost}\nvref = {args.vref}")
     print(f"pu_trim = {trim[0]}\npd_trim = {trim[1]}")

@@ -17,13 +17,13 @@ sys.path.insert(0, str(ROOT))
 from dqslice import blocks, clockload, corners, measure, model, spice, zq  # noqa: E402
 from dqslice.benchsetup import prepare as prepare_bench  # noqa: E402
 from dqslice.prbs import prbs7  # noqa: E402
-from tb import runner, train  # noqa: E402
+from dqslice.registers import CODE_OHM  # noqa: E402
+from tb import runner, train, zq_cal  # noqa: E402
 
 UI = 500e-12
 START = 2e-9                 # first DRAM bit boundary
 EDGE = 80e-12                # DRAM driver edge, 0 to 100 %, about 50 ps 20 to 80 %
 DRAM_OHM = 40
-CODE_OHM = 1000              # register output impedance seen by a static code
 LFEQ_POLE_HZ = 21.7e6        # closed-loop LFEQ pole, lowest over the corners (ss_hot), eq ac run
 PREROLL_TAUS = 2.5           # twice this moves the eye by 0.0 % at ss_hot and tt (lane_cost.md)
 COMPARED_WORDS = 16          # 128 bits, one PRBS7 period and one bit
@@ -387,7 +387,7 @@ def block_plan():
 def calibrate(setup, zq_ohm):
     """ZQ calibration at the corner, whose codes every run of the bench uses."""
     progress(f"ZQ calibration against {zq_ohm:g} ohm")
-    found = zq.calibrate(setup, setup.folder / "zq", zq_ohm)
+    found = zq_cal.calibrate(setup, setup.folder / "zq", zq_ohm)
     if found.fail:
         raise train.TrainingError(f"ZQ calibration against {zq_ohm:g} ohm failed (see {setup.folder / 'zq'})")
     progress(f"ZQ codes: pull-up {found.pu_code}, pull-down {found.pd_code}")
@@ -680,7 +680,7 @@ if __name__ == "__main__":
     try:
         main()
     except (measure.MeasureError, spice.SimulationError, model.ModelError, train.TrainingError,
-            runner.RunError, OSError) as error:
+            runner.RunError, zq.CalibrationError, OSError) as error:
         print(f"lane: {error}", file=sys.stderr)
         print(f"cpu_s = {spice.process_cpu_seconds():.6g}")
         sys.exit(1)

@@ -9,9 +9,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from dqslice import corners, measure, spice, zq  # noqa: E402
+from dqslice import corners, measure, spice  # noqa: E402
 from dqslice.benchsetup import prepare as prepare_bench  # noqa: E402
 from dqslice.prbs import prbs7  # noqa: E402
+from tb import zq_cal  # noqa: E402
 
 UI = 500e-12
 WORD = 8 * UI
@@ -223,7 +224,7 @@ def main():
     dram_netlist = Path(args.dram_netlist).resolve()
 
     setup = prepare(args)
-    trim, zq_cpu = zq.trim_codes(setup, Path(setup.folder) / "zq", given=args.trim)
+    trim, zq_cpu = zq_cal.trim_codes(setup, Path(setup.folder) / "zq", given=args.trim)
     bits = prbs7(WORDS * 8)
     start = FIRST_LAUNCH + PREROLL_WORDS * WORD
     stop = FIRST_LAUNCH + WORDS * WORD + TAIL

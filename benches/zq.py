@@ -8,7 +8,7 @@ sys.path.insert(0, str(ROOT))
 
 from dqslice import measure, spice, zq  # noqa: E402
 from dqslice.benchsetup import prepare  # noqa: E402
-from tb import runner  # noqa: E402
+from tb import runner, zq_cal  # noqa: E402
 
 
 def figures(calibration):
@@ -40,7 +40,7 @@ def main():
 
     folder = args.folder or ROOT / "build" / "work" / "zq" / args.corner
     setup = prepare(zq.LEAVES, args.corner, folder)
-    calibration = zq.calibrate(setup, setup.folder, args.resistor)
+    calibration = zq_cal.calibrate(setup, setup.folder, args.resistor)
     if calibration.fail:
         state = "ran out of cycles" if not calibration.finished else "set its fail flag"
         raise zq.CalibrationError(f"zq_cal {state} at pull-up code {calibration.pu_code}, "

@@ -1,9 +1,6 @@
 """Block runs at one corner for the read model: read pulses, VREF DAC, slicer and DQS path."""
-import argparse
 import json
-import os
 import re
-import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -11,10 +8,10 @@ from pathlib import Path
 import numpy as np
 
 from . import clockload, codestep, corners, spice
-from .benchsetup import prepare
 from .channel import netlist_delay
 from .measure import MeasureError, _waveform, crossings
 from .prbs import prbs7
+from .registers import CODE_OHM
 
 ROOT = Path(__file__).resolve().parent.parent
 FORMAT = "dqslice-blocks-2"
@@ -23,7 +20,6 @@ UI = 500e-12
 STEP = 5e-12                 # spacing of every waveform in the file
 EDGE = 80e-12                # DRAM driver edge, 0 to 100 %, as in the lane
 DRAM_OHM = 40
-CODE_OHM = 1000              # register output driving a static code
 ZQ_OHM = 240                 # bench ZQ resistor
 VREF_CODE = 32
 VREF_CODES = 64
@@ -826,13 +822,15 @@ class BlockRun:
 
     The read runs of a channel share a process, READ_BATCH codes at a time. strobes names the
     channels that get a DQS path run (every channel of the plan by default). ZQ calibration
-    comes first, so the termination and the idle driver sit at their trimmed codes, unless a
-    calibration made at the same corner is given.
+    comes first, by calibrator (the loop in tb/zq_cal.py), so the termination and the idle
+    driver sit at their trimmed codes, unless a calibration made at the same corner is given.
     """
 
-    def __init__(self, setup, plan=None, jobs=3, strobes=None, calibration=None, zq_ohm=ZQ_OHM):
+    def __init__(self, setup, plan=None, jobs=3, strobes=None, calibration=None, zq_ohm=ZQ_OHM,
+                 calibrator=None):
         self.setup = setup
         self.calibration = calibration
+        self.calibrator = calibrator
         self.zq_ohm = zq_ohm
         self.plan = dict(plan or READ_PLAN)
         self.strobes = tuple(self.plan if strobes is None else strobes)
@@ -869,8 +867,9 @@ class BlockRun:
         return (self.calibration.pu_code, self.calibration.pd_code)
 
     def calibrate(self):
-        from . import zq   # zq takes the register's output resistance from here
-        found = zq.calibrate(self.setup, self.folder / "zq", self.zq_ohm, verify=False)
+        if self.calibrator is None:
+            raise MeasureError("the block runs need ZQ calibration first")
+        found = self.calibrator(self.setup, self.folder / "zq", self.zq_ohm, verify=False)
         self.count("zq", found.cpu_s)
         if found.fail:
             raise MeasureError(f"ZQ calibration against {self.zq_ohm} ohm failed (see {self.folder / 'zq'})")
@@ -984,31 +983,3 @@ def write(data, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(data, separators=(",", ":")) + "\n")
     return path
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m dqslice.blocks",
-                                     description="Block runs at one corner, written as a block-run file")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--out", required=True)
-    parser.add_argument("--folder", help="run folder (default build/blocks/CORNER)")
-    parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once")
-    parser.add_argument("--every-code", action="store_true", help="every boost code on the 12 dB channel too")
-    args = parser.parse_args(argv)
-    corner = os.environ.get("SIGNOFF_CORNER", args.corner)
-    setup = prepare(LEAVES, corner, args.folder or ROOT / "build" / "blocks" / corner)
-    plan = dict(READ_PLAN, **({"12db": tuple(BOOSTS)} if args.every_code else {}))
-    try:
-        run = BlockRun(setup, plan, args.jobs)
-        data = run.run()
-    except (MeasureError, spice.SimulationError, clockload.ClockLoadError, OSError, ValueError) as error:
-        print(f"blocks: {error}", file=sys.stderr)
-        return 1
-    write(data, args.out)
-    parts = ", ".join(f"{name} {cpu:.0f}" for name, cpu in sorted(run.cpu.items()))
-    print(f"blocks: {args.out} written, {data['cpu_s']:.0f} CPU s ({parts})")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

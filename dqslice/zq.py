@@ -1,5 +1,6 @@
-"""ZQ calibration at one corner: transistor tables of the compared nodes, the comparator's
-threshold, zq_cal in Icarus around them, and the codes checked on transistor legs."""
+"""ZQ calibration's transistor runs at one corner: tables of the compared nodes, the comparator's
+threshold, and the codes checked on transistor legs. The loop itself, zq_cal in Icarus around
+these tables, runs from tb/zq_cal.py."""
 import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -8,9 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from . import spice
-from .benchsetup import Setup
-from .blocks import CODE_OHM
 from .measure import MeasureError, crossings, sample
+from .registers import CODE_OHM
 
 LEAVES = ["esd", "pu_leg", "pd_leg", "zq_ref", "slicer", "deser8"]
 
@@ -34,10 +34,6 @@ HOLD_CYCLES = 8              # cycles a code is held in the flip run, about 4 ti
 VOTE_CYCLES = 3              # last cycles of a hold that vote
 FLIP_REACH = 2               # codes either side of the loop's code in the flip run
 STEP = 20e-12
-
-# LOGIC LOOP
-LOOP_CYCLES = 5000
-LOOP_SEED = 7
 
 PATHS = ("pin", "rep")       # compared nodes: the ZQ pin behind its ESD cell, and the replica node
 
@@ -567,78 +563,3 @@ def check_run(setup, folder, calibration):
         flips[tag] = flip_distance(codes, above, found, stop_above)
     check = Check(ron, rtt, flips["pin"], flips["rep"], decisions["pin"], decisions["rep"])
     return check, legs_cpu + flip_cpu
-
-
-def loop_run(setup, folder, pin, thresholds, vdd, vddq):
-    """zq_cal in Icarus, with the replica table simulated when the loop reaches its pull-down phase."""
-    from tb import runner
-    build = runner.build("zq_cal", folder)
-    case = {
-        "pin_table": [float(value) for value in pin], "threshold_v": float(thresholds["pin"]),
-        "replica_threshold_v": float(thresholds["rep"]),
-        "vddq": vddq, "cycles": LOOP_CYCLES, "seed": LOOP_SEED,
-        "corner": setup.corner, "folder": str(Path(folder).resolve()),
-        "header": str(Path(setup.header).resolve()), "netlist": str(Path(setup.netlist).resolve()),
-    }
-    try:
-        return runner.run("zq_cal", "tb.zq_loop", build, Path(folder) / "loop", case)
-    except runner.RunError as error:
-        raise CalibrationError(str(error)) from error
-
-
-def calibrate(setup, folder, resistor_ohm=RESISTOR_OHM, verify=True):
-    """Codes that zq_cal finds at the setup's corner against resistor_ohm on the ZQ pin.
-
-    With verify, the codes are also applied to the driver and termination legs and the comparator
-    is stepped through the codes around them (Calibration.check). A failed simulation raises; a loop
-    that flags a failure or runs out of cycles returns with fail set.
-    """
-    if not isinstance(setup, Setup):
-        raise TypeError("setup must be a dqslice.benchsetup.Setup")
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    vdd, vddq = header_supplies(setup.header)
-
-    pin, half, thresholds, kicks, pin_cpu = pin_run(setup, folder, resistor_ohm, vdd, vddq)
-    result = loop_run(setup, folder, pin, thresholds, vdd, vddq)
-    if result.get("error"):
-        raise CalibrationError(result["error"])
-    finished = bool(result.get("finished")) and bool(result.get("cocotb_passed"))
-    fail = bool(result.get("fail", 1)) or not finished
-    parts = {"pin_and_threshold": pin_cpu, "replica": float(result.get("replica_cpu_s", 0.0)),
-             "logic": float(result.get("logic_cpu_s", 0.0))}
-    replica = np.asarray(result.get("replica_table") or np.full(CODES, np.nan), dtype=float)
-    calibration = Calibration(
-        corner=setup.corner, resistor_ohm=float(resistor_ohm), vdd=vdd, vddq=vddq,
-        threshold_v=float(thresholds["pin"]), replica_threshold_v=float(thresholds["rep"]),
-        half_v=float(half), half_kick_v=kicks, pin_table=pin, replica_table=replica,
-        pu_code=int(result.get("pu_code", -1)), pd_code=int(result.get("pd_code", -1)),
-        fail=fail, finished=finished, cycles=int(result.get("cycles", 0)),
-        cpu_s=0.0, cpu_parts=parts)
-
-    if not fail:
-        expected = (pick_pull_up(pin, calibration.threshold_v),
-                    pick_pull_down(replica, calibration.replica_threshold_v))
-        if int(result.get("replica_pu_code", -1)) != calibration.pu_code:
-            raise CalibrationError(f"the replica table was run at pull-up code {result.get('replica_pu_code')}, "
-                                   f"zq_cal holds {calibration.pu_code}")
-        if expected != (calibration.pu_code, calibration.pd_code):
-            raise CalibrationError(f"zq_cal stopped at {calibration.pu_code} and {calibration.pd_code}, "
-                                   f"the tables cross at {expected[0]} and {expected[1]}")
-        if verify:
-            calibration.check, parts["check"] = check_run(setup, folder, calibration)
-    calibration.cpu_s = float(sum(parts.values()))
-    return calibration
-
-
-def trim_codes(setup, folder, resistor_ohm=RESISTOR_OHM, given=None):
-    """Pull-up and pull-down codes from the loop alone, for a bench that needs nothing else of ZQ.
-
-    Codes given (a bench's command line) take the place of the calibration.
-    """
-    if given:
-        return tuple(int(code) for code in given), 0.0
-    found = calibrate(setup, folder, resistor_ohm, verify=False)
-    if found.fail:
-        raise CalibrationError(f"ZQ calibration against {resistor_ohm:g} ohm failed (see {folder})")
-    return (found.pu_code, found.pd_code), found.cpu_s

@@ -82,6 +82,24 @@ def test_block_run_without_zq_codes_makes_no_deck(setup):
         blocks.BlockRun(setup, {"long": (7,)}).trim
 
 
+def test_block_run_calibrates_through_the_loop_it_is_given(setup):
+    with pytest.raises(MeasureError, match="ZQ calibration"):
+        blocks.BlockRun(setup, {"long": (7,)}).calibrate()
+    calls = []
+
+    def calibrator(*args, **options):
+        calls.append((args, options))
+        return SimpleNamespace(resistor_ohm=240, pu_code=29, pd_code=30, fail=False, cpu_s=12.0)
+
+    run = blocks.BlockRun(setup, {"long": (7,)}, calibrator=calibrator)
+    assert run.calibrate().pu_code == 29 and run.cpu == {"zq": 12.0}
+    assert calls == [((setup, run.folder / "zq", blocks.ZQ_OHM), {"verify": False})]
+    failing = blocks.BlockRun(setup, {"long": (7,)}, calibrator=lambda *args, **options: SimpleNamespace(
+        fail=True, cpu_s=1.0))
+    with pytest.raises(MeasureError, match="failed"):
+        failing.calibrate()
+
+
 def test_read_deck_ends_its_operating_points_at_vref_code_32(setup):
     deck = blocks.read_deck(setup, "long", 0, VDD, VDD, "read.dat", TRIM)
     points = re.findall(r"^let out_(\d+) ", deck, re.MULTILINE)
@@ -643,13 +661,6 @@ def test_block_run_refuses_a_plan_without_the_runs_it_needs(setup):
         blocks.BlockRun(setup, {"long": (0, 1, 2), "short": (7,)}).run()
     with pytest.raises(MeasureError):
         blocks.BlockRun(setup, {"short": tuple(range(8))}).run()
-
-
-def test_block_run_without_ngspice_output_fails(silent_ngspice, tmp_path):
-    result = subprocess.run([sys.executable, "-m", "dqslice.blocks", "--out", str(tmp_path / "blocks.json")],
-                            cwd=ROOT, env=silent_ngspice, capture_output=True, text=True)
-    assert result.returncode != 0
-    assert not (tmp_path / "blocks.json").exists()
 
 
 def test_bench_without_ngspice_output_prints_no_figure(silent_ngspice):

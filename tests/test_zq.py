@@ -6,10 +6,13 @@ import numpy as np
 import pytest
 
 from dqslice import zq
-from dqslice.benchsetup import prepare
+from dqslice.benchsetup import Setup, prepare
 from dqslice.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tb import zq_cal  # noqa: E402
 
 
 # HEADER AND CODES
@@ -292,7 +295,7 @@ def test_static_code_drives_each_bit_through_the_register_resistance():
 
 def test_calibrate_needs_a_bench_setup(tmp_path):
     with pytest.raises(TypeError):
-        zq.calibrate({"corner": "tt"}, tmp_path)
+        zq_cal.calibrate({"corner": "tt"}, tmp_path)
 
 
 # BENCH
@@ -327,13 +330,13 @@ def fake_runs(monkeypatch, tmp_path, loop_result):
     result = {"replica_table": replica.tolist(), "replica_cpu_s": 0.5, "logic_cpu_s": 1.5,
               "finished": True, "cocotb_passed": True, "cycles": 100}
     result.update(loop_result)
-    monkeypatch.setattr(zq, "loop_run", lambda *args: result)
-    return zq.Setup("tt", tmp_path, header, tmp_path / "cells.spice")
+    monkeypatch.setattr(zq_cal, "loop_run", lambda *args: result)
+    return Setup("tt", tmp_path, header, tmp_path / "cells.spice")
 
 
 def test_calibration_takes_the_loop_codes_where_the_tables_cross(monkeypatch, tmp_path):
     setup = fake_runs(monkeypatch, tmp_path, {"pu_code": 26, "pd_code": 38, "fail": 0, "replica_pu_code": 26})
-    calibration = zq.calibrate(setup, tmp_path, verify=False)
+    calibration = zq_cal.calibrate(setup, tmp_path, verify=False)
     assert (calibration.pu_code, calibration.pd_code, calibration.fail) == (26, 38, False)
     assert calibration.threshold_mv == pytest.approx(0.1)
     assert calibration.cpu_s == pytest.approx(4.0)
@@ -344,24 +347,24 @@ def test_calibration_refuses_a_loop_that_disagrees_with_its_tables(monkeypatch, 
     setup = fake_runs(monkeypatch, tmp_path, {"pu_code": codes[0], "pd_code": codes[1], "fail": 0,
                                               "replica_pu_code": codes[0]})
     with pytest.raises(zq.CalibrationError, match="tables cross at 26 and 38"):
-        zq.calibrate(setup, tmp_path, verify=False)
+        zq_cal.calibrate(setup, tmp_path, verify=False)
 
 
 def test_calibration_refuses_a_replica_table_of_another_pull_up_code(monkeypatch, tmp_path):
     setup = fake_runs(monkeypatch, tmp_path, {"pu_code": 26, "pd_code": 38, "fail": 0, "replica_pu_code": 25})
     with pytest.raises(zq.CalibrationError, match="pull-up code 25"):
-        zq.calibrate(setup, tmp_path, verify=False)
+        zq_cal.calibrate(setup, tmp_path, verify=False)
 
 
 @pytest.mark.parametrize("loop", [{"fail": 1, "pu_code": 32, "pd_code": 32},
                                   {"fail": 0, "pu_code": 26, "pd_code": 38, "finished": False}])
 def test_calibration_reports_a_failed_or_unfinished_loop(monkeypatch, tmp_path, loop):
     setup = fake_runs(monkeypatch, tmp_path, loop)
-    calibration = zq.calibrate(setup, tmp_path)
+    calibration = zq_cal.calibrate(setup, tmp_path)
     assert calibration.fail and calibration.check is None
 
 
 def test_calibration_raises_on_a_replica_run_that_failed(monkeypatch, tmp_path):
     setup = fake_runs(monkeypatch, tmp_path, {"error": "replica run at pull-up code 26: ngspice exited with 1"})
     with pytest.raises(zq.CalibrationError, match="ngspice exited"):
-        zq.calibrate(setup, tmp_path)
+        zq_cal.calibrate(setup, tmp_path)
