@@ -30,8 +30,14 @@ test-cases:
 	$(PYTHON) -m dqslice.channel --cases
 
 # BOTH READ LANES
+# LONG_CHANNEL or SHORT_CHANNEL names a board's netlist that takes the place of that channel in the
+# block runs, the model, the training and the lane: one subcircuit of any name, DRAM port first
+LONG_CHANNEL ?=
+SHORT_CHANNEL ?=
 lane: setup headers channels
-	$(PYTHON) benches/lane.py --corner $(CORNER)
+	$(PYTHON) benches/lane.py --corner $(CORNER) \
+		$(if $(LONG_CHANNEL),--long-channel $(abspath $(LONG_CHANNEL))) \
+		$(if $(SHORT_CHANNEL),--short-channel $(abspath $(SHORT_CHANNEL)))
 
 write: setup headers channels
 	$(PYTHON) benches/write.py --corner $(CORNER)

@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from dqslice import blocks, clockload, corners, measure, model, spice, zq  # noqa: E402
 from dqslice.benchsetup import prepare as prepare_bench  # noqa: E402
+from dqslice.channel import netlist_delay  # noqa: E402
 from dqslice.prbs import prbs7  # noqa: E402
 from dqslice.registers import CODE_OHM  # noqa: E402
 from tb import runner, train, zq_cal  # noqa: E402
@@ -39,7 +40,7 @@ LEAVES = ["esd", "pu_leg", "pd_leg", "predrv", "vref_dac", "ctle", "afeq", "ncap
           "slicer", "deser8", "dqs_rx", "dqs_dly", "zq_ref"]
 EQ_LEAVES = ["ctle", "afeq", "ncap"]
 LEVELS = ["circuits/eq.sp", "circuits/dq_drv.sp", "circuits/dq_rx.sp", "circuits/dqs_slice.sp"]
-CHANNELS = {"long": "chan_long", "short": "chan_short"}
+CHANNELS = ("long", "short")
 
 # deser8 loads its word on the falling edge of clk_div4; the core samples on the rising edge
 WORD_EDGE = "rise"
@@ -115,9 +116,12 @@ def preroll_bits(scale=1.0):
     return int(math.ceil(scale * PREROLL_TAUS * tau / UI))
 
 
-def build_deck(setup, channel, codes, bits, stop, channel_netlist=None, dram_netlist=None,
-               nodeset=None):
-    """The lane deck: an operating point alone, or the transient from a nodeset of it."""
+def build_deck(setup, channel, codes, bits, stop, dram_netlist=None, nodeset=None):
+    """The lane deck: an operating point alone, or the transient from a nodeset of it.
+
+    channel is a channel's name (long, short) or the path of a board's netlist.
+    """
+    channel_file, channel_name = blocks.channel_netlist(channel)
     vdd = "vdd"
     dq_pwl = nrz_pwl(bits, START, 0, "{vddq}", first_level="{vddq/2}")
     clock = np.arange(len(bits)) % 2 == 0
@@ -136,7 +140,7 @@ def build_deck(setup, channel, codes, bits, stop, channel_netlist=None, dram_net
             continue
         lines.append(f".include {ROOT / level}")
     lines += [
-        f".include {channel_netlist or ROOT / 'channels' / (channel + '.sp')}",
+        f".include {channel_file.resolve()}",
         f".include {dram_netlist or ROOT / 'benches' / 'dram.sp'}",
         ".param dqs_behavioural_delay=600p",
         "",
@@ -160,9 +164,9 @@ def build_deck(setup, channel, codes, bits, stop, channel_netlist=None, dram_net
         "xdram_dqs_n dram_dqs_n 0 dram_pad",
         "",
         "* CHANNELS",
-        f"xchan_dq dram_dq pad_dq {channel}",
-        f"xchan_dqs_p dram_dqs_p pad_dqs_p {channel}",
-        f"xchan_dqs_n dram_dqs_n pad_dqs_n {channel}",
+        f"xchan_dq dram_dq pad_dq {channel_name}",
+        f"xchan_dqs_p dram_dqs_p pad_dqs_p {channel_name}",
+        f"xchan_dqs_n dram_dqs_n pad_dqs_n {channel_name}",
         "",
         "* REGISTERS",
     ]
@@ -384,6 +388,20 @@ def block_plan():
     return {name: tuple(blocks.BOOSTS) for name in dict.fromkeys([blocks.GAIN_CHANNEL, *CHANNELS])}
 
 
+def channel_files(given):
+    """The netlist of each lane's channel: the one given, or the project's own under channels/.
+
+    Each is read before any run starts, so a netlist that the block runs cannot use fails at once.
+    """
+    files = {}
+    for channel in CHANNELS:
+        path, name = blocks.channel_netlist(given.get(channel) or channel)
+        delay = netlist_delay(path)
+        progress(f"{channel} channel: subcircuit {name} of {path}, {delay * 1e9:.2f} ns")
+        files[channel] = path.resolve()
+    return files
+
+
 def calibrate(setup, zq_ohm):
     """ZQ calibration at the corner, whose codes every run of the bench uses."""
     progress(f"ZQ calibration against {zq_ohm:g} ohm")
@@ -394,10 +412,13 @@ def calibrate(setup, zq_ohm):
     return found
 
 
-def trained_codes(setup, calibration):
-    """One set of block runs at the corner, the model, and rd_train in Icarus around it on each channel."""
+def trained_codes(setup, calibration, channels):
+    """One set of block runs at the corner, the model, and rd_train in Icarus around it on each channel.
+
+    channels maps long and short to the netlists that the block runs include.
+    """
     progress(f"block runs at {setup.corner}")
-    data = ReportedBlockRun(setup, block_plan(), calibration=calibration).run()
+    data = ReportedBlockRun(setup, block_plan(), calibration=calibration, channels=channels).run()
     path = blocks.write(data, setup.folder / "blocks.json")
     codes, found, cpu = {}, {}, 0.0
     for channel in CHANNELS:
@@ -416,7 +437,7 @@ def trained_codes(setup, calibration):
     return codes, Training(model.load(path), found, data["cpu_s"], cpu)
 
 
-def choose_codes(args, setup, calibration):
+def choose_codes(args, setup, calibration, channels):
     """Trained codes, or the hand-picked ones, on the ZQ codes; a code given on the command line overrides
     either on both lanes."""
     training = None
@@ -425,7 +446,7 @@ def choose_codes(args, setup, calibration):
                                        pd_trim=calibration.pd_code))
                  for channel in CHANNELS}
     else:
-        codes, training = trained_codes(setup, calibration)
+        codes, training = trained_codes(setup, calibration, channels)
     for lane_codes in codes.values():
         for name in ("boost", "vref", "dqs", "swap", "lfeq"):
             if getattr(args, name) is not None:
@@ -463,8 +484,10 @@ def watch(log, channel, stop, done):
             progress(f"{channel} lane: transient at {now * 1e9:.1f} of {stop * 1e9:.1f} ns")
 
 
-def run_lane(setup, channel, codes, preroll, stop_ns=None, channel_netlist=None, dram_netlist=None):
+def run_lane(setup, channel, codes, preroll, stop_ns=None, netlist=None, dram_netlist=None):
     """One read lane in transistors, in its own folder: an operating point, then the transient.
+
+    netlist is the channel's netlist, by default the one under channels/.
 
     The CPU is that of the lane's own two ngspice processes, so a lane that runs beside
     another is charged for itself alone.
@@ -477,15 +500,13 @@ def run_lane(setup, channel, codes, preroll, stop_ns=None, channel_netlist=None,
 
     progress(f"{channel} lane: operating point")
     operating_deck = folder / "lane_op.sp"
-    operating_deck.write_text(build_deck(setup, CHANNELS[channel], codes, bits, stop,
-                                         channel_netlist, dram_netlist))
+    operating_deck.write_text(build_deck(setup, netlist or channel, codes, bits, stop, dram_netlist))
     _, cpu = spice.run_with_cpu(operating_deck, folder)
     nodeset = spice.write_nodeset(folder / OPERATING_POINT, folder / "nodeset.spice")
 
     progress(f"{channel} lane: transient of {len(bits)} bits, {stop * 1e9:.1f} ns")
     deck = folder / "lane.sp"
-    deck.write_text(build_deck(setup, CHANNELS[channel], codes, bits, stop,
-                               channel_netlist, dram_netlist, nodeset))
+    deck.write_text(build_deck(setup, netlist or channel, codes, bits, stop, dram_netlist, nodeset))
     done = threading.Event()
     watcher = threading.Thread(target=watch, args=(folder / "lane.log", channel, stop, done), daemon=True)
     watcher.start()
@@ -589,22 +610,23 @@ def main():
     parser.add_argument("--plot-short", help="eye of the short lane")
     parser.add_argument("--plot-training", help="training windows on the long channel")
     parser.add_argument("--stop-ns", type=float, help="cut the transients short, for bring-up")
-    parser.add_argument("--long-netlist", help="a netlist of subcircuit chan_long for the long lane")
-    parser.add_argument("--short-netlist", help="a netlist of subcircuit chan_short for the short lane")
+    parser.add_argument("--long-channel", help="netlist of the board in place of the long channel, for the "
+                        "block runs, the model, the training and the lane (one subcircuit, DRAM port first)")
+    parser.add_argument("--short-channel", help="the same in place of the short channel")
     parser.add_argument("--dram-netlist")
     parser.add_argument("--zq-ohm", type=float, default=blocks.ZQ_OHM,
                         help="ZQ resistor; 264 ohm trims the termination to 66 ohm")
     args = parser.parse_args()
-    for name in ("long_netlist", "short_netlist", "dram_netlist"):
+    for name in ("long_channel", "short_channel", "dram_netlist"):
         if getattr(args, name):
             setattr(args, name, Path(getattr(args, name)).resolve())
 
+    channels = channel_files({"long": args.long_channel, "short": args.short_channel})
     setup = prepare(args)
     calibration = calibrate(setup, args.zq_ohm)
-    codes, training = choose_codes(args, setup, calibration)
+    codes, training = choose_codes(args, setup, calibration, channels)
     preroll = preroll_bits(args.preroll_scale)
-    lanes = run_lanes(setup, codes, preroll, args.stop_ns,
-                      {"long": args.long_netlist, "short": args.short_netlist}, args.dram_netlist)
+    lanes = run_lanes(setup, codes, preroll, args.stop_ns, channels, args.dram_netlist)
     results = {channel: result for channel, (result, _) in lanes.items()}
 
     # the whole command: this process and every child it has reaped

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import clockload, codestep, corners, spice
-from .channel import netlist_delay
+from .channel import netlist_delay, subcircuit
 from .measure import MeasureError, _waveform, crossings
 from .prbs import prbs7
 from .registers import CODE_OHM
@@ -634,15 +634,21 @@ DQS_LOAD_BITS = 8            # no real DQ receiver here, so the whole byte is lo
 
 
 def channel_netlist(channel):
-    """Netlist file and subcircuit name of a channel, given by its name here or as a netlist path."""
+    """Netlist file and subcircuit name of a channel, given by its name here or as a netlist path.
+
+    A netlist of a board holds exactly one subcircuit, of any name, with two ports: the DRAM's
+    side first and the controller's pad second, ground being the reference of both.
+    """
     path = ROOT / "channels" / (CHANNELS[channel] + ".sp") if channel in CHANNELS else Path(channel)
-    if not path.exists():
+    if not path.is_file():
         raise MeasureError(f"no channel netlist {path}")
-    for line in path.read_text().splitlines():
-        fields = line.split()
-        if len(fields) > 1 and fields[0].lower() == ".subckt":
-            return path, fields[1]
-    raise MeasureError(f"{path.name} holds no subcircuit")
+    try:
+        name, ports, _ = subcircuit(path.read_text())
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from error
+    if len(ports) != 2:
+        raise MeasureError(f"{path}: subcircuit {name} has {len(ports)} ports, 2 needed")
+    return path, name
 
 
 def dqs_times(channel_delay):
@@ -821,17 +827,20 @@ class BlockRun:
     """The block runs of one corner, each ngspice run in its own process, up to jobs at once.
 
     The read runs of a channel share a process, READ_BATCH codes at a time. strobes names the
-    channels that get a DQS path run (every channel of the plan by default). ZQ calibration
-    comes first, by calibrator (the loop in tb/zq_cal.py), so the termination and the idle
-    driver sit at their trimmed codes, unless a calibration made at the same corner is given.
+    channels that get a DQS path run (every channel of the plan by default). channels maps a
+    channel of the plan to the netlist that its read and DQS runs include, in place of the
+    one under channels/. ZQ calibration comes first, by calibrator (the loop in tb/zq_cal.py),
+    so the termination and the idle driver sit at their trimmed codes, unless a calibration
+    made at the same corner is given.
     """
 
     def __init__(self, setup, plan=None, jobs=3, strobes=None, calibration=None, zq_ohm=ZQ_OHM,
-                 calibrator=None):
+                 calibrator=None, channels=None):
         self.setup = setup
         self.calibration = calibration
         self.calibrator = calibrator
         self.zq_ohm = zq_ohm
+        self.channels = dict(channels or {})
         self.plan = dict(plan or READ_PLAN)
         self.strobes = tuple(self.plan if strobes is None else strobes)
         self.jobs = jobs
@@ -849,11 +858,15 @@ class BlockRun:
         self.count(part or name, cpu)
         return log
 
+    def netlist(self, channel):
+        """The netlist file that a channel of the plan stands for."""
+        return channel_netlist(self.channels.get(channel, channel))[0]
+
     def channel_delay(self, channel):
         """The channel's group delay, found once for its read and DQS runs."""
         with self.lock:
             if channel not in self.delays:
-                self.delays[channel] = netlist_delay(channel_netlist(channel)[0])
+                self.delays[channel] = netlist_delay(self.netlist(channel))
             return self.delays[channel]
 
     def count(self, part, cpu):
@@ -884,8 +897,8 @@ class BlockRun:
         gain = channel == GAIN_CHANNEL
         output = f"read_{channel}_{{boost}}.dat"
         delay = self.channel_delay(channel)
-        log = self.simulate(name, read_deck(self.setup, channel, boosts, self.vdd, self.vddq, output, self.trim, gain=gain,
-                                            channel_delay=delay), "reads")
+        log = self.simulate(name, read_deck(self.setup, self.netlist(channel), boosts, self.vdd, self.vddq, output,
+                                            self.trim, gain=gain, channel_delay=delay), "reads")
         return {boost: read_result(log, self.folder / output.format(boost=boost), delay, gain,
                                    read_tag(boosts, boost))
                 for boost in boosts}
@@ -904,8 +917,8 @@ class BlockRun:
         load.write_text(f"* written by dqslice/clockload.py from {Path(self.setup.netlist).name}\n"
                         + clockload.subcircuit(self.setup.netlist, DQS_LOAD_BITS))
         delay = self.channel_delay(channel)
-        self.simulate(name, dqs_deck(self.setup, self.vdd, self.vddq, load, f"{name}.dat", self.trim, channel,
-                                          delay))
+        self.simulate(name, dqs_deck(self.setup, self.vdd, self.vddq, load, f"{name}.dat", self.trim,
+                                     self.netlist(channel), delay))
         data = spice.read_wrdata(self.folder / f"{name}.dat", ["time", "v(clk_e)", "v(clk_o)"])
         return dqs_delays(data["time"], data["v(clk_e)"], data["v(clk_o)"], self.vdd, *dqs_times(delay))
 
@@ -966,6 +979,7 @@ class BlockRun:
             "vddq": self.vddq,
             "ui": UI,
             "step": STEP,
+            "channels": {channel: str(self.netlist(channel)) for channel in dict.fromkeys([*self.plan, *self.strobes])},
             "read": read,
             "vref": rounded(levels),
             "zq": {"resistor_ohm": self.calibration.resistor_ohm, "pu_code": self.calibration.pu_code,

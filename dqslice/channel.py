@@ -427,7 +427,7 @@ if __name__ == "__main__":
 DELAY_BAND = (0.1e9, 1e9)    # Hz, the strobe's fundamental and below
 
 
-def _subcircuit(text):
+def subcircuit(text):
     """(name, ports, element lines) of the one subcircuit in a channel netlist."""
     found = None
     elements = []
@@ -466,7 +466,7 @@ def netlist_transfer(text, frequency, z0=PORT_OHMS):
 
     R, L, C and lossless T elements are understood; anything else fails.
     """
-    name, ports, elements = _subcircuit(text)
+    name, ports, elements = subcircuit(text)
     if len(ports) != 2:
         raise MeasureError(f"{name} has {len(ports)} ports, 2 needed")
     nodes = {}

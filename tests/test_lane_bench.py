@@ -67,7 +67,7 @@ def test_nodeset_refuses_a_missing_or_cut_raw_file(tmp_path):
 
 def test_operating_point_deck_runs_without_bypass(setup):
     bits = lane.sequence(lane.preroll_bits())
-    text = lane.build_deck(setup, "chan_long", lane.Codes(), bits, 100e-9)
+    text = lane.build_deck(setup, "long", lane.Codes(), bits, 100e-9)
     assert re.search(r"^op$", text, re.MULTILINE)
     assert "bypass" not in text
     assert not re.search(r"^tran ", text, re.MULTILINE)
@@ -75,7 +75,7 @@ def test_operating_point_deck_runs_without_bypass(setup):
 
 def test_transient_deck_starts_from_the_nodeset(setup, tmp_path):
     bits = lane.sequence(lane.preroll_bits())
-    text = lane.build_deck(setup, "chan_long", lane.Codes(), bits, 100e-9, nodeset=tmp_path / "n.spice")
+    text = lane.build_deck(setup, "long", lane.Codes(), bits, 100e-9, nodeset=tmp_path / "n.spice")
     assert f".include {tmp_path / 'n.spice'}" in text
     assert re.search(r"^\.options .*bypass=1", text, re.MULTILINE)
     assert re.search(r"^tran 1e-11 1\.0000e-07 0 1e-11$", text, re.MULTILINE)
@@ -189,14 +189,14 @@ def test_hand_picked_lane_without_ngspice_output_fails(silent_ngspice):
 def test_both_decks_name_their_own_channel(setup):
     bits = lane.sequence(lane.preroll_bits())
     for channel, other in (("long", "short"), ("short", "long")):
-        text = lane.build_deck(setup, lane.CHANNELS[channel], lane.Codes(), bits, 100e-9)
+        text = lane.build_deck(setup, channel, lane.Codes(), bits, 100e-9)
         assert re.search(rf"^xchan_dq dram_dq pad_dq chan_{channel}$", text, re.MULTILINE)
         assert re.search(rf"^xchan_dqs_p dram_dqs_p pad_dqs_p chan_{channel}$", text, re.MULTILINE)
         assert f"chan_{other}" not in text
 
 
 def test_byte_clock_load_has_its_own_supply(setup):
-    text = lane.build_deck(setup, "chan_long", lane.Codes(), lane.sequence(lane.preroll_bits()), 100e-9)
+    text = lane.build_deck(setup, "long", lane.Codes(), lane.sequence(lane.preroll_bits()), 100e-9)
     assert re.search(r"^xbyte_load clk_e clk_o vdd_load 0 byte_clock_load$", text, re.MULTILINE)
     assert re.search(r"^vvdd_load vdd_load 0 \{vdd\}$", text, re.MULTILINE)
     assert "i(vvdd_load)" in lane.COLUMNS
@@ -288,3 +288,113 @@ def test_the_reported_block_run_keeps_the_block_run_interface():
     for name in ("simulate", "steps"):
         assert (inspect.signature(getattr(lane.ReportedBlockRun, name))
                 == inspect.signature(getattr(lane.blocks.BlockRun, name)))
+
+
+# A BOARD OF THE USER'S OWN
+
+BOARD = """* a board with a subcircuit of its own name
+.subckt my_board dram pad
+c1 dram 0 1p
+t1 dram 0 mid 0 z0=50 td=1.5n
+r1 mid pad 2
+c2 pad 0 1p
+.ends my_board
+"""
+
+
+def channel_includes(text):
+    """Files of the deck's .include lines that define a subcircuit the deck's xchan lines use."""
+    used = set(re.findall(r"^xchan\w* \S+ \S+ (\S+)$", text, re.MULTILINE))
+    found = []
+    for path in re.findall(r"^\.include (\S+)$", text, re.MULTILINE):
+        names = re.findall(r"^\.subckt (\S+)", Path(path).read_text(), re.MULTILINE) if Path(path).is_file() else []
+        if used & set(names):
+            found.append((Path(path), sorted(used)))
+    return found
+
+
+def test_one_channel_option_reaches_the_block_runs_and_the_lane(setup, tmp_path, monkeypatch):
+    board = tmp_path / "my_board.sp"
+    board.write_text(BOARD)
+    channels = lane.channel_files({"long": str(board)})
+    assert channels == {"long": board.resolve(), "short": ROOT / "channels" / "chan_short.sp"}
+
+    # block runs: the read and DQS decks, written and not run
+    decks = {}
+
+    def simulate(self, name, text, part=None):
+        decks[name] = text
+        raise spice.SimulationError("not run")
+
+    monkeypatch.setattr(lane.blocks.BlockRun, "simulate", simulate)
+    calibration = SimpleNamespace(resistor_ohm=240, pu_code=30, pd_code=31)
+    run = lane.ReportedBlockRun(setup, lane.block_plan(), calibration=calibration, channels=channels)
+    for channel in lane.CHANNELS:
+        with pytest.raises(spice.SimulationError):
+            run.reads(channel, (7,))
+        with pytest.raises(spice.SimulationError):
+            run.dqs(channel)
+
+    # both lanes: the operating point decks, written and not run
+    def run_with_cpu(deck, folder):
+        decks[f"lane_{Path(folder).name}"] = Path(deck).read_text()
+        raise spice.SimulationError("not run")
+
+    monkeypatch.setattr(lane.spice, "run_with_cpu", run_with_cpu)
+    with pytest.raises(spice.SimulationError):
+        lane.run_lanes(setup, {"long": lane.Codes(), "short": lane.Codes()}, 37, None, channels)
+    transient = lane.build_deck(setup, channels["long"], lane.Codes(), lane.sequence(37), 100e-9,
+                                nodeset=tmp_path / "n.spice")
+
+    assert sorted(decks) == ["dqs_long", "dqs_short", "lane_long", "lane_short", "read_long_7", "read_short_7"]
+    for name in ("read_long_7", "dqs_long", "lane_long"):
+        assert channel_includes(decks[name]) == [(board.resolve(), ["my_board"])], name
+    assert channel_includes(transient) == [(board.resolve(), ["my_board"])]
+    for name in ("read_short_7", "dqs_short", "lane_short"):
+        assert channel_includes(decks[name]) == [(ROOT / "channels" / "chan_short.sp", ["chan_short"])], name
+    assert not any("chan_long" in text for text in decks.values())
+
+
+def test_the_block_run_file_names_its_channel_files(setup, tmp_path, monkeypatch):
+    board = tmp_path / "my_board.sp"
+    board.write_text(BOARD)
+    channels = lane.channel_files({"short": board})
+    run = lane.ReportedBlockRun(setup, lane.block_plan(), calibration=None, channels=channels)
+    assert run.netlist("short") == board.resolve()
+    assert run.netlist("long") == ROOT / "channels" / "chan_long.sp"
+    assert run.channel_delay("short") == pytest.approx(1.5e-9, rel=0.1)
+
+
+@pytest.mark.parametrize("text", [
+    "* no subcircuit\nr1 a b 1\n",
+    ".subckt one a b\nr1 a b 1\n.ends\n.subckt two a b\nr1 a b 1\n.ends\n",
+    ".subckt three a b c\nr1 a b 1\nr2 b c 1\n.ends\n",
+    ".subckt lossy a b\nw1 a 0 b 0 rlgcmodel=line n=1 l=1\n.ends\n",
+])
+def test_a_board_netlist_the_block_runs_cannot_use_fails_before_any_run(tmp_path, text):
+    board = tmp_path / "board.sp"
+    board.write_text(text)
+    with pytest.raises(MeasureError):
+        lane.channel_files({"long": board})
+    with pytest.raises(MeasureError):
+        lane.channel_files({"short": tmp_path / "missing.sp"})
+
+
+def test_lane_with_a_missing_channel_file_fails_before_zq(silent_ngspice, tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "lane.py"), "--long-channel",
+                             str(tmp_path / "missing.sp")], cwd=ROOT, env=silent_ngspice, capture_output=True,
+                            text=True)
+    assert result.returncode != 0
+    assert "missing.sp" in result.stderr and "ZQ" not in result.stderr
+    assert [line.split(" = ")[0] for line in result.stdout.splitlines() if " = " in line] == ["cpu_s"]
+
+
+def test_make_lane_passes_both_channel_files():
+    result = subprocess.run(["make", "-n", "lane", "CORNER=ss_hot", "LONG_CHANNEL=tests/cases/chan_board_5ns.sp",
+                             "SHORT_CHANNEL=channels/chan_12db.sp"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0
+    command = " ".join(result.stdout.replace("\\\n", " ").split())
+    assert (f"benches/lane.py --corner ss_hot --long-channel {ROOT / 'tests/cases/chan_board_5ns.sp'} "
+            f"--short-channel {ROOT / 'channels/chan_12db.sp'}") in command
+    plain = subprocess.run(["make", "-n", "lane"], cwd=ROOT, capture_output=True, text=True).stdout
+    assert "--long-channel" not in plain and "--short-channel" not in plain
