@@ -49,14 +49,41 @@ def figures(data):
     return out
 
 
+def strobe(setup, path):
+    """ZQ calibration and the DQS path run alone through the channel netlist at path."""
+    run = blocks.BlockRun(setup, calibrator=zq_cal.calibrate, channels={LONG: path})
+    run.calibration = run.calibrate()
+    found = run.dqs(LONG)
+    delay = run.channel_delay(LONG)
+    pad = blocks.DQS_START + delay
+    period = 2 * blocks.UI
+    out = dict(pu_trim=run.calibration.pu_code, pd_trim=run.calibration.pd_code, channel_delay_ps=delay * 1e12)
+    out.update({f"{clock}_first_rise_after_pad_ps": (time - pad) * 1e12
+                for clock, time in run.first_rises[LONG].items()})
+    for state in ("0", "1"):
+        suffix = "" if state == "0" else "_swapped"
+        out[f"clk_e{suffix}_ps"] = found["clk_e"][state] * 1e12
+        out[f"clk_o{suffix}_ps"] = found["clk_o"][state] * 1e12
+        out[f"spacing{suffix}_ps"] = ((found["clk_o"][state] - found["clk_e"][state]) % period) * 1e12
+    out["dqs_runs"] = sum(1 for name in run.cpu if name.startswith("dqs_"))
+    out.update(dqs_cpu_s=sum(cpu for name, cpu in run.cpu.items() if name.startswith("dqs_")),
+               cpu_s=spice.process_cpu_seconds())
+    return out
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder")
     parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once")
+    parser.add_argument("--dqs-channel", help="run only ZQ and the DQS path, through this channel netlist")
     args = parser.parse_args()
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
     setup = prepare(blocks.LEAVES, corner, args.folder or ROOT / "build" / "blocks" / corner)
+    if args.dqs_channel:
+        for name, value in strobe(setup, Path(args.dqs_channel).resolve()).items():
+            print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+        return 0
 
     # The 12 dB row is the statistical eye at that channel's own best phase, which takes no strobe.
     data = blocks.BlockRun(setup, jobs=args.jobs, strobes=(LONG, SHORT), calibrator=zq_cal.calibrate).run()

@@ -651,20 +651,26 @@ def channel_netlist(channel):
     return path, name
 
 
-def dqs_times(channel_delay):
+def dqs_times(channel_delay, first_rise=None):
     """Settling time after the first clock rise, swap time and stop time of the DQS run on a channel.
 
-    The later clock's first rise comes at most DQS_PATH after the first edge reaches the pad. The
-    mean level at the pad settles over about one channel delay (the long channel's clk_e came 8.5 ps
-    early at its second rise), so the rises counted before the swap start that long after the first
-    rise, and DQS_RISES whole periods follow. After the swap each state holds DQS_RISES whole periods
-    past DQS_SETTLE.
+    The later clock's first rise is taken to come at most DQS_PATH after the first edge reaches
+    the pad, or at first_rise, the time that a run of the path measured, where that is later.
+    The mean level at the pad settles over about one channel delay (the long channel's clk_e came
+    8.5 ps early at its second rise), so the rises counted before the swap start that long after
+    the first rise, and DQS_RISES whole periods follow. After the swap each state holds DQS_RISES
+    whole periods past DQS_SETTLE.
     """
     if not 0 <= channel_delay < 50e-9:
         raise MeasureError(f"a channel delay of {channel_delay:.4g} s")
     period = 2 * UI
     settle = max(DQS_SETTLE, channel_delay)
-    swap = DQS_START + channel_delay + DQS_PATH + settle + DQS_RISES * period + DQS_MARGIN
+    later_first = DQS_START + channel_delay + DQS_PATH
+    if first_rise is not None:
+        if not DQS_START < first_rise < DQS_START + channel_delay + 50e-9:
+            raise MeasureError(f"a first clock rise at {first_rise:.4g} s")
+        later_first = max(later_first, first_rise)
+    swap = later_first + settle + DQS_RISES * period + DQS_MARGIN
     return settle, swap, swap + DQS_SETTLE + DQS_RISES * period + DQS_MARGIN
 
 
@@ -699,17 +705,18 @@ def dqs_pwl(first_level, rising_first, vddq, stop):
     return pwl_text(points)
 
 
-def dqs_deck(setup, vdd, vddq, load, output, trim, channel="long", channel_delay=None):
+def dqs_deck(setup, vdd, vddq, load, output, trim, channel="long", channel_delay=None, first_rise=None):
     """The DQS path from the DRAM through the channel to the slicer clock pins at code 0.
 
     Both sources start at the mean level split against the first edge, so the first DRAM
     boundary, a rising one, is the receiver's first crossing. Swap is set part way through,
-    so one run gives both states; the swap and the end follow the channel's group delay.
+    so one run gives both states; the swap and the end follow the channel's group delay, and
+    the later clock's first rise where an earlier run gives it (dqs_times).
     """
     path, name = channel_netlist(channel)
     if channel_delay is None:
         channel_delay = netlist_delay(path)
-    _, swap_time, stop = dqs_times(channel_delay)
+    _, swap_time, stop = dqs_times(channel_delay, first_rise)
     pins = code_pins((ROOT / "circuits" / "dqs_slice.sp").read_text(), "dqs_slice")
     lines = [f"* dqs path, code 0, both swap states, {path.name}", f".include {setup.header}",
              f".include {setup.netlist}", f".include {ROOT / 'circuits' / 'dqs_slice.sp'}", f".include {load}",
@@ -788,17 +795,21 @@ def clock_delay(t, clock, vdd, start, stop, reference):
 def dqs_delays(t, clk_e, clk_o, vdd, settle, swap, stop):
     """clk_e and clk_o rises after the rising DRAM boundary, per swap state, with swap set at swap.
 
-    The first DQS edge launches each clock's first rise, which fixes the whole number of
-    periods. That rise comes early from the split start, so the value is taken from the
-    rises from settle after it. With swap set the clocks change places, so each takes the
-    other's value as its reference.
+    The first DQS edge, a rising one, launches clk_e's first rise, which fixes its whole number
+    of periods. That rise comes early from the split start, so the value is taken from the rises
+    from settle after it. clk_o follows the falling boundary half a period later and takes the
+    period nearest clk_e's value plus a UI. Its own first rise does not fix it, because through a
+    lossy channel the first edge can hold the receiver high over the next two, and clk_o then
+    first rises a period late. With swap set the clocks change places, so each takes the other's
+    value as its reference.
     """
     plain = {}
     for name, wave in (("clk_e", clk_e), ("clk_o", clk_o)):
         first = first_rise(t, wave, vdd)
         if first + settle >= swap:
             raise MeasureError(f"{name} first rises at {first:.4g} s, too late for a swap at {swap:.4g} s")
-        plain[name] = clock_delay(t, wave, vdd, first + settle, swap, first - DQS_START)
+        reference = first - DQS_START if name == "clk_e" else plain["clk_e"] + UI
+        plain[name] = clock_delay(t, wave, vdd, first + settle, swap, reference)
     after = swap + DQS_SETTLE
     swapped = {"clk_e": clock_delay(t, clk_e, vdd, after, stop, plain["clk_o"]),
                "clk_o": clock_delay(t, clk_o, vdd, after, stop, plain["clk_e"])}
@@ -849,6 +860,7 @@ class BlockRun:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.cpu = {}
         self.delays = {}
+        self.first_rises = {}     # channel -> clock -> first rise in its DQS run
         self.lock = threading.Lock()
 
     def simulate(self, name, text, part=None):
@@ -912,15 +924,32 @@ class BlockRun:
         return slicer_figures(spice.read_wrdata(self.folder / "slicer.dat", names), self.vdd)
 
     def dqs(self, channel):
+        """The DQS path at code 0 through a channel, in both swap states.
+
+        Through a lossy channel the first edges from the split start are small and slow, and the
+        clocks can first rise later than DQS_PATH allows for. The run is then repeated with the
+        swap placed after the later clock's first rise as the first run measured it.
+        """
         name = f"dqs_{Path(str(channel)).stem}"
         load = self.folder / f"{name}_clock_load.spice"
         load.write_text(f"* written by dqslice/clockload.py from {Path(self.setup.netlist).name}\n"
                         + clockload.subcircuit(self.setup.netlist, DQS_LOAD_BITS))
         delay = self.channel_delay(channel)
+        times = dqs_times(delay)
+        data = self.dqs_run(name, load, channel, delay)
+        firsts = {clock: first_rise(data["time"], data[f"v({clock})"], self.vdd) for clock in ("clk_e", "clk_o")}
+        with self.lock:
+            self.first_rises[channel] = firsts
+        later = max(firsts.values())
+        if dqs_times(delay, later)[1] > times[1]:
+            times = dqs_times(delay, later)
+            data = self.dqs_run(f"{name}_late", load, channel, delay, later)
+        return dqs_delays(data["time"], data["v(clk_e)"], data["v(clk_o)"], self.vdd, *times)
+
+    def dqs_run(self, name, load, channel, delay, first=None):
         self.simulate(name, dqs_deck(self.setup, self.vdd, self.vddq, load, f"{name}.dat", self.trim,
-                                     self.netlist(channel), delay))
-        data = spice.read_wrdata(self.folder / f"{name}.dat", ["time", "v(clk_e)", "v(clk_o)"])
-        return dqs_delays(data["time"], data["v(clk_e)"], data["v(clk_o)"], self.vdd, *dqs_times(delay))
+                                     self.netlist(channel), delay, first))
+        return spice.read_wrdata(self.folder / f"{name}.dat", ["time", "v(clk_e)", "v(clk_o)"])
 
     def steps(self):
         delays, cpu = code_step_delays(self.setup, self.folder / "code_step", self.trim[0])

@@ -88,12 +88,14 @@ CHANNELS = {
     "chan_12db": socketed("chan_12db", "12 dB channel", 0.5075),
 }
 
-# Test cases: a long board in a lower-loss stripline, more delay than any channel above
+# Test cases: a long board in a lower-loss stripline, more delay than any channel above, and the
+# standard board long enough for 25 dB
 WIDE_BOARD = dict(BOARD, skin=150.0, loss_tangent=0.012)
 CASES = {
     "chan_board_5ns": Channel("chan_board_5ns", "5 ns board channel", (Segment("board", 0.700, **WIDE_BOARD),
                                                                        Segment("socket", 0.008, **SOCKET),
                                                                        Segment("module", 0.060, **MODULE))),
+    "chan_25db": socketed("chan_25db", "25 dB channel", 1.12),
 }
 CASE_FOLDER = ROOT / "tests" / "cases"
 

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from dqslice import blocks  # noqa: E402
 from dqslice.model import TAIL_LEFT  # noqa: E402
 from dqslice.benchsetup import Setup  # noqa: E402
-from dqslice.measure import MeasureError  # noqa: E402
+from dqslice.measure import MeasureError, crossings  # noqa: E402
 
 VDD = 1.8
 DELAY = 3.3e-9           # channel delay of the synthetic waveforms
@@ -536,9 +536,11 @@ def test_output_delay_is_the_worst_changed_decision():
 
 # DQS PATH
 
-def clocks(delay_e, delay_o, swapped_e, swapped_o, first_early=100e-12, channel_delay=3.3e-9, early_rises=1):
-    """Clock waves at the slicer pins for a DQS run on a channel of the given delay, and its swap and stop."""
-    settle, swap, stop = blocks.dqs_times(channel_delay)
+def clocks(delay_e, delay_o, swapped_e, swapped_o, first_early=100e-12, channel_delay=3.3e-9, early_rises=1,
+           times=None):
+    """Clock waves at the slicer pins for a DQS run on a channel of the given delay, and its swap and stop
+    (those of times where given)."""
+    settle, swap, stop = times or blocks.dqs_times(channel_delay)
     t = np.arange(0.0, stop, 2e-12)
     waves = {}
     for name, plain, swapped in (("e", delay_e, swapped_e), ("o", delay_o, swapped_o)):
@@ -609,6 +611,137 @@ def test_dqs_windows_follow_the_channel_delay():
     assert blocks.dqs_times(5.2e-9)[1] - blocks.dqs_times(1.0e-9)[1] == pytest.approx(2 * 4.2e-9)
     with pytest.raises(MeasureError):
         blocks.dqs_times(-1e-9)
+
+
+# A 25 dB channel, as its DQS run at ss_hot gave it: clk_e's first rise comes 240 ps early and its
+# second never comes, since the first edge holds the receiver high over the next two. clk_o's first
+# rise is missing too, and its second comes 70 ps late, 5.2 ns after the first edge reaches the pad.
+LOSSY_DELAY = 8.27e-9
+LOSSY_PAD = blocks.DQS_START + LOSSY_DELAY
+LOSSY = {"clk_e": (LOSSY_DELAY + 3.68e-9, LOSSY_DELAY + 4.13e-9), "clk_o": (LOSSY_DELAY + 4.13e-9, LOSSY_DELAY + 3.68e-9)}
+LOSSY_FIRST = {"clk_e": {0: -240e-12, 1: None}, "clk_o": {0: None, 1: 70e-12}}
+
+
+def lossy_clocks(times):
+    """clk_e and clk_o of the 25 dB channel with the swap and stop of times."""
+    _, swap, stop = times
+    t = np.arange(0.0, stop, 2e-12)
+    waves = []
+    for name in ("clk_e", "clk_o"):
+        wave = np.zeros_like(t)
+        for edge in range(int(stop / (2 * blocks.UI)) + 1):
+            rise = blocks.DQS_START + edge * 2 * blocks.UI + LOSSY[name][0]
+            if rise > swap + 0.2e-9:
+                rise = blocks.DQS_START + edge * 2 * blocks.UI + LOSSY[name][1]
+            shift = LOSSY_FIRST[name].get(edge, 0.0)
+            if shift is None or rise + shift > stop - 0.1e-9:
+                continue
+            wave[(t >= rise + shift) & (t < rise + shift + 480e-12)] = VDD
+        waves.append(wave)
+    return t, waves[0], waves[1]
+
+
+def counted_rises(t, clock, start, stop):
+    rises = crossings(t, clock, VDD / 2, "rise")
+    return int(np.count_nonzero((rises > start) & (rises < stop)))
+
+
+def test_dqs_windows_hold_two_rises_in_each_state_after_a_late_first_rise():
+    first = LOSSY_PAD + 5.2e-9
+    times = settle, swap, stop = blocks.dqs_times(LOSSY_DELAY, first)
+    t, clk_e, clk_o = lossy_clocks(times)
+    assert blocks.first_rise(t, clk_e, VDD) == pytest.approx(LOSSY_PAD + 3.44e-9, abs=2e-12)
+    assert blocks.first_rise(t, clk_o, VDD) == pytest.approx(first, abs=2e-12)
+    for clock in (clk_e, clk_o):
+        before = counted_rises(t, clock, blocks.first_rise(t, clock, VDD) + settle, swap)
+        after = counted_rises(t, clock, swap + blocks.DQS_SETTLE, stop)
+        assert before >= blocks.DQS_RISES and after >= blocks.DQS_RISES
+    found = blocks.dqs_delays(t, clk_e, clk_o, VDD, *times)
+    for name in ("clk_e", "clk_o"):
+        assert found[name]["0"] == pytest.approx(LOSSY[name][0], abs=2e-12)
+        assert found[name]["1"] == pytest.approx(LOSSY[name][1], abs=2e-12)
+
+
+def test_dqs_windows_on_the_path_bound_alone_miss_a_late_first_rise():
+    times = blocks.dqs_times(LOSSY_DELAY)
+    t, clk_e, clk_o = lossy_clocks(times)
+    with pytest.raises(MeasureError, match="1 clock rises between"):
+        blocks.dqs_delays(t, clk_e, clk_o, VDD, *times)
+
+
+def test_dqs_delays_put_clk_o_half_a_period_after_clk_e_whichever_of_its_rises_comes_first():
+    # clk_o 450 ps after clk_e, its first rise a period late; and 550 ps after, its first rise on time
+    for spacing, first_o in ((450e-12, {0: None}), (550e-12, {})):
+        values = dict(LOSSY, clk_o=(LOSSY["clk_e"][0] + spacing, LOSSY["clk_e"][1] - spacing))
+        first = dict(LOSSY_FIRST, clk_o=first_o)
+        times = blocks.dqs_times(LOSSY_DELAY, LOSSY_PAD + 5.2e-9)
+        with pytest.MonkeyPatch.context() as patch:
+            patch.setitem(globals(), "LOSSY", values)
+            patch.setitem(globals(), "LOSSY_FIRST", first)
+            t, clk_e, clk_o = lossy_clocks(times)
+        found = blocks.dqs_delays(t, clk_e, clk_o, VDD, *times)
+        assert found["clk_o"]["0"] - found["clk_e"]["0"] == pytest.approx(spacing, abs=2e-12)
+        assert found["clk_e"]["1"] - found["clk_o"]["1"] == pytest.approx(spacing, abs=2e-12)
+
+
+def test_a_first_rise_inside_the_path_bound_leaves_the_windows_alone():
+    for delay in (0.9e-9, 3.3e-9, 8.27e-9):
+        bound = blocks.DQS_START + delay + blocks.DQS_PATH
+        assert blocks.dqs_times(delay, bound - 0.3e-9) == blocks.dqs_times(delay)
+        assert blocks.dqs_times(delay, bound) == blocks.dqs_times(delay)
+        late = blocks.dqs_times(delay, bound + 1e-9)
+        assert late[0] == blocks.dqs_times(delay)[0]
+        assert late[1] - blocks.dqs_times(delay)[1] == pytest.approx(1e-9)
+        assert late[2] - late[1] == pytest.approx(blocks.dqs_times(delay)[2] - blocks.dqs_times(delay)[1])
+    for first in (blocks.DQS_START, float("nan")):
+        with pytest.raises(MeasureError):
+            blocks.dqs_times(3.3e-9, first)
+
+
+def fake_dqs_runs(setup, monkeypatch, make_clocks, delay):
+    """A block run whose DQS runs write the clocks of make_clocks at the deck's own swap and stop."""
+    runs = []
+
+    def simulate(self, name, text, part=None):
+        swap = float(re.search(r"^vswap swap_src 0 pwl\(\S+ \S+ (\S+) ", text, re.MULTILINE).group(1))
+        stop = float(re.search(r"^tran \S+ (\S+) ", text, re.MULTILINE).group(1))
+        settle = blocks.dqs_times(delay)[0]
+        times = (settle, swap, swap + blocks.dqs_times(delay)[2] - blocks.dqs_times(delay)[1])
+        assert stop == pytest.approx(times[2], rel=1e-5)
+        t, clk_e, clk_o = make_clocks(times)
+        with open(self.folder / f"{name}.dat", "w") as handle:
+            handle.write("time v(clk_e) v(clk_o)\n")
+            for row in zip(t, clk_e, clk_o):
+                handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+        runs.append((name, swap))
+        return ""
+
+    monkeypatch.setattr(blocks.BlockRun, "simulate", simulate)
+    monkeypatch.setattr(blocks.clockload, "subcircuit", lambda *args: "")
+    monkeypatch.setattr(blocks, "netlist_delay", lambda path: delay)
+    calibration = SimpleNamespace(resistor_ohm=240, pu_code=32, pd_code=32)
+    return blocks.BlockRun(setup, {"long": (7,)}, calibration=calibration), runs
+
+
+def test_dqs_block_run_repeats_with_the_swap_after_a_late_first_rise(setup, monkeypatch):
+    run, runs = fake_dqs_runs(setup, monkeypatch, lossy_clocks, LOSSY_DELAY)
+    found = run.dqs("long")
+    assert [name for name, _ in runs] == ["dqs_long", "dqs_long_late"]
+    assert runs[0][1] == pytest.approx(blocks.dqs_times(LOSSY_DELAY)[1], abs=1e-14)
+    assert runs[1][1] == pytest.approx(blocks.dqs_times(LOSSY_DELAY, LOSSY_PAD + 5.2e-9)[1], abs=20e-12)
+    for name in ("clk_e", "clk_o"):
+        assert found[name]["0"] == pytest.approx(LOSSY[name][0], abs=2e-12)
+        assert found[name]["1"] == pytest.approx(LOSSY[name][1], abs=2e-12)
+
+
+def test_dqs_block_run_runs_once_when_the_clocks_rise_within_the_bound(setup, monkeypatch):
+    values = dict(delay_e=3.3e-9 + 3.0e-9, delay_o=3.3e-9 + 3.5e-9, swapped_e=3.3e-9 + 3.5e-9,
+                  swapped_o=3.3e-9 + 3.0e-9, channel_delay=3.3e-9)
+    run, runs = fake_dqs_runs(setup, monkeypatch, lambda times: clocks(**values, times=times)[:3], 3.3e-9)
+    found = run.dqs("long")
+    assert [name for name, _ in runs] == ["dqs_long"]
+    assert found["clk_e"]["0"] == pytest.approx(values["delay_e"], abs=2e-12)
+    assert found["clk_o"]["1"] == pytest.approx(values["swapped_o"], abs=2e-12)
 
 
 def test_dqs_delays_refuse_a_clock_too_late_for_the_swap():
