@@ -28,6 +28,7 @@ DRAM_OHM = 40
 LFEQ_POLE_HZ = 21.7e6        # closed-loop LFEQ pole, lowest over the corners (ss_hot), eq ac run
 PREROLL_TAUS = 2.5           # twice this moves the eye by 0.0 % at ss_hot and tt (lane_cost.md)
 COMPARED_WORDS = 16          # 128 bits, one PRBS7 period and one bit
+WORD = 8
 SPARE_WORDS = 2              # the word after the pre-roll, and the word edge's phase
 STEP = 10e-12                # step bound; 20 ps moves clock edges by up to 14 ps against 5 ps
 OPERATING_POINT = "op.raw"
@@ -96,14 +97,26 @@ def nrz_pwl(bits, start, low, high, first_level=None):
     return " ".join(f"{time:.4e} {value}" for time, value in points)
 
 
-def sequence(preroll_bits):
+def sequence(preroll_bits, lead=WORD):
     """The DRAM's bits: the pre-roll, then the compared words.
 
     The first compared word edge comes up to a word after the pre-roll and its
-    first word, so the last one comes at least a word before the transient ends.
+    lead (lead_bits), so the last one comes at least a word before the transient ends.
     """
-    total = preroll_bits + (COMPARED_WORDS + SPARE_WORDS) * 8
+    total = preroll_bits + lead - WORD + (COMPARED_WORDS + SPARE_WORDS) * WORD
     return prbs7(total)
+
+
+def lead_bits(channel_delay):
+    """Bits between the pre-roll and the earliest compared word edge.
+
+    The pre-roll counts at the DRAM, and the receiver sees it a channel delay later, so the
+    compared words wait a word or the channel's delay, whichever is longer. A word covers every
+    channel up to 4 ns.
+    """
+    if not 0 <= channel_delay < 50e-9:
+        raise measure.MeasureError(f"a channel delay of {channel_delay:.4g} s")
+    return max(WORD, int(math.ceil(channel_delay / UI)))
 
 
 def preroll_bits(scale=1.0):
@@ -276,18 +289,22 @@ def average_mw(t, power, start, stop):
     return measure.energy_pj_per_bit(t, power, bits, start=start, stop=stop) * bits / (stop - start) * 1e-9
 
 
-def measure_lane(data, bits, start, preroll, vdd, vddq):
-    t = data["time"]
-    compare_from = start + (preroll + 8) * UI
-    half = float(vdd) / 2
-
-    # deserialiser words
-    edges = measure.crossings(t, data["v(rx_div4)"], half, WORD_EDGE)
-    edges = edges[edges > compare_from]
+def word_edges(t, divided, start, preroll, vdd, lead=WORD):
+    """The compared words' edges of the divided clock, from the pre-roll and its lead on."""
+    edges = measure.crossings(t, divided, float(vdd) / 2, WORD_EDGE)
+    edges = edges[edges > start + (preroll + lead) * UI]
     if edges.size < COMPARED_WORDS:
         raise measure.MeasureError(f"{edges.size} deserialiser words after the pre-roll, "
                                    f"{COMPARED_WORDS} needed")
-    edges = edges[:COMPARED_WORDS]
+    return edges[:COMPARED_WORDS]
+
+
+def measure_lane(data, bits, start, preroll, vdd, vddq, lead=WORD):
+    t = data["time"]
+    half = float(vdd) / 2
+
+    # deserialiser words
+    edges = word_edges(t, data["v(rx_div4)"], start, preroll, vdd, lead)
     words = np.array([[measure.sample(t, data[f"v(q{bit})"], edges) > half][0]
                       for bit in WORD_ORDER]).T.astype(np.uint8)
     received = measure.words_to_bits(words)
@@ -492,7 +509,8 @@ def run_lane(setup, channel, codes, preroll, stop_ns=None, netlist=None, dram_ne
     The CPU is that of the lane's own two ngspice processes, so a lane that runs beside
     another is charged for itself alone.
     """
-    bits = sequence(preroll)
+    lead = lead_bits(netlist_delay(blocks.channel_netlist(netlist or channel)[0]))
+    bits = sequence(preroll, lead)
     stop = stop_ns * 1e-9 if stop_ns else START + len(bits) * UI
     vdd, vddq = corner_supplies(setup.corner)
     folder = Path(setup.folder) / channel
@@ -518,7 +536,7 @@ def run_lane(setup, channel, codes, preroll, stop_ns=None, netlist=None, dram_ne
     progress(f"{channel} lane: transient done, {cpu:.0f} CPU s")
 
     data = spice.read_wrdata(folder / "lane.dat", COLUMNS)
-    return Result(measure_lane(data, bits, START, preroll, vdd, vddq), cpu, len(bits)), data
+    return Result(measure_lane(data, bits, START, preroll, vdd, vddq, lead), cpu, len(bits)), data
 
 
 def run_lanes(setup, codes, preroll, stop_ns=None, netlists=None, dram_netlist=None):

@@ -4,6 +4,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -398,3 +399,37 @@ def test_make_lane_passes_both_channel_files():
             f"--short-channel {ROOT / 'channels/chan_12db.sp'}") in command
     plain = subprocess.run(["make", "-n", "lane"], cwd=ROOT, capture_output=True, text=True).stdout
     assert "--long-channel" not in plain and "--short-channel" not in plain
+
+
+# PRE-ROLL ON A LONG BOARD
+
+def test_the_compared_words_wait_for_the_channel_delay_past_a_word():
+    assert [lane.lead_bits(delay) for delay in (0.0, 1.02e-9, 3.34e-9, 4.0e-9, 4.01e-9, 8.27e-9)] == \
+        [8, 8, 8, 8, 9, 17]
+    assert len(lane.sequence(37, 17)) - len(lane.sequence(37)) == 9
+    for lead in (8, 17):
+        latest_last_edge = 37 + lead + 8 + 8 * (lane.COMPARED_WORDS - 1)
+        assert len(lane.sequence(37, lead)) - latest_last_edge >= 8
+    for delay in (-1e-12, 60e-9, float("nan")):
+        with pytest.raises(MeasureError):
+            lane.lead_bits(delay)
+
+
+def test_the_project_channels_keep_a_lead_of_one_word():
+    from dqslice.channel import netlist_delay
+    for name in ("chan_long.sp", "chan_short.sp"):
+        assert lane.lead_bits(netlist_delay(ROOT / "channels" / name)) == lane.WORD
+
+
+def test_word_edges_start_after_the_pre_roll_and_its_lead():
+    t = np.arange(0.0, 120e-9, 5e-12)
+    divided = np.where(np.mod(t - 0.3e-9, 4e-9) < 2e-9, 1.8, 0.0)   # rises at 0.3 ns and every 4 ns
+    # the pre-roll and a word end at 24.5 ns, and with a lead of 17 bits at 29 ns
+    first = lane.word_edges(t, divided, lane.START, 37, 1.8)
+    assert first[0] == pytest.approx(28.3e-9, abs=5e-12) and first.size == lane.COMPARED_WORDS
+    later = lane.word_edges(t, divided, lane.START, 37, 1.8, 17)
+    assert later[0] == pytest.approx(32.3e-9, abs=5e-12)
+    short = t < 90e-9
+    assert lane.word_edges(t[short], divided[short], lane.START, 37, 1.8).size == lane.COMPARED_WORDS
+    with pytest.raises(MeasureError, match="15 deserialiser words"):
+        lane.word_edges(t[short], divided[short], lane.START, 37, 1.8, 17)
