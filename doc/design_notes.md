@@ -170,6 +170,11 @@ that was kept. Figures are from schematic ngspice runs unless a note says otherw
   ramp and the code-stepping run agree only to about 1 mV.
 - ron_pd and rtt held at every corner with the legs as they are (39.6 to 40.2 and 59.1 to 59.8 ohm),
   and the codes stay 9 or more from either end.
+- dqslice/zq.py ran zq_cal in Icarus through tb/runner, so the library called the testbench above
+  it, and it took CODE_OHM from dqslice/blocks.py, which imported zq back to calibrate. The loop now
+  runs from tb/zq_cal.py, BlockRun is handed the calibration function by its bench, and CODE_OHM
+  sits in dqslice/registers.py. A unit test reads the import statements of dqslice, tb and benches
+  and fails on a circle or on an import from dqslice into tb or benches.
 
 ## Serialiser and VREF DAC
 
@@ -242,6 +247,19 @@ that was kept. Figures are from schematic ngspice runs unless a note says otherw
   lane's energy. A node that a clock PMOS and a clock NMOS both touch is now a node of the load.
 - With both lanes at once, the CPU of each came from a RUSAGE_CHILDREN difference, which counts the
   other lane too. Each ngspice process's CPU now comes from os.wait4 on that process.
+- `benches/lane.py --long-netlist` put a board's netlist into the transistor lane alone. The block
+  runs, and so the model and rd_train, kept the long channel, and a 25 dB board passed this way read
+  29 of 128 bits in error at ss_hot on the long channel's codes. One option (`--long-channel`,
+  `--short-channel`, and LONG_CHANNEL and SHORT_CHANNEL of `make lane`) now carries the netlist
+  through the block runs, the model, the training and the lane, and the decks instantiate the
+  subcircuit that the file defines, whatever its name.
+- The pre-roll counts at the DRAM, and the first compared word waited one word past it, which covers
+  a channel of up to 4 ns. Through the 8.3 ns of a 25 dB board the receiver saw about 28 of the 37
+  bits. The compared words now wait for the channel's delay where that is longer than a word, and
+  the long and short lanes are unchanged. On that board at ss_hot the trained lane still read 11
+  errors, all in the first 17 compared bits, and none with twice the pre-roll
+  (doc/review_runs/lane_25db.md), so a pre-roll set from the LFEQ pole alone does not cover it. This
+  is open.
 
 ## Model
 
@@ -317,6 +335,16 @@ that was kept. Figures are from schematic ngspice runs unless a note says otherw
   the rises counted start one channel delay after the first, because the pad's mean level settles
   over about one channel delay. Counting from 0.8 ns put clk_e 4.6 ps early on the long channel at tt.
   The read runs' windows follow the channel delay too.
+- Through a generated 25 dB board (1.12 m, 8.3 ns) the DQS run at ss_hot stopped with one clock
+  rise before the swap. From the split start the first DQS edge held the receiver high over the next
+  two, so clk_e missed its second rise and clk_o first rose a period late, 5.24 ns after the first
+  edge reached the pad, where the swap assumed at most 4.2 ns (DQS_PATH). The run now reads both
+  clocks' first rises, and where the later one comes past that bound it runs again with the swap
+  placed from it. On the long and short channels the clocks rise within the bound and the block-run
+  file is the same to the last digit.
+- In the same run clk_o took its whole number of periods from its own late first rise and came out
+  a period late (13.40 ns against 12.40). The model reads the strobe modulo a period, so no figure
+  moved, but the file was wrong. clk_o now takes the period nearest clk_e plus a UI.
 - Each read run paid about 4 s of netlist expansion. The read runs of a channel now share one ngspice
   process, which changes the boost code with alter between transients.
 - The read deck's step bound was written with one significant digit, so 25 ps went into the deck as
