@@ -257,9 +257,9 @@ that was kept. Figures are from schematic ngspice runs unless a note says otherw
   a channel of up to 4 ns. Through the 8.3 ns of a 25 dB board the receiver saw about 28 of the 37
   bits. The compared words now wait for the channel's delay where that is longer than a word, and
   the long and short lanes are unchanged. On that board at ss_hot the trained lane still read 11
-  errors, all in the first 17 compared bits, and none with twice the pre-roll
-  (doc/review_runs/lane_25db.md), so a pre-roll set from the LFEQ pole alone does not cover it. This
-  is open.
+  errors, all in the first 17 compared bits, and none with twice the pre-roll (review record "Read
+  lanes with a 25 dB board as the long channel"), so a pre-roll set from the LFEQ pole alone does
+  not cover it. This is open.
 
 ## Model
 

@@ -38,7 +38,8 @@ windows, as the block run did before, the run stops with "1 clock rises between 
 two or more settled rises of each clock in each state.
 
 The clk_o spacing of 449 ps is outside the 500 ± 15 ps that the DQS path holds on the long channel
-(see the dqs bench), and the lane on this board shows the same error (doc/review_runs/lane_25db.md).
+(see the dqs bench), and the lane on this board shows a spacing error too (review record "Read lanes
+with a 25 dB board as the long channel").
 
 ## The project's channels
 

@@ -48,7 +48,7 @@ error. The lane on this board is therefore still settling at the end of a 37-bit
 was set from the closed-loop LFEQ pole and checked on the long and short channels (review R9). The
 strobe settles slowly too: clk_o follows clk_e by 587, 584 and 569 ps as the compared window moves
 later, against 500 ± 15 ps, and the DQS block run on the same board gives 449 ps at code 0
-(doc/review_runs/dqs_25db.md).
+(review record "DQS block run on a 25 dB board").
 
 The model reads the eye 22 to 32 % above the transistor lane and puts its centre about 80 ps away,
 so on this board it is outside the 20 % that the model rows hold on the project's channels.
