@@ -618,7 +618,8 @@ def test_dqs_windows_follow_the_channel_delay():
 # rise is missing too, and its second comes 70 ps late, 5.2 ns after the first edge reaches the pad.
 LOSSY_DELAY = 8.27e-9
 LOSSY_PAD = blocks.DQS_START + LOSSY_DELAY
-LOSSY = {"clk_e": (LOSSY_DELAY + 3.68e-9, LOSSY_DELAY + 4.13e-9), "clk_o": (LOSSY_DELAY + 4.13e-9, LOSSY_DELAY + 3.68e-9)}
+LOSSY = {"clk_e": (LOSSY_DELAY + 3.68e-9, LOSSY_DELAY + 4.13e-9),      # swap 0 and 1
+         "clk_o": (LOSSY_DELAY + 4.13e-9, LOSSY_DELAY + 3.68e-9)}
 LOSSY_FIRST = {"clk_e": {0: -240e-12, 1: None}, "clk_o": {0: None, 1: 70e-12}}
 
 
