@@ -1,9 +1,6 @@
 """Block runs at one corner for the read model: read pulses, VREF DAC, slicer and DQS path."""
-import argparse
 import json
-import os
 import re
-import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -11,10 +8,10 @@ from pathlib import Path
 import numpy as np
 
 from . import clockload, codestep, corners, spice
-from .benchsetup import prepare
-from .channel import netlist_delay
+from .channel import netlist_delay, subcircuit
 from .measure import MeasureError, _waveform, crossings
 from .prbs import prbs7
+from .registers import CODE_OHM
 
 ROOT = Path(__file__).resolve().parent.parent
 FORMAT = "dqslice-blocks-2"
@@ -23,7 +20,6 @@ UI = 500e-12
 STEP = 5e-12                 # spacing of every waveform in the file
 EDGE = 80e-12                # DRAM driver edge, 0 to 100 %, as in the lane
 DRAM_OHM = 40
-CODE_OHM = 1000              # register output driving a static code
 ZQ_OHM = 240                 # bench ZQ resistor
 VREF_CODE = 32
 VREF_CODES = 64
@@ -638,31 +634,43 @@ DQS_LOAD_BITS = 8            # no real DQ receiver here, so the whole byte is lo
 
 
 def channel_netlist(channel):
-    """Netlist file and subcircuit name of a channel, given by its name here or as a netlist path."""
+    """Netlist file and subcircuit name of a channel, given by its name here or as a netlist path.
+
+    A netlist of a board holds exactly one subcircuit, of any name, with two ports: the DRAM's
+    side first and the controller's pad second, ground being the reference of both.
+    """
     path = ROOT / "channels" / (CHANNELS[channel] + ".sp") if channel in CHANNELS else Path(channel)
-    if not path.exists():
+    if not path.is_file():
         raise MeasureError(f"no channel netlist {path}")
-    for line in path.read_text().splitlines():
-        fields = line.split()
-        if len(fields) > 1 and fields[0].lower() == ".subckt":
-            return path, fields[1]
-    raise MeasureError(f"{path.name} holds no subcircuit")
+    try:
+        name, ports, _ = subcircuit(path.read_text())
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from error
+    if len(ports) != 2:
+        raise MeasureError(f"{path}: subcircuit {name} has {len(ports)} ports, 2 needed")
+    return path, name
 
 
-def dqs_times(channel_delay):
+def dqs_times(channel_delay, first_rise=None):
     """Settling time after the first clock rise, swap time and stop time of the DQS run on a channel.
 
-    The later clock's first rise comes at most DQS_PATH after the first edge reaches the pad. The
-    mean level at the pad settles over about one channel delay (the long channel's clk_e came 8.5 ps
-    early at its second rise), so the rises counted before the swap start that long after the first
-    rise, and DQS_RISES whole periods follow. After the swap each state holds DQS_RISES whole periods
-    past DQS_SETTLE.
+    The later clock's first rise is taken to come at most DQS_PATH after the first edge reaches
+    the pad, or at first_rise, the time that a run of the path measured, where that is later.
+    The mean level at the pad settles over about one channel delay (the long channel's clk_e came
+    8.5 ps early at its second rise), so the rises counted before the swap start that long after
+    the first rise, and DQS_RISES whole periods follow. After the swap each state holds DQS_RISES
+    whole periods past DQS_SETTLE.
     """
     if not 0 <= channel_delay < 50e-9:
         raise MeasureError(f"a channel delay of {channel_delay:.4g} s")
     period = 2 * UI
     settle = max(DQS_SETTLE, channel_delay)
-    swap = DQS_START + channel_delay + DQS_PATH + settle + DQS_RISES * period + DQS_MARGIN
+    later_first = DQS_START + channel_delay + DQS_PATH
+    if first_rise is not None:
+        if not DQS_START < first_rise < DQS_START + channel_delay + 50e-9:
+            raise MeasureError(f"a first clock rise at {first_rise:.4g} s")
+        later_first = max(later_first, first_rise)
+    swap = later_first + settle + DQS_RISES * period + DQS_MARGIN
     return settle, swap, swap + DQS_SETTLE + DQS_RISES * period + DQS_MARGIN
 
 
@@ -697,17 +705,18 @@ def dqs_pwl(first_level, rising_first, vddq, stop):
     return pwl_text(points)
 
 
-def dqs_deck(setup, vdd, vddq, load, output, trim, channel="long", channel_delay=None):
+def dqs_deck(setup, vdd, vddq, load, output, trim, channel="long", channel_delay=None, first_rise=None):
     """The DQS path from the DRAM through the channel to the slicer clock pins at code 0.
 
     Both sources start at the mean level split against the first edge, so the first DRAM
     boundary, a rising one, is the receiver's first crossing. Swap is set part way through,
-    so one run gives both states; the swap and the end follow the channel's group delay.
+    so one run gives both states; the swap and the end follow the channel's group delay, and
+    the later clock's first rise where an earlier run gives it (dqs_times).
     """
     path, name = channel_netlist(channel)
     if channel_delay is None:
         channel_delay = netlist_delay(path)
-    _, swap_time, stop = dqs_times(channel_delay)
+    _, swap_time, stop = dqs_times(channel_delay, first_rise)
     pins = code_pins((ROOT / "circuits" / "dqs_slice.sp").read_text(), "dqs_slice")
     lines = [f"* dqs path, code 0, both swap states, {path.name}", f".include {setup.header}",
              f".include {setup.netlist}", f".include {ROOT / 'circuits' / 'dqs_slice.sp'}", f".include {load}",
@@ -786,17 +795,21 @@ def clock_delay(t, clock, vdd, start, stop, reference):
 def dqs_delays(t, clk_e, clk_o, vdd, settle, swap, stop):
     """clk_e and clk_o rises after the rising DRAM boundary, per swap state, with swap set at swap.
 
-    The first DQS edge launches each clock's first rise, which fixes the whole number of
-    periods. That rise comes early from the split start, so the value is taken from the
-    rises from settle after it. With swap set the clocks change places, so each takes the
-    other's value as its reference.
+    The first DQS edge, a rising one, launches clk_e's first rise, which fixes its whole number
+    of periods. That rise comes early from the split start, so the value is taken from the rises
+    from settle after it. clk_o follows the falling boundary half a period later and takes the
+    period nearest clk_e's value plus a UI. Its own first rise does not fix it, because through a
+    lossy channel the first edge can hold the receiver high over the next two, and clk_o then
+    first rises a period late. With swap set the clocks change places, so each takes the other's
+    value as its reference.
     """
     plain = {}
     for name, wave in (("clk_e", clk_e), ("clk_o", clk_o)):
         first = first_rise(t, wave, vdd)
         if first + settle >= swap:
             raise MeasureError(f"{name} first rises at {first:.4g} s, too late for a swap at {swap:.4g} s")
-        plain[name] = clock_delay(t, wave, vdd, first + settle, swap, first - DQS_START)
+        reference = first - DQS_START if name == "clk_e" else plain["clk_e"] + UI
+        plain[name] = clock_delay(t, wave, vdd, first + settle, swap, reference)
     after = swap + DQS_SETTLE
     swapped = {"clk_e": clock_delay(t, clk_e, vdd, after, stop, plain["clk_o"]),
                "clk_o": clock_delay(t, clk_o, vdd, after, stop, plain["clk_e"])}
@@ -825,15 +838,20 @@ class BlockRun:
     """The block runs of one corner, each ngspice run in its own process, up to jobs at once.
 
     The read runs of a channel share a process, READ_BATCH codes at a time. strobes names the
-    channels that get a DQS path run (every channel of the plan by default). ZQ calibration
-    comes first, so the termination and the idle driver sit at their trimmed codes, unless a
-    calibration made at the same corner is given.
+    channels that get a DQS path run (every channel of the plan by default). channels maps a
+    channel of the plan to the netlist that its read and DQS runs include, in place of the
+    one under channels/. ZQ calibration comes first, by calibrator (the loop in tb/zq_cal.py),
+    so the termination and the idle driver sit at their trimmed codes, unless a calibration
+    made at the same corner is given.
     """
 
-    def __init__(self, setup, plan=None, jobs=3, strobes=None, calibration=None, zq_ohm=ZQ_OHM):
+    def __init__(self, setup, plan=None, jobs=3, strobes=None, calibration=None, zq_ohm=ZQ_OHM,
+                 calibrator=None, channels=None):
         self.setup = setup
         self.calibration = calibration
+        self.calibrator = calibrator
         self.zq_ohm = zq_ohm
+        self.channels = dict(channels or {})
         self.plan = dict(plan or READ_PLAN)
         self.strobes = tuple(self.plan if strobes is None else strobes)
         self.jobs = jobs
@@ -842,6 +860,7 @@ class BlockRun:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.cpu = {}
         self.delays = {}
+        self.first_rises = {}     # channel -> clock -> first rise in its DQS run
         self.lock = threading.Lock()
 
     def simulate(self, name, text, part=None):
@@ -851,11 +870,15 @@ class BlockRun:
         self.count(part or name, cpu)
         return log
 
+    def netlist(self, channel):
+        """The netlist file that a channel of the plan stands for."""
+        return channel_netlist(self.channels.get(channel, channel))[0]
+
     def channel_delay(self, channel):
         """The channel's group delay, found once for its read and DQS runs."""
         with self.lock:
             if channel not in self.delays:
-                self.delays[channel] = netlist_delay(channel_netlist(channel)[0])
+                self.delays[channel] = netlist_delay(self.netlist(channel))
             return self.delays[channel]
 
     def count(self, part, cpu):
@@ -869,8 +892,9 @@ class BlockRun:
         return (self.calibration.pu_code, self.calibration.pd_code)
 
     def calibrate(self):
-        from . import zq   # zq takes the register's output resistance from here
-        found = zq.calibrate(self.setup, self.folder / "zq", self.zq_ohm, verify=False)
+        if self.calibrator is None:
+            raise MeasureError("the block runs need ZQ calibration first")
+        found = self.calibrator(self.setup, self.folder / "zq", self.zq_ohm, verify=False)
         self.count("zq", found.cpu_s)
         if found.fail:
             raise MeasureError(f"ZQ calibration against {self.zq_ohm} ohm failed (see {self.folder / 'zq'})")
@@ -885,8 +909,8 @@ class BlockRun:
         gain = channel == GAIN_CHANNEL
         output = f"read_{channel}_{{boost}}.dat"
         delay = self.channel_delay(channel)
-        log = self.simulate(name, read_deck(self.setup, channel, boosts, self.vdd, self.vddq, output, self.trim, gain=gain,
-                                            channel_delay=delay), "reads")
+        log = self.simulate(name, read_deck(self.setup, self.netlist(channel), boosts, self.vdd, self.vddq, output,
+                                            self.trim, gain=gain, channel_delay=delay), "reads")
         return {boost: read_result(log, self.folder / output.format(boost=boost), delay, gain,
                                    read_tag(boosts, boost))
                 for boost in boosts}
@@ -900,15 +924,32 @@ class BlockRun:
         return slicer_figures(spice.read_wrdata(self.folder / "slicer.dat", names), self.vdd)
 
     def dqs(self, channel):
+        """The DQS path at code 0 through a channel, in both swap states.
+
+        Through a lossy channel the first edges from the split start are small and slow, and the
+        clocks can first rise later than DQS_PATH allows for. The run is then repeated with the
+        swap placed after the later clock's first rise as the first run measured it.
+        """
         name = f"dqs_{Path(str(channel)).stem}"
         load = self.folder / f"{name}_clock_load.spice"
         load.write_text(f"* written by dqslice/clockload.py from {Path(self.setup.netlist).name}\n"
                         + clockload.subcircuit(self.setup.netlist, DQS_LOAD_BITS))
         delay = self.channel_delay(channel)
-        self.simulate(name, dqs_deck(self.setup, self.vdd, self.vddq, load, f"{name}.dat", self.trim, channel,
-                                          delay))
-        data = spice.read_wrdata(self.folder / f"{name}.dat", ["time", "v(clk_e)", "v(clk_o)"])
-        return dqs_delays(data["time"], data["v(clk_e)"], data["v(clk_o)"], self.vdd, *dqs_times(delay))
+        times = dqs_times(delay)
+        data = self.dqs_run(name, load, channel, delay)
+        firsts = {clock: first_rise(data["time"], data[f"v({clock})"], self.vdd) for clock in ("clk_e", "clk_o")}
+        with self.lock:
+            self.first_rises[channel] = firsts
+        later = max(firsts.values())
+        if dqs_times(delay, later)[1] > times[1]:
+            times = dqs_times(delay, later)
+            data = self.dqs_run(f"{name}_late", load, channel, delay, later)
+        return dqs_delays(data["time"], data["v(clk_e)"], data["v(clk_o)"], self.vdd, *times)
+
+    def dqs_run(self, name, load, channel, delay, first=None):
+        self.simulate(name, dqs_deck(self.setup, self.vdd, self.vddq, load, f"{name}.dat", self.trim,
+                                     self.netlist(channel), delay, first))
+        return spice.read_wrdata(self.folder / f"{name}.dat", ["time", "v(clk_e)", "v(clk_o)"])
 
     def steps(self):
         delays, cpu = code_step_delays(self.setup, self.folder / "code_step", self.trim[0])
@@ -967,6 +1008,7 @@ class BlockRun:
             "vddq": self.vddq,
             "ui": UI,
             "step": STEP,
+            "channels": {channel: str(self.netlist(channel)) for channel in dict.fromkeys([*self.plan, *self.strobes])},
             "read": read,
             "vref": rounded(levels),
             "zq": {"resistor_ohm": self.calibration.resistor_ohm, "pu_code": self.calibration.pu_code,
@@ -984,31 +1026,3 @@ def write(data, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(data, separators=(",", ":")) + "\n")
     return path
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m dqslice.blocks",
-                                     description="Block runs at one corner, written as a block-run file")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--out", required=True)
-    parser.add_argument("--folder", help="run folder (default build/blocks/CORNER)")
-    parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once")
-    parser.add_argument("--every-code", action="store_true", help="every boost code on the 12 dB channel too")
-    args = parser.parse_args(argv)
-    corner = os.environ.get("SIGNOFF_CORNER", args.corner)
-    setup = prepare(LEAVES, corner, args.folder or ROOT / "build" / "blocks" / corner)
-    plan = dict(READ_PLAN, **({"12db": tuple(BOOSTS)} if args.every_code else {}))
-    try:
-        run = BlockRun(setup, plan, args.jobs)
-        data = run.run()
-    except (MeasureError, spice.SimulationError, clockload.ClockLoadError, OSError, ValueError) as error:
-        print(f"blocks: {error}", file=sys.stderr)
-        return 1
-    write(data, args.out)
-    parts = ", ".join(f"{name} {cpu:.0f}" for name, cpu in sorted(run.cpu.items()))
-    print(f"blocks: {args.out} written, {data['cpu_s']:.0f} CPU s ({parts})")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

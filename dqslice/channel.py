@@ -88,12 +88,14 @@ CHANNELS = {
     "chan_12db": socketed("chan_12db", "12 dB channel", 0.5075),
 }
 
-# Test cases: a long board in a lower-loss stripline, more delay than any channel above
+# Test cases: a long board in a lower-loss stripline, more delay than any channel above, and the
+# standard board long enough for 25 dB
 WIDE_BOARD = dict(BOARD, skin=150.0, loss_tangent=0.012)
 CASES = {
     "chan_board_5ns": Channel("chan_board_5ns", "5 ns board channel", (Segment("board", 0.700, **WIDE_BOARD),
                                                                        Segment("socket", 0.008, **SOCKET),
                                                                        Segment("module", 0.060, **MODULE))),
+    "chan_25db": socketed("chan_25db", "25 dB channel", 1.12),
 }
 CASE_FOLDER = ROOT / "tests" / "cases"
 
@@ -427,7 +429,7 @@ if __name__ == "__main__":
 DELAY_BAND = (0.1e9, 1e9)    # Hz, the strobe's fundamental and below
 
 
-def _subcircuit(text):
+def subcircuit(text):
     """(name, ports, element lines) of the one subcircuit in a channel netlist."""
     found = None
     elements = []
@@ -466,7 +468,7 @@ def netlist_transfer(text, frequency, z0=PORT_OHMS):
 
     R, L, C and lossless T elements are understood; anything else fails.
     """
-    name, ports, elements = _subcircuit(text)
+    name, ports, elements = subcircuit(text)
     if len(ports) != 2:
         raise MeasureError(f"{name} has {len(ports)} ports, 2 needed")
     nodes = {}
