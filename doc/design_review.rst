@@ -11,7 +11,9 @@ short block runs were made at one corner each and the lane's CPU time was profil
 from a review of the planned DQS-path change (gate, idle state and 7-bit delay line), which moved the
 gate out of this version. Rows D8 to D13 come from a review of the trained lanes at three corners (read
 as waveforms, and run on channels the project had not seen), and rows B1 to B4 from a review of the
-budget change that followed it.
+budget change that followed it. Rows D14 to D18 come from a review of the corners work, read as
+netlists and as the lanes' logs and eyes of a clean-clone CI run on an idle machine, with the lane
+trained and run on generated channels of 15, 20 and 25 dB.
 
 .. list-table::
    :header-rows: 1
@@ -358,6 +360,49 @@ budget change that followed it.
        the next one (and the one before).
      - tests/test_measure.py: synthetic waves with data edges and with kicks after rises only, kicks
        of both signs, garbled input.
+   * - D14
+     - The pending list put CI at 387 CPU min, the lane at 36 to 38 CPU min a corner and the dqs bench
+       at 46 to 56. The same commit on an idle machine took 146.8 CPU min (the lane 1.60 to 1.87 CPU s
+       a bit). The earlier figures came from runs beside other simulations.
+     - four cost rows wrong, and work spent on a budget that was met
+     - CPU figures come only from a .ci/run with nothing else on the machine. Rows that meet their
+       budget leave signoff/pending, and the rest quote that run.
+     - .ci/run's CPU sum in the final CI run of each change (README, Results).
+   * - D15
+     - ``benches/lane.py --long-netlist FILE`` reached the transistor lane only, while the block runs,
+       the model and rd_train kept chan_long. A 25 dB board read 29 of 128 bits in error at ss_hot on
+       the long channel's codes.
+     - a user's own channel is trained on another channel
+     - ``--long-channel`` and ``--short-channel`` (``make lane LONG_CHANNEL=... SHORT_CHANNEL=...``)
+       carry one netlist through the block runs, the model, training and the lane. The decks use the
+       file's own subcircuit name, and a file that holds no single two-port subcircuit fails before ZQ
+       calibration starts.
+     - tests/test_lane_bench.py: one run's block-run and lane decks name the same channel file (deck
+       text, no ngspice). doc/review_runs/lane_25db.md: ``make lane CORNER=ss_hot
+       LONG_CHANNEL=tests/cases/chan_25db.sp``, whose five long-channel decks all include that file.
+   * - D16
+     - Through a generated 25 dB board (1.12 m, 8.3 ns) at ss_hot, clk_o first rose 5.24 ns after the
+       pad edge, past the fixed 4.2 ns that placed the DQS run's swap, and the block runs stopped with
+       "1 clock rises between 2.2e-08 and 2.32e-08 s, 2 needed".
+     - blocks the lane on a channel past about 20 dB
+     - The DQS run reads both clocks' first rises, and where the later one passes the bound it runs
+       again with the swap placed after it. The compared words of a lane also wait for the channel's
+       delay where it is longer than a word.
+     - tests/test_blocks.py: the window arithmetic with a first rise 5.2 ns after the pad edge (two
+       counted rises in each swap state) and the repeat rule. doc/review_runs/dqs_25db.md: the DQS block
+       run on that board at ss_hot. The lane on that board trains and runs, and reads 11 of 128 bits in
+       error on the 37-bit pre-roll and none with twice the pre-roll (doc/review_runs/lane_25db.md), so
+       the pre-roll rule for such a board is still open.
+   * - D18
+     - dqslice/zq.py ran the zq_cal RTL through tb/runner, so the library climbed to the testbench, and
+       it took CODE_OHM from dqslice/blocks.py, which imported zq back.
+     - makes the library hard to read and to reuse
+     - The ZQ loop around the RTL (calibrate, trim_codes and the loop run) is tb/zq_cal.py, and a
+       bench hands BlockRun its calibration. CODE_OHM is in dqslice/registers.py.
+     - tests/test_imports.py reads the import statements of dqslice, tb and benches and fails on a
+       circle or an import from dqslice into tb or benches; the zq bench at tt prints the same codes
+       and ohms. dqslice/codestep.py still loads benches/dqs_bench.py by file path for the DQS deck,
+       which that test cannot see; the deck's move into dqslice is not done.
 
 Crossed corners
 ---------------
