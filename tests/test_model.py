@@ -541,6 +541,72 @@ def test_load_names_what_is_wrong(tmp_path, change, message):
         model.load(path)
 
 
+# CLOCKED SLICERS
+
+def clocked_run(scale=1.0, push=None, clock=375e-12):
+    """A block run whose read runs also hold a clocked run: the still pulse times scale, an identity
+    transfer and push, with clk_e at clock after the bit boundary."""
+    data = block_run()
+    for run in data["read"]["long"].values():
+        run["clocked"] = {"pulse": [scale * value for value in run["pulse"]], "transfer": copy.deepcopy(IDENTITY),
+                          "push": [0.0] if push is None else [float(value) for value in push], "clock": clock}
+    return data
+
+
+def inverting_push():
+    """A push that turns each bit over within 10 ps of its eye centre, DELAY + 275 ps."""
+    push = np.zeros(300)
+    centre = int(round((DELAY + 275e-12) / STEP))
+    push[centre - 2:centre + 3] = -3.0
+    return push
+
+
+def test_the_eye_is_that_of_the_clocked_run():
+    still = model.eye(blocks(), "long", 7)
+    clocked = model.eye(model.Blocks.from_dict(clocked_run(scale=0.8)), "long", 7)
+    assert clocked.height == pytest.approx(0.8 * still.height, rel=1e-6)
+    assert clocked.width_ui == pytest.approx(still.width_ui, abs=1e-6)
+    t, y = model.waveform(model.Blocks.from_dict(clocked_run(scale=0.8)), "long", 7, BITS)
+    assert np.abs(y).max() == pytest.approx(0.8 * np.abs(model.waveform(blocks(), "long", 7, BITS)[1]).max())
+
+
+def test_the_kick_follows_each_code_clock():
+    # code 35 samples the eye centre at the read run's clock, code 45 50 ps later; the still eye is
+    # open at both, and the push that the read run measured at its sampling instant is there at both
+    run = model.Blocks.from_dict(clocked_run(push=inverting_push()))
+    for code in (35, 45):
+        assert model.passes(blocks(), "long", 7, 32, code, 0, BITS)
+        stream = model.decide(run, "long", 7, 32, code, 0, BITS)
+        assert np.array_equal(stream, 1 - np.tile(BITS, 2))
+    far = model.Blocks.from_dict(clocked_run(push=inverting_push(), clock=175e-12))
+    assert np.array_equal(model.decide(far, "long", 7, 32, 35, 0, BITS), np.tile(BITS, 2))
+
+
+def test_the_error_rate_takes_the_kick_at_every_phase():
+    still = model.statistical(blocks(), "long", 7)
+    kicked = model.statistical(model.Blocks.from_dict(clocked_run(push=inverting_push())), "long", 7)
+    centre = int(np.argmin(np.abs(still.phase)))
+    assert still.log10_ber[32, centre] < -12
+    assert kicked.log10_ber[32, centre - 40:centre + 40].min() > -1
+
+
+@pytest.mark.parametrize("change, message", [
+    (remove("read", "long", "3", "clocked", "push"), "clocked.push"),
+    (put(500e-12, "read", "long", "3", "clocked", "clock"), "beyond one UI"),
+    (put(-1e-12, "read", "long", "3", "clocked", "clock"), "below"),
+    (put([-1.0, 0.5, 0.4], "read", "long", "3", "clocked", "transfer", "out"), "does not rise"),
+    (put([0.1] * 150, "read", "long", "3", "clocked", "pulse"), "two UIs"),
+    (put("garbled", "read", "long", "3", "clocked"), "not an object"),
+])
+def test_load_names_what_is_wrong_in_a_clocked_run(tmp_path, change, message):
+    data = clocked_run()
+    change(data)
+    path = tmp_path / "blocks.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(ModelError, match=message):
+        model.load(path)
+
+
 def test_an_absent_channel_or_boost_code_fails_when_asked():
     run = blocks(pulses={7: pulse()})
     with pytest.raises(ModelError, match="boost code 3"):
