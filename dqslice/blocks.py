@@ -404,6 +404,7 @@ KICK_BEFORE = 2              # UIs of the clocked small pulse ahead of its peak
 KICK_AFTER = 4               # and after it
 REST_UIS = 2                 # UIs of the clocked run's level ahead of those, folded onto one
 KICK_SPREAD = 0.05           # largest difference of that level between UIs at one phase, as a share of the peak
+KICK_NOISE = 5e-3            # or this; at a 30 ps bound the kick's edges differ by up to 3.3 mV between UIs
 CLOCK_LEAD = 2e-9            # the clocks run this long before the level is read
 BURST_LEAD = 1e-9            # and before the burst's first samples
 CLOCK_EDGE = 30e-12          # clock source edge, as in the slicer run
@@ -609,7 +610,7 @@ def clocked_pulse(t, difference, still, peak):
     level = np.interp(rest + np.arange(REST_UIS * per_ui) * STEP, t, difference).reshape(REST_UIS, per_ui)
     peak_level = still[peak] * PULSE_SHARE / 2
     drift, spread = np.ptp(level.mean(axis=1)), np.ptp(level, axis=0).max()
-    if drift > REST_SPREAD * peak_level or spread > KICK_SPREAD * peak_level:
+    if drift > REST_SPREAD * peak_level or spread > max(KICK_SPREAD * peak_level, KICK_NOISE):
         raise MeasureError(f"the clocked level moves by {drift * 1e3:.3g} mV on average and {spread * 1e3:.3g} mV "
                            f"at most from one UI to the next, against a small pulse of {peak_level * 1e3:.3g} mV")
     index = np.arange(first, last)
@@ -626,7 +627,8 @@ def push_pulse(t, difference, mean, pulse, transfer):
     It holds what the output carries in step with the bits and the transfer of a superposition
     cannot, chiefly the latched slicer's push after its decision. It is fitted on the samples
     within PUSH_REACH of a main cursor and is zero at the phases between them: on the edges the
-    eq's lag is not linear in the bits, and a fit there narrowed the short channel's eye by 4 %.
+    eq's lag is not linear in the bits, and a fit there narrowed the short channel's eye by a
+    further 3 to 4 %.
     The result is on the file's grid from the DRAM bit boundary, zero ahead of its span.
     """
     t, difference = _waveform(t, difference)

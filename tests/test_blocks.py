@@ -515,6 +515,20 @@ def test_clocked_pulse_refuses_a_level_that_drifts_or_a_short_run():
         blocks.clocked_pulse(t[t < 6e-9], y[t < 6e-9], still, 700)
 
 
+@pytest.mark.parametrize("step, passes", [(3e-3, True), (8e-3, False)])
+def test_clocked_level_of_a_small_pulse_may_differ_by_the_step_noise_between_uis(step, passes):
+    # a 12 mV small pulse, with a 10 ps glitch every other UI ahead of it
+    still = small_still()["pulse"] / 5
+    t, y = kicked_run(still)
+    glitch = (np.mod(t - blocks.PULSE_START + 40e-12, 2 * blocks.UI) < 10e-12) & (t < 6.4e-9)
+    y = y + step * glitch
+    if passes:
+        blocks.clocked_pulse(t, y, still, 700)
+    else:
+        with pytest.raises(MeasureError, match="moves"):
+            blocks.clocked_pulse(t, y, still, 700)
+
+
 def burst_run(pulse, transfer, push, mean=0.02):
     """A clocked burst from PULSE_START: the transfer of the pulse's superposition plus a push for each bit."""
     t = np.arange(0, blocks.PULSE_START + (pulse.size + 30 * PER_UI) * blocks.STEP, blocks.STEP)
