@@ -482,6 +482,8 @@ def model_errors(result, training, channel, codes):
         "eye_mv_err_pct": 100 * abs(predicted.height - result.eye.height) / result.eye.height,
         "eye_ui_err_pct": 100 * abs(predicted.width_ui - result.eye.width_ui) / result.eye.width_ui,
         "centre_err_ps": abs(phase) * 1e12,
+        "eye_mv_model_over_pct": 100 * (predicted.height - result.eye.height) / result.eye.height,
+        "eye_ui_model_over_pct": 100 * (predicted.width_ui - result.eye.width_ui) / result.eye.width_ui,
     }
 
 

@@ -160,6 +160,10 @@ def test_model_height_error_both_orders():
     assert taller["eye_mv_err_pct"] == pytest.approx(50)
     assert shorter["eye_mv_err_pct"] == pytest.approx(100)
     assert shorter["eye_ui_err_pct"] == pytest.approx(100)
+    assert taller["eye_mv_model_over_pct"] == pytest.approx(-50)
+    assert shorter["eye_mv_model_over_pct"] == pytest.approx(100)
+    assert shorter["eye_ui_model_over_pct"] == pytest.approx(100)
+    assert taller["eye_ui_model_over_pct"] == pytest.approx(0, abs=1e-6)
 
 
 def test_model_errors_swap_moves_the_clock():
