@@ -88,6 +88,10 @@ that was kept. Figures are from schematic ngspice runs unless a note says otherw
 
 Figures in this section are from the extracted cell unless a note says otherwise.
 
+- Behind the read pad the extracted cell put the CTLE zero at 140 to 147 MHz at ss_hot for codes 4 to 7,
+  under the 150 MHz that the specification gives the pair, because the MIM band adds about 0.08 pF to
+  the source nodes (the schematic gave 156 MHz). The base Cs (xcsbase) went from 17.7 to 16.2 um, which
+  gives 156 MHz at ss_hot and a highest pole of 909 MHz at ff_cold, with code 7 at 7.60 dB at ss_hot.
 - In the drawn cell gatep carries 21 fF of wiring (its channel run, its riser to the pair and the
   divider's plates) where the schematic estimated 3 fF. The divider's lower arm grew against its upper
   one, and code 7 at ss_hot fell from 7.86 dB (schematic with the estimated loads) to 6.71 dB on the
