@@ -4,7 +4,6 @@ import os
 import re
 import resource
 import subprocess
-import sys
 import time
 from contextlib import contextmanager
 from pathlib import Path
@@ -15,9 +14,6 @@ from .measure import MeasureError
 
 FATAL = re.compile(r"^(error|fatal)\b|simulation\(s\) aborted|could not find a valid modelname"
                    r"|unknown subckt|timestep too small|singular matrix", re.IGNORECASE | re.MULTILINE)
-
-
-SIGNAL_RUNS = 2              # a run killed by a signal, then one more
 
 
 class SimulationError(RuntimeError):
@@ -99,19 +95,10 @@ def run_with_cpu(deck, folder, log_name=None):
     (folder / ".spiceinit").write_text(SPICEINIT)
     log = folder / (log_name or deck.with_suffix(".log").name)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    cpu = 0.0
-    for attempt in range(SIGNAL_RUNS):
-        with slot(), open(log, "w") as handle:
-            process = subprocess.Popen(["ngspice", "-b", str(deck.resolve())], cwd=folder, stdout=handle,
-                                       stderr=subprocess.STDOUT, env=environment)
-            status, used = wait_with_cpu(process)
-        cpu += used
-        # ngspice 45 once aborted on its own heap ("free(): invalid next size") in a deck that ran
-        # clean twice by hand, so a run killed by a signal runs once more; any other exit stands.
-        if status >= 0 or attempt == SIGNAL_RUNS - 1:
-            break
-        log.replace(log.with_suffix(".signal.log"))
-        print(f"ngspice died by signal {-status} on {deck.name}; running it once more", file=sys.stderr, flush=True)
+    with slot(), open(log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", str(deck.resolve())], cwd=folder, stdout=handle,
+                                   stderr=subprocess.STDOUT, env=environment)
+        status, cpu = wait_with_cpu(process)
     text = log.read_text(errors="replace")
     if status != 0:
         raise SimulationError(f"ngspice exited with {status} on {deck.name}; see {log}")

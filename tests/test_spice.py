@@ -11,18 +11,12 @@ sys.path.insert(0, str(ROOT))
 from dqslice import spice  # noqa: E402
 
 BUSY = """#!{python}
-import os, sys, time
-from pathlib import Path
+import sys, time
 seconds = float(open(sys.argv[2]).read().split()[1])
 while time.process_time() < seconds:
     pass
 print("busy", seconds)
-if seconds < 0.01:
-    sys.exit(1)
-count = Path(sys.argv[2]).with_name("aborts")
-if count.exists() and int(count.read_text()) > 0:
-    count.write_text(str(int(count.read_text()) - 1))
-    os.abort()
+sys.exit(1 if seconds < 0.01 else 0)
 """
 
 
@@ -99,28 +93,3 @@ def test_process_cpu_counts_this_process_and_a_waited_child():
     while spice.process_cpu_seconds() - start < 0.2:
         pass
     assert spice.process_cpu_seconds() - start >= 0.2
-
-
-@pytest.mark.parametrize("aborts", [1, 2])
-def test_a_run_killed_by_a_signal_runs_once_more(busy_ngspice, aborts):
-    deck = busy_ngspice / "deck.sp"
-    deck.write_text("busy 0.2\n")
-    (busy_ngspice / "aborts").write_text(str(aborts))
-    if aborts == 1:
-        text, cpu = spice.run_with_cpu(deck, busy_ngspice)
-        assert text.startswith("busy 0.2")
-        # both runs' CPU, each spinning its 0.2 s
-        assert 0.4 <= cpu < 0.9
-        assert (busy_ngspice / "deck.signal.log").exists()
-    else:
-        with pytest.raises(spice.SimulationError, match="exited with -6"):
-            spice.run_with_cpu(deck, busy_ngspice)
-
-
-def test_an_ordinary_failure_runs_once(busy_ngspice):
-    deck = busy_ngspice / "deck.sp"
-    deck.write_text("busy 0\n")
-    (busy_ngspice / "aborts").write_text("1")
-    with pytest.raises(spice.SimulationError, match="exited with 1"):
-        spice.run_with_cpu(deck, busy_ngspice)
-    assert (busy_ngspice / "aborts").read_text() == "1"

@@ -102,11 +102,7 @@ full-swing PRBS7 burst in the same run, because the eq compresses at the data ra
 instant that the DQS table of that channel gives (the whole DQS path through the same channel at code
 0 in both swap states, and the added delay of every code, built stage by stage from one code-stepping
 run at eight codes, dqslice/codestep.py), and decides it with the slicer's offset, sensitivity and
-aperture from its own deck. The slicers kick the eq outputs at every clock rise (a pull towards zero
-for about 100 ps, then a push of 25 to 35 mV towards the decision), so each code is read a second time
-with the slicers clocked where training puts the clock. That clocked run gives the pulse near its
-peak, the transfer and the push, and so the model's eye, and the model's decisions and error rates
-take the kick moved to each code's own clock (doc/attempts/model_match_kick.md). Its statistical eye and bathtub carry 5 ps rms of jitter
+aperture from its own deck. Its statistical eye and bathtub carry 5 ps rms of jitter
 and 3 mV rms of noise, and every rate from it is an estimate. The logic bench (rtl) runs 18
 self-checking cocotb cases on the RTL in Icarus around the model, among them a
 clean byte, the ss_hot eye with RTT at 66 Ω scaled to 90 mV, a stuck DQ and a stopped DQS, an eye with
@@ -166,10 +162,9 @@ against the 2 dB that the row asks at ss_hot and the ser8 output has 16.1 ps of 
 edges are slower than at ss_hot, and the leg's trim switch passes 10 % of the leg at three
 crossings. Each stands in signoff/pending.
 
-Only `signoff run signoff/eq.toml` and `signoff run signoff/dqslice.toml` judge the design, and only
-their last line SIGNOFF PASS means signed off. The equaliser's configuration passes. The slice's run
-currently ends SIGNOFF OPEN: every row not yet met (the logic's flow rows among them), and every part
-not yet built, stands in signoff/pending with its reason.
+Only `signoff run signoff/dqslice.toml` judges the design, and only its last line SIGNOFF PASS means
+signed off. The run currently ends SIGNOFF OPEN: every row not yet met (the logic's flow rows among
+them), and every part not yet built, stands in signoff/pending with its reason.
 
 ## Set-up and use
 

@@ -18,13 +18,6 @@ that was kept. Figures are from schematic ngspice runs unless a note says otherw
 
 ## Sizing and simulation
 
-- In the CI run of 3dc597d ngspice 45 aborted with "free(): invalid next size (fast)" at the end of the
-  clocked long-channel read deck of the lane bench at ff_cold, a heap corruption inside ngspice. The same
-  deck ran to its end twice by hand. Under valgrind a shortened copy of it, and of the still read deck,
-  shows one invalid read of 8 bytes just past a 120-byte block right after dynamic gmin stepping, with
-  and without KLU, and no invalid write. dqslice/spice.py now runs a deck once more when ngspice dies by
-  a signal, keeping the first log as DECK.signal.log and counting both runs' CPU; any other failure
-  stands, and a second signal fails the run.
 - ngspice expands every kit device subcircuit with all of its binned models, and expansion time
   and memory grow faster than the number of devices: 12 driver legs (840 devices) took 18 s, 36
   legs took 134 s and 2.4 GB. The first all-transistor read lane (4,700 devices) spent 343 s in
