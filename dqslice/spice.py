@@ -96,10 +96,8 @@ def run_with_cpu(deck, folder, log_name=None):
     log = folder / (log_name or deck.with_suffix(".log").name)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     with slot(), open(log, "w") as handle:
-        # The deck goes by its path from the run folder: given a long absolute path, ngspice 45
-        # corrupted its heap at the end of the clocked read deck and aborted.
-        command = ["ngspice", "-b", os.path.relpath(deck.resolve(), folder)]
-        process = subprocess.Popen(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT, env=environment)
+        process = subprocess.Popen(["ngspice", "-b", str(deck.resolve())], cwd=folder, stdout=handle,
+                                   stderr=subprocess.STDOUT, env=environment)
         status, cpu = wait_with_cpu(process)
     text = log.read_text(errors="replace")
     if status != 0:

@@ -18,13 +18,6 @@ that was kept. Figures are from schematic ngspice runs unless a note says otherw
 
 ## Sizing and simulation
 
-- In the CI runs of 3dc597d and 796c4f1 ngspice 45 aborted with "free(): invalid next size (fast)"
-  after the last wrdata of the clocked long-channel read deck of the lane bench at ff_cold, whose data
-  files were whole and equal to a clean run's. The abort follows the deck's path on the command line:
-  given the absolute path (88 characters in the CI clone) it aborts every time, and given its name
-  from the run folder it ends clean. Under valgrind a shortened copy of that deck, and of the still
-  read deck, shows one invalid read of 8 bytes just past a 120-byte block after dynamic gmin stepping,
-  and no invalid write. dqslice/spice.py now starts ngspice on the deck's path from the run folder.
 - ngspice expands every kit device subcircuit with all of its binned models, and expansion time
   and memory grow faster than the number of devices: 12 driver legs (840 devices) took 18 s, 36
   legs took 134 s and 2.4 GB. The first all-transistor read lane (4,700 devices) spent 343 s in
