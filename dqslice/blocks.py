@@ -1,15 +1,13 @@
 """Block runs at one corner for the read model: read pulses, VREF DAC, slicer and DQS path."""
 import json
-import math
 import re
 import threading
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import clockload, codestep, corners, measure, spice
+from . import clockload, codestep, corners, spice
 from .channel import netlist_delay, subcircuit
 from .measure import MeasureError, _waveform, crossings
 from .prbs import prbs7
@@ -62,23 +60,20 @@ def read_supplies(vdd, vddq):
             "vcode_low code_low 0 0"]
 
 
-def read_front(lfeq="lfeq_en0"):
-    """The idle driver with its termination, the pad, the VREF DAC and the eq; lfeq names the net of the
-    eq's LFEQ enable."""
+def read_receiver(vdd, lfeq="lfeq_en0"):
+    """The idle driver with its termination, the pad, the VREF DAC, the eq and both slicers at static clocks.
+
+    lfeq names the net of the eq's LFEQ enable.
+    """
     return ["xdrv pad ser_out0 oe0 odt0 put0 put1 put2 put3 put4 put5 pdt0 pdt1 pdt2 pdt3 pdt4 pdt5",
             "+ vdd_tx vddq 0 dq_drv",
             "xesd pad core vddq 0 esd",
             "xvref vc0 vc1 vc2 vc3 vc4 vc5 vref vddq_ref 0 vref_dac",
-            f"xeq core vref eqp eqn b0 b1 b2 {lfeq} vdd_rx 0 eq"]
-
-
-def read_receiver(vdd, lfeq="lfeq_en0"):
-    """The read front and both slicers at static clocks."""
-    return read_front(lfeq) + [
-        f"vclk_high clk_high 0 {vdd}",
-        "vclk_low clk_low 0 0",
-        "xslice_e eqp eqn clk_high de den vdd_rx 0 slicer",
-        "xslice_o eqp eqn clk_low do don vdd_rx 0 slicer"]
+            f"xeq core vref eqp eqn b0 b1 b2 {lfeq} vdd_rx 0 eq",
+            f"vclk_high clk_high 0 {vdd}",
+            "vclk_low clk_low 0 0",
+            "xslice_e eqp eqn clk_high de den vdd_rx 0 slicer",
+            "xslice_o eqp eqn clk_low do don vdd_rx 0 slicer"]
 
 
 def static_code(name, bits):
@@ -162,7 +157,29 @@ def read_deck(setup, channel, boost, vdd, vddq, output, trim, step=READ_STEP, ga
         channel_delay = netlist_delay(path)
     stop = read_times(channel_delay)[3]
     lines = [f"* read path pulses, {path.stem} channel, boost {' '.join(map(str, boosts))}"] + include_lines(setup)
-    lines += read_path(path, name, boost, vdd, vddq, trim, dram_source(vddq / 2, vddq, 0.0, channel_delay))
+    lines += [f".include {path.resolve()}", f".include {ROOT / 'benches' / 'dram.sp'}"]
+    lines += read_supplies(vdd, vddq)
+    lines += [
+        "",
+        "* DRAM DRIVER AND CHANNEL",
+        f"vdram dram_src 0 pwl({dram_source(vddq / 2, vddq, 0.0, channel_delay)})",
+        f"rdram dram_src dram {DRAM_OHM}",
+        "xdram dram 0 dram_pad",
+        f"xchan dram pad {name}",
+        "",
+        "* REGISTERS",
+    ]
+    lines += static_code("put", bits_of(trim[0], 6))
+    lines += static_code("pdt", bits_of(trim[1], 6))
+    if isinstance(boost, int):
+        lines += static_code("b", bits_of(boost, 3))
+    else:
+        for index, bit in enumerate(bits_of(boosts[0], 3)):
+            lines += [f"vvb{index} vb{index}_src 0 {vdd * bit:g}", f"rcode_b{index} vb{index}_src b{index} {CODE_OHM}"]
+    lines += static_code("ser_out", [0]) + static_code("oe", [0]) + static_code("odt", [1])
+    lines += static_code("lfeq_en", [1])
+    for index, bit in enumerate(bits_of(VREF_CODE, 6)):
+        lines += [f"vvc{index} vc{index}_src 0 {vdd * bit:g}", f"rcode_vc{index} vc{index}_src vc{index} {CODE_OHM}"]
     lines += [
         "",
         "* SLICE UNDER TEST",
@@ -184,9 +201,9 @@ def read_deck(setup, channel, boost, vdd, vddq, output, trim, step=READ_STEP, ga
     for code in boosts:
         tag = read_tag(boost, code)
         if not isinstance(boost, int):
-            lines += boost_alters(vdd, code)
+            lines += [f"alter vvb{index} = {vdd * bit:g}" for index, bit in enumerate(bits_of(code, 3))]
         for vref_code in (VREF_PROBE if gain else ()) + (VREF_CODE,):
-            lines += vref_alters(vdd, vref_code)
+            lines += [f"alter vvc{index} = {vdd * bit:g}" for index, bit in enumerate(bits_of(vref_code, 6))]
             lines += ["op",
                       f"let out_{vref_code}{tag} = v(eqp) - v(eqn)",
                       f"let vref_{vref_code}{tag} = v(vref)",
@@ -200,43 +217,6 @@ def read_deck(setup, channel, boost, vdd, vddq, output, trim, step=READ_STEP, ga
                   "destroy all"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def read_path(path, name, boost, vdd, vddq, trim, dram):
-    """Channel, DRAM driver and registers of a read deck. The boost code is a static register for one
-    code and an altered source for several."""
-    lines = [f".include {path.resolve()}", f".include {ROOT / 'benches' / 'dram.sp'}"]
-    lines += read_supplies(vdd, vddq)
-    lines += [
-        "",
-        "* DRAM DRIVER AND CHANNEL",
-        f"vdram dram_src 0 pwl({dram})",
-        f"rdram dram_src dram {DRAM_OHM}",
-        "xdram dram 0 dram_pad",
-        f"xchan dram pad {name}",
-        "",
-        "* REGISTERS",
-    ]
-    lines += static_code("put", bits_of(trim[0], 6))
-    lines += static_code("pdt", bits_of(trim[1], 6))
-    if isinstance(boost, int):
-        lines += static_code("b", bits_of(boost, 3))
-    else:
-        for index, bit in enumerate(bits_of(tuple(boost)[0], 3)):
-            lines += [f"vvb{index} vb{index}_src 0 {vdd * bit:g}", f"rcode_b{index} vb{index}_src b{index} {CODE_OHM}"]
-    lines += static_code("ser_out", [0]) + static_code("oe", [0]) + static_code("odt", [1])
-    lines += static_code("lfeq_en", [1])
-    for index, bit in enumerate(bits_of(VREF_CODE, 6)):
-        lines += [f"vvc{index} vc{index}_src 0 {vdd * bit:g}", f"rcode_vc{index} vc{index}_src vc{index} {CODE_OHM}"]
-    return lines
-
-
-def boost_alters(vdd, code):
-    return [f"alter vvb{index} = {vdd * bit:g}" for index, bit in enumerate(bits_of(code, 3))]
-
-
-def vref_alters(vdd, code):
-    return [f"alter vvc{index} = {vdd * bit:g}" for index, bit in enumerate(bits_of(code, 6))]
 
 
 def read_tag(boost, code):
@@ -347,13 +327,13 @@ def rising_transfer(linear, actual):
     return inputs[keep], outputs[keep]
 
 
-def transfer_points(t, difference, mean, pulse, burst):
-    """The eq's output against the small-signal superposition at the main cursors of the burst that
-    leaves the source at burst.
+def transfer_points(t, difference, mean, pulse, channel_delay):
+    """The eq's output against the small-signal superposition at the burst's main cursors.
 
     Both are in eqp - eqn. The eq's output lags the superposition on a full-swing edge, so
     points on the edges would pull the curve under the levels that the eye is made of.
     """
+    burst = read_times(channel_delay)[2]
     t, difference = _waveform(t, difference)
     offsets = main_cursors(pulse)
     times = burst + STEP * offsets
@@ -377,7 +357,7 @@ def read_result(log, data_path, channel_delay, gain=True, tag=""):
         raise MeasureError(f"the transient starts {start * 1e3:.1f} mV away from the operating point")
     mean = values[f"out_{VREF_CODE}"]
     pulse = small_pulse(data["time"], difference, channel_delay)
-    linear, actual = transfer_points(data["time"], difference, mean, pulse, read_times(channel_delay)[2])
+    linear, actual = transfer_points(data["time"], difference, mean, pulse, channel_delay)
     result = {"mean": mean, "cm": values[f"cm_{VREF_CODE}"], "pulse": pulse,
               "transfer": {"in": linear, "out": actual}}
     if gain:
@@ -386,294 +366,7 @@ def read_result(log, data_path, channel_delay, gain=True, tag=""):
         if abs(moved) < 1e-4:
             raise MeasureError(f"vref moved by {moved * 1e3:.3g} mV between codes {low} and {high}")
         result["vref_gain"] = (values[f"out_{high}"] - values[f"out_{low}"]) / moved
-        result["code_step"] = (values[f"out_{high}"] - values[f"out_{low}"]) / (high - low)
     return result
-
-
-# CLOCKED READ RUNS
-
-# The slicers kick the eq outputs at every clock rise: a pull towards zero over the first 100 ps,
-# then a push towards the latched decision until the clock falls. A second run of each code clocks
-# them where training on the still response puts the clock, and gives the pulse near its peak, the
-# transfer and the push with the kick in them. The still run's pulse keeps its long tail.
-KICK_BEFORE = 2              # UIs of the clocked small pulse ahead of its peak
-KICK_AFTER = 4               # and after it
-REST_UIS = 2                 # UIs of the clocked run's level ahead of those, folded onto one
-KICK_SPREAD = 0.05           # largest difference of that level between UIs at one phase, as a share of the peak
-KICK_NOISE = 5e-3            # or this; at a 30 ps bound the kick's edges differ by up to 3.3 mV between UIs
-CLOCK_LEAD = 2e-9            # the clocks run this long before the level is read
-BURST_LEAD = 1e-9            # and before the burst's first samples
-CLOCK_EDGE = 30e-12          # clock source edge, as in the slicer run
-CLOCK_TOLERANCE = 5e-12      # clk_e at the pin against its aim
-CLEARANCE = 0.25             # the small pulse's lowest level clears the slicer threshold by this share of its peak
-PUSH_BEFORE = 1              # UIs of the push pulse ahead of the small pulse's peak
-PUSH_AFTER = 2               # and after it
-PUSH_REACH = 150e-12         # push samples lie this close to a main cursor
-
-
-def clock_buffer(name, source, supply):
-    """The two-stage clock buffer of a slicer, from an ideal source with real edges."""
-    return [
-        f"xbufn_{name} clkb_{name} {source} 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58",
-        f"xbufp_{name} clkb_{name} {source} {supply} {supply} sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58",
-        f"xdrvn_{name} clk_{name} clkb_{name} 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58",
-        f"xdrvp_{name} clk_{name} clkb_{name} {supply} {supply} sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58"]
-
-
-def small_points(mean, high):
-    """The small pulse at the DRAM source, one UI from PULSE_START."""
-    level = mean + PULSE_SHARE * (high - mean)
-    return [(0.0, mean), (PULSE_START - EDGE / 2, mean), (PULSE_START + EDGE / 2, level),
-            (PULSE_START + UI - EDGE / 2, level), (PULSE_START + UI + EDGE / 2, mean)]
-
-
-def burst_points(mean, high, low):
-    """The full-swing burst at the DRAM source from the mean, its first bit at PULSE_START."""
-    points = [(0.0, mean)]
-    levels = [mean] + [high if bit else low for bit in burst_bits()] + [mean]
-    for index in range(1, len(levels)):
-        if levels[index] != levels[index - 1]:
-            boundary = PULSE_START + (index - 1) * UI
-            points += [(boundary - EDGE / 2, levels[index - 1]), (boundary + EDGE / 2, levels[index])]
-    return points
-
-
-def linear_centre(pulse):
-    """Centre of the PRBS7 eye of the pulse's superposition, after the DRAM bit boundary, within a UI."""
-    per_ui = int(round(UI / STEP))
-    bits = prbs7(127)
-    length = bits.size * per_ui
-    padded = np.zeros(-(-pulse.size // length) * length)
-    padded[:pulse.size] = pulse
-    folded = padded.reshape(-1, length).sum(axis=0)
-    train = np.zeros(length)
-    train[::per_ui] = bits - 0.5
-    wave = np.fft.irfft(np.fft.rfft(train) * np.fft.rfft(folded), n=length)
-    t = np.arange(2 * length) * STEP
-    found = measure.eye(t, np.tile(wave, 2), UI, np.tile(bits, 4))
-    return float(np.mod(found.centre, UI))
-
-
-@dataclass
-class ClockedPlan:
-    boost: int
-    peak: int                # index of the still pulse's peak on the file's grid
-    clock: float             # clk_e rise at the pin after the DRAM bit boundary, within a UI
-    vref_code: int           # VREF code of the clocked small pulse
-
-
-def plan_clocked(boost, still, code_step, slicer):
-    """Clock phase and VREF code of the clocked run at one boost code.
-
-    The clk_e pin rises the slicer's sample delay ahead of the centre of the still pulse's
-    linear eye, where training on the still response puts it. Every decision during the
-    clocked small pulse must stay the same, because a flipped latch pushes the eq outputs by
-    tens of mV, which scaled to a full swing would swamp the pulse. VREF is moved from code
-    32 until the mean clears the small pulse's lowest excursion by CLEARANCE of its peak.
-    """
-    pulse = still["pulse"]
-    peak = int(np.argmax(pulse))
-    if pulse[peak] <= 0:
-        raise MeasureError("the small pulse has no positive peak")
-    per_ui = int(round(UI / STEP))
-    window = pulse[max(peak - KICK_BEFORE * per_ui, 0):peak + KICK_AFTER * per_ui] * PULSE_SHARE / 2
-    shortfall = CLEARANCE * window.max() - (still["mean"] + window.min() - slicer["offset"])
-    code = VREF_CODE
-    if shortfall > 0:
-        if not code_step < 0:
-            raise MeasureError(f"the output moves by {code_step * 1e3:.3g} mV a VREF code; it must fall")
-        code = VREF_CODE - int(math.ceil(shortfall / -code_step))
-        if code < 0:
-            raise MeasureError(f"the small pulse needs the mean {shortfall * 1e3:.3g} mV higher, beyond VREF code 0")
-    clock = float(np.mod(linear_centre(pulse) - slicer["sample_delay"], UI))
-    return ClockedPlan(boost, peak, clock, code)
-
-
-def clocked_times(plan):
-    """Clock start and end of the small pulse's run, then the same for the burst's run. The kick can
-    move the pulse's peak, so the burst's run goes on half a UI past the still peak's last bit."""
-    peak = PULSE_START + plan.peak * STEP
-    start = peak - (KICK_BEFORE + REST_UIS) * UI - CLOCK_LEAD
-    if start < CLOCK_EDGE:
-        raise MeasureError(f"the small pulse peaks {peak * 1e9:.3g} ns after the start, too early for the clocks to settle")
-    return start, peak + KICK_AFTER * UI + STEP, peak - PUSH_BEFORE * UI - BURST_LEAD, peak + (BURST_BITS + 0.5) * UI
-
-
-def clock_sources(plan, vdd, clock_delay, start):
-    """Pulse parameters of the clk_e and clk_o sources: clk_e reaches the pin at the plan's phase on
-    the DRAM grid, from the first such rise after start, and clk_o a UI later."""
-    pin = PULSE_START + plan.clock + UI * math.ceil((start - PULSE_START - plan.clock) / UI)
-    first = pin - clock_delay - CLOCK_EDGE / 2
-    if first < 0:
-        raise MeasureError(f"a clock delay of {clock_delay * 1e12:.0f} ps leaves no time for the first rise")
-    return [[0, vdd, first + index * UI, CLOCK_EDGE, CLOCK_EDGE, UI - CLOCK_EDGE, 2 * UI] for index in range(2)]
-
-
-def clocked_deck(setup, channel, plans, vdd, vddq, output, trim, clock_delay, step=READ_STEP):
-    """The read path with its slicers clocked, each code in turn: the small pulse at the plan's VREF
-    code, then the burst at code 32.
-
-    output is a pattern with {boost} and {part} (pulse or burst). The clocks come through the
-    slicer run's buffers with its deser8 flops on the slicer outputs, so the buffer's delay is
-    the slicer run's clock_delay.
-    """
-    if not plans:
-        raise MeasureError("a clocked read deck needs a plan")
-    path, name = channel_netlist(channel)
-    boosts = [plan.boost for plan in plans]
-    small, burst = pwl_text(small_points(vddq / 2, vddq)), pwl_text(burst_points(vddq / 2, vddq, 0.0))
-    lines = [f"* read path with clocked slicers, {path.stem} channel, boost {' '.join(map(str, boosts))}"]
-    lines += include_lines(setup)
-    lines += read_path(path, name, boosts, vdd, vddq, trim, small)
-    lines += ["", "* SLICE UNDER TEST", "* The read path of dq_rx; each slicer output carries a deser8 flop."]
-    lines += read_front()
-    sources = clock_sources(plans[0], vdd, clock_delay, clocked_times(plans[0])[0])
-    for slicer, source, outputs in (("e", sources[0], ("de", "den")), ("o", sources[1], ("do", "don"))):
-        lines += [f"vclock_{slicer} clock_{slicer} 0 pulse({' '.join(f'{value:.6g}' for value in source)})"]
-        lines += clock_buffer(slicer, f"clock_{slicer}", "vdd_rx")
-        lines += [f"xslice_{slicer} eqp eqn clk_{slicer} {outputs[0]} {outputs[1]} vdd_rx 0 slicer"]
-        lines += [f"xload_{node} {node} clkb_{slicer} latch_{node} vdd_rx 0 deser8_flop" for node in outputs]
-    lines += [
-        "",
-        ".options klu",
-        ".save v(eqp) v(eqn) v(clk_e) v(clk_o) v(de) v(do)",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=7",
-    ]
-    for plan in plans:
-        pulse_start, pulse_stop, burst_start, burst_stop = clocked_times(plan)
-        lines += boost_alters(vdd, plan.boost)
-        lines += clock_alters(plan, vdd, clock_delay, pulse_start)
-        lines += vref_alters(vdd, plan.vref_code)
-        lines += [f"alter @vdram[pwl] = [ {small} ]",
-                  f"tran {step:.4g} {pulse_stop:.5e} 0 {step:.4g}",
-                  f"wrdata {output.format(boost=plan.boost, part='pulse')} v(eqp) v(eqn) v(clk_e) v(clk_o) v(de) v(do)",
-                  "destroy all"]
-        lines += clock_alters(plan, vdd, clock_delay, burst_start)
-        lines += vref_alters(vdd, VREF_CODE)
-        lines += [f"alter @vdram[pwl] = [ {burst} ]",
-                  f"tran {step:.4g} {burst_stop:.5e} 0 {step:.4g}",
-                  "rusage all",
-                  f"wrdata {output.format(boost=plan.boost, part='burst')} v(eqp) v(eqn) v(clk_e) v(clk_o)",
-                  "destroy all"]
-    lines += ["quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def clock_alters(plan, vdd, clock_delay, start):
-    return [f"alter @vclock_{slicer}[pulse] = [ {' '.join(f'{value:.6g}' for value in source)} ]"
-            for slicer, source in zip("eo", clock_sources(plan, vdd, clock_delay, start))]
-
-
-def clock_phase(t, clock, vdd, start, stop):
-    """Median phase of the clock's rises at the pin between start and stop, after the DRAM bit boundary."""
-    rises = crossings(t, clock, vdd / 2, "rise")
-    rises = rises[(rises > start) & (rises < stop)]
-    if rises.size == 0:
-        raise MeasureError("the slicer clock does not rise in the clocked run")
-    phases = np.mod(rises - PULSE_START, UI)
-    return float(np.mod(np.median(np.mod(phases - phases[0] + UI / 2, UI) - UI / 2) + phases[0], UI))
-
-
-def held_decisions(t, clocks, outputs, vdd, start, stop):
-    """Fail unless every decision of both slicers between start and stop is the same."""
-    decided = []
-    for clock, output in zip(clocks, outputs):
-        rises = crossings(t, clock, vdd / 2, "rise")
-        rises = rises[(rises > start) & (rises + UI / 2 < stop)]
-        decided.append(np.interp(rises + UI / 2, t, output) > vdd / 2)
-    decided = np.concatenate(decided)
-    if decided.size == 0:
-        raise MeasureError("no slicer decision in the clocked small pulse")
-    if not (decided.all() or not decided.any()):
-        raise MeasureError(f"the slicers changed their decision during the clocked small pulse "
-                           f"({np.count_nonzero(decided)} high of {decided.size})")
-
-
-def clocked_pulse(t, difference, still, peak):
-    """The still pulse with the UIs about its peak taken from the clocked run, against the clocked
-    run's level, which the kick makes periodic in the UI."""
-    t, difference = _waveform(t, difference)
-    per_ui = int(round(UI / STEP))
-    first = max(peak - KICK_BEFORE * per_ui, 0)
-    rest = PULSE_START + (peak - (KICK_BEFORE + REST_UIS) * per_ui) * STEP
-    last = min(peak + KICK_AFTER * per_ui, still.size)
-    if t[0] > rest or t[-1] < PULSE_START + (last - 1) * STEP:
-        raise MeasureError("the clocked run does not cover the small pulse and the level ahead of it")
-    level = np.interp(rest + np.arange(REST_UIS * per_ui) * STEP, t, difference).reshape(REST_UIS, per_ui)
-    peak_level = still[peak] * PULSE_SHARE / 2
-    drift, spread = np.ptp(level.mean(axis=1)), np.ptp(level, axis=0).max()
-    if drift > REST_SPREAD * peak_level or spread > max(KICK_SPREAD * peak_level, KICK_NOISE):
-        raise MeasureError(f"the clocked level moves by {drift * 1e3:.3g} mV on average and {spread * 1e3:.3g} mV "
-                           f"at most from one UI to the next, against a small pulse of {peak_level * 1e3:.3g} mV")
-    index = np.arange(first, last)
-    kicked = np.interp(PULSE_START + index * STEP, t, difference) - level.mean(axis=0)[(index - peak) % per_ui]
-    pulse = np.array(still, dtype=float)
-    pulse[first:last] = 2 * kicked / PULSE_SHARE
-    return pulse
-
-
-def push_pulse(t, difference, mean, pulse, transfer):
-    """The least-squares pulse at the eq output that each burst bit adds to the transfer of the
-    superposition, from PUSH_BEFORE UIs ahead of the small pulse's peak to PUSH_AFTER after it.
-
-    It holds what the output carries in step with the bits and the transfer of a superposition
-    cannot, chiefly the latched slicer's push after its decision. It is fitted on the samples
-    within PUSH_REACH of a main cursor and is zero at the phases between them: on the edges the
-    eq's lag is not linear in the bits, and a fit there narrowed the short channel's eye by a
-    further 3 to 4 %.
-    The result is on the file's grid from the DRAM bit boundary, zero ahead of its span.
-    """
-    t, difference = _waveform(t, difference)
-    per_ui, reach = int(round(UI / STEP)), int(round(PUSH_REACH / STEP))
-    peak = int(np.argmax(pulse))
-    bits = burst_bits()
-    span = np.arange(peak - PUSH_BEFORE * per_ui, peak + PUSH_AFTER * per_ui)
-    if span[0] < 0:
-        raise MeasureError("the small pulse peaks too early for the push's span")
-    samples = np.arange(span[0], peak + bits.size * per_ui)
-    samples = samples[np.abs(np.mod(samples - peak + per_ui // 2, per_ui) - per_ui // 2) <= reach]
-    times = PULSE_START + samples * STEP
-    if times[-1] > t[-1]:
-        raise MeasureError(f"the burst waveform ends at {t[-1]:.4g} s, before its last bit at {times[-1]:.4g} s")
-    train = np.zeros((bits.size - 1) * per_ui + 1)
-    train[::per_ui] = bits - 0.5
-    if pulse.size <= samples[-1]:
-        raise MeasureError(f"the small pulse spans {pulse.size} samples, short of the burst's {samples[-1] + 1}")
-    linear = mean + np.convolve(train, pulse)[samples]
-    residual = np.interp(times, t, difference) - np.interp(linear, *transfer)
-    columns = np.zeros((samples.size, span.size))
-    for index, bit in enumerate(bits):
-        position = samples - index * per_ui - span[0]
-        inside = (position >= 0) & (position < span.size)
-        columns[np.flatnonzero(inside), position[inside]] = bit - 0.5
-    values = np.linalg.lstsq(columns, residual, rcond=None)[0]
-    push = np.zeros(span[-1] + 1)
-    push[span] = values
-    return push
-
-
-def clocked_result(pulse_data, burst_data, still, plan, vdd):
-    """Pulse, transfer and push of one code from its clocked run and its still run."""
-    start, pulse_stop, _, _ = clocked_times(plan)
-    per_ui = int(round(UI / STEP))
-    t = pulse_data["time"]
-    clock = clock_phase(t, pulse_data["v(clk_e)"], vdd, start + UI, pulse_stop)
-    miss = np.mod(clock - plan.clock + UI / 2, UI) - UI / 2
-    if abs(miss) > CLOCK_TOLERANCE:
-        raise MeasureError(f"clk_e reaches the slicer {miss * 1e12:+.1f} ps from its aim")
-    rest = PULSE_START + (plan.peak - (KICK_BEFORE + REST_UIS) * per_ui) * STEP
-    held_decisions(t, (pulse_data["v(clk_e)"], pulse_data["v(clk_o)"]), (pulse_data["v(de)"], pulse_data["v(do)"]),
-                   vdd, rest, pulse_stop)
-    pulse = clocked_pulse(t, pulse_data["v(eqp)"] - pulse_data["v(eqn)"], still["pulse"], plan.peak)
-    difference = burst_data["v(eqp)"] - burst_data["v(eqn)"]
-    linear, actual = transfer_points(burst_data["time"], difference, still["mean"], pulse, PULSE_START)
-    push = push_pulse(burst_data["time"], difference, still["mean"], pulse, (linear, actual))
-    return {"pulse": pulse, "transfer": {"in": linear, "out": actual}, "push": push, "clock": clock,
-            "pulse_vref": plan.vref_code}
 
 
 # VREF DAC
@@ -788,9 +481,10 @@ def slicer_deck(setup, vdd, cm, output, step=SLICER_STEP):
             f"vinn_{name} inn_{name}_src 0 pwl({pwl_text(negative)})",
             f"rinp_{name} inp_{name}_src inp_{name} {INPUT_OHM}",
             f"rinn_{name} inn_{name}_src inn_{name} {INPUT_OHM}",
-        ]
-        lines += clock_buffer(name, "clock", "vdd")
-        lines += [
+            f"xbufn_{name} clkb_{name} clock 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58",
+            f"xbufp_{name} clkb_{name} clock vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58",
+            f"xdrvn_{name} clk_{name} clkb_{name} 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58",
+            f"xdrvp_{name} clk_{name} clkb_{name} vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58",
             f"xslicer_{name} inp_{name} inn_{name} clk_{name} outp_{name} outn_{name} vdd 0 slicer",
             f"xloadp_{name} outp_{name} clkb_{name} latchp_{name} vdd 0 deser8_flop",
             f"xloadn_{name} outn_{name} clkb_{name} latchn_{name} vdd 0 deser8_flop",
@@ -905,12 +599,8 @@ def slicer_figures(data, vdd):
     offset, rising = best_split(ramp, decided)
     if not rising:
         raise MeasureError("the slicer decides low on a rising input")
-
-    # clock buffer, source to pin
-    sources = np.array([clock_rise(cycle) for cycle in range(SLICER_CYCLES)]) + CLOCK_EDGE / 2
-    clock_delay = float(np.median(rises - sources))
     return {"offset": float(offset), "sensitivity": float(sensitivity), "aperture": float(max(aperture, 0.0)),
-            "clock_to_q": float(clock_to_q), "sample_delay": float(t50), "clock_delay": clock_delay}
+            "clock_to_q": float(clock_to_q), "sample_delay": float(t50)}
 
 
 def output_delay(t, outp, outn, rises, decided, vdd):
@@ -1147,12 +837,12 @@ def rounded(values, digits=7):
 class BlockRun:
     """The block runs of one corner, each ngspice run in its own process, up to jobs at once.
 
-    The read runs of a channel share a process, READ_BATCH codes at a time, first with the slicers
-    still and then, from what those give, with them clocked. strobes names the channels that get
-    a DQS path run (every channel of the plan by default). channels maps a channel of the plan to
-    the netlist that its read and DQS runs include, in place of the one under channels/. ZQ
-    calibration comes first, by calibrator (the loop in tb/zq_cal.py), so the termination and the
-    idle driver sit at their trimmed codes, unless a calibration made at the same corner is given.
+    The read runs of a channel share a process, READ_BATCH codes at a time. strobes names the
+    channels that get a DQS path run (every channel of the plan by default). channels maps a
+    channel of the plan to the netlist that its read and DQS runs include, in place of the
+    one under channels/. ZQ calibration comes first, by calibrator (the loop in tb/zq_cal.py),
+    so the termination and the idle driver sit at their trimmed codes, unless a calibration
+    made at the same corner is given.
     """
 
     def __init__(self, setup, plan=None, jobs=3, strobes=None, calibration=None, zq_ohm=ZQ_OHM,
@@ -1210,8 +900,10 @@ class BlockRun:
             raise MeasureError(f"ZQ calibration against {self.zq_ohm} ohm failed (see {self.folder / 'zq'})")
         return found
 
+    def read(self, channel, boost):
+        return self.reads(channel, (boost,))[boost]
+
     def reads(self, channel, boosts):
-        """The still read runs of one batch: operating points and small pulse of each code."""
         boosts = tuple(boosts)
         name = f"read_{channel}_{''.join(map(str, boosts))}"
         gain = channel == GAIN_CHANNEL
@@ -1222,22 +914,6 @@ class BlockRun:
         return {boost: read_result(log, self.folder / output.format(boost=boost), delay, gain,
                                    read_tag(boosts, boost))
                 for boost in boosts}
-
-    def clocked(self, channel, still, code_steps, slicer):
-        """The clocked read runs of one batch, from its still runs: pulse, transfer and push of each code."""
-        plans = [plan_clocked(boost, result, code_steps[boost], slicer) for boost, result in still.items()]
-        name = f"clocked_{channel}_{''.join(str(plan.boost) for plan in plans)}"
-        output = f"clocked_{channel}_{{boost}}_{{part}}.dat"
-        self.simulate(name, clocked_deck(self.setup, self.netlist(channel), plans, self.vdd, self.vddq, output,
-                                         self.trim, slicer["clock_delay"]), "clocked")
-        columns = ["time", "v(eqp)", "v(eqn)", "v(clk_e)", "v(clk_o)"]
-        found = {}
-        for plan in plans:
-            pulse = spice.read_wrdata(self.folder / output.format(boost=plan.boost, part="pulse"),
-                                      columns + ["v(de)", "v(do)"])
-            burst = spice.read_wrdata(self.folder / output.format(boost=plan.boost, part="burst"), columns)
-            found[plan.boost] = clocked_result(pulse, burst, still[plan.boost], plan, self.vdd)
-        return found
 
     def vref(self):
         return vref_levels(self.simulate("vref", vref_deck(self.setup, self.vdd, self.vddq)))
@@ -1302,28 +978,15 @@ class BlockRun:
         batches = self.batches()
         pool = ThreadPoolExecutor(self.jobs)
         try:
-            # Each run waits only on runs submitted ahead of it, so no worker waits on a queued one.
-            still = {batches[0]: pool.submit(self.reads, *batches[0])}
             steps = pool.submit(self.steps)
+            reads = {batch: pool.submit(self.reads, *batch) for batch in batches[:1]}
             strobes = {channel: pool.submit(self.dqs, channel) for channel in self.strobes}
-            still.update({batch: pool.submit(self.reads, *batch) for batch in batches[1:]})
-            first = still[batches[0]]
+            reads.update({batch: pool.submit(self.reads, *batch) for batch in batches[1:]})
+            first = reads[batches[0]]
             slicer = pool.submit(lambda: self.slicer(first.result()[SLICER_COMMON_MODE[1]]["cm"]))
             vref = pool.submit(self.vref)
-
-            def clocked(batch):
-                code_steps = {boost: result["code_step"] for other, future in still.items()
-                              if other[0] == GAIN_CHANNEL for boost, result in future.result().items()}
-                return self.clocked(batch[0], still[batch].result(), code_steps, slicer.result())
-
-            ordered = sorted(batches, key=lambda batch: batch[0] != GAIN_CHANNEL)
-            clocked_runs = {batch: pool.submit(clocked, batch) for batch in ordered}
-            gains = {boost: result["vref_gain"] for batch, future in still.items() if batch[0] == GAIN_CHANNEL
-                     for boost, result in future.result().items()}
-            results = {(channel, boost): dict(result, clocked=clocked_result)
-                       for batch, future in still.items() for channel in (batch[0],)
-                       for boost, result in future.result().items()
-                       for clocked_result in (clocked_runs[batch].result()[boost],)}
+            results = {(channel, boost): result for (channel, _), future in reads.items()
+                       for boost, result in future.result().items()}
             paths = {channel: future.result() for channel, future in strobes.items()}
             code_delay = steps.result()
             levels = vref.result()
@@ -1335,14 +998,9 @@ class BlockRun:
 
         read = {}
         for (channel, boost), result in results.items():
-            clocked = result["clocked"]
             read.setdefault(channel, {})[str(boost)] = {
                 "mean": round(result["mean"], 7), "pulse": rounded(result["pulse"]),
-                "transfer": {name: rounded(values) for name, values in result["transfer"].items()},
-                "clocked": {"pulse": rounded(clocked["pulse"]),
-                            "transfer": {name: rounded(values) for name, values in clocked["transfer"].items()},
-                            "push": rounded(clocked["push"]), "clock": round(clocked["clock"], 15),
-                            "pulse_vref": clocked["pulse_vref"]}}
+                "transfer": {name: rounded(values) for name, values in result["transfer"].items()}}
         return {
             "format": FORMAT,
             "corner": self.setup.corner,
@@ -1355,7 +1013,7 @@ class BlockRun:
             "vref": rounded(levels),
             "zq": {"resistor_ohm": self.calibration.resistor_ohm, "pu_code": self.calibration.pu_code,
                    "pd_code": self.calibration.pd_code},
-            "vref_gain": {str(boost): round(gains[boost], 6) for boost in BOOSTS},
+            "vref_gain": {str(boost): round(results[(GAIN_CHANNEL, boost)]["vref_gain"], 6) for boost in BOOSTS},
             "slicer": slicer_data,
             "dqs": {"path": paths,
                     "code_delay": {name: rounded(values, 15) for name, values in code_delay.items()}},

@@ -75,19 +75,10 @@ class Transfer:
 
 
 @dataclass
-class Clocked:
-    pulse: np.ndarray         # small-signal pulse with the slicers clocked, V
-    transfer: Transfer
-    push: np.ndarray          # added at the eq output for each bit after the transfer, V
-    clock: float              # clk_e rise at the pin after the DRAM bit boundary, within a UI
-
-
-@dataclass
 class Response:
     mean: float
-    pulse: np.ndarray         # with the slicers still
+    pulse: np.ndarray
     transfer: Transfer
-    clocked: Clocked = None   # absent in a file made without clocked runs
 
 
 @dataclass
@@ -138,10 +129,13 @@ class Blocks:
             for code, run in codes.items():
                 boost = _boost(code, f"read.{channel}")
                 mean = _number(run, "mean", f"{where}{code}.")
-                response = Response(mean, _pulse(run, f"{where}{code}.", per_ui), _transfer(run, f"{where}{code}.", mean))
-                if "clocked" in run:
-                    response.clocked = _clocked(run["clocked"], f"{where}{code}.clocked.", mean, per_ui, ui)
-                read[channel][boost] = response
+                pulse = _array(run, "pulse", f"{where}{code}.")
+                if pulse.size < 2 * per_ui:
+                    raise ModelError(f"{where}{code}.pulse holds {pulse.size} samples, "
+                                     f"fewer than two UIs ({2 * per_ui})")
+                if np.abs(pulse[-per_ui:]).max() > TAIL_LEFT * np.abs(pulse).max():
+                    raise ModelError(f"{where}{code}.pulse has not settled in its last UI")
+                read[channel][boost] = Response(mean, pulse, _transfer(run, f"{where}{code}.", mean))
 
         # VREF
         vref = _array(data, "vref", "", length=VREF_CODES)
@@ -236,24 +230,6 @@ def _array(data, name, where, length=None):
     return array
 
 
-def _pulse(run, where, per_ui):
-    pulse = _array(run, "pulse", where)
-    if pulse.size < 2 * per_ui:
-        raise ModelError(f"{where}pulse holds {pulse.size} samples, fewer than two UIs ({2 * per_ui})")
-    if np.abs(pulse[-per_ui:]).max() > TAIL_LEFT * np.abs(pulse).max():
-        raise ModelError(f"{where}pulse has not settled in its last UI")
-    return pulse
-
-
-def _clocked(block, where, mean, per_ui, ui):
-    if not isinstance(block, dict):
-        raise ModelError(f"{where[:-1]} is not an object")
-    clock = _number(block, "clock", where, least=0.0)
-    if clock >= ui:
-        raise ModelError(f"{where}clock is {clock:g} s, beyond one UI")
-    return Clocked(_pulse(block, where, per_ui), _transfer(block, where, mean), _array(block, "push", where), clock)
-
-
 def _transfer(run, where, mean):
     block = _item(run, "transfer", where)
     linear = _array(block, "in", f"{where}transfer.")
@@ -307,56 +283,25 @@ def _pattern(bits):
     return bits.astype(np.uint8)
 
 
-def _periodic(blocks, channel, boost, bits, clocked=True):
-    """One period of the steady-state waveform at VREF code 32, sampled at the file's step, with the
-    slicers clocked at the read run's phase or, with clocked False or no clocked run, still."""
-    response = blocks.response(channel, boost)
-    clocked = clocked and response.clocked is not None
-    key = (channel, boost, bits.tobytes(), clocked)
+def _periodic(blocks, channel, boost, bits):
+    """One period of the steady-state waveform at VREF code 32, sampled at the file's step."""
+    key = (channel, boost, bits.tobytes())
     if key not in blocks.cache:
-        per_ui = blocks.samples_per_ui
-        if clocked:
-            run = response.clocked
-            linear = response.mean + _superpose(run.pulse, bits, per_ui)
-            blocks.cache[key] = run.transfer.apply(linear) + _superpose(run.push, bits, per_ui)
-        else:
-            blocks.cache[key] = response.transfer.apply(response.mean + _superpose(response.pulse, bits, per_ui))
+        response = blocks.response(channel, boost)
+        count, per_ui = bits.size, blocks.samples_per_ui
+
+        # fold the pulse onto one pattern period, one row a UI
+        length = count * per_ui
+        pulse = np.zeros(-(-response.pulse.size // length) * length)
+        pulse[:response.pulse.size] = response.pulse
+        folded = pulse.reshape(-1, length).sum(axis=0).reshape(count, per_ui)
+
+        # circular convolution over the UI index, one column a phase
+        weights = bits - 0.5
+        spectrum = np.fft.rfft(weights)[:, None] * np.fft.rfft(folded, axis=0)
+        linear = response.mean + np.fft.irfft(spectrum, n=count, axis=0).reshape(-1)
+        blocks.cache[key] = response.transfer.apply(linear)
     return blocks.cache[key]
-
-
-def _kick(blocks, channel, boost, bits):
-    """What the clocked slicers add to the still waveform over one period, and their clk_e phase."""
-    response = blocks.response(channel, boost)
-    if response.clocked is None:
-        return np.zeros(bits.size * blocks.samples_per_ui), 0.0
-    return (_periodic(blocks, channel, boost, bits) - _periodic(blocks, channel, boost, bits, clocked=False),
-            response.clocked.clock)
-
-
-def _moved(blocks, kick, clock, pins, times):
-    """The kick at times when the clock that causes it rises at pins in place of the read run's phase.
-
-    The kick follows its clock, so it is read the same time after the pin as in the read run.
-    """
-    shift = np.mod(np.asarray(pins) - clock + blocks.ui / 2, blocks.ui) - blocks.ui / 2
-    return _at(blocks, kick, np.asarray(times) - shift)
-
-
-def _superpose(pulse, bits, per_ui):
-    """One period of the pattern's superposition of a pulse, from the mean."""
-    count = bits.size
-    length = count * per_ui
-    if pulse.size == 0:
-        return np.zeros(length)
-
-    # fold the pulse onto one pattern period, one row a UI
-    padded = np.zeros(-(-pulse.size // length) * length)
-    padded[:pulse.size] = pulse
-    folded = padded.reshape(-1, length).sum(axis=0).reshape(count, per_ui)
-
-    # circular convolution over the UI index, one column a phase
-    spectrum = np.fft.rfft(bits - 0.5)[:, None] * np.fft.rfft(folded, axis=0)
-    return np.fft.irfft(spectrum, n=count, axis=0).reshape(-1)
 
 
 def _at(blocks, y, times):
@@ -372,8 +317,7 @@ def _at(blocks, y, times):
 
 
 def waveform(blocks, channel, boost, bits, vref_code=VREF_MID):
-    """Slicer input eqp - eqn over one period of a periodic DRAM pattern, with the slicers clocked at the
-    read run's phase.
+    """Slicer input eqp - eqn over one period of a periodic DRAM pattern.
 
     Bit k leaves the DRAM at k * ui, and t = 0 is the leading boundary of bit 0. The pulse is
     folded onto the period, so the result is the steady state that the pattern repeats forever.
@@ -409,8 +353,7 @@ def eye(blocks, channel, boost, vref_code=VREF_MID, bits=PATTERN):
 
     # The bit at the centre is the pulse's main cursor at that phase, which still holds when
     # a closed eye leaves the alignment of the decisions to chance.
-    response = blocks.response(channel, boost)
-    pulse = response.pulse if response.clocked is None else response.clocked.pulse
+    pulse = blocks.response(channel, boost).pulse
     centre = float(np.mod(found.centre, blocks.ui))
     cursors = np.interp(centre + blocks.ui * np.arange(pulse.size // blocks.samples_per_ui),
                         blocks.step * np.arange(pulse.size), pulse)
@@ -444,8 +387,7 @@ def decide(blocks, channel, boost, vref_code, dqs_code, swap, bits, skew=0.0, of
     file's offset plus its own) over the whole aperture, and 0 when it stays that far below. The
     aperture is centred on the clock edge plus the slicer's sample delay. Otherwise the latch
     does not resolve and repeats its previous decision, so the worst ISI pattern (a long run into
-    a transition) is read as an error. The slicers' kick is the read run's, moved to each code's
-    own clock.
+    a transition) is read as an error.
     """
     _code(dqs_code, blocks.dqs.codes, "DQS code")
     return sweep_decisions(blocks, channel, boost, vref_code, [dqs_code], swap, bits, skew, offset)[0]
@@ -462,8 +404,7 @@ def sweep_decisions(blocks, channel, boost, vref_code, dqs_codes, swap, bits, sk
     for code in codes:
         _code(code, blocks.dqs.codes, "DQS code")
     _code(swap, 2, "swap")
-    y = _periodic(blocks, channel, boost, bits, clocked=False) + blocks.vref_shift(boost, vref_code)
-    kick, clock = _kick(blocks, channel, boost, bits)
+    y = _periodic(blocks, channel, boost, bits) + blocks.vref_shift(boost, vref_code)
     ui, slicer = blocks.ui, blocks.slicer
 
     # clock edges, odd after even
@@ -472,13 +413,11 @@ def sweep_decisions(blocks, channel, boost, vref_code, dqs_codes, swap, bits, sk
     odd = strobe.clk_o[swap] + blocks.dqs.delay_o[codes]
     odd = even + np.mod(odd - even, 2 * ui)
     clocks = 2 * ui * np.arange(np.lcm(bits.size, 2) // 2)
-    pins = np.stack([even[:, None] + clocks, odd[:, None] + clocks], axis=1) - skew
-    edges = pins + slicer.sample_delay
+    edges = np.stack([even[:, None] + clocks, odd[:, None] + clocks], axis=1) + slicer.sample_delay - skew
     aperture = np.array([-0.5, 0.0, 0.5]) * slicer.aperture
 
-    # resolve, with the kick of each code's own clock
-    times = edges[..., None] + aperture
-    values = _at(blocks, y, times) + _moved(blocks, kick, clock, pins[..., None], times)
+    # resolve
+    values = _at(blocks, y, edges[..., None] + aperture)
     values -= slicer.offset + np.asarray(offset, dtype=float)[:, None, None]
     above, below = values >= slicer.sensitivity, values <= -slicer.sensitivity
     high, low = above[..., 0], below[..., 0]
@@ -546,23 +485,21 @@ def statistical(blocks, channel, boost, jitter_rms=JITTER_RMS, noise_rms=NOISE_R
     at the slicer input, and a bit counts as an error when its input falls inside the slicer's
     sensitivity band on the wrong side of the threshold (the file's offset, moved by the VREF
     code). The slicer must hold its decision over the aperture, so the error rate at a phase is
-    the worst over the aperture centred there, and the slicers' kick is that of a clock placed
-    the sample delay ahead of that instant. Gaussian jitter of jitter_rms on the sampling instant
-    then spreads the rate over phase. Rates are floored at 1e-300.
+    the worst over the aperture centred there. Gaussian jitter of jitter_rms on the sampling
+    instant then spreads the rate over phase. Rates are floored at 1e-300.
     """
     if noise_rms <= 0 or jitter_rms < 0:
         raise ModelError("the noise must be positive and the jitter not negative")
     bits = _pattern(bits)
     found = eye(blocks, channel, boost, bits=bits)
-    y = _periodic(blocks, channel, boost, bits, clocked=False)
-    kick, clock = _kick(blocks, channel, boost, bits)
+    y = _periodic(blocks, channel, boost, bits)
     ui, slicer = blocks.ui, blocks.slicer
 
-    # ISI of every bit at every phase, with the kick of a clock that samples there
+    # ISI of every bit at every phase
     span = int(round(PHASE_SPAN * ui / PHASE_STEP))
     phase = PHASE_STEP * np.arange(-span, span + 1)
     instants = found.delay + ui * np.arange(bits.size)[:, None] + phase
-    values = _at(blocks, y, instants) + _moved(blocks, kick, clock, instants - slicer.sample_delay, instants)
+    values = _at(blocks, y, instants)
 
     # noise against the threshold of each VREF code
     gain = blocks.vref_gain[boost]

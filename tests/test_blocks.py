@@ -18,7 +18,6 @@ from dqslice.measure import MeasureError, crossings  # noqa: E402
 VDD = 1.8
 DELAY = 3.3e-9           # channel delay of the synthetic waveforms
 TRIM = (32, 32)          # pull-up and pull-down leg codes
-BURST = blocks.read_times(DELAY)[2]
 
 
 @pytest.fixture
@@ -273,7 +272,7 @@ def test_transfer_follows_a_known_compression_on_both_sides(shape):
     # the main cursors reach +-0.2 V by superposition, where the output is 0.3 tanh(2/3) = 0.175
     t, y = pulse_and_burst(shape)
     pulse = blocks.pulse_samples(t, y, 0.02, DELAY)
-    linear, actual = blocks.transfer_points(t, y, 0.02, pulse, BURST)
+    linear, actual = blocks.transfer_points(t, y, 0.02, pulse, DELAY)
     assert np.all(np.diff(linear) > 0) and np.all(np.diff(actual) > 0)
     assert linear.min() < 0.02 - 0.15 and linear.max() > 0.02 + 0.15
     assert 0.22 - 2e-3 < linear.max() < 0.3
@@ -283,7 +282,7 @@ def test_transfer_follows_a_known_compression_on_both_sides(shape):
 
 def test_transfer_is_the_identity_for_a_linear_eq():
     t, y = pulse_and_burst(undershoot, output=lambda x: x)
-    linear, actual = blocks.transfer_points(t, y, 0.02, blocks.pulse_samples(t, y, 0.02, DELAY), BURST)
+    linear, actual = blocks.transfer_points(t, y, 0.02, blocks.pulse_samples(t, y, 0.02, DELAY), DELAY)
     assert actual == pytest.approx(linear, abs=1e-3)
 
 
@@ -291,9 +290,9 @@ def test_transfer_refuses_an_output_that_falls_or_a_pulse_without_a_peak():
     t, y = pulse_and_burst(triangle, output=lambda x: -x)
     pulse = blocks.pulse_samples(t, y, 0.02, DELAY)
     with pytest.raises(MeasureError):
-        blocks.transfer_points(t, y, 0.02, pulse, BURST)
+        blocks.transfer_points(t, y, 0.02, pulse, DELAY)
     with pytest.raises(MeasureError):
-        blocks.transfer_points(t, y, 0.02, -np.abs(pulse), BURST)
+        blocks.transfer_points(t, y, 0.02, -np.abs(pulse), DELAY)
 
 
 def test_monotone_fit_pools_what_falls():
@@ -317,7 +316,7 @@ def test_transfer_leaves_out_the_edges_between_main_cursors():
         return np.where((np.abs(phase) > 100e-12) & (t > window), 0.1, 0.0)
 
     t, y = pulse_and_burst(triangle, edges=lag)
-    linear, actual = blocks.transfer_points(t, y, 0.02, blocks.pulse_samples(t, y, 0.02, DELAY), BURST)
+    linear, actual = blocks.transfer_points(t, y, 0.02, blocks.pulse_samples(t, y, 0.02, DELAY), DELAY)
     assert actual == pytest.approx(0.02 + squash(linear - 0.02), abs=2e-3)
 
 
@@ -327,7 +326,7 @@ def test_transfer_refuses_a_level_far_from_the_others_at_its_input():
     first = lambda t: np.where((t > burst + 3.9e-9) & (t < burst + 4.1e-9), -0.2, 0.0)
     t, y = pulse_and_burst(triangle, edges=first)
     with pytest.raises(MeasureError):
-        blocks.transfer_points(t, y, 0.02, blocks.pulse_samples(t, y, 0.02, DELAY), BURST)
+        blocks.transfer_points(t, y, 0.02, blocks.pulse_samples(t, y, 0.02, DELAY), DELAY)
 
 
 def test_transfer_refuses_a_burst_read_a_ui_off():
@@ -336,7 +335,7 @@ def test_transfer_refuses_a_burst_read_a_ui_off():
     late = 0.02 + squash(burst_linear(triangle, t - blocks.UI))
     burst = t > blocks.read_times(DELAY)[1]
     with pytest.raises(MeasureError):
-        blocks.transfer_points(t, np.where(burst, late, y), 0.02, pulse, BURST)
+        blocks.transfer_points(t, np.where(burst, late, y), 0.02, pulse, DELAY)
 
 
 def read_log(values):
@@ -382,230 +381,6 @@ def test_read_result_fails_on_a_missing_value_or_file(tmp_path):
     (tmp_path / "garbled.dat").write_text("time v(eqp) v(eqn)\n0 1.2 1.2\n1e-9 oops 1.2\n")
     with pytest.raises(MeasureError):
         blocks.read_result(read_log(LOG), tmp_path / "garbled.dat", DELAY)
-
-
-# CLOCKED READ RUNS
-
-PER_UI = int(round(blocks.UI / blocks.STEP))
-SLICER = {"offset": 0.001, "sample_delay": 20e-12, "clock_delay": 70e-12}
-
-
-def test_clocked_stimulus_puts_the_small_pulse_and_the_burst_on_one_grid():
-    t, v = np.array(blocks.small_points(0.9, 1.8)).T
-    assert np.interp(blocks.PULSE_START + blocks.UI / 2, t, v) == pytest.approx(0.99)
-    assert np.interp([blocks.PULSE_START - blocks.EDGE, blocks.PULSE_START + blocks.UI + blocks.EDGE], t, v) \
-        == pytest.approx([0.9, 0.9])
-    t, v = np.array(blocks.burst_points(0.9, 1.8, 0.0)).T
-    centres = blocks.PULSE_START + blocks.UI * (np.arange(blocks.BURST_BITS) + 0.5)
-    assert np.interp(centres, t, v) == pytest.approx(1.8 * blocks.burst_bits())
-    assert np.interp(blocks.PULSE_START - blocks.EDGE, t, v) == pytest.approx(0.9)
-
-
-def test_linear_centre_is_the_middle_of_a_lone_pulse():
-    pulse = np.zeros(40 * PER_UI)
-    pulse[1030:1130] = 1.0          # a main cursor from 5150 to 5650 ps
-    assert blocks.linear_centre(pulse) == pytest.approx(5400e-12 % blocks.UI, abs=blocks.STEP)
-    pulse[1130:1230] = 0.3          # a postcursor leaves the centre where it is
-    assert blocks.linear_centre(pulse) == pytest.approx(5400e-12 % blocks.UI, abs=blocks.STEP)
-
-
-def small_still(mean=0.02, undershoot=0.0):
-    """A still read result whose small pulse peaks 60 mV over the mean, then runs undershoot under it."""
-    pulse = np.zeros(60 * PER_UI)
-    pulse[700:800] = 1.2
-    pulse[800:900] = -2 * undershoot / blocks.PULSE_SHARE
-    return {"mean": mean, "pulse": pulse}
-
-
-def test_plan_keeps_vref_32_when_the_mean_clears_the_small_pulse():
-    plan = blocks.plan_clocked(3, small_still(mean=0.02), -0.008, SLICER)
-    assert (plan.boost, plan.peak, plan.vref_code) == (3, 700, 32)
-    assert plan.clock == pytest.approx(np.mod(3750e-12 - 20e-12, blocks.UI), abs=blocks.STEP)
-
-
-@pytest.mark.parametrize("step, code", [(-0.008, 26), (-0.02, 29)])
-def test_plan_raises_the_mean_over_the_undershoot_by_whole_codes(step, code):
-    # 15 mV of clearance wanted over a 30 mV undershoot and the 1 mV offset, from a 2 mV mean: 44 mV short
-    plan = blocks.plan_clocked(0, small_still(mean=0.002, undershoot=0.03), step, SLICER)
-    assert plan.vref_code == code
-
-
-def test_plan_refuses_a_vref_that_raises_the_output_or_runs_out_of_codes():
-    with pytest.raises(MeasureError):
-        blocks.plan_clocked(0, small_still(mean=0.002, undershoot=0.03), 0.008, SLICER)
-    with pytest.raises(MeasureError):
-        blocks.plan_clocked(0, small_still(mean=0.002, undershoot=0.03), -0.001, SLICER)
-    with pytest.raises(MeasureError):
-        blocks.plan_clocked(0, {"mean": 0.0, "pulse": -small_still()["pulse"]}, -0.008, SLICER)
-
-
-def test_clocks_reach_the_pin_at_the_plan_phase_after_their_start():
-    plan = blocks.ClockedPlan(2, 700, 230e-12, 32)
-    pulse_start, pulse_stop, burst_start, burst_stop = blocks.clocked_times(plan)
-    peak = blocks.PULSE_START + 700 * blocks.STEP
-    assert peak - pulse_start == pytest.approx((blocks.KICK_BEFORE + blocks.REST_UIS) * blocks.UI + blocks.CLOCK_LEAD)
-    assert pulse_stop > peak + blocks.KICK_AFTER * blocks.UI and burst_stop > peak + (blocks.BURST_BITS - 1) * blocks.UI
-    assert pulse_start < burst_start < peak - blocks.PUSH_BEFORE * blocks.UI
-    even, odd = blocks.clock_sources(plan, VDD, 70e-12, burst_start)
-    pin = even[2] + blocks.CLOCK_EDGE / 2 + 70e-12
-    assert burst_start <= pin < burst_start + blocks.UI
-    assert np.mod(pin - blocks.PULSE_START, blocks.UI) == pytest.approx(230e-12)
-    assert odd[2] - even[2] == pytest.approx(blocks.UI)
-    assert even[:2] == [0, VDD] and even[-1] == pytest.approx(2 * blocks.UI)
-    with pytest.raises(MeasureError):
-        blocks.clocked_times(blocks.ClockedPlan(2, 10, 230e-12, 32))
-
-
-def test_clocked_deck_runs_each_code_twice_with_its_own_vref_and_clocks(setup, tmp_path):
-    (tmp_path / "chan.sp").write_text(".subckt chan_x a b\nr1 a b 1\n.ends\n")
-    plans = [blocks.ClockedPlan(7, 700, 230e-12, 27), blocks.ClockedPlan(0, 760, 300e-12, 32)]
-    deck = blocks.clocked_deck(setup, str(tmp_path / "chan.sp"), plans, VDD, VDD, "c_{boost}_{part}.dat", TRIM, 70e-12)
-    assert re.findall(r"^wrdata (\S+) ", deck, re.MULTILINE) == ["c_7_pulse.dat", "c_7_burst.dat", "c_0_pulse.dat",
-                                                                  "c_0_burst.dat"]
-    assert len(re.findall(r"^tran ", deck, re.MULTILINE)) == 4
-    assert "xslice_e eqp eqn clk_e de den vdd_rx 0 slicer" in deck and "xslice_o eqp eqn clk_o do don vdd_rx 0 slicer" in deck
-    assert "xload_de de clkb_e latch_de vdd_rx 0 deser8_flop" in deck and "clk_high" not in deck
-    runs = deck.split("\ntran ")
-    code27 = [f"alter vvc{index} = {VDD * bit:g}" for index, bit in enumerate(blocks.bits_of(27, 6))]
-    code32 = [f"alter vvc{index} = {VDD * bit:g}" for index, bit in enumerate(blocks.bits_of(32, 6))]
-    assert all(line in runs[0] for line in code27) and all(line in runs[1] for line in code32)
-    assert all(line in runs[2] for line in code32)
-    assert "alter @vdram[pwl]" in runs[0] and runs[1].count("alter @vclock_e[pulse]") == 1
-    with pytest.raises(MeasureError):
-        blocks.clocked_deck(setup, str(tmp_path / "chan.sp"), [], VDD, VDD, "c.dat", TRIM, 70e-12)
-
-
-def clock_wave(t, first, period=2 * blocks.UI):
-    phase = np.mod(t - first, period)
-    return np.where(phase < period / 2, VDD, 0.0) * (t >= first)
-
-
-def test_clock_phase_is_the_median_rise_on_the_dram_grid_across_its_wrap():
-    t = np.arange(0, 20e-9, 1e-12)
-    first = blocks.PULSE_START + 495e-12
-    assert blocks.clock_phase(t, clock_wave(t, first), VDD, 0, 20e-9) == pytest.approx(495e-12, abs=1.5e-12)
-    clock = clock_wave(t, first) + clock_wave(t, first + 10e-12 + blocks.UI)
-    assert blocks.clock_phase(t, np.minimum(clock, VDD), VDD, 0, 20e-9) < 5e-12 + 495e-12
-    with pytest.raises(MeasureError):
-        blocks.clock_phase(t, np.zeros_like(t), VDD, 0, 20e-9)
-
-
-def test_decisions_must_hold_through_the_small_pulse():
-    t = np.arange(0, 10e-9, 1e-12)
-    even, odd = clock_wave(t, 1e-9), clock_wave(t, 1e-9 + blocks.UI)
-    high = np.full_like(t, VDD)
-    blocks.held_decisions(t, (even, odd), (high, high), VDD, 0, 10e-9)
-    blocks.held_decisions(t, (even, odd), (0 * high, 0 * high), VDD, 0, 10e-9)
-    flipped = np.where((t > 4.2e-9) & (t < 5.2e-9), 0.0, VDD)
-    with pytest.raises(MeasureError, match="changed"):
-        blocks.held_decisions(t, (even, odd), (high, flipped), VDD, 0, 10e-9)
-    with pytest.raises(MeasureError):
-        blocks.held_decisions(t, (even, odd), (high, high), VDD, 9.9e-9, 10e-9)
-
-
-def kicked_run(still, ripple=5e-3, drift=0.0, mean=0.05, gain=0.8):
-    """A clocked small pulse: the still pulse scaled by gain near its peak, on a UI-periodic ripple."""
-    t = np.arange(0, 12e-9, 1e-12)
-    grid = blocks.PULSE_START + np.arange(still.size) * blocks.STEP
-    small = np.interp(t, grid, still) * blocks.PULSE_SHARE / 2 * gain
-    level = mean + ripple * np.sin(2 * np.pi * t / blocks.UI) + drift * t / 1e-9
-    return t, level + small
-
-
-def test_clocked_pulse_replaces_the_still_pulse_about_its_peak_only():
-    still = small_still(undershoot=0.01)["pulse"]
-    still[1200:] = -0.05 * np.exp(-np.arange(still.size - 1200) / 800)
-    t, y = kicked_run(still)
-    pulse = blocks.clocked_pulse(t, y, still, 700)
-    inside = slice(700 - blocks.KICK_BEFORE * PER_UI, 700 + blocks.KICK_AFTER * PER_UI)
-    assert pulse[inside] == pytest.approx(0.8 * still[inside], abs=2e-3)
-    assert pulse[inside.stop:] == pytest.approx(still[inside.stop:])
-    assert pulse[:inside.start] == pytest.approx(still[:inside.start])
-
-
-def test_clocked_pulse_refuses_a_level_that_drifts_or_a_short_run():
-    still = small_still()["pulse"]
-    t, y = kicked_run(still, drift=2e-3)
-    with pytest.raises(MeasureError, match="moves"):
-        blocks.clocked_pulse(t, y, still, 700)
-    t, y = kicked_run(still)
-    with pytest.raises(MeasureError):
-        blocks.clocked_pulse(t[t < 6e-9], y[t < 6e-9], still, 700)
-
-
-@pytest.mark.parametrize("step, passes", [(3e-3, True), (8e-3, False)])
-def test_clocked_level_of_a_small_pulse_may_differ_by_the_step_noise_between_uis(step, passes):
-    # a 12 mV small pulse, with a 10 ps glitch every other UI ahead of it
-    still = small_still()["pulse"] / 5
-    t, y = kicked_run(still)
-    glitch = (np.mod(t - blocks.PULSE_START + 40e-12, 2 * blocks.UI) < 10e-12) & (t < 6.4e-9)
-    y = y + step * glitch
-    if passes:
-        blocks.clocked_pulse(t, y, still, 700)
-    else:
-        with pytest.raises(MeasureError, match="moves"):
-            blocks.clocked_pulse(t, y, still, 700)
-
-
-def burst_run(pulse, transfer, push, mean=0.02):
-    """A clocked burst from PULSE_START: the transfer of the pulse's superposition plus a push for each bit."""
-    t = np.arange(0, blocks.PULSE_START + (pulse.size + 30 * PER_UI) * blocks.STEP, blocks.STEP)
-    train = np.zeros(t.size)
-    start = int(round(blocks.PULSE_START / blocks.STEP))
-    train[start + PER_UI * np.arange(blocks.BURST_BITS)] = blocks.burst_bits() - 0.5
-    linear = np.convolve(train, pulse)[:t.size]
-    return t, transfer(linear) + np.convolve(train, push)[:t.size] + mean
-
-
-def test_push_is_what_each_bit_adds_after_the_transfer():
-    # A push that starts after the main cursor leaves the transfer alone, so it comes back whole.
-    pulse = np.zeros(40 * PER_UI)
-    pulse[650:760] = np.hanning(110)
-    pulse[760:900] = -0.1
-    push = np.zeros(1000)
-    push[720:900] = 0.04 * np.sin(np.linspace(0, np.pi, 180))
-    peak = int(np.argmax(pulse))
-    transfer = (np.array([-2.0, 2.0]), np.array([-2.0, 2.0]))
-    t, y = burst_run(pulse, lambda x: x, push, mean=0.0)
-    found = blocks.push_pulse(t, y, 0.0, pulse, transfer)
-    assert found.size == peak + blocks.PUSH_AFTER * PER_UI
-    near = np.abs(np.mod(np.arange(found.size) - peak + PER_UI // 2, PER_UI) - PER_UI // 2) <= 30
-    near[:peak - blocks.PUSH_BEFORE * PER_UI] = False
-    assert found[near] == pytest.approx(push[:found.size][near], abs=1e-6)
-    assert found[~near] == pytest.approx(0.0)
-
-    # what the transfer leaves about the main cursors, in step with the bits, goes into the push too
-    t, y = burst_run(pulse, lambda x: x, np.zeros(10), mean=0.0)
-    assert blocks.push_pulse(t, y, 0.0, pulse, transfer) == pytest.approx(0.0, abs=1e-6)
-    found = blocks.push_pulse(t, y, 0.0, pulse, (transfer[0], 0.9 * transfer[1]))
-    assert found[peak - 30:peak + 30] == pytest.approx(0.1 * pulse[peak - 30:peak + 30], abs=1e-6)
-    with pytest.raises(MeasureError):
-        blocks.push_pulse(t[t < 10e-9], y[t < 10e-9], 0.0, pulse, transfer)
-
-
-def clocked_data(still, plan, miss=0.0):
-    """Waveforms of a clocked run of plan: the small pulse with its clocks and held decisions, and the burst."""
-    t, y = kicked_run(still)
-    first = blocks.PULSE_START + plan.clock + miss
-    even, odd = clock_wave(t, first - 4 * blocks.UI), clock_wave(t, first - 3 * blocks.UI)
-    high = np.full_like(t, VDD)
-    pulse = {"time": t, "v(eqp)": 1.2 + y / 2, "v(eqn)": 1.2 - y / 2, "v(clk_e)": even, "v(clk_o)": odd,
-             "v(de)": high, "v(do)": high}
-    tb, yb = burst_run(still, squash, np.zeros(10))
-    burst = {"time": tb, "v(eqp)": 1.2 + yb / 2, "v(eqn)": 1.2 - yb / 2}
-    return pulse, burst
-
-
-def test_clocked_result_holds_pulse_transfer_push_and_the_clock_it_ran_at():
-    still = small_still()
-    plan = blocks.ClockedPlan(4, 700, 230e-12, 30)
-    found = blocks.clocked_result(*clocked_data(still["pulse"], plan), still, plan, VDD)
-    assert found["clock"] == pytest.approx(230e-12, abs=1e-12) and found["pulse_vref"] == 30
-    assert found["pulse"][700] == pytest.approx(0.8 * 1.2, rel=1e-3)
-    assert np.all(np.diff(found["transfer"]["in"]) > 0)
-    assert found["push"].size == np.argmax(found["pulse"]) + blocks.PUSH_AFTER * PER_UI
-    with pytest.raises(MeasureError, match="from its aim"):
-        blocks.clocked_result(*clocked_data(still["pulse"], plan, miss=8e-12), still, plan, VDD)
 
 
 # VREF DAC
@@ -735,7 +510,6 @@ def test_slicer_figures_from_a_run_with_known_answers():
     assert found["clock_to_q"] == pytest.approx(150e-12, abs=2.5e-12)
     step = blocks.step_times()[[25, 26]] - np.array([blocks.clock_rise(cycle) + 40e-12 for cycle in (25, 26)])
     assert found["sample_delay"] == pytest.approx(step.mean(), abs=0.5e-12)
-    assert found["clock_delay"] == pytest.approx(40e-12 - blocks.CLOCK_EDGE / 2, abs=1e-12)
 
 
 def test_slicer_figures_refuse_swapped_aperture_steps_and_a_missed_large_level():

@@ -360,30 +360,6 @@ def test_one_channel_option_reaches_the_block_runs_and_the_lane(setup, tmp_path,
     assert not any("chan_long" in text for text in decks.values())
 
 
-def test_clocked_read_runs_take_the_same_channel_file(setup, tmp_path, monkeypatch):
-    board = tmp_path / "my_board.sp"
-    board.write_text(BOARD)
-    channels = lane.channel_files({"long": str(board)})
-    seen = []
-
-    def clocked_deck(deck_setup, channel, plans, *args):
-        seen.append(channel)
-        return "* clocked read deck\n"
-
-    def simulate(self, name, text, part=None):
-        raise spice.SimulationError("not run")
-
-    monkeypatch.setattr(lane.blocks, "plan_clocked", lambda boost, result, steps, slicer: SimpleNamespace(boost=boost))
-    monkeypatch.setattr(lane.blocks, "clocked_deck", clocked_deck)
-    monkeypatch.setattr(lane.blocks.BlockRun, "simulate", simulate)
-    calibration = SimpleNamespace(resistor_ohm=240, pu_code=30, pd_code=31)
-    run = lane.ReportedBlockRun(setup, lane.block_plan(), calibration=calibration, channels=channels)
-    for channel in lane.CHANNELS:
-        with pytest.raises(spice.SimulationError):
-            run.clocked(channel, {7: None}, {7: None}, {"clock_delay": 100e-12})
-    assert seen == [board.resolve(), ROOT / "channels" / "chan_short.sp"]
-
-
 def test_the_block_run_file_names_its_channel_files(setup, tmp_path, monkeypatch):
     board = tmp_path / "my_board.sp"
     board.write_text(BOARD)

@@ -323,25 +323,6 @@ Figures in this section are from the extracted cell unless a note says otherwise
 - The model sampled every channel with the strobe of the long channel, so on the short channel its
   phase was 130 to 136 ps off. The block run now takes the DQS path through each channel that the
   model samples.
-- With the slicers held still in every block run, the model missed the lane's eye by +18.7 % to
-  -8.7 % in height, above at ss_hot and below on the short channel at tt and ff_cold. The read deck
-  with its slicers clocked at the lane's phase came within 2.7 % of the lane at every corner, and
-  the model within 2.4 % of the same deck held still at ss_hot. At each clock rise the slicers pull
-  the eq outputs 20 to 24 % towards zero for about 100 ps, and once latched push them 25 to 35 mV
-  towards their decision until the clock falls. A second read run of each code now clocks the slicers and
-  gives the pulse near its peak, the transfer and that push (doc/attempts/model_match_kick.md).
-- A clocked small pulse from VREF code 32 flipped the short channel's decisions in its undershoot,
-  and each flip moved the eq outputs by tens of mV, twenty times that at full-swing scale. The
-  clocked small pulse now runs at a VREF code that keeps its mean clear of the undershoot, and the
-  run fails if a decision changes.
-- A model whose kick stays at the read run's clock placed the clock 12 to 19 ps later than the
-  still model, because the kicked eye's centre lies 32 to 44 ps after the clock. The model's
-  decisions and error rates now take the kick moved to each clock, as the circuit does.
-- Under the planted eq bias fault the clocked level ahead of the small pulse differed by up to
-  1.6 mV from one UI to the next, against a small pulse of 7 to 14 mV, and the block run stopped at
-  ff_cold without a figure. The healthy runs differ by up to 3.3 mV there, the step control's noise
-  on the kick's edges at a 30 ps bound. The check now allows 5 mV or 5 % of the pulse, whichever is
-  more, and still holds the level's drift to 1 % of the pulse.
 
 ## Logic
 
