@@ -398,18 +398,17 @@ trained and run on generated channels of 15, 20 and 25 dB.
        tt, ss_hot and ff_cold, 1.3 points from its row at ss_hot. The lane printed the error without
        its sign; with it, the model was above at ss_hot and on the long channel at tt and below on the
        short channel at tt and on both at ff_cold. Both signs come from the slicers, which the block
-       runs held still: after each clock rise they pull the eq outputs 20 to 24 % towards zero for
+       runs hold still: after each clock rise they pull the eq outputs 20 to 24 % towards zero for
        about 100 ps, and once latched they push them 25 to 35 mV towards the decision.
      - an optimistic model lets training and the 1e-12 estimate err unsafe
-     - Each read code is run a second time with the slicers clocked where training puts the clock,
-       with deser8 flops on their outputs. The clocked pulse, transfer and push give the model's eye,
-       and its decisions and error rates take the kick moved to each code's own clock. The lane also
-       prints the signed errors (eye_mv_model_over_pct, eye_ui_model_over_pct).
+     - The lane prints the signed errors (eye_mv_model_over_pct, eye_ui_model_over_pct). A second,
+       clocked read run of each code put the model within 5.6 % of the schematic lanes, but its decks
+       made ngspice 45 abort at ff_cold in clean-clone CI and took the CI run over 200 CPU min, so it
+       is not in the design; the still model stays, within its 20 % rows.
      - Rows model_match_height and model_match_width on both channels at every corner, on the
-       extracted eq in CI (README, Results). doc/attempts/model_match_kick.md gives the five attempts
-       and the schematic lanes before and after (heights within 5.6 % on both channels at the three
-       corners), and doc/review_runs/model_kick.md the still and clocked read decks. The clocked runs
-       cost 1.6 to 1.7 times the still ones (signoff/pending, block_run_cost).
+       extracted eq (README, Results). doc/attempts/model_match_kick.md (five attempts, schematic
+       lanes before and after) and doc/review_runs/model_kick.md (still and clocked read decks);
+       signoff/pending, model_kick.
    * - D18
      - dqslice/zq.py ran the zq_cal RTL through tb/runner, so the library climbed to the testbench, and
        it took CODE_OHM from dqslice/blocks.py, which imported zq back.

@@ -323,6 +323,24 @@ Figures in this section are from the extracted cell unless a note says otherwise
 - The model sampled every channel with the strobe of the long channel, so on the short channel its
   phase was 130 to 136 ps off. The block run now takes the DQS path through each channel that the
   model samples.
+- With the slicers held still in every block run, the model missed the lane's eye by +18.7 % to
+  -8.7 % in height, above at ss_hot and below on the short channel at tt and ff_cold. The read deck
+  with its slicers clocked at the lane's phase came within 2.7 % of the lane at every corner, and
+  the model within 2.4 % of the same deck held still at ss_hot. At each clock rise the slicers pull
+  the eq outputs 20 to 24 % towards zero for about 100 ps, and once latched push them 25 to 35 mV
+  towards their decision until the clock falls (doc/attempts/model_match_kick.md).
+- A second read run of each code with the slicers clocked brought the model within 5.6 % of the
+  schematic lanes on both channels at the three corners, but it is not in the design. Its clocked
+  decks change the VREF, clock and DRAM sources between runs by vector alters (`alter @vdram[pwl]`,
+  `alter @vclock_e[pulse]`), and ngspice 45 aborted on its own heap in three clean-clone CI runs
+  ("free(): invalid next size", "realloc(): invalid next size"), each time in a clocked deck of the
+  lane bench at ff_cold. The deck whose run aborted ran clean by hand with the same environment and
+  a relative path, aborted every time with the absolute path of the CI clone, and with ngspice
+  started on the relative path the abort moved to the short channel's deck. Under valgrind a
+  shortened copy shows one invalid read of 8 bytes past a 120-byte block after dynamic gmin stepping,
+  in the still read deck too, and no invalid write. The clocked runs also took the CI run to 205 CPU
+  min without the aborted lane, over the 200 of a 2-core machine. The still model stays, and the
+  lane prints the signed errors (eye_mv_model_over_pct) beside the row figures.
 
 ## Logic
 
