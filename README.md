@@ -25,12 +25,17 @@ LOGIC  dqslice_ctrl @125M: regs, rd_train (boost, VREF, DQS code, swap, bit slip
 
 ## Results
 
-Every figure below is from ngspice on the schematic netlists (no block is drawn yet), at the corner
-named, from the bench named in the last column. Signoff benches print their figures to
-build/signoff/dqslice/spec/BENCH/CORNER/command.log in a `signoff run` (`make test`, CI), and the
-figures here are from the CI run of 958dbba, which ended SIGNOFF OPEN: every row that fails is in
-signoff/pending. The corners are tt (27 °C, 1.8 V), ss_hot (125 °C,
-1.71 V, resistors and capacitors high) and ff_cold (−40 °C, 1.89 V, low).
+The equaliser (ctle, afeq and ncap) is drawn (layout/eq.py, 110.7 × 68.5 µm, 7,583 µm²,
+doc/plots/eq_layout.png) and passes its own sign-off, `signoff run signoff/eq.toml`: DRC in the kit's
+KLayout deck and in Magic, LVS, and extraction of capacitance (618 fF of wiring). Every bench of the
+slice whose deck holds the eq simulates that extracted cell (lane, blocks, eq_ac, eqjit, offset), and
+every other block is simulated from its schematic netlist. Every figure below is from ngspice at the
+corner named, from the bench named in the last column, and from the CI run of 60a6ccf unless the row
+names another run. Signoff benches print their figures to build/signoff/dqslice/spec/BENCH/CORNER/command.log
+in a `signoff run` (`make test`, CI). That run ended SIGNOFF PASS for the eq and SIGNOFF OPEN for the
+slice, where only the five flow rows failed and every one of them is in signoff/pending. The corners
+are tt (27 °C, 1.8 V), ss_hot (125 °C, 1.71 V, resistors and capacitors high) and ff_cold (−40 °C,
+1.89 V, low).
 
 The read lanes run on the codes that the RTL found. The lane bench runs one set of block runs at its
 corner for both channels, then rd_train in Icarus around the statistical model of those runs for a
@@ -40,44 +45,45 @@ Long-channel figures print under their own names and short-channel ones as short
 whose deck holds legs (lane, blocks, write, dqs, eq_ac and eqjit) first runs ZQ calibration at its
 corner and sets the termination and driver legs at the codes it finds: zq_cal in Icarus closes its
 loop on transistor tables of the replica legs against the 240 Ω board resistor and zq_ref, with the
-slicer cell as zq_cmp (dqslice/zq.py, about 12 CPU s a corner without the check runs of the zq bench).
+slicer cell as zq_cmp (tb/zq_cal.py, about 12 CPU s a corner without the check runs of the zq bench).
 
 | row | limit | tt | ss_hot | ff_cold | source and run |
 |---|---|---|---|---|---|
 | ZQ codes, pull-up and pull-down | codes 2 or more from each end | 29, 30 | 50, 54 | 12, 10 | schematic, bench zq, zq_cal in Icarus on transistor tables, 240 Ω board resistor |
 | driver pull-down after ZQ, pad at 0.5 and 0.8 VDDQ | 36 to 44 Ω | 39.75, 39.85 Ω | 39.62, 39.77 Ω | 39.44, 39.49 Ω | schematic, bench zq, six pd_legs at the found code |
 | termination after ZQ, pad at 0.5 and 0.8 VDDQ | 54 to 66 Ω | 59.82, 59.65 Ω | 59.68, 59.52 Ω | 59.30, 59.13 Ω | schematic, bench zq, four pu_legs at the found code |
-| ZQ comparator threshold against VDDQ/2, pin and replica node | | 0.96, 1.57 mV | 0.26, 1.05 mV | 2.14, 3.51 mV | schematic, bench zq (the slicer cell against zq_ref); it flips within one code of where zq_cal stopped |
-| read, PRBS7 errors, long channel | 0 | 0 of 128 bits | 0 of 128 bits | 0 of 128 bits | schematic, bench lane, ZQ and trained codes (181 bits simulated, 37 of them pre-roll) |
-| trained codes, long channel (boost, VREF, DQS, swap) | | 2, 31, 46, 0 | 5, 31, 107, 0 | 7, 31, 57, 0 | rd_train in Icarus on the model, bench lane |
-| read rate | 1.99 to 2.01 Gb/s | 2.0000 | 2.0000 | 2.0000 | schematic, bench lane, from the DQS period at the receiver |
-| read eye at the slicer input, long channel | ≥ 90 mV and 0.5 UI at ss_hot (extracted) | 821 mV, 0.893 UI | 618 mV, 0.759 UI | 827 mV, 0.841 UI | schematic, bench lane, differential, 128 bits |
-| model against transistors, height | ≤ 20 % | 7.13 % | 18.71 % | 0.90 % | bench lane, the model's PRBS7 eye at the trained codes (model above at every corner); doc/attempts/model_match_height_ss_hot.md |
-| model against transistors, width | ≤ 20 % | 1.62 % | 0.52 % | 2.65 % | bench lane |
-| model against transistors, eye centre from clk_e | ≤ 50 ps | 22.5 ps | 14.3 ps | 9.5 ps | bench lane |
-| read energy | ≤ 14 pJ/bit at tt | 8.34 pJ/bit | 7.80 pJ/bit | 9.73 pJ/bit | schematic, bench lane, DQS path charged to the bit, termination excluded |
-| read energy, byte (DQ path and an eighth of the strobe path) | | 3.54 pJ/bit | 3.04 pJ/bit | 4.26 pJ/bit | schematic, bench lane, long channel |
-| slicer kickback on the eq outputs, differential and common mode | | 158, −168 mV | 152, −154 mV | 156, −200 mV | schematic, bench lane, long channel, median over the quiet clk_e rises |
-| clk_o rise after clk_e rise, long channel | 500 ± 15 ps (budget) | 501.6 ps | 503.3 ps | 501.1 ps | schematic, bench lane (median over the compared bits) |
-| clk_e rise against the transistor eye centre, long and short channel | | −40, −46 ps | −35, −45 ps | +3, −17 ps | schematic, bench lane (sample_offset_ps), trained codes, negative ahead of the centre |
-| read, PRBS7 errors, short channel | 0 | 0 of 128 bits | 0 of 128 bits | 0 of 128 bits | schematic, bench lane (short_*), ZQ and trained codes |
-| trained codes, short channel | | 3, 31, 80, 0 | 3, 31, 107, 1 | 4, 31, 58, 0 | bench lane (short_*) |
-| read eye at the slicer input, short channel | | 985 mV, 0.892 UI | 803 mV, 0.838 UI | 1080 mV, 0.917 UI | schematic, bench lane (short_*) |
-| model against transistors, short channel, height | ≤ 20 % | 8.03 % | 11.07 % | 8.71 % | bench lane (short_*) |
-| model against transistors, short channel, width | ≤ 20 % | 4.02 % | 1.80 % | 4.43 % | bench lane (short_*) |
-| model against transistors, short channel, eye centre | ≤ 50 ps | 15.2 ps | 9.7 ps | 8.5 ps | bench lane (short_*) |
-| model read eye, long channel, best codes | ≥ 90 mV and 0.5 UI | 879 mV, 0.930 UI | 722 mV, 0.923 UI | 924 mV, 0.908 UI | model on the corner's block runs, bench blocks |
-| model read eye, short channel | ≥ 90 mV | 943 mV | 908 mV | 900 mV | bench blocks |
-| timing margin at an estimated 1e-12 | ≥ 0.3 UI (stretch) | 0.69 UI | 0.65 UI | 0.68 UI | bench blocks, an estimate with 5 ps rms jitter and 3 mV rms noise |
-| eq boost, code 0, LFEQ off | ≤ 2 dB at ss_hot (extracted) | −0.12 dB | −0.85 dB | −0.11 dB | schematic, bench eq_ac, eq behind the read pad on the ZQ codes, loaded by both slicers |
-| eq boost, code 7, LFEQ off | ≥ 6 dB at ss_hot (extracted) | 9.01 dB | 7.47 dB | 9.62 dB | schematic, bench eq_ac |
-| CTLE zero (lowest code) and pole (highest code) | ≥ 0.15 GHz, ≤ 1 GHz (stretch) | 0.215, 0.630 GHz | 0.156, 0.424 GHz | 0.303, 0.917 GHz | schematic, bench eq_ac |
-| LFEQ zero over the boost codes | 10 to 100 MHz (stretch) | 16.7 to 17.2 MHz | 13.2 to 13.5 MHz | 21.6 to 22.4 MHz | schematic, bench eq_ac |
-| data jitter at the eq output, LFEQ off and on, and the gain | gain ≥ 0 ps at tt | 142.1, 72.5 ps; 69.6 ps | | | schematic, bench eqjit, 1,000 bits of PRBS15 measured (1,164 simulated) through the long channel, boost 2, VREF 31 |
-| slicer offset before and after VREF training, worst of 10 samples | (stretch) | 11.9, 11.9 mV | | | schematic, bench offset, mismatch, 10 fixed seeds of the lane's two slicers (doc/review_runs/offset.md for ss_hot and ff_cold by hand: 14.8 and 11.3 mV) |
+| ZQ comparator threshold against VDDQ/2, pin and replica node | | 0.96, 1.57 mV | 0.26, 1.05 mV | 2.14, 3.51 mV | schematic, bench zq (the slicer cell against zq_ref); it flips at the code where zq_cal stopped |
+| read, PRBS7 errors, long channel | 0 | 0 of 128 bits | 0 of 128 bits | 0 of 128 bits | extracted eq, bench lane, ZQ and trained codes (181 bits simulated, 37 of them pre-roll) |
+| trained codes, long channel (boost, VREF, DQS, swap) | | 2, 31, 46, 0 | 5, 31, 110, 0 | 5, 31, 57, 1 | rd_train in Icarus on the model, bench lane |
+| read rate | 1.99 to 2.01 Gb/s | 2.0000 | 2.0000 | 2.0000 | extracted eq, bench lane, from the DQS period at the receiver |
+| read eye at the slicer input, long channel | ≥ 90 mV and 0.5 UI at ss_hot (extracted) | 894 mV, 0.872 UI | 627 mV, 0.712 UI | 935 mV, 0.835 UI | extracted eq, bench lane, differential, 128 bits |
+| model against transistors, height (model over the lane) | ≤ 20 % | +3.84 % | +15.81 % | +4.10 % | extracted eq, bench lane, the model's PRBS7 eye at the trained codes; doc/attempts/model_match_kick.md |
+| model against transistors, width (model over the lane) | ≤ 20 % | −0.02 % | +0.27 % | −3.15 % | extracted eq, bench lane |
+| model against transistors, eye centre from clk_e | ≤ 50 ps | 23.5 ps | 12.8 ps | 8.2 ps | extracted eq, bench lane |
+| read energy | ≤ 14 pJ/bit at tt | 8.40 pJ/bit | 7.84 pJ/bit | 9.85 pJ/bit | extracted eq, bench lane, DQS path charged to the bit, termination excluded |
+| read energy, byte (DQ path and an eighth of the strobe path) | | 3.60 pJ/bit | 3.06 pJ/bit | 4.38 pJ/bit | extracted eq, bench lane, long channel |
+| slicer kickback on the eq outputs, differential and common mode | | 162, −158 mV | 142, −149 mV | 167, −186 mV | extracted eq, bench lane, long channel, median over the quiet clk_e rises |
+| clk_o rise after clk_e rise, long channel | 500 ± 15 ps (budget) | 501.5 ps | 504.1 ps | 498.9 ps | extracted eq, bench lane (median over the compared bits) |
+| clk_e rise against the transistor eye centre, long and short channel | | −68, −47 ps | −16, −71 ps | −31, −38 ps | extracted eq, bench lane (sample_offset_ps), trained codes, negative ahead of the centre |
+| read, PRBS7 errors, short channel | 0 | 0 of 128 bits | 0 of 128 bits | 0 of 128 bits | extracted eq, bench lane (short_*), ZQ and trained codes |
+| trained codes, short channel | | 5, 31, 81, 0 | 2, 31, 108, 0 | 4, 31, 58, 0 | bench lane (short_*) |
+| read eye at the slicer input, short channel | | 936 mV, 0.835 UI | 822 mV, 0.801 UI | 1162 mV, 0.890 UI | extracted eq, bench lane (short_*) |
+| model against transistors, short channel, height (model over the lane) | ≤ 20 % | +2.40 % | +12.41 % | −7.27 % | extracted eq, bench lane (short_*) |
+| model against transistors, short channel, width (model over the lane) | ≤ 20 % | −0.42 % | −0.32 % | −2.26 % | extracted eq, bench lane (short_*) |
+| model against transistors, short channel, eye centre | ≤ 50 ps | 24.2 ps | 16.3 ps | 12.1 ps | extracted eq, bench lane (short_*) |
+| model read eye, long channel, best codes | ≥ 90 mV and 0.5 UI | 929 mV, 0.922 UI | 708 mV, 0.893 UI | 1025 mV, 0.913 UI | model on the corner's block runs (extracted eq), bench blocks |
+| model read eye, short channel | ≥ 90 mV | 1012 mV | 901 mV | 997 mV | model, bench blocks |
+| timing margin at an estimated 1e-12 | ≥ 0.3 UI (stretch) | 0.69 UI | 0.62 UI | 0.68 UI | model, bench blocks, an estimate with 5 ps rms jitter and 3 mV rms noise |
+| eq boost, code 0, LFEQ off | ≤ 2 dB at ss_hot (extracted) | 0.24 dB | −0.81 dB | 0.25 dB | extracted eq, bench eq_ac, eq behind the read pad on the ZQ codes, loaded by both slicers |
+| eq boost, code 7, LFEQ off | ≥ 6 dB at ss_hot (extracted) | 9.40 dB | 7.60 dB | 9.88 dB | extracted eq, bench eq_ac |
+| eq alone, boost at codes 0 and 7, extracted and schematic | ≥ 6 dB at code 7, ss_hot (extracted) | 0.26, 9.40 dB; 1.25, 10.13 dB | −0.77, 7.63 dB; 0.66, 8.86 dB | 0.25, 9.88 dB; 1.11, 10.40 dB | bench eq_ac of signoff/eq.toml (benches/eq_alone.py); the schematic figures by hand with `--schematic` (doc/review_runs/eq_layout.md) |
+| CTLE zero (lowest code) and pole (highest code) | ≥ 0.15 GHz, ≤ 1 GHz (stretch) | 0.211, 0.635 GHz | 0.156, 0.434 GHz | 0.285, 0.909 GHz | extracted eq, bench eq_ac |
+| LFEQ zero over the boost codes | 10 to 100 MHz (stretch) | 14.6 to 15.0 MHz | 11.6 to 11.9 MHz | 18.9 to 19.3 MHz | extracted eq, bench eq_ac |
+| data jitter at the eq output, LFEQ off and on, and the gain | gain ≥ 0 ps at tt | 141.7, 77.2 ps; 64.5 ps | | | extracted eq, bench eqjit, 1,000 bits of PRBS15 measured (1,164 simulated) through the long channel, boost 2, VREF 31 |
+| slicer offset before and after VREF training, worst of 10 samples | (stretch) | 11.3, 11.3 mV | | | extracted eq, bench offset, mismatch, 10 fixed seeds of the lane's two slicers (doc/review_runs/offset.md for ss_hot and ff_cold by hand on the schematic eq: 14.8 and 11.3 mV) |
 | logic bench: failed cases, cases, unknown outputs after reset | 0, ≥ 5, 0 | 0, 18, 0 | | | cocotb on Icarus around the model of block runs made from equations (no transistor run), bench rtl |
 | write, PRBS7 errors, long channel | 0 | 0 of 136 bits | 0 of 136 bits | 0 of 136 bits | schematic, bench write on the ZQ codes (168 bits simulated) |
-| write rate | 1.99 to 2.01 Gb/s | 1.9999 | 1.9999 | 1.9999 | schematic, bench write |
+| write rate | 1.99 to 2.01 Gb/s | 1.9999 | 1.9998 | 1.9999 | schematic, bench write |
 | write eye at the DRAM pad | | 189 mV, 0.509 UI | 125 mV, 0.330 UI | 235 mV, 0.565 UI | schematic, bench write |
 | DQS delay, non-monotonic steps | 0 | 0 | 0 | 0 | schematic, bench dqs (128 codes, four edges, through the long channel) |
 | DQS delay step | ≤ 25 ps at ss_hot | 17.2 ps | 23.0 ps | 15.0 ps | schematic, bench dqs |
@@ -88,12 +94,13 @@ slicer cell as zq_cmp (dqslice/zq.py, about 12 CPU s a corner without the check 
 | long channel loss at 1 GHz | 9.8 to 10.2 dB | 10.001 dB | | | ngspice ac of the RLGC ladder, bench channel |
 | short channel loss at 1 GHz | 2.8 to 3.2 dB | 2.999 dB | | | bench channel |
 | long channel pulse against scikit-rf | ≤ 5 % | 0.075 % | | | bench channel |
-
+| eq area | | 7,583 µm² | | | extracted layout, signoff/eq.toml (figure eq.area_um2) |
 
 doc/plots/read_eye_tt.png (the eye at the slicer input) and doc/plots/training_tt.png (the model's
 delay-sweep windows of bit 0 at every boost code and the codes that rd_train chose) come from the
 lane bench at tt of the CI run on a51a101 (its lane.dat and training file, drawn with benches/lane.py's plot
-functions), long channel, 128 bits compared; `make plots` makes them again from a new lane run.
+functions), long channel, 128 bits compared, on the schematic eq; `make plots` makes them again from a
+new lane run. doc/plots/eq_layout.png is the drawn eq (`make layout-plot`).
 
 The model is dqslice/model.py. It superposes the read path's small-signal pulse responses from the
 block runs (DRAM driver, channel, pad with its termination and ESD, eq, one pulse for each boost code),
@@ -114,42 +121,41 @@ and poles from its tt ac run with an output limit, the nominal VREF ladder, typi
 linear DQS table. It runs no transistor simulation, because every lane bench trains rd_train on its own
 corner's transistor block runs. A planted bug in rd_train
 (tests/faults/rd_train_byte_centre.patch) must fail the logic bench in every signoff run. A planted
-eq bias fault (tests/faults/eq_bias_resistor.patch) drops the model's long-channel eye to 47.9, 28.6
-and 65.9 mV at tt, ss_hot and ff_cold (CI run of 8651ff9), under the 90 mV row. The starved eq's
-operating point sits 0.13 mV from the level its transient settles to, so the read run reads the small
-pulse against the output's level over the UI before it (doc/review_runs/blocks.md, Fault).
+eq bias fault (tests/faults/eq_bias_resistor.patch) draws the CTLE's bias reference in the kit's
+res_xhigh_po in place of res_high_po, in the layout and the schematic alike, and drops the model's
+long-channel eye to 88.3, 51.2 and 124.9 mV at tt, ss_hot and ff_cold (extracted eq, CI run of 60a6ccf),
+under the 90 mV row at tt and ss_hot. A planted layout fault in the eq
+(tests/faults/eq_layout_rs_via.patch, a missing via in the Rs bank) must fail LVS in signoff/eq.toml.
 
 Reads are continuous in this version: DQS toggles through the whole read, as in the benches. Bursts
 with an idle strobe between them need a DQS gate trained on the preamble, an idle state in dqs_rx that
 keeps its duty cycle, a deserialiser that flushes the last bits of a burst and a DQS table that covers
 the preamble's first edges, so they come with a burst mode after this specification.
 
-With the legs on the ZQ codes, the model's eye height lies within 0.9 to 18.7 % of the transistor eye
-on both channels at the three corners (CI run of 958dbba, trained codes, 128 bits compared), its width
-within 4.5 % and its eye centre within 23 ps. The largest error is on the long channel at ss_hot, where
-rd_train chooses boost 5 and the model's 733 mV lies 18.7 % over the lane's 618 mV. The clocked slicers
-still take up to 6 % of the eye there (`make review-kick`, boost 6), and the model has none of it,
-because its block runs hold the slicer clocks still. With the slicer's former 40/0.25 um input pair the kick took 30 % of the eq's
-swing 50 ps after each clock rise and the same row missed at 20.7 %; the pair is now 32/0.25 um
-(doc/review_runs/slicer_kickback.md, doc/attempts/model_match_height_ss_hot.md). The trained codes read
-both channels without error at every corner, and with the termination trimmed to 66 ohm at ss_hot as
-well (doc/review_runs/rtt_66.md, with the 40 um pair). The clk_e crossing lands from 46 ps ahead of the
-transistor eye centre to 3 ps after it, and the model's centre error is 8.5 to 22.5 ps of that.
+With the legs on the ZQ codes and the extracted eq, the model's eye height lies from 7.3 % under to
+15.8 % over the transistor eye on both channels at the three corners (CI run of 60a6ccf, trained codes,
+128 bits compared), its width within 3.2 % and its eye centre within 25 ps. The largest error is on the
+long channel at ss_hot, where rd_train chooses boost 5 and the model's 726 mV lies 15.8 % over the
+lane's 627 mV. The model's block runs hold the slicer clocks still, so the slicers' kick on the eq
+outputs (142 to 167 mV differential at the clock rise) is not in the model. A clocked read run of each
+code put the schematic lanes within 5.6 %, but it is not in the design: its decks made ngspice 45 abort
+at ff_cold in clean-clone CI and took CI over 200 CPU minutes (doc/attempts/model_match_kick.md,
+signoff/pending, model_kick). The trained codes read both channels without error at every corner, and
+with the termination trimmed to 66 ohm at ss_hot as well (doc/review_runs/rtt_66.md, on the schematic
+eq with the 40 um slicer pair). The clk_e crossing lands from 71 ps to 16 ps ahead of the transistor eye
+centre, and the model's centre error is 8 to 24 ps of that.
 
 The lane bench runs ZQ calibration and one set of block runs a corner for both channels and then the
 two transistor lanes at once, each 181 bits (37 of pre-roll, 16 compared words, 2 spare), with each
-ngspice process's CPU taken from that process alone. In the CI run of 958dbba (78 minutes on 8 cores)
-a lane bench cost 36 to 39 CPU minutes a corner: ZQ 19 to 30 CPU s, block runs 732 to 779, training on
-both channels 60 to 66, and the two lanes 664 to 765 s each (3.67 to 4.23 CPU s a simulated bit,
-against 3.7 to 4.0 in the CI run of 0f1d9e6; ff_cold's long lane, at 4.23, is over, with 4 % more Newton
-iterations than then). The blocks bench cost 12.6 to 16.3 CPU minutes a corner, the dqs bench, whose
-code-stepping transient is unchanged (doc/review_runs/dqs_cost.md), 46 to 56, the logic bench 8.5, the
-write bench 2.9 to 4.6, eqjit 9.9 at tt, eq_ac 0.6 to 1.2, zq 0.5 to 0.7 and each offset sample 0.1
-to 0.2. .ci/run prints every bench's and fault run's cpu_s and their sum: the spec benches took 338 CPU
-minutes and the planted faults 49, 387 in all, against 374 and 53 in the CI run of b3893c9. The sum
-stands far over the 200 CPU minutes that a 2-core machine allows, mostly in the dqs bench and in the
-block runs that the lane, blocks and fault benches each repeat (signoff/pending, cpu_budget, dqs_cost,
-block_run_cost, lane_cost, rtl_cost).
+ngspice process's CPU taken from that process alone. The CI run of 60a6ccf took 34 minutes on an
+otherwise idle 8-core machine. A lane bench cost 19.6 to 20.6 CPU minutes a corner there: ZQ 15 to 19
+CPU s, block runs 362 to 444, training on both channels 24 to 27, and the two lanes 365 to 403 s each
+(2.0 to 2.2 CPU s a simulated bit with the extracted eq). The blocks bench cost 5.8 to 6.9 CPU minutes a
+corner, the dqs bench 20.9 to 23.4, the logic bench 3.1, the write bench 1.7 to 2.7, eqjit 6.1 at tt,
+eq_ac 0.3 to 0.6, zq about 0.2 and each offset sample about 0.1. .ci/run prints every bench's and fault
+run's cpu_s and their sum: the spec benches took 163.7 CPU minutes and the planted faults 19.5, 183.2 in
+all, under the 200 that a 2-core machine allows. The dqs bench and the block runs stay over their own
+budgets (signoff/pending, dqs_cost and block_run_cost).
 
 The driver legs trim to 240 Ω within 0.6 % at every corner (benches/leg_trim.py), and the pin
 capacitance is 931 fF at ss_hot (benches/leg_pincap.py).
@@ -157,14 +163,15 @@ capacitance is 931 fF at ss_hot (benches/leg_pincap.py).
 The blocks were also run once, outside CI, at four crossed corners (slow and cold, fast and hot at
 1.71 V, and each transistor corner against the other passive corner), with `make crossed`
 (doc/review_runs/crossed_corners.md). Every block works at every crossing, and ZQ holds ron_pd and
-rtt there. At ss_cold the eq's lowest boost code gives 2.44 dB (2.28 dB with the 40 um slicer pair)
-against the 2 dB that the row asks at ss_hot and the ser8 output has 16.1 ps of duty-cycle distortion against its 10 ps budget, the pad
+rtt there. At ss_cold the schematic eq's lowest boost code gave 2.44 dB (2.28 dB with the 40 um slicer
+pair) against the 2 dB that the row asks at ss_hot and the ser8 output has 16.1 ps of duty-cycle distortion against its 10 ps budget, the pad
 edges are slower than at ss_hot, and the leg's trim switch passes 10 % of the leg at three
-crossings. Each stands in signoff/pending.
+crossings. Each stands in signoff/pending. The crossed corners have not been run on the extracted eq.
 
-Only `signoff run signoff/dqslice.toml` judges the design, and only its last line SIGNOFF PASS means
-signed off. The run currently ends SIGNOFF OPEN: every row not yet met (the logic's flow rows among
-them), and every part not yet built, stands in signoff/pending with its reason.
+Only `signoff run signoff/eq.toml` and `signoff run signoff/dqslice.toml` judge the design, and only
+their last line SIGNOFF PASS means signed off. The equaliser's configuration passes. The slice's run
+currently ends SIGNOFF OPEN: every row not yet met (the logic's flow rows among them), and every part
+not yet built, stands in signoff/pending with its reason.
 
 ## Set-up and use
 

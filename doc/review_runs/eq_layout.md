@@ -42,13 +42,13 @@ widths, and it simulated at tt, ss_hot and ff_cold with no abort.
 
 `signoff run signoff/eq.toml` gave SIGNOFF PASS: DRC with zero errors in the kit's KLayout deck and in
 Magic's full rules, an LVS match (unique, with the shorted dummies left out of the comparison), the extraction
-(capacitance only, eq.wiring_fF = 624 fF), eq_boost_highest at ss_hot (7.77 dB) and the layout fault
+(capacitance only, eq.wiring_fF = 618 fF), eq_boost_highest at ss_hot (7.63 dB, CI run of 60a6ccf) and the layout fault
 (tests/faults/eq_layout_rs_via.patch, caught by lvs). A stretch row prints code 0 at every corner, which
 makes the bench run at all three. Density and antenna rules were not run, as signoff
 notes.
 
 Magic counts the met4 over each MIM as met3 to met4 wiring beside the MIM device, at 0.084 fF/um2. That is
-about 4 % on every MIM (sourcep to cslow 50 fF, vrefbuf to vss 45 fF) and about 160 fF of the 624 fF.
+about 4 % on every MIM (sourcep to cslow 50 fF, vrefbuf to vss 45 fF) and about 160 fF of the 618 fF.
 
 ## Extraction on the sensitive nets
 
@@ -76,9 +76,12 @@ slicers (one clock high, one low). Gain is the output over the eq's own input, L
 
 | corner | code 7, extracted (dB) | code 7, schematic (dB) | code 0, extracted (dB) | code 0, schematic (dB) |
 |---|---|---|---|---|
-| tt | 9.64 | 10.46 | 0.29 | 1.28 |
-| ss_hot | 7.77 | 9.04 | -0.74 | 0.69 |
-| ff_cold | 10.27 | 10.93 | 0.28 | 1.14 |
+| tt | 9.40 | 10.13 | 0.26 | 1.25 |
+| ss_hot | 7.63 | 8.86 | -0.77 | 0.66 |
+| ff_cold | 9.88 | 10.40 | 0.25 | 1.11 |
+
+These are with the CTLE's base Cs at 16.2 um (below). Before that change, with 17.7 um, the extracted
+cell gave 9.64, 7.77 and 10.27 dB at code 7.
 
 At ss_hot the extracted cell's input sits at 1.197 V, its outputs at 1.181 V with a -7.4 mV offset. A
 corner costs about 2 CPU s (1.3 s of ngspice). The schematic no longer carries wire loads, so it now
@@ -87,7 +90,30 @@ boosts more than the cell.
 By hand the bench runs the schematic at the crossed corners too. At ss_cold code 0 peaks near 1.1 GHz
 and gives 3.84 dB, so the crossed-corner miss on the lowest code stands.
 
+## The extracted eq in the lanes
+
+signoff/dqslice.toml lists the eq as one leaf with its layout, so every bench of the models
+configuration simulates this extraction. Behind the read pad (bench eq_ac) the extracted cell first put
+the CTLE zero at 140 MHz at ss_hot (codes 4 to 7), against 156 MHz on the schematic, because the band of
+MIMs adds about 0.08 pF to the source nodes. The base Cs went from 17.7 to 16.2 um (0.645 to 0.54 pF),
+which puts the zero at 156 MHz at ss_hot and the highest pole at 909 MHz at ff_cold, with code 7 at
+7.60 dB and code 0 at -0.81 dB at ss_hot (`signoff sim signoff/dqslice.toml eq_ac`, extracted).
+
+The extraction gives outp and outn 20.7 and 20.3 fF of wiring against the 15 fF that the schematic estimated,
+and midp, midn and the CTLE gates 16 to 21 fF against 3 to 6 fF. In the CI run of 60a6ccf (extracted
+eq, 128 bits compared a lane, 181 simulated) the lanes and the model moved as follows against the CI
+run of 958dbba on the schematic eq:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| kick on the eq outputs, long channel, differential (mV) | 161.5 (158) | 141.8 (152) | 166.6 (156) |
+| read eye, long channel (mV, UI) | 894, 0.872 (821, 0.893) | 627, 0.712 (618, 0.759) | 935, 0.835 (827, 0.841) |
+| model over the lane in height, long channel (%) | +3.8 (+7.1) | +15.8 (+18.7) | +4.1 (-0.9) |
+| model over the lane in height, short channel (%) | +2.4 (-8.0) | +12.4 (+11.1) | -7.3 (-8.7) |
+
+The 958dbba figures are in parentheses, with the signs that design review row D17 gives them. Every lane read its 128 bits without error on both channels.
+
 ## Not run
 
-Mismatch samples (the row has none), resistance extraction, the lanes and the read eye with the drawn
-cell (signoff/dqslice.toml still lists ctle, afeq and ncap as schematic leaves).
+Mismatch samples (the row has none), resistance extraction, and the crossed corners on the extracted
+cell.
