@@ -29,7 +29,7 @@ TAIL = 1e-9
 FIRST_LAUNCH = 3.5e-9
 
 LEAVES = ["ser8", "predrv", "pu_leg", "pd_leg", "esd", "zq_ref", "slicer", "deser8"]
-COLUMNS = ["time", "v(pad_dram)", "v(ser_out)", "v(pad)"]
+COLUMNS = ["time", "v(pad_dram)", "v(ser_out)", "v(pad)", "i(vvdd)", "i(vvddq)"]
 
 
 # DECK
@@ -64,7 +64,7 @@ def dram_instance(path, pad):
     nodes = []
     for port in subckt_ports(path, "dram_odt"):
         if "vddq" in port:
-            nodes.append("vddq")
+            nodes.append("vddq_dram")
         elif port in ("0", "gnd", "vss"):
             nodes.append("0")
         else:
@@ -81,8 +81,12 @@ def build_deck(setup, bits, stop, channel_netlist, dram_netlist, pu_trim, pd_tri
         f".include {dram_netlist}",
         "",
         "* SUPPLIES",
+        "* vdd feeds ser8 and predrv, vddq the legs and the pad's ESD. The div4 load and the DRAM's",
+        "* termination sit on rails of their own, so the write energy leaves them out.",
         "vvdd vdd 0 {vdd}",
         "vvddq vddq 0 {vddq}",
+        "vvdd_load vdd_load 0 {vdd}",
+        "vvddq_dram vddq_dram 0 {vddq}",
         "",
         "* CLOCK THROUGH 50 OHM",
         f"vtclk tclk_src 0 pulse({{vdd}} 0 0.5n {TCLK_EDGE:.3g} {TCLK_EDGE:.3g} {0.5e-9 - TCLK_EDGE:.4g} 1n)",
@@ -119,7 +123,7 @@ def build_deck(setup, bits, stop, channel_netlist, dram_netlist, pu_trim, pd_tri
     lines += [
         "xesd pad core vddq 0 esd",
         "ccore core 0 30f",
-        "xtx_div4_load tx_div4 tx_div4_load vdd 0 ser8_inv wn=1 wp=2",
+        "xtx_div4_load tx_div4 tx_div4_load vdd_load 0 ser8_inv wn=1 wp=2",
         "",
         "* CHANNEL AND DRAM",
         "xchan pad_dram pad chan_long",
@@ -137,7 +141,7 @@ def build_deck(setup, bits, stop, channel_netlist, dram_netlist, pu_trim, pd_tri
         "set wr_vecnames",
         "option numdgt=7",
         f"tran 20p {stop:.4e} 0 20p",
-        "wrdata write.dat v(pad_dram) v(ser_out) v(pad)",
+        "wrdata write.dat v(pad_dram) v(ser_out) v(pad) i(vvdd) i(vvddq)",
         "quit",
         ".endc",
         ".end",
@@ -153,9 +157,25 @@ class Result:
     eye: measure.Eye
     threshold: float
     gbps: float
+    energy_pj: float
 
 
-def measure_write(data, bits, vdd, start, stop):
+def write_energy_pj(data, vdd, vddq, start, stop):
+    """Energy per bit from VDD (ser8, predrv) and VDDQ (legs, ESD) over the whole UIs from start."""
+    t = data["time"]
+    power = -data["i(vvdd)"] * float(vdd) - data["i(vvddq)"] * float(vddq)
+    bits = int(np.floor((stop - start) / UI + 1e-9))
+    end = start + bits * UI
+    if bits < 1 or start < t[0] or end > t[-1]:
+        raise measure.MeasureError(f"no whole UI of the run between {start:.4g} s and {stop:.4g} s")
+
+    # the window's ends interpolated, so that it spans exactly its UIs
+    inside = (t > start) & (t < end)
+    times = np.concatenate(([start], t[inside], [end]))
+    return measure.energy_pj_per_bit(times, np.interp(times, t, power), bits)
+
+
+def measure_write(data, bits, vdd, vddq, start, stop):
     t = data["time"]
     pad = data["v(pad_dram)"]
 
@@ -175,7 +195,7 @@ def measure_write(data, bits, vdd, start, stop):
 
     transitions = measure.crossings(*measure.window(t, data["v(ser_out)"], start, stop), float(vdd) / 2)
     gbps = measure.data_rate_gbps(transitions, UI)
-    return Result(comparison, eye, threshold, gbps)
+    return Result(comparison, eye, threshold, gbps, write_energy_pj(data, vdd, vddq, start, stop))
 
 
 # RUN
@@ -186,8 +206,9 @@ def prepare(args):
     return prepare_bench(LEAVES, args.corner, folder, behavioural)
 
 
-def corner_supply(name):
-    return corners.corners()[name]["vdd"]
+def corner_supplies(name):
+    corner = corners.corners()[name]
+    return corner["vdd"], corner.get("params", {}).get("vddq", corner["vdd"])
 
 
 def plot_eye(data, result, start, stop, path, title):
@@ -234,7 +255,7 @@ def main():
     _, ngspice_cpu = spice.run_with_cpu(deck, setup.folder)
     data = spice.read_wrdata(setup.folder / "write.dat", COLUMNS)
 
-    result = measure_write(data, bits, corner_supply(setup.corner), start, stop - TAIL / 2)
+    result = measure_write(data, bits, *corner_supplies(setup.corner), start, stop - TAIL / 2)
     figures = {
         "errors": result.comparison.errors,
         "bits": result.comparison.bits,
@@ -242,6 +263,7 @@ def main():
         "eye_mv": result.eye.height_centre * 1e3,
         "eye_ui": result.eye.width_ui,
         "threshold_v": result.threshold,
+        "energy_pj": result.energy_pj,
         "latency_bits": result.comparison.shift,
         "simulated_bits": len(bits),
         "pu_trim": trim[0],

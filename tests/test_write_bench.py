@@ -45,7 +45,7 @@ def test_deck_holds_the_write_path(deck):
     assert len(re.findall(r"^xpd\d .* pd_leg$", text, re.MULTILINE)) == 6
     assert re.search(r"^xser d0 d1 d2 d3 d4 d5 d6 d7 tclk tclkb ser_out \S+ vdd 0 ser8$", text, re.MULTILINE)
     assert re.search(r"^xpre ser_out oe odt pu_a pu_b pd_en vdd 0 predrv$", text, re.MULTILINE)
-    assert re.search(r"^xdram pad_dram vddq 0 dram_odt$", text, re.MULTILINE)
+    assert re.search(r"^xdram pad_dram vddq_dram 0 dram_odt$", text, re.MULTILINE)
     assert len(re.findall(r"^xpu[0-3] pad pu_a ", text, re.MULTILINE)) == 4
     assert len(re.findall(r"^xpu[45] pad pu_b ", text, re.MULTILINE)) == 2
 
@@ -61,6 +61,51 @@ def test_oe_is_high_and_odt_low(deck):
     text, _ = deck
     assert "voe oe_src 0 {vdd}" in text
     assert "vodt odt_src 0 0" in text
+
+
+# SUPPLIES AND ENERGY
+
+def test_write_energy_counts_the_driver_rails_alone(deck):
+    text, _ = deck
+    assert re.search(r"^xser .* vdd 0 ser8$", text, re.MULTILINE)
+    assert len(re.findall(r"^x(pu|pd)\d .* vddq 0 p[ud]_leg$", text, re.MULTILINE)) == 12
+    assert re.search(r"^xtx_div4_load .* vdd_load 0 ser8_inv", text, re.MULTILINE)
+    assert "vvddq_dram vddq_dram 0 {vddq}" in text
+    assert re.search(r"^wrdata write\.dat .*i\(vvdd\) i\(vvddq\)$", text, re.MULTILINE)
+
+
+def constant_draw(vdd_ma, vddq_ma, stop=100e-9):
+    t = np.linspace(0, stop, 2001)
+    return {"time": t, "i(vvdd)": np.full(t.size, -vdd_ma * 1e-3), "i(vvddq)": np.full(t.size, -vddq_ma * 1e-3)}
+
+
+def test_write_energy_of_a_known_draw():
+    # 1 mA at 1.71 V and 2 mA at 1.89 V is 5.49 mW, or 2.745 pJ in a 500 ps UI
+    data = constant_draw(1, 2)
+    energy = write.write_energy_pj(data, 1.71, 1.89, 10e-9, 80e-9)
+    assert energy == pytest.approx(2.745, rel=1e-9)
+
+
+def test_write_energy_sees_each_supply_and_their_order():
+    data = constant_draw(1, 2)
+    assert write.write_energy_pj(data, 1.89, 1.71, 10e-9, 80e-9) == pytest.approx(2.655, rel=1e-9)
+    assert write.write_energy_pj(constant_draw(1, 0), 1.71, 1.89, 10e-9, 80e-9) == pytest.approx(0.855)
+    assert write.write_energy_pj(constant_draw(0, 2), 1.71, 1.89, 10e-9, 80e-9) == pytest.approx(1.89)
+
+
+def test_write_energy_takes_whole_uis_of_the_window():
+    # a ramp from 0 to 2 mA on vdd over 100 ns: whole UIs from 10 ns to 80.3 ns end at 80 ns
+    t = np.linspace(0, 100e-9, 2001)
+    data = {"time": t, "i(vvdd)": -2e-3 * t / 100e-9, "i(vvddq)": np.zeros(t.size)}
+    mean_ma = 2 * (10 + 80) / 2 / 100
+    assert write.write_energy_pj(data, 1.8, 1.8, 10e-9, 80.3e-9) == pytest.approx(mean_ma * 1.8 * 0.5, rel=1e-6)
+
+
+def test_write_energy_without_a_current_fails():
+    data = constant_draw(1, 2)
+    del data["i(vvddq)"]
+    with pytest.raises(KeyError):
+        write.write_energy_pj(data, 1.8, 1.8, 10e-9, 80e-9)
 
 
 # BIT ORDER
