@@ -3,7 +3,8 @@ CORNER ?= tt
 CORNERS := tt ss_hot ff_cold
 
 .PHONY: all setup headers tables channels test-cases lane write blocks rtl layout layout-plot test plots review \
-	review-r4 review-r9 review-r10 review-rtt66 review-kick eq-ac eqjit eq-pulse ser8-dcd crossed clean
+	review-r4 review-r9 review-r10 review-rtt66 review-kick eq-ac eqjit eq-pulse ser8-dcd crossed datasheet \
+	clean
 
 all: headers channels
 
@@ -124,6 +125,15 @@ plots:
 	$(PYTHON) benches/lane.py --corner tt --plot doc/plots/read_eye_tt.png \
 		--plot-training doc/plots/training_tt.png
 	$(PYTHON) benches/write.py --corner tt --plot doc/plots/write_eye_tt.png
+
+# DATASHEET FROM A SIGNOFF RUN'S FIGURES
+# WRITE_ENERGY names the build folder of another run when the write bench of DATASHEET_BUILD printed no energy_pj
+DATASHEET_BUILD ?= build/signoff
+WRITE_ENERGY ?=
+datasheet:
+	$(PYTHON) -m dqslice.datasheet --build $(DATASHEET_BUILD) --out doc/datasheet.md --plots doc/plots \
+		$(if $(COMMIT),--commit $(COMMIT)) $(if $(WRITE_ENERGY),--write-energy $(WRITE_ENERGY)) \
+		$(if $(WRITE_COMMIT),--write-commit $(WRITE_COMMIT))
 
 clean:
 	rm -rf build
