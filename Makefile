@@ -3,7 +3,8 @@ CORNER ?= tt
 CORNERS := tt ss_hot ff_cold
 
 .PHONY: all setup headers tables channels test-cases lane write blocks rtl layout layout-plot test plots review \
-	review-r4 review-r9 review-r10 review-rtt66 review-kick eq-ac eqjit eq-pulse ser8-dcd crossed clean
+	review-r4 review-r9 review-r10 review-rtt66 review-kick eq-ac eqjit eq-pulse ser8-dcd crossed \
+	sweep-vref sweep-dqs sweeps clean
 
 all: headers channels
 
@@ -88,6 +89,26 @@ review-kick: headers channels
 	@mkdir -p build/kick_read
 	$(PYTHON) benches/kick_read.py --corner ss_hot --folder build/kick_read > build/kick_read/ss_hot.log
 	@cat build/kick_read/ss_hot.log
+
+# READ LANE SWEEPS OVER VREF AND DQS CODES (records in doc/review_runs/sweep_vref.md and sweep_dqs.md)
+# The long lane with the extracted eq at each code, SWEEP_JOBS lanes at once. ZQ, the block runs and
+# training run once in build/sweep/CORNER and are reused while the netlists and the lane code hold.
+# These targets default to ss_hot unless CORNER is given.
+SWEEP_CORNER := $(if $(filter file,$(origin CORNER)),ss_hot,$(CORNER))
+SWEEP_JOBS ?= 4
+SWEEP = $(PYTHON) benches/lane_sweep.py --corner $(SWEEP_CORNER) --jobs $(SWEEP_JOBS)
+
+sweep-vref: setup headers channels layout
+	signoff extract signoff/dqslice.toml eq
+	$(SWEEP) --sweep vref
+
+sweep-dqs: setup headers channels layout
+	signoff extract signoff/dqslice.toml eq
+	$(SWEEP) --sweep dqs
+
+sweeps: setup headers channels layout
+	signoff extract signoff/dqslice.toml eq
+	$(SWEEP) --sweep dqs --sweep vref
 
 # EQ BENCHES (signoff benches eq_ac and eqjit)
 eq-ac:

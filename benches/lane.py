@@ -295,16 +295,23 @@ def word_edges(t, divided, start, preroll, vdd, lead=WORD):
     return edges[:COMPARED_WORDS]
 
 
+def read_back(data, bits, start, preroll, vdd, lead=WORD):
+    """The compared words' edges and the bit errors of the deserialiser's words against the sent bits."""
+    t = data["time"]
+    half = float(vdd) / 2
+    edges = word_edges(t, data["v(rx_div4)"], start, preroll, vdd, lead)
+    words = np.array([[measure.sample(t, data[f"v(q{bit})"], edges) > half][0]
+                      for bit in WORD_ORDER]).T.astype(np.uint8)
+    received = measure.words_to_bits(words)
+    return edges, measure.compare_bits(received, bits, least_bits=127)
+
+
 def measure_lane(data, bits, start, preroll, vdd, vddq, lead=WORD):
     t = data["time"]
     half = float(vdd) / 2
 
     # deserialiser words
-    edges = word_edges(t, data["v(rx_div4)"], start, preroll, vdd, lead)
-    words = np.array([[measure.sample(t, data[f"v(q{bit})"], edges) > half][0]
-                      for bit in WORD_ORDER]).T.astype(np.uint8)
-    received = measure.words_to_bits(words)
-    comparison = measure.compare_bits(received, bits, least_bits=127)
+    edges, comparison = read_back(data, bits, start, preroll, vdd, lead)
 
     # window of the compared bits at the slicer input
     window_start = edges[0] - 12 * UI
@@ -505,10 +512,16 @@ def run_lane(setup, channel, codes, preroll, stop_ns=None, netlist=None, dram_ne
     The CPU is that of the lane's own two ngspice processes, so a lane that runs beside
     another is charged for itself alone.
     """
+    vdd, vddq = corner_supplies(setup.corner)
+    data, bits, lead, cpu = simulate_lane(setup, channel, codes, preroll, stop_ns, netlist, dram_netlist)
+    return Result(measure_lane(data, bits, START, preroll, vdd, vddq, lead), cpu, len(bits)), data
+
+
+def simulate_lane(setup, channel, codes, preroll, stop_ns=None, netlist=None, dram_netlist=None):
+    """The lane's two ngspice runs in setup.folder/channel; the probes, the sent bits, the lead and the CPU."""
     lead = lead_bits(netlist_delay(blocks.channel_netlist(netlist or channel)[0]))
     bits = sequence(preroll, lead)
     stop = stop_ns * 1e-9 if stop_ns else START + len(bits) * UI
-    vdd, vddq = corner_supplies(setup.corner)
     folder = Path(setup.folder) / channel
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -531,8 +544,7 @@ def run_lane(setup, channel, codes, preroll, stop_ns=None, netlist=None, dram_ne
     cpu += transient_cpu
     progress(f"{channel} lane: transient done, {cpu:.0f} CPU s")
 
-    data = spice.read_wrdata(folder / "lane.dat", COLUMNS)
-    return Result(measure_lane(data, bits, START, preroll, vdd, vddq, lead), cpu, len(bits)), data
+    return spice.read_wrdata(folder / "lane.dat", COLUMNS), bits, lead, cpu
 
 
 def run_lanes(setup, codes, preroll, stop_ns=None, netlists=None, dram_netlist=None):
