@@ -359,12 +359,14 @@ def write_record(path, sweep, base, blocks, training, codes, points, preroll, pl
         "",
         "The eye is the lane's own measurement at the slicer input (eqp against eqn) over the compared bits. "
         "Its height is the widest vertical opening over the UI, and its width is taken at zero differential, "
-        "where the slicers decide, so a VREF code away from the eye's middle narrows the width first.",
+        "where the slicers decide.",
         "",
     ]
     if sweep == "vref":
         gain = blocks.vref_gain[trained.boost]
         text += [
+            "VREF enters the eq against the pad, so a code away from the eye's middle moves the differential "
+            "off zero and narrows the width before it takes any height. "
             f"The VREF column is the DAC output of the corner's block runs. One code moves it by "
             f"{(blocks.vref[-1] - blocks.vref[0]) / (len(blocks.vref) - 1) * 1e3:.2f} mV on average, and at boost "
             f"{trained.boost} the block runs give {gain:.3f} V/V from VREF to the slicer input, so the whole DAC "
@@ -380,7 +382,9 @@ def write_record(path, sweep, base, blocks, training, codes, points, preroll, pl
             "The delay column is the added clk_e delay over code 0 from the corner's block runs (the code-stepping "
             "run of the delay line). The clk_e column is the lane's own clk_e rise against the transistor eye "
             f"centre, negative ahead of it. At the trained boost and VREF the model passes bit 0 over {model_text} "
-            "in rd_train's own delay sweep.",
+            "in rd_train's own delay sweep. Past an edge the error count need not grow with the code, because the "
+            "checker compares at the shift of the sent bits that fits best, and a clock late by most of a UI "
+            "reads the next bit.",
             "",
         ]
     lanes = sum(points[code].get("cpu_s", 0.0) for code in codes)
@@ -393,9 +397,19 @@ def write_record(path, sweep, base, blocks, training, codes, points, preroll, pl
         f"{plot.relative_to(ROOT) if plot.is_relative_to(ROOT) else plot} shows the errors and the eye against the code for this sweep and the other one, "
         "drawn from the same runs.",
         "",
-        "This file is written by benches/lane_sweep.py.",
+        "This file up to its Notes is written by benches/lane_sweep.py, which keeps the Notes when it runs again.",
+        "",
     ]
-    path.write_text("\n".join(text) + "\n")
+    path.write_text("\n".join(text) + notes(path))
+
+
+def notes(path):
+    """The record's own Notes section, from its heading on, or nothing."""
+    if not path.is_file():
+        return ""
+    text = path.read_text()
+    start = text.find("\n## Notes\n")
+    return text[start:] if start >= 0 else ""
 
 
 # PLOT

@@ -98,3 +98,14 @@ def test_clock_offsets_are_unwrapped_about_the_trained_code():
     with_gap = sweep.unwrapped([-200.0, math.nan, 0.0, 200.0, -200.0], 2)
     assert math.isnan(with_gap[1])
     assert list(with_gap[[0, 2, 3, 4]]) == pytest.approx([-200.0, 0.0, 200.0, 300.0])
+
+
+# RECORD
+
+def test_a_record_keeps_its_notes_and_nothing_else_of_the_old_text(tmp_path):
+    record = tmp_path / "sweep_dqs.md"
+    assert sweep.notes(record) == ""
+    record.write_text("# Old\n\nold table\n\n## Notes\n\n- kept\n")
+    assert sweep.notes(record) == "\n## Notes\n\n- kept\n"
+    record.write_text("# Old\n\nno notes\n")
+    assert sweep.notes(record) == ""
