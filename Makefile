@@ -35,8 +35,10 @@ test-cases:
 # block runs, the model, the training and the lane: one subcircuit of any name, DRAM port first
 LONG_CHANNEL ?=
 SHORT_CHANNEL ?=
-lane: setup headers channels
-	$(PYTHON) benches/lane.py --corner $(CORNER) \
+# The lane takes the eq's extraction from its layout, as signoff does.
+lane: setup headers channels layout
+	signoff extract signoff/dqslice.toml eq
+	$(PYTHON) benches/lane.py --corner $(CORNER) --extracted-eq build/extracted/eq.spice \
 		$(if $(LONG_CHANNEL),--long-channel $(abspath $(LONG_CHANNEL))) \
 		$(if $(SHORT_CHANNEL),--short-channel $(abspath $(SHORT_CHANNEL)))
 

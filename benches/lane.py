@@ -48,6 +48,10 @@ WORD_EDGE = "rise"
 WORD_ORDER = [0, 1, 2, 3, 4, 5, 6, 7]
 
 
+class LaneError(RuntimeError):
+    pass
+
+
 @dataclass
 class Codes:
     boost: int = 7
@@ -371,7 +375,16 @@ def prepare(args):
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
     behavioural = [name for name in args.behavioural.split(",") if name]
     folder = args.folder or ROOT / "build" / "lane" / corner
-    return prepare_bench(LEAVES, corner, folder, behavioural, args.circuits)
+    drawn = {}
+    if args.extracted_eq and "eq" not in behavioural:
+        extracted = Path(args.extracted_eq)
+        layout = ROOT / "build" / "gds" / "eq.gds"
+        if not extracted.is_file():
+            raise LaneError(f"no extracted eq {extracted}: run `make layout` and `signoff extract signoff/dqslice.toml eq`")
+        if layout.is_file() and layout.stat().st_mtime > extracted.stat().st_mtime:
+            raise LaneError(f"{extracted} is older than {layout}: run `signoff extract signoff/dqslice.toml eq`")
+        drawn["eq"] = extracted
+    return prepare_bench(LEAVES, corner, folder, behavioural, args.circuits, drawn=drawn)
 
 
 def corner_supplies(name):
@@ -624,6 +637,8 @@ def main():
     parser.add_argument("--folder")
     parser.add_argument("--behavioural", default="", help="leaves taken from benches/behavioural")
     parser.add_argument("--circuits", default=str(ROOT / "circuits"), help="folder of the leaf netlists")
+    parser.add_argument("--extracted-eq", help="the eq's extracted netlist in place of its schematic, by hand "
+                        "(signoff's own runs always take the extraction)")
     parser.add_argument("--preroll-scale", type=float, default=1.0)
     parser.add_argument("--hand-picked", action="store_true",
                         help="run on the hand-picked codes, without block runs, model or training")
@@ -727,7 +742,7 @@ def plot_training(found, path):
 if __name__ == "__main__":
     try:
         main()
-    except (measure.MeasureError, spice.SimulationError, model.ModelError, train.TrainingError,
+    except (LaneError, measure.MeasureError, spice.SimulationError, model.ModelError, train.TrainingError,
             runner.RunError, zq.CalibrationError, OSError) as error:
         print(f"lane: {error}", file=sys.stderr)
         print(f"cpu_s = {spice.process_cpu_seconds():.6g}")

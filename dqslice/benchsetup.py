@@ -19,11 +19,12 @@ class Setup:
     behavioural: list = field(default_factory=list)
 
 
-def prepare(leaves, corner, folder, behavioural=(), circuits=None, extra=()):
+def prepare(leaves, corner, folder, behavioural=(), circuits=None, extra=(), drawn=None):
     """Signoff's header and cells when it runs the bench, else the design-time ones.
 
     By hand, each leaf comes from circuits (or from benches/behavioural when it is
-    named in behavioural), and the text of each file in extra is appended.
+    named in behavioural, or from its extracted netlist when drawn maps it to one),
+    and the text of each file in extra is appended.
     """
     corner = os.environ.get("SIGNOFF_CORNER", corner)
     if "SIGNOFF_DIR" in os.environ:
@@ -37,6 +38,8 @@ def prepare(leaves, corner, folder, behavioural=(), circuits=None, extra=()):
     for leaf in leaves:
         if leaf in behavioural:
             parts.append((ROOT / "benches" / "behavioural" / f"{leaf}.sp").read_text())
+        elif drawn and leaf in drawn:
+            parts.append(Path(drawn[leaf]).read_text())
         else:
             parts += [(circuits / name).read_text() for name in schematic_files(leaf)]
     parts += [Path(path).read_text() for path in extra]

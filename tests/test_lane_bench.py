@@ -1,3 +1,4 @@
+import argparse
 import importlib.util
 import re
 import subprocess
@@ -399,8 +400,10 @@ def test_make_lane_passes_both_channel_files():
                              "SHORT_CHANNEL=channels/chan_12db.sp"], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0
     command = " ".join(result.stdout.replace("\\\n", " ").split())
-    assert (f"benches/lane.py --corner ss_hot --long-channel {ROOT / 'tests/cases/chan_board_5ns.sp'} "
+    assert (f"benches/lane.py --corner ss_hot --extracted-eq build/extracted/eq.spice "
+            f"--long-channel {ROOT / 'tests/cases/chan_board_5ns.sp'} "
             f"--short-channel {ROOT / 'channels/chan_12db.sp'}") in command
+    assert command.index("signoff extract signoff/dqslice.toml eq") < command.index("benches/lane.py")
     plain = subprocess.run(["make", "-n", "lane"], cwd=ROOT, capture_output=True, text=True).stdout
     assert "--long-channel" not in plain and "--short-channel" not in plain
 
@@ -437,3 +440,29 @@ def test_word_edges_start_after_the_pre_roll_and_its_lead():
     assert lane.word_edges(t[short], divided[short], lane.START, 37, 1.8).size == lane.COMPARED_WORDS
     with pytest.raises(MeasureError, match="15 deserialiser words"):
         lane.word_edges(t[short], divided[short], lane.START, 37, 1.8, 17)
+
+
+# EXTRACTED EQ BY HAND
+
+def lane_args(tmp_path, extracted):
+    return argparse.Namespace(corner="tt", behavioural="", folder=tmp_path / "lane",
+                              circuits=str(ROOT / "circuits"), extracted_eq=extracted)
+
+
+def test_extracted_eq_takes_the_place_of_its_schematic(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    extracted = tmp_path / "eq.spice"
+    extracted.write_text(".subckt eq in vref outp outn b0 b1 b2 lfeq_en vdd vss\n* drawn\n.ends eq\n")
+    setup = lane.prepare(lane_args(tmp_path, str(extracted)))
+    text = setup.netlist.read_text()
+    assert "* drawn" in text
+    assert ".subckt ctle" not in text.lower()
+    schematic = lane.prepare(lane_args(tmp_path, None)).netlist.read_text()
+    assert "* drawn" not in schematic
+    assert ".subckt ctle" in schematic.lower()
+
+
+def test_missing_extracted_eq_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(lane.LaneError):
+        lane.prepare(lane_args(tmp_path, str(tmp_path / "none.spice")))
