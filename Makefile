@@ -4,7 +4,7 @@ CORNERS := tt ss_hot ff_cold
 
 .PHONY: all setup headers tables channels test-cases lane write blocks rtl layout layout-plot test plots review \
 	review-r4 review-r9 review-r10 review-rtt66 review-kick eq-ac eqjit eq-pulse ser8-dcd crossed datasheet \
-	sweep-vref sweep-dqs sweeps clean
+	sweep-vref sweep-dqs sweeps flow clean
 
 all: headers channels
 
@@ -51,6 +51,10 @@ blocks: setup headers channels
 
 rtl: setup
 	$(PYTHON) benches/rtl.py
+
+# THE LOGIC THROUGH THE STOCK OPENROAD FLOW (signoff bench flow)
+flow: setup
+	$(PYTHON) benches/flow.py --folder build/flow
 
 # EQUALISER LAYOUT (signoff/eq.toml)
 layout:

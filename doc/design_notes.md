@@ -291,6 +291,11 @@ Figures in this section are from the extracted cell unless a note says otherwise
   cursor at that phase.
 - A DQS tie within floating-point noise chose code 107 in swap 1 over an exact tie at code 7.
   Distances are rounded to femtoseconds, so a tie goes to the lower code and swap 0.
+- `make lane` by hand took the eq's schematic while signoff takes its extraction, and at tt the
+  schematic eq's long-channel read run at boost 1 gave the model a transfer of two levels, which the
+  model refuses ("read.long.1.transfer holds 2 inputs and 2 outputs"), so the lane stopped before
+  training. `make lane` now extracts the eq and runs on that netlist, as every signoff bench does. Why
+  the schematic's burst levels pool into two is not yet found (signoff/pending, schematic_eq_transfer).
 - A slicer sample that does not resolve (input inside the sensitivity band over the aperture)
   repeats that slicer's last decision. Returning the wrong bit instead would make a transition
   sample equal to its neighbour, and one alignment of the pattern would still pass.
@@ -355,6 +360,17 @@ Figures in this section are from the extracted cell unless a note says otherwise
   code. Retry sweeps step four codes and only seed the VREF search (118,000 cycles).
 - Under Icarus 13, `$isunknown` of a concatenation of outputs driven bit by bit from several
   instances returned 1 where every bit was known. The reset test checks each output on its own.
+- In the stock OpenROAD flow at the slow Liberty corner (ss, 1.60 V, 100 °C, 5 % derate) the PRBS
+  checker's error sum took 17.5 ns of an 8 ns core cycle: word to 48 flags, their count through
+  full-adder cells and a rippled 16-bit add. The checker now registers the word, counts its flags in
+  three groups of 16, sums them and adds the sum, one step a cycle. Its totals trail the word by three
+  cycles, so a DQ's judge ends only once its checker is settled. Yosys's own prefix adders replaced the
+  kit's full-adder cells, whose ripple chains were the next longest paths.
+- rd_train's window bookkeeping (the closing window's width against the widest so far, over eight
+  DQ bits, and the best boost) then took 9.1 to 9.8 ns at that corner. A judge's closing windows are
+  now registered in one state and compared in the next, a boost's result is compared a state before it
+  is kept, and the searched bit's index is a register of its own rather than next_bit less one. The
+  18 cases of the logic bench pass, with five more cycles a judge and one more a boost.
 
 ## Block runs
 
