@@ -859,8 +859,10 @@ class Sheet:
             return
         values = {name: run.number("flow", "tt", name) for name in FLOW_FIGURES}
         self.add(
-            "The logic goes through the kit's stock OpenROAD flow on sky130hd, timed at its slow and fast "
-            "corners with a 5 % derate.",
+            "The logic goes through the kit's stock OpenROAD flow on sky130hd (flow/run.sh), from synthesis to "
+            "the routed and filled layout, timed at the kit's slow (ss, 1.60 V, 100 °C) and fast (ff, 1.95 V, "
+            "-40 °C) Liberty with a 5 % derate, a 125 MHz core clock, the 250 MHz write byte clock and the "
+            "eight 250 MHz read FIFO clocks. The flow's own make lvs is left out, because it fails as installed.",
             table(["Figure", "Value"], [
                 ["routing and DRC violations", f"{values['route_violations']:.0f}"],
                 ["setup slack, slow corner", f"{values['setup_slack_slow_ns']:.3f} ns"],
@@ -870,7 +872,7 @@ class Sheet:
                 ["core area", f"{values['core_area_um2']:.0f} µm²"],
                 ["cells", f"{values['cells']:.0f}"],
             ]),
-            "Source: bench flow of this run, OpenROAD on the synthesised RTL.",
+            "Source: bench flow of this run, the flow's own reports after routing and extraction.",
         )
 
     # AREA
