@@ -184,7 +184,7 @@ below.
 
 | command | what it does |
 |---|---|
-| `make lane` | the read lanes at tt on both channels, with the eq extracted from its layout as in every signoff bench (`make layout`, then `signoff extract signoff/dqslice.toml eq`): one set of block runs, the model, rd_train in Icarus around it on each channel, and then both transistor lanes at once on their trained codes, printing errors, bits, rate, eye, energy, kickback, the codes, the model's errors and the CPU seconds, with a line a stage on standard error (about 40 CPU minutes, 15 to 25 minutes on 8 cores) |
+| `make lane` | the read lanes at tt on both channels, with the eq extracted from its layout as in every signoff bench (`make layout`, then `signoff extract signoff/dqslice.toml eq`): one set of block runs, the model, rd_train in Icarus around it on each channel, and then both transistor lanes at once on their trained codes, printing errors, bits, rate, eye, energy, kickback, the codes, the model's errors and the CPU seconds, with a line a stage on standard error (about 15 CPU minutes, 7 to 8 minutes on 8 cores, doc/review_runs/newcomer.md) |
 | `make lane CORNER=ss_hot LONG_CHANNEL=path/to/board.sp` | the same lane bench on a board of your own in place of the long channel (and `SHORT_CHANNEL=...` for the short one), in every stage: the block runs, the model, rd_train and both transistor lanes. The file must hold exactly one subcircuit, of any name, with two ports (the DRAM's side first, the controller's pad second) and ground as the reference of both, built of R, L, C and lossless T elements so that the block runs can find its group delay. A file that does not fit fails before ZQ calibration starts. `python3 benches/lane.py --long-channel FILE --short-channel FILE` does the same |
 | `make test` | the unit tests, the equaliser's layout (`make layout`), then `signoff run signoff/eq.toml` and `signoff run signoff/dqslice.toml`; CI (.ci/run) then builds the datasheet from that run with `make datasheet` |
 
