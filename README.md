@@ -123,8 +123,10 @@ corner's transistor block runs. A planted bug in rd_train
 (tests/faults/rd_train_byte_centre.patch) must fail the logic bench in every signoff run. A planted
 eq bias fault (tests/faults/eq_bias_resistor.patch) draws the CTLE's bias reference in the kit's
 res_xhigh_po in place of res_high_po, in the layout and the schematic alike, and drops the model's
-long-channel eye to 88.3, 51.2 and 124.9 mV at tt, ss_hot and ff_cold (extracted eq, CI run of 60a6ccf),
-under the 90 mV row at tt and ss_hot. A planted layout fault in the eq
+long-channel eye to 88.3, 51.2 and 124.9 mV at tt, ss_hot and ff_cold (extracted eq, CI run of 60a6ccf).
+Its row is eq_boost_highest, on the short eq_ac bench, where the highest boost at ss_hot falls from
+7.60 to −4.57 dB (extracted eq, `signoff sim signoff/dqslice.toml eq_ac --corner ss_hot` on a patched
+copy of 234b962). A planted layout fault in the eq
 (tests/faults/eq_layout_rs_via.patch, a missing via in the Rs bank) must fail LVS in signoff/eq.toml.
 
 Reads are continuous in this version: DQS toggles through the whole read, as in the benches. Bursts
