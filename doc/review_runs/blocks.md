@@ -230,9 +230,14 @@ left as it is.
 
 ## Fault
 
-The planted fault for this bench, tests/faults/eq_bias_resistor.patch, draws the eq's bias reference
-resistor 200 um long instead of 20 um. It is a [[fault]] of signoff/dqslice.toml on model_eye_mv, so
-`signoff run` re-runs the blocks bench at every corner on a patched copy.
+The fault now draws the bias reference in res_xhigh_po, in the layout and the schematic, and its row is
+eq_boost_highest on the eq_ac bench at ss_hot (one run of about 20 CPU s in place of three block runs
+of about 5 CPU min each). On a patched copy of 234b962 the extracted eq's highest boost fell from 7.60
+to -4.57 dB there. Under the earlier form of the fault the blocks bench went as follows.
+
+The planted fault for this bench, tests/faults/eq_bias_resistor.patch, drew the eq's bias reference
+resistor 200 um long instead of 20 um. It was a [[fault]] of signoff/dqslice.toml on model_eye_mv, so
+`signoff run` re-ran the blocks bench at every corner on a patched copy.
 
 - In the CI run of the eight-code step, the patched blocks bench printed eye_mv = 45.4 and
   short_eye_mv = 72.8 at tt and 31.2 and 62.3 at ss_hot, against the rows' 90 mV. At ff_cold it stopped:
