@@ -5,8 +5,8 @@ module prbs_check (
   input  logic        restart,
   input  logic        valid,
   input  logic [15:0] data,     // bit 0 earliest
-  output logic [15:0] errors,   // saturating, four cycles behind the word
-  output logic [15:0] checked,  // saturating, four cycles behind the word
+  output logic [15:0] errors,   // saturating, three cycles behind the word
+  output logic [15:0] checked,  // saturating, three cycles behind the word
   output logic        settled   // no word in flight
 );
 
@@ -40,17 +40,13 @@ module prbs_check (
   endfunction
 
   // PIPELINE
-  // The word is registered, its flags are registered, they are counted in
-  // three groups, and the count is added, so that no core cycle holds the
-  // whole sum. A restart clears the totals at once; its word is added four
-  // cycles later.
+  // The word is registered, its flags are counted in three groups, and the
+  // count is added, so that no core cycle holds the whole sum. A restart
+  // clears the totals at once; its word is added three cycles later.
   logic        word_valid;
   logic        word_known;
   logic [15:0] word_data;
   logic [6:0]  word_last;
-  logic        flag_valid;
-  logic        flag_known;
-  logic [47:0] flag_word;
   logic        count_valid;
   logic        count_known;
   logic [4:0]  count_group [3];
@@ -62,10 +58,10 @@ module prbs_check (
 
   // Icarus miscounts $countones of an expression, so each group is a variable.
   assign flags    = word_flags(word_data, word_last, word_known);
-  assign group[0] = flag_word[15:0];
-  assign group[1] = flag_word[31:16];
-  assign group[2] = flag_word[47:32];
-  assign settled  = !(word_valid || flag_valid || count_valid || sum_valid);
+  assign group[0] = flags[15:0];
+  assign group[1] = flags[31:16];
+  assign group[2] = flags[47:32];
+  assign settled  = !(word_valid || count_valid || sum_valid);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -75,9 +71,6 @@ module prbs_check (
       word_known  <= 1'b0;
       word_data   <= '0;
       word_last   <= '0;
-      flag_valid  <= 1'b0;
-      flag_known  <= 1'b0;
-      flag_word   <= '0;
       count_valid <= 1'b0;
       count_known <= 1'b0;
       for (int g = 0; g < 3; g++)
@@ -100,14 +93,9 @@ module prbs_check (
         primed  <= 1'b0;
       end
 
-      flag_valid <= word_valid;
-      flag_known <= word_known;
+      count_valid <= word_valid;
+      count_known <= word_known;
       if (word_valid)
-        flag_word <= flags;
-
-      count_valid <= flag_valid;
-      count_known <= flag_known;
-      if (flag_valid)
         for (int g = 0; g < 3; g++)
           count_group[g] <= 5'($countones(group[g]));
 

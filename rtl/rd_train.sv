@@ -267,16 +267,7 @@ module rd_train #(
   logic          keep_byte_clipped;
   logic [W-1:0]  keep_byte_lo;
   logic [W-1:0]  keep_byte_hi;
-  logic [DQ-1:0] boost_whole;     // the boost's window is whole where the best one is clipped
-  logic [DQ-1:0] boost_same;      // same clipping as the best
-  logic [DQ-1:0] boost_wider;
-  logic [DQ-1:0] boost_as_wide;
-  logic [DQ-1:0] boost_taller;
   logic [DQ-1:0] keep_boost;
-
-  // the rule of wider(), then the taller eye among equally wide ones
-  assign keep_boost = first_valid & (~best_valid | boost_whole | (boost_same & boost_wider) |
-                                     (boost_same & boost_as_wide & boost_taller));
 
   assign byte_pass          = &(pass_q | ~active);
   assign byte_close         = byte_pass ? last_code : byte_in_run;
@@ -356,11 +347,7 @@ module rd_train #(
       keep_byte_clipped <= 1'b0;
       keep_byte_lo      <= '0;
       keep_byte_hi      <= '0;
-      boost_whole       <= '0;
-      boost_same        <= '0;
-      boost_wider       <= '0;
-      boost_as_wide     <= '0;
-      boost_taller      <= '0;
+      keep_boost        <= '0;
       for (int i = 0; i < DQ; i++) begin
         word_count[i]  <= '0;
         keep_lo[i]     <= '0;
@@ -655,13 +642,12 @@ module rd_train #(
 
         // KEEP THE BEST BOOST OF EACH DQ
         S_BOOST_CMP: begin
-          for (int i = 0; i < DQ; i++) begin
-            boost_whole[i]   <= best_clipped[i] && !boost_clipped[i];
-            boost_same[i]    <= best_clipped[i] == boost_clipped[i];
-            boost_wider[i]   <= boost_width[i] > best_width[i];
-            boost_as_wide[i] <= boost_width[i] == best_width[i];
-            boost_taller[i]  <= height[i] > best_height[i];
-          end
+          for (int i = 0; i < DQ; i++)
+            keep_boost[i] <= first_valid[i] &&
+                             (wider(best_valid[i], best_clipped[i], best_width[i], boost_clipped[i],
+                                    boost_width[i]) ||
+                              (best_clipped[i] == boost_clipped[i] && best_width[i] == boost_width[i] &&
+                               height[i] > best_height[i]));
           state <= S_BOOST_END;
         end
 
