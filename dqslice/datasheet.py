@@ -855,7 +855,8 @@ class Sheet:
         )
         path = run.log_path("flow", "tt")
         if not path.is_file():
-            self.add("The logic's OpenROAD flow was not run in this build.")
+            self.add("The logic's OpenROAD flow was not run in this build. doc/attempts/flow_timing.md gives its "
+                     "runs by hand and why it is not yet a signoff bench.")
             return
         values = {name: run.number("flow", "tt", name) for name in FLOW_FIGURES}
         self.add(

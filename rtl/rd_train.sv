@@ -92,8 +92,8 @@ module rd_train #(
 
   // STATES
   typedef enum logic [3:0] {
-    S_IDLE, S_BOOST, S_WAIT, S_JUDGE, S_CLOSE, S_KEEP, S_RESULT, S_SWEEP_END, S_VSTART, S_BOOST_CMP,
-    S_BOOST_END, S_FINAL, S_BYTE_END, S_MARKER_REQ, S_DONE
+    S_IDLE, S_BOOST, S_WAIT, S_JUDGE, S_RESULT, S_SWEEP_END, S_VSTART, S_BOOST_END,
+    S_FINAL, S_BYTE_END, S_MARKER_REQ, S_DONE
   } state_t;
 
   typedef enum logic [2:0] {
@@ -118,12 +118,13 @@ module rd_train #(
   logic [2:0]          boost_index;
   logic [2:0]          retry_index;
   logic [DQ_BITS:0]    next_bit;        // next DQ to search
-  logic [DQ_BITS-1:0]  search_bit;      // DQ being searched, next_bit less one once it moves
+  logic [DQ_BITS-1:0]  search_bit;      // DQ being searched
   logic [DQ_BITS-1:0]  next_sel;
   logic [3:0]          round;
   logic [ACK_BITS-1:0] ack_count;
 
   assign next_sel   = next_bit[DQ_BITS-1:0];
+  assign search_bit = DQ_BITS'(next_bit - 1'b1);
 
   // CODE REGISTERS
   logic [2:0]          boost_code [DQ];
@@ -170,7 +171,6 @@ module rd_train #(
   // CHECKERS
   logic [DQ-1:0]       check_valid;
   logic [DQ-1:0]       check_restart;
-  logic [DQ-1:0]       check_settled;
   logic                judging;
   logic                marker_mode;
   logic [3:0]          target;
@@ -194,8 +194,7 @@ module rd_train #(
       .valid   (check_valid[i]),
       .data    (rx_data[16*i +: 16]),
       .errors  (check_errors[i]),
-      .checked (checked),
-      .settled (check_settled[i])
+      .checked (checked)
     );
 
     assign monitor_errors[16*i +: 16] = check_errors[i];
@@ -217,7 +216,7 @@ module rd_train #(
   for (genvar i = 0; i < DQ; i++) begin : g_judge
     assign fail_now[i] = marker_mode ? marker_bad[i]
                                      : (word_count[i] != 4'd0 && check_errors[i] != 16'd0);
-    assign full[i]     = word_count[i] == target && check_settled[i];
+    assign full[i]     = word_count[i] == target;
     assign complete[i] = !active[i] || fail_now[i] || full[i];
   end
 
@@ -253,21 +252,6 @@ module rd_train #(
       close_clipped[i] = close_lo[i] == '0 || (pass_q[i] && last_code);
     end
   end
-
-  // A judge's closing windows are registered (S_CLOSE) and compared (S_KEEP) before they are
-  // kept, and a boost's result is compared (S_BOOST_CMP) before it is kept, to break the core
-  // clock's longest paths.
-  logic [DQ-1:0] ended;
-  logic          byte_ended;
-  logic [DQ-1:0] keep_close;
-  logic [DQ-1:0] keep_clipped;
-  logic [W-1:0]  keep_lo [DQ];
-  logic [W-1:0]  keep_hi [DQ];
-  logic          keep_byte;
-  logic          keep_byte_clipped;
-  logic [W-1:0]  keep_byte_lo;
-  logic [W-1:0]  keep_byte_hi;
-  logic [DQ-1:0] keep_boost;
 
   assign byte_pass          = &(pass_q | ~active);
   assign byte_close         = byte_pass ? last_code : byte_in_run;
@@ -318,7 +302,6 @@ module rd_train #(
       boost_index   <= '0;
       retry_index   <= '0;
       next_bit      <= '0;
-      search_bit    <= '0;
       round         <= '0;
       ack_count     <= '0;
       in_run        <= '0;
@@ -339,19 +322,8 @@ module rd_train #(
       byte_swap     <= 1'b0;
       byte_lo       <= '0;
       byte_hi       <= '0;
-      ended             <= '0;
-      byte_ended        <= 1'b0;
-      keep_close        <= '0;
-      keep_clipped      <= '0;
-      keep_byte         <= 1'b0;
-      keep_byte_clipped <= 1'b0;
-      keep_byte_lo      <= '0;
-      keep_byte_hi      <= '0;
-      keep_boost        <= '0;
       for (int i = 0; i < DQ; i++) begin
         word_count[i]  <= '0;
-        keep_lo[i]     <= '0;
-        keep_hi[i]     <= '0;
         boost_code[i]  <= BOOST_MAX;
         vref_code[i]   <= 6'(VREF_START);
         run_lo[i]      <= '0;
@@ -436,32 +408,8 @@ module rd_train #(
               timeout <= 1'b1;
               dead    <= dead | (active & ~complete);
             end
-            state <= S_CLOSE;
+            state <= S_RESULT;
           end
-        end
-
-        S_CLOSE: begin
-          for (int i = 0; i < DQ; i++) begin
-            ended[i]        <= close[i];
-            keep_clipped[i] <= close_clipped[i];
-            keep_lo[i]      <= close_lo[i];
-            keep_hi[i]      <= close_hi[i];
-          end
-          byte_ended        <= byte_close;
-          keep_byte_clipped <= byte_close_clipped;
-          keep_byte_lo      <= byte_close_lo;
-          keep_byte_hi      <= byte_close_hi;
-          state             <= S_KEEP;
-        end
-
-        S_KEEP: begin
-          for (int i = 0; i < DQ; i++)
-            keep_close[i] <= ended[i] && wider(sweep_valid[i], sweep_clipped[i],
-                                               (W+1)'(sweep_hi[i] - sweep_lo[i]) + 1'b1, keep_clipped[i],
-                                               (W+1)'(keep_hi[i] - keep_lo[i]) + 1'b1);
-          keep_byte <= byte_ended && wider(byte_valid, byte_clipped, (W+1)'(byte_hi - byte_lo) + 1'b1,
-                                           keep_byte_clipped, (W+1)'(keep_byte_hi - keep_byte_lo) + 1'b1);
-          state     <= S_RESULT;
         end
 
         // A DQ that timed out is dropped, and training ends once none is left.
@@ -477,12 +425,14 @@ module rd_train #(
                   if (pass_q[i] && !in_run[i])
                     run_lo[i] <= dqs_code;
                 end
-                if (keep_close[i]) begin
+                if (close[i] && wider(sweep_valid[i], sweep_clipped[i],
+                                      (W+1)'(sweep_hi[i] - sweep_lo[i]) + 1'b1, close_clipped[i],
+                                      (W+1)'(close_hi[i] - close_lo[i]) + 1'b1)) begin
                   sweep_valid[i]   <= 1'b1;
-                  sweep_clipped[i] <= keep_clipped[i];
+                  sweep_clipped[i] <= close_clipped[i];
                   sweep_swap[i]    <= dqs_swap;
-                  sweep_lo[i]      <= keep_lo[i];
-                  sweep_hi[i]      <= keep_hi[i];
+                  sweep_lo[i]      <= close_lo[i];
+                  sweep_hi[i]      <= close_hi[i];
                 end
               end
               if (last_code && dqs_swap) begin
@@ -532,12 +482,14 @@ module rd_train #(
               byte_in_run <= byte_pass && !last_code;
               if (byte_pass && !byte_in_run)
                 byte_run_lo <= dqs_code;
-              if (keep_byte) begin
+              if (byte_close && wider(byte_valid, byte_clipped, (W+1)'(byte_hi - byte_lo) + 1'b1,
+                                      byte_close_clipped,
+                                      (W+1)'(byte_close_hi - byte_close_lo) + 1'b1)) begin
                 byte_valid   <= 1'b1;
-                byte_clipped <= keep_byte_clipped;
+                byte_clipped <= byte_close_clipped;
                 byte_swap    <= dqs_swap;
-                byte_lo      <= keep_byte_lo;
-                byte_hi      <= keep_byte_hi;
+                byte_lo      <= byte_close_lo;
+                byte_hi      <= byte_close_hi;
               end
               if (last_code && dqs_swap) begin
                 state <= S_BYTE_END;
@@ -569,7 +521,7 @@ module rd_train #(
         // FIRST SWEEP DONE: RETRY AT OTHER VREF CODES OR START THE VREF SEARCH
         S_SWEEP_END: begin
           if (phase == PH_SECOND) begin
-            state <= S_BOOST_CMP;
+            state <= S_BOOST_END;
           end else if ((~sweep_valid & ~dead) != '0 && 32'(retry_index) < VREF_RETRIES) begin
             phase       <= PH_RETRY;
             active      <= ~sweep_valid & ~dead;
@@ -616,9 +568,8 @@ module rd_train #(
             wait_count  <= 8'(LONG_WAIT);
             state       <= S_WAIT;
           end else if (!first_valid[next_sel]) begin
-            next_bit   <= next_bit + 1'b1;
-            search_bit <= next_sel;
-            phase      <= PH_VUP;
+            next_bit <= next_bit + 1'b1;
+            phase    <= PH_VUP;
           end else begin
             active           <= '0;
             active[next_sel] <= 1'b1;
@@ -627,7 +578,6 @@ module rd_train #(
             search_lo        <= first_vref[next_sel];
             search_hi        <= first_vref[next_sel];
             next_bit         <= next_bit + 1'b1;
-            search_bit       <= next_sel;
             if (first_vref[next_sel] == 6'd0) begin
               phase               <= PH_VUP;
               vref_code[next_sel] <= 6'd1;
@@ -641,19 +591,13 @@ module rd_train #(
         end
 
         // KEEP THE BEST BOOST OF EACH DQ
-        S_BOOST_CMP: begin
-          for (int i = 0; i < DQ; i++)
-            keep_boost[i] <= first_valid[i] &&
-                             (wider(best_valid[i], best_clipped[i], best_width[i], boost_clipped[i],
-                                    boost_width[i]) ||
-                              (best_clipped[i] == boost_clipped[i] && best_width[i] == boost_width[i] &&
-                               height[i] > best_height[i]));
-          state <= S_BOOST_END;
-        end
-
         S_BOOST_END: begin
           for (int i = 0; i < DQ; i++) begin
-            if (keep_boost[i]) begin
+            if (first_valid[i] &&
+                (wider(best_valid[i], best_clipped[i], best_width[i], boost_clipped[i],
+                       boost_width[i]) ||
+                 (best_clipped[i] == boost_clipped[i] && best_width[i] == boost_width[i] &&
+                  height[i] > best_height[i]))) begin
               best_valid[i]   <= 1'b1;
               best_clipped[i] <= boost_clipped[i];
               best_width[i]   <= boost_width[i];

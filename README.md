@@ -170,17 +170,25 @@ pair) against the 2 dB that the row asks at ss_hot and the ser8 output has 16.1 
 edges are slower than at ss_hot, and the leg's trim switch passes 10 % of the leg at three
 crossings. Each stands in signoff/pending. The crossed corners have not been run on the extracted eq.
 
+The logic goes through the stock OpenROAD flow on sky130hd by hand (`make flow`, flow/run.sh). On the
+RTL in use the slow corner (ss, 1.60 V, 100 °C, 5 % derate) misses setup by 10.8 ns in the PRBS
+checker's error sum. A pipelined checker and window bookkeeping met both corners with no routing
+violation (setup 0.116 ns and hold 0.280 ns at the slow corner, 2.079 and 0.116 ns at the fast one,
+4,132 CPU s), but the added cycles moved training by one DQS code at ss_hot, where the model's height
+error rose to 21.2 % against its 20 % row, so that RTL is withdrawn and the five flow rows stand in
+signoff/pending (doc/attempts/flow_timing.md).
+
 Only `signoff run signoff/eq.toml` and `signoff run signoff/dqslice.toml` judge the design, and only
 their last line SIGNOFF PASS means signed off. The equaliser's configuration passes. The slice's run
-currently ends SIGNOFF OPEN: every row not yet met (the logic's flow rows among them), and every part
-not yet built, stands in signoff/pending with its reason.
+currently ends SIGNOFF OPEN: every row not yet met (the logic's five flow rows), and every part not
+yet built, stands in signoff/pending with its reason.
 
 ## Set-up and use
 
 The project needs ngspice (45), Icarus Verilog (13), Yosys with read_slang, Magic (8.3), Netgen and
-KLayout for the drawn equaliser, OpenROAD and the OpenROAD flow scripts (ORFS) under `$FLOW_HOME` for
-the logic, Python 3.11, the SKY130 PDK under `$PDK_ROOT` and the `signoff` command, which the project
-uses and does not contain. `$PDK_ROOT` and `$FLOW_HOME` must be set in the environment. The
+KLayout for the drawn equaliser, Python 3.11, the SKY130 PDK under `$PDK_ROOT` and the `signoff`
+command, which the project uses and does not contain. `make flow` also needs OpenROAD and the OpenROAD
+flow scripts (ORFS) under `$FLOW_HOME`. The
 Python packages, cocotb among them, are pinned in requirements.txt and installed by the make targets
 below.
 

@@ -362,21 +362,11 @@ Figures in this section are from the extracted cell unless a note says otherwise
   instances returned 1 where every bit was known. The reset test checks each output on its own.
 - In the stock OpenROAD flow at the slow Liberty corner (ss, 1.60 V, 100 °C, 5 % derate) the PRBS
   checker's error sum took 17.5 ns of an 8 ns core cycle: word to 48 flags, their count through
-  full-adder cells and a rippled 16-bit add. The checker now registers the word, counts its flags in
-  three groups of 16, sums them and adds the sum, one step a cycle. Its totals trail the word by three
-  cycles, so a DQ's judge ends only once its checker is settled. Yosys's own prefix adders replaced the
-  kit's full-adder cells, whose ripple chains were the next longest paths.
-- rd_train's window bookkeeping (the closing window's width against the widest so far, over eight
-  DQ bits, and the best boost) then took 9.1 to 9.8 ns at that corner. A judge's closing windows are
-  now registered in one state and compared in the next, a boost's result is compared a state before it
-  is kept, and the searched bit's index is a register of its own rather than next_bit less one. The
-  18 cases of the logic bench pass, with five more cycles a judge and one more a boost.
-- With the 5 % derate at every step (below), a core at 30 % utilisation and 0.45 placement density
-  met both corners after routing: setup 0.116 ns and hold 0.280 ns at the slow corner, 2.079 and
-  0.116 ns at the fast one, no routing violation, for 4,132 CPU s (3,183 of them in detailed routing).
-  At 40 % detailed routing alone took 3,579 CPU s. At 22 % and 0.35 the slow corner's setup ended at
-  -0.091 ns, and the comparison of a boost's result still ripples through nine majority gates, which
-  is the first path to split if the flow misses again.
+  full-adder cells and a rippled 16-bit add. A checker in three stages, rd_train's window bookkeeping
+  in extra states and Yosys's own prefix adders met both corners after routing (setup 0.116 ns at the
+  slow corner), but the added cycles moved rd_train's judges against the PRBS7 period, training chose
+  one DQS code earlier at ss_hot, and the model's height error there rose from 15.8 to 21.2 %, over
+  its 20 % row. That RTL is withdrawn, and the flow is not a signoff bench yet (doc/attempts/flow_timing.md).
 - ORFS writes each step's SDC with write_sdc, which drops set_timing_derate, so only synthesis and
   the floorplan saw the 5 % derate. flow/derate.tcl applies it again in every timing step's PRE hook.
   The installed OpenSTA has no report_worst_slack -corner, so flow/corner_report.tcl finds each

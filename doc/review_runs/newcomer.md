@@ -32,10 +32,10 @@ two OpenROAD flows. Its figures match the lane bench at tt of the CI run of 60a6
 ## make test
 
 `make test` in a clean clone with an empty HOME is what .ci/run does, and the final CI run of each
-change is that run. A new user needs `signoff`, the tools that .ci/run checks for (ngspice, Icarus
-Verilog, Yosys, OpenROAD, Magic, Netgen, KLayout) and `FLOW_HOME` naming the OpenROAD flow scripts
-besides `PDK_ROOT`. The README now says so, and .ci/run stops at once with a plain message when a tool
-or FLOW_HOME is missing.
+change is that run. A new user needs `signoff`, `PDK_ROOT` and the tools that .ci/run checks for
+(ngspice, Icarus Verilog, Yosys, Magic, Netgen, KLayout), and .ci/run stops at once with a plain
+message when one is missing. `make flow` also needs OpenROAD and `FLOW_HOME` naming the OpenROAD flow
+scripts, which the README now says.
 
 ## Other things a new user meets
 
