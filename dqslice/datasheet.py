@@ -1074,7 +1074,7 @@ def main(argv=None):
             write_run = Run(folder, args.write_commit or commit_of(folder))
         out = Path(args.out)
         sheet = Sheet(run, write_run, None if args.no_plots else args.plots, out)
-        text = sheet.text(build)
+        text = sheet.text(shown(build))
         if not args.no_plots:
             make_plots(run, args.plots)
         out.parent.mkdir(parents=True, exist_ok=True)
