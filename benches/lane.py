@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from dqslice import blocks, clockload, corners, measure, model, spice, zq  # noqa: E402
-from dqslice.benchsetup import prepare as prepare_bench  # noqa: E402
+from dqslice.benchsetup import extraction_problem, prepare as prepare_bench  # noqa: E402
 from dqslice.channel import netlist_delay  # noqa: E402
 from dqslice.prbs import prbs7  # noqa: E402
 from dqslice.registers import CODE_OHM  # noqa: E402
@@ -377,19 +377,15 @@ def prepare(args):
     folder = args.folder or ROOT / "build" / "lane" / corner
     drawn = {}
     if args.extracted_eq and "eq" not in behavioural:
-        extracted = Path(args.extracted_eq)
-        layout = ROOT / "build" / "gds" / "eq.gds"
-        if not extracted.is_file():
-            raise LaneError(f"no extracted eq {extracted}: run `make layout` and `signoff extract signoff/dqslice.toml eq`")
-        if layout.is_file() and layout.stat().st_mtime > extracted.stat().st_mtime:
-            raise LaneError(f"{extracted} is older than {layout}: run `signoff extract signoff/dqslice.toml eq`")
-        drawn["eq"] = extracted
+        problem = extraction_problem(args.extracted_eq)
+        if problem:
+            raise LaneError(problem)
+        drawn["eq"] = Path(args.extracted_eq)
     return prepare_bench(LEAVES, corner, folder, behavioural, args.circuits, drawn=drawn)
 
 
 def corner_supplies(name):
-    corner = corners.corners()[name]
-    return corner["vdd"], corner.get("params", {}).get("vddq", corner["vdd"])
+    return corners.supplies(name)
 
 
 @dataclass

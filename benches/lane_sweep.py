@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from dqslice import measure, model, spice, zq  # noqa: E402
-from dqslice.benchsetup import prepare as prepare_bench  # noqa: E402
+from dqslice.benchsetup import extraction_problem, prepare as prepare_bench  # noqa: E402
 from tb import runner, train  # noqa: E402
 
 SPEC = importlib.util.spec_from_file_location("lane_bench", ROOT / "benches" / "lane.py")
@@ -120,15 +120,10 @@ def prepare(corner, folder):
     """
     if "SIGNOFF_DIR" in os.environ:
         raise SweepError("the sweeps run by hand, not as a signoff bench")
-    if not EXTRACTED.is_file():
-        raise SweepError(f"no {EXTRACTED.relative_to(ROOT)}: run `make layout` and "
-                         "`signoff extract signoff/dqslice.toml eq`")
-    if LAYOUT.is_file() and LAYOUT.stat().st_mtime > EXTRACTED.stat().st_mtime:
-        raise SweepError(f"{EXTRACTED.relative_to(ROOT)} is older than {LAYOUT.relative_to(ROOT)}")
-    leaves = [name for name in lane.LEAVES if name != "eq"]
-    setup = prepare_bench(leaves, corner, folder)
-    setup.netlist.write_text(EXTRACTED.read_text() + "\n" + setup.netlist.read_text())
-    return setup
+    problem = extraction_problem(EXTRACTED, LAYOUT)
+    if problem:
+        raise SweepError(problem)
+    return prepare_bench(lane.LEAVES, corner, folder, drawn={"eq": EXTRACTED})
 
 
 def base_key(setup):

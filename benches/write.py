@@ -206,9 +206,6 @@ def prepare(args):
     return prepare_bench(LEAVES, args.corner, folder, behavioural)
 
 
-def corner_supplies(name):
-    corner = corners.corners()[name]
-    return corner["vdd"], corner.get("params", {}).get("vddq", corner["vdd"])
 
 
 def plot_eye(data, result, start, stop, path, title):
@@ -255,7 +252,7 @@ def main():
     _, ngspice_cpu = spice.run_with_cpu(deck, setup.folder)
     data = spice.read_wrdata(setup.folder / "write.dat", COLUMNS)
 
-    result = measure_write(data, bits, *corner_supplies(setup.corner), start, stop - TAIL / 2)
+    result = measure_write(data, bits, *corners.supplies(setup.corner), start, stop - TAIL / 2)
     figures = {
         "errors": result.comparison.errors,
         "bits": result.comparison.bits,

@@ -48,6 +48,16 @@ def prepare(leaves, corner, folder, behavioural=(), circuits=None, extra=(), dra
     return Setup(corner, folder, header, netlist, list(behavioural))
 
 
+def extraction_problem(extracted, layout=ROOT / "build" / "gds" / "eq.gds"):
+    """Why a by-hand extraction cannot stand in for the eq's schematic, or None when it can."""
+    extracted = Path(extracted)
+    if not extracted.is_file():
+        return f"no extracted eq {extracted}: run `make layout` and `signoff extract signoff/dqslice.toml eq`"
+    if layout.is_file() and layout.stat().st_mtime > extracted.stat().st_mtime:
+        return f"{extracted} is older than {layout}: run `signoff extract signoff/dqslice.toml eq`"
+    return None
+
+
 def schematic_files(leaf):
     """File names of a leaf's schematic: its [[cell]] list in the configuration, else LEAF.sp.
 

@@ -35,6 +35,12 @@ def corners():
     return {corner["name"]: corner for corner in table["corner"]}
 
 
+def supplies(name):
+    """VDD and VDDQ of a corner, VDDQ at VDD where the corner does not set it."""
+    corner = corners()[name]
+    return corner["vdd"], corner.get("params", {}).get("vddq", corner["vdd"])
+
+
 def crossed():
     return {corner["name"]: corner for corner in CROSSED}
 
