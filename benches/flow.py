@@ -94,10 +94,8 @@ def run(work, cores):
     env["FLOW_CORES"] = str(cores)
     log = work / "flow.log"
     with open(log, "w") as out:
-        process = subprocess.Popen([str(ROOT / "flow" / "run.sh"), str(work)], stdout=out,
-                                   stderr=subprocess.STDOUT, env=env, cwd=ROOT)
-        _, status, _ = os.wait4(process.pid, 0)
-    code = os.waitstatus_to_exitcode(status)
+        code = subprocess.run([str(ROOT / "flow" / "run.sh"), str(work)], stdout=out,
+                              stderr=subprocess.STDOUT, env=env, cwd=ROOT).returncode
     if code:
         tail = log.read_text().splitlines()[-20:]
         raise FlowError(f"the flow stopped with {code}; the end of {log}:\n" + "\n".join(tail))
