@@ -79,3 +79,22 @@ spacing 497.73 to 503.17 ps and dcd 2.65 ps, against 0.60 ps from the sequential
   ss_hot, so SETTLE cannot shrink much, and trimming the whole-ns rounding and the margin leaves each
   code well over 5 ns at ss_hot.
 - The pre-roll stays at 20 ns and the step bound at 10 ps.
+
+## A schedule of codes from their own operating points
+
+Each code could instead start from its own operating point, with the code static from the start
+(an `alter` of the code sources and a fresh `tran` a code, in one ngspice process), so that no unit
+line has to settle. We estimated this from the line bounds of the bench (LINE_BOUND, 5 to 8 % above the
+measured delay) before building it. Such a code still pays its line delay and a period, and it then
+needs a pre-roll of its own, because each `tran` starts from the split DQS level again.
+
+| corner | sequential windows (ns) | own operating points, without pre-roll (ns) | pre-roll a code that uses up the saving (ns) |
+|---|---|---|---|
+| ss_hot | 875 | 698 | 1.4 |
+| tt | 748 | 576 | 1.3 |
+| ff_cold | 674 | 493 | 1.4 |
+
+From the split start the first clock edge through the long channel came 157 ps early, and the pad's
+duty cycle takes the bench's 20 ns pre-roll to settle within 1 ps. A pre-roll of one or two periods a
+code would already cancel the saving, and every code would also pay its own operating point. This
+schedule was therefore not built, and the sequential one stays.
