@@ -150,9 +150,11 @@ ser8-dcd: headers
 	done
 
 # CROSSED CORNERS (record in doc/review_runs/crossed_corners.md)
-# The shortest bench of each block at the crossings of dqslice/corners.py, three runs at once
-crossed:
-	$(PYTHON) benches/crossed.py --jobs 3
+# The shortest bench of each block at the crossings of dqslice/corners.py, three runs at once.
+# The eq benches take the eq's extraction from its layout, as signoff does.
+crossed: layout
+	signoff extract signoff/dqslice.toml eq
+	$(PYTHON) benches/crossed.py --jobs 3 --extracted-eq build/extracted/eq.spice
 
 # PLOTS
 plots:

@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from dqslice import corners  # noqa: E402
+from dqslice.benchsetup import extraction_problem  # noqa: E402
 
 FOLDER = ROOT / "build" / "crossed"
 JOBS = 3                     # the machine's cores are shared
@@ -32,6 +33,7 @@ DECKS = {
     "deser8": ROOT / "benches" / "deser8_tb.sp",
 }
 INCLUDE = re.compile(r"^\.include\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+EQ_CHECKS = ("eq_range", "eq_stability", "eq_ac")   # the benches that instantiate the eq
 
 
 class Record:
@@ -239,9 +241,14 @@ def table_rows(text, columns):
     return rows
 
 
-def eq_ac(corner, folder):
+def eq_arguments(corner, extracted):
+    return ["--corner", corner] + (["--extracted-eq", str(extracted)] if extracted else [])
+
+
+def eq_ac(corner, folder, extracted=None):
     record = Record("eq_ac", corner)
-    text = python_bench(record, "eq_ac.py", ["--corner", corner], folder)
+    text = python_bench(record, "eq_ac.py", eq_arguments(corner, extracted) + ["--folder", str(folder / "eq_ac")],
+                        folder)
     gains = {(int(row[0]), row[1]): [float(cell) for cell in row[2:]] for row in table_rows(text, 9)}
     lfeq = {int(row[0]): [float(cell) for cell in row[1:]] for row in table_rows(text, 4)}
     supply = re.search(r"^\| eq and slicer supply current \| (\S+) mA", text, re.M)
@@ -266,9 +273,9 @@ def eq_ac(corner, folder):
     return [record]
 
 
-def eq_range(corner, folder):
+def eq_range(corner, folder, extracted=None):
     record = Record("eq_range", corner)
-    text = python_bench(record, "eq_range.py", ["--corner", corner], folder)
+    text = python_bench(record, "eq_range.py", eq_arguments(corner, extracted), folder)
     result = re.search(r"^RESULT eq_range \S+ lowest margin (-?\d+) mV (PASS|FAIL)", text, re.M)
     sweeps = re.findall(r"^## \S+, (pad|vref) swept .*?code (\d)\n\nLowest margin (-?\d+) mV at (\S+) V, in (\S+)\.",
                         text, re.M)
@@ -284,9 +291,9 @@ def eq_range(corner, folder):
     return [record]
 
 
-def eq_stability(corner, folder):
+def eq_stability(corner, folder, extracted=None):
     record = Record("eq_stability", corner)
-    text = python_bench(record, "eq_stability.py", ["--corner", corner], folder)
+    text = python_bench(record, "eq_stability.py", eq_arguments(corner, extracted), folder)
     result = re.search(r"^RESULT eq_stability \S+ (PASS|FAIL)", text, re.M)
     impedance = [row for row in table_rows(text, 6) if row[1] not in ("on", "off")]
     ratio = re.search(r"^\| \S+ \| \S+ \| (\S+) \|$", text, re.M)
@@ -450,6 +457,8 @@ def main():
     parser.add_argument("--check", nargs="+", choices=sorted(CHECKS), default=list(CHECKS))
     parser.add_argument("--jobs", type=int, default=JOBS)
     parser.add_argument("--folder", type=Path, default=FOLDER)
+    parser.add_argument("--extracted-eq", type=Path,
+                        help="the eq's extracted netlist in place of its schematic, for the eq benches")
     parser.add_argument("--dqs-step", metavar="CORNER", help=argparse.SUPPRESS)
     parser.add_argument("--dqs-path", metavar="CORNER", help=argparse.SUPPRESS)
     args = parser.parse_args()
@@ -461,6 +470,16 @@ def main():
     if args.dqs_path:
         dqs_path_run(args.dqs_path, args.folder)
         return 0
+
+    eq = "schematic"
+    if args.extracted_eq and set(args.check) & set(EQ_CHECKS):
+        problem = extraction_problem(args.extracted_eq)
+        if problem:
+            print(f"crossed: {problem}", file=sys.stderr)
+            print("cpu_s = 0.0")
+            return 2
+        args.extracted_eq = args.extracted_eq.resolve()
+        eq = f"extracted, {args.extracted_eq}"
 
     # HEADERS
     # eq_common.py reads build/hdr/CORNER.spice when it is there, so that copy is rewritten too.
@@ -476,7 +495,10 @@ def main():
 
     def job(check, corner):
         start = time.time()
-        found = CHECKS[check](corner, args.folder / corner)
+        if check in EQ_CHECKS:
+            found = CHECKS[check](corner, args.folder / corner, extracted=args.extracted_eq)
+        else:
+            found = CHECKS[check](corner, args.folder / corner)
         with lock:
             records.extend(record.as_dict() for record in found)
             cpu = sum(record.cpu for record in found)
@@ -496,8 +518,9 @@ def main():
     cpu = sum(record["cpu_s"] for record in records)
     missed = [(record["bench"], record["corner"], row["figure"]) for record in records for row in record["rows"]
               if row["verdict"] == "miss"]
-    (args.folder / "results.json").write_text(json.dumps({"records": records, "cpu_s": round(cpu, 1)}, indent=1))
-    lines = [table(records, args.corner), ""]
+    (args.folder / "results.json").write_text(json.dumps({"eq": eq, "records": records, "cpu_s": round(cpu, 1)},
+                                                         indent=1))
+    lines = [f"eq: {eq}", "", table(records, args.corner), ""]
     lines += [f"miss: {bench} at {corner}: {figure}" for bench, corner, figure in missed]
     lines += [f"cpu_s = {cpu:.1f}", f"misses = {len(missed)}"]
     (args.folder / "table.md").write_text("\n".join(lines) + "\n")

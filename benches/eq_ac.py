@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from dqslice import blocks, spice  # noqa: E402
-from dqslice.benchsetup import prepare  # noqa: E402
+from dqslice.benchsetup import extraction_problem, prepare  # noqa: E402
 from dqslice.measure import MeasureError  # noqa: E402
 from tb import zq_cal  # noqa: E402
 
@@ -257,9 +257,19 @@ def main():
     parser.add_argument("--trim", type=int, nargs=2, metavar=("PU", "PD"),
                         help="leg trim codes in place of ZQ calibration")
     parser.add_argument("--table", help="write the per-code table (markdown) here")
+    parser.add_argument("--extracted-eq", help="the eq's extracted netlist in place of its schematic, by hand "
+                        "(signoff's own runs always take the extraction)")
     args = parser.parse_args()
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
-    setup = prepare(LEAVES, corner, args.folder or ROOT / "build" / "eq_ac" / corner)
+    drawn = {}
+    if args.extracted_eq:
+        problem = extraction_problem(args.extracted_eq)
+        if problem:
+            print(f"eq_ac: {problem}", file=sys.stderr)
+            print(f"cpu_s = {spice.process_cpu_seconds():.6g}")
+            return 1
+        drawn["eq"] = Path(args.extracted_eq)
+    setup = prepare(LEAVES, corner, args.folder or ROOT / "build" / "eq_ac" / corner, drawn=drawn)
     try:
         trim, zq_cpu = zq_cal.trim_codes(setup, Path(setup.folder) / "zq", given=args.trim)
         rows, pairs, operating, cpu = run(setup, trim)

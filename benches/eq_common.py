@@ -10,8 +10,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from dqslice import corners  # noqa: E402
+from dqslice.benchsetup import extraction_problem  # noqa: E402
 
 WORK = ROOT / "build" / "work" / "eq"
+EXTRACTED = None             # the eq's extracted netlist in place of its schematic
 EQ_LEAVES = ["ctle", "afeq", "ncap"]
 LEAVES = EQ_LEAVES + ["slicer", "vref_dac"]
 VREF_CODE = 32               # 0.70 VDDQ
@@ -28,6 +30,76 @@ def header(corner):
         path.parent.mkdir(parents=True, exist_ok=True)
         corners.write_header(corner, path)
     return path
+
+
+def use_extraction(path):
+    """Simulate the eq's extraction from here on, in a work folder of its own."""
+    global EXTRACTED, WORK
+    problem = extraction_problem(path)
+    if problem:
+        raise RuntimeError(problem)
+    EXTRACTED = Path(path).resolve()
+    WORK = ROOT / "build" / "work" / "eq_extracted"
+
+
+# DEVICES
+
+def schematic_mosfets(circuits=ROOT / "circuits"):
+    """Every MOSFET of the eq's schematic as (label, model, drain, gate, source, BSIM instance).
+
+    The nets carry the flat extraction's names: a stage's own net xctle/sourcep is xctle_sourcep,
+    and a stage's port takes the name of the eq's net on it.
+    """
+    found = []
+    for line in (Path(circuits) / "eq.sp").read_text().lower().splitlines():
+        parts = line.split("$")[0].split()
+        if not parts or not parts[0].startswith("x"):
+            continue
+        stage, outer, leaf = parts[0], parts[1:-1], parts[-1]
+        text = (Path(circuits) / f"{leaf}.sp").read_text().lower().splitlines()
+        ports = next(row.split()[2:] for row in text if row.startswith(".subckt"))
+        nets = dict(zip(ports, outer))
+        for row in text:
+            cells = row.split("$")[0].split()
+            if len(cells) > 5 and cells[0].startswith("x") and "fet_01v8" in cells[5]:
+                drain, gate, source = (nets.get(net, f"{stage}_{net}") for net in cells[1:4])
+                found.append((f"{leaf}.{cells[0]}", cells[5], drain, gate, source,
+                              f"m.xeq.{stage}.{cells[0]}.m{cells[5]}"))
+    return found
+
+
+def mosfets(circuits=ROOT / "circuits", extracted=None):
+    """{label: [BSIM instances]} of every MOSFET of the eq, one instance a device.
+
+    On the extraction a device is found by its model, its gate and its pair of channel nets, and
+    each finger is an instance of its own. Shorted dummies are left out. A device found in one
+    netlist and not in the other raises, so a check never skips part of the eq.
+    """
+    listed = schematic_mosfets(circuits)
+    extracted = extracted or EXTRACTED
+    if extracted is None:
+        return {label: [instance] for label, *_, instance in listed}
+
+    # Parallel devices of one size in the schematic are one device in the extraction.
+    labels = {}
+    for label, model, drain, gate, source, _ in listed:
+        labels.setdefault((model, frozenset((drain, source)), gate), []).append(label)
+    found = {"/".join(names): [] for names in labels.values()}
+    for line in Path(extracted).read_text().lower().splitlines():
+        cells = line.split()
+        if len(cells) > 5 and cells[0].startswith("x") and "fet_01v8" in cells[5]:
+            drain, gate, source = cells[1:4]
+            if drain == source:
+                continue
+            names = labels.get((cells[5], frozenset((drain, source)), gate))
+            if not names:
+                raise ValueError(f"{cells[0]} of {Path(extracted).name} ({cells[5]}, gate {gate}) "
+                                 "matches no device of the schematic")
+            found["/".join(names)].append(f"m.xeq.{cells[0]}.m{cells[5]}")
+    missing = [label for label, instances in found.items() if not instances]
+    if missing:
+        raise ValueError(f"{Path(extracted).name} holds no device for {', '.join(missing)}")
+    return found
 
 
 def supply(corner):
@@ -49,7 +121,11 @@ def deck(corner, title, body, control, vref="dac", slicers=True):
     transients use it because the DAC alone costs over ten times the eq's CPU time.
     """
     vdd, vddq = supply(corner)
-    includes = "\n".join(f".include {ROOT / 'circuits' / (name + '.sp')}" for name in LEAVES)
+    if EXTRACTED is None:
+        files = [ROOT / "circuits" / f"{name}.sp" for name in LEAVES + ["eq"]]
+    else:
+        files = [ROOT / "circuits" / f"{name}.sp" for name in LEAVES if name not in EQ_LEAVES] + [EXTRACTED]
+    includes = "\n".join(f".include {path}" for path in files)
     if vref == "dac":
         reference = "\n".join(
             [f"vdac{bit} dac{bit}drv 0 {value * vdd}\nrdac{bit} dac{bit}drv dac{bit} {CODE_OHM}"
@@ -71,7 +147,6 @@ def deck(corner, title, body, control, vref="dac", slicers=True):
     return f"""* {title}
 .include {header(corner)}
 {includes}
-.include {ROOT / 'circuits' / 'eq.sp'}
 .option num_threads=1
 
 * SUPPLIES

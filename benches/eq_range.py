@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 import argparse
 import re
+import sys
 
 import numpy as np
 
 import eq_common as common
+from dqslice import spice
 
 # Switches and code inverters sit in triode or cut-off by design and carry no bias current.
 SWITCHES = re.compile(r"^x(rsshort|csswitch|cslowswitch|bypass|inv)")
@@ -14,15 +16,9 @@ SPANS = {"pad": (0.35, 1.0), "vref": (0.55, 0.85)}   # of VDDQ; vref only ever c
 
 
 def devices():
-    """Every MOSFET of the eq as (label, BSIM instance, is a switch)."""
-    found = []
-    for leaf in common.EQ_LEAVES:
-        for line in (common.ROOT / "circuits" / f"{leaf}.sp").read_text().splitlines():
-            parts = line.split()
-            if len(parts) > 5 and parts[0].startswith("x") and "fet_01v8" in parts[5]:
-                found.append((f"{leaf}.{parts[0]}", f"m.xeq.x{leaf}.{parts[0]}.m{parts[5]}",
-                              bool(SWITCHES.match(parts[0]))))
-    return found
+    """Every MOSFET of the eq as (label, BSIM instance, is a switch), one row a finger on the extraction."""
+    return [(label, instance, bool(SWITCHES.match(label.split(".", 1)[1])))
+            for label, instances in common.mosfets().items() for instance in instances]
 
 
 def sweep(corner, side, code):
@@ -45,7 +41,8 @@ def sweep(corner, side, code):
     for index, (label, _, switch) in enumerate(listed):
         if not switch:
             vds, vdsat = columns[3 + 2 * index], columns[4 + 2 * index]
-            margins[label] = np.abs(vds) - np.abs(vdsat)
+            margin = np.abs(vds) - np.abs(vdsat)
+            margins[label] = np.minimum(margins[label], margin) if label in margins else margin
     return columns[0], columns[1], columns[2], margins
 
 
@@ -76,10 +73,19 @@ def main():
     parser.add_argument("--corner", default="ss_hot")
     parser.add_argument("--side", choices=["pad", "vref"], nargs="+", default=["pad", "vref"])
     parser.add_argument("--code", type=int, nargs="+", default=[0, 7])
+    parser.add_argument("--extracted-eq", help="the eq's extracted netlist in place of its schematic")
     args = parser.parse_args()
-    lowest = min(report(args.corner, side, code) for side in args.side for code in args.code)
+    try:
+        if args.extracted_eq:
+            common.use_extraction(args.extracted_eq)
+        lowest = min(report(args.corner, side, code) for side in args.side for code in args.code)
+    except (RuntimeError, ValueError, OSError) as error:
+        print(f"eq_range: {error}", file=sys.stderr)
+        print(f"cpu_s = {spice.process_cpu_seconds():.6g}")
+        return 2
     print(f"RESULT eq_range {args.corner} lowest margin {lowest * 1e3:.0f} mV "
-          f"{'PASS' if lowest > 0 else 'FAIL'}")
+          f"{'PASS' if lowest > 0 else 'FAIL'} ({'extracted' if common.EXTRACTED else 'schematic'} eq)")
+    print(f"cpu_s = {spice.process_cpu_seconds():.6g}")
     return 0 if lowest > 0 else 1
 
 

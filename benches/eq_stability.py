@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 import argparse
+import sys
 
 import eq_common as common
+from dqslice import spice
 
 KICK = 0.25                  # differential kick on the eq outputs, V
 MIDDLE_KICK = 0.3            # and on the ctle outputs
@@ -50,19 +52,23 @@ def impedance(corner, lfeq):
 
 
 def load_ratio(corner):
-    """gm of the ncap pair over the afeq load conductance, both from the corner's own devices."""
+    """gm of the ncap pair over the afeq load conductance, both from the corner's own devices.
+
+    The load resistors are copied from the schematic, whose sizes LVS holds to the drawn ones, and
+    on the extraction the gm is the sum over the fingers of xcrossp.
+    """
     vdd, vddq = common.supply(corner)
     lines = (common.ROOT / "circuits" / "afeq.sp").read_text().splitlines()
     copies = []
     for index, label in enumerate(("xloadupp", "xloaddnp")):
         parts = next(line for line in lines if line.startswith(label + " ")).split("$")[0].split()
         copies.append(f"vtest{index} test{index} 0 1\n{parts[0]}copy test{index} 0 0 {' '.join(parts[4:])}")
-    gm = "@m.xeq.xncap.xcrossp.msky130_fd_pr__nfet_01v8_lvt[gm]"
+    gm = [f"@{instance}[gm]" for instance in common.mosfets()["ncap.xcrossp"]]
     name = f"ratio_{corner}"
     stdout, _ = common.run(name, common.deck(corner, name, pad(vddq) + "\n" + "\n".join(copies),
-                                             f"op\nprint {gm} i(vtest0) i(vtest1)"))
+                                             f"op\nprint {' '.join(gm)} i(vtest0) i(vtest1)"))
     conductance = abs(common.printed(stdout, "i(vtest0)")) + abs(common.printed(stdout, "i(vtest1)"))
-    return common.printed(stdout, gm), conductance
+    return sum(common.printed(stdout, vector) for vector in gm), conductance
 
 
 def startup(corner, code, lfeq, sign):
@@ -90,24 +96,21 @@ def startup(corner, code, lfeq, sign):
     return difference[0], difference[-1], balanced
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Eq output impedance and start-up (R10)")
-    parser.add_argument("--corner", default="ff_cold")
-    args = parser.parse_args()
+def report(corner):
     failed = False
 
     for lfeq in (0, 1):
-        print(f"## Output impedance, {args.corner}, LFEQ {'on' if lfeq else 'off'}")
+        print(f"## Output impedance, {corner}, LFEQ {'on' if lfeq else 'off'}")
         print()
         print("| code | min Re Zdiff (ohm) | at (Hz) | Re Zdiff at 1 kHz (ohm) | min Re Zcm (ohm) | at (Hz) |")
         print("|---|---|---|---|---|---|")
-        for code, zmin, fmin, zlow, cmin, cfmin in impedance(args.corner, lfeq):
+        for code, zmin, fmin, zlow, cmin, cfmin in impedance(corner, lfeq):
             print(f"| {code} | {zmin:.1f} | {fmin:.3g} | {zlow:.1f} | {cmin:.1f} | {cfmin:.3g} |")
             failed |= zmin <= 0 or cmin <= 0
         print()
 
-    transconductance, conductance = load_ratio(args.corner)
-    print(f"## ncap against the afeq load, {args.corner}")
+    transconductance, conductance = load_ratio(corner)
+    print(f"## ncap against the afeq load, {corner}")
     print()
     print("| ncap gm (mS) | afeq load conductance a side (mS) | ratio |")
     print("|---|---|---|")
@@ -115,19 +118,37 @@ def main():
     print()
     failed |= transconductance >= conductance
 
-    print(f"## Start-up from a {KICK * 1e3:.0f} mV kick, {args.corner}")
+    print(f"## Start-up from a {KICK * 1e3:.0f} mV kick, {corner}")
     print()
     print("| code | LFEQ | kick | outp - outn at 0 (mV) | at 100 ns (mV) | operating point (mV) |")
     print("|---|---|---|---|---|---|")
     for code in (0, 7):
         for lfeq in (0, 1):
             for sign in (1, -1):
-                start, final, balanced = startup(args.corner, code, lfeq, sign)
+                start, final, balanced = startup(corner, code, lfeq, sign)
                 print(f"| {code} | {'on' if lfeq else 'off'} | {'+' if sign > 0 else '-'} | "
                       f"{start * 1e3:.0f} | {final * 1e3:.1f} | {balanced * 1e3:.1f} |")
                 failed |= abs(final - balanced) > SETTLED
     print()
-    print(f"RESULT eq_stability {args.corner} {'FAIL' if failed else 'PASS'}")
+    return failed
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Eq output impedance and start-up (R10)")
+    parser.add_argument("--corner", default="ff_cold")
+    parser.add_argument("--extracted-eq", help="the eq's extracted netlist in place of its schematic")
+    args = parser.parse_args()
+    try:
+        if args.extracted_eq:
+            common.use_extraction(args.extracted_eq)
+        failed = report(args.corner)
+    except (RuntimeError, ValueError, OSError) as error:
+        print(f"eq_stability: {error}", file=sys.stderr)
+        print(f"cpu_s = {spice.process_cpu_seconds():.6g}")
+        return 2
+    print(f"RESULT eq_stability {args.corner} {'FAIL' if failed else 'PASS'} "
+          f"({'extracted' if common.EXTRACTED else 'schematic'} eq)")
+    print(f"cpu_s = {spice.process_cpu_seconds():.6g}")
     return 1 if failed else 0
 
 
