@@ -4,6 +4,7 @@ import argparse
 import numpy as np
 
 import eq_common as common
+from dqslice import spice
 
 POINTS = (1e6, 1e9)
 INSTANCE = "xeq in vref outp outn b0 b1 b2 lfeq_en vddeq 0 eq"
@@ -15,18 +16,26 @@ xafeq midp midn outp outn bias lfeq_en vdd vss afeq
 .ends eq_bare
 """
 OPERATING = {
-    "ncap gm (mS)": ("@m.xeq.xncap.xcrossp.msky130_fd_pr__nfet_01v8_lvt[gm]", 1e3),
-    "afeq pair gm (mS)": ("@m.xeq.xafeq.xpairp.msky130_fd_pr__nfet_01v8[gm]", 1e3),
-    "afeq pair current (uA)": ("@m.xeq.xafeq.xpairp.msky130_fd_pr__nfet_01v8[id]", 1e6),
-    "ctle pair gm (mS)": ("@m.xeq.xctle.xpairp.msky130_fd_pr__nfet_01v8_lvt[gm]", 1e3),
+    "ncap gm (mS)": ("ncap.xcrossp", "gm", 1e3),
+    "afeq pair gm (mS)": ("afeq.xpairp", "gm", 1e3),
+    "afeq pair current (uA)": ("afeq.xpairp", "id", 1e6),
+    "ctle pair gm (mS)": ("ctle.xpairp", "gm", 1e3),
 }
+
+
+def operating_vectors():
+    """{label: ([vectors], scale)}, one vector a finger on the extraction, summed."""
+    found = common.mosfets()
+    return {label: ([f"@{instance}[{value}]" for instance in found[device]], scale)
+            for label, (device, value, scale) in OPERATING.items()}
 
 
 def gains(corner, code, bare):
     vdd, vddq = common.supply(corner)
     body = f"vpad padsrc 0 dc {0.7 * vddq:.4f} ac 1\nrpad padsrc in {common.PAD_OHM}"
     name = f"stages_{corner}_{code}_{'bare' if bare else 'whole'}"
-    probes = "" if bare else " ".join(vector for vector, _ in OPERATING.values())
+    vectors = operating_vectors()
+    probes = "" if bare else " ".join(vector for listed, _ in vectors.values() for vector in listed)
     control = "\n".join([
         common.set_codes(code, 0, vdd),
         "op",
@@ -43,8 +52,8 @@ def gains(corner, code, bare):
     frequency, first, second = common.table(common.WORK / f"{name}.txt", 2)
     at = {point: [float(np.interp(np.log10(point), np.log10(frequency), 20 * np.log10(curve)))
                   for curve in (first, second)] for point in POINTS}
-    operating = {} if bare else {label: common.printed(stdout, vector) * scale
-                                 for label, (vector, scale) in OPERATING.items()}
+    operating = {} if bare else {label: sum(common.printed(stdout, vector) for vector in listed) * scale
+                                 for label, (listed, scale) in vectors.items()}
     return at, operating
 
 
@@ -52,14 +61,19 @@ def main():
     parser = argparse.ArgumentParser(description="ctle and afeq gain at 1 MHz and 1 GHz, with and without ncap")
     parser.add_argument("--corner", nargs="+", default=["ss_hot", "ss_cold"])
     parser.add_argument("--code", type=int, nargs="+", default=[0, 7])
+    parser.add_argument("--extracted-eq", help="the eq's extracted netlist in place of its schematic; the run "
+                        "without ncap needs the schematic and is left out")
     args = parser.parse_args()
+    if args.extracted_eq:
+        common.use_extraction(args.extracted_eq)
+    variants = (False,) if common.EXTRACTED else (False, True)
     print("| corner | code | ncap | ctle 1 MHz (dB) | ctle 1 GHz (dB) | afeq 1 MHz (dB) | afeq 1 GHz (dB) | "
           "boost (dB) |")
     print("|---|---|---|---|---|---|---|---|")
     points = {}
     for corner in args.corner:
         for code in args.code:
-            for bare in (False, True):
+            for bare in variants:
                 at, operating = gains(corner, code, bare)
                 points.setdefault(corner, operating or points.get(corner))
                 boost = sum(at[POINTS[1]]) - sum(at[POINTS[0]])
@@ -71,6 +85,7 @@ def main():
     print("|---|" + "---|" * len(labels))
     for corner, operating in points.items():
         print(f"| {corner} | " + " | ".join(f"{operating[label]:.3g}" for label in labels) + " |")
+    print(f"cpu_s = {spice.process_cpu_seconds():.6g}")
 
 
 if __name__ == "__main__":
