@@ -19,36 +19,58 @@ locked ones do, with the process, resistor and capacitor corners as separate inc
 
 ## Runs
 
-Every figure below is schematic, one ngspice thread a run, with at most three runs at once. The
-benches are the project's own, unchanged at the locked corners:
+Every figure below is schematic except the eq's, which come from the extraction of the drawn cell
+(build/extracted/eq.spice, written by `signoff extract signoff/dqslice.toml eq` from the layout of
+`make layout`), the netlist that every signoff bench simulates. Each run had one ngspice thread, with
+at most three runs at once. The benches are the project's own, unchanged at the locked corners:
 
 - legs: benches/leg_trim.py (every trim code of pu_leg and pd_leg at 0.5 and 0.8 VDDQ), then
   benches/leg_pincap.py and benches/predrv_edge.py (24 bits of PRBS7 through the long channel) at the
   codes nearest 240 Ω found at the same corner,
 - ser8: benches/ser8_tran.sp (ser8 into dq_drv and the DRAM termination, three 24 ns runs),
-- vref_dac: benches/vref_dac.sp (the 64 codes, the current and the eq kick),
+- vref_dac: benches/vref_dac.sp (the 64 codes, the current and the eq kick, which the deck couples
+  through 20 fF in place of the eq),
 - eq: benches/eq_range.py (pad and vref swept at codes 0 and 7), benches/eq_stability.py (output
-  impedance, ncap ratio and start-up) and benches/eq_ac.py (every code, LFEQ off and on),
+  impedance, ncap ratio and start-up) and benches/eq_ac.py (every code, LFEQ off and on), each with
+  `--extracted-eq`. On the flat extraction each device of the schematic is found among the
+  extraction's fingers by its model, gate and channel nets (benches/eq_common.py), with the shorted
+  dummies left out, so eq_range judges every finger and eq_stability sums the ncap gm over them,
 - slicer: benches/slicer_tb.sp (5 mV of alternating overdrive at three common modes, with memory bits),
 - deser8: benches/deser8_tb.sp (nine words through both 1:4 halves),
 - DQS: the block run's code-stepping transient (dqslice/codestep.py, eight code windows of the slice
   with the byte's clock load and no channel), which gives the added delay of all 128 codes on both
   clocks, and the block run's DQS path at code 0 through the long channel in both swap states.
 
-The command was
+The command is
 
 ```
 make crossed
 ```
 
-which runs benches/crossed.py. It writes the headers, runs every bench at every crossed corner, and
-writes build/crossed/table.md and build/crossed/results.json. A bench that does not run to the end, or
-prints no value for a figure it owes, is recorded as a miss. The same script ran the locked corners
-for reference:
+which draws and extracts the eq and runs benches/crossed.py with `--extracted-eq
+build/extracted/eq.spice`. The script writes the headers, runs every bench at every crossed corner, and
+writes build/crossed/table.md and build/crossed/results.json, both of which name the eq that was
+simulated. A bench that does not run to the end, or prints no value for a figure it owes, is recorded
+as a miss, and a missing or stale extraction stops the script before any run. The same script ran the
+locked corners for reference:
 
 ```
 python3 benches/crossed.py --corner tt ss_hot ff_cold --jobs 2 --folder build/crossed_reference
 ```
+
+The first complete run was on the schematic eq, before it was drawn. The eq rows below were run
+again on the extraction with the eq checks alone, at the crossings and at the locked corners
+(commit 8e87948, with the slicer's 32/0.25 um pair):
+
+```
+python3 benches/crossed.py --check eq_range eq_stability eq_ac --jobs 3 \
+    --extracted-eq build/extracted/eq.spice --folder build/crossed_eq
+python3 benches/crossed.py --corner tt ss_hot ff_cold --check eq_range eq_stability eq_ac --jobs 3 \
+    --extracted-eq build/extracted/eq.spice --folder build/crossed_eq_reference
+```
+
+At the locked corners these give the figures of signoff's own eq_ac bench on the extraction (README),
+to the last digit.
 
 ## Results
 
@@ -84,17 +106,17 @@ allowance for DQS duty-cycle error. The slicer's clock to output is held to 250 
 | vref_dac | vref_dac | smallest step (mV) | > 0 | 8.16 | 8.02 | 9 | 8.13 |
 | vref_dac | vref_dac | VDDQ current (mA) | ≤ 0.3 | 0.017 | 0.0211 | 0.0205 | 0.0204 |
 | vref_dac | vref_dac | eq kick onto vref (mV) | ≤ 2 | 1.06 | 1.32 | 1.05 | 1.32 |
-| eq | eq_range | lowest Vds - Vdsat, pad 0.35 to 1.0 VDDQ and vref 0.55 to 0.85 VDDQ (mV) | > 0 (every device saturated) | 87 | 50 | 124 | 51 |
-| eq | eq_range | where |  | ctle.xtailp, pad at 0.599 V, code 7 | ctle.xbufloadn, vref at 1.450 V, code 0 | afeq.xpairn, pad at 0.661 V, code 0 | ctle.xtailp, pad at 0.599 V, code 7 |
-| eq | eq_stability | lowest Re Zout, differential and common mode (ohm) | > 0 | 11.9, 7.7 | 16.1, 9.0 | 12.7, 7.2 | 15.4, 8.3 |
-| eq | eq_stability | ncap gm over afeq load conductance | < 1 | 0.59 | 0.43 | 0.69 | 0.41 |
-| eq | eq_stability | start-up, largest distance from the operating point at 100 ns (mV) | ≤ 5 | 0.1 | 0 | 0.3 | 0 |
-| eq | eq_ac | boost at code 0, LFEQ off (dB) | ≤ 2 at ss | 2.28 **miss** | −1.06 | −0.08 | −0.64 |
-| eq | eq_ac | boost at code 7, LFEQ off (dB) | ≥ 6 at ss | 12.5 | 5.89 | 11.4 | 6.45 |
-| eq | eq_ac | lowest CTLE zero (MHz) | ≥ 150 | 178 | 250 | 189 | 250 |
-| eq | eq_ac | highest CTLE pole (MHz) | ≤ 1000 | 554 | 628 | 608 | 648 |
-| eq | eq_ac | LFEQ zero at codes 0 and 7 (MHz) | 10 to 100 | 12.9, 12.6 | 22.5, 21.5 | 13.1, 12.4 | 23.0, 22.6 |
-| eq | eq_ac | eq supply current (mA) | ≤ 4 | 1.79 | 2.2 | 2.01 | 2.27 |
+| eq, extracted | eq_range | lowest Vds - Vdsat, pad 0.35 to 1.0 VDDQ and vref 0.55 to 0.85 VDDQ (mV) | > 0 (every device saturated) | 70 | 55 | 71 | 41 |
+| eq, extracted | eq_range | where |  | ctle.xtailp, pad at 0.599 V, code 7 | ctle.xbufloadn, vref at 1.450 V, code 0 | afeq.xpairn, pad at 0.661 V, code 0 | ctle.xtailp, pad at 0.599 V, code 7 |
+| eq, extracted | eq_stability | lowest Re Zout, differential and common mode (ohm) | > 0 | 10.8, 7.7 | 15.2, 9.5 | 12.1, 7.7 | 13.8, 8.2 |
+| eq, extracted | eq_stability | ncap gm over afeq load conductance | < 1 | 0.59 | 0.43 | 0.69 | 0.41 |
+| eq, extracted | eq_stability | start-up, largest distance from the operating point at 100 ns (mV) | ≤ 5 | 0.2 | 0 | 0.3 | 0.1 |
+| eq, extracted | eq_ac | boost at code 0, LFEQ off (dB) | ≤ 2 at ss | 3.67 **miss** | −0.92 | 0.83 | −0.44 |
+| eq, extracted | eq_ac | boost at code 7, LFEQ off (dB) | ≥ 6 at ss | 13.8 | 6.18 | 12.1 | 6.77 |
+| eq, extracted | eq_ac | lowest CTLE zero (MHz) | ≥ 150 | 177 | 242 | 182 | 243 |
+| eq, extracted | eq_ac | highest CTLE pole (MHz) | ≤ 1000 | 560 | 645 | 631 | 643 |
+| eq, extracted | eq_ac | LFEQ zero at codes 0 and 7 (MHz) | 10 to 100 | 11.0, 10.8 | 19.5, 19.0 | 11.6, 11.2 | 20.0, 19.6 |
+| eq, extracted | eq_ac | eq and slicer supply current (mA) | ≤ 4 | 1.98 | 2.24 | 2.63 | 2.31 |
 | slicer | slicer | wrong decisions of 10 at 5 mV, common mode 0.9, 1.15, 1.4 V | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
 | slicer | slicer | clock to output, worst at 0.9, 1.15, 1.4 V (ps) | ≤ 250 | 213, 202, 212 | 185, 168, 244 | 143, 134, 149 | 240, 227, 233 |
 | deser8 | deser8 | word errors | 0 | 0 | 0 | 0 | 0 |
@@ -105,6 +127,10 @@ allowance for DQS duty-cycle error. The slicer's clock to output is held to 250 
 | dqs_rx, dqs_dly | dqs_path | clk_e and clk_o rise after the DRAM edge, code 0 (ps) |  | 6852, 7352 | 5956, 6454 | 5557, 6055 | 6762, 7260 |
 | dqs_rx, dqs_dly | dqs_path | clk_o after clk_e, swap 0 and 1 (ps) | 500 ± 15 | 499.5, 502.0 | 497.5, 502.5 | 498.3, 501.9 | 498.6, 501.7 |
 
+The eq rows are from the extraction with the slicer's 32/0.25 um pair (build/crossed_eq), and the
+other rows are of the first complete run, with its 40/0.25 um pair. The schematic eq figures are set
+against the extraction under "The eq on its extraction" below.
+
 The DQS ratio of the slow to the fast range, taken as the largest slow range over the smallest fast
 one, is 2296 / 1454 = 1.58 against 2.3.
 
@@ -113,21 +139,55 @@ came near its limit at a crossing.
 
 | figure | requirement | tt | ss_hot | ff_cold | worst crossing |
 |---|---|---|---|---|---|
-| eq boost at code 0, LFEQ off (dB) | ≤ 2 at ss | −0.28 | −1.10 | −0.21 | 2.28 at ss_cold |
-| eq boost at code 7, LFEQ off (dB) | ≥ 6 at ss | 8.85 | 7.22 | 9.55 | 6.45 at ss_rc_low (5.89 at ff_hot_low) |
+| eq boost at code 0, LFEQ off, extracted (dB) | ≤ 2 at ss | 0.24 | −0.81 | 0.25 | 3.67 at ss_cold |
+| eq boost at code 7, LFEQ off, extracted (dB) | ≥ 6 at ss | 9.40 | 7.60 | 9.88 | 6.77 at ss_rc_low (6.18 at ff_hot_low) |
 | ser8 output DCD (ps) | ≤ 10 | 7.18 | 8.25 | 6.75 | 16.1 at ss_cold |
 | predrv slowest pad edge (ps) | ≤ 150 | 166 | 199 | 126 | 221 at ss_cold |
 | predrv fastest pad edge (ps) | ≥ 60 | 76.9 | 131 | 56.6 | 78.3 at ff_rc_high |
 | pu_leg switch share (%) | ≤ 10 | 9.70 | 9.58 | 9.40 | 12.4 at ss_rc_low |
 | pd_leg switch share (%) | ≤ 10 | 7.75 | 9.66 | 5.09 | 12.7 at ss_rc_low |
 | slicer clock to output (ps) | ≤ 250 | 180 | 240 | 149 | 244 at ff_hot_low |
-| eq saturation margin (mV) | > 0 | 134 | 83 | 141 | 50 at ff_hot_low |
+| eq saturation margin, extracted (mV) | > 0 | 107 | 74 | 93 | 41 at ss_rc_low |
 | pin capacitance, ODT off (fF) | ≤ 1000 | 870 | 931 | 794 | 918 at ss_rc_low |
 
 A crossing that shares its transistors, supply and temperature with a locked corner repeats that corner
 wherever no resistor or capacitor is involved. ss_rc_low gives the ss_hot figures of the slicer and
 deser8 exactly, and ff_rc_high the ff_cold ones, while ser8, which drives the legs, moves by under
 0.1 ps. For those blocks only ss_cold and ff_hot_low are new.
+
+## The eq on its extraction
+
+The schematic eq has changed since the first run. It lost its estimated wire loads, which the
+extraction now carries, and the divider's lower MIM and the CTLE's base Cs were cut to make up for the
+drawn wiring (doc/review_runs/eq_layout.md). We ran the same eq checks on the schematic of commit
+8e87948 as well (`python3 benches/crossed.py --check eq_range eq_stability eq_ac --jobs 3 --folder
+build/crossed_eq_schematic`, and the same at the locked corners). The table sets the extraction against
+it ("schematic"), and against the schematic of commit 958dbba, with its wire loads and the 32/0.25 um
+slicer pair, for the boost.
+
+| figure | eq | ss_cold | ff_hot_low | ff_rc_high | ss_rc_low | tt | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|---|---|
+| boost at code 0, LFEQ off (dB) | extracted | 3.67 | −0.92 | 0.83 | −0.44 | 0.24 | −0.81 | 0.25 |
+| | schematic | 3.80 | 0.51 | 1.41 | 0.88 | 1.24 | 0.64 | 1.11 |
+| | schematic of 958dbba | 2.44 | −0.85 | 0.05 | −0.44 | | | |
+| boost at code 7, LFEQ off (dB) | extracted | 13.8 | 6.18 | 12.1 | 6.77 | 9.40 | 7.60 | 9.88 |
+| | schematic | 13.8 | 7.22 | 12.7 | 7.72 | 10.1 | 8.85 | 10.4 |
+| | schematic of 958dbba | 12.6 | 6.1 | 11.5 | 6.65 | | | |
+| highest CTLE pole (MHz) | extracted | 560 | 645 | 631 | 643 | 635 | 434 | 909 |
+| | schematic | 646 | 735 | 709 | 756 | 736 | 494 | 1074 |
+| lowest Vds − Vdsat (mV) | extracted | 70 | 55 | 71 | 41 | 107 | 74 | 93 |
+| | schematic | 87 | 50 | 124 | 51 | 134 | 83 | 141 |
+| lowest Re Zout, differential and common mode (Ω) | extracted | 10.8, 7.7 | 15.2, 9.5 | 12.1, 7.7 | 13.8, 8.2 | 12.6, 8.5 | 12.0, 7.4 | 14.3, 8.3 |
+| | schematic | 18.7, 11.0 | 25.1, 12.4 | 20.4, 9.8 | 23.9, 12.1 | 21.5, 11.6 | 20.8, 11.2 | 23.8, 10.1 |
+
+The drawn wiring takes 0.6 to 1.5 dB from the lowest code at every corner but ss_cold, where it takes
+0.13 dB, so the extraction widens the spread between the two slow corners rather than closing it. It
+also lowers every CTLE pole by 11 to 15 %, which brings ff_cold from 1074 MHz on the schematic to
+909 MHz (the row applies to the extraction). The real part of the output impedance falls by about 40 %
+in differential mode and 20 to 35 % in common mode, and stays positive everywhere. The saturation
+margin is lowest at ss_rc_low on the extraction (41 mV) and at ff_hot_low on the schematic (50 mV).
+The ncap ratio is the same on both (its load conductance comes from the schematic's resistor sizes,
+which LVS holds to the drawn ones), and the start-up agrees within 0.1 mV.
 
 ## Misses and their causes
 
@@ -136,15 +196,29 @@ and the misses below are budgets.
 
 ### Eq boost at code 0, ss_cold
 
-At ss_cold the eq lifts 1 GHz over 1 MHz by 2.28 dB at code 0 with LFEQ off, against 2 dB, and by
-12.5 dB at code 7. ss_hot, the only slow corner that the row names, gives −1.10 and 7.22 dB, so the
-cold junction adds about 3.4 dB at code 0 and 5.2 dB at code 7. The two corners differ in temperature
-alone. The eq is stable there (ncap at 0.59 of the afeq load conductance, start-up within 0.1 mV), so
-the extra gain is peaking and not the edge of oscillation.
+At ss_cold the extracted eq lifts 1 GHz over 1 MHz by 3.67 dB at code 0 with LFEQ off, against 2 dB,
+and by 13.8 dB at code 7. ss_hot, the only slow corner that the row names, gives −0.81 and 7.60 dB on
+the same extraction, so the cold junction adds 4.5 dB at code 0 and 6.2 dB at code 7. The two corners
+differ in temperature alone. The eq is stable there (ncap at 0.59 of the afeq load conductance,
+start-up within 0.2 mV, Re Zout at least 10.8 Ω), so the extra gain is peaking and not the edge of
+oscillation. Before it was drawn the schematic eq gave 2.44 dB here (2.28 dB with the 40/0.25 um
+slicer pair), and it gives 3.80 dB without its wire loads.
 
-benches/eq_stage_gain.py splits the gain at the ctle outputs (xeq.midp, xeq.midn) and runs the eq once
-more without its ncap cell (`cd benches && python3 eq_stage_gain.py --corner ss_hot ss_cold tt --code 0 7`,
-code 0 shown, LFEQ off):
+benches/eq_stage_gain.py splits the gain at the ctle outputs (xeq.midp, xeq.midn). On the extraction
+it runs the whole eq only, since the eq without its ncap cell cannot be cut out of the flat netlist
+(`cd benches && python3 eq_stage_gain.py --corner ss_hot ss_cold tt --code 0 7 --extracted-eq
+../build/extracted/eq.spice`, code 0 shown, LFEQ off, gm and current summed over each device's
+fingers):
+
+| corner | ctle, 1 GHz over 1 MHz (dB) | afeq (dB) | eq (dB) | ctle pair gm (mS) | afeq pair gm (mS) | afeq pair current (µA) |
+|---|---|---|---|---|---|---|
+| ss_hot | 5.12 | −5.91 | −0.79 | 2.99 | 3.28 | 279 |
+| ss_cold | 6.81 | −3.11 | 3.69 | 4.41 | 4.64 | 324 |
+| tt | 4.68 | −4.43 | 0.24 | 4.32 | 4.39 | 362 |
+
+The bench drives the eq from a source behind 24 Ω rather than through the read pad, which moves the
+boost by 0.02 dB against eq_ac. The same split on the schematic, from before the eq was drawn and with
+the 40/0.25 um slicer pair, also ran the eq without its ncap cell:
 
 | corner | ctle, 1 GHz over 1 MHz (dB) | afeq with ncap (dB) | afeq without ncap (dB) | eq (dB) | ctle pair gm (mS) | afeq pair gm (mS) | afeq pair current (µA) |
 |---|---|---|---|---|---|---|---|
@@ -153,12 +227,14 @@ code 0 shown, LFEQ off):
 | tt | 4.26 | −4.55 | −5.33 | −0.28 | 4.42 | 4.17 | 340 |
 
 Code 0 is flat only because the afeq's roll-off toward 1 GHz cancels the ctle's residual peaking of
-about 5 dB. At −40 °C the bias currents hardly move (the afeq pair carries 293 µA against 274 µA), but
-the gm of both pairs rises by 37 to 50 %. The ctle's zero-to-pole spread (1 + gm·Rs/2) widens, which
-adds 1.4 dB, and the afeq's bandwidth rises, so its roll-off shrinks by 2.0 dB, of which 0.5 dB is the
-ncap cell's larger gm. The row's slow corner is therefore the least-boost slow case rather than the
-worst one, and the spread between the hot and the cold slow corner (3.4 dB at code 0) is wider than
-the 3.1 dB of margin at ss_hot.
+about 5 dB. At −40 °C the gm of both pairs rises by 41 to 47 % on the extraction (37 to 50 % on the
+schematic), far more than the bias. The ctle's zero-to-pole spread (1 + gm·Rs/2) widens, which adds
+1.7 dB, and the afeq's bandwidth rises, so its roll-off shrinks by 2.8 dB. On the schematic the same
+steps were 1.4 and 2.0 dB, of which 0.5 dB was the ncap cell's larger gm. The extracted afeq pair
+carries 16 % more current at ss_cold than at ss_hot (324 against 279 µA), where the schematic's carried
+7 % more, and we have not traced that difference. The row's slow corner is therefore the least-boost
+slow case rather than the worst one, and the spread between the hot and the cold slow corner (4.5 dB
+at code 0) is wider than the 2.8 dB of margin at ss_hot.
 
 Proposed fix, not simulated:
 
@@ -166,9 +242,10 @@ Proposed fix, not simulated:
   multiplier in place of xrefres, which feeds a diode from VDD), so that gm follows 1/R and not the
   mobility. The ctle's gm·Rs and the afeq's loop bandwidth then hold over temperature, and the code-0
   spread should shrink toward the process and passive spread alone.
-- A smaller move is to take about 1 dB of peaking out of code 0 alone (less Cs or more Rs in the
-  code-0 setting of the bank). It must be checked against code 7, which gives only 6.45 dB at
-  ss_rc_low, where the low resistor corner shortens the Rs bank, and 5.89 dB at ff_hot_low.
+- A smaller move is to take about 1.7 dB of peaking out of code 0 alone (less Cs or more Rs in the
+  code-0 setting of the bank). It must be checked against code 7, which gives only 6.77 dB at
+  ss_rc_low on the extraction, where the low resistor corner shortens the Rs bank, and 6.18 dB at
+  ff_hot_low.
 
 ### ser8 output DCD, ss_cold
 
@@ -238,10 +315,10 @@ replace it by that check.
   more than the 233 ps of ss_hot at the same common mode. Fast transistors at 125 °C and 1.71 V are as
   slow as the slow corner here, so the 250 ps budget, stated for the slow corner, should be held at
   ff_hot_low as well.
-- The eq's code 7 gives 6.45 dB at ss_rc_low (row limit 6 dB at the slow corner) and 5.89 dB at
-  ff_hot_low, where no row applies. Low resistors shorten the Rs bank of the ctle.
-- The eq saturation margin falls to 50 mV at ff_hot_low (ctle.xbufloadn with vref at 0.85 VDDQ) and
-  51 mV at ss_rc_low (ctle.xtailp with the pad at 0.599 V), against 83 mV at ss_hot.
+- The extracted eq's code 7 gives 6.77 dB at ss_rc_low (row limit 6 dB at the slow corner) and
+  6.18 dB at ff_hot_low, where no row applies. Low resistors shorten the Rs bank of the ctle.
+- The extracted eq's saturation margin falls to 41 mV at ss_rc_low (ctle.xtailp with the pad at
+  0.599 V) and 55 mV at ff_hot_low (ctle.xbufloadn with vref at 0.85 VDDQ), against 74 mV at ss_hot.
 - The DQS step is 21.9 ps at ss_rc_low and 20.5 ps at ss_cold, against 25 ps, about as at ss_hot
   (22.1 ps). The range at the fast crossings (1454 and 1757 ps) is well above 1 ns.
 
@@ -282,7 +359,8 @@ again.
 | slicer | clock to output, worst at 0.9, 1.15, 1.4 V (ps) | ≤ 250 | 212, 211, 223 | 181, 194, 203 | 142, 134, 176 | 236, 227, 247 |
 
 The lighter load on the eq outputs lifts the lowest code's boost at ss_cold from 2.28 to 2.44 dB, further
-over the 2 dB that the row asks at ss_hot (signoff/pending, crossed_eq_boost).
+over the 2 dB that the row asks at ss_hot (signoff/pending, crossed_eq_boost). These eq_ac figures are of
+the schematic eq with its wire loads, and the extracted eq rows of the Results table replace them.
 
 ## Not run
 
@@ -297,8 +375,10 @@ over the 2 dB that the row asks at ss_hot (signoff/pending, crossed_eq_boost).
   (signoff/pending, dqs_rx_common_mode).
 - The slicer offset bench (benches/offset.py), built later, was not run at the crossings.
 - Of the fixes, only the ser8 buffer and the wider leg switch were simulated, and both were
-  rejected. eq_stage_gain.py ran at ss_hot,
-  ss_cold and tt only.
+  rejected. eq_stage_gain.py ran at ss_hot, ss_cold and tt only, and without the ncap cell on the
+  schematic only.
+- The eq is the only drawn block, so only the eq checks were run on an extraction. `make crossed` as a
+  whole was not run again after it took the extraction, and the other rows are of its first run.
 - The lanes, the write bench, the block runs with the model, eqjit, eq_pulse and the pre-roll check
   were not run. They are lane-level or model runs, not a block's shortest bench.
 
@@ -321,7 +401,12 @@ was stopped and started again later.
 | ser8 edge runs and the buffer variant, six runs (estimated from the bench's own cost) | about 1090 |
 | the wider leg switch and the per-branch shares, five runs (estimated) | about 290 |
 | trial runs of the script | about 220 |
-| in all | about 10,130 (169 CPU min) |
+| eq checks on the extraction, four crossed corners (build/crossed_eq) | 328 |
+| the same at tt, ss_hot and ff_cold | 267 |
+| eq checks on the schematic of 8e87948, the same seven corners | 356 |
+| eq_stage_gain.py on the extraction and on the schematic of 8e87948, three corners each | 27 |
+| a trial of the eq checks on the extraction at ss_cold | 84 |
+| in all | about 11,190 (187 CPU min) |
 
 A crossed corner costs about 14 CPU min with every check above, or about 7 CPU min without the two DQS
-runs.
+runs. The eq checks cost about 80 CPU s a corner on the extraction and 50 CPU s on the schematic.
