@@ -426,10 +426,10 @@ Crossed corners
 
 Before the corners were taken as closed, each block's shortest bench was run once at four crossings
 that the specification's ranges allow and the locked corners leave out: ss_cold, ff_hot_low (1.71 V),
-ff_rc_high and ss_rc_low (``make crossed``, doc/review_runs/crossed_corners.md, schematic, outside
-CI). Every block worked at every crossing, and ZQ held ron_pd and rtt. Four budgets were missed, and
-each stands in signoff/pending: the eq's lowest boost code gives 2.28 dB at ss_cold against the 2 dB
-that its row asks at ss_hot (crossed_eq_boost), the ser8 output has 16.1 ps of duty-cycle distortion
+ff_rc_high and ss_rc_low (``make crossed``, doc/review_runs/crossed_corners.md, schematic except the
+eq, whose checks run on its extraction, outside CI). Every block worked at every crossing, and ZQ held
+ron_pd and rtt. Four budgets were missed, and each stands in signoff/pending: the extracted eq's lowest
+boost code gives 3.67 dB at ss_cold against the 2 dB that its row asks at ss_hot (crossed_eq_boost), the ser8 output has 16.1 ps of duty-cycle distortion
 at ss_cold against 10 ps (crossed_ser8_dcd), the pad edges reach 221 ps at ss_cold (predrv_budget), and
 the legs' trim switch takes 10.2 to 12.7 % of a leg at three crossings against the 10 % of R7
 (crossed_leg_switch).

@@ -180,10 +180,10 @@ capacitance is 931 fF at ss_hot (benches/leg_pincap.py).
 The blocks were also run once, outside CI, at four crossed corners (slow and cold, fast and hot at
 1.71 V, and each transistor corner against the other passive corner), with `make crossed`
 (doc/review_runs/crossed_corners.md). Every block works at every crossing, and ZQ holds ron_pd and
-rtt there. At ss_cold the schematic eq's lowest boost code gave 2.44 dB (2.28 dB with the 40 um slicer
-pair) against the 2 dB that the row asks at ss_hot and the ser8 output has 16.1 ps of duty-cycle distortion against its 10 ps budget, the pad
+rtt there. At ss_cold the extracted eq's lowest boost code gives 3.67 dB against the 2 dB that the
+row asks at ss_hot and the ser8 output has 16.1 ps of duty-cycle distortion against its 10 ps budget, the pad
 edges are slower than at ss_hot, and the leg's trim switch passes 10 % of the leg at three
-crossings. Each stands in signoff/pending. The crossed corners have not been run on the extracted eq.
+crossings. Each stands in signoff/pending. The eq's checks there run on its extraction.
 
 The logic goes through the stock OpenROAD flow on sky130hd by hand (`make flow`, flow/run.sh). On the
 RTL in use it meets both corners with no routing or antenna violation: setup 0.2075 ns and hold

@@ -115,5 +115,6 @@ The 958dbba figures are in parentheses, with the signs that design review row D1
 
 ## Not run
 
-Mismatch samples (the row has none), resistance extraction, and the crossed corners on the extracted
-cell.
+Mismatch samples (the row has none) and resistance extraction. The crossed corners now run the eq's
+checks on the extracted cell (doc/review_runs/crossed_corners.md), apart from the stage split without
+the ncap cell, which the flat extraction cannot leave out.
