@@ -4,8 +4,6 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -14,39 +12,8 @@ from dqslice.benchsetup import prepare  # noqa: E402
 from dqslice.measure import MeasureError  # noqa: E402
 from tb import zq_cal  # noqa: E402
 
-LONG, SHORT, LOSSY = "long", "short", "12db"
-LOSSY_BOOST = 7
+LONG, SHORT = model.LONG, model.SHORT
 LANE_CODES = (7, 32)         # boost and VREF of the transistor lane's hand-picked codes
-
-
-def figures(data):
-    """The model's rows from one corner's block runs, with the codes, jitter and noise they used."""
-    found = model.Blocks.from_dict(data)
-    out = {}
-
-    # LONG CHANNEL
-    codes = model.best_codes(found, LONG)
-    out.update(eye_mv=codes.eye.height * 1e3, eye_ui=codes.eye.width_ui, eye_boost=codes.boost,
-               eye_vref=codes.vref, eye_dqs=codes.dqs, eye_swap=codes.swap,
-               eye_sample_offset_ps=codes.sample_offset * 1e12)
-    lane = model.eye(found, LONG, *LANE_CODES)
-    out.update(lane_codes_eye_mv=lane.height * 1e3, lane_codes_eye_ui=lane.width_ui)
-
-    # SHORT CHANNEL
-    short = model.best_codes(found, SHORT)
-    out.update(short_eye_mv=short.eye.height * 1e3, short_eye_ui=short.eye.width_ui,
-               short_boost=short.boost, short_vref=short.vref)
-
-    # STATISTICAL ESTIMATES
-    tub = model.bathtub(found, LONG, codes.boost)
-    out.update(margin_ui=tub.margin_ui, margin_boost=codes.boost, margin_vref=tub.vref_code,
-               margin_width_ps=tub.width * 1e12, jitter_rms_ps=tub.jitter_rms * 1e12,
-               noise_rms_mv=tub.noise_rms * 1e3)
-    lossy = model.statistical(found, LOSSY, LOSSY_BOOST)
-    best = np.unravel_index(int(np.argmin(lossy.log10_ber)), lossy.log10_ber.shape)
-    out.update(log10_ber_12db=float(lossy.log10_ber[best]), ber_12db_boost=LOSSY_BOOST,
-               ber_12db_vref=int(best[0]), ber_12db_phase_ps=float(lossy.phase[best[1]]) * 1e12)
-    return out
 
 
 def strobe(setup, path):
@@ -89,7 +56,7 @@ def main():
     data = blocks.BlockRun(setup, jobs=args.jobs, strobes=(LONG, SHORT), calibrator=zq_cal.calibrate).run()
     path = blocks.write(data, Path(setup.folder) / "blocks.json")
     out = dict(pu_trim=data["zq"]["pu_code"], pd_trim=data["zq"]["pd_code"])
-    out.update(figures(data))
+    out.update(model.figures(model.Blocks.from_dict(data), LANE_CODES))
     out.update(blocks_cpu_s=data["cpu_s"], cpu_s=spice.process_cpu_seconds())
     for name, value in out.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")

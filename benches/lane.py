@@ -371,12 +371,20 @@ def progress(message):
     print(f"lane: {message}", file=sys.stderr, flush=True)
 
 
+def behavioural_leaves(args):
+    return [name for name in args.behavioural.split(",") if name]
+
+
+def extracted_eq(args):
+    return bool(args.extracted_eq) and "eq" not in behavioural_leaves(args)
+
+
 def prepare(args):
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
-    behavioural = [name for name in args.behavioural.split(",") if name]
+    behavioural = behavioural_leaves(args)
     folder = args.folder or ROOT / "build" / "lane" / corner
     drawn = {}
-    if args.extracted_eq and "eq" not in behavioural:
+    if extracted_eq(args):
         problem = extraction_problem(args.extracted_eq)
         if problem:
             raise LaneError(problem)
@@ -411,8 +419,11 @@ class ReportedBlockRun(blocks.BlockRun):
 
 
 def block_plan():
-    """Read runs for the model: every boost code on each channel; the long one also gives the VREF gain."""
-    return {name: tuple(blocks.BOOSTS) for name in dict.fromkeys([blocks.GAIN_CHANNEL, *CHANNELS])}
+    """Read runs for the model: every boost code on each lane's channel, the long one also giving the VREF
+    gain, and the 12 dB board's run for its estimate."""
+    plan = {name: tuple(blocks.BOOSTS) for name in dict.fromkeys([blocks.GAIN_CHANNEL, *CHANNELS])}
+    plan[model.LOSSY] = blocks.READ_PLAN[model.LOSSY]
+    return plan
 
 
 def channel_files(given):
@@ -445,7 +456,9 @@ def trained_codes(setup, calibration, channels):
     channels maps long and short to the netlists that the block runs include.
     """
     progress(f"block runs at {setup.corner}")
-    data = ReportedBlockRun(setup, block_plan(), calibration=calibration, channels=channels).run()
+    # the 12 dB estimate is taken at its channel's own best phase, so that board needs no DQS run
+    data = ReportedBlockRun(setup, block_plan(), strobes=CHANNELS, calibration=calibration,
+                            channels=channels).run()
     path = blocks.write(data, setup.folder / "blocks.json")
     codes, found, cpu = {}, {}, 0.0
     for channel in CHANNELS:
@@ -572,6 +585,27 @@ def run_lanes(setup, codes, preroll, stop_ns=None, netlists=None, dram_netlist=N
         return {channel: future.result() for channel, future in futures.items()}
 
 
+# the model's figures apart from the transistor lanes' own
+MODEL_NAMES = {
+    "eye_mv": "model_best_eye_mv",
+    "eye_ui": "model_best_eye_ui",
+    "eye_boost": "model_best_boost",
+    "eye_vref": "model_best_vref",
+    "eye_dqs": "model_best_dqs",
+    "eye_swap": "model_best_swap",
+    "eye_sample_offset_ps": "model_best_sample_offset_ps",
+    "short_eye_mv": "short_model_best_eye_mv",
+    "short_eye_ui": "short_model_best_eye_ui",
+    "short_boost": "short_model_best_boost",
+    "short_vref": "short_model_best_vref",
+}
+
+
+def model_figures(found):
+    """The model's rows at the corner, from the bench's own block runs, with their codes, jitter and noise."""
+    return {MODEL_NAMES.get(name, name): value for name, value in model.figures(found).items()}
+
+
 def lane_figures(result, codes, training, channel):
     measured = result.measured
     figures = {
@@ -596,6 +630,8 @@ def lane_figures(result, codes, training, channel):
     }
     if training is not None:
         figures.update(model_errors(measured, training, channel, codes))
+        # bit 0's VREF window at its trained delay; all 64 codes means that training found no edge
+        figures["vref_height_codes"] = training.result[channel]["bits"][0]["height"]
     return figures
 
 
@@ -607,6 +643,8 @@ def figures(results, codes, training, preroll, cpu_s, calibration=None):
     found.update(lane_figures(results["long"], codes["long"], training, "long"))
     found.update({f"short_{name}": value
                   for name, value in lane_figures(results["short"], codes["short"], training, "short").items()})
+    if training is not None:
+        found.update(model_figures(training.blocks))
     found["preroll_bits"] = preroll
     found["simulated_bits"] = results["long"].simulated_bits
     found["lane_cpu_s"] = results["long"].cpu_s
@@ -674,13 +712,16 @@ def main():
     for channel, path in (("long", args.plot), ("short", args.plot_short)):
         if path:
             result, data = lanes[channel]
-            measured = result.measured
-            plot_eye(data, measured.eye, path,
-                     f"{channel} channel, {setup.corner}, schematic, {measured.comparison.bits} bits")
+            plot_eye(data, result.measured.eye, path, eye_title(channel, setup.corner, args, result))
     if args.plot_training:
         if training is None:
             raise train.TrainingError("--plot-training needs trained codes")
         plot_training(training.result["long"], args.plot_training)
+
+
+def eye_title(channel, corner, args, result):
+    view = "extracted eq" if extracted_eq(args) else "schematic"
+    return f"{channel} channel, {corner}, {view}, {result.measured.comparison.bits} bits"
 
 
 def plot_eye(data, eye, path, title):

@@ -624,3 +624,42 @@ def best_codes(blocks, channel):
 
 def _wrap(time, ui):
     return np.mod(time + ui / 2, ui) - ui / 2
+
+
+# CORNER FIGURES
+
+LONG, SHORT, LOSSY = "long", "short", "12db"
+LOSSY_BOOST = 7              # the 12 dB board's one read run
+
+
+def figures(blocks, codes=None):
+    """The model's rows from one corner's block runs, with the codes, jitter and noise they used.
+
+    codes, a boost and VREF code, adds the long channel's eye at those codes as lane_codes_*.
+    """
+    out = {}
+
+    # LONG CHANNEL
+    best = best_codes(blocks, LONG)
+    out.update(eye_mv=best.eye.height * 1e3, eye_ui=best.eye.width_ui, eye_boost=best.boost,
+               eye_vref=best.vref, eye_dqs=best.dqs, eye_swap=best.swap,
+               eye_sample_offset_ps=best.sample_offset * 1e12)
+    if codes is not None:
+        fixed = eye(blocks, LONG, *codes)
+        out.update(lane_codes_eye_mv=fixed.height * 1e3, lane_codes_eye_ui=fixed.width_ui)
+
+    # SHORT CHANNEL
+    short = best_codes(blocks, SHORT)
+    out.update(short_eye_mv=short.eye.height * 1e3, short_eye_ui=short.eye.width_ui,
+               short_boost=short.boost, short_vref=short.vref)
+
+    # STATISTICAL ESTIMATES
+    tub = bathtub(blocks, LONG, best.boost)
+    out.update(margin_ui=tub.margin_ui, margin_boost=best.boost, margin_vref=tub.vref_code,
+               margin_width_ps=tub.width * 1e12, jitter_rms_ps=tub.jitter_rms * 1e12,
+               noise_rms_mv=tub.noise_rms * 1e3)
+    lossy = statistical(blocks, LOSSY, LOSSY_BOOST)
+    lowest = np.unravel_index(int(np.argmin(lossy.log10_ber)), lossy.log10_ber.shape)
+    out.update(log10_ber_12db=float(lossy.log10_ber[lowest]), ber_12db_boost=LOSSY_BOOST,
+               ber_12db_vref=int(lowest[0]), ber_12db_phase_ps=float(lossy.phase[lowest[1]]) * 1e12)
+    return out

@@ -804,6 +804,86 @@ def test_bench_without_ngspice_output_prints_no_figure(silent_ngspice):
     assert "eye_mv" not in result.stdout
 
 
+# THE MODEL'S FIGURES
+
+from scipy.special import ndtri  # noqa: E402
+
+from dqslice import model  # noqa: E402
+from test_model import corner_run  # noqa: E402
+
+BLOCKS_NAMES = ["pu_trim", "pd_trim", "eye_mv", "eye_ui", "eye_boost", "eye_vref", "eye_dqs", "eye_swap",
+                "eye_sample_offset_ps", "lane_codes_eye_mv", "lane_codes_eye_ui", "short_eye_mv", "short_eye_ui",
+                "short_boost", "short_vref", "margin_ui", "margin_boost", "margin_vref", "margin_width_ps",
+                "jitter_rms_ps", "noise_rms_mv", "log10_ber_12db", "ber_12db_boost", "ber_12db_vref",
+                "ber_12db_phase_ps", "blocks_cpu_s", "cpu_s"]
+
+
+def test_model_figures_known_answers():
+    found = model.figures(model.Blocks.from_dict(corner_run()))
+    assert found["eye_mv"] == pytest.approx(400, abs=0.5)
+    assert found["eye_ui"] == pytest.approx(1.0, abs=0.02)
+    assert found["short_eye_mv"] == pytest.approx(270, abs=0.5)
+    assert found["short_boost"] == 7 and found["eye_boost"] == 0
+    assert found["margin_boost"] == found["eye_boost"]
+    assert (found["jitter_rms_ps"], found["noise_rms_mv"]) == (5, 3)
+    # a clean eye loses the jitter's tails at about half a transition a bit either side
+    assert found["margin_width_ps"] == pytest.approx(500 + 10 * ndtri(2e-12), abs=2)
+    assert found["ber_12db_boost"] == model.LOSSY_BOOST
+    assert "lane_codes_eye_mv" not in found
+
+
+def test_model_figures_12db_estimate_follows_its_eye():
+    # 60 mV of eye against 3 mV rms noise is 10 sigma either side; twice the swing is far below
+    narrow = model.figures(model.Blocks.from_dict(corner_run(0.1)))["log10_ber_12db"]
+    wide = model.figures(model.Blocks.from_dict(corner_run(0.2)))["log10_ber_12db"]
+    assert -25 < narrow < -22
+    assert wide < -80
+
+
+def test_model_figures_at_given_codes():
+    data = corner_run()
+    data["read"]["long"]["7"]["pulse"] = [value / 2 for value in data["read"]["long"]["7"]["pulse"]]
+    found = model.figures(model.Blocks.from_dict(data), (7, 32))
+    assert found["lane_codes_eye_mv"] == pytest.approx(200, abs=0.5)
+    assert found["eye_mv"] == pytest.approx(400, abs=0.5)
+
+
+def test_model_figures_need_the_12db_run():
+    data = corner_run()
+    del data["read"]["12db"]
+    with pytest.raises(model.ModelError, match="12db"):
+        model.figures(model.Blocks.from_dict(data))
+
+
+def test_the_12db_run_is_the_one_the_figures_read():
+    assert blocks.READ_PLAN["12db"] == (model.LOSSY_BOOST,)
+
+
+def test_bench_prints_the_model_figures_from_its_block_runs(tmp_path, monkeypatch, capsys):
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("blocks_bench", ROOT / "benches" / "blocks.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    data = corner_run()
+    data["zq"] = {"resistor_ohm": 240, "pu_code": 29, "pd_code": 30}
+    strobes = []
+
+    def run(self):
+        strobes.append(self.strobes)
+        return data
+
+    monkeypatch.setattr(bench, "prepare", lambda leaves, corner, folder: Setup("tt", tmp_path, None, None))
+    monkeypatch.setattr(bench.blocks.BlockRun, "run", run)
+    monkeypatch.setattr(sys, "argv", ["blocks.py"])
+    assert bench.main() == 0
+    printed = dict(re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.MULTILINE))
+    assert list(printed) == BLOCKS_NAMES
+    assert strobes == [("long", "short")]
+    expected = model.figures(model.Blocks.from_dict(data), bench.LANE_CODES)
+    for name, value in expected.items():
+        assert float(printed[name]) == pytest.approx(value, rel=1e-5, abs=1e-9), name
+
+
 # DQS PATH ON A LONG BOARD
 
 CASE_CHANNEL = ROOT / "tests" / "cases" / "chan_board_5ns.sp"

@@ -118,7 +118,7 @@ def test_lane_without_ngspice_output_fails(silent_ngspice):
 from types import SimpleNamespace  # noqa: E402
 
 from dqslice import model  # noqa: E402
-from test_model import DELAY, block_run, square  # noqa: E402
+from test_model import DELAY, block_run, corner_run, square  # noqa: E402
 
 
 def clean_training():
@@ -176,11 +176,26 @@ def test_model_errors_swap_moves_the_clock():
     assert errors["centre_err_ps"] == pytest.approx(0, abs=5)
 
 
-def test_block_plan_keeps_the_gain_channel():
+def test_block_plan_keeps_the_gain_channel_and_the_12db_run():
     plan = lane.block_plan()
-    assert set(plan) == {"long", "short"}
+    assert set(plan) == {"long", "short", "12db"}
     assert set(plan["long"]) == set(range(8))
     assert set(plan["short"]) == set(range(8))
+    assert plan["12db"] == (7,) == lane.blocks.READ_PLAN["12db"]
+
+
+def test_block_runs_take_the_strobe_on_the_long_and_short_channels(setup, monkeypatch):
+    taken = []
+
+    def run(self):
+        taken.append((self.strobes, self.plan))
+        raise spice.SimulationError("not run")
+
+    monkeypatch.setattr(lane.ReportedBlockRun, "run", run)
+    calibration = SimpleNamespace(resistor_ohm=240, pu_code=30, pd_code=31)
+    with pytest.raises(spice.SimulationError):
+        lane.trained_codes(setup, calibration, lane.channel_files({}))
+    assert taken == [(("long", "short"), lane.block_plan())]
 
 
 def test_hand_picked_lane_without_ngspice_output_fails(silent_ngspice):
@@ -243,15 +258,13 @@ def test_a_failing_lane_fails_the_bench(setup, monkeypatch, failing):
         lane.run_lanes(setup, {"long": lane.Codes(), "short": lane.Codes()}, 74)
 
 
-def both_channels_training():
-    data = block_run(pulses=square(0.4))
-    data["read"]["short"] = data["read"]["long"]
-    data["dqs"]["path"]["short"] = data["dqs"]["path"]["long"]
-    return lane.Training(model.Blocks.from_dict(data), {}, 300.0, 60.0)
+def corner_training():
+    found = {"long": {"bits": [{"height": 64}, {"height": 50}]}, "short": {"bits": [{"height": 52}]}}
+    return lane.Training(model.Blocks.from_dict(corner_run()), found, 300.0, 60.0)
 
 
 def test_figures_name_both_lanes_and_end_with_the_cpu():
-    training = both_channels_training()
+    training = corner_training()
     codes = {"long": lane.Codes(boost=0, dqs=0), "short": lane.Codes(boost=1, dqs=0)}
     results = {"long": fake_result(0, 500.0), "short": fake_result(3, 700.0)}
     found = lane.figures(results, codes, training, 74, 2000.0)
@@ -261,6 +274,7 @@ def test_figures_name_both_lanes_and_end_with_the_cpu():
                  "swap"):
         assert name in found and f"short_{name}" in found
     assert found["errors"] == 0 and found["short_errors"] == 3
+    assert found["vref_height_codes"] == 64 and found["short_vref_height_codes"] == 52
     assert found["boost_code"] == 0 and found["short_boost_code"] == 1
     assert found["lane_cpu_s"] == 500.0 and found["short_lane_cpu_s"] == 700.0
     assert found["cpu_s_per_bit"] == pytest.approx(500 / 234)
@@ -287,6 +301,75 @@ def test_hand_picked_figures_have_no_model_errors():
     assert "eye_mv_err_pct" not in found and "short_eye_mv_err_pct" not in found
     assert "blocks_cpu_s" not in found
     assert list(found)[-1] == "cpu_s"
+
+
+# THE MODEL'S ROWS
+
+ROWS = ("model_best_eye_mv", "model_best_eye_ui", "short_model_best_eye_mv", "margin_ui", "log10_ber_12db")
+COMPANIONS = ("model_best_boost", "model_best_vref", "model_best_dqs", "model_best_swap", "short_model_best_boost",
+              "short_model_best_vref", "margin_boost", "margin_vref", "margin_width_ps", "jitter_rms_ps",
+              "noise_rms_mv", "ber_12db_boost", "ber_12db_vref", "ber_12db_phase_ps")
+
+
+def test_trained_figures_carry_the_model_rows():
+    training = corner_training()
+    codes = {"long": lane.Codes(boost=0, dqs=0), "short": lane.Codes(boost=1, dqs=0)}
+    results = {"long": fake_result(0, 500.0), "short": fake_result(0, 700.0)}
+    found = lane.figures(results, codes, training, 74, 2000.0)
+    for name in ROWS + COMPANIONS:
+        assert name in found, name
+    assert found["model_best_eye_mv"] == pytest.approx(400, abs=0.5)
+    assert found["short_model_best_eye_mv"] == pytest.approx(270, abs=0.5)
+    assert found["short_model_best_boost"] == 7 and found["model_best_boost"] == 0
+    assert found["model_best_eye_ui"] == pytest.approx(1.0, abs=0.02)
+    assert -25 < found["log10_ber_12db"] < -22
+    # the transistor lanes keep their own eyes, and the model's eye at the lane's codes its own name
+    assert found["eye_mv"] == pytest.approx(600) and found["short_eye_mv"] == pytest.approx(600)
+    assert "model_eye_mv" in found and "lane_codes_eye_mv" not in found
+    assert list(found)[-1] == "cpu_s"
+
+
+def test_the_model_rows_are_those_of_the_blocks_bench():
+    training = corner_training()
+    library = model.figures(training.blocks)
+    found = lane.model_figures(training.blocks)
+    assert list(found.values()) == list(library.values())
+    pairs = dict(zip(library, found))
+    assert pairs["eye_mv"] == "model_best_eye_mv" and pairs["eye_ui"] == "model_best_eye_ui"
+    assert pairs["short_eye_mv"] == "short_model_best_eye_mv"
+    assert pairs["margin_ui"] == "margin_ui" and pairs["log10_ber_12db"] == "log10_ber_12db"
+
+
+def test_the_model_rows_take_no_name_of_the_lanes():
+    training = corner_training()
+    codes = {"long": lane.Codes(boost=0, dqs=0), "short": lane.Codes(boost=1, dqs=0)}
+    results = {"long": fake_result(0, 500.0), "short": fake_result(0, 700.0)}
+    without = lane.figures(results, codes, training, 74, 2000.0)
+    without = {name for name in without if name not in lane.model_figures(training.blocks)}
+    lanes = set(lane.figures(results, codes, None, 74, 2000.0))
+    lanes |= set(lane.model_errors(results["long"].measured, training, "long", codes["long"]))
+    lanes |= {f"short_{name}" for name in lanes}
+    assert not lanes & set(lane.model_figures(training.blocks))
+    assert len(lane.figures(results, codes, training, 74, 2000.0)) == \
+        len(without) + len(lane.model_figures(training.blocks))
+
+
+def test_hand_picked_figures_print_no_model_row():
+    codes = {"long": lane.Codes(), "short": lane.Codes()}
+    results = {"long": fake_result(0, 500.0), "short": fake_result(0, 600.0)}
+    found = lane.figures(results, codes, None, 74, 1200.0)
+    for name in ROWS + COMPANIONS + ("vref_height_codes",):
+        assert name not in found, name
+
+
+# EYE PLOT
+
+@pytest.mark.parametrize("extracted, behavioural, view", [
+    ("eq.spice", "", "extracted eq"), (None, "", "schematic"), ("eq.spice", "eq", "schematic")])
+def test_the_eye_title_names_the_eq_it_ran(extracted, behavioural, view):
+    args = argparse.Namespace(extracted_eq=extracted, behavioural=behavioural)
+    title = lane.eye_title("long", "tt", args, fake_result(0, 1.0))
+    assert title == f"long channel, tt, {view}, 136 bits"
 
 
 def test_the_reported_block_run_keeps_the_block_run_interface():

@@ -59,6 +59,17 @@ def blocks(**options):
     return model.Blocks.from_dict(block_run(**options))
 
 
+def corner_run(lossy=0.1):
+    """A corner's block runs on three boards: a clean 400 mV eye on the long channel at every boost, a
+    short one tallest at boost 7, and the 12 dB board's run at boost 7 with lossy of the swing."""
+    data = block_run(pulses=square(0.4))
+    data["read"]["short"] = block_run(pulses={boost: (0.2 + 0.01 * boost) * pulse(edge=10e-12)
+                                              for boost in range(8)})["read"]["long"]
+    data["read"]["12db"] = block_run(pulses={7: lossy * pulse(post=0.4)})["read"]["long"]
+    data["dqs"]["path"]["short"] = data["dqs"]["path"]["long"]
+    return data
+
+
 def square(amplitude):
     """A clean eye of one whole UI: short edges and no ISI."""
     return {boost: amplitude * pulse(edge=10e-12) for boost in range(8)}
