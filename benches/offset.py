@@ -24,7 +24,7 @@ PAD_SHARE = 0.7              # mean read level at the pad, of VDDQ
 PAD_OHM = 24                 # 40 ohm driver against 60 ohm termination
 CODE_OHM = 1000              # register output driving a static code
 BOOST = 7                    # the code whose run sets the slicer's common mode in the block runs
-VREF_CODE = 32
+VREF_CODE = offset.REFERENCE_CODE
 VREF_PROBE = (31, 33)
 
 # THRESHOLD SEARCH

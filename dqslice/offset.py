@@ -6,6 +6,8 @@ import numpy as np
 
 from .measure import MeasureError
 
+REFERENCE_CODE = 32          # the offset bench's VREF code, at which it sets the slicers' common mode
+VREF_CODES = 64
 STEP_LINE = re.compile(r"^step_(\w+)\s*=\s*(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
 
 
@@ -106,3 +108,22 @@ def trained_residual(offsets, step):
     mean = float(np.mean(offsets)) / step
     shift = step * math.copysign(math.floor(abs(mean) + 0.5), mean)
     return float(np.max(np.abs(offsets - shift)))
+
+
+def residual_at_code(offsets, step, code, reference=REFERENCE_CODE):
+    """Worst offset left of the slicers sharing one VREF at code, against the reference code.
+
+    offsets are the slicers' thresholds at the slicer input, and step is the move of eqp - eqn
+    for one code, both as the offset bench measures them at its reference code.
+    """
+    offsets = np.array([_number(value, "an offset") for value in offsets])
+    if offsets.size < 2:
+        raise MeasureError("a shared VREF needs two or more slicers")
+    step = _number(step, "the VREF step")
+    if step <= 0:
+        raise MeasureError(f"a VREF step of {step!r}")
+    for value, name in ((code, "VREF code"), (reference, "reference code")):
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value < VREF_CODES:
+            raise MeasureError(f"a {name} of {value!r}")
+    # a code above the reference lowers eqp - eqn by a step a code, which raises every threshold by as much
+    return float(np.max(np.abs(offsets + (code - reference) * step)))

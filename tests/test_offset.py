@@ -2,6 +2,7 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -136,6 +137,43 @@ def test_residual_is_half_the_difference_when_the_mean_lands_on_a_step():
 def test_residual_refuses_bad_input(offsets, step):
     with pytest.raises(MeasureError):
         offset.trained_residual(offsets, step)
+
+
+# AT THE TRAINED CODE
+
+def test_residual_at_code_known_answer():
+    # code 31 is one step below 32, so eqp - eqn rises by 5.4 mV and each threshold falls by as much
+    assert offset.residual_at_code([0.001, 0.009], 0.0054, 31) == pytest.approx(0.0044)
+    assert offset.residual_at_code([0.001, 0.009], 0.0054, 32) == pytest.approx(0.009)
+    assert offset.residual_at_code([0.001, 0.009], 0.0108, 31) == pytest.approx(0.0098)
+
+
+def test_residual_at_code_follows_the_sign():
+    assert offset.residual_at_code([0.001, 0.009], 0.0054, 33) == pytest.approx(0.0144)
+    assert offset.residual_at_code([-0.001, -0.009], 0.0054, 33) == pytest.approx(0.0044)
+    assert offset.residual_at_code([-0.001, -0.009], 0.0054, 31) == pytest.approx(0.0144)
+
+
+@pytest.mark.parametrize("offsets", [[0.002, -0.006], [-0.006, 0.002]])
+def test_residual_at_code_in_either_order(offsets):
+    assert offset.residual_at_code(offsets, 0.005, 30) == pytest.approx(0.016)
+    assert offset.residual_at_code(offsets, 0.005, 34) == pytest.approx(0.012)
+
+
+def test_residual_at_the_centred_code_is_the_trained_residual():
+    offsets, step = [0.001, 0.009], 0.0054
+    centred = offset.REFERENCE_CODE - round(np.mean(offsets) / step)
+    assert offset.residual_at_code(offsets, step, centred) == pytest.approx(offset.trained_residual(offsets, step))
+
+
+@pytest.mark.parametrize("offsets, step, code", [
+    ([0.001], 0.005, 31), ([0.001, math.nan], 0.005, 31), ([0.001, "x"], 0.005, 31),
+    ([0.001, 0.002], 0.0, 31), ([0.001, 0.002], -0.005, 31), ([0.001, 0.002], math.nan, 31),
+    ([0.001, 0.002], 0.005, 64), ([0.001, 0.002], 0.005, -1), ([0.001, 0.002], 0.005, 31.5),
+    ([0.001, 0.002], 0.005, True), ([0.001, 0.002], 0.005, None)])
+def test_residual_at_code_refuses_bad_input(offsets, step, code):
+    with pytest.raises(MeasureError):
+        offset.residual_at_code(offsets, step, code)
 
 
 def test_worst_offset_refuses_nan_and_nothing():
