@@ -9,7 +9,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import area, corners
+from . import area, corners, offset
 from .measure import MeasureError
 from .model import ModelError
 
@@ -699,20 +699,47 @@ class Sheet:
     def offset(self):
         run = self.run
         before = [(run.number("offset", sample, "before_mv"), sample) for sample in OFFSET_SAMPLES]
-        after = [(run.number("offset", sample, "after_mv"), sample) for sample in OFFSET_SAMPLES]
-        worst_before, worst_after = max(before), max(after)
+        centred = [(run.number("offset", sample, "after_mv"), sample) for sample in OFFSET_SAMPLES]
+        slicers = {sample: ([run.number("offset", sample, f"offset_{slicer}_mv") for slicer in ("e", "o")],
+                            run.number("offset", sample, "vref_step_mv"))
+                   for sample in OFFSET_SAMPLES}
+        worst_before, worst_centred = max(before), max(centred)
+
+        # TRAINED CODES
+        rows, heights = [], {}
+        for corner in CORNERS:
+            for channel, prefix in (("long", ""), ("short", "short_")):
+                code = run.whole("lane", corner, prefix + "vref_code")
+                heights[(corner, channel)] = run.whole("lane", corner, prefix + "vref_height_codes")
+                left = max((offset.residual_at_code(offsets, step, code), sample)
+                           for sample, (offsets, step) in slicers.items())
+                rows.append([corner, channel, code, f"{heights[(corner, channel)]} of {offset.VREF_CODES}",
+                             f"{left[0]:.1f} mV (sample {sample_number(left[1])})"])
+        steps = [step for _, step in slicers.values()]
         self.add(
             "### Slicer offset",
-            "Before VREF training the offset is that of the worse of the lane's two slicers at the slicer "
-            "input. After training one VREF code serves both slicers, so the residual is what remains of the "
-            "two offsets at the best code.",
-            table(["Corner", "Before VREF training", "After VREF training", "Samples"], [[
+            "The offset bench finds the threshold of each of the lane's two slicers at the slicer input, with "
+            f"mismatch at tt, and the move of the slicer input for one VREF code at its reference code "
+            f"{offset.REFERENCE_CODE} and boost 7 ({min(steps):.2f} to {max(steps):.2f} mV over the samples). "
+            "Before VREF "
+            "training the offset is that of the worse slicer. The centred residual is what one VREF code, "
+            "placed on the two slicers' mean offset, would leave of them.",
+            table(["Corner", "Before VREF training", "VREF centred on the slicers' mean", "Samples"], [[
                 "tt",
-                f"{worst_before[0]:.1f} mV (sample {worst_before[1].rsplit('_', 1)[1]})",
-                f"{worst_after[0]:.1f} mV (sample {worst_after[1].rsplit('_', 1)[1]})",
+                f"{worst_before[0]:.1f} mV (sample {sample_number(worst_before[1])})",
+                f"{worst_centred[0]:.1f} mV (sample {sample_number(worst_centred[1])})",
                 f"worst of {len(OFFSET_SAMPLES)} mismatch samples with fixed seeds",
             ]]),
-            f"Source: bench offset of this run, {self.source('offset')}, with mismatch.",
+            vref_edge_text(heights),
+            "The table gives the VREF code that training chose and the worst offset left at that code. "
+            f"Each slicer's offset is moved by the code's distance from code {offset.REFERENCE_CODE} in VREF "
+            "steps, and the worse slicer of the worst sample is given. The offsets and the step are those of "
+            "the offset bench at tt at every corner, because it runs at tt alone.",
+            table(["Corner", "Channel", "Trained VREF code", "Bit 0's VREF window", "Offset left at that code"],
+                  rows),
+            f"Source: bench offset of this run, {self.source('offset')}, with mismatch, "
+            f"{len(OFFSET_SAMPLES)} samples at tt. The codes and windows are from bench lane of this run, "
+            "rd_train on the model of the block runs.",
         )
 
     def margin(self):
@@ -721,12 +748,13 @@ class Sheet:
         for corner in CORNERS:
             rows.append([
                 corner,
-                f"{run.number('blocks', corner, 'margin_ui'):.2f} UI",
-                f"{run.number('blocks', corner, 'margin_width_ps'):.0f} ps",
-                f"{run.whole('blocks', corner, 'margin_boost')}, {run.whole('blocks', corner, 'margin_vref')}",
-                f"{run.number('blocks', corner, 'jitter_rms_ps'):g} ps, "
-                f"{run.number('blocks', corner, 'noise_rms_mv'):g} mV",
-                f"{run.number('blocks', corner, 'eye_mv'):.0f} mV, {run.number('blocks', corner, 'eye_ui'):.3f} UI",
+                f"{run.number('lane', corner, 'margin_ui'):.2f} UI",
+                f"{run.number('lane', corner, 'margin_width_ps'):.0f} ps",
+                f"{run.whole('lane', corner, 'margin_boost')}, {run.whole('lane', corner, 'margin_vref')}",
+                f"{run.number('lane', corner, 'jitter_rms_ps'):g} ps, "
+                f"{run.number('lane', corner, 'noise_rms_mv'):g} mV",
+                f"{run.number('lane', corner, 'model_best_eye_mv'):.0f} mV, "
+                f"{run.number('lane', corner, 'model_best_eye_ui'):.3f} UI",
             ])
         self.add(
             "### Timing margin at an estimated 1e-12",
@@ -737,12 +765,12 @@ class Sheet:
             "with the jitter and noise that it assumes, never a measured rate.",
             table(["Corner", "Margin", "Opening at 1e-12", "Codes (boost, VREF)", "Jitter and noise, rms",
                    "Model PRBS7 eye, best codes"], rows),
-            f"Source: bench blocks of this run, the model on the block runs of each corner ({self.source('blocks')}), "
-            "one PRBS7 period by superposition.",
+            f"Source: bench lane of this run, the model on the block runs that the bench makes at each corner "
+            f"before training ({self.source('lane')}), one PRBS7 period by superposition.",
         )
         if self.plots is not None:
             self.add(self.plot_link("bathtub_ss_hot.png", "Bathtub at ss_hot, long channel, model estimate"),
-                     f"The bathtub at {PLOT_CORNER} is drawn from the blocks bench's block-run file of this run "
+                     f"The bathtub at {PLOT_CORNER} is drawn from the lane bench's block-run file of this run "
                      "(blocks.json in its run folder), at the boost code that the bench chose.")
 
     def dqs(self):
@@ -946,6 +974,30 @@ class Sheet:
         return "\n".join(self.lines).rstrip() + "\n"
 
 
+def sample_number(sample):
+    return sample.rsplit("_", 1)[1]
+
+
+def vref_edge_text(heights):
+    """Where training found no VREF edge, from bit 0's VREF window by corner and channel."""
+    whole = {}
+    for (corner, channel), height in heights.items():
+        if height >= offset.VREF_CODES:
+            whole.setdefault(corner, []).append(channel)
+    if sum(map(len, whole.values())) == len(heights):
+        return ("Training finds no VREF edge on these channels. At every corner and on both channels bit 0 "
+                f"reads correctly at all {offset.VREF_CODES} VREF codes at its trained delay, so rd_train "
+                "centres VREF on a window that spans the whole DAC, and the slicers' offsets do not set the "
+                "code it returns.")
+    if not whole:
+        return "Training finds a VREF edge of bit 0 at every corner and on both channels."
+    places = [f"{corner} on both channels" if len(channels) == 2 else f"{corner} on the {channels[0]} channel"
+              for corner, channels in whole.items()]
+    places = places[0] if len(places) == 1 else ", ".join(places[:-1]) + " and " + places[-1]
+    return (f"Training finds no VREF edge at {places}, where bit 0 reads correctly at all {offset.VREF_CODES} "
+            "VREF codes at its trained delay, so the slicers' offsets do not set the code there.")
+
+
 VERDICTS = {"PASS": "every check passed", "OPEN": "all that failed is on the pending list",
             "FAIL": "a check failed that is not on the pending list", "PARTIAL": "some checks were left out"}
 
@@ -1041,10 +1093,10 @@ def eye_plot(run, corner, channel, path):
 def make_plots(run, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    blocks_path = run.log_path("blocks", PLOT_CORNER).parent / "blocks.json"
+    blocks_path = run.log_path("lane", PLOT_CORNER).parent / "blocks.json"
     if not blocks_path.is_file():
         raise DatasheetError(f"{blocks_path} is missing")
-    printed = (run.number("blocks", PLOT_CORNER, "margin_ui"), run.whole("blocks", PLOT_CORNER, "margin_boost"))
+    printed = (run.number("lane", PLOT_CORNER, "margin_ui"), run.whole("lane", PLOT_CORNER, "margin_boost"))
     bathtub_plot(blocks_path, printed, folder / "bathtub_ss_hot.png",
                  f"Long channel, {PLOT_CORNER}, model estimate, run {run.commit}")
     eye_plot(run, PLOT_CORNER, "long", folder / "read_eye_ss_hot.png")

@@ -51,7 +51,7 @@ def test_the_case_makes_the_document(build, tmp_path):
     assert "| ss_hot | long | 612 mV | 0.741 UI | 0 of 128 | 2.0000 Gb/s |" in text
     assert "| ss_hot | short | 3 | 32 | 106 | 1 |" in text
     assert "| ff_cold | 12 | 10 | 39.44, 39.49 Ω | 59.30, 59.13 Ω |" in text
-    assert "| tt | 11.9 mV (sample 4) | 9.6 mV (sample 7) |" in text
+    assert "| tt | 11.9 mV (sample 4) | 7.0 mV (sample 8) |" in text
     assert "| tt | 142.1 ps pp, 31.5 ps rms | 72.5 ps pp, 17.4 ps rms | 69.6 ps | 2, 31 | " \
            "1000 measured of 1164 simulated |" in text
     assert "| ss_hot | -0.85 dB | 7.47 dB | 0.156 GHz | 0.424 GHz | 13.2 to 13.9 MHz | -0.80, 7.57 dB |" in text
@@ -59,6 +59,14 @@ def test_the_case_makes_the_document(build, tmp_path):
     assert "| ss_hot | 2.22 pJ/bit | 136 of 168 |" in text
     assert "| tt | 8.34 pJ/bit | 3.54 pJ/bit |" in text
     assert "| eq (drawn) |" in text and "| 7583 | extracted layout" in text
+
+    # offset left at the trained VREF code: code 31 lowers every threshold by a step, code 32 leaves it
+    assert "| tt | long | 31 | 64 of 64 | 13.4 mV (sample 10) |" in text
+    assert "| ss_hot | short | 32 | 62 of 64 | 11.9 mV (sample 4) |" in text
+    assert "| ff_cold | long | 30 | 62 of 64 | 18.8 mV (sample 10) |" in text
+    assert "no VREF edge at tt on both channels, ss_hot on the long channel and ff_cold on the short channel," \
+        in text
+    assert "offset bench at tt at every corner" in text
 
     # sources and the missing flow
     assert "bench lane of this run, transistors with the extracted layout of the eq" in text
@@ -84,6 +92,23 @@ def test_the_flow_section_takes_its_figures(build, tmp_path):
     assert generate(build, tmp_path)[0] == 1
 
 
+def test_no_vref_edge_anywhere_is_said_plainly(build, tmp_path):
+    edit(build / SPEC / "lane" / "ss_hot" / "command.log", "short_vref_height_codes = 62", "short_vref_height_codes = 64")
+    edit(build / SPEC / "lane" / "ff_cold" / "command.log", "\nvref_height_codes = 62", "\nvref_height_codes = 64")
+    code, out = generate(build, tmp_path)
+    assert code == 0
+    assert "Training finds no VREF edge on these channels." in out.read_text()
+
+
+def test_the_bathtub_comes_from_the_lane_run_folder(build, tmp_path, capsys):
+    out = tmp_path / "doc" / "datasheet.md"
+    code = datasheet.main(["--build", str(build), "--out", str(out), "--plots", str(tmp_path / "plots"),
+                           "--commit", "abc1234"])
+    assert code == 1
+    assert str(Path("dqslice") / "spec" / "lane" / "ss_hot" / "blocks.json") + " is missing" in \
+        capsys.readouterr().err
+
+
 # FAILURES
 
 def test_a_missing_log_fails(build, tmp_path, capsys):
@@ -93,10 +118,18 @@ def test_a_missing_log_fails(build, tmp_path, capsys):
     assert "lane/ff_cold/command.log is missing" in capsys.readouterr().err
 
 
-def test_a_missing_figure_fails(build, tmp_path, capsys):
-    edit(build / SPEC / "lane" / "ss_hot" / "command.log", "short_eye_mv = 803.1\n", "")
+@pytest.mark.parametrize("bench, corner, line", [
+    ("lane", "ss_hot", "short_eye_mv = 803.1\n"),
+    ("lane", "ff_cold", "margin_vref = 34\n"),
+    ("lane", "tt", "model_best_eye_ui = 0.93\n"),
+    ("lane", "ss_hot", "short_vref_height_codes = 62\n"),
+    ("offset", "tt_sample_6", "offset_o_mv = 6\n"),
+    ("offset", "tt_sample_2", "vref_step_mv = 5.4\n"),
+])
+def test_a_missing_figure_fails(build, tmp_path, capsys, bench, corner, line):
+    edit(build / SPEC / bench / corner / "command.log", line, "")
     assert generate(build, tmp_path)[0] == 1
-    assert "short_eye_mv is not printed" in capsys.readouterr().err
+    assert f"{line.split()[0]} is not printed" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("bench, corner, old, new", [
@@ -105,6 +138,9 @@ def test_a_missing_figure_fails(build, tmp_path, capsys):
     ("zq", "ff_cold", "rtt_ohm = 59.13", "rtt_ohm 59.13"),
     ("eq_ac", "tt", "lfeq_zero_mhz = 16.7\n", "lfeq_zero_mhz = 16.7\nlfeq_zero_mhz = 16.7\n"),
     ("dqs", "tt", "nonmonotonic_steps = 0", "nonmonotonic_steps = 0.5"),
+    ("lane", "ss_hot", "short_vref_code = 32", "short_vref_code = 32.5"),
+    ("lane", "tt", "margin_ui = 0.69", "margin_ui = inf"),
+    ("offset", "tt_sample_3", "vref_step_mv = 5.43", "vref_step_mv = -5.43"),
 ])
 def test_a_garbled_line_fails(build, tmp_path, bench, corner, old, new):
     edit(build / SPEC / bench / corner / "command.log", old, new)
