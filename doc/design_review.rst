@@ -96,7 +96,7 @@ trained and run on generated channels of 15, 20 and 25 dB.
        90 mV eye leaves 4 mV a side after half a VREF code and vref coupling.
      - stretch unmet at the limit
      - Design targets of 0.6 UI and 100 mV at ss_hot, with the budgets stated per side.
-     - blocks.margin_ui at every corner (stretch row margin_1e12) and the model's unit test
+     - lane.margin_ui at every corner (stretch row margin_1e12) and the model's unit test
        test_margin_takes_each_timing_allowance_once in tests/test_model.py.
    * - R9
      - The CPU count missed eqjit, the lanes' repeated block runs and the model fault, and a 43-bit

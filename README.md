@@ -76,9 +76,9 @@ slicer cell as zq_cmp (tb/zq_cal.py, about 12 CPU s a corner without the check r
 | model against transistors, short channel, height (model over the lane) | ≤ 20 % | +2.40 % | +12.41 % | −7.27 % | extracted eq, bench lane (short_*) |
 | model against transistors, short channel, width (model over the lane) | ≤ 20 % | −0.42 % | −0.32 % | −2.26 % | extracted eq, bench lane (short_*) |
 | model against transistors, short channel, eye centre | ≤ 50 ps | 24.2 ps | 16.3 ps | 12.1 ps | extracted eq, bench lane (short_*) |
-| model read eye, long channel, best codes | ≥ 90 mV and 0.5 UI | 929 mV, 0.922 UI | 708 mV, 0.893 UI | 1025 mV, 0.913 UI | model on the corner's block runs (extracted eq), bench blocks |
-| model read eye, short channel | ≥ 90 mV | 1012 mV | 901 mV | 997 mV | model, bench blocks |
-| timing margin at an estimated 1e-12 | ≥ 0.3 UI (stretch) | 0.69 UI | 0.62 UI | 0.68 UI | model, bench blocks, an estimate with 5 ps rms jitter and 3 mV rms noise |
+| model read eye, long channel, best codes | ≥ 90 mV and 0.5 UI | 929 mV, 0.922 UI | 708 mV, 0.893 UI | 1025 mV, 0.913 UI | model on the corner's block runs (extracted eq), bench lane |
+| model read eye, short channel | ≥ 90 mV | 1012 mV | 901 mV | 997 mV | model, bench lane |
+| timing margin at an estimated 1e-12 | ≥ 0.3 UI (stretch) | 0.69 UI | 0.62 UI | 0.68 UI | model, bench lane, an estimate with 5 ps rms jitter and 3 mV rms noise |
 | eq boost, code 0, LFEQ off | ≤ 2 dB at ss_hot (extracted) | 0.24 dB | −0.81 dB | 0.25 dB | extracted eq, bench eq_ac, eq behind the read pad on the ZQ codes, loaded by both slicers |
 | eq boost, code 7, LFEQ off | ≥ 6 dB at ss_hot (extracted) | 9.40 dB | 7.60 dB | 9.88 dB | extracted eq, bench eq_ac |
 | eq alone, boost at codes 0 and 7, extracted and schematic | ≥ 6 dB at code 7, ss_hot (extracted) | 0.26, 9.40 dB; 1.25, 10.13 dB | −0.77, 7.63 dB; 0.66, 8.86 dB | 0.25, 9.88 dB; 1.11, 10.40 dB | bench eq_ac of signoff/eq.toml (benches/eq_alone.py); the schematic figures by hand with `--schematic` (doc/review_runs/eq_layout.md) |
