@@ -332,11 +332,11 @@ def dqs_step(corner, folder):
 
 def dqs_step_run(corner, folder):
     """The block run's code-stepping transient of the DQS slice without a channel, with the byte's clock load."""
+    import dqs_bench as bench
     from dqslice import codestep
     from tb import zq_cal
     from dqslice.benchsetup import prepare
 
-    bench = codestep.dqs_bench()
     setup = prepare(bench.LEAVES, corner, folder / "dqs")
     trim, _ = zq_cal.trim_codes(setup, folder / "dqs" / "zq")
     delays, cpu = codestep.measure(setup, folder / "dqs" / "code_step", trim[0])
@@ -372,12 +372,12 @@ def dqs_path(corner, folder):
 
 def dqs_path_run(corner, folder):
     """The block run's DQS path at code 0 through the long channel, both swap states."""
-    from dqslice import blocks, clockload, codestep, spice
+    import dqs_bench as bench
+    from dqslice import blocks, clockload, spice
     from tb import zq_cal
     from dqslice.benchsetup import prepare
     from dqslice.channel import netlist_delay
 
-    bench = codestep.dqs_bench()
     setup = prepare(bench.LEAVES, corner, folder / "dqs")
     trim, _ = zq_cal.trim_codes(setup, folder / "dqs" / "zq_path")
     vdd, vddq = bench.supplies(corner)

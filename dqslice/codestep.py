@@ -17,14 +17,13 @@ at 8, 16 and 24, where the two counts differ. A stage whose own node has no unit
 whose driving node has none has r_n = 1, and one with neither does not move. The added delay of a code
 is the sum over the stages of the line that drives the clock.
 """
-import importlib.util
 import math
 import re
 from pathlib import Path
 
 import numpy as np
 
-from . import clockload, spice
+from . import clockload, dqs, spice
 from .measure import MeasureError, crossings
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -263,13 +262,6 @@ MARGIN = 0.1e-9
 LOAD_BITS = 8                    # no real DQ receiver here, so the whole byte is load
 
 
-def dqs_bench():
-    spec = importlib.util.spec_from_file_location("dqs_bench", ROOT / "benches" / "dqs_bench.py")
-    bench = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(bench)
-    return bench
-
-
 def window_length(code, bound, lead=LEAD):
     """Whole periods from a code change until the complement line's measured edge has reached its clock.
 
@@ -295,13 +287,12 @@ def change_times(bound, arrival, preroll=PREROLL, lead=LEAD, codes=WINDOW_CODES)
 def measure(setup, folder, pu_trim, preroll=PREROLL, lead=LEAD):
     """Added clk_e and clk_o delay of every code, and the CPU seconds of the run.
 
-    The deck is the dqs bench's code-stepping deck without a channel, at WINDOW_CODES on this
-    file's own schedule, with every node of both lines saved.
+    The deck is the dqs bench's code-stepping deck (dqs.deck) without a channel, at WINDOW_CODES on
+    this file's own schedule, with every node of both lines saved.
     """
-    bench = dqs_bench()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    vdd, vddq = bench.supplies(setup.corner)
+    vdd, vddq = dqs.supplies(setup.corner)
     cell = Path(setup.netlist).read_text()
     probes = probe_names(text=cell)
     load = folder / "clock_load.spice"
@@ -310,14 +301,14 @@ def measure(setup, folder, pu_trim, preroll=PREROLL, lead=LEAD):
     # No idle window follows a jump: at tt the windows at 32, 64, 96 and 127 came within 1.2 ps of
     # the same codes reached one step at a time.
     plan = [(code, 0, "probe") for code in WINDOW_CODES]
-    bound = bench.LINE_BOUND.get(setup.corner, bench.LINE_BOUND["ss_hot"])
-    changes = change_times(bound, bench.START + bench.RECEIVER_DELAY, preroll, lead)
+    bound = dqs.LINE_BOUND.get(setup.corner, dqs.LINE_BOUND["ss_hot"])
+    changes = change_times(bound, dqs.START + dqs.RECEIVER_DELAY, preroll, lead)
     settle = lead - PERIOD / 4
     deck = folder / "dqs.sp"
-    deck.write_text(bench.deck(setup.header, setup.netlist, load, vdd, vddq, plan, changes, None, pu_trim,
+    deck.write_text(dqs.deck(setup.header, setup.netlist, load, vdd, vddq, plan, changes, None, pu_trim,
                                list(probes.values())))
     _, cpu = spice.run_with_cpu(deck, folder)
-    columns = bench.columns_with(list(probes.values()))
+    columns = dqs.columns_with(list(probes.values()))
     data = spice.read_wrdata(folder / "sweep.dat", columns)
     names = ("time", "dqs_p", "dqs_n", "clk", "clkb", "clk_e", "clk_o", "supply") + tuple(probes.values())
     waves = {name: np.asarray(data[column], dtype=float) for name, column in zip(names, columns)}

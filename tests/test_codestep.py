@@ -1,8 +1,15 @@
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from dqslice import codestep
+from dqslice import codestep, dqs
 from dqslice.measure import MeasureError
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import dqs_bench as bench  # noqa: E402
 
 
 def test_every_unit_sits_once_on_each_line_a_quarter_apart_on_its_node():
@@ -177,11 +184,10 @@ def test_code_delays_fail_when_the_clock_falls_or_comes_after_the_next_change():
 # SCHEDULE
 
 def test_a_21ns_preroll_gives_the_dqs_bench_probe_schedule():
-    bench = codestep.dqs_bench()
     plan = [(code, 0, "probe") for code in codestep.WINDOW_CODES]
-    for corner, bound in bench.LINE_BOUND.items():
+    for corner, bound in dqs.LINE_BOUND.items():
         expected = bench.change_times(plan, bound, None)
-        found = codestep.change_times(bound, bench.START + bench.RECEIVER_DELAY, 21e-9, 1.25e-9)
+        found = codestep.change_times(bound, dqs.START + dqs.RECEIVER_DELAY, 21e-9, 1.25e-9)
         assert found == pytest.approx(expected, abs=1e-15)
 
 

@@ -86,3 +86,9 @@ def test_the_graph_reader_sees_a_climb_and_a_circle(tmp_path, monkeypatch):
     assert graph["dqslice.high"] == {"dqslice.low"}
     assert circles(graph) == {"dqslice.low", "dqslice.high"}
     assert circles({"a": {"b"}, "b": {"c"}, "c": set()}) == set()
+
+
+def test_the_dqs_bench_and_the_code_stepping_run_share_the_library_deck():
+    graph = project_graph()
+    assert "dqslice.dqs" in graph["dqslice.codestep"]
+    assert "dqslice.dqs" in graph["dqs_bench"]
