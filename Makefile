@@ -1,4 +1,3 @@
-PYTHON ?= python3
 CORNER ?= tt
 CORNERS := tt ss_hot ff_cold
 
@@ -8,13 +7,31 @@ CORNERS := tt ss_hot ff_cold
 
 all: headers channels
 
-setup:
-	$(PYTHON) -m pip install --quiet -r requirements.txt
+# PYTHON ENVIRONMENT
+# The packages go into a venv made from the first python3 on PATH, because a system Python refuses pip
+# (PEP 668). The venv leads PATH in every recipe so that the benches signoff starts run its python3.
+# Its copy of requirements.txt marks what is installed, so pip runs again only when that file changes.
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+setup: $(VENV)/requirements.txt
+
+# Without its own python3 the venv is skipped on PATH, so python3 below is the caller's.
+$(VENV)/requirements.txt: requirements.txt
+	test -x $(PYTHON) || python3 -m venv --clear $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	cp requirements.txt $@
+
+# every target that runs Python
+tables channels test-cases lane write blocks rtl flow layout layout-plot test review-r4 review-r4-dqs \
+	review-r9 review-r10 review-rtt66 review-kick sweep-vref sweep-dqs sweeps eq-ac eqjit eq-pulse crossed \
+	plots datasheet: setup
 
 # CORNER HEADERS FOR DESIGN-TIME DECKS
 headers: $(foreach corner,$(CORNERS),build/hdr/$(corner).spice)
 
-build/hdr/%.spice: signoff/dqslice.limits.toml dqslice/corners.py
+build/hdr/%.spice: signoff/dqslice.limits.toml dqslice/corners.py | $(VENV)/requirements.txt
 	@mkdir -p build/hdr
 	$(PYTHON) -m dqslice.corners $* > $@
 

@@ -207,8 +207,17 @@ The project needs ngspice (45), Icarus Verilog (13), Yosys with read_slang, Magi
 KLayout for the drawn equaliser, Python 3.11, the SKY130 PDK under `$PDK_ROOT` and the `signoff`
 command, which the project uses and does not contain. `make flow` also needs OpenROAD and the OpenROAD
 flow scripts (ORFS) under `$FLOW_HOME`. The
-Python packages, cocotb among them, are pinned in requirements.txt and installed by the make targets
-below.
+Python packages, cocotb among them, are pinned in requirements.txt. `make setup`, which every target
+runs first and which calls pip again only when that file changes, installs them into build/venv, a
+virtual environment made with `python3 -m venv` from the first python3 on PATH (Debian's needs its
+pythonX.Y-venv package). Make puts build/venv/bin first on PATH for every target, so the signoff
+benches that it starts use the venv too, and by hand the same interpreter is used:
+
+```
+make setup
+build/venv/bin/python -m pytest -q tests
+. build/venv/bin/activate      # then python3 benches/... as below
+```
 
 | command | what it does |
 |---|---|
