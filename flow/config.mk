@@ -38,3 +38,18 @@ export PRE_GLOBAL_ROUTE_TCL             = $(FLOW_DIR)/derate.tcl
 export PRE_DETAIL_ROUTE_TCL             = $(FLOW_DIR)/derate.tcl
 export PRE_FINAL_REPORT_TCL             = $(FLOW_DIR)/derate.tcl
 export POST_FINAL_REPORT_TCL            = $(FLOW_DIR)/corner_report.tcl
+
+# ROUTING
+# The global router keeps 60 % of met1 and 30 % of met2 free, which cuts detailed routing's
+# violations after its first pass by a third (doc/attempts/flow_timing.md, attempts 5 and 6).
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+# Antenna repair after global routing with a 60 % ratio margin, in place of the stock repair
+export MAX_REPAIR_ANTENNAS_ITER_GRT =
+export POST_GLOBAL_ROUTE_TCL  = $(FLOW_DIR)/antenna_grt.tcl
+export ANTENNA_RATIO_MARGIN   = 60
+export ANTENNA_MARGIN_ITER    = 10
+# Detailed routing on the global router's access points (the stock arguments and -no_pin_access);
+# flow/antenna_drt.tcl repairs what antennas remain with the stock routing and its pin access.
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+export POST_DETAIL_ROUTE_TCL        = $(FLOW_DIR)/antenna_drt.tcl

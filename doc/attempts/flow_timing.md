@@ -88,13 +88,105 @@ flows on the machine, bound what its configuration can save:
   (signal 6 at 30 % and at 22 %), so that switch is not in flow/config.mk.
 - One OpenROAD thread takes the same CPU as two (9:24 against 9:19 min for the first pass).
 
+## Attempt 5: routing trials from one placed design
+
+The RTL of attempt 4 went once through synthesis, floorplan, placement and clock trees (372 CPU s:
+158 in global placement, 58 in the clock-tree step, 37 in Yosys), and each trial below routed a copy
+of that folder with the ORFS steps do-5_1_grt, do-5_2_route and finish. Two trials ran at a time at
+two threads each, beside two ngspice runs for most of the hour, so every CPU figure reads high. In
+every trial the stock antenna repair after global routing gave way to flow/antenna_grt.tcl in
+POST_GLOBAL_ROUTE_TCL (repair_antennas -ratio_margin, with MAX_REPAIR_ANTENNAS_ITER_GRT empty),
+detailed routing ran with the stock arguments and -no_pin_access (-droute_end_iter 64 -verbose 1
+-drc_report_iter_step 5), and the stock repair after it was skipped (SKIP_ANTENNA_REPAIR_POST_DRT).
+A layer adjustment other than sky130hd's 0.2 was set again before global routing for the trial.
+
+- Global routing took 500 to 660 CPU s in every trial, 330 to 360 of them in its one pin-access pass
+  (180 to 197 s at two threads); the margin's repair took 43 to 56 s, 102 s at a margin of 80 %.
+  Detailed routing on those access points ran without a pin-access pass of its own.
+- Stock layers (0.2 on met1 to met5), margin 30 %: the first three passes ended at 11,302, 5,597 and
+  5,179 violations, in 9:01, 7:42 and 7:25 CPU min; 6,057 of the first pass's violations were shorts on
+  met1 and 1,847 spacing faults on met1, where the global routes had filled 34 % of met1 and met2 and
+  7 % of met3. Passes one and two cost nearly as much as the first, whatever their violations. The run
+  was stopped there.
+- met1 at 0.4, margin 30 %: 9,971, 3,999, 3,697, 402, 40, 3, 3 and 0 violations, the first four passes
+  in 8:02, 6:36, 6:29 and 5:50 CPU min; detailed routing 1,758 CPU s, the flow 2,701. But 17 nets broke
+  met1's side-area ratio of 400 (414 to 1,527), where the global routes had given them 87 to 830 on
+  their worst layer: detailed routing laid long met1 wires the global routes did not have. Setup and
+  hold 0.2065/0.2517 ns slow, 1.9668/0.1577 ns fast, 30,579 cells.
+- met1 at 0.6 and met2 at 0.3, margin 30 % (127 diodes): 7,586, 2,334, 2,132, 203, 19 and 0
+  violations, the first four passes in 6:52, 5:43, 5:42 and 4:26; detailed routing 1,433 CPU s, the
+  flow 2,408, met3 now 20 % full. 23 nets broke met1's side-area ratio. Setup and hold 0.1661/0.2608 ns
+  slow, 1.9871/0.1568 ns fast, 30,647 cells.
+- met1 at 0.4, margin 60 % (413 diodes; one net kept its violation after the five iterations of the
+  repair), with flow/antenna_drt.tcl in POST_DETAIL_ROUTE_TCL: 10,043, 4,757, 4,113, 414 and then under
+  100 violations, the first four passes in 8:23, 7:08, 6:28 and 4:55. Seven nets broke a ratio, so the
+  hook ran the stock repair: seven diodes and a second routing without -no_pin_access, which took 6:29
+  CPU min for its pin access and 3:28 for its passes. 0 routing and 0 antenna violations, detailed
+  routing 2,424 CPU s, the flow 3,428. Setup and hold 0.1911/0.2552 ns slow, 1.9571/0.1599 ns fast,
+  30,939 cells.
+- met1 at 0.8 and met2 at 0.4, margin 60 % (1,051 diodes): 5,885, 1,044, 840, 36 and 2 violations,
+  the first routing in 19:41 CPU min. Five nets broke a ratio, and one again after the first repair, so
+  the hook routed twice more (6:50 and 6:18 of pin access, 3:16 and 3:24 of passes). 0 and 0, detailed
+  routing 2,523 CPU s, the flow 3,548, but the slow corner's setup fell to 0.0669 ns (hold 0.2185 ns;
+  1.9944/0.1536 ns fast), 31,576 cells.
+- The same at a margin of 80 %: 4,753 diodes, the first routing in 18:47 CPU min, one net still broke
+  a ratio and the hook routed once more; 0 and 0 violations and the flow in 2,911 CPU s, but the slow
+  corner's setup was -0.3857 ns, 35,273 cells. The diodes' load costs the slow paths more than the
+  margin saves in routing.
+- No margin brought the antenna violations after detailed routing to zero: 17 at 30 %, 7 at 60 %
+  (met1 at 0.4), 5 at 60 % and 1 at 80 % (met1 at 0.8). So -no_pin_access cannot stand with the
+  stock repair skipped outright; flow/antenna_drt.tcl keeps the stock repair for what remains, at
+  about 600 CPU s a round (half of it pin access), in place of a pin-access pass in every routing.
+- Fill is off on sky130hd (6_1_fill copies the database, 1.5 CPU s), the GDS merge in KLayout took
+  4 CPU s, the fill cells 2 s, and the final report with its extraction and both corners 62 to 73 s,
+  which the slack rows read. None of these steps is worth taking out.
+- rd_train's eight checkers count the 48 flags of each word for the ERRORS register alone (639 cells
+  each). The count is that register's definition, its three pipeline registers set its documented
+  timing, and registering the word in place of its flags would repeat the flag logic to save 25
+  flip-flops a checker, so the logic was left as it is: detailed routing, not the cell count, is the
+  cost.
+
+## Attempt 6: the routing of flow/config.mk, measured whole
+
+- flow/fastroute.tcl takes 60 % off met1 and 30 % off met2 (20 % off met3 to met5, as the kit does);
+  it is FASTROUTE_TCL, so it holds from the floorplan on. flow/antenna_grt.tcl repairs antennas after
+  global routing with a ratio margin of 60 % in up to ten iterations, detailed routing runs with
+  -no_pin_access, and flow/antenna_drt.tcl does the stock repair and second routing only for the
+  antennas that remain. The 5 % derate and both slack margins are as before.
+- `python3 benches/flow.py --folder build/flow_final` from scratch, at two threads, with one trial
+  finishing beside it for its first minutes and the machine otherwise quiet: all five rows met, 0 routing
+  and 0 antenna violations, setup and hold 0.1507/0.2879 ns at the slow corner and 2.0226/0.1537 ns at
+  the fast one, 31,262 cells in the same 658,839 µm² core (236,184 µm² of cells). cpu_s = 3,017.7, that
+  is 50.3 CPU minutes against 69 to 79, in 28 minutes.
+- By step (CPU s): synthesis 42, floorplan 28, placement 257 (global placement 157), clock trees 63,
+  global routing 518 (pin access 348, 176 s at two threads; the margin's repair 46 s, 664 diodes, no
+  net left), detailed routing 2,006, fill cells, fill and GDS 9, final report 72.
+- Detailed routing: the first routing took 21:44 CPU min, its passes ending at 7,854, 2,535, 2,009,
+  172, 21, 6 and 0 violations (6:49, 5:37, 5:24 and 3:25 for the first four). Nine nets then broke an
+  antenna ratio, so flow/antenna_drt.tcl inserted nine diodes and routed again: 6:39 of pin access and
+  3:18 of passes (70, 34, 3, 0). Against attempt 4 that saves the second pin-access pass of the first
+  routing (about 390 s) and about 660 s of first routing, but the repair round still costs 600 s.
+
 ## Where it stands
 
-The RTL in use is that of attempt 4, and `make flow` meets the five flow rows on it. In a clean-clone
-CI run of ed75ab1, which listed the flow as a signoff bench, every one of the 41 rows passed and both
-configurations ended SIGNOFF PASS, with the figures of attempt 4. That run took 261.4 CPU minutes and
-61 minutes on 8 cores, against the 200 CPU minutes that a 2-core machine allows: the flow took 79.2,
-the spec benches beside it 256.2 in all against 154.3 in the run of b590ac9 without it, and the dqs
-bench alone takes 65 to 77 against its budget of 36 (signoff/pending, dqs_cost). signoff/dqslice.toml
-therefore has no flow bench, and the five rows stand in signoff/pending, until the benches leave the
-flow room.
+The RTL in use is that of attempt 4, and `make flow` meets the five flow rows on it. flow/config.mk
+holds the routing of attempt 6: the layer adjustment and the 60 % antenna margin cut the first
+detailed routing by a third, and -no_pin_access drops its pin-access pass, while flow/antenna_drt.tcl
+keeps the stock repair for the few antennas that no margin removed, so that row stays at 0 without
+a margin that costs timing (80 % left the slow corner at -0.39 ns). Measured whole, the flow takes
+50.3 CPU minutes, against 69 to 79 for attempt 4; with the other benches' 145 that is still about
+195 CPU minutes against the 200 of a CI run and the 170 aimed at, so the five rows stay in
+signoff/pending until a CI run measures them. The clean-clone CI run of ed75ab1, which listed the flow
+of attempt 4 as a signoff bench, passed all 41 rows and ended SIGNOFF PASS on both configurations, but
+took 261.4 CPU minutes, the flow 79.2 of them, and signoff/dqslice.toml has had no flow bench since.
+
+Levers not yet tried:
+- Pin access for the repair's new diodes without a whole pass: the repair round is 600 CPU s, 400 of
+  them a pin-access pass for a handful of diodes. A pin_access run at the start of detailed routing,
+  kept in memory for a second `detailed_route -no_pin_access`, might cover the diodes incrementally;
+  it would cost its pass in every run, and is worth it only where the round is needed in most runs.
+- The margin and the layers together once more: the margin cleared every antenna after global routing,
+  and 5 to 9 nets still broke met1's side-area ratio after detailed routing. A margin on met1 alone, or
+  the global routes kept off met1 for long nets, might remove the round.
+- Global placement (157 CPU s) and the repair steps were not touched; no trial of density or
+  utilisation was made, after attempt 4's record.
