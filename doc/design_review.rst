@@ -14,6 +14,10 @@ as waveforms, and run on channels the project had not seen), and rows B1 to B4 f
 budget change that followed it. Rows D14 to D18 come from a review of the corners work, read as
 netlists and as the lanes' logs and eyes of a clean-clone CI run on an idle machine, with the lane
 trained and run on generated channels of 15, 20 and 25 dB.
+Rows D19 to D23 come from a review of the closing work (the drawn eq and the flow), read as netlists,
+plots and the logs of a clean-clone CI run on an idle machine, with the lane also run on boards and
+corners the project had not seen and on codes trained at tt with tt devices at another supply or
+temperature.
 
 .. list-table::
    :header-rows: 1
@@ -418,8 +422,72 @@ trained and run on generated channels of 15, 20 and 25 dB.
        bench hands BlockRun its calibration. CODE_OHM is in dqslice/registers.py.
      - tests/test_imports.py reads the import statements of dqslice, tb and benches and fails on a
        circle or an import from dqslice into tb or benches; the zq bench at tt prints the same codes
-       and ohms. dqslice/codestep.py still loads benches/dqs_bench.py by file path for the DQS deck,
-       which that test cannot see; the deck's move into dqslice is not done.
+       and ohms. The DQS code-stepping deck is dqslice/dqs.py, which benches/dqs_bench.py and
+       dqslice/codestep.py both import, so that test sees it; the decks it writes are the same text as
+       before the move.
+   * - D19
+     - Trained at tt (long channel boost 2, VREF 31, DQS 46, swap 0; short 5, 31, 81, 0) and run on
+       those codes with tt devices at 1.71 V, the clk_e rise moved +290 ps (long) and +323 ps (short)
+       against the eye centre. The long lane read 24 of 128 bits in error, and the short one read none
+       only because the lane's bit check takes the best of every alignment, after the sample had
+       slipped one UI against the trained word boundary. At 125 °C the moves were +61 and +90 ps, at
+       −40 °C −30 and −48 ps, without errors. The DQS path is an inverter chain of 2.7 ns at code 0 at
+       tt (3.3 to 3.8 ns at the trained codes) whose delay moves about 8.5 % for 5 % of VDD, while the
+       DQ path from the pad to the slicer input is a few hundred ps.
+     - a supply drop within the specification after training breaks the read
+     - A drift figure (the largest absolute change of the DQS delay less the DQ delay over 1.71 and
+       1.89 V by −40 and 125 °C, tt and ss devices, codes 0, 127 and the trained ones, both swap
+       states) of at most 75 ps, re-centring in rd_train, the lane's word alignment printed, and a DQS
+       path that drifts less (a DLL is the lever that follows supply and temperature together).
+     - Not built yet: signoff/pending, read_drift.
+   * - D20
+     - On a 25 dB board (8.3 ns) that the project had not seen, the lane trained at ss_hot read 19 of
+       128 bits in error with the slicer-input eye open (127 mV, 0.70 UI), clk_o 589 ps after clk_e
+       against 500 ± 15 ps, and the model 21.2 % over the lane. The project's own 25 dB board read 11
+       errors on the 37-bit pre-roll and none with twice it. On a 20 dB board the lane read no error
+       (240 mV, 0.79 UI, clk_o at 527 ps, model +13.1 %).
+     - the read fails past about 20 dB
+     - A pre-roll and a compared window that follow the channel's settling, and the DQS duty cycle
+       held through a lossy channel (dqs_rx_duty).
+     - Not built yet: signoff/pending, lossy_board and dqs_rx_duty.
+   * - D21
+     - On both project channels every VREF code passes at the trained delay (the DAC moves the slicer
+       input by 391 mV against a 627 mV eye at ss_hot), so rd_train returns code 31 on every channel
+       and corner, while the offset bench's after_mv is the residual of a VREF centred on the two
+       slicers' mean offset, which training does not produce there.
+     - a datasheet figure that training does not deliver
+     - The datasheet's offset section gives the code that training chose on each channel and corner,
+       bit 0's VREF window in codes and the worst offset left at that code (offset.residual_at_code),
+       and says where training finds no VREF edge. The lane prints the window (vref_height_codes).
+     - dqslice/datasheet.py's offset section from the lane and offset benches of each CI run, and its
+       tests in tests/test_datasheet.py; tests/test_offset.py for the residual at a code (known
+       answer, sign, both orders, garbled input).
+   * - D22
+     - The Makefile installed requirements.txt with pip into whatever python3 came first. With a Debian
+       system Python (PEP 668) ``make lane`` stopped at set-up with "externally-managed-environment";
+       this image's pyenv Python hid it.
+     - a new user cannot start
+     - The packages go in a virtual environment under build/, which every make target and signoff's
+       benches use (its bin first on PATH).
+     - doc/review_runs/newcomer.md: ``make lane`` and the unit tests in a fresh clone with
+       /usr/bin/python3 (3.13) as python3 and an empty HOME (608 unit tests passed, the lane reached
+       its figures, the trained codes of the CI run of 60a6ccf); ``make test`` through the venv in
+       the clean-clone CI run of a451048.
+   * - D23
+     - The flow cost 69 to 79 CPU min where the budget planned about 20. With it the CI run took
+       261.4 CPU min (ed75ab1), and a trial of the same sign-off pinned to two CPUs ended SIGNOFF PASS
+       after 130.5 min at 236.4 CPU min, past the 120 min that CI allows.
+     - the whole specification cannot be signed off in one CI run on a 2-core machine
+     - The model's rows print from the lane bench's own block runs, and the blocks bench leaves the
+       sign-off. The flow's global router keeps 60 % of met1 and 30 % of met2 free, its antenna repair
+       after global routing takes a 60 % ratio margin, and detailed routing reuses the global router's
+       access points, with the stock repair and a second routing only where antennas remain: 50.3 CPU
+       min by hand with every flow row met (doc/attempts/flow_timing.md, attempts 5 and 6). A schedule of
+       the dqs bench's codes from their own operating points was estimated and saves nothing
+       (doc/review_runs/dqs_cost.md).
+     - .ci/run's CPU sum with the flow in the sign-off: the clean-clone CI run of a451048 ended
+       SIGNOFF PASS on both configurations in 41 min at 206.1 CPU min (flow 54.4), still 6 over 200, so
+       signoff/pending keeps cpu_budget with every lever tried.
 
 Crossed corners
 ---------------

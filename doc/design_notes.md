@@ -384,9 +384,15 @@ Figures in this section are from the extracted cell unless a note says otherwise
   only while training is idle (13.3 against 11.9 CPU s a training). `make flow` then met both
   corners with no routing or antenna violation (setup 0.2075 ns and hold 0.2429 ns at the slow
   corner), at 69 CPU minutes. As a signoff bench it passed every row in CI but took that run to
-  261.4 CPU minutes against 200, so it stays a make target (doc/attempts/flow_timing.md).
+  261.4 CPU minutes against 200 (doc/attempts/flow_timing.md).
 - Detailed routing with `-no_pin_access` (in DETAILED_ROUTE_ARGS) saves a 6-minute pin-access pass,
   but the antenna repair's second routing aborts on the inserted diodes, which have no access points.
+  Skipping that repair outright failed too, because no ratio margin after global routing (30 to 80 %)
+  cleared every antenna after detailed routing: long met1 wires that the global routes did not have
+  broke met1's side-area ratio on 1 to 17 nets, and 80 % cost the slow corner 0.45 ns of setup in
+  diodes. flow/antenna_drt.tcl therefore runs the stock repair, and a second routing with its own pin
+  access, only where antennas remain after the first, and a margin of 60 % with met1 and met2 kept
+  60 and 30 % free leaves 5 to 9 nets for it.
 - In a side test Icarus 13 gave a wrong `$countones` of a part-select (`w[16*g +: 16]`) on the first
   of 2,000 random words and right ones after, so the checker's three groups are whole registers.
 - ORFS writes each step's SDC with write_sdc, which drops set_timing_derate, so only synthesis and

@@ -169,16 +169,15 @@ A layer adjustment other than sky130hd's 0.2 was set again before global routing
 
 ## Where it stands
 
-The RTL in use is that of attempt 4, and `make flow` meets the five flow rows on it. flow/config.mk
-holds the routing of attempt 6: the layer adjustment and the 60 % antenna margin cut the first
-detailed routing by a third, and -no_pin_access drops its pin-access pass, while flow/antenna_drt.tcl
-keeps the stock repair for the few antennas that no margin removed, so that row stays at 0 without
-a margin that costs timing (80 % left the slow corner at -0.39 ns). Measured whole, the flow takes
-50.3 CPU minutes, against 69 to 79 for attempt 4; with the other benches' 145 that is still about
-195 CPU minutes against the 200 of a CI run and the 170 aimed at, so the five rows stay in
-signoff/pending until a CI run measures them. The clean-clone CI run of ed75ab1, which listed the flow
-of attempt 4 as a signoff bench, passed all 41 rows and ended SIGNOFF PASS on both configurations, but
-took 261.4 CPU minutes, the flow 79.2 of them, and signoff/dqslice.toml has had no flow bench since.
+The RTL in use is that of attempt 4, and flow/config.mk holds the routing of attempt 6: the layer
+adjustment and the 60 % antenna margin cut the first detailed routing by a third, and -no_pin_access
+drops its pin-access pass, while flow/antenna_drt.tcl keeps the stock repair for the few antennas that
+no margin removed, so that row stays at 0 without a margin that costs timing (80 % left the slow corner
+at -0.39 ns). The flow is a signoff bench again. In the clean-clone CI run of a451048 on an otherwise
+idle 8-core machine it met all five rows with the figures of attempt 6 (0 and 0 violations, setup and
+hold 0.1507/0.2879 ns slow and 2.0226/0.1537 ns fast, 31,262 cells) in 54.4 CPU minutes, and both
+configurations ended SIGNOFF PASS. That run took 206.1 CPU minutes in all, 6 over the 200 of a 2-core
+machine, so cpu_budget stays in signoff/pending.
 
 Levers not yet tried:
 - Pin access for the repair's new diodes without a whole pass: the repair round is 600 CPU s, 400 of
