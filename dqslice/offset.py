@@ -92,6 +92,17 @@ def worst_offset(offsets):
     return max(abs(value) for value in offsets)
 
 
+def _shared_vref(offsets, step):
+    """The offsets of two or more slicers sharing one VREF, and a positive VREF step."""
+    offsets = np.array([_number(value, "an offset") for value in offsets])
+    if offsets.size < 2:
+        raise MeasureError("a shared VREF needs two or more slicers")
+    step = _number(step, "the VREF step")
+    if step <= 0:
+        raise MeasureError(f"a VREF step of {step!r}")
+    return offsets, step
+
+
 def trained_residual(offsets, step):
     """Worst offset left once one VREF, in whole steps, is centred on the slicers sharing it.
 
@@ -99,12 +110,7 @@ def trained_residual(offsets, step):
     decides right, which lies at the slicers' mean offset, and the code can only land on a
     whole step. Halves round away from zero.
     """
-    offsets = np.array([_number(value, "an offset") for value in offsets])
-    if offsets.size < 2:
-        raise MeasureError("a shared VREF needs two or more slicers")
-    step = _number(step, "the VREF step")
-    if step <= 0:
-        raise MeasureError(f"a VREF step of {step!r}")
+    offsets, step = _shared_vref(offsets, step)
     mean = float(np.mean(offsets)) / step
     shift = step * math.copysign(math.floor(abs(mean) + 0.5), mean)
     return float(np.max(np.abs(offsets - shift)))
@@ -116,12 +122,7 @@ def residual_at_code(offsets, step, code, reference=REFERENCE_CODE):
     offsets are the slicers' thresholds at the slicer input, and step is the move of eqp - eqn
     for one code, both as the offset bench measures them at its reference code.
     """
-    offsets = np.array([_number(value, "an offset") for value in offsets])
-    if offsets.size < 2:
-        raise MeasureError("a shared VREF needs two or more slicers")
-    step = _number(step, "the VREF step")
-    if step <= 0:
-        raise MeasureError(f"a VREF step of {step!r}")
+    offsets, step = _shared_vref(offsets, step)
     for value, name in ((code, "VREF code"), (reference, "reference code")):
         if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value < VREF_CODES:
             raise MeasureError(f"a {name} of {value!r}")
