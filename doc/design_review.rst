@@ -488,6 +488,12 @@ temperature.
      - .ci/run's CPU sum with the flow in the sign-off: the clean-clone CI run of a451048 ended
        SIGNOFF PASS on both configurations in 41 min at 206.1 CPU min (flow 54.4), still 6 over 200, so
        signoff/pending keeps cpu_budget with every lever tried.
+   * - D24
+     - The datasheet named neither the write bench's DRAM end and pad load nor the patterns read
+       training expects.
+     - write margin planned for the wrong end, and training that fails on another pattern
+     - Both are stated.
+     - dqslice/datasheet.py's fixed text.
 
 Crossed corners
 ---------------

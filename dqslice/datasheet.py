@@ -589,8 +589,10 @@ class Sheet:
         self.add(
             "## Read path", "### Channels",
             "Both channels are the project's RLGC ladders of a board trace to a socketed module, with skin "
-            "and dielectric loss and 250 fF pads at each end. The pulse of the long channel is compared with "
-            "the inverse FFT of its scikit-rf S21, as the worst error over the pulse in share of its peak.",
+            "and dielectric loss and 250 fF pads at each end. Every bench connects the DRAM model to port a of "
+            "the channel netlist, its board end, and the slice to port b, behind the module and the socket. "
+            "The pulse of the long channel is compared with the inverse FFT of its scikit-rf S21, as the "
+            "worst error over the pulse in share of its peak.",
             table(["Channel", "Loss at 1 GHz", "Pulse against scikit-rf", "Source"], [
                 ["long", f"{long_loss:.3f} dB", f"{pulse:.3f} %",
                  "ngspice ac and transient of the ladder, bench channel"],
@@ -639,6 +641,9 @@ class Sheet:
                                                  for name in ("boost_code", "vref_code", "dqs_code", "swap")])
         self.add(
             "### Trained codes",
+            "During read training the DRAM must send PRBS7 (x^7 + x^6 + 1) on every DQ. After the sweeps "
+            "rd_train raises marker_req, and within 1024 core clocks the DRAM must raise marker_ack and send "
+            "the 16-bit marker 0x0F35, bit 0 first, until marker_req falls.",
             "rd_train runs in Icarus around the statistical model of the corner's block runs, for a byte of "
             "eight DQ bits on each channel. The lane takes bit 0's boost and VREF codes and the byte's DQS "
             "code and swap state.",
@@ -810,8 +815,10 @@ class Sheet:
         self.add(
             "## Write path",
             "The write bench drives PRBS7 words through ser8, predrv and the legs on the ZQ codes, through the "
-            "long channel into the DRAM model's 60 Ω termination, and decides the bits at the DRAM pad at the "
-            "centre of its settled levels.",
+            "long channel into the DRAM model's 60 Ω termination. The bench leaves the receiver off the pad, "
+            "with 30 fF in place of the eq input behind the ESD. The eye and energy below hold for that "
+            "orientation and load only. The bits are decided at the DRAM pad at the centre of its settled "
+            "levels.",
             table(["Corner", "Eye height at the DRAM pad", "Eye width", "Bit errors of bits compared", "Rate"],
                   rows),
             f"Source: bench write of this run, {self.source('write')}, "
@@ -844,7 +851,8 @@ class Sheet:
             table(["Corner", "Read energy, strobe path charged to the bit", "Read energy, byte"], read_rows),
             f"Source: bench lane of this run, {self.source('lane')}, the mean supply power over the compared bits.",
             "Write energy is the mean power that VDD delivers to ser8 and predrv and VDDQ to the twelve legs and "
-            "the pad's ESD, over the whole UIs of the compared window, divided by the bit rate. The DRAM's "
+            "the pad's ESD, over the whole UIs of the compared window, divided by the bit rate, with the DRAM "
+            "model at port a of the channel (its board end) and 30 fF in place of the receiver. The DRAM's "
             "termination and the bench's word-clock load sit on rails of their own and are left out.",
             table(["Corner", "Write energy", "Bits compared of simulated"], write_rows),
             write_note,

@@ -93,8 +93,8 @@ slicer cell as zq_cmp (tb/zq_cal.py, about 12 CPU s a corner without the check r
 | logic bench: failed cases, cases, unknown outputs after reset | 0, ≥ 5, 0 | 0, 18, 0 | | | cocotb on Icarus around the model of block runs made from equations (no transistor run), bench rtl |
 | write, PRBS7 errors, long channel | 0 | 0 of 136 bits | 0 of 136 bits | 0 of 136 bits | schematic, bench write on the ZQ codes (168 bits simulated) |
 | write rate | 1.99 to 2.01 Gb/s | 1.9999 | 1.9998 | 1.9999 | schematic, bench write |
-| write eye at the DRAM pad | | 189 mV, 0.509 UI | 125 mV, 0.330 UI | 235 mV, 0.565 UI | schematic, bench write |
-| write energy, ser8, predrv and legs (VDD and VDDQ), DRAM termination excluded | | 2.37 pJ/bit | 2.35 pJ/bit | 3.14 pJ/bit | schematic, bench write, CI run of 6e579ee, over the 136 compared bits |
+| write eye at the DRAM pad | | 189 mV, 0.509 UI | 125 mV, 0.330 UI | 235 mV, 0.565 UI | schematic, bench write, DRAM at port a (board end), receiver as 30 fF |
+| write energy, ser8, predrv and legs (VDD and VDDQ), DRAM termination excluded | | 2.37 pJ/bit | 2.35 pJ/bit | 3.14 pJ/bit | schematic, bench write, CI run of 6e579ee, over the 136 compared bits, DRAM at port a (board end), receiver as 30 fF |
 | DQS delay, non-monotonic steps | 0 | 0 | 0 | 0 | schematic, bench dqs (128 codes, four edges, through the long channel) |
 | DQS delay step | ≤ 25 ps at ss_hot | 17.2 ps | 23.0 ps | 15.0 ps | schematic, bench dqs |
 | DQS delay range | ≥ 600 ps at ff_cold (1 ns by design) | 1798 ps | 2297 ps | 1444 ps | schematic, bench dqs |

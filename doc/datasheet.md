@@ -136,7 +136,7 @@ Registers are 32 bits wide on an 8-bit address. The registers of each DQ bit n t
 
 ### Channels
 
-Both channels are the project's RLGC ladders of a board trace to a socketed module, with skin and dielectric loss and 250 fF pads at each end. The pulse of the long channel is compared with the inverse FFT of its scikit-rf S21, as the worst error over the pulse in share of its peak.
+Both channels are the project's RLGC ladders of a board trace to a socketed module, with skin and dielectric loss and 250 fF pads at each end. Every bench connects the DRAM model to port a of the channel netlist, its board end, and the slice to port b, behind the module and the socket. The pulse of the long channel is compared with the inverse FFT of its scikit-rf S21, as the worst error over the pulse in share of its peak.
 
 | Channel | Loss at 1 GHz | Pulse against scikit-rf | Source |
 |---|---|---|---|
@@ -164,6 +164,8 @@ Source: bench lane of this run, transistors with the extracted layout of the eq 
 The eyes at ss_hot are drawn from the lane bench's waveforms of this run (lane.dat of each channel in its run folder).
 
 ### Trained codes
+
+During read training the DRAM must send PRBS7 (x^7 + x^6 + 1) on every DQ. After the sweeps rd_train raises marker_req, and within 1024 core clocks the DRAM must raise marker_ack and send the 16-bit marker 0x0F35, bit 0 first, until marker_req falls.
 
 rd_train runs in Icarus around the statistical model of the corner's block runs, for a byte of eight DQ bits on each channel. The lane takes bit 0's boost and VREF codes and the byte's DQS code and swap state.
 
@@ -253,7 +255,7 @@ Source: bench dqs of this run, transistors, schematic.
 
 ## Write path
 
-The write bench drives PRBS7 words through ser8, predrv and the legs on the ZQ codes, through the long channel into the DRAM model's 60 Ω termination, and decides the bits at the DRAM pad at the centre of its settled levels.
+The write bench drives PRBS7 words through ser8, predrv and the legs on the ZQ codes, through the long channel into the DRAM model's 60 Ω termination. The bench leaves the receiver off the pad, with 30 fF in place of the eq input behind the ESD. The eye and energy below hold for that orientation and load only. The bits are decided at the DRAM pad at the centre of its settled levels.
 
 | Corner | Eye height at the DRAM pad | Eye width | Bit errors of bits compared | Rate |
 |---|---|---|---|---|
@@ -275,7 +277,7 @@ Read energy is counted for each DQ bit on the long channel. energy_pj charges th
 
 Source: bench lane of this run, transistors with the extracted layout of the eq and the schematic of every other block, the mean supply power over the compared bits.
 
-Write energy is the mean power that VDD delivers to ser8 and predrv and VDDQ to the twelve legs and the pad's ESD, over the whole UIs of the compared window, divided by the bit rate. The DRAM's termination and the bench's word-clock load sit on rails of their own and are left out.
+Write energy is the mean power that VDD delivers to ser8 and predrv and VDDQ to the twelve legs and the pad's ESD, over the whole UIs of the compared window, divided by the bit rate, with the DRAM model at port a of the channel (its board end) and 30 fF in place of the receiver. The DRAM's termination and the bench's word-clock load sit on rails of their own and are left out.
 
 | Corner | Write energy | Bits compared of simulated |
 |---|---|---|
