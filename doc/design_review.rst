@@ -489,11 +489,11 @@ temperature.
        SIGNOFF PASS on both configurations in 41 min at 206.1 CPU min (flow 54.4), still 6 over 200, so
        signoff/pending keeps cpu_budget with every lever tried.
    * - D24
-     - The datasheet named neither the write bench's DRAM end and pad load nor the patterns read
-       training expects.
-     - write margin planned for the wrong end, and training that fails on another pattern
+     - The datasheet gave neither the write bench's DRAM end and pad load nor read training's
+       patterns.
+     - wrong-end write margin, training failing on other patterns
      - Both are stated.
-     - dqslice/datasheet.py's fixed text.
+     - the datasheet of the clean-clone CI run of a8e1669
 
 Crossed corners
 ---------------
